@@ -1,0 +1,80 @@
+"""Header and catalogue against values read independently (regex over the Liberty and netlist text)."""
+import re
+
+import pytest
+
+from vewire.kit import catalogue, function, liberty, paths
+from vewire.errors import VewireError
+
+
+def _regex(text, key):
+    return float(re.search(rf"^\s*{key}\s*:\s*([-\d.eE+]+)\s*;", text, re.M).group(1))
+
+
+@pytest.mark.parametrize("corner", paths.CORNERS)
+def test_header_against_regex(corner):
+    p = paths.liberty(corner)
+    text = open(p).read()[:20000]
+    h = liberty.read_header(p)
+    for key in liberty.THRESHOLD_KEYS + ("slew_derate_from_library", "nom_voltage", "nom_temperature"):
+        got = h.thresholds[key] if key in h.thresholds else getattr(h, key)
+        assert got == _regex(text, key), key
+    vmap = {m.group(1): float(m.group(2)) for m in re.finditer(r'voltage_map\s*\(\s*"(\w+)"\s*,\s*([\d.]+)', text)}
+    assert h.voltage_map == vmap
+    tu = re.search(r'time_unit\s*:\s*"1(\w)s"', text).group(1)
+    assert h.time_unit == {"n": 1e-9, "p": 1e-12}[tu]
+    cu = re.search(r'capacitive_load_unit\s*\(\s*([\d.]+)\s*,\s*"(\w)f"', text)
+    assert h.capacitive_load_unit == pytest.approx(float(cu.group(1)) * {"p": 1e-12, "f": 1e-15}[cu.group(2)])
+    # the corner's supply is what its name says (1v60 → 1.6 V), read not typed
+    assert h.nom_voltage == pytest.approx(float(corner.split("_")[2].replace("v", ".")))
+
+
+def _cell_text(name):
+    text = open(paths.liberty("tt_025C_1v80")).read()
+    return liberty.cut_group(text, f'cell ("{name}")')
+
+
+@pytest.mark.parametrize("name", catalogue.CELLS)
+def test_catalogue_entry_against_text(name):
+    e = catalogue.entry(name)
+    body = _cell_text(name)
+    assert e.cell.area == pytest.approx(float(re.search(r"^\s{8}area\s*:\s*([\d.]+)", body, re.M).group(1)))
+    pg = dict(re.findall(r'pg_pin \("(\w+)"\) \{[^}]*?pg_type : "(\w+)"', body))
+    assert {k: t for k, (t, _v) in e.cell.pg_pins.items()} == pg
+    chunks = body.split("timing () {")[1:]
+    senses = [(re.search(r'related_pin : "(\w+)"', c).group(1), re.search(r'timing_sense : "(\w+)"', c).group(1))
+              for c in chunks]
+    assert [(a.related_pin, a.timing_sense) for a in e.arcs] == senses
+    # the derived sense from the function equals the Liberty's
+    for a in e.arcs:
+        assert a.derived_sense == a.timing_sense
+    ports = re.search(rf"^\.subckt {name} (.*)$", open(paths.cell_spice()).read(), re.M).group(1).split()
+    assert e.subckt.ports == ports
+
+
+def test_isobufsrc_sleep_is_negative_unate_with_a_high():
+    e = catalogue.entry("isobufsrc_1")
+    a = [a for a in e.arcs if a.related_pin == "SLEEP"][0]
+    assert a.timing_sense == "negative_unate" and a.side == {"A": 1}
+    assert catalogue.entry("clkbufkapwr_4").supply_of("X") == "KAPWR"
+
+
+@pytest.mark.parametrize("expr,vals,out", [("(A&!SLEEP)", {"A": 1, "SLEEP": 0}, 1), ("(A&!SLEEP)", {"A": 1, "SLEEP": 1}, 0),
+                                           ("!A", {"A": 0}, 1), ("A B", {"A": 1, "B": 0}, 0), ("A|B", {"A": 0, "B": 1}, 1),
+                                           ("A^B", {"A": 1, "B": 1}, 0), ("A'", {"A": 1}, 0)])
+def test_function(expr, vals, out):
+    assert function.evaluate(expr, vals) == out
+
+
+def test_unknown_cell_and_corner():
+    with pytest.raises(VewireError, match="unknown cell"):
+        catalogue.full_name("nand2_1")
+    with pytest.raises(VewireError, match="no Liberty for corner"):
+        paths.liberty("tt_999C_9v99")
+
+
+def test_malformed_liberty(tmp_path):
+    bad = tmp_path / "bad.lib"
+    bad.write_text('library ("x") {\n time_unit : "1ns" \n cell ("a") { }\n')
+    with pytest.raises(VewireError, match="bad.lib"):
+        liberty.read_header(bad)

@@ -1,0 +1,36 @@
+"""`vewire spef line`: write a uniform distributed RC line as SPEF (test inputs for other commands)."""
+from . import common
+from .. import spef, units
+from ..fileio import write_json
+
+
+def add(sub):
+    p = sub.add_parser("spef", help="SPEF helpers")
+    s = p.add_subparsers(dest="what", required=True)
+    q = s.add_parser("line", help="a uniform RC line as a SPEF net")
+    q.add_argument("--rp", required=True, help="R' per length, e.g. 200/mm or 0.2k/mm")
+    q.add_argument("--cp", required=True, help="C' to ground per length, e.g. 0.28p/mm")
+    q.add_argument("--length", required=True, help="length, e.g. 10m or 10mm")
+    q.add_argument("--segments", type=int, default=100)
+    q.add_argument("--cc", default="0", help="coupling C per length to each neighbour")
+    q.add_argument("--neighbours", default="", help="comma list of neighbour net names")
+    q.add_argument("--net", default="wire")
+    q.add_argument("--r-unit", default="1 OHM", help="*R_UNIT to write, e.g. '1 KOHM'")
+    q.add_argument("--c-unit", default="1 PF", help="*C_UNIT to write, e.g. '1 FF'")
+    q.add_argument("-o", "--output", required=True)
+    common(q)
+    q.set_defaults(func=run_line)
+
+
+def run_line(args):
+    nb = tuple(n for n in args.neighbours.split(",") if n)
+    sp = spef.uniform_line(args.net, units.parse(args.rp, "--rp"), units.parse(args.cp, "--cp"),
+                           units.parse(args.length, "--length"), args.segments, neighbours=nb,
+                           cc_per_m=units.parse(args.cc, "--cc"),
+                           units={"R_UNIT": args.r_unit.upper(), "C_UNIT": args.c_unit.upper()})
+    spef.write(sp, args.output)
+    n = sp.net()
+    print(f"{args.output}: net {n.name}, {args.segments} segments, R {n.total_res():.6g} Ω, "
+          f"C {n.ground_cap():.6g} F to ground + {n.coupling_cap():.6g} F coupling")
+    write_json(args.json, {"spef": args.output, "total_res_ohm": n.total_res(), "ground_cap_F": n.ground_cap(),
+                           "coupling_cap_F": n.coupling_cap()})

@@ -1,0 +1,1 @@
+"""The sky130A kit: paths, Liberty header and tables, cell catalogue, transistor netlists, model files."""

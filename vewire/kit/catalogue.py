@@ -1,0 +1,72 @@
+"""The lpflow cells vewire covers, read from the kit: pins, function, pg_pins, netlist ports, arcs."""
+from dataclasses import dataclass
+
+from . import function, liberty, netlist, paths
+from ..errors import VewireError
+
+FAMILIES = {"lpflow_clkbufkapwr": (1, 2, 4, 8, 16), "lpflow_clkinvkapwr": (1, 2, 4, 8, 16),
+            "lpflow_isobufsrc": (1, 2, 4, 8, 16), "lpflow_inputiso0n": (1,), "lpflow_inputiso1p": (1,)}
+CELLS = tuple(f"{paths.LIBRARY}__{f}_{d}" for f, ds in FAMILIES.items() for d in ds)
+
+
+def full_name(name):
+    """Accept `clkbufkapwr_4`, `lpflow_clkbufkapwr_4` or the full kit name."""
+    for c in CELLS:
+        if name in (c, c.split("__", 1)[1], c.split("__lpflow_", 1)[1]):
+            return c
+    raise VewireError("<command line>", f"unknown cell '{name}' (not in the catalogue: vewire cells)")
+
+
+def select(spec):
+    """'all' or a comma list → full names."""
+    return list(CELLS) if spec in (None, "all") else [full_name(n.strip()) for n in spec.split(",") if n.strip()]
+
+
+@dataclass
+class ArcInfo:
+    related_pin: str
+    pin: str
+    timing_sense: str          # from the Liberty
+    derived_sense: str         # from the function
+    side: dict                 # side-input values that sensitise the arc
+
+
+@dataclass
+class Entry:
+    cell: liberty.Cell
+    subckt: netlist.Subckt
+    arcs: list
+
+    @property
+    def name(self):
+        return self.cell.name
+
+    def supply_of(self, pin_name):
+        """The pg_pin that powers an output (related_power_pin)."""
+        return self.cell.pins[pin_name].related_power_pin
+
+
+def entry(name, corner="tt_025C_1v80"):
+    """A catalogue entry: Liberty cell + netlist + arcs with sensitising side inputs."""
+    name = full_name(name)
+    cell = liberty.read_cell(paths.liberty(corner), name)
+    sub = netlist.subckt(name)
+    ins = [p.name for p in cell.inputs()]
+    arcs = []
+    for a in cell.arcs:
+        side, sense = function.sensitise(cell.pins[a.pin].function, ins, a.related_pin)
+        arcs.append(ArcInfo(a.related_pin, a.pin, a.timing_sense, sense, side))
+    return Entry(cell, sub, arcs)
+
+
+def as_dict(e):
+    """JSON-able summary of an entry."""
+    c = e.cell
+    return {"cell": c.name, "area_um2": c.area, "footprint": c.footprint,
+            "subckt_ports": e.subckt.ports,
+            "pins": {p.name: {"direction": p.direction, "function": p.function, "capacitance_F": p.capacitance,
+                              "related_power_pin": p.related_power_pin, "related_ground_pin": p.related_ground_pin}
+                     for p in c.pins.values()},
+            "pg_pins": {k: {"pg_type": t, "voltage_name": v} for k, (t, v) in c.pg_pins.items()},
+            "arcs": [{"related_pin": a.related_pin, "pin": a.pin, "timing_sense": a.timing_sense,
+                      "derived_sense": a.derived_sense, "side_inputs": a.side} for a in e.arcs]}

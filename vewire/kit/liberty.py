@@ -1,0 +1,263 @@
+"""Read the kit's Liberty: the library header (units, thresholds, derate, corner) and single cell groups.
+
+Only the parts needed are parsed with liberty-parser: the text before the first `cell (`
+for the header, and one cell group cut out of the text by brace matching (a full parse
+of the tt file takes ~6 s). Parsed results are cached keyed by the file's sha256.
+Everything returned is SI: seconds, farads, volts, ohms, amperes, watts.
+"""
+import re
+from dataclasses import dataclass, field
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from .. import cache
+from ..errors import VewireError
+
+_SCALE = {"": 1.0, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+
+
+def unit_scale(text, base):
+    """'1ns' → 1e-9, '1kohm' → 1e3 (base is the unit word, case-insensitive)."""
+    m = re.fullmatch(rf"\s*([\d.eE+-]+)\s*([kmunpf]?){base}\s*", str(text), re.I)
+    if not m:
+        raise ValueError(f"unit '{text}' is not a multiple of {base}")
+    return float(m.group(1)) * _SCALE[m.group(2).lower()]
+
+
+@dataclass
+class Header:
+    """Library-level facts. Units are the SI size of one Liberty unit (e.g. time_unit=1e-9)."""
+    name: str
+    time_unit: float
+    capacitive_load_unit: float
+    voltage_unit: float
+    current_unit: float
+    pulling_resistance_unit: float
+    leakage_power_unit: float
+    unit_text: dict            # the header's own spelling, for writing files in the same units
+    thresholds: dict           # e.g. {"input_threshold_pct_rise": 50.0, "slew_lower_threshold_pct_fall": 20.0}
+    slew_derate_from_library: float
+    nom_voltage: float         # V
+    nom_temperature: float     # °C
+    nom_process: float
+    voltage_map: dict          # supply name → V
+    operating_conditions: str
+
+    def slew_fractions(self, edge):
+        """(lower, upper) slew thresholds as fractions of the supply for 'rise' or 'fall'."""
+        t = self.thresholds
+        return (t[f"slew_lower_threshold_pct_{edge}"] / 100, t[f"slew_upper_threshold_pct_{edge}"] / 100)
+
+    def delay_fraction(self, kind, edge):
+        """input/output delay threshold (kind 'input' or 'output') as a fraction of the supply."""
+        return self.thresholds[f"{kind}_threshold_pct_{edge}"] / 100
+
+
+THRESHOLD_KEYS = tuple(f"{k}_{e}" for k in ("input_threshold_pct", "output_threshold_pct",
+                                            "slew_lower_threshold_pct", "slew_upper_threshold_pct")
+                       for e in ("rise", "fall"))
+
+
+def _text(path):
+    try:
+        return open(path).read()
+    except OSError as e:
+        raise VewireError(path, f"cannot read Liberty ({e.strerror})") from None
+
+
+def _attr(group, name, path, required=True):
+    a = group.get_attribute(name)
+    if a is None:
+        if required:
+            raise VewireError(path, f"Liberty header has no '{name}'")
+        return None
+    return _value_text(a)
+
+
+def _parse_header(path):
+    text = _text(path)
+    i = text.find("cell (")
+    if i < 0 or not text.lstrip().startswith("library"):
+        raise VewireError(path, "not a Liberty library (no 'library (' header / 'cell (' group)")
+    try:
+        lib = parse_liberty(text[:i] + "}\n")
+    except Exception as e:  # liberty-parser raises its own lark errors
+        raise VewireError(path, f"malformed Liberty header: {str(e).splitlines()[0]}") from None
+    unit_text = {k: str(_attr(lib, k, path)) for k in
+                 ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit")}
+    cl = lib.get_attributes("capacitive_load_unit")
+    if not cl:
+        raise VewireError(path, "Liberty header has no 'capacitive_load_unit'")
+    num, word = cl[0][0], str(_value_text(cl[0][1]))
+    unit_text["capacitive_load_unit"] = f"{num:g}{word}"
+    try:
+        units = dict(time_unit=unit_scale(unit_text["time_unit"], "s"),
+                     voltage_unit=unit_scale(unit_text["voltage_unit"], "v"),
+                     current_unit=unit_scale(unit_text["current_unit"], "a"),
+                     pulling_resistance_unit=unit_scale(unit_text["pulling_resistance_unit"], "ohm"),
+                     leakage_power_unit=unit_scale(unit_text["leakage_power_unit"], "w"),
+                     capacitive_load_unit=float(num) * unit_scale("1" + word, "f"))
+    except ValueError as e:
+        raise VewireError(path, str(e)) from None
+    vmap = {str(_value_text(a[0])): float(a[1]) for a in lib.get_attributes("voltage_map")}
+    return Header(name=str(_value_text(lib.args[0])), **units, unit_text=unit_text,
+                  thresholds={k: float(_attr(lib, k, path)) for k in THRESHOLD_KEYS},
+                  slew_derate_from_library=float(_attr(lib, "slew_derate_from_library", path)),
+                  nom_voltage=float(_attr(lib, "nom_voltage", path)),
+                  nom_temperature=float(_attr(lib, "nom_temperature", path)),
+                  nom_process=float(_attr(lib, "nom_process", path)),
+                  voltage_map=vmap,
+                  operating_conditions=str(_attr(lib, "default_operating_conditions", path)))
+
+
+def read_header(path):
+    """The Header of a Liberty file (cached by file hash)."""
+    return cache.memo("liberty-header", (cache.file_digest(path), 2), lambda: _parse_header(path))
+
+
+@dataclass
+class Table:
+    """An NLDM table: index_1 = input transition (s), index_2 = output load (F), values in SI."""
+    index_1: np.ndarray
+    index_2: np.ndarray
+    values: np.ndarray
+
+
+@dataclass
+class Arc:
+    pin: str                 # output pin
+    related_pin: str
+    timing_sense: str
+    timing_type: str
+    tables: dict             # cell_rise / cell_fall / rise_transition / fall_transition → Table (s)
+    power: dict = field(default_factory=dict)   # rise_power / fall_power → Table (J per transition)
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    function: str = None
+    capacitance: float = None          # F
+    rise_capacitance: float = None
+    fall_capacitance: float = None
+    max_capacitance: float = None
+    max_transition: float = None
+    related_power_pin: str = None
+    related_ground_pin: str = None
+
+
+@dataclass
+class Cell:
+    name: str
+    area: float                        # µm² (Liberty's area has no declared unit; the kit uses µm²)
+    pins: dict                         # name → Pin
+    pg_pins: dict                      # name → (pg_type, voltage_name)
+    arcs: list                         # [Arc]
+    leakage: list                      # [(when, W)]
+    footprint: str = None
+
+    def inputs(self):
+        return [p for p in self.pins.values() if p.direction == "input"]
+
+    def outputs(self):
+        return [p for p in self.pins.values() if p.direction == "output"]
+
+    def arc(self, related_pin, pin=None):
+        for a in self.arcs:
+            if a.related_pin == related_pin and (pin is None or a.pin == pin):
+                return a
+        raise KeyError(f"{self.name} has no arc {related_pin}→{pin or '?'}")
+
+
+def cut_group(text, head):
+    """The text of the group that starts with `head` (e.g. 'cell ("x")'), braces matched."""
+    i = text.find(head)
+    if i < 0:
+        return None
+    j = text.index("{", i)
+    depth = 0
+    for k in range(j, len(text)):
+        c = text[k]
+        if c == "{":
+            depth += 1
+        elif c == "}":
+            depth -= 1
+            if depth == 0:
+                return text[i:k + 1]
+    raise ValueError(f"unbalanced braces after {head}")
+
+
+def _table(g, header, scale):
+    """liberty-parser group → Table in SI (index_1 time, index_2 capacitance)."""
+    i1 = np.array(g.get_array("index_1")).ravel() * header.time_unit
+    i2 = np.array(g.get_array("index_2")).ravel() * header.capacitive_load_unit
+    v = np.array(g.get_array("values"), dtype=float).reshape(len(i1), len(i2)) * scale
+    return Table(i1, i2, v)
+
+
+def _parse_cell(path, name, header):
+    text = _text(path)
+    try:
+        body = cut_group(text, f'cell ("{name}")')
+    except ValueError as e:
+        raise VewireError(path, str(e)) from None
+    if body is None:
+        raise VewireError(path, f"unknown cell '{name}' (not in this Liberty)")
+    try:
+        g = parse_liberty("library (x) {\n" + body + "\n}\n").get_groups("cell")[0]
+    except Exception as e:
+        raise VewireError(path, f"malformed cell group '{name}': {str(e).splitlines()[0]}") from None
+    cu, tu = header.capacitive_load_unit, header.time_unit
+    # internal power tables are in leakage_power_unit × time_unit = energy per transition
+    eu = header.leakage_power_unit * tu
+
+    def num(grp, key):
+        v = grp.get_attribute(key)
+        return None if v is None else float(v)
+
+    def word(grp, key):
+        v = grp.get_attribute(key)
+        return None if v is None else str(_value_text(v))
+
+    pins, arcs = {}, []
+    for p in g.get_groups("pin"):
+        pn = str(_value_text(p.args[0]))
+        pin = Pin(pn, word(p, "direction"), word(p, "function"),
+                  *(None if num(p, k) is None else num(p, k) * cu
+                    for k in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance")),
+                  None if num(p, "max_transition") is None else num(p, "max_transition") * tu,
+                  word(p, "related_power_pin"), word(p, "related_ground_pin"))
+        pins[pn] = pin
+        power = {}
+        for ip in p.get_groups("internal_power"):
+            rp = word(ip, "related_pin")
+            if rp:
+                power[rp] = {k: _table(ip.get_groups(k)[0], header, eu) for k in POWER_TABLES if ip.get_groups(k)}
+        for t in p.get_groups("timing"):
+            tables = {k: _table(t.get_groups(k)[0], header, tu) for k in TABLES if t.get_groups(k)}
+            rp = word(t, "related_pin")
+            arcs.append(Arc(pn, rp, word(t, "timing_sense"), word(t, "timing_type") or "combinational",
+                            tables, power.get(rp, {})))
+    pg = {str(_value_text(q.args[0])): (word(q, "pg_type"), word(q, "voltage_name")) for q in g.get_groups("pg_pin")}
+    leak = [(word(q, "when"), float(q.get_attribute("value")) * header.leakage_power_unit)
+            for q in g.get_groups("leakage_power")]
+    return Cell(name, float(g.get_attribute("area")), pins, pg, arcs, leak, word(g, "cell_footprint"))
+
+
+def _value_text(v):
+    return v.value if hasattr(v, "value") else v
+
+
+def read_cell(path, name):
+    """One cell group of a Liberty file as a Cell (cached by file hash and cell name)."""
+    header = read_header(path)
+    return cache.memo("liberty-cell", (cache.file_digest(path), name, 2), lambda: _parse_cell(path, name, header))
+
+
+def cell_names(path):
+    """All cell names in a Liberty file (regex over the text)."""
+    return re.findall(r'^\s*cell\s*\(\s*"?([\w$]+)"?\s*\)', _text(path), re.M)

@@ -1,0 +1,60 @@
+"""ngspice model files for a corner.
+
+`combined` (default): the kit's continuous models. Loading the whole `.lib` section takes ~3.5 s,
+which dwarfs one analysis (~0.3 s), so vewire writes a trimmed file into the cache that holds only
+the section's `.param` lines and the FET files (`parameters_fet_<c>`, `parameters_res_nom`,
+`parameters_cap_nom`, `models_global`, `models_fet`); a test proves its delays identical to the full
+`.lib`. `ngspice`: the kit's binned models, loaded with the full `.lib` section.
+"""
+import re
+from pathlib import Path
+
+from . import paths
+from .. import cache
+from ..errors import VewireError
+from ..fileio import write_text
+
+KEEP = ("parameters_fet_", "parameters_res_nom", "parameters_cap_nom", "models_global", "models_fet")
+
+
+def section(corner):
+    """Model-lib section of a corner name: tt_025C_1v80 → tt."""
+    s = corner.split("_", 1)[0]
+    if s not in ("tt", "ss", "ff", "sf", "fs"):
+        raise VewireError("<command line>", f"unknown corner '{corner}'")
+    return s
+
+
+def lib_section_text(lib, sec):
+    text = open(lib).read()
+    m = re.search(rf"^\.lib\s+{sec}\s*$(.*?)^\.endl\s+{sec}", text, re.M | re.S)
+    if not m:
+        raise VewireError(lib, f"no .lib section '{sec}'")
+    return m.group(1)
+
+
+def trimmed(corner):
+    """Path of the trimmed model file for a corner (generated into the cache on first use)."""
+    lib = paths.model_lib("combined")
+    sec = section(corner)
+    body = lib_section_text(lib, sec)
+    out = [f"* vewire: trimmed from {lib} section {sec} (FET models only)"]
+    for line in body.splitlines():
+        s = line.strip()
+        if s.lower().startswith(".param"):
+            out.append(s)
+        m = re.match(r"\.include\s+\"?([^\"\s]+)\"?", s, re.I)
+        if m and Path(m.group(1)).name.startswith(KEEP):
+            out.append(f'.include "{(lib.parent / m.group(1)).resolve()}"')
+    text = "\n".join(out) + "\n"
+    path = cache.root() / "models" / f"sky130_fet_{sec}.spice"
+    if not path.exists() or path.read_text() != text:
+        write_text(path, text)
+    return path
+
+
+def include_lines(corner, model_set="combined", trim=True):
+    """The deck lines that load the models of a corner."""
+    if model_set == "combined" and trim:
+        return f'.include "{trimmed(corner)}"'
+    return f'.lib "{paths.model_lib(model_set)}" {section(corner)}'

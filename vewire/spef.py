@@ -1,0 +1,336 @@
+"""IEEE 1481 SPEF: read and write, in one place.
+
+Sections: header (`*SPEF` … `*L_UNIT`), `*NAME_MAP`, `*PORTS`, `*D_NET` with `*CONN`, `*CAP`
+(ground and coupling) and `*RES`, and the reduced `*R_NET` with `*DRIVER`, `*CELL`, `*C2_R1_C1`,
+`*LOADS`, `*RC` and pole–residue `*Q`/`*K`. In memory every value is SI (s, F, Ω); the declared
+units apply only when reading and writing. Node names are stored resolved (name map applied).
+"""
+import re
+from dataclasses import dataclass, field
+
+from .errors import VewireError
+from .fileio import write_text
+
+_UNIT = {"T_UNIT": {"S": 1.0, "MS": 1e-3, "US": 1e-6, "NS": 1e-9, "PS": 1e-12, "FS": 1e-15},
+         "C_UNIT": {"F": 1.0, "MF": 1e-3, "UF": 1e-6, "NF": 1e-9, "PF": 1e-12, "FF": 1e-15},
+         "R_UNIT": {"OHM": 1.0, "KOHM": 1e3, "MOHM": 1e6},
+         "L_UNIT": {"HENRY": 1.0, "MH": 1e-3, "UH": 1e-6}}
+
+
+@dataclass
+class Conn:
+    kind: str           # 'P' (port) or 'I' (instance pin)
+    name: str           # e.g. 'drv:X' or 'in'
+    direction: str      # 'I', 'O', 'B'
+    extra: str = ""     # anything after the direction (*C x y, *L cap, *D cell), kept verbatim
+
+
+@dataclass
+class Net:
+    """A detailed net (`*D_NET`): capacitors (node, other node or None for ground, F), resistors (Ω)."""
+    name: str
+    total_cap: float
+    conns: list = field(default_factory=list)
+    caps: list = field(default_factory=list)     # [(node, node2|None, F)]
+    res: list = field(default_factory=list)      # [(node1, node2, Ω)]
+
+    def driver(self):
+        for c in self.conns:
+            if (c.kind == "I" and c.direction == "O") or (c.kind == "P" and c.direction == "I"):
+                return c.name
+        raise ValueError(f"net {self.name} has no driver in *CONN")
+
+    def loads(self):
+        d = self.driver()
+        return [c.name for c in self.conns if c.name != d]
+
+    def ground_cap(self):
+        return sum(v for _a, b, v in self.caps if b is None)
+
+    def coupling_cap(self):
+        return sum(v for _a, b, v in self.caps if b is not None)
+
+    def total_res(self):
+        return sum(v for _a, _b, v in self.res)
+
+
+@dataclass
+class Load:
+    pin: str
+    rc: float                                    # Elmore delay, s
+    poles: list = field(default_factory=list)    # complex, 1/s
+    residues: list = field(default_factory=list)
+
+
+@dataclass
+class RNet:
+    """A reduced net (`*R_NET`): driving-point pi (C2 near, R1, C1 far) and per-load Elmore/poles."""
+    name: str
+    total_cap: float
+    driver: str
+    cell: str
+    c2: float
+    r1: float
+    c1: float
+    loads: list = field(default_factory=list)
+
+
+@dataclass
+class Spef:
+    design: str = "vewire"
+    header: dict = field(default_factory=lambda: {
+        "SPEF": '"IEEE 1481-1998"', "DATE": '"vewire"', "VENDOR": '"vewire"', "PROGRAM": '"vewire"',
+        "VERSION": '"0.1"', "DESIGN_FLOW": '"PIN_CAP NONE"', "DIVIDER": "/", "DELIMITER": ":",
+        "BUS_DELIMITER": "[ ]"})
+    units: dict = field(default_factory=lambda: {"T_UNIT": "1 NS", "C_UNIT": "1 PF", "R_UNIT": "1 OHM",
+                                                 "L_UNIT": "1 HENRY"})
+    name_map: dict = field(default_factory=dict)  # '*1' → name
+    ports: list = field(default_factory=list)     # [(name, dir)]
+    nets: list = field(default_factory=list)
+    rnets: list = field(default_factory=list)
+
+    def scale(self, key):
+        n, u = self.units[key].split()
+        return float(n) * _UNIT[key][u.upper()]
+
+    def net(self, name=None):
+        if name is None:
+            if len(self.nets) != 1:
+                raise KeyError(f"{len(self.nets)} nets: name one")
+            return self.nets[0]
+        for n in self.nets:
+            if n.name == name:
+                return n
+        raise KeyError(name)
+
+
+# ---------------------------------------------------------------- reading
+
+def _tokens(text):
+    text = re.sub(r"//[^\n]*", "", text)
+    return re.findall(r'"[^"]*"|\(|\)|[^\s()]+', text)
+
+
+def read(path):
+    """Parse a SPEF file; every value converted to SI with the header's units."""
+    try:
+        text = open(path).read()
+    except OSError as e:
+        raise VewireError(path, f"cannot read SPEF ({e.strerror})") from None
+    try:
+        return parse(text)
+    except (ValueError, IndexError, KeyError) as e:
+        raise VewireError(path, f"malformed SPEF: {e}") from None
+
+
+def parse(text):
+    """SPEF text → Spef."""
+    sp = Spef(header={}, units={})
+    lines = [ln.strip() for ln in re.sub(r"//[^\n]*", "", text).splitlines() if ln.strip()]
+    if not lines or not lines[0].startswith("*SPEF"):
+        raise ValueError("no *SPEF header line")
+    i = 0
+    section = None
+
+    def resolve(name):
+        if ":" in name[1:]:
+            a, b = name.rsplit(":", 1)
+            return f"{sp.name_map.get(a, a)}:{b}"
+        return sp.name_map.get(name, name)
+
+    def num(tok, scale):
+        try:
+            return float(tok) * scale
+        except ValueError:
+            raise ValueError(f"'{tok}' is not a number") from None
+
+    net = rnet = None
+    while i < len(lines):
+        ln = lines[i]
+        t = ln.split()
+        kw = t[0]
+        i += 1
+        if kw == "*DESIGN":
+            sp.design = ln.split(None, 1)[1].strip('"')
+            sp.header["DESIGN"] = ln.split(None, 1)[1]
+        elif kw.lstrip("*") in _UNIT:
+            u = kw[1:]
+            if len(t) != 3 or t[2].upper() not in _UNIT[u]:
+                raise ValueError(f"{kw}: unit '{' '.join(t[1:])}' not understood")
+            sp.units[u] = f"{t[1]} {t[2].upper()}"
+        elif kw in ("*NAME_MAP", "*PORTS", "*CONN", "*CAP", "*RES", "*LOADS"):
+            section = kw
+        elif kw in ("*END",):
+            if net is None and rnet is None:
+                raise ValueError("*END outside a net")
+            net = rnet = None
+            section = None
+        elif kw == "*D_NET":
+            for u in ("T_UNIT", "C_UNIT", "R_UNIT"):
+                if u not in sp.units:
+                    raise ValueError(f"*{u} missing before the first net")
+            net = Net(resolve(t[1]), num(t[2], sp.scale("C_UNIT")))
+            sp.nets.append(net)
+            section = None
+        elif kw == "*R_NET":
+            rnet = RNet(resolve(t[1]), num(t[2], sp.scale("C_UNIT")), None, None, 0.0, 0.0, 0.0)
+            sp.rnets.append(rnet)
+            section = None
+        elif kw == "*DRIVER":
+            rnet.driver = resolve(t[1])
+        elif kw == "*CELL":
+            rnet.cell = t[1]
+        elif kw == "*C2_R1_C1":
+            rnet.c2, rnet.r1, rnet.c1 = (num(t[1], sp.scale("C_UNIT")), num(t[2], sp.scale("R_UNIT")),
+                                         num(t[3], sp.scale("C_UNIT")))
+        elif kw == "*RC":
+            rnet.loads.append(Load(resolve(t[1]), num(t[2], sp.scale("T_UNIT"))))
+        elif kw in ("*Q", "*K"):
+            vals = [v / sp.scale("T_UNIT") for v in _complex_list(t[2:], int(t[1]))]   # 1/T_UNIT → 1/s
+            load = rnet.loads[-1]
+            if kw == "*Q":
+                load.poles = vals
+            else:
+                load.residues = vals
+        elif kw.startswith("*") and kw[1:] in ("SPEF", "DATE", "VENDOR", "PROGRAM", "VERSION", "DESIGN_FLOW",
+                                                 "DIVIDER", "DELIMITER", "BUS_DELIMITER"):
+            sp.header[kw[1:]] = ln.split(None, 1)[1] if len(t) > 1 else ""
+        elif section == "*NAME_MAP":
+            sp.name_map[t[0]] = t[1]
+        elif section == "*PORTS":
+            sp.ports.append((resolve(t[0]), t[1]))
+        elif section == "*CONN":
+            net.conns.append(Conn(t[0][1], resolve(t[1]), t[2], " ".join(t[3:])))
+        elif section == "*CAP":
+            if len(t) == 3:
+                net.caps.append((resolve(t[1]), None, num(t[2], sp.scale("C_UNIT"))))
+            elif len(t) == 4:
+                net.caps.append((resolve(t[1]), resolve(t[2]), num(t[3], sp.scale("C_UNIT"))))
+            else:
+                raise ValueError(f"*CAP line '{ln}'")
+        elif section == "*RES":
+            if len(t) != 4:
+                raise ValueError(f"*RES line '{ln}'")
+            net.res.append((resolve(t[1]), resolve(t[2]), num(t[3], sp.scale("R_UNIT"))))
+        else:
+            raise ValueError(f"unexpected line '{ln}'")
+    if net is not None or rnet is not None:
+        raise ValueError("last net has no *END")
+    if "SPEF" not in sp.header:
+        raise ValueError("no *SPEF header line")
+    return sp
+
+
+def _complex_list(tokens, n):
+    """`-1e9` or `( -1e9 2e8 )` values → complex list of length n (units applied by the caller)."""
+    out, k = [], 0
+    while k < len(tokens):
+        if tokens[k] == "(":
+            out.append(complex(float(tokens[k + 1]), float(tokens[k + 2])))
+            k += 4
+        else:
+            out.append(complex(float(tokens[k])))
+            k += 1
+    if len(out) != n:
+        raise ValueError(f"expected {n} values, got {len(out)}")
+    return out
+
+
+# ---------------------------------------------------------------- writing
+
+def _g(x):
+    return f"{x:.9g}"
+
+
+def _c(z):
+    return _g(z.real) if z.imag == 0 else f"( {_g(z.real)} {_g(z.imag)} )"
+
+
+def format(sp):
+    """Spef → text in the units its header declares."""
+    inv = {v: k for k, v in sp.name_map.items()}
+
+    def m(name):
+        if ":" in name[1:]:
+            a, b = name.rsplit(":", 1)
+            return f"{inv.get(a, a)}:{b}"
+        return inv.get(name, name)
+
+    cs, rs, ts = sp.scale("C_UNIT"), sp.scale("R_UNIT"), sp.scale("T_UNIT")
+    out = []
+    order = ("SPEF", "DESIGN", "DATE", "VENDOR", "PROGRAM", "VERSION", "DESIGN_FLOW", "DIVIDER", "DELIMITER",
+             "BUS_DELIMITER")
+    hdr = dict(sp.header)
+    hdr.setdefault("DESIGN", f'"{sp.design}"')
+    for k in order:
+        if k in hdr:
+            out.append(f"*{k} {hdr[k]}".rstrip())
+    for k in ("T_UNIT", "C_UNIT", "R_UNIT", "L_UNIT"):
+        if k in sp.units:
+            out.append(f"*{k} {sp.units[k]}")
+    if sp.name_map:
+        out += ["", "*NAME_MAP"] + [f"{k} {v}" for k, v in sp.name_map.items()]
+    if sp.ports:
+        out += ["", "*PORTS"] + [f"{m(n)} {d}" for n, d in sp.ports]
+    for net in sp.nets:
+        out += ["", f"*D_NET {m(net.name)} {_g(net.total_cap / cs)}", "", "*CONN"]
+        out += [f"*{c.kind} {m(c.name)} {c.direction}" + (f" {c.extra}" if c.extra else "") for c in net.conns]
+        if net.caps:
+            out += ["", "*CAP"]
+            for k, (a, b, v) in enumerate(net.caps, 1):
+                out.append(f"{k} {m(a)}" + (f" {m(b)}" if b is not None else "") + f" {_g(v / cs)}")
+        if net.res:
+            out += ["", "*RES"]
+            out += [f"{k} {m(a)} {m(b)} {_g(v / rs)}" for k, (a, b, v) in enumerate(net.res, 1)]
+        out += ["*END"]
+    for rn in sp.rnets:
+        out += ["", f"*R_NET {m(rn.name)} {_g(rn.total_cap / cs)}", f"*DRIVER {m(rn.driver)}"]
+        if rn.cell:
+            out.append(f"*CELL {rn.cell}")
+        out.append(f"*C2_R1_C1 {_g(rn.c2 / cs)} {_g(rn.r1 / rs)} {_g(rn.c1 / cs)}")
+        if rn.loads:
+            out.append("*LOADS")
+            for ld in rn.loads:
+                out.append(f"*RC {m(ld.pin)} {_g(ld.rc / ts)}")
+                if ld.poles:
+                    # poles in 1/T_UNIT, residues in 1/T_UNIT (step response of a unit-DC transfer)
+                    out.append(f"*Q {len(ld.poles)} " + " ".join(_c(p * ts) for p in ld.poles))
+                    out.append(f"*K {len(ld.residues)} " + " ".join(_c(r * ts) for r in ld.residues))
+        out += ["*END"]
+    return "\n".join(out) + "\n"
+
+
+def write(sp, path):
+    """Write atomically."""
+    write_text(path, format(sp))
+
+
+# ---------------------------------------------------------------- uniform line
+
+def uniform_line(name, r_per_m, c_per_m, length, segments, driver=("drv", "X"), load=("rcv", "A"),
+                 neighbours=(), cc_per_m=0.0, units=None):
+    """A Spef with one net: a uniform RC line of `segments` π-sections (R', C' per metre, length m).
+
+    Nodes `name:1 … name:N-1` between the driver pin and the load pin; each segment's C is split
+    half to each end; coupling `cc_per_m` (F/m) to each named neighbour net, spread the same way.
+    """
+    sp = Spef()
+    if units:
+        sp.units.update(units)
+    drv, ld = f"{driver[0]}:{driver[1]}", f"{load[0]}:{load[1]}"
+    nodes = [drv] + [f"{name}:{k}" for k in range(1, segments)] + [ld]
+    rseg, cseg, ccseg = r_per_m * length / segments, c_per_m * length / segments, cc_per_m * length / segments
+    cnode = [0.0] * (segments + 1)
+    for k in range(segments):
+        cnode[k] += cseg / 2
+        cnode[k + 1] += cseg / 2
+    net = Net(name, c_per_m * length + cc_per_m * length * len(neighbours),
+              [Conn("I", drv, "O"), Conn("I", ld, "I")])
+    net.caps = [(n, None, c) for n, c in zip(nodes, cnode)]
+    for nb in neighbours:
+        for k, n in enumerate(nodes):
+            w = ccseg / 2 if k in (0, segments) else ccseg
+            net.caps.append((n, f"{nb}:{k + 1}", w))
+    net.res = [(nodes[k], nodes[k + 1], rseg) for k in range(segments)]
+    sp.nets.append(net)
+    return sp
