@@ -20,10 +20,14 @@ test: $(STAMP)
 	$(BIN)/python -m pytest -q -m "not slow" tests
 
 bench: $(STAMP)
-	$(BIN)/python bench/run.py
+	for b in bench/*.py; do $(BIN)/python $$b || exit 1; done
 
 report: $(STAMP)
 	$(BIN)/python -m pytest -q -m slow tests
+
+peer: $(STAMP)
+	bash vewire/peer/install.sh
+	$(BIN)/vewire peer charlib
 
 clean:
 	rm -rf $(VENV) .vewire-cache build out
