@@ -1,0 +1,84 @@
+# vewire
+
+vewire models long on-chip RC wires (1–10 mm, sky130 met1–met4) driven and received by
+`sky130_fd_sc_hd` lpflow cells. It asks one question: does a terminated distributed-RC
+transfer-function model (s-parameter line, s21 = e^(−γl), source and load terminations; Mensink
+et al., JSSC) predict wire delay better than the reduced models timing tools use (Elmore, two-pole
+AWE, O'Brien–Savarino pi)? Every number comes from vewire's own ngspice runs; the kit's Liberty is
+read only for its header and as the independent reference.
+
+## Two commands
+
+```
+make demo    # creates .venv, installs vewire and its packages, runs the built-in case
+make test    # runs the test suite (what CI runs through .ci/run)
+```
+
+Heavier targets: `make bench` (side-by-side timings), `make report` (the slow sweeps that regenerate
+`reports/`), `make peer` (CharLib in its own `.venv-peer/`, see docs/peer.md).
+
+Needs on the machine: ngspice 45, Magic, OpenSTA (`sta`), Yosys, OpenROAD (for the OpenRCX
+cross-check), the sky130A kit at `$PDK_ROOT`, Python ≥ 3.10. Python packages (installed by `make demo`
+into `.venv`): numpy, scipy, spicelib, liberty-parser, matplotlib, pytest. No package was substituted
+for vewire itself; for the CharLib peer, PySpice is installed from PyPI in `.venv-peer/` because CharLib
+imports it without declaring it.
+
+## Commands
+
+| command | what it does | details |
+|---|---|---|
+| `vewire cells` | the 17 lpflow cells read from the kit: pins, `function`, `pg_pin`s, netlist ports, arcs with `timing_sense` and the side inputs that sensitise them (derived from the function) | below |
+| `vewire spef line` | writes a uniform distributed RC line as a SPEF net (test inputs) | below |
+| `vewire route`, `vewire extract`, `vewire rctable` | draw routes in Magic, extract R'/C', write SPEF, hand estimate, met1–met4 tables | [docs/extract.md](docs/extract.md) |
+| `vewire line`, `vewire ideal` | the terminated distributed-RC line model, eye height, ideal terminations | [docs/line.md](docs/line.md) |
+| `vewire reduce`, `vewire study elmore` | moments, Elmore, AWE-2, pi → reduced SPEF, checked against ngspice | [docs/reduce.md](docs/reduce.md) |
+| `vewire drive`, `vewire study drive` | driver cell + distributed ladder + receiver in ngspice; Ceff; OpenSTA; the accuracy study | [docs/drive.md](docs/drive.md) |
+| `vewire char`, `vewire compare` | the lpflow cells characterised into Liberty (NLDM), compared with the kit | [docs/char.md](docs/char.md) |
+| `vewire peer charlib` | the same drivers characterised by CharLib, side by side | [docs/peer.md](docs/peer.md) |
+| `vewire demo` | the built-in case end to end | |
+
+## Conventions every command follows
+
+- Numbers on the command line take SPICE suffixes with optional units: `10f`, `10fF`, `1n`, `5m`, `5mm`,
+  `0.14u`, `16k`, `1meg`; per-length values as `200/mm` or `0.28p/mm`; lists as `1m,2m,5m` or
+  `1m:10m:10` (start:stop:count). Inside the code everything is SI.
+- `--json FILE` (or `-` for stdout) writes the results in SI units with self-explaining keys; the human
+  table goes to stdout.
+- Bad input — missing file, malformed Liberty/SPEF, unknown cell or corner, unit mismatch, a deck that
+  fails or does not converge, a measurement that finds no crossing — exits 2 with one line
+  `vewire: error: <file>: <what is wrong>`. Outputs are written to a temp file and renamed.
+- Long runs print progress (`vewire: <what> done/total`) on stderr.
+
+## How it is built
+
+Data flows one way: kit → decks → ngspice → measurements → models → files → STA check.
+
+| module | concept |
+|---|---|
+| `vewire/kit/` | `$PDK_ROOT` paths; Liberty header (units, thresholds, derate, `voltage_map`, nominal corner) and single cell groups read with liberty-parser (cut out of the text first, cached by file hash); the cell catalogue; boolean functions and arc sensitisation; transistor netlists; model files |
+| `vewire/spice/` | deck templates (`templates/*.sp`, placeholders `{{name}}`), the ngspice runner (deck-hash cache, parallel, progress), measurements (`.meas`, `@@` rows, raw-file crossings) |
+| `vewire/spef.py` | IEEE 1481 SPEF read/write: `*D_NET` (`*CONN`, `*CAP`, `*RES`), `*R_NET` (`*DRIVER`, `*C2_R1_C1`, `*LOADS`, `*RC`, `*Q`/`*K`), `*NAME_MAP`; SI in memory, declared units at the edges |
+| `vewire/wire/` | R'/C' hand estimate, the distributed line model, ideal terminations, eye |
+| `vewire/reduce/` | moments (sparse MNA), Elmore, AWE, O'Brien–Savarino pi |
+| `vewire/extract/` | routes drawn as Magic layouts, Magic runs, `.ext` parsing, OpenRCX cross-check |
+| `vewire/drive/` | driver–wire–receiver decks, ladder convergence, Ceff, fitted driver models |
+| `vewire/char/` | characterisation into Liberty (NLDM), comparison with the kit |
+| `vewire/sta/` | OpenSTA/Yosys script templates and runners (a warning in a log is an error) |
+| `vewire/peer/` | the CharLib comparison |
+| `vewire/cli/` | argparse subcommands only |
+
+### ngspice runs
+
+- Models: `libs.tech/combined/sky130.lib.spice` (the continuous model set) is the default; it loads ~3.5×
+  faster than `libs.tech/ngspice/` (binned). The whole `.lib` section still takes seconds to load,
+  which dwarfs one analysis, so vewire writes a trimmed file into the cache holding only the section's
+  `.param` lines and the FET files (`parameters_fet_<corner>`, `parameters_res_nom`,
+  `parameters_cap_nom`, `models_global`, `models_fet`); `tests/test_runner.py` proves its delays
+  identical to the full `.lib`. The binned set is selectable (`model_set="ngspice"`).
+- One deck per driver–wire–load; a sweep of loads/slews is one deck with a `.control` `foreach` /
+  `alterparam` loop whose results are echoed as `@@ key=value` rows. A deck runs in
+  `$VEWIRE_CACHE/decks/<sha256>/` (default `.vewire-cache/`, git-ignored) beside the kit's `spinit`
+  copied as `.spiceinit`; the key hashes the deck text and the identity of every included file, so a
+  second identical run starts no ngspice.
+- A deck that fails, does not converge, or whose measurement finds nothing raises an error naming the
+  deck file; no default value is ever returned.
