@@ -20,3 +20,30 @@ def tt_header(tt_lib):
 def fresh_cache(tmp_path, monkeypatch):
     monkeypatch.setenv("VEWIRE_CACHE", str(tmp_path / "cache"))
     return tmp_path / "cache"
+
+
+# ---- the landing gate's one-screen summary: each check, its measured figure and its bound ----
+_GATE = []
+
+
+class Gate:
+    """Record a gate check: `gate.check(name, value, bound, unit, passed)`; printed after the run."""
+
+    def check(self, name, value, bound, unit="", passed=True):
+        _GATE.append((name, value, bound, unit, passed))
+        return passed
+
+
+@pytest.fixture
+def gate():
+    return Gate()
+
+
+def pytest_terminal_summary(terminalreporter):
+    if not _GATE:
+        return
+    tr = terminalreporter
+    tr.section("vewire gate: check, measured, bound")
+    for name, value, bound, unit, passed in _GATE:
+        v = f"{value:.4g}" if isinstance(value, float) else str(value)
+        tr.write_line(f"{'ok  ' if passed else 'FAIL'} {name:58s} {v:>12s} {unit:4s} bound {bound}")
