@@ -1,0 +1,166 @@
+"""Decks of a driver–wire–receiver path, filled from the `drive_*.sp` templates.
+
+Levels (delay and slew thresholds) come from the Liberty header of the corner; the input
+ramp's 0–100 % time is the requested Liberty transition × slew_derate_from_library divided by
+the slew threshold span. Timing sense is respected: the driver's output edge follows the
+input edge for positive_unate arcs and is opposite for negative_unate ones.
+"""
+from dataclasses import dataclass
+
+from . import ladder
+from ..kit import catalogue, liberty, paths
+from ..spice import deck
+
+EDGES = ("rise", "fall")
+FLIP = {"rise": "fall", "fall": "rise"}
+R_DRIVER_MAX = 20e3      # Ω: above the output resistance of every catalogue driver (sets the window only)
+C_MIN = 1e-15            # F: the smallest load the window is sized for
+
+
+@dataclass
+class Cell:
+    """A catalogue cell and one of its arcs."""
+    entry: catalogue.Entry
+    arc: catalogue.ArcInfo
+
+    @property
+    def name(self):
+        return self.entry.name
+
+    def out_edge(self, edge):
+        return edge if self.arc.timing_sense == "positive_unate" else FLIP[edge]
+
+
+def cell(name, corner, arc=None):
+    """A Cell from a catalogue name and an arc `A:X` (default: the cell's first arc)."""
+    e = catalogue.entry(name, corner)
+    if arc is None:
+        return Cell(e, e.arcs[0])
+    rp, _, pin = arc.partition(":")
+    for a in e.arcs:
+        if a.related_pin == rp and (not pin or a.pin == pin):
+            return Cell(e, a)
+    from ..errors import VewireError
+    raise VewireError(paths.liberty(corner), f"{e.name} has no arc {arc}")
+
+
+def header(corner):
+    return liberty.read_header(paths.liberty(corner))
+
+
+def vdd(h):
+    return h.nom_voltage * h.voltage_unit
+
+
+def ramp_time(h, edge, transition):
+    """0–100 % time of a linear ramp whose Liberty transition is `transition` (s)."""
+    lo, hi = h.slew_fractions(edge)
+    return transition * h.slew_derate_from_library / (hi - lo)
+
+
+def slew_levels(h, edge):
+    """(first, second) voltage crossed by an `edge` between the slew thresholds."""
+    lo, hi = h.slew_fractions(edge)
+    v = vdd(h)
+    return (lo * v, hi * v) if edge == "rise" else (hi * v, lo * v)
+
+
+def levels(h, drv, rcv=None):
+    """Template placeholders for every threshold, per input edge."""
+    out = {}
+    for e in EDGES:
+        oe = drv.out_edge(e)
+        a, b = slew_levels(h, oe)
+        out.update({f"{e}_in_mid": h.delay_fraction("input", e) * vdd(h),
+                    f"{e}_drv_mid": h.delay_fraction("output", oe) * vdd(h),
+                    f"{e}_drv_a": a, f"{e}_drv_b": b})
+        if rcv is not None:
+            re_ = rcv.out_edge(oe)
+            out.update({f"{e}_far_mid": h.delay_fraction("input", oe) * vdd(h),
+                        f"{e}_rcv_mid": h.delay_fraction("output", re_) * vdd(h)})
+    return out
+
+
+def receiver_levels(h, rcv):
+    """Placeholders for the receiver deck (input edge e at the receiver's input)."""
+    out = {}
+    for e in EDGES:
+        a, b = slew_levels(h, rcv.out_edge(e))
+        out.update({f"{e}_in_mid": h.delay_fraction("input", e) * vdd(h),
+                    f"{e}_rcv_mid": h.delay_fraction("output", rcv.out_edge(e)) * vdd(h),
+                    f"{e}_rcv_a": a, f"{e}_rcv_b": b})
+    return out
+
+
+def _up(edges):
+    return " ".join("1" if e == "rise" else "0" for e in edges)
+
+
+def rows(run):
+    """The deck's `@@` rows with `_up` turned into the input edge name."""
+    return [{**{k: v for k, v in r.items() if k != "_up"}, "edge": "rise" if r["_up"] == "1" else "fall"}
+            for r in run.rows]
+
+
+def tie(c, pins):
+    """Instance pin map: the given signal pins plus the arc's side inputs tied to the cell's supplies."""
+    pg = c.entry.cell.pg_pins
+    hi = next(v for _p, (t, v) in pg.items() if t == "primary_power")
+    lo = next(v for _p, (t, v) in pg.items() if t == "primary_ground")
+    return {**{p: (hi if b else lo) for p, b in c.arc.side.items()}, **pins}
+
+
+def _common(corner, h, cells):
+    nodes = [n for c in cells for n in deck.pg_nodes(c.entry)]
+    return dict(prologue=deck.prologue(corner, h), supplies=deck.supplies(h, nodes), vdd=deck.num(vdd(h)))
+
+
+def window(ramp, r_wire, c_wire, c_load):
+    """Simulated time after the input starts: generous multiples of the slowest time constants (s)."""
+    return 3 * ramp + 8 * (r_wire * (c_wire / 2 + c_load) + R_DRIVER_MAX * (c_wire + c_load + C_MIN)) + 1e-9
+
+
+def _time(ramp, stop, t0=0.1e-9):
+    return dict(t0=deck.num(t0), t1=deck.num(t0 + ramp), step=deck.num(stop / 4000),
+                stop=deck.num(stop), tmax=deck.num(stop / 4000))
+
+
+def path(corner, drv, rcv, r_wire, c_wire, counts, transition, cout, c_load_guess=5e-15, edges=EDGES):
+    """One deck: driver → uniform ladder (R, C total; one copy per count in `counts`) → receiver."""
+    h = header(corner)
+    ramp = ramp_time(h, "rise", transition)
+    copies = []
+    for n in counts:
+        copies += [deck.instance(drv.entry, f"d_{n}", tie(drv, {drv.arc.related_pin: "in", drv.arc.pin: f"d_{n}"})),
+                   f"Vs_{n} d_{n} w_{n}_0 0",
+                   *ladder.sections(f"{n}", f"w_{n}_0", f"f_{n}", r_wire, c_wire, n),
+                   deck.instance(rcv.entry, f"r_{n}", tie(rcv, {rcv.arc.related_pin: f"f_{n}", rcv.arc.pin: f"o_{n}"})),
+                   f"Co_{n} o_{n} 0 {deck.num(cout)}"]
+    stop = window(ramp, r_wire, c_wire, c_load_guess)
+    name = f"path_{drv.name.split('__')[-1]}_{drv.arc.related_pin}_{rcv.name.split('__')[-1]}"
+    return deck.Deck(name, deck.render(
+        "drive_path.sp", **_common(corner, h, [drv, rcv]), **levels(h, drv, rcv), **_time(ramp, stop),
+        copies="\n".join(copies), counts=" ".join(str(n) for n in counts), edges=_up(edges)))
+
+
+def lumped(corner, drv, loads, transition, edges=EDGES):
+    """One deck: the driver into each lumped C of `loads` (F)."""
+    h = header(corner)
+    ramp = ramp_time(h, "rise", transition)
+    stop = window(ramp, 0.0, max(loads), 0.0)
+    return deck.Deck(f"lumped_{drv.name.split('__')[-1]}_{drv.arc.related_pin}", deck.render(
+        "drive_lumped.sp", **_common(corner, h, [drv]), **levels(h, drv), **_time(ramp, stop),
+        driver=deck.instance(drv.entry, "d", tie(drv, {drv.arc.related_pin: "in", drv.arc.pin: "d"})),
+        c0=deck.num(loads[0]), loads=" ".join(deck.num(c) for c in loads), edges=_up(edges)))
+
+
+def receiver(corner, rcv, transitions, cout, edges=EDGES):
+    """One deck: the receiver driven by ideal ramps of the given Liberty transitions (s)."""
+    h = header(corner)
+    ramps = [ramp_time(h, "rise", t) for t in transitions]
+    stop = max(ramps) + window(0.0, 0.0, 0.0, cout) / 4
+    return deck.Deck(f"receiver_{rcv.name.split('__')[-1]}_{rcv.arc.related_pin}", deck.render(
+        "drive_receiver.sp", **_common(corner, h, [rcv]), **receiver_levels(h, rcv), **_time(ramps[0], stop),
+        receiver=deck.instance(rcv.entry, "r", tie(rcv, {rcv.arc.related_pin: "f", rcv.arc.pin: "o"})),
+        ramp0=deck.num(ramps[0]), ramps=" ".join(deck.num(r) for r in ramps), cout=deck.num(cout),
+        edges=_up(edges)))
