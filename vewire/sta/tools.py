@@ -18,7 +18,8 @@ _YOSYS_BAD = re.compile(r"^(?:ERROR|Warning).*$", re.M)
 
 def render(template, **values):
     """Fill a Tcl/Yosys template under vewire/sta/templates."""
-    return _render(str(TEMPLATES / template) if (TEMPLATES / template).exists() else template, **values)
+    path = TEMPLATES / template
+    return _render(path.read_text() if path.is_file() else template, **values)
 
 
 def _script(text, folder, name):

@@ -1,0 +1,28 @@
+"""A reduced net (`*R_NET`) from a detailed one: π at the driver pin, Elmore and AWE-2 poles per load.
+
+Values are those of the wire alone (R_S = 0, no pin capacitance): the timer adds the driver and the
+load pins' capacitance itself. A load whose AWE-2 model failed its check gets `*RC` only.
+"""
+import numpy as np
+
+from .. import spef
+from .awe import awe2
+from .elmore import elmore
+from .mna import moments
+from .pi_obrien_savarino import pi_model
+
+
+def reduce_net(net, miller=1.0, cell="", poles=True):
+    """spef.Net → (spef.RNet, Moments, Awe2) with the reduced models of the bare net."""
+    mo = moments(net, miller=miller, order=4)
+    c_near, r, c_far = pi_model(mo.y, net.name)
+    mload = np.stack([mo.at(p) for p in mo.loads], axis=1)
+    td = elmore(mload)
+    aw = awe2(mload)
+    loads = []
+    for j, pin in enumerate(mo.loads):
+        ok = poles and aw.ok[j]
+        loads.append(spef.Load(pin, float(td[j]), [complex(p) for p in aw.poles[j]] if ok else [],
+                               [complex(k) for k in aw.residues[j]] if ok else []))
+    rn = spef.RNet(net.name, float(mo.y[0]), mo.driver, cell, float(c_near), float(r), float(c_far), loads)
+    return rn, mo, aw
