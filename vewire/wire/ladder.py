@@ -1,0 +1,75 @@
+"""A fine RC ladder of the terminated line, and its exact modal step response (the cross-check of the
+Talbot inversion, and the circuit the `--verify` ngspice deck simulates).
+
+The line becomes n π-sections (R'l/n in series, C'l/n split half to each end); nodes `n0 … n<n>` sit
+at z = k/n. The source V_S (node `in`) reaches `n0` through Z_S and `n<n>` goes to ground through
+Z_L; `rc` terminations get an inner node (`ns`, `nl`), the resistor on the `in` / `n<n>` side.
+
+Modal solution: C v' + G v = g u + c u' (nodal, u = V_S); for a unit step from rest, v(0+) = C⁻¹c and
+v(t) = Σ_i φ_i [ e^(−λ_i t) φ_iᵀ C v(0+) + (1 − e^(−λ_i t))/λ_i · φ_iᵀ g ] with G φ = λ C φ, φᵀCφ = 1
+(exact for the ladder; a λ = 0 mode, a node set with no DC path, keeps t·φᵀg).
+"""
+import numpy as np
+from scipy.linalg import eigh
+
+from ..spice.deck import num
+
+
+def elements(line, zs, zl, n):
+    """[(kind 'R'|'C', name, node_a, node_b, value)] of the terminated ladder; ground is '0'."""
+    last = f"n{n}"
+    el = []
+    for term, a, b, inner in ((zs, "in", "n0", "ns"), (zl, last, "0", "nl")):
+        if term.kind == "res":
+            el.append(("R", f"R{inner}", a, b, term.r))
+        elif term.kind == "cap":
+            el.append(("C", f"C{inner}", a, b, term.c))
+        elif term.kind == "rc":
+            el += [("R", f"R{inner}", a, inner, term.r), ("C", f"C{inner}", inner, b, term.c)]
+        else:
+            el += [("R", f"R{inner}", a, b, term.r), ("C", f"C{inner}", a, b, term.c)]
+    r, c = line.R / n, line.C / n
+    for k in range(n):
+        el.append(("R", f"Rw{k}", f"n{k}", f"n{k + 1}", r))
+    for k in range(n + 1):
+        el.append(("C", f"Cw{k}", f"n{k}", "0", c / 2 if k in (0, n) else c))
+    return el
+
+
+def spice(el):
+    """The elements as SPICE lines."""
+    return "\n".join(f"{name} {a} {b} {num(v)}" for _k, name, a, b, v in el)
+
+
+def matrices(el):
+    """(nodes, G, C, g, c): nodal matrices without 'in' and '0'; g, c the columns driven by V_S."""
+    nodes = sorted({x for e in el for x in e[2:4]} - {"in", "0"}, key=lambda x: (x[0] != "n", len(x), x))
+    idx = {x: i for i, x in enumerate(nodes)}
+    N = len(nodes)
+    G, C, g, c = np.zeros((N, N)), np.zeros((N, N)), np.zeros(N), np.zeros(N)
+    for kind, _name, a, b, v in el:
+        M, rhs, y = (G, g, 1.0 / v) if kind == "R" else (C, c, v)
+        for p, q in ((a, b), (b, a)):
+            if p in idx:
+                M[idx[p], idx[p]] += y
+                if q in idx:
+                    M[idx[p], idx[q]] -= y
+                elif q == "in":
+                    rhs[idx[p]] += y
+    return nodes, G, C, g, c
+
+
+def step_response(line, zs, zl, n, t, at):
+    """Exact unit-step response (V) of the n-section ladder at nodes `at` (names) for times t (s) → (len(at), len(t))."""
+    nodes, G, C, g, c = matrices(elements(line, zs, zl, n))
+    lam, phi = eigh(G, C)
+    v0 = np.linalg.solve(C, c)
+    a0, b = phi.T @ C @ v0, phi.T @ g
+    t = np.asarray(t, float)[None, :]
+    lam = np.where(np.abs(lam) < 1e-12 * np.abs(lam).max(), 0.0, lam)[:, None]
+    e = np.exp(-lam * t)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        rise = np.where(lam > 0, (1 - e) / lam, t)
+    modal = a0[:, None] * e + b[:, None] * rise
+    rows = [nodes.index(x) for x in at]
+    return phi[rows] @ modal
