@@ -1,0 +1,23 @@
+"""`vewire peer charlib`: the same drivers characterised by CharLib and by vewire, compared with the kit."""
+from . import common
+from ..fileio import write_json
+from ..peer import charlib
+
+
+def add(sub):
+    p = sub.add_parser("peer", help="run a peer tool on the same work and compare (CharLib)")
+    p.add_argument("tool", choices=["charlib"])
+    p.add_argument("--cells", default=charlib.DEFAULT_CELLS, help="comma list of catalogue cells")
+    p.add_argument("--points", type=int, default=None,
+                   help="slews and loads per axis for CharLib, evenly picked from the kit's index (default all)")
+    p.add_argument("-o", "--output", default="reports/peer_charlib.md", help="report (a PNG is written beside it)")
+    p.add_argument("--work", default="out/peer_charlib", help="folder for both tools' runs and Liberty files")
+    common(p, corner=True)
+    p.set_defaults(func=run)
+
+
+def run(args):
+    summary = charlib.main(args.cells, args.corner, args.output, args.points, args.work)
+    print(f"wrote {args.output}")
+    write_json(args.json, {"charlib_usage": summary["charlib"], "vewire_usage": summary["vewire"],
+                           "rows": summary["rows"]})
