@@ -312,23 +312,26 @@ def uniform_line(name, r_per_m, c_per_m, length, segments, driver=("drv", "X"), 
     """A Spef with one net: a uniform RC line of `segments` π-sections (R', C' per metre, length m).
 
     Nodes `name:1 … name:N-1` between the driver pin and the load pin; each segment's C is split
-    half to each end; coupling `cc_per_m` (F/m) to each named neighbour net, spread the same way.
+    half to each end; coupling `cc_per_m` (F/m) to each named neighbour net, spread the same way
+    (a dict {neighbour: F/m} gives each neighbour its own value).
     """
     sp = Spef()
     if units:
         sp.units.update(units)
     drv, ld = f"{driver[0]}:{driver[1]}", f"{load[0]}:{load[1]}"
     nodes = [drv] + [f"{name}:{k}" for k in range(1, segments)] + [ld]
-    rseg, cseg, ccseg = r_per_m * length / segments, c_per_m * length / segments, cc_per_m * length / segments
+    cc = cc_per_m if isinstance(cc_per_m, dict) else {nb: cc_per_m for nb in neighbours}
+    rseg, cseg = r_per_m * length / segments, c_per_m * length / segments
     cnode = [0.0] * (segments + 1)
     for k in range(segments):
         cnode[k] += cseg / 2
         cnode[k + 1] += cseg / 2
-    net = Net(name, c_per_m * length + cc_per_m * length * len(neighbours),
+    net = Net(name, c_per_m * length + sum(cc[nb] for nb in neighbours) * length,
               [Conn("I", drv, "O"), Conn("I", ld, "I")])
     net.caps = [(n, None, c) for n, c in zip(nodes, cnode)]
     for nb in neighbours:
         for k, n in enumerate(nodes):
+            ccseg = cc[nb] * length / segments
             w = ccseg / 2 if k in (0, segments) else ccseg
             net.caps.append((n, f"{nb}:{k + 1}", w))
     net.res = [(nodes[k], nodes[k + 1], rseg) for k in range(segments)]

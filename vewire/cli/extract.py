@@ -1,0 +1,63 @@
+"""`vewire extract`: Magic extraction of a route → R', C' per unit length, SPEF, hand estimate."""
+from . import common
+from ..extract import extract, rcx, write_spef
+from ..fileio import write_json
+from ..wire import hand
+
+
+def add(sub):
+    p = sub.add_parser("extract", help="extract a route (.mag) with Magic: R', C', SPEF, hand estimate")
+    p.add_argument("mag", help="layout written by `vewire route`")
+    p.add_argument("-o", "--output", metavar="SPEF", help="write the distributed SPEF here")
+    p.add_argument("--segments", type=int, default=20, help="π-sections in the SPEF ladder")
+    p.add_argument("--net", default="route", help="net name in the SPEF")
+    p.add_argument("--corner", default="nom", choices=("nom", "min", "max"), help="Magic/techlef corner")
+    p.add_argument("--rcx", action="store_true", help="also extract with OpenRCX (straight routes)")
+    common(p)
+    p.set_defaults(func=run)
+
+
+def _pct(a, b):
+    return 100.0 * (a / b - 1.0)
+
+
+def run(args):
+    r = extract(args.mag, args.corner)
+    ly = hand.layer(r["layer"], args.corner)
+    space = None
+    if r["neighbours"]:
+        from ..extract.route import read_mag
+        space = _neighbour_space(read_mag(args.mag))
+    h = hand.estimate(ly, r["width_m"], space)
+    out = {"extraction": r, "hand": h}
+    mm = 1e-3
+    print(f"{args.mag}: {r['layer']} w {r['width_m'] * 1e6:g} µm, l {r['length_m'] / mm:g} mm, {r['pieces']} piece(s)")
+    print(f"  R'  {r['R_per_m'] * mm:10.4g} Ω/mm     hand {h['R_per_m'] * mm:10.4g} ({_pct(h['R_per_m'], r['R_per_m']):+.1f} %)"
+          f"   Magic lumped R {r['R_magic_lumped_ohm']:.6g} Ω")
+    print(f"  C'g {r['C_ground_per_m'] * 1e15 * mm:10.4g} fF/mm    hand {h['C_ground_per_m'] * 1e15 * mm:10.4g}"
+          f" ({_pct(h['C_ground_per_m'], r['C_ground_per_m']):+.1f} %)")
+    for nb, c in r["C_coupling_per_m"].items():
+        print(f"  C'c {c * 1e15 * mm:10.4g} fF/mm to {nb}   hand {h['C_coupling_per_m'] * 1e15 * mm:10.4g}"
+              f" ({_pct(h['C_coupling_per_m'], c):+.1f} %)")
+    ct, cth = r["C_total_F"] / r["length_m"], h["C_ground_per_m"] + len(r["neighbours"]) * h["C_coupling_per_m"]
+    print(f"  C'  {ct * 1e15 * mm:10.4g} fF/mm    hand {cth * 1e15 * mm:10.4g} ({_pct(cth, ct):+.1f} %)  (ground + coupling)")
+    print(f"  totals R {r['R_ohm']:.6g} Ω, C {r['C_total_F'] * 1e15:.6g} fF; A_c {h['A_c_m2'] * 1e12:.4g} µm²")
+    if args.rcx:
+        x = rcx.extract(args.mag, args.corner)
+        out["rcx"] = x
+        print(f"  OpenRCX: R' {x['R_per_m'] * mm:.4g} Ω/mm ({_pct(x['R_per_m'], r['R_per_m']):+.1f} %), "
+              f"C'g {x['C_ground_per_m'] * 1e15 * mm:.4g} fF/mm, C total {x['C_total_F'] * 1e15:.6g} fF "
+              f"({_pct(x['C_total_F'], r['C_total_F']):+.1f} %)")
+    if args.output:
+        write_spef(r, args.output, args.segments, args.net)
+        out["spef"] = args.output
+        print(f"  SPEF {args.output} ({args.segments} segments)")
+    write_json(args.json, out)
+
+
+def _neighbour_space(layout):
+    """Edge-to-edge gap between the `drv` wire and its nearest neighbour (m)."""
+    from ..extract import chain
+    first = chain(layout)[0][0]
+    nbs = [q for q in layout.rects if q.y1 <= first.y0 or q.y0 >= first.y1]
+    return min(max(first.y0 - q.y1, q.y0 - first.y1) for q in nbs if q.x1 - q.x0 > q.y1 - q.y0)

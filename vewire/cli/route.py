@@ -1,0 +1,33 @@
+"""`vewire route`: draw a straight or serpentine route on met1–met4 as a Magic .mag."""
+from . import common
+from .. import units
+from ..extract import route
+from ..fileio import write_json
+from ..wire import hand
+
+
+def add(sub):
+    p = sub.add_parser("route", help="draw a straight/serpentine route (with neighbours) as a Magic .mag")
+    p.add_argument("--layer", required=True, choices=sorted(route.LAYERS))
+    p.add_argument("--length", required=True, help="centreline length, e.g. 5m (5 mm) or 5mm")
+    p.add_argument("--width", help="wire width, e.g. 0.14u (default: the layer's minimum)")
+    p.add_argument("--space", help="spacing to the neighbours (default: the layer's minimum)")
+    p.add_argument("--serpentine", type=int, default=1, metavar="N", help="fold into N legs (default 1: straight)")
+    p.add_argument("--leg-space", help="gap between serpentine legs (default: --space)")
+    p.add_argument("--neighbours", type=int, default=0, choices=(0, 1, 2), help="parallel neighbour wires")
+    p.add_argument("-o", "--output", required=True, help="the .mag to write")
+    common(p)
+    p.set_defaults(func=run)
+
+
+def run(args):
+    ly = hand.layer(args.layer)
+    w = units.parse(args.width, "--width") if args.width else ly.width
+    s = units.parse(args.space, "--space") if args.space else ly.space
+    gap = units.parse(args.leg_space, "--leg-space") if args.leg_space else None
+    lay = route.route(args.layer, units.parse(args.length, "--length"), w, s, args.serpentine, args.neighbours, gap)
+    route.write_mag(lay, args.output)
+    print(f"{args.output}: {args.layer} w {w * 1e6:g} µm, {args.serpentine} leg(s), {args.neighbours} neighbour(s) "
+          f"at {s * 1e6:g} µm, {len(lay.rects)} rects")
+    write_json(args.json, {"mag": args.output, "layer": args.layer, "width_m": w, "space_m": s,
+                           "legs": args.serpentine, "neighbours": args.neighbours, "rects": len(lay.rects)})

@@ -1,0 +1,20 @@
+"""Planted faults in an extraction's SPEF, each of which `check` must catch by its value."""
+import dataclasses
+
+from .. import spef
+
+
+def drop_coupling(sp):
+    """A copy of a Spef whose nets lost their coupling capacitors (as a tool that grounds or
+    forgets them would write it); *D_NET totals are the remaining ground C."""
+    out = dataclasses.replace(sp, nets=[])
+    for n in sp.nets:
+        caps = [c for c in n.caps if c[1] is None]
+        out.nets.append(dataclasses.replace(n, caps=caps, total_cap=sum(v for _a, _b, v in caps)))
+    return out
+
+
+def ohms_under_kohm(sp):
+    """SPEF text whose resistances are written in Ω while the header declares `*R_UNIT 1 KOHM`."""
+    plain = dataclasses.replace(sp, units=dict(sp.units, R_UNIT="1 OHM"))
+    return spef.format(plain).replace("*R_UNIT 1 OHM", "*R_UNIT 1 KOHM")

@@ -1,0 +1,74 @@
+"""met1–met4 RC tables: Magic extraction over a grid of widths (1, 2, 4 × min) and spacings
+(1, 2 × min) with two neighbours, plus the isolated minimum-width line, beside the hand estimate
+and (at the default width) OpenRCX."""
+import hashlib
+import sys
+
+from .. import cache
+from ..wire import hand
+from . import extract, rcx
+from .route import route, write_mag
+
+LENGTH = 1e-3   # m; Magic's totals scale with length, so 1 mm gives the per-unit-length values
+
+
+def _mag(layer, w, s, neighbours):
+    name = f"rct_{layer}_{round(w * 1e9)}_{round(s * 1e9)}_{neighbours}"
+    lay = route(layer, LENGTH, w, s, 1, neighbours)
+    d = cache.root() / "rctable" / hashlib.sha256(name.encode()).hexdigest()[:12]
+    p = d / f"{name}.mag"
+    if not p.is_file():
+        write_mag(lay, p)
+    return p
+
+
+def rows(layers, corner="nom", with_rcx=True):
+    """One dict per (layer, width, space, neighbours): Magic, hand and OpenRCX values in SI."""
+    out = []
+    for layer in layers:
+        ly = hand.layer(layer, corner)
+        grid = [(ly.width, ly.space, 0)] + [(k * ly.width, m * ly.space, 2) for k in (1, 2, 4) for m in (1, 2)]
+        for w, s, nb in grid:
+            sys.stderr.write(f"rctable: {layer} w {w * 1e6:g} µm s {s * 1e6:g} µm, {nb} neighbours\n")
+            p = _mag(layer, w, s, nb)
+            r = extract(p, corner)
+            h = hand.estimate(ly, w, s)
+            cc = sum(r["C_coupling_per_m"].values()) / nb if nb else 0.0
+            row = {"layer": layer, "width_m": w, "space_m": s, "neighbours": nb, "R_per_m": r["R_per_m"],
+                   "C_ground_per_m": r["C_ground_per_m"], "C_coupling_per_m": cc,
+                   "C_total_per_m": r["C_total_F"] / r["length_m"], "hand_R_per_m": h["R_per_m"],
+                   "hand_C_total_per_m": h["C_ground_per_m"] + nb * h["C_coupling_per_m"], "A_c_m2": h["A_c_m2"]}
+            if with_rcx and w == ly.width and s == ly.space:
+                x = rcx.extract(p, corner)
+                row["rcx_R_per_m"] = x["R_per_m"]
+                row["rcx_C_total_per_m"] = x["C_total_F"] / x["length_m"]
+            out.append(row)
+    return out
+
+
+def _pct(a, b):
+    return f"{100 * (a / b - 1):+.1f}"
+
+
+def markdown(rs, corner):
+    """The table in the units a designer reads (Ω/mm, fF/mm, µm)."""
+    hd = ["layer", "w µm", "s µm", "nb", "R' Ω/mm", "C'g fF/mm", "C'c fF/mm (each)", "C' total fF/mm",
+          "hand R' Δ%", "hand C' Δ%", "A_c µm²", "RCX R' Δ%", "RCX C' Δ%"]
+    out = [f"Corner `{corner}`; Magic 8.3 (`ngspice()` style variant of the kit's tech file), 1 mm straight routes.",
+           "Hand estimate: R_□/w and Sakurai–Tamaru (1983) with geometry from the kit's techlef and Magic tech file.",
+           "", "| " + " | ".join(hd) + " |", "|" + "---|" * len(hd)]
+    for r in rs:
+        rc = r.get("rcx_R_per_m")
+        out.append("| " + " | ".join([
+            r["layer"], f"{r['width_m'] * 1e6:g}", f"{r['space_m'] * 1e6:g}" if r["neighbours"] else "–",
+            str(r["neighbours"]), f"{r['R_per_m'] * 1e-3:.4g}", f"{r['C_ground_per_m'] * 1e12:.4g}",
+            f"{r['C_coupling_per_m'] * 1e12:.4g}" if r["neighbours"] else "–", f"{r['C_total_per_m'] * 1e12:.4g}",
+            _pct(r["hand_R_per_m"], r["R_per_m"]), _pct(r["hand_C_total_per_m"], r["C_total_per_m"]),
+            f"{r['A_c_m2'] * 1e12:.3g}", _pct(rc, r["R_per_m"]) if rc else "",
+            _pct(r["rcx_C_total_per_m"], r["C_total_per_m"]) if rc else ""]) + " |")
+    return "\n".join(out) + "\n"
+
+
+def csv(rs):
+    keys = list(dict.fromkeys(k for r in rs for k in r))
+    return "\n".join([",".join(keys)] + [",".join(str(r.get(k, "")) for k in keys) for r in rs]) + "\n"
