@@ -80,7 +80,7 @@ def node_moments(nw, rs=0.0, order=4, name="<net>"):
         m[0, d] = 1.0
         return m
     try:
-        lu = splu(sps.csc_matrix(g))
+        lu = splu(sps.csc_matrix(g), permc_spec="MMD_AT_PLUS_A")   # G is symmetric
     except RuntimeError as e:
         raise VewireError(name, f"conductance matrix is singular ({e}): a node has no resistive path "
                                 "to the driver") from None

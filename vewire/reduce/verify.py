@@ -125,10 +125,16 @@ def _predict(net, rs, cl, slew, miller):
     return out, failed
 
 
-def verify(net, rs_list=(100.0,), cl_list=(10e-15,), slew=100e-12, miller=1.0, ladder=LADDER, jobs=None):
-    """Run the check for one net; every model's delay/slew error against the ngspice reference."""
-    d, tags, note = build(net, list(rs_list), list(cl_list), slew, miller, ladder)
-    run = runner.run_one(d, jobs=jobs)
+def verify(nets, rs_list=(100.0,), cl_list=(10e-15,), slew=100e-12, miller=1.0, ladder=LADDER, jobs=None):
+    """Run the check on nets (one deck each, in parallel); a Result per net with every model's delay
+    and slew error against the ngspice reference."""
+    rs_list, cl_list = list(rs_list), list(cl_list)
+    built = [build(n, rs_list, cl_list, slew, miller, ladder) for n in nets]
+    runs = runner.run([b[0] for b in built], jobs=jobs, label="reduce --verify")
+    return [_compare(n, run, tags, note, cl_list, slew, miller) for n, run, (_d, tags, note) in zip(nets, runs, built)]
+
+
+def _compare(net, run, tags, note, cl_list, slew, miller):
     res = Result(net.name, note)
     drv = net.driver()
     for row in run.rows:

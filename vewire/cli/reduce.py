@@ -1,0 +1,112 @@
+"""`vewire reduce`: Elmore, AWE-2 and the O'Brien–Savarino π of every net in a SPEF; reduced SPEF; --verify."""
+import sys
+from pathlib import Path
+
+from . import common
+from .. import spef, units
+from ..errors import VewireError
+from ..fileio import write_json
+from ..reduce import LN2, awe, elmore, moments, reduce_net, report, verify
+
+
+def _list(text, what):
+    return [units.parse(v, what) for v in text.split(",") if v.strip()]
+
+
+def add(sub):
+    p = sub.add_parser("reduce", help="reduce SPEF nets to Elmore / AWE-2 / π models (*R_NET), check with ngspice")
+    p.add_argument("spef", help="SPEF file with *D_NET nets")
+    p.add_argument("--net", help="only this net (default: all)")
+    p.add_argument("--elmore", action="store_true", help="print Elmore and ln2·Elmore per load")
+    p.add_argument("--awe", type=int, metavar="ORDER", help="print AWE poles/residues, delay, slew (order 2)")
+    p.add_argument("--pi", action="store_true", help="print the O'Brien–Savarino π at the driver pin")
+    p.add_argument("--miller", type=float, default=1.0, help="coupling C counted as K × C to ground (default 1)")
+    p.add_argument("--rs", default="100", help="source resistance(s) for delays and --verify, comma list (Ω)")
+    p.add_argument("--cl", default="10f", help="load pin capacitance(s), comma list (F)")
+    p.add_argument("--slew", default="100p", help="input ramp time 0→100 %% (s)")
+    p.add_argument("--cell", default="", help="*CELL written for the driver in the reduced SPEF")
+    p.add_argument("-o", "--output", help="write the reduced SPEF (*R_NET per net)")
+    p.add_argument("--verify", action="store_true", help="check every model against ngspice (exit 1 if it fails)")
+    p.add_argument("--plots", metavar="DIR", help="with --verify: error-vs-C_L PNG per net")
+    common(p, jobs=True)
+    p.set_defaults(func=run)
+
+
+def run(args):
+    if args.awe not in (None, 2):
+        raise VewireError("<command line>", f"--awe {args.awe}: only order 2 is implemented")
+    rs_list, cl_list = _list(args.rs, "--rs"), _list(args.cl, "--cl")
+    slew = units.parse(args.slew, "--slew")
+    sp = spef.read(args.spef)
+    try:
+        nets = [sp.net(args.net)] if args.net else sp.nets
+    except KeyError:
+        raise VewireError(args.spef, f"no net '{args.net}'") from None
+    if not nets:
+        raise VewireError(args.spef, "no *D_NET to reduce")
+    out = {"spef": args.spef, "miller": args.miller, "slew_s": slew, "nets": []}
+    rnets = []
+    for net in nets:
+        rn, _mo, aw = reduce_net(net, args.miller, args.cell)
+        rnets.append(rn)
+        print(f"net {net.name}: driver {rn.driver}, total C {rn.total_cap:.6g} F, R {net.total_res():.6g} Ω")
+        d = {"net": net.name, "driver": rn.driver, "total_cap_F": rn.total_cap,
+             "pi": {"c_near_F": rn.c2, "r_ohm": rn.r1, "c_far_F": rn.c1}, "loads": []}
+        if args.pi:
+            print(f"  pi (O'Brien-Savarino): C_near {rn.c2:.6g} F  R {rn.r1:.6g} Ω  C_far {rn.c1:.6g} F")
+        for rs in rs_list:
+            for cl in cl_list:
+                mo = moments(net, args.miller, 4, rs=rs, cl=cl)
+                for pin in mo.loads:
+                    m = mo.at(pin)
+                    row = {"pin": pin, "rs_ohm": rs, "cl_F": cl, "elmore_s": float(elmore(m)),
+                           "ln2_elmore_s": float(LN2 * elmore(m))}
+                    if args.elmore:
+                        print(f"  {pin} R_S {rs:g} C_L {cl:g}: Elmore {row['elmore_s']:.6g} s, "
+                              f"ln2·Elmore (50 % estimate) {row['ln2_elmore_s']:.6g} s")
+                    if args.awe:
+                        row["awe2"] = _awe_row(m, slew, pin)
+                        a = row["awe2"]
+                        print(f"  {pin} R_S {rs:g} C_L {cl:g}: AWE-2 " + (
+                            f"poles {a['poles']} 1/s, 50 % delay {a['delay_s']:.6g} s, 10–90 % slew "
+                            f"{a['slew_10_90_s']:.6g} s (ramp {slew:g} s)" if a["ok"] else f"FAILED: {a['why']}"))
+                    d["loads"].append(row)
+        for j, ld in enumerate(rn.loads):
+            if not aw.ok[j]:
+                print(f"  {ld.pin}: AWE-2 of the bare net failed ({aw.why[j]}); *RC only in the reduced SPEF")
+        out["nets"].append(d)
+    if args.output:
+        red = spef.Spef(design=sp.design, header=dict(sp.header), units=dict(sp.units), name_map=dict(sp.name_map),
+                        ports=list(sp.ports), rnets=rnets)
+        spef.write(red, args.output)
+        print(f"wrote {args.output}")
+        out["reduced_spef"] = args.output
+    code = 0
+    if args.verify:
+        results = verify.verify(nets, rs_list, cl_list, slew, args.miller, jobs=args.jobs)
+        for r in results:
+            print(report.table(r))
+            if args.plots:
+                path = Path(args.plots) / f"reduce_verify_{r.net}.png"
+                report.plot_errors(r, path)
+                print(f"wrote {path}")
+        out["verify"] = [{"net": r.net, "reference": r.reference, "ok": r.ok, "failures": r.failures,
+                          "rows": r.rows} for r in results]
+        bad = [f for r in results for f in r.failures]
+        print("verify: PASS" if not bad else f"verify: FAIL ({len(bad)} over tolerance)")
+        for f in bad:
+            sys.stderr.write(f"vewire: verify: {f}\n")
+        code = 1 if bad else 0
+    write_json(args.json, out)
+    return code
+
+
+def _awe_row(m, slew, pin):
+    a = awe.awe2(m)
+    if not a.ok[0]:
+        return {"ok": False, "why": a.why[0]}
+    p, k = a.poles[0].real, a.residues[0].real
+    return {"ok": True, "poles": p.tolist(), "residues": k.tolist(),
+            "delay_s": awe.delay50(p, k, slew, pin), "slew_10_90_s": awe.slew(p, k, 0.1, 0.9, slew, pin),
+            "slew_20_80_s": awe.slew(p, k, 0.2, 0.8, slew, pin),
+            "step_delay_s": awe.delay50(p, k, 0.0, pin)}
