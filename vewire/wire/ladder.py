@@ -73,3 +73,48 @@ def step_response(line, zs, zl, n, t, at):
     modal = a0[:, None] * e + b[:, None] * rise
     rows = [nodes.index(x) for x in at]
     return phi[rows] @ modal
+
+
+def deck(line, zs, zl, n, rise, stop, zs_at):
+    """The `line_ladder.sp` deck: n sections, ramp 0 → 1 V in `rise` (s), transient to `stop` (s),
+    waveforms of the nodes at positions zs_at written to out.raw."""
+    from ..spice.deck import Deck, render
+    probes = " ".join(f"v({node(n, z)})" for z in zs_at)
+    text = render("line_ladder.sp", segments=n, zs=zs.spec, zl=zl.spec, rtotal=num(line.R), ctotal=num(line.C),
+                  rise=num(rise), ladder=spice(elements(line, zs, zl, n)), step=num(stop / 4000), stop=num(stop),
+                  probes=probes)
+    return Deck(f"line_ladder_{n}", text)
+
+
+def node(n, z):
+    """Ladder node at position z (z·n must be an integer)."""
+    k = z * n
+    if abs(k - round(k)) > 1e-9:
+        raise ValueError(f"z = {z} is not a node of a {n}-section ladder")
+    return f"n{int(round(k))}"
+
+
+def verify(line, zs, zl, zs_at, n=400, rise=None, stop=None, jobs=None):
+    """Run the ladder deck in ngspice (one deck through vewire.spice.runner) and compare each node's
+    waveform with the distributed model's response to the same ramp (line.response, Talbot).
+
+    Returns {"segments", "rise", "stop", "deck", "per_z": [{"z", "max_abs_diff" (V), "rel_diff"}],
+    "worst_rel_diff"}; rel_diff = max_t |v_ngspice − v_model| / max_t |v_model| at that z.
+    Defaults: stop = the far-end settling time to 1e−6, rise = stop/1000.
+    """
+    from . import line as L
+    from ..spice import runner
+    stop = stop or L.settle_time(line, zs, zl)
+    rise = rise or stop / 1000
+    d = deck(line, zs, zl, n, rise, stop, zs_at)
+    run = runner.run([d], jobs=jobs, label="line --verify")[0]
+    w = run.raw()
+    t = w["time"]
+    per = []
+    for z in zs_at:
+        v = w[f"v({node(n, z)})"]
+        model = L.response(t, line, zs, zl, L.ramp(rise), z)
+        diff = float(np.abs(v - model).max())
+        per.append({"z": z, "max_abs_diff": diff, "rel_diff": diff / float(np.abs(model).max())})
+    return {"segments": n, "rise": rise, "stop": stop, "deck": str(run.deck), "per_z": per,
+            "worst_rel_diff": max(p["rel_diff"] for p in per)}

@@ -116,8 +116,8 @@ class Termination:
 
     @property
     def spec(self):
-        return {"res": f"res:{self.r:.6g}", "cap": f"cap:{self.c:.6g}", "rc": f"rc:{self.r:.6g},{self.c:.6g}",
-                "rpc": f"rpc:{self.r:.6g},{self.c:.6g}"}[self.kind]
+        r, c = units.eng(self.r), units.eng(self.c)
+        return {"res": f"res:{r}", "cap": f"cap:{c}", "rc": f"rc:{r},{c}", "rpc": f"rpc:{r},{c}"}[self.kind]
 
     def z(self, s):
         """Impedance Z(s) (Ω) over a complex array s."""
@@ -187,8 +187,13 @@ def time_scale(line, zs, zl):
 
 
 def dc_gain(line, zs, zl, z=1.0):
-    """lim_{s→0} H (real): H at s = 1e−9 / time_scale, relative error of order 1e−9."""
-    return float(np.real(transfer(1e-9 / time_scale(line, zs, zl), line, zs, zl, z)))
+    """H(0) at position z, closed form: res/rpc terminations conduct at DC, cap/rc ones are open.
+    Conducting source R_S: open load → 1, load R_L → (R_L + (1−z)R)/(R_S + R + R_L).
+    Open source C_S: open load C_L → C_S/(C_S + C + C_L) (capacitive divider), conducting load → 0."""
+    src, ld = zs.kind in ("res", "rpc"), zl.kind in ("res", "rpc")
+    if src:
+        return 1.0 if not ld else (zl.r + (1 - z) * line.R) / (zs.r + line.R + zl.r)
+    return 0.0 if ld else zs.c / (zs.c + line.C + zl.c)
 
 
 def bandwidth(line, zs, zl, z=1.0):

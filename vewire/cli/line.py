@@ -1,0 +1,166 @@
+"""`vewire line`: the terminated distributed-RC line (eq. 6): bandwidth, H(f), step responses along
+the line, eye height against data rate, optional ngspice check (`--verify`)."""
+import sys
+
+import numpy as np
+
+from . import common
+from .. import spef, units
+from ..errors import VewireError
+from ..fileio import write_json
+from ..wire import eye, ladder
+from ..wire import line as L
+
+
+def line_args(p):
+    """The line options shared by `line` and `ideal`."""
+    g = p.add_argument_group("line (either --spef or --rp/--cp/--length)")
+    g.add_argument("--spef", help="SPEF file; R = driver-to-load path resistance, C = ground + miller × coupling")
+    g.add_argument("--net", help="net name in the SPEF (default: the only net)")
+    g.add_argument("--load", help="load pin of the net (default: the only load)")
+    g.add_argument("--miller", type=float, default=1.0, help="factor on coupling C counted to ground (default 1)")
+    g.add_argument("--rp", help="R' per length, e.g. 200/mm")
+    g.add_argument("--cp", help="C' per length, e.g. 0.28p/mm")
+    g.add_argument("--length", help="length, e.g. 10m; with --spef only used to quote R' and C' (default 1 m)")
+
+
+def line_of(args):
+    """(Line, info dict) from the parsed options."""
+    if args.spef:
+        sp = spef.read(args.spef)
+        try:
+            net = sp.net(args.net)
+        except KeyError as e:
+            raise VewireError(args.spef, f"net: {e.args[0]}") from None
+        length = units.parse(args.length, "--length") if args.length else 1.0
+        return L.line_from_spef(net, args.miller, length, args.load, args.spef)
+    if not (args.rp and args.cp and args.length):
+        raise VewireError("<command line>", "give --spef, or all of --rp, --cp and --length")
+    ln = L.Line(units.parse(args.rp, "--rp"), units.parse(args.cp, "--cp"), units.parse(args.length, "--length"))
+    return ln, {"source": "command line"}
+
+
+def add(sub):
+    p = sub.add_parser("line", help="terminated distributed-RC line: H, bandwidth, step responses, eye")
+    line_args(p)
+    p.add_argument("--zs", required=True, help="source impedance: res:R, cap:C, rc:R,C (series), rpc:R,C (parallel)")
+    p.add_argument("--zl", required=True, help="load impedance, same forms")
+    p.add_argument("--z", default="0,0.25,0.5,0.75,1", help="positions z/l for step responses")
+    p.add_argument("--fmin", default="1k", help="frequency grid start (Hz)")
+    p.add_argument("--fmax", default="1T", help="frequency grid end (Hz)")
+    p.add_argument("--ppd", type=int, default=10, help="grid points per decade")
+    p.add_argument("--rate-min", default="50meg", help="lowest data rate (bit/s)")
+    p.add_argument("--rate-max", default="10g", help="highest data rate (bit/s)")
+    p.add_argument("--rate-points", type=int, default=41, help="log-spaced rates")
+    p.add_argument("--prbs", type=int, choices=(7, 15), default=7)
+    p.add_argument("--min-eye", default="10m", help="eye height for the achievable rate: volts for a 1 V step "
+                   "(10m) or relative (1%%)")
+    p.add_argument("--verify", action="store_true", help="compare with a fine ladder in ngspice (one deck)")
+    p.add_argument("--segments", type=int, default=400, help="ladder sections for --verify")
+    p.add_argument("--plots", metavar="DIR", help="write line_H.png, line_step.png, line_eye.png")
+    common(p, jobs=True)
+    p.set_defaults(func=run)
+
+
+def min_eye(text):
+    """`10m` (V for a 1 V step) or `1%` → height in V for a 1 V step."""
+    text = str(text).strip()
+    if text.endswith("%"):
+        return units.parse(text[:-1], "--min-eye") / 100
+    return units.parse(text, "--min-eye")
+
+
+def evaluate(ln, zs, zl, zpos, f, rates, prbs_order, height):
+    """All numbers of `vewire line` as a dict (SI)."""
+    h = L.transfer(2j * np.pi * f, ln, zs, zl)
+    stop = max(L.settle_time(ln, zs, zl, z) for z in zpos)
+    t = np.linspace(0, stop, 8193)
+    steps = []
+    for z in zpos:
+        v = L.response(t, ln, zs, zl, L.step(), z)
+        final = L.dc_gain(ln, zs, zl, z)
+        steps.append({"z": z, "final": final, **L.measure(t, v, final, f"step at z={z:g}"), "_v": v})
+    y = steps[zpos.index(1.0)]["_v"] if 1.0 in zpos else L.response(t, ln, zs, zl, L.step(), 1.0)
+    worst, prbs_h = eye.sweep(t, y, rates, prbs_order)
+    return {"dc_gain": L.dc_gain(ln, zs, zl), "f3db": L.bandwidth(ln, zs, zl),
+            "frequency": f, "H": h, "H_mag_db": 20 * np.log10(np.abs(h)), "H_phase_deg": np.degrees(np.unwrap(np.angle(h))),
+            "time": t, "step": steps,
+            "eye": {"rate": rates, "worst_case": worst, "prbs": prbs_h, "prbs_order": prbs_order, "min_eye": height,
+                    "max_rate_worst_case": eye.max_rate(t, y, rates, height),
+                    "max_rate_prbs": eye.max_rate(t, y, rates, height,
+                                                  lambda t_, y_, r: eye.prbs_eye(t_, y_, r, prbs_order))}}
+
+
+def run(args):
+    ln, info = line_of(args)
+    zs, zl = L.termination(args.zs, "--zs"), L.termination(args.zl, "--zl")
+    zpos = [float(z) for z in units.parse_list(args.z, "--z")]
+    if any(not 0 <= z <= 1 for z in zpos):
+        raise VewireError("<command line>", f"--z {args.z}: positions must lie in [0, 1]")
+    f0, f1 = units.parse(args.fmin, "--fmin"), units.parse(args.fmax, "--fmax")
+    f = np.geomspace(f0, f1, max(2, int(round(np.log10(f1 / f0) * args.ppd)) + 1))
+    rates = np.geomspace(units.parse(args.rate_min, "--rate-min"), units.parse(args.rate_max, "--rate-max"),
+                         args.rate_points)
+    sys.stderr.write("vewire: line: evaluating H, step responses, eyes\n")
+    r = evaluate(ln, zs, zl, zpos, f, rates, args.prbs, min_eye(args.min_eye))
+    if args.verify:
+        r["verify"] = ladder.verify(ln, zs, zl, zpos, args.segments, jobs=args.jobs)
+    report(ln, info, zs, zl, r)
+    out = {"line": {"rp": ln.rp, "cp": ln.cp, "length": ln.length, "R_total": ln.R, "C_total": ln.C, **info},
+           "zs": zs.spec, "zl": zl.spec, **{k: v for k, v in r.items() if k != "time"}}
+    out["step"] = [{k: v for k, v in s.items() if k != "_v"} for s in r["step"]]
+    write_json(args.json, out)
+    if args.plots:
+        plots(args.plots, r, zs, zl)
+
+
+def report(ln, info, zs, zl, r):
+    e = units.eng
+    print(f"line: R'l = {e(ln.R, 'Ω')}, C'l = {e(ln.C, 'F')}, l = {e(ln.length, 'm')}"
+          + (f"; {info['coupling']}" if "coupling" in info else ""))
+    print(f"Z_S = {zs.spec}, Z_L = {zl.spec}: H(0) = {r['dc_gain']:.6g}, −3 dB bandwidth {e(r['f3db'], 'Hz')}")
+    print(f"{'z':>5} {'final':>10} {'t50':>10} {'t10_90':>10} {'t20_80':>10}")
+    for s in r["step"]:
+        print(f"{s['z']:5.2f} {s['final']:10.5g} {e(s['t50'], 's'):>10} {e(s['t10_90'], 's'):>10} {e(s['t20_80'], 's'):>10}")
+    ey = r["eye"]
+
+    def rate(x):
+        return "closed at the lowest rate" if x is None else e(x, "b/s")
+
+    print(f"eye ≥ {e(ey['min_eye'], 'V')} (1 V step): worst case up to {rate(ey['max_rate_worst_case'])}, "
+          f"PRBS-{ey['prbs_order']} up to {rate(ey['max_rate_prbs'])}")
+    if "verify" in r:
+        v = r["verify"]
+        print(f"--verify: ngspice {v['segments']}-section ladder vs model, worst difference "
+              f"{100 * v['worst_rel_diff']:.3f} % of the peak ({v['deck']})")
+
+
+def plots(folder, r, zs, zl):
+    from ..plot import figure, save
+    fig, (a, b) = figure(2, 1, sharex=True, figsize=(6, 5))
+    a.semilogx(r["frequency"], r["H_mag_db"])
+    a.axvline(r["f3db"], ls=":", c="k")
+    a.set_ylabel("|H| (dB)")
+    a.set_ylim(max(r["H_mag_db"].min(), r["H_mag_db"].max() - 80), r["H_mag_db"].max() + 3)
+    b.semilogx(r["frequency"], r["H_phase_deg"])
+    b.set_ylabel("phase (°)")
+    b.set_xlabel("f (Hz)")
+    a.set_title(f"Z_S {zs.spec}, Z_L {zl.spec}")
+    save(fig, f"{folder}/line_H.png")
+    fig, a = figure(figsize=(6, 4))
+    for s in r["step"]:
+        a.plot(r["time"] * 1e9, s["_v"], label=f"z = {s['z']:g}")
+    a.set_xlabel("t (ns)")
+    a.set_ylabel("V (1 V step)")
+    a.legend()
+    save(fig, f"{folder}/line_step.png")
+    fig, a = figure(figsize=(6, 4))
+    ey = r["eye"]
+    for key, lab in (("worst_case", "worst case"), ("prbs", f"PRBS-{ey['prbs_order']}")):
+        h = np.asarray(ey[key])
+        a.loglog(ey["rate"][h > 0], h[h > 0], label=lab)
+    a.axhline(ey["min_eye"], ls=":", c="k")
+    a.set_xlabel("data rate (b/s)")
+    a.set_ylabel("eye height (V, 1 V step)")
+    a.legend()
+    save(fig, f"{folder}/line_eye.png")
