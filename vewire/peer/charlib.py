@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import compare, config, resources
+from . import compare, config, point, resources
 from .. import plot
 from ..errors import VewireError
 from ..fileio import write_text
@@ -89,6 +89,20 @@ def run_vewire(cells, corner, work):
     return r
 
 
+def _agreement(entry, arc, key, row, cl, corner, header):
+    """(|vewire − CharLib| %, where measured): over the arc from vewire char when it ran, else from
+    vewire's own ngspice run (point.py) at the point where CharLib is farthest from the kit."""
+    if row.tools is not None:
+        return abs(row.tools.worst_pct), "worst over the arc's tables"
+    if abs(row.charlib.worst_pct) <= compare.LIMIT:
+        return None, ""
+    slew, load, tn = row.charlib.at
+    mine = point.values(entry, arc, tn, [(slew, load)], corner, header)[0]
+    theirs = compare.on_grid(cl.arcs[key][tn], [slew], [load], entry.name)[0, 0]
+    return (abs(mine - theirs) / theirs * 100,
+            f"vewire's own run at that point: {mine / 1e-12:.1f} ps vs CharLib {theirs / 1e-12:.1f} ps")
+
+
 @dataclass
 class Row:
     cell: str
@@ -100,7 +114,7 @@ class Row:
     note: str = ""
 
 
-def rows(cells, corner, charlib, vew):
+def rows(cells, corner, charlib, vew, header):
     """Per cell and arc: the three comparisons on CharLib's grid (vewire's full grid if CharLib failed)."""
     out = []
     for name in cells:
@@ -108,7 +122,7 @@ def rows(cells, corner, charlib, vew):
         kit = compare.kit_tables(e.cell)
         cl = charlib[name].tables.get(name.lower())
         vw = vew.tables.get(name.lower())
-        for a in e.cell.arcs:
+        for a in e.arcs:
             key = (a.related_pin, a.pin)
             r = Row(e.name.split("__", 1)[1], f"{a.related_pin}→{a.pin}", a.timing_sense)
             ref = cl.arcs[key]["cell_rise"] if cl else (vw.arcs[key]["cell_rise"] if vw else None)
@@ -126,9 +140,9 @@ def rows(cells, corner, charlib, vew):
                 r.tools = compare.stats(compare.arc_pairs(vw.arcs[key], cl.arcs[key], slews, loads, where))
             notes = [f"CharLib failed: {charlib[name].error}"] if not cl else []
             if r.charlib:
-                notes.append(compare.explain(r.charlib, r.tools))
+                notes.append(compare.explain(r.charlib, *_agreement(e, a, key, r, cl, corner, header)))
             elif r.vewire:
-                notes.append(compare.explain(r.vewire, None))
+                notes.append(compare.explain(r.vewire))
             r.note = "; ".join(n for n in notes if n)
             out.append(r)
     return out
@@ -239,7 +253,7 @@ def main(cells, corner, out_md, points=None, work=Path("out/peer_charlib")):
     work = Path(work).resolve()
     charlib = run_charlib(cells, corner, work, points, header)
     vew = run_vewire(cells, corner, work)
-    rws = rows(cells, corner, charlib, vew)
+    rws = rows(cells, corner, charlib, vew, header)
     caps = []
     for name in cells:
         e = catalogue.entry(name, corner)

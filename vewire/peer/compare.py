@@ -128,10 +128,11 @@ SMALL_PS = 5.0     # ps: a larger % at a smaller absolute difference is a near-z
 LIMIT = 5.0        # %: differences above this get an explanation
 
 
-def explain(vs_kit, tools):
-    """A reason for a CharLib-vs-kit difference above LIMIT, read from the measured stats.
+def explain(vs_kit, agree=None, how=""):
+    """A reason for a tool-vs-kit difference above LIMIT, read from the measured stats.
 
-    vs_kit: Stats of CharLib (or vewire) vs the kit; tools: Stats of vewire vs CharLib (or None).
+    vs_kit: Stats of CharLib (or vewire) vs the kit; agree: |vewire − CharLib| in % on the same
+    netlist and models (`how` says where it was measured), or None.
     """
     if abs(vs_kit.worst_pct) <= LIMIT:
         return ""
@@ -139,11 +140,9 @@ def explain(vs_kit, tools):
     where = f"worst {vs_kit.worst_pct:+.0f} % at {tn}, slew {slew / 1e-12:.0f} ps, load {load / 1e-15:.3g} fF"
     if abs(vs_kit.worst_ps) < SMALL_PS:
         return f"{where}: only {vs_kit.worst_ps:+.1f} ps at most, a near-zero value"
-    if tools is not None and abs(tools.worst_pct) <= LIMIT:
-        return (f"{where}; vewire and CharLib agree within {abs(tools.worst_pct):.1f} % on the same netlist "
-                f"and models, so the gap is the netlist/model set behind the kit's tables, not the measurement")
-    if tools is not None:
-        tslew, tload, ttn = tools.at
-        return (f"{where}; vewire vs CharLib also differ ({tools.worst_pct:+.0f} % at {ttn}, slew "
-                f"{tslew / 1e-12:.0f} ps, load {tload / 1e-15:.3g} fF): measurement definitions differ")
-    return where
+    if agree is None:
+        return where
+    if agree <= LIMIT:
+        return (f"{where}; vewire and CharLib agree within {agree:.2g} % ({how}) on the same plain netlist "
+                f"and models, so the gap is the netlist/model set behind the kit's tables, not the tool")
+    return f"{where}; vewire and CharLib differ by {agree:.2g} % ({how}): measurement definitions differ"
