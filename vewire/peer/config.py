@@ -103,8 +103,8 @@ def build(cells, corner, workdir, points=None):
         cfg_cells[e.name] = {
             "netlist": str(net), "area": e.cell.area, "inputs": ins, "outputs": outs,
             "functions": [f"{o}={charlib_function(e.cell.pins[o].function, ins)}" for o in outs],
-            "slews": [float(f"{x:.6g}") for x in ramp_from_slew(slews, header) / tu],
-            "loads": [float(f"{x:.6g}") for x in loads / cu]}
+            "slews": [float(f"{x:.10g}") for x in ramp_from_slew(slews, header) / tu],
+            "loads": [float(f"{x:.10g}") for x in loads / cu]}
         used[e.name] = {"slews": slews, "loads": loads}
     settings = {
         "lib_name": f"charlib_{corner}", "simulator": "ngspice-shared",

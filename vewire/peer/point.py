@@ -23,8 +23,9 @@ def in_edge_for(arc, table):
     return out if arc.derived_sense == "positive_unate" else ("fall" if out == "rise" else "rise")
 
 
-def deck(entry, arc, in_edge, slew, load, corner, header):
-    """The Deck of one point of an arc (catalogue ArcInfo): slew s (Liberty), load F."""
+def deck(entry, arc, in_edge, slew, load, corner, header, netlist=None, subckt=None):
+    """The Deck of one point of an arc (catalogue ArcInfo): slew s (Liberty), load F; `netlist` and
+    `subckt` replace the kit's spice file and the cell's subckt (e.g. CharLib's wrapper)."""
     vdd = header.nom_voltage * header.voltage_unit
     oe = out_edge(arc, in_edge)
     lo, hi = header.slew_fractions(oe)
@@ -34,12 +35,12 @@ def deck(entry, arc, in_edge, slew, load, corner, header):
     n = sdeck.num
     text = sdeck.render(
         "peer_point.sp", cell=entry.name, related_pin=arc.related_pin, pin=arc.pin, in_edge=in_edge,
-        out_edge=oe, ramp=n(ramp), load=n(load), prologue=sdeck.prologue(corner, header),
+        out_edge=oe, ramp=n(ramp), load=n(load), prologue=sdeck.prologue(corner, header, netlists=[netlist] if netlist else None),
         supplies=sdeck.supplies(header, sdeck.pg_nodes(entry)),
         v_from=n(0 if in_edge == "rise" else vdd), v_to=n(vdd if in_edge == "rise" else 0),
         t0=n(T0), t1=n(T0 + ramp), step=n(STEP), stop=n(T0 + ramp + SETTLE),
         side="\n".join(f"Vside_{p} side_{p} 0 {n(v * vdd)}" for p, v in arc.side.items()),
-        dut=sdeck.instance(entry, "dut", pins),
+        dut=sdeck.instance(entry, "dut", pins, subckt),
         v_in=n(header.delay_fraction("input", in_edge) * vdd), v_out=n(header.delay_fraction("output", oe) * vdd),
         v_first=n(first * vdd), v_second=n(second * vdd))
     short = entry.name.split("__", 1)[1]
