@@ -16,7 +16,7 @@ from .elmore import LN2, elmore
 from .mna import moments
 from .pi_obrien_savarino import pi_model
 
-LADDER = 200           # sections of the reference ladder (200 and 1000 agree to 0.05 %: docs/reduce.md)
+LADDER = 200           # sections of the reference ladder (against 1000: within 0.02 %, docs/reduce.md)
 STEPS = 20000          # time steps per run (maximum step = stop time / STEPS)
 QUANTITIES = ("d", "s19", "s28")      # 50 % delay, 10–90 % and 20–80 % slew
 # Checked models and their relative bounds: AWE-2 at the loads (the issue's 2 %), and the network as
@@ -108,10 +108,11 @@ def build(net, rs_list, cl_list, slew=100e-12, miller=1.0, ladder=LADDER):
 
 
 def _predict(net, rs, cl, slew, miller):
-    """{(model, pin): {quantity: s}} for Elmore, ln2·Elmore and AWE-2 (ramp input), plus AWE-2 failures."""
+    """{(model, pin): {quantity: s}} at the loads for Elmore, ln2·Elmore and AWE-2 (ramp input), and the
+    loads whose AWE-2 model failed its check."""
     mo = moments(net, miller, 4, rs=rs, cl=cl)
     out, failed = {}, []
-    for pin in mo.loads + [mo.driver]:
+    for pin in mo.loads:
         m = mo.at(pin)
         out[("elmore", pin)] = {"d": elmore(m)}
         out[("ln2_elmore", pin)] = {"d": LN2 * elmore(m)}
@@ -120,7 +121,7 @@ def _predict(net, rs, cl, slew, miller):
             p, k = a.poles[0], a.residues[0]
             out[("awe2", pin)] = {"d": awe.delay50(p, k, slew, pin), "s19": awe.slew(p, k, 0.1, 0.9, slew, pin),
                                   "s28": awe.slew(p, k, 0.2, 0.8, slew, pin)}
-        elif pin != mo.driver:
+        else:
             failed.append(f"{pin}: AWE-2 model failed ({a.why[0]})")
     return out, failed
 
