@@ -1,0 +1,16 @@
+#!/bin/sh
+# Regenerate the small route layouts under tests/cases with `vewire route` (run from the repo root).
+set -e
+V=${VEWIRE:-.venv/bin/vewire}
+$V route --layer met2 --length 5mm --neighbours 2 -o tests/cases/route_met2_5mm.mag
+$V route --layer met2 --length 5mm -o tests/cases/route_met2_5mm_bare.mag
+$V route --layer met2 --length 5mm --serpentine 4 --leg-space 10u -o tests/cases/route_met2_5mm_serp4.mag
+$V route --layer met2 --length 5mm --serpentine 4 -o tests/cases/route_met2_5mm_serp4_tight.mag
+$V route --layer met1 --length 1mm -o tests/cases/route_met1_1mm_bare.mag
+$V route --layer met2 --length 1mm -o tests/cases/route_met2_1mm_bare.mag
+$V route --layer met3 --length 1mm -o tests/cases/route_met3_1mm_bare.mag
+$V route --layer met4 --length 1mm -o tests/cases/route_met4_1mm_bare.mag
+$V route --layer met1 --length 1mm --neighbours 2 -o tests/cases/route_met1_1mm.mag
+$V route --layer met2 --length 1mm --neighbours 2 -o tests/cases/route_met2_1mm.mag
+$V route --layer met3 --length 1mm --neighbours 2 -o tests/cases/route_met3_1mm.mag
+$V route --layer met4 --length 1mm --neighbours 2 -o tests/cases/route_met4_1mm.mag
