@@ -56,8 +56,10 @@ Uniform line R' = 200 Ω/mm, C' = 0.2 pF/mm (tests/test_reduce*.py):
   the one π's exact delay (matrix exponential) within 0.2 points.
 * OpenSTA 3.1.0 reads the reduced SPEF with no warning; `report_dcalc` shows `Pi model C2=0.333354
   Rpi=0.960018 C1=1.666646` (pF, kΩ) for the 10 mm line, our values to its 6 printed digits. It uses the π
-  for the rising arc of the driver; the falling arc in the same report showed only the pin load (observed,
-  not investigated).
+  for the rising arc of the driver only: the falling arc in the same report sees the pin load alone. This
+  is OpenSTA's SPEF reader (`SpefReader::rspfDrvrBegin`: "Only one parasitic, save it under rise
+  transition"); a script that needs both edges must also give the fall π (`set_pi_model -fall`, with the
+  same values) — the `drive` study should do that.
 * Benchmark (`make bench`, bench/reduce.py): a 10⁵-segment line reduces in 0.14 s, a 317×317 resistor
   mesh (10⁵ nodes) in 0.55 s (budget 1 s).
 
