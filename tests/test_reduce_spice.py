@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 from vewire import spef
 from vewire.cli import main
 from vewire.kit import liberty
-from vewire.reduce import reduce_net
+from vewire.reduce import moments, pi_model, reduce_net
 from vewire.reduce.faults import one_segment_pi
 from vewire.reduce.verify import verify
 from vewire.sta import tools
@@ -114,3 +114,22 @@ def test_full_grid_against_ngspice():
     worst = max(abs(r["error"]) for res in results for r in res.rows if r["model"] == "awe2")
     assert all(res.ok for res in results), [res.failures for res in results]
     assert worst < 0.02
+
+
+def test_pi_matches_openstas_own_reduction_of_the_detailed_net(tmp_path, tt_lib):
+    """Independent reference: OpenSTA reduces the *D_NET itself (its O'Brien–Savarino code) with the
+    receiver's pin capacitance; ours with C_L = the Liberty rise/fall_capacitance of rcv/A must agree."""
+    sp = line(10e-3, 200)
+    spef.write(sp, tmp_path / "line.spef")
+    (tmp_path / "top.v").write_text(tools.render("reduce_line.v", top="top", net="line",
+                                                 driver_cell=LIB_CELL.format(4), load_cell=LIB_CELL.format(1)))
+    log = tools.sta(tools.render("reduce_dcalc.tcl", liberty=tt_lib, verilog=tmp_path / "top.v", top="top",
+                                 slew_ns=0.1, spef=tmp_path / "line.spef", net="line"), tmp_path)
+    shown = re.findall(r"Pi model C2=([\d.]+) Rpi=([\d.]+) C1=([\d.]+)", log)
+    assert len(shown) == 2                     # rise arc, then fall arc
+    hdr = liberty.read_header(tt_lib)
+    pin = liberty.read_cell(tt_lib, LIB_CELL.format(1)).pins["A"]
+    for (c2, r1, c1), cpin in zip(shown, (pin.rise_capacitance, pin.fall_capacitance)):
+        ours = pi_model(moments(sp.net(), cl=cpin).y)
+        assert [float(c2) * hdr.capacitive_load_unit, float(r1) * hdr.pulling_resistance_unit,
+                float(c1) * hdr.capacitive_load_unit] == pytest.approx(list(map(float, ours)), rel=1e-5)

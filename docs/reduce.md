@@ -58,8 +58,12 @@ Uniform line R' = 200 Ω/mm, C' = 0.2 pF/mm (tests/test_reduce*.py):
   Rpi=0.960018 C1=1.666646` (pF, kΩ) for the 10 mm line, our values to its 6 printed digits. It uses the π
   for the rising arc of the driver only: the falling arc in the same report sees the pin load alone. This
   is OpenSTA's SPEF reader (`SpefReader::rspfDrvrBegin`: "Only one parasitic, save it under rise
-  transition"); a script that needs both edges must also give the fall π (`set_pi_model -fall`, with the
-  same values) — the `drive` study should do that.
+  transition"); `set_pi_model` is not a user command in this build (`help set_pi_model` finds nothing),
+  so a study that needs the falling edge should give OpenSTA the detailed `*D_NET` instead.
+* Independent cross-check: given the detailed 200-section `*D_NET`, OpenSTA reduces it itself, per edge,
+  including the receiver's pin capacitance (rise 2.185 fF, fall 2.010 fF from the Liberty). Its
+  `Pi model C2=0.333718 Rpi=0.961067 C1=1.668467` (rise) and `0.333689 0.960983 1.668321` (fall) equal our
+  `pi_model` with C_L = that pin capacitance to all 6 printed digits (test asserts 1e-5).
 * Benchmark (`make bench`, bench/reduce.py): a 10⁵-segment line reduces in 0.14 s, a 317×317 resistor
   mesh (10⁵ nodes) in 0.55 s (budget 1 s).
 
