@@ -96,8 +96,8 @@ class Case:
         for it in range(1, ITER_MAX + 1):
             th = dm.at(c, self.path)
             span = th.tr + 12 * (th.rd * self.c_total + self.line.R * self.c_total)
-            t = np.linspace(span / POINTS, span, POINTS)
-            vd, vf = self.waveforms(model, th, t)
+            t = np.r_[0.0, np.geomspace(span * 1e-7, span, POINTS)]   # fine early: the near end moves fast
+            vd, vf = (np.r_[0.0, v[1:]] for v in self.waveforms(model, th, t))
             tdrv, sdrv = _times(t, vd, fr, derate, f"{model} driver pin")
             tfar, sfar = _times(t, vf, fr, derate, f"{model} far end")
             i = (_ramp(t, th.tr) - vd) / th.rd

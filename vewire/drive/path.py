@@ -1,0 +1,75 @@
+"""One driver–wire–receiver path: ngspice reference, Ceff both ways, every model's prediction and
+OpenSTA's calculators, each with its relative error against ngspice.
+
+Quantities per input edge: tdrv/sdrv (driver output delay, Liberty slew), wire (far-end minus
+driver-output delay), sfar (far-end slew), path (input to receiver output delay). `net_for_models`
+lets a planted fault (e.g. vewire.reduce.faults.one_segment_pi) reach the models while ngspice
+keeps the true line.
+"""
+from pathlib import Path
+
+from . import ceff, deck, driver_model, predict, receiver, reference
+from .. import spef
+from ..reduce import reduce_net
+from ..sta import dcalc
+from ..wire.line import line_from_spef
+
+QUANTITIES = ("tdrv", "sdrv", "wire", "sfar", "path")
+BOUNDS = {"wire": 0.05, "sfar": 0.05, "path": 0.10}     # the issue's acceptance bounds (relative)
+
+
+def _err(p, r):
+    return {q: p[q] / r[q] - 1 for q in QUANTITIES if p.get(q) is not None}
+
+
+def run(corner, cell, rcv_cell, spef_path, transition, arc=None, rcv_arc=None, net_for_models=None,
+        out_dir=None, sta=True, jobs=None, cout=reference.COUT):
+    """Everything about one path; times in s, capacitances in F, errors relative (0.05 = 5 %)."""
+    h = deck.header(corner)
+    drv, rcv = deck.cell(cell, corner, arc), deck.cell(rcv_cell, corner, rcv_arc)
+    sp = spef.read(spef_path)
+    net = sp.net()
+    line, info = line_from_spef(net, path=spef_path)
+    ref = reference.run(corner, drv, rcv, line, transition, cout, jobs=jobs)
+    rx = receiver.characterise(corner, rcv, cout, jobs=jobs)
+    dms = driver_model.characterise(corner, drv, transition, jobs=jobs)
+    model_net = net_for_models or net
+    c_total = line.C + max(rx.cin.values())
+    ce_delay = ceff.delay(corner, drv, transition, {e: ref[e]["tdrv"] for e in deck.EDGES}, c_total, jobs=jobs)
+    out = {"corner": corner, "driver": drv.name, "arc": f"{drv.arc.related_pin}:{drv.arc.pin}",
+           "timing_sense": drv.arc.timing_sense, "receiver": rcv.name,
+           "receiver_arc": f"{rcv.arc.related_pin}:{rcv.arc.pin}", "spef": str(spef_path), "net": net.name,
+           "R": line.R, "C": line.C, "transition": transition, "cout": cout, "cin": rx.cin, "edges": {}}
+    for e in deck.EDGES:
+        oe = drv.out_edge(e)
+        r = dict(ref[e], path=ref[e]["trcv"])
+        ce = {"charge": ceff.charge(h, drv, e, r["q"]), "delay": ce_delay[e]}
+        ce["agreement"] = ce["charge"] / ce["delay"] - 1
+        case = predict.Case(model_net, rx.cin[oe], spef_path)
+        models = {}
+        for m in predict.MODELS:
+            p = case.predict(m, dms[e], h, h.slew_derate_from_library)
+            p["wire"] = p["tfar"] - p["tdrv"]
+            p["path"] = p["tfar"] + rx.delay_at(oe, p["sfar"])
+            models[m] = {**p, "error": _err(p, r)}
+        out["edges"][e] = {"ngspice": r, "ladder": {"count": r["count"], "last_change": r["change"]},
+                           "ceff": ce, "driver_model_worst_fit": dms[e].worst_fit, "models": models, "sta": {}}
+    if sta:
+        folder = Path(out_dir or "out/drive")
+        rn, _mo, _aw = reduce_net(net, cell=drv.name)
+        red = spef.Spef(units=dict(sp.units))
+        red.rnets = [rn]
+        spef.write(red, folder / "reduced.spef")
+        for kind, path in (("reduced", folder / "reduced.spef"), ("detailed", Path(spef_path))):
+            res = dcalc.run(drv, rcv, net.name, path, corner, transition, cout, h, folder / kind, c_total)
+            for calc, edges in res.items():
+                for e, s in edges.items():
+                    s = dict(s, path=s["trcv"])
+                    out["edges"][e]["sta"][f"{calc}/{kind}"] = {**s, "error": _err(s, out["edges"][e]["ngspice"])}
+    return out
+
+
+def check(result, model="line"):
+    """{quantity: worst |error| over edges} of a model and whether each is within BOUNDS."""
+    worst = {q: max(abs(result["edges"][e]["models"][model]["error"][q]) for e in deck.EDGES) for q in BOUNDS}
+    return {q: {"worst": w, "bound": BOUNDS[q], "ok": w <= BOUNDS[q]} for q, w in worst.items()}
