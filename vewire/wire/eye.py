@@ -7,7 +7,7 @@ sampling time τ the cursors are c_k = p(τ + kT) (k ≥ −τ/T); with unipolar
   over τ (the best sampling phase; m the cursor at τ);
 * PRBS eye: the periodic PRBS-7 (x⁷+x⁶+1) or PRBS-15 (x¹⁵+x¹⁴+1) pattern through the same cursors
   (circular convolution over one period), lowest sampled '1' minus highest sampled '0', maximised over
-  the phase with the main cursor the largest one.
+  the phase and over the main cursor being the largest one or either neighbour.
 
 Heights are in volts for a 1 V input step (divide by nothing: H is dimensionless).
 """
@@ -62,11 +62,10 @@ def prbs_eye(t, y, rate, order=7, phases=PHASES, bits=None):
         folded = np.zeros(L)
         np.add.at(folded, (np.arange(len(row)) - 1) % L, row)          # cursor k → lag k mod L
         v = np.fft.irfft(B * np.fft.rfft(folded), L)                   # v[n] = Σ_k b[n−k] c_k
-        m = int(np.argmax(row)) - 1                                    # main cursor lag
-        sent = np.roll(b, m)                                           # bit decided at sample n
-        if sent.min() == sent.max():
-            continue
-        best = max(best, v[sent == 1].min() - v[sent == 0].max())
+        top = int(np.argmax(row)) - 1                                  # lag of the largest cursor
+        for m in (top - 1, top, top + 1):                              # main cursor lag
+            sent = np.roll(b, m)                                       # bit decided at sample n
+            best = max(best, v[sent == 1].min() - v[sent == 0].max())
     return float(best)
 
 

@@ -94,27 +94,30 @@ def node(n, z):
     return f"n{int(round(k))}"
 
 
-def verify(line, zs, zl, zs_at, n=400, rise=None, stop=None, jobs=None):
-    """Run the ladder deck in ngspice (one deck through vewire.spice.runner) and compare each node's
-    waveform with the distributed model's response to the same ramp (line.response, Talbot).
+def compare(w, line, zs, zl, zs_at, n, rise):
+    """Each probed node of ngspice waveforms `w` (Run.raw()) against the distributed model's response to
+    the same ramp: [{"z", "max_abs_diff" (V), "rel_diff" = max_t |v_ngspice − v_model| / max_t |v_model|}]."""
+    from . import line as L
+    t = w["time"]
+    per = []
+    for z in zs_at:
+        model = L.response(t, line, zs, zl, L.ramp(rise), z)
+        diff = float(np.abs(w[f"v({node(n, z)})"] - model).max())
+        per.append({"z": z, "max_abs_diff": diff, "rel_diff": diff / float(np.abs(model).max())})
+    return per
 
-    Returns {"segments", "rise", "stop", "deck", "per_z": [{"z", "max_abs_diff" (V), "rel_diff"}],
-    "worst_rel_diff"}; rel_diff = max_t |v_ngspice − v_model| / max_t |v_model| at that z.
-    Defaults: stop = the far-end settling time to 1e−6, rise = stop/1000.
+
+def verify(line, zs, zl, zs_at, n=400, rise=None, stop=None, jobs=None):
+    """Run the ladder deck in ngspice (one deck through vewire.spice.runner) and `compare` it with the model.
+
+    Returns {"segments", "rise", "stop", "deck", "per_z", "worst_rel_diff"}; defaults: stop = the far-end
+    settling time to 1e−6 of the peak, rise = stop/1000.
     """
     from . import line as L
     from ..spice import runner
     stop = stop or L.settle_time(line, zs, zl)
     rise = rise or stop / 1000
-    d = deck(line, zs, zl, n, rise, stop, zs_at)
-    run = runner.run([d], jobs=jobs, label="line --verify")[0]
-    w = run.raw()
-    t = w["time"]
-    per = []
-    for z in zs_at:
-        v = w[f"v({node(n, z)})"]
-        model = L.response(t, line, zs, zl, L.ramp(rise), z)
-        diff = float(np.abs(v - model).max())
-        per.append({"z": z, "max_abs_diff": diff, "rel_diff": diff / float(np.abs(model).max())})
+    run = runner.run([deck(line, zs, zl, n, rise, stop, zs_at)], jobs=jobs, label="line --verify")[0]
+    per = compare(run.raw(), line, zs, zl, zs_at, n, rise)
     return {"segments": n, "rise": rise, "stop": stop, "deck": str(run.deck), "per_z": per,
             "worst_rel_diff": max(p["rel_diff"] for p in per)}
