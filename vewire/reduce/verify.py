@@ -8,7 +8,6 @@ with the reference's 50 % delay and 10–90 % / 20–80 % slews. Nothing is fitt
 """
 from dataclasses import dataclass, field
 
-
 from ..spice import deck, runner
 from . import awe
 from .elmore import LN2, elmore
