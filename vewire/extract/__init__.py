@@ -53,8 +53,7 @@ def chain(layout, path="<layout>"):
     if start is None:
         raise VewireError(path, "the 'drv' label is on no wire")
     order, prev = [start], None
-    while not _inside(lbl["rcv"].rect, rects[order[-1]]) or len(order) == 1 and \
-            _inside(lbl["rcv"].rect, rects[start]) is False:
+    while not _inside(lbl["rcv"].rect, rects[order[-1]]):
         nxt = [j for j, r in enumerate(rects) if j != order[-1] and j != prev and r.layer == rects[order[-1]].layer
                and _touch(rects[order[-1]], r)]
         if len(nxt) != 1:

@@ -119,8 +119,8 @@ Measured against Magic (1 mm, minimum width, `reports/rc_table.md`):
   techlef's — the same numbers).
 * Isolated line C': −8.1 % (met1), −13.2 % (met2), −8.6 % (met3), −7.9 % (met4): within 25 %.
 * Two neighbours at minimum spacing, total C' (ground + 2 coupling): +42.9, +36.3, +61.3, +57.8 %
-  — **outside 25 %**; the tests record this band. At 2 × minimum spacing the difference drops to
-  +1 … +18 %. Why: at minimum spacing s/d = 0.07 (met1/met2) to 0.11 (met3/met4) and h/d, w/d
+  — **outside 25 %**; the tests record this band. At 2 × minimum spacing the difference is
+  −7.6 … +17.2 %. Why: at minimum spacing s/d = 0.07 (met1/met2) to 0.11 (met3/met4) and h/d, w/d
   are 0.07–0.3, well below the range the formula was fitted over (ratios of order 0.3–10), where
   its (s/d)^−1.34 term runs away. Magic, on its side, models the sidewall coupling with the tech
   file's simple `defaultsidewall allm2 metal2 50 0.3` (C = 50 aF/µm / (s + 0.3 µm) per side:
