@@ -2,6 +2,8 @@
 exact modal ladder, H(0) closed forms, Fig. 10 shapes, the paper's conventional case (printed beside)."""
 import numpy as np
 import pytest
+from scipy.sparse import csc_matrix
+from scipy.sparse.linalg import spsolve
 from scipy.special import erfc
 
 from vewire import spef
@@ -79,7 +81,7 @@ def test_conventional_case_bandwidth_and_eye(gate):
     f3 = L.bandwidth(LINE, a, b)
     _nodes, G, C, g, c = ladder.matrices(ladder.elements(LINE, a, b, 400))
     s = 2j * np.pi * f3
-    h = np.linalg.solve(G + s * C, g + s * c)[_nodes.index("n400")]
+    h = spsolve(csc_matrix(G + s * C), g + s * c)[_nodes.index("n400")]
     assert abs(abs(h) - 2 ** -0.5) < 1e-5
     t = np.linspace(0, L.settle_time(LINE, a, b), 8193)
     rates = np.geomspace(50e6, 10e9, 41)

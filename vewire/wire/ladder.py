@@ -10,7 +10,7 @@ v(t) = Σ_i φ_i [ e^(−λ_i t) φ_iᵀ C v(0+) + (1 − e^(−λ_i t))/λ_i ·
 (exact for the ladder; a λ = 0 mode, a node set with no DC path, keeps t·φᵀg).
 """
 import numpy as np
-from scipy.linalg import eigh
+from scipy.linalg import eigh, eigh_tridiagonal
 
 from ..spice.deck import num
 
@@ -43,7 +43,9 @@ def spice(el):
 
 def matrices(el):
     """(nodes, G, C, g, c): nodal matrices without 'in' and '0'; g, c the columns driven by V_S."""
-    nodes = sorted({x for e in el for x in e[2:4]} - {"in", "0"}, key=lambda x: (x[0] != "n", len(x), x))
+    names = {x for e in el for x in e[2:4]} - {"in", "0"}
+    line_nodes = sorted((x for x in names if x[1:].isdigit()), key=lambda x: int(x[1:]))
+    nodes = line_nodes + sorted(names - set(line_nodes))          # n0 … n<n>, then inner nodes: a chain
     idx = {x: i for i, x in enumerate(nodes)}
     N = len(nodes)
     G, C, g, c = np.zeros((N, N)), np.zeros((N, N)), np.zeros(N), np.zeros(N)
@@ -59,12 +61,24 @@ def matrices(el):
     return nodes, G, C, g, c
 
 
+def modes(G, C):
+    """λ, φ of G φ = λ C φ with φᵀCφ = 1. Diagonal C and a tridiagonal D^(−½) G D^(−½) (terminations
+    without a source-side inner node) use the O(N²) tridiagonal solver; otherwise dense `eigh(G, C)`."""
+    d = np.diag(C)
+    if np.count_nonzero(C - np.diag(d)) == 0:
+        w = 1 / np.sqrt(d)
+        A = w[:, None] * G * w[None, :]
+        if np.count_nonzero(np.triu(A, 2)) == 0:
+            lam, u = eigh_tridiagonal(np.diag(A).copy(), np.diag(A, 1).copy())
+            return lam, w[:, None] * u
+    return eigh(G, C)
+
+
 def step_response(line, zs, zl, n, t, at):
     """Exact unit-step response (V) of the n-section ladder at nodes `at` (names) for times t (s) → (len(at), len(t))."""
     nodes, G, C, g, c = matrices(elements(line, zs, zl, n))
-    lam, phi = eigh(G, C)
-    v0 = np.linalg.solve(C, c)
-    a0, b = phi.T @ C @ v0, phi.T @ g
+    lam, phi = modes(G, C)
+    a0, b = phi.T @ c, phi.T @ g                      # φᵀC·v(0+) = φᵀc
     t = np.asarray(t, float)[None, :]
     lam = np.where(np.abs(lam) < 1e-12 * np.abs(lam).max(), 0.0, lam)[:, None]
     e = np.exp(-lam * t)
