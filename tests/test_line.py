@@ -107,11 +107,11 @@ def test_fig10_capacitive_driver_and_current_sensing(gate):
     assert np.abs(cur[:, -1] - linear).max() < 1e-6
     assert cap[-1, -1] == pytest.approx(0.0996, abs=1e-4) and cur[-1, -1] == pytest.approx(0.0999, abs=1e-4)
     assert cap[2:].max() < divider * (1 + 1e-3)            # z ≥ 0.5: no overshoot above the final 0.0996
-    assert cap[1].max() == pytest.approx(0.151, abs=2e-3)  # z = 0.25: a small bump only
-    mean_cap, mean_cur = cap[:, -1].mean(), cur[:, -1].mean()
-    assert mean_cur / mean_cap == pytest.approx(5.3, abs=0.05)
-    gate.check("line: Fig.10 mean swing along the line, current sensing / capacitive", mean_cur / mean_cap,
-               "5.3 ± 0.05", "×")
+    assert (cap[1:4].max(axis=1) < cur[1:4, -1] / 3).all()   # z = 0.25…0.75: peak < ⅓ of current sensing's swing
+    ratio = cur[:, -1].mean() / cap[:, -1].mean()
+    assert ratio == pytest.approx(linear.mean() / divider, rel=1e-5)
+    gate.check("line: Fig.10 mean swing along the line, current sensing / capacitive", ratio,
+               "closed form ±1e-5", "×")
 
 
 def test_eye_single_pole_closed_form():

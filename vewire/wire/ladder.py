@@ -12,6 +12,7 @@ v(t) = Σ_i φ_i [ e^(−λ_i t) φ_iᵀ C v(0+) + (1 − e^(−λ_i t))/λ_i ·
 import numpy as np
 from scipy.linalg import eigh, eigh_tridiagonal
 
+from ..errors import VewireError
 from ..spice.deck import num
 
 
@@ -104,7 +105,7 @@ def node(n, z):
     """Ladder node at position z (z·n must be an integer)."""
     k = z * n
     if abs(k - round(k)) > 1e-9:
-        raise ValueError(f"z = {z} is not a node of a {n}-section ladder")
+        raise VewireError("<command line>", f"z = {z:g} is not a node of a {n}-section ladder (--segments)")
     return f"n{int(round(k))}"
 
 
