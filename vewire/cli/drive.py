@@ -57,3 +57,39 @@ def run(args):
     print("check (vewire's line model, worst over edges): " +
           ", ".join(f"{NAMES[q]} {c['worst']:.1%} {'≤' if c['ok'] else '>'} {c['bound']:.0%}" for q, c in ok.items()))
     write_json(args.json, {**r, "check": ok})
+
+
+def add_study(s):
+    """`vewire study drive` (registered by vewire.cli.study)."""
+    q = s.add_parser("drive", help="every model vs ngspice over cells × arcs × met2 lengths × receivers")
+    q.add_argument("--cells", default="all", help="comma list of catalogue cells, or 'all' (default; every arc)")
+    q.add_argument("--lengths", default="1m,2m,5m,10m", help="met2 lengths, comma list (default 1m,2m,5m,10m)")
+    q.add_argument("--loads", default="inputiso1p_1", help="receiver cells, comma list")
+    q.add_argument("--slew", default="100p", help="input transition (Liberty transition)")
+    q.add_argument("--work", default="out/study-drive", help="folder for routes, SPEFs and OpenSTA runs")
+    q.add_argument("-o", "--output", default="reports/accuracy.md", help="markdown report (PNG beside it)")
+    common(q, jobs=True, corner=True)
+    q.set_defaults(func=run_study)
+
+
+def run_study(args):
+    from pathlib import Path
+    from ..drive import study
+    from ..fileio import write_text
+    from ..kit import catalogue
+    cells = catalogue.select(args.cells)
+    loads = catalogue.select(args.loads)
+    lengths = units.parse_list(args.lengths, "--lengths")
+    slew = units.parse(args.slew, "--slew")
+    rows = study.run(cells, lengths, loads, args.corner, slew, args.work, jobs=args.jobs)
+    md = Path(args.output)
+    png = md.with_suffix(".png")
+    study.figure(rows, png)
+    cmd = (f"vewire study drive --cells {args.cells} --lengths {args.lengths} --loads {args.loads} "
+           f"--slew {args.slew} --corner {args.corner} -o {args.output}")
+    write_text(md, study.markdown(rows, cmd, png.name, args.corner, slew))
+    s = study.summary(rows)
+    print("vewire's line model, worst over all points: " + ", ".join(
+        f"{NAMES[q]} {w:.1%} ({'≤' if w <= path.BOUNDS[q] else '>'} {path.BOUNDS[q]:.0%})" for q, w in s["bounds"].items()))
+    print(f"wrote {md} and {png}")
+    write_json(args.json, {"summary": s, "rows": [{k: v for k, v in r.items()} for r in rows]})

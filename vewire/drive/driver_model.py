@@ -1,6 +1,8 @@
 """A Thevenin driver model per cell, arc, input edge and input transition: a saturated ramp source
 (0→1 of the swing in `tr`, starting `td` after the input's delay threshold) behind a resistance `rd`,
-with (td, tr, rd) a function of the load's effective capacitance (as in Dartu–Menezes–Pileggi).
+with (td, tr, rd) a function of the load's effective capacitance (as in Dartu–Menezes–Pileggi), set
+at each training load by the output's three threshold crossings (slew-low, delay, slew-high): the
+head of the waveform fixes the source ramp, its tail the resistance that later drives the wire.
 
 Fitted on the driver-output delay and slew measured by ngspice on lumped loads only
 (`FIT_LOADS`); the wires it later drives are never seen by the fit.
@@ -13,16 +15,12 @@ from scipy.optimize import brentq, least_squares
 
 from . import deck
 from ..errors import VewireError
-from ..reduce import awe
 from ..spice import runner
 
 FIT_LOADS = tuple(np.geomspace(10e-15, 5e-12, 16))    # F: lumped training loads
 
 
-LO, HI = (-5e-9, np.log(1e-14), np.log(1.0)), (5e-9, np.log(1e-8), np.log(1e6))   # bounds of (td, ln tr, ln rd)
-
-
-SLOPE_WEIGHT = 0.2     # the slope is matched loosely: delay and slew exactly (a ramp + R cannot do all three)
+LO, HI = (-50e-9, np.log(1e-14), np.log(1.0)), (50e-9, np.log(1e-7), np.log(1e6))   # bounds of (td, ln tr, ln rd)
 
 
 @dataclass
@@ -41,7 +39,7 @@ class DriverModel:
     td: np.ndarray
     tr: np.ndarray
     rd: np.ndarray
-    worst_fit: float   # worst relative error of delay, slew or delay slope over the training loads
+    worst_fit: float   # worst error of the three crossings over the training loads (relative to the delay)
 
     def at(self, c, where="<driver model>"):
         """The Thevenin source for a load of effective capacitance c (F), inside the training range."""
@@ -60,48 +58,46 @@ def fractions(h, out_edge):
     return (mid, lo, hi) if out_edge == "rise" else (1 - mid, 1 - hi, 1 - lo)
 
 
-def measure_poles(p, k, model, fr, derate):
-    """(delay, Liberty slew) of the source ramp through poles/residues (p, k) (a unit-DC transfer)."""
-    t = [awe.crossing(np.asarray(p, complex), np.asarray(k, complex), f, model.tr, "<driver model>") for f in fr]
-    return model.td + t[0], (t[2] - t[1]) / derate
-
-
-def lumped(model, c, fr, derate):
-    """(delay, slew) of the model into a lumped C: u = (g(t) − g(t − tr))/tr, g(t) = t − τ(1 − e^(−t/τ))."""
+def crossings(model, c, fractions_):
+    """Times (s) at which the model into a lumped C reaches each fraction:
+    u = (g(t) − g(t − tr))/tr, g(t) = t − τ(1 − e^(−t/τ)), τ = rd·C."""
     tau, tr = model.rd * c, model.tr
 
     def g(t):
         t = max(t, 0.0)
         return t - tau * -np.expm1(-t / tau)
 
-    t = [brentq(lambda x: (g(x) - g(x - tr)) / tr - f, 0.0, tr + 40 * tau, xtol=1e-18, rtol=1e-12) for f in fr]
-    return model.td + t[0], (t[2] - t[1]) / derate
+    return [model.td + brentq(lambda x: (g(x) - g(x - tr)) / tr - f, 0.0, tr + 40 * tau, xtol=1e-18, rtol=1e-12)
+            for f in fractions_]
 
 
-def fit(h, out_edge, loads, tdrv, sdrv, where="<fit>"):
-    """DriverModel from measured delays tdrv and slews sdrv (s) at lumped `loads` (F, increasing):
-    at each load, (td, tr, rd) match the delay, the slew and the slope d(delay)/dC (from the
-    neighbouring loads) exactly, by least squares on their relative errors."""
-    loads, tdrv, sdrv = (np.asarray(x, float) for x in (loads, tdrv, sdrv))
-    slope = np.gradient(tdrv, loads)
+def lumped(model, c, fr, derate):
+    """(delay, Liberty slew) of the model into a lumped C."""
+    t = crossings(model, c, fr)
+    return t[0], (t[2] - t[1]) / derate
+
+
+def fit(h, out_edge, loads, ta, tdrv, tb, where="<fit>"):
+    """DriverModel from the times (s, from the input's delay threshold) at which the output crossed
+    its first slew threshold (ta), its delay threshold (tdrv) and its second slew threshold (tb), at
+    lumped `loads` (F, increasing): at each load (td, tr, rd) put the model's three crossings there
+    (least squares on their relative errors; the worst is kept as `worst_fit`)."""
     fr = fractions(h, out_edge)
-    d = h.slew_derate_from_library
     params, worst = [], 0.0
-    x = [tdrv[0] * 0.5, np.log(sdrv[0]), np.log(max(slope[0], 100.0))]
-    for c, t, sl, dt in zip(loads, tdrv, sdrv, slope):
-        def resid(x, c=c, t=t, sl=sl, dt=dt):
+    x = [tdrv[0] * 0.5, np.log(tb[0] - ta[0]), np.log(1e3)]
+    for c, *meas in zip(loads, ta, tdrv, tb):
+        def resid(x, c=c, meas=meas):
             m = Thevenin(x[0], np.exp(x[1]), np.exp(x[2]), out_edge)
-            t0, s0 = lumped(m, c, fr, d)
-            t1, _ = lumped(m, c * 1.01, fr, d)
-            return [t0 / t - 1, s0 / sl - 1, SLOPE_WEIGHT * ((t1 - t0) / (0.01 * c) / dt - 1)]
-        sol = least_squares(resid, np.clip(x, LO, HI), x_scale=[t, 1, 1], bounds=(LO, HI))
+            t = crossings(m, c, (fr[1], fr[0], fr[2]))
+            return [(t[0] - meas[0]) / meas[1], t[1] / meas[1] - 1, (t[2] - meas[2]) / meas[1]]
+        sol = least_squares(resid, np.clip(x, LO, HI), x_scale=[meas[1], 1, 1], bounds=(LO, HI))
         if not sol.success:
             raise VewireError(where, f"driver model fit at {c:.4g} F did not converge ({sol.message})")
         x = sol.x
-        worst = max(worst, float(np.max(np.abs(resid(x)[:2]))))
+        worst = max(worst, float(np.max(np.abs(resid(x)))))
         params.append((x[0], np.exp(x[1]), np.exp(x[2])))
     td, tr, rd = (np.array(v) for v in zip(*params))
-    return DriverModel(out_edge, loads, td, tr, rd, worst)
+    return DriverModel(out_edge, np.asarray(loads, float), td, tr, rd, worst)
 
 
 def characterise(corner, drv, transition, loads=FIT_LOADS, jobs=None):
@@ -112,6 +108,6 @@ def characterise(corner, drv, transition, loads=FIT_LOADS, jobs=None):
     out = {}
     for e in deck.EDGES:
         r = [x for x in rows if x["edge"] == e]
-        out[e] = fit(h, drv.out_edge(e), [x["c"] for x in r], [x["tdrv"] for x in r],
-                     [x["sdrv"] / h.slew_derate_from_library for x in r], d.name)
+        out[e] = fit(h, drv.out_edge(e), [x["c"] for x in r], [x["ta"] for x in r], [x["tdrv"] for x in r],
+                     [x["ta"] + x["sdrv"] for x in r], d.name)
     return out

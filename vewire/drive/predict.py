@@ -21,7 +21,7 @@ from ..wire import line as wl
 MODELS = ("line", "awe", "pi", "elmore")
 POINTS = 4000            # time grid of a response
 CEFF_TOL = 1e-3          # relative change of Ceff that ends the fixed-point iteration
-ITER_MAX = 30
+ITER_MAX = 60
 
 
 def _times(t, u, fr, derate, what):
@@ -57,9 +57,12 @@ class Case:
         self.c_total = self.line.C + cin
         self.t_d = float(elmore(self.bare.at(self.load)))
         lp = awe.awe2(self.bare.at(self.load))
-        if not lp.ok[0]:
+        if lp.ok[0]:
+            self.load_poles = (lp.poles[0], lp.residues[0])
+        elif lp.why[0].startswith("degenerate"):       # one pole only (e.g. a one-segment π): it is −1/T_D
+            self.load_poles = (np.array([-1 / self.t_d + 0j]), np.array([1 / self.t_d + 0j]))
+        else:
             raise VewireError(path, f"AWE-2 of the load failed: {lp.why[0]}")
-        self.load_poles = (lp.poles[0], lp.residues[0])
         self.pi = pi_model(self.bare.y, net.name)
 
     def waveforms(self, model, th, t):
@@ -107,6 +110,6 @@ class Case:
             if abs(c_new - c) <= CEFF_TOL * c:
                 return {"tdrv": th.td + tdrv, "sdrv": sdrv, "tfar": th.td + tfar, "sfar": sfar, "ceff": c_new,
                         "iterations": it}
-            c = min(max(c_new, dm.c[0]), dm.c[-1])
+            c = min(max(0.5 * (c + c_new), dm.c[0]), dm.c[-1])      # damped: plain steps can oscillate
         raise VewireError(self.path, f"{model}: effective capacitance did not settle in {ITER_MAX} iterations")
 

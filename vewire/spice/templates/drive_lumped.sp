@@ -1,5 +1,6 @@
 * vewire drive: driver cell into a lumped load C (swept), both input edges. Output delay and slew
-* for fitting the driver model and for the delay-matched effective capacitance.
+* (ta: delay to the first slew threshold) for fitting the driver model and for the delay-matched
+* effective capacitance.
 {{prologue}}
 {{supplies}}
 .param v0=0 v1={{vdd}} cl={{c0}}
@@ -22,11 +23,13 @@ foreach up {{edges}}
     if $up = 1
       meas tran tdrv trig v(in) val={{rise_in_mid}} cross=1 targ v(d) val={{rise_drv_mid}} cross=1
       meas tran sdrv trig v(d) val={{rise_drv_a}} cross=1 targ v(d) val={{rise_drv_b}} cross=1
+      meas tran ta trig v(in) val={{rise_in_mid}} cross=1 targ v(d) val={{rise_drv_a}} cross=1
     else
       meas tran tdrv trig v(in) val={{fall_in_mid}} cross=1 targ v(d) val={{fall_drv_mid}} cross=1
       meas tran sdrv trig v(d) val={{fall_drv_a}} cross=1 targ v(d) val={{fall_drv_b}} cross=1
+      meas tran ta trig v(in) val={{fall_in_mid}} cross=1 targ v(d) val={{fall_drv_a}} cross=1
     end
-    echo "@@ _up=$up c=$c tdrv=$&tdrv sdrv=$&sdrv"
+    echo "@@ _up=$up c=$c tdrv=$&tdrv sdrv=$&sdrv ta=$&ta"
   end
 end
 .endc
