@@ -26,6 +26,8 @@ def add(sub):
     q.add_argument("--md", help="markdown report (default: elmore.md beside the PNG)")
     common(q, jobs=True)
     q.set_defaults(func=run_elmore)
+    from . import drive
+    drive.add_study(s)
 
 
 def _lengths(text):
