@@ -1,4 +1,6 @@
 """`vewire peer charlib`: the same drivers characterised by CharLib and by vewire, compared with the kit."""
+from dataclasses import asdict
+
 from . import common
 from ..fileio import write_json
 from ..peer import charlib
@@ -19,5 +21,6 @@ def add(sub):
 def run(args):
     summary = charlib.main(args.cells, args.corner, args.output, args.points, args.work)
     print(f"wrote {args.output}")
-    write_json(args.json, {"charlib_usage": summary["charlib"], "vewire_usage": summary["vewire"],
-                           "rows": summary["rows"]})
+    write_json(args.json, {"charlib_usage": {c: asdict(u) for c, u in summary["charlib"].items()},
+                           "vewire_usage": asdict(summary["vewire"]) if summary["vewire"] else None,
+                           "rows": [asdict(r) for r in summary["rows"]]})

@@ -99,7 +99,7 @@ def _agreement(entry, arc, key, row, cl, corner, header):
     slew, load, tn = row.charlib.at
     mine = point.values(entry, arc, tn, [(slew, load)], corner, header)[0]
     theirs = compare.on_grid(cl.arcs[key][tn], [slew], [load], entry.name)[0, 0]
-    return (abs(mine - theirs) / theirs * 100,
+    return (abs(mine - theirs) / abs(theirs) * 100,
             f"vewire's own run at that point: {mine / 1e-12:.1f} ps vs CharLib {theirs / 1e-12:.1f} ps")
 
 
