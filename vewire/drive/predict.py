@@ -19,7 +19,7 @@ from ..spice.meas import crossing
 from ..wire import line as wl
 
 MODELS = ("line", "awe", "pi", "elmore")
-POINTS = 4000            # time grid of a response
+POINTS = 1500            # log-spaced time grid of a response (step 1.1 %: crossings interpolate to < 1e-4)
 CEFF_TOL = 1e-3          # relative change of Ceff that ends the fixed-point iteration
 ITER_MAX = 60
 
@@ -95,21 +95,28 @@ class Case:
             sfar = np.hypot(sdrv, np.log((1 - fr[1]) / (1 - fr[2])) * self.t_d / derate)
             return {"tdrv": tdrv, "sdrv": sdrv, "tfar": tdrv + self.t_d, "sfar": sfar, "ceff": self.c_total,
                     "iterations": 0}
-        c = self.c_total
-        for it in range(1, ITER_MAX + 1):
+        def ceff(c):
+            """The model's charge-matched Ceff when driven by the Thevenin source fitted at c."""
             th = dm.at(c, self.path)
             span = th.tr + 12 * (th.rd * self.c_total + self.line.R * self.c_total)
             t = np.r_[0.0, np.geomspace(span * 1e-7, span, POINTS)]   # fine early: the near end moves fast
             vd, vf = (np.r_[0.0, v[1:]] for v in self.waveforms(model, th, t))
             tdrv, sdrv = _times(t, vd, fr, derate, f"{model} driver pin")
             tfar, sfar = _times(t, vf, fr, derate, f"{model} far end")
-            i = (_ramp(t, th.tr) - vd) / th.rd
             m = t <= tdrv
-            q = np.trapezoid(np.r_[0.0, i[m]], np.r_[0.0, t[m]])
-            c_new = q / fr[0]
-            if abs(c_new - c) <= CEFF_TOL * c:
-                return {"tdrv": th.td + tdrv, "sdrv": sdrv, "tfar": th.td + tfar, "sfar": sfar, "ceff": c_new,
-                        "iterations": it}
-            c = min(max(0.5 * (c + c_new), dm.c[0]), dm.c[-1])      # damped: plain steps can oscillate
+            q = np.trapezoid(np.r_[(_ramp(t, th.tr) - vd)[m] / th.rd, 0.0], np.r_[t[m], tdrv])
+            return q / fr[0], {"tdrv": th.td + tdrv, "sdrv": sdrv, "tfar": th.td + tfar, "sfar": sfar}
+
+        lo, hi = dm.c[0], dm.c[-1]
+        c0 = min(self.c_total, hi)
+        g0 = ceff(c0)[0] - c0
+        c1 = min(max(c0 + g0, lo), hi)
+        for it in range(1, ITER_MAX + 1):                  # secant steps on g(c) = Ceff(c) − c
+            c_new, p = ceff(c1)
+            g1 = c_new - c1
+            if abs(g1) <= CEFF_TOL * c1:
+                return {**p, "ceff": c_new, "iterations": it}
+            step = -g1 * (c1 - c0) / (g1 - g0) if g1 != g0 else g1
+            c0, g0, c1 = c1, g1, min(max(c1 + step, lo), hi)
         raise VewireError(self.path, f"{model}: effective capacitance did not settle in {ITER_MAX} iterations")
 
