@@ -212,8 +212,9 @@ def _parse_cell(path, name, header):
     except Exception as e:
         raise VewireError(path, f"malformed cell group '{name}': {str(e).splitlines()[0]}") from None
     cu, tu = header.capacitive_load_unit, header.time_unit
-    # internal power tables are in leakage_power_unit × time_unit = energy per transition
-    eu = header.leakage_power_unit * tu
+    # internal power tables hold energy per transition in capacitive_load_unit × voltage_unit²
+    # (kit: 1 pF·V² = 1 pJ; isobufsrc_1 X rise_power at 82 fF is 0.138 pJ ≈ ½·C·V² + internal)
+    eu = cu * header.voltage_unit ** 2
 
     def num(grp, key):
         v = grp.get_attribute(key)
@@ -255,7 +256,7 @@ def _value_text(v):
 def read_cell(path, name):
     """One cell group of a Liberty file as a Cell (cached by file hash and cell name)."""
     header = read_header(path)
-    return cache.memo("liberty-cell", (cache.file_digest(path), name, 2), lambda: _parse_cell(path, name, header))
+    return cache.memo("liberty-cell", (cache.file_digest(path), name, 3), lambda: _parse_cell(path, name, header))
 
 
 def cell_names(path):

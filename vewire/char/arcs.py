@@ -1,0 +1,53 @@
+"""Which decks a cell needs: one per cell–arc–input edge, every transition × load in one deck.
+
+The axes are the kit's own for that arc (index_1 input transition, index_2 output load: axes only,
+never values), optionally with the load axis extended to long-wire loads; side inputs come from the
+function through the catalogue.
+"""
+from dataclasses import dataclass
+
+import numpy as np
+
+from ..kit import catalogue
+
+EDGES = ("rise", "fall")
+
+
+@dataclass
+class Sweep:
+    """One deck's worth: an arc driven with one input edge over index_1 × index_2."""
+    entry: catalogue.Entry
+    arc: catalogue.ArcInfo
+    in_edge: str
+    index_1: np.ndarray      # input transition, s (slew thresholds)
+    index_2: np.ndarray      # output load, F
+
+    @property
+    def out_edge(self):
+        """Output edge: same as the input for positive_unate, opposite for negative_unate."""
+        if self.arc.derived_sense == "positive_unate":
+            return self.in_edge
+        return "fall" if self.in_edge == "rise" else "rise"
+
+    @property
+    def name(self):
+        short = self.entry.name.split("__", 1)[1]
+        return f"char_{short}_{self.arc.related_pin}_{self.arc.pin}_{self.in_edge}"
+
+
+def extend_loads(index_2, max_load, n=4):
+    """The load axis with `n` geometric points appended up to `max_load` (F); unchanged if None."""
+    if not max_load or max_load <= index_2[-1]:
+        return index_2
+    ratio = (max_load / index_2[-1]) ** (1 / n)
+    return np.concatenate([index_2, index_2[-1] * ratio ** np.arange(1, n + 1)])
+
+
+def sweeps(entry, max_load=None):
+    """All Sweeps of a catalogue entry on the kit's axes of each arc."""
+    out = []
+    for a in entry.arcs:
+        t = entry.cell.arc(a.related_pin, a.pin).tables["cell_rise"]
+        for edge in EDGES:
+            out.append(Sweep(entry, a, edge, t.index_1, extend_loads(t.index_2, max_load)))
+    return out

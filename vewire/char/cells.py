@@ -1,0 +1,80 @@
+"""Characterise catalogue cells: plan every deck, run them in parallel, assemble Liberty Cells (SI).
+
+The result is a list of `vewire.kit.liberty.Cell` (the same type the kit's reader returns), so the
+writer, the comparison and the planted faults all work on one representation.
+"""
+import re
+
+import numpy as np
+
+from . import arcs, capacitance, delay, power
+from ..errors import VewireError
+from ..kit import catalogue, liberty, paths
+from ..spice import runner
+
+
+def lef_area(name):
+    """Cell area in µm² from the kit's LEF `SIZE w BY h` of the MACRO."""
+    path = paths.lef()
+    text = path.read_text()
+    m = re.search(rf"^MACRO {re.escape(name)}\s*$.*?^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.M | re.S)
+    if not m:
+        raise VewireError(path, f"no MACRO {name} with SIZE")
+    return float(m.group(1)) * float(m.group(2))
+
+
+def _table(sweep, values):
+    return liberty.Table(sweep.index_1, sweep.index_2, values)
+
+
+def assemble(setup, entry, results, leak):
+    """A liberty.Cell from a catalogue entry, its delay Results (all sweeps) and leakage states."""
+    kit = entry.cell
+    by = {(r.sweep.arc.related_pin, r.sweep.in_edge): r for r in results}
+    pins = {}
+    for p in kit.inputs():
+        c, cr, cf = capacitance.pin_capacitance(setup, by[(p.name, "rise")], by[(p.name, "fall")])
+        pins[p.name] = liberty.Pin(p.name, "input", None, c, cr, cf, None, None,
+                                   p.related_power_pin, p.related_ground_pin)
+    out_arcs = []
+    for a in entry.arcs:
+        tables, pw = {}, {}
+        for edge in arcs.EDGES:
+            r = by[(a.related_pin, edge)]
+            o = r.sweep.out_edge
+            tables[f"cell_{o}"] = _table(r.sweep, r.delay)
+            tables[f"{o}_transition"] = _table(r.sweep, r.transition)
+            pw[f"{o}_power"] = _table(r.sweep, power.internal_energy(setup, r))
+        out_arcs.append(liberty.Arc(a.pin, a.related_pin, a.derived_sense, "combinational", tables, pw))
+    for p in kit.outputs():
+        loads = [a.tables["cell_rise"].index_2[-1] for a in out_arcs if a.pin == p.name]
+        pins[p.name] = liberty.Pin(p.name, "output", p.function, None, None, None, max(loads), None,
+                                   p.related_power_pin, p.related_ground_pin)
+    return liberty.Cell(entry.name, lef_area(entry.name), pins, dict(kit.pg_pins), out_arcs, leak, kit.footprint)
+
+
+def characterise(setup, names, jobs=None, max_load=None, subckts=None):
+    """liberty.Cells for catalogue cell names. `subckts`: {cell: netlist.Subckt} overrides (faults).
+
+    Every deck runs through the runner; any failure raises before anything is returned.
+    """
+    subckts = subckts or {}
+    entries = [catalogue.entry(n, setup.corner) for n in names]
+    plan = [(e, arcs.sweeps(e, max_load)) for e in entries]
+    decks = [delay.deck(setup, s, subckts.get(e.name)) for e, ss in plan for s in ss]
+    decks += [power.leakage_deck(setup, e, subckts.get(e.name)) for e in entries]
+    runs = runner.run(decks, jobs, label="char decks")
+    out, i = [], 0
+    for e, ss in plan:
+        results = [delay.result(setup, s, r) for s, r in zip(ss, runs[i:i + len(ss)])]
+        i += len(ss)
+        out.append((e, results))
+    cells = []
+    for (e, results), lrun in zip(out, runs[i:]):
+        cells.append(assemble(setup, e, results, power.leakage(setup, e, lrun)))
+    return cells
+
+
+def grid_of(cell, related_pin, table):
+    """Values of one table of a Cell as an array (for checks and plots)."""
+    return np.asarray(cell.arc(related_pin).tables[table].values)

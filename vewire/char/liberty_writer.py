@@ -1,0 +1,126 @@
+"""Write an NLDM Liberty from liberty.Cells (SI) in the units of the kit's header for the corner.
+
+Header (units, thresholds, slew_derate_from_library, nom_*, voltage_map, operating_conditions) comes
+from the kit's Liberty of the same corner, read by vewire.kit.liberty, never assumed.
+"""
+import re
+
+import numpy as np
+
+from .. import fileio
+from ..kit import liberty, paths
+from ..kit.liberty import THRESHOLD_KEYS
+
+INDENT = "    "
+
+
+def _nums(v, scale):
+    return ", ".join(f"{x / scale:.10g}" for x in np.ravel(v))
+
+
+def _template_name(kind, t):
+    return f"vewire_{kind}_{len(t.index_1)}x{len(t.index_2)}"
+
+
+def _table(name, kind, t, header, scale, ind):
+    rows = ", \\\n".join(f'{ind}{INDENT}"{_nums(r, scale)}"' for r in np.atleast_2d(t.values))
+    return (f'{ind}{name} ("{_template_name(kind, t)}") {{\n'
+            f'{ind}{INDENT}index_1 ("{_nums(t.index_1, header.time_unit)}");\n'
+            f'{ind}{INDENT}index_2 ("{_nums(t.index_2, header.capacitive_load_unit)}");\n'
+            f'{ind}{INDENT}values ( \\\n{rows});\n{ind}}}\n')
+
+
+def _templates(cells):
+    shapes = {}
+    for c in cells:
+        for a in c.arcs:
+            for t in a.tables.values():
+                shapes[_template_name("del", t)] = ("lu_table_template", t)
+            for t in a.power.values():
+                shapes[_template_name("pow", t)] = ("power_lut_template", t)
+    out = []
+    for name, (group, t) in sorted(shapes.items()):
+        out.append(f'{INDENT}{group} ("{name}") {{\n'
+                   f'{INDENT*2}variable_1 : "input_net_transition";\n'
+                   if group == "lu_table_template" else
+                   f'{INDENT}{group} ("{name}") {{\n{INDENT*2}variable_1 : "input_transition_time";\n')
+        out[-1] += (f'{INDENT*2}variable_2 : "total_output_net_capacitance";\n'
+                    f'{INDENT*2}index_1 ("{", ".join(str(i + 1) for i in range(len(t.index_1)))}");\n'
+                    f'{INDENT*2}index_2 ("{", ".join(str(i + 1) for i in range(len(t.index_2)))}");\n{INDENT}}}\n')
+    return "".join(out)
+
+
+def header_text(name, header, cells):
+    u = header.unit_text
+    cap_num, cap_word = re.fullmatch(r"([\d.eE+-]+)(\w+)", u["capacitive_load_unit"]).groups()
+    lines = [f'library ("{name}") {{',
+             f'{INDENT}technology ("cmos");', f'{INDENT}delay_model : "table_lookup";']
+    for k in ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit"):
+        lines.append(f'{INDENT}{k} : "{u[k]}";')
+    lines.append(f'{INDENT}capacitive_load_unit ({cap_num}, "{cap_word}");')
+    for k in THRESHOLD_KEYS:
+        lines.append(f"{INDENT}{k} : {header.thresholds[k]:g};")
+    lines += [f"{INDENT}slew_derate_from_library : {header.slew_derate_from_library:g};",
+              f"{INDENT}nom_process : {header.nom_process:g};",
+              f"{INDENT}nom_temperature : {header.nom_temperature:g};",
+              f"{INDENT}nom_voltage : {header.nom_voltage:g};"]
+    for v, x in header.voltage_map.items():
+        lines.append(f'{INDENT}voltage_map ("{v}", {x:g});')
+    lines += [f'{INDENT}operating_conditions ("{header.operating_conditions}") {{',
+              f"{INDENT*2}process : {header.nom_process:g};", f"{INDENT*2}temperature : {header.nom_temperature:g};",
+              f"{INDENT*2}voltage : {header.nom_voltage:g};", f'{INDENT*2}tree_type : "balanced_tree";',
+              f"{INDENT}}}", f'{INDENT}default_operating_conditions : "{header.operating_conditions}";']
+    return "\n".join(lines) + "\n" + _templates(cells)
+
+
+def cell_text(c, header):
+    """One `cell` group."""
+    i1, i2, i3, i4 = (INDENT * k for k in (1, 2, 3, 4))
+    cu, tu = header.capacitive_load_unit, header.time_unit
+    eu = cu * header.voltage_unit ** 2
+    out = [f'{i1}cell ("{c.name}") {{',
+           f"{i2}/* area: kit LEF {paths.lef().name} MACRO {c.name} SIZE w BY h, in um^2 */",
+           f"{i2}area : {c.area:.6g};"]
+    if c.footprint:
+        out.append(f'{i2}cell_footprint : "{c.footprint}";')
+    if c.leakage:
+        out.append(f"{i2}cell_leakage_power : {np.mean([p for _w, p in c.leakage]) / header.leakage_power_unit:.6g};")
+    for w, p in c.leakage:
+        out.append(f'{i2}leakage_power () {{\n{i3}when : "{w}";\n{i3}value : {p / header.leakage_power_unit:.6g};\n{i2}}}')
+    for n, (t, v) in c.pg_pins.items():
+        out.append(f'{i2}pg_pin ("{n}") {{\n{i3}pg_type : "{t}";\n{i3}voltage_name : "{v}";\n{i2}}}')
+    for p in c.pins.values():
+        out.append(f'{i2}pin ("{p.name}") {{\n{i3}direction : "{p.direction}";')
+        if p.function:
+            out.append(f'{i3}function : "{p.function}";')
+        out.append(f'{i3}related_power_pin : "{p.related_power_pin}";\n{i3}related_ground_pin : "{p.related_ground_pin}";')
+        for k in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
+            if getattr(p, k) is not None:
+                out.append(f"{i3}{k} : {getattr(p, k) / cu:.6g};")
+        for a in (a for a in c.arcs if a.pin == p.name):
+            if a.power:
+                out.append(f'{i3}internal_power () {{\n{i4}related_pin : "{a.related_pin}";')
+                out += [_table(k, "pow", a.power[k], header, eu, i4).rstrip("\n")
+                        for k in liberty.POWER_TABLES if k in a.power]
+                out.append(f"{i3}}}")
+            out.append(f'{i3}timing () {{\n{i4}related_pin : "{a.related_pin}";\n'
+                       f'{i4}timing_sense : "{a.timing_sense}";\n{i4}timing_type : "{a.timing_type}";')
+            out += [_table(k, "del", a.tables[k], header, tu, i4).rstrip("\n") for k in liberty.TABLES if k in a.tables]
+            out.append(f"{i3}}}")
+        out.append(f"{i2}}}")
+    out.append(f"{i1}}}")
+    return "\n".join(out) + "\n"
+
+
+def text(name, header, cells, note=""):
+    """The whole Liberty text."""
+    head = header_text(name, header, cells)
+    if note:
+        first, rest = head.split("\n", 1)
+        head = f"{first}\n{INDENT}/* {note} */\n{rest}"
+    return head + "".join(cell_text(c, header) for c in cells) + "}\n"
+
+
+def write(path, name, header, cells, note=""):
+    """Write atomically (nothing is written unless every cell is complete)."""
+    fileio.write_text(path, text(name, header, cells, note))

@@ -1,0 +1,37 @@
+"""`vewire char`: characterise lpflow cells into an NLDM Liberty from vewire's own ngspice runs."""
+import sys
+import time
+
+from . import common
+from ..char import cells as char_cells, delay, liberty_writer
+from ..extract import cell as extract_cell
+from ..kit import catalogue, liberty, paths
+from ..units import parse
+
+
+def add(sub):
+    p = sub.add_parser("char", help="characterise cells into a Liberty (NLDM) from ngspice runs")
+    p.add_argument("--cells", default="all", help="'all' or a comma list (e.g. clkbufkapwr_1,isobufsrc_1)")
+    p.add_argument("--netlist", choices=("plain", "extracted"), default="plain",
+                   help="kit transistor netlists, or Magic-extracted with parasitic caps")
+    p.add_argument("--models", choices=("combined", "ngspice"), default="combined", help="ngspice model set")
+    p.add_argument("--max-load", default=None, help="extend the load axis up to this load (e.g. 3p)")
+    p.add_argument("-o", "--output", required=True, help="Liberty file to write")
+    common(p, json=False, jobs=True, corner=True)
+    p.set_defaults(func=run)
+
+
+def run(args):
+    t0 = time.time()
+    header = liberty.read_header(paths.liberty(args.corner))
+    names = catalogue.select(args.cells)
+    netlist = extract_cell.netlist_file(names) if args.netlist == "extracted" else None
+    setup = delay.Setup(args.corner, header, args.models, netlist)
+    max_load = parse(args.max_load) if args.max_load else None
+    cells = char_cells.characterise(setup, names, args.jobs, max_load)
+    lib = f"vewire_lpflow__{args.corner}"
+    note = (f"vewire char --cells {args.cells} --corner {args.corner} --netlist {args.netlist} "
+            f"--models {args.models}" + (f" --max-load {args.max_load}" if args.max_load else "")
+            + f"; header from {paths.liberty(args.corner).name}")
+    liberty_writer.write(args.output, lib, header, cells, note)
+    sys.stderr.write(f"vewire: wrote {args.output}: {len(cells)} cells in {time.time() - t0:.0f} s\n")
