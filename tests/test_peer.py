@@ -169,3 +169,9 @@ def test_cli_without_peer_venv(tmp_path, monkeypatch, capsys):
     err = capsys.readouterr().err.strip().splitlines()[-1]
     assert err.startswith("vewire: error: .venv-peer/bin/python: no CharLib venv")
     assert not (tmp_path / "r.md").exists()
+
+
+def test_tools_apart_by_few_ps_count_as_agreeing():
+    gap = compare.Stats(8.7, -115.0, -131.7, (1.5e-9, 5e-16, "cell_fall"))
+    assert "agree within 9.7 % / 1.1 ps" in compare.explain(gap, 9.7, "x", -1.1)
+    assert "differ by 9.7 %" in compare.explain(gap, 9.7, "x", -30.0)

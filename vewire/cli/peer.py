@@ -14,12 +14,14 @@ def add(sub):
                    help="slews and loads per axis for CharLib, evenly picked from the kit's index (default all)")
     p.add_argument("-o", "--output", default="reports/peer_charlib.md", help="report (a PNG is written beside it)")
     p.add_argument("--work", default="out/peer_charlib", help="folder for both tools' runs and Liberty files")
+    p.add_argument("--reuse", action="store_true",
+                   help="take each tool's Liberty and measured usage from an earlier run in --work")
     common(p, corner=True)
     p.set_defaults(func=run)
 
 
 def run(args):
-    summary = charlib.main(args.cells, args.corner, args.output, args.points, args.work)
+    summary = charlib.main(args.cells, args.corner, args.output, args.points, args.work, args.reuse)
     print(f"wrote {args.output}")
     write_json(args.json, {"charlib_usage": {c: asdict(u) for c, u in summary["charlib"].items()},
                            "vewire_usage": asdict(summary["vewire"]) if summary["vewire"] else None,

@@ -40,49 +40,57 @@ def _progress(text):
     sys.stderr.flush()
 
 
-def run_charlib(cells, corner, work, points, header):
+def _measured(cmd, cwd, log, done, reuse, env=None):
+    """Run and measure `cmd`, or with `reuse` take the usage of an earlier run whose `done` file exists."""
+    if reuse and done.exists() and resources.previous(log):
+        return resources.previous(log)
+    return resources.run(cmd, cwd, log, env)
+
+
+def run_charlib(cells, corner, work, points, header, reuse=False):
     """One CharLib process per cell (a failure stays with its cell): {cell: ToolRun}."""
     if not PEER_PYTHON.exists():
         raise VewireError(PEER_PYTHON, "no CharLib venv: run `make peer` (bash vewire/peer/install.sh)")
     out = {}
     for i, name in enumerate(cells, 1):
         d = work / "charlib" / name
-        shutil.rmtree(d, ignore_errors=True)
+        lib = d / "results" / f"charlib_{corner}.lib"
+        if not reuse:
+            shutil.rmtree(d, ignore_errors=True)
         built = config.build([name], corner, d, points)
         grid = built["cells"][name]
         e = catalogue.entry(name, corner)
         _progress(f"charlib {i}/{len(cells)} {name} …")
-        u = resources.run([str(PEER_PYTHON.absolute()), str(LAUNCHER), "."], d, d / "charlib.log")
+        u = _measured([str(PEER_PYTHON.absolute()), str(LAUNCHER), "."], d, d / "charlib.log", lib, reuse)
         r = ToolRun(u, points=len(e.arcs) * 2 * len(grid["slews"]) * len(grid["loads"]))
-        libs = sorted((d / "results").glob("*.lib"))
-        if u.returncode or not libs:
+        if u.returncode or not lib.exists():
             r.error = _last_error(d / "charlib.log")
         else:
-            r.tables = compare.read_charlib(libs[0], header)
+            r.tables = compare.read_charlib(lib, header)
         _progress(f"charlib {name}: {u.wall:.1f} s wall, {u.cpu:.1f} s CPU, {u.peak_rss / 2**20:.0f} MB"
                   + (f" FAILED: {r.error}" if r.error else ""))
         out[name] = r
     return out
 
 
-def run_vewire(cells, corner, work):
+def run_vewire(cells, corner, work, reuse=False):
     """`vewire char` on the same cells, one worker, on an empty cache (the whole work is measured)."""
     d = work / "vewire"
-    shutil.rmtree(d, ignore_errors=True)
-    d.mkdir(parents=True)
     lib = d / "vewire.lib"
+    if not (reuse and lib.exists()):
+        shutil.rmtree(d, ignore_errors=True)
+    d.mkdir(parents=True, exist_ok=True)
     env = {**os.environ, "VEWIRE_CACHE": str(d / "cache")}
     cmd = [sys.executable, "-c", "import sys; from vewire.cli import main; sys.exit(main())", "char", "--cells", ",".join(cells), "--corner", corner,
            "-j", "1", "-o", str(lib)]
     _progress(f"vewire char on {len(cells)} cells …")
-    u = resources.run(cmd, Path.cwd(), d / "vewire.log", env)
+    u = _measured(cmd, Path.cwd(), d / "vewire.log", lib, reuse, env)
     r = ToolRun(u)
     if u.returncode or not lib.exists():
         r.error = _last_error(d / "vewire.log")
         return r
-    h = liberty.read_header(lib)
     for name in cells:
-        cell = liberty.read_cell(lib, name, h)
+        cell = liberty.read_cell(lib, catalogue.full_name(name))
         r.tables[name.lower()] = compare.kit_tables(cell)
         r.points += sum(a.tables["cell_rise"].values.size * 2 for a in cell.arcs)
     _progress(f"vewire char: {u.wall:.1f} s wall, {u.cpu:.1f} s CPU, {u.peak_rss / 2**20:.0f} MB")
@@ -90,17 +98,18 @@ def run_vewire(cells, corner, work):
 
 
 def _agreement(entry, arc, key, row, cl, corner, header):
-    """(|vewire − CharLib| %, where measured): over the arc from vewire char when it ran, else from
+    """(|vewire − CharLib| %, where measured, |Δ| ps or None): over the arc from vewire char when it ran, else from
     vewire's own ngspice run (point.py) at the point where CharLib is farthest from the kit."""
     if row.tools is not None:
-        return abs(row.tools.worst_pct), "worst over the arc's tables"
+        return abs(row.tools.worst_pct), "worst over the arc's tables", row.tools.worst_ps
     if abs(row.charlib.worst_pct) <= compare.LIMIT:
-        return None, ""
+        return None, "", None
     slew, load, tn = row.charlib.at
     mine = point.values(entry, arc, tn, [(slew, load)], corner, header)[0]
     theirs = compare.on_grid(cl.arcs[key][tn], [slew], [load], entry.name)[0, 0]
     return (abs(mine - theirs) / abs(theirs) * 100,
-            f"vewire's own run at that point: {mine / 1e-12:.1f} ps vs CharLib {theirs / 1e-12:.1f} ps")
+            f"vewire's own run at that point: {mine / 1e-12:.1f} ps vs CharLib {theirs / 1e-12:.1f} ps",
+            (mine - theirs) / 1e-12)
 
 
 @dataclass
@@ -246,13 +255,13 @@ def figure(pts, png):
     plot.save(fig, png)
 
 
-def main(cells, corner, out_md, points=None, work=Path("out/peer_charlib")):
+def main(cells, corner, out_md, points=None, work=Path("out/peer_charlib"), reuse=False):
     """Run both tools, compare, write the report and its PNG; returns the JSON-able summary."""
     cells = catalogue.select(cells)
     header = liberty.read_header(paths.liberty(corner))
     work = Path(work).resolve()
-    charlib = run_charlib(cells, corner, work, points, header)
-    vew = run_vewire(cells, corner, work)
+    charlib = run_charlib(cells, corner, work, points, header, reuse)
+    vew = run_vewire(cells, corner, work, reuse)
     rws = rows(cells, corner, charlib, vew, header)
     caps = []
     for name in cells:

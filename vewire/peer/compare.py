@@ -128,7 +128,7 @@ SMALL_PS = 5.0     # ps: a larger % at a smaller absolute difference is a near-z
 LIMIT = 5.0        # %: differences above this get an explanation
 
 
-def explain(vs_kit, agree=None, how=""):
+def explain(vs_kit, agree=None, how="", agree_ps=None):
     """A reason for a tool-vs-kit difference above LIMIT, read from the measured stats.
 
     vs_kit: Stats of CharLib (or vewire) vs the kit; agree: |vewire − CharLib| in % on the same
@@ -142,7 +142,8 @@ def explain(vs_kit, agree=None, how=""):
         return f"{where}: only {vs_kit.worst_ps:+.1f} ps at most, a near-zero value"
     if agree is None:
         return where
-    if agree <= LIMIT:
-        return (f"{where}; vewire and CharLib agree within {agree:.2g} % ({how}) on the same plain netlist "
+    if agree <= LIMIT or (agree_ps is not None and abs(agree_ps) < SMALL_PS):
+        within = f"{agree:.2g} %" + ("" if agree_ps is None else f" / {abs(agree_ps):.1f} ps")
+        return (f"{where}; vewire and CharLib agree within {within} ({how}) on the same plain netlist "
                 f"and models, so the gap is the netlist/model set behind the kit's tables, not the tool")
     return f"{where}; vewire and CharLib differ by {agree:.2g} % ({how}): measurement definitions differ"

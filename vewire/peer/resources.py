@@ -45,6 +45,14 @@ def run(cmd, cwd, log, env=None):
     return Usage(wall, cpu, peak, p.returncode)
 
 
+def previous(log):
+    """The Usage recorded beside `log` by an earlier run(), or None (returncode taken as 0)."""
+    usage = Path(log).with_suffix(".usage")
+    if not usage.exists():
+        return None
+    return Usage(*parse(usage.read_text(), usage), 0)
+
+
 def ratio(a, b):
     """{wall, cpu, peak_rss} of a / b."""
     return {k: getattr(a, k) / getattr(b, k) for k in ("wall", "cpu", "peak_rss")}

@@ -73,3 +73,20 @@ CharLib's Liberty has **no `timing_sense`** (the report shows the kit's) and wri
   `worst_pct`, `worst_ps`, `at` = [slew s, load F, table], and `note`).
 
 ## Measured
+Run of `vewire peer charlib` (tt_025C_1v80, the seven cells, all 7×7 kit points, 1078 table points per
+tool), both tools measured in the same run (`reports/peer_charlib.md`):
+
+- **Timing.** vewire − CharLib: median |Δ| 0.0–0.1 % per arc, worst 9.7 % = 1.1 ps (every worst ≤ 2.4
+  ps, at near-zero delays/transitions); the two tools agree on the same netlist and models. Both differ
+  from the kit by a median of 14.0 % per arc (CharLib; 8.7–45 % per arc), worst −161 % / −712 ps:
+  largest at the 1.5 ns input slew with 0.5 fF load (the plain netlist's delay there is 6–63 ps, the
+  kit's 46–131 ps) and for isobufsrc_16 (45 % / 41 %), whose kit SLEEP capacitance (32.3 fF) is twice
+  what CharLib measures on the plain netlist (15.8 fF). vewire's own point runs reproduce CharLib's
+  values there to ≤ 0.03 %: the gap is the netlist/model set behind the kit's tables.
+- **Speed.** vewire char at `-j 1`: 251.8 s wall, 466.5 s CPU; CharLib: 232.6 s wall, 273.6 s CPU.
+  vewire is **not faster**: 1.08× CharLib's wall time per cell, 1.70× its CPU time per table point
+  (vewire's decks also integrate supply and input charge for power, and run with a finer time step;
+  CPU above wall shows ngspice's own threads). This is the subject of the next issue.
+- **Memory.** Peak RSS per worker: vewire 244 MB, CharLib 11 859 MB (isobufsrc_16; 920–1 980 MB for the
+  others): 0.02×. CharLib keeps every analysis in the one shared ngspice process, and its transient
+  runs to 10 000 × the ramp time.
