@@ -9,7 +9,6 @@ import hashlib
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
 import threading
@@ -80,7 +79,10 @@ def _run_one(d, timeout):
         return Run(deck, (folder / "ngspice.log").read_text(), json.loads(done.read_text()), True)
     folder.mkdir(parents=True, exist_ok=True)
     deck.write_text(d.text)
-    shutil.copyfile(paths.spinit(), folder / ".spiceinit")
+    # the kit's spinit, plus one OpenMP thread: ngspice 45 defaults to 2 threads per process, which
+    # doubles CPU for the same wall time (measured: 29.4 s → 12.8 s user, 15.6 s → 14.9 s wall,
+    # identical results) and oversubscribes the cores when decks run in parallel
+    (folder / ".spiceinit").write_text(paths.spinit().read_text() + "\nset num_threads=1\n")
     with _LOCK:
         STARTED += 1
     try:
