@@ -1,8 +1,17 @@
-"""`vewire demo`: the main job on the built-in case (what `make demo` runs)."""
+"""`vewire demo`: the main job on the built-in case (what `make demo` runs): draw a 5 mm met2 route →
+extract it with Magic → the distributed line model → reduce (Elmore, AWE-2, π, *R_NET) → drive it
+with clkbufkapwr_4 into inputiso1p_1 in ngspice, beside every model and OpenSTA."""
 from pathlib import Path
 
-from .. import spef
-from ..kit import catalogue
+from .. import spef, units
+from ..drive import path, study
+from ..reduce import reduce_net
+from ..wire.line import line_from_spef
+
+DRIVER, RECEIVER, LENGTH, SLEW = "clkbufkapwr_4", "inputiso1p_1", 5e-3, 100e-12
+ROWS = ("line", "awe", "pi", "elmore", "dmp_ceff_elmore/detailed", "dmp_ceff_two_pole/detailed",
+        "arnoldi/detailed", "dmp_ceff_elmore/reduced")
+LABEL = {"line": "vewire line model", "awe": "AWE-2", "pi": "π (O'Brien–Savarino)", "elmore": "Elmore"}
 
 
 def add(sub):
@@ -11,10 +20,38 @@ def add(sub):
     p.set_defaults(func=run)
 
 
+def summary(r):
+    """One table: ngspice and each model with its % error, per input edge."""
+    qs = ("tdrv", "wire", "sfar", "path")
+    head = f"{'':30s}" + "".join(f"{n:>22s}" for n in ("driver delay", "wire delay", "far-end slew", "path delay"))
+    lines = []
+    for e, v in r["edges"].items():
+        lines += [f"input {e}", head,
+                  f"{'ngspice (transistor level)':30s}" + "".join(f"{units.eng(v['ngspice'][q], 's'):>22s}" for q in qs)]
+        for m in ROWS:
+            x = v["models"].get(m) or v["sta"][m]
+            name = LABEL.get(m, "OpenSTA " + m.replace("/detailed", "").replace("/reduced", " *R_NET"))
+            star = "" if x.get("annotated", True) else "*"
+            cells = [f"{units.eng(x[q], 's')} ({x['error'][q]:+.1%})" for q in qs]
+            lines.append(f"{name[:29] + star:30s}" + "".join(f"{c:>22s}" for c in cells))
+    return "\n".join(lines + ["* OpenSTA left this arc's net unannotated (its load is the pin capacitance only)"])
+
+
 def run(args):
     out = Path(args.out)
-    e = catalogue.entry("clkbufkapwr_4")
-    print(f"driver {e.name}: pg_pins {list(e.cell.pg_pins)}, arcs {[(a.related_pin, a.pin) for a in e.arcs]}")
-    sp = spef.uniform_line("wire", 200e3, 0.28e-9, 10e-3, 100)
-    spef.write(sp, out / "line_10mm.spef")
-    print(f"wrote {out / 'line_10mm.spef'}")
+    print(f"1. route + extract: {LENGTH * 1e3:g} mm minimum-width met2 (Magic)")
+    sp_path, ex = study.met2_spef(LENGTH, out)
+    print(f"   R' {ex['R_per_m'] * 1e-3:.5g} Ω/mm, C' {ex['C_total_F'] / LENGTH * 1e12:.5g} fF/mm → {sp_path}")
+    net = spef.read(sp_path).net()
+    line, _info = line_from_spef(net, length=LENGTH, path=sp_path)
+    print(f"2. line model: R {line.R:.5g} Ω, C {line.C * 1e15:.5g} fF, RC {units.eng(line.R * line.C, 's')}")
+    rn, _mo, _aw = reduce_net(net, cell=f"sky130_fd_sc_hd__lpflow_{DRIVER}")
+    print(f"3. reduce: π C_near {rn.c2 * 1e15:.4g} fF, R {rn.r1:.5g} Ω, C_far {rn.c1 * 1e15:.4g} fF; "
+          f"Elmore {units.eng(rn.loads[0].rc, 's')} (bare net)")
+    print(f"4. drive: {DRIVER} → net → {RECEIVER}, ngspice + models + OpenSTA (slew {units.eng(SLEW, 's')})")
+    r = path.run("tt_025C_1v80", DRIVER, RECEIVER, sp_path, SLEW, out_dir=out / "drive")
+    for e, v in r["edges"].items():
+        print(f"   input {e}: ladder {v['ladder']['count']} sections (last change {v['ladder']['last_change']:.2%}), "
+              f"Ceff {v['ceff']['charge'] * 1e15:.4g} fF charge-matched / {v['ceff']['delay'] * 1e15:.4g} fF "
+              f"delay-matched")
+    print(summary(r))

@@ -46,7 +46,7 @@ def script(drv, rcv, net, spef_path, corner, transition, cout, calculator, heade
     (folder / "path.v").write_text(verilog)
     case = "\n".join(f"set_case_analysis {v} [get_ports {p}]" for p, v in side.items())
     return tools.render(
-        "drive_dcalc.tcl", liberty=paths.liberty(corner), verilog=folder / "path.v", top="vewire_drive",
+        "drive_dcalc.tcl", liberty=paths.liberty(corner), verilog=(folder / "path.v").resolve(), top="vewire_drive",
         case_analysis=case, slew=f"{transition / header.time_unit:.9g}",
         cout=f"{cout / header.capacitive_load_unit:.9g}", spef=Path(spef_path).resolve(), calculator=calculator,
         drv_in=drv.arc.related_pin, drv_out=drv.arc.pin)
