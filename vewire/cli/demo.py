@@ -30,7 +30,7 @@ def summary(r):
                   f"{'ngspice (transistor level)':30s}" + "".join(f"{units.eng(v['ngspice'][q], 's'):>22s}" for q in qs)]
         for m in ROWS:
             x = v["models"].get(m) or v["sta"][m]
-            name = LABEL.get(m, "OpenSTA " + m.replace("/detailed", "").replace("/reduced", " *R_NET"))
+            name = LABEL.get(m, "OpenSTA " + m.replace("dmp_ceff_", "dmp_").replace("/detailed", "").replace("/reduced", " R_NET"))
             star = "" if x.get("annotated", True) else "*"
             cells = [f"{units.eng(x[q], 's')} ({x['error'][q]:+.1%})" for q in qs]
             lines.append(f"{name[:29] + star:30s}" + "".join(f"{c:>22s}" for c in cells))
