@@ -3,13 +3,17 @@
 The result is a list of `vewire.kit.liberty.Cell` (the same type the kit's reader returns), so the
 writer, the comparison and the planted faults all work on one representation.
 """
+import hashlib
 import re
+from dataclasses import replace
 
 import numpy as np
 
 from . import arcs, capacitance, delay, power
+from .. import cache
 from ..errors import VewireError
-from ..kit import catalogue, liberty, paths
+from ..fileio import write_text
+from ..kit import catalogue, liberty, netlist, paths
 from ..spice import runner
 
 
@@ -53,26 +57,34 @@ def assemble(setup, entry, results, leak):
     return liberty.Cell(entry.name, lef_area(entry.name), pins, dict(kit.pg_pins), out_arcs, leak, kit.footprint)
 
 
+def override_netlist(names, subckts):
+    """A netlist file (in the cache) with the kit subckts of `names`, `subckts` replacing some."""
+    text = "".join((subckts.get(n) or netlist.subckt(n)).text.rstrip() + "\n\n" for n in names)
+    path = cache.root() / "netlists" / f"cells_{hashlib.sha256(text.encode()).hexdigest()[:16]}.spice"
+    if not path.exists():
+        write_text(path, text)
+    return str(path)
+
+
 def characterise(setup, names, jobs=None, max_load=None, subckts=None):
     """liberty.Cells for catalogue cell names. `subckts`: {cell: netlist.Subckt} overrides (faults).
 
     Every deck runs through the runner; any failure raises before anything is returned.
     """
-    subckts = subckts or {}
     entries = [catalogue.entry(n, setup.corner) for n in names]
+    if subckts:
+        setup = replace(setup, netlist=override_netlist([e.name for e in entries], subckts))
     plan = [(e, arcs.sweeps(e, max_load)) for e in entries]
-    decks = [delay.deck(setup, s, subckts.get(e.name)) for e, ss in plan for s in ss]
-    decks += [power.leakage_deck(setup, e, subckts.get(e.name)) for e in entries]
+    decks = [delay.deck(setup, s) for _e, ss in plan for s in ss]
+    decks += [power.leakage_deck(setup, e) for e in entries]
     runs = runner.run(decks, jobs, label="char decks")
-    out, i = [], 0
+    cells, i = [], 0
     for e, ss in plan:
         results = [delay.result(setup, s, r) for s, r in zip(ss, runs[i:i + len(ss)])]
         i += len(ss)
-        out.append((e, results))
-    cells = []
-    for (e, results), lrun in zip(out, runs[i:]):
-        cells.append(assemble(setup, e, results, power.leakage(setup, e, lrun)))
-    return cells
+        cells.append((e, results))
+    return [assemble(setup, e, results, power.leakage(setup, e, lrun))
+            for (e, results), lrun in zip(cells, runs[i:])]
 
 
 def grid_of(cell, related_pin, table):

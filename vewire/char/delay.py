@@ -15,12 +15,12 @@ from ..spice import deck as sdeck
 
 T0 = 50e-12                  # s, input held still before the ramp starts (DC operating point first)
 R_WEAK = 20e3                # Ω, above the output resistance of every lpflow cell; sizes the window
-SETTLE = 2e-9                # s, added to 5·R_WEAK·C so the output settles inside the window
+SETTLE = 0.5e-9              # s, added to the ramp and 5·R_WEAK·C so the output settles inside the window
 EDGE_MIN = 10e-12            # s, fastest output edge of any lpflow cell at no load
 R_STRONG = 200.0             # Ω, below the output resistance of every lpflow cell
-STEPS_PER_EDGE = 10          # largest time step = (EDGE_MIN + 2.2·R_STRONG·C) / this. Measured at tt: delays
-                             # and transitions within 0.7 % of 10× finer steps (isobufsrc_1, clkbufkapwr_16);
-                             # a fixed 20 ps step was 40 % off on a 15 ps transition
+STEPS_PER_EDGE = 5           # largest time step = (EDGE_MIN + 2.2·R_STRONG·C) / this. Measured at tt on
+                             # isobufsrc_1 A→X: within 0.08 % of 10 steps per edge, which was within 0.7 %
+                             # of 100 (isobufsrc_1, clkbufkapwr_16); a fixed 20 ps step was 40 % off at 15 ps
 
 
 @dataclass
@@ -51,9 +51,9 @@ def points(header, sweep):
     return ramp.ravel(), load.ravel(), stop.ravel(), step.ravel()
 
 
-def side_sources(setup, sweep):
-    """DC sources holding the side inputs at the values that sensitise the arc."""
-    return "\n".join(f"Vside_{p} side_{p} 0 {sdeck.num(v * setup.vdd)}" for p, v in sweep.arc.side.items())
+def side_sources(setup, side):
+    """DC sources holding the side inputs ({pin: 0/1}) at the values that sensitise an arc."""
+    return "\n".join(f"Vside_{p} side_{p} 0 {sdeck.num(v * setup.vdd)}" for p, v in side.items())
 
 
 def supply_of(sweep):
@@ -62,7 +62,7 @@ def supply_of(sweep):
     return "V" + e.cell.pg_pins[e.supply_of(sweep.arc.pin)][1]
 
 
-def deck(setup, sweep, subckt=None):
+def deck(setup, sweep):
     """The Deck of a Sweep."""
     h, e, vdd = setup.header, sweep.entry, setup.vdd
     out_edge = sweep.out_edge
@@ -77,7 +77,7 @@ def deck(setup, sweep, subckt=None):
         supplies=sdeck.supplies(h, sdeck.pg_nodes(e)), load=sdeck.num(sweep.index_2[0]),
         ramp=sdeck.num(ramps[0]), t0=sdeck.num(T0),
         v_from=sdeck.num(0 if sweep.in_edge == "rise" else vdd), v_to=sdeck.num(vdd if sweep.in_edge == "rise" else 0),
-        side=side_sources(setup, sweep), dut=sdeck.instance(e, "dut", pins, subckt),
+        side=side_sources(setup, sweep.arc.side), dut=sdeck.instance(e, "dut", pins),
         **{k: " ".join(sdeck.num(x) for x in v) for k, v in
            dict(ramps=ramps, loads=loads, stops=stops, steps=steps).items()},
         v_in=sdeck.num(h.delay_fraction("input", sweep.in_edge) * vdd),

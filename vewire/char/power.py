@@ -17,7 +17,7 @@ def internal_energy(setup, result):
     return result.e_supply - 0.5 * result.sweep.index_2[None, :] * setup.vdd ** 2
 
 
-def leakage_deck(setup, entry, subckt=None):
+def leakage_deck(setup, entry):
     """One deck: a DC operating point per input state, every supply's current echoed."""
     ins = [p.name for p in entry.cell.inputs()]
     states = [s for s, _w in function.when_states(ins)]
@@ -30,7 +30,7 @@ def leakage_deck(setup, entry, subckt=None):
                                 [setup.netlist] if setup.netlist else None),
         supplies=sdeck.supplies(setup.header, sources),
         inputs="\n".join(f".param v_{p}=0\nVin_{p} in_{p} 0 'v_{p}'" for p in ins),
-        dut=sdeck.instance(entry, "dut", pins, subckt),
+        dut=sdeck.instance(entry, "dut", pins),
         states="\n".join(f"compose s_{p} values " + " ".join(sdeck.num(s[p] * setup.vdd) for s in states)
                          for p in ins),
         count=len(states),

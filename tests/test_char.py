@@ -1,0 +1,169 @@
+"""vewire char on a fixed sample (tt, the kit's axes): against the kit's tables (independent
+reference), direct transistor runs at held-out points, OpenSTA / Yosys read-back, the four planted
+faults. The 17-cell × 3-corner runs are in tests/test_char_full.py (slow)."""
+import numpy as np
+import pytest
+
+from vewire.char import compare, delay, faults, heldout, stacheck
+from vewire.cli import main
+from vewire.extract import cell as extract_cell
+from vewire.errors import VewireError
+from vewire.kit import catalogue, liberty, paths
+
+CORNER = "tt_025C_1v80"
+# clkinvkapwr_1 is in the sample because abc cannot map without an inverter
+SAMPLE = ("clkbufkapwr_1", "isobufsrc_1", "inputiso1p_1", "clkinvkapwr_1")
+ISO = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
+
+
+@pytest.fixture(scope="module")
+def sample(tmp_path_factory):
+    """The sample Liberty, written by the CLI exactly as a user would."""
+    out = tmp_path_factory.mktemp("char") / "sample.lib"
+    assert main(["char", "--cells", ",".join(SAMPLE), "--corner", CORNER, "-o", str(out)]) == 0
+    return out
+
+
+@pytest.fixture(scope="module")
+def setup():
+    return delay.Setup(CORNER, liberty.read_header(paths.liberty(CORNER)))
+
+
+def test_header_units_thresholds_from_kit(sample, tt_header):
+    h = liberty.read_header(sample)
+    assert h.unit_text == tt_header.unit_text
+    assert h.thresholds == tt_header.thresholds
+    assert h.slew_derate_from_library == tt_header.slew_derate_from_library
+    assert h.voltage_map == tt_header.voltage_map and h.operating_conditions == CORNER
+
+
+def test_cells_pg_pins_area_match_kit(sample, tt_lib):
+    for n in SAMPLE:
+        name = catalogue.full_name(n)
+        ours, kit = liberty.read_cell(sample, name), liberty.read_cell(tt_lib, name)
+        assert ours.pg_pins == kit.pg_pins
+        assert ours.area == pytest.approx(kit.area, abs=1e-3)       # LEF SIZE vs the kit's Liberty area
+        for p in kit.pins.values():
+            assert ours.pins[p.name].related_power_pin == p.related_power_pin
+            assert ours.pins[p.name].function == p.function
+        assert [(a.related_pin, a.timing_sense) for a in ours.arcs] == [(a.related_pin, a.timing_sense) for a in kit.arcs]
+    clk = liberty.read_cell(sample, catalogue.full_name("clkbufkapwr_1"))
+    assert clk.pins["X"].related_power_pin == "KAPWR"
+
+
+def test_delay_transition_tables_against_kit(sample, tt_lib):
+    errors = compare.compare_files(sample, tt_lib)
+    assert len(errors) == 6 * 4                         # 6 arcs × 4 tables, 49 points each
+    worst_table = max(e.median_abs_pct for e in errors)
+    overall = compare.summary(errors)["overall"]
+    # measured: overall median |e| 12.8 %, worst table median 17.7 % (plain netlists; target ≤ 25 %)
+    assert overall["median_abs_pct"] <= 25.0
+    assert worst_table <= faults.KIT_TOLERANCE_PCT
+    assert overall["median_abs_ps"] < 30.0              # measured 16 ps
+
+
+def test_internal_power_against_kit(sample, tt_lib):
+    ours = liberty.read_cell(sample, ISO).arc("A").power
+    kit = liberty.read_cell(tt_lib, ISO).arc("A").power
+    for k in ("rise_power", "fall_power"):
+        # at the largest load the energy is ±½CV² + internal: measured within 3 % of the kit
+        a, b = ours[k].values[:, -1], kit[k].values[:, -1]
+        assert np.max(np.abs(a / b - 1)) < 0.05, k
+
+
+def test_input_capacitance_against_kit(sample, tt_lib):
+    for n in SAMPLE:
+        name = catalogue.full_name(n)
+        ours, kit = liberty.read_cell(sample, name), liberty.read_cell(tt_lib, name)
+        for p in kit.inputs():
+            # plain netlists carry no wiring capacitance: measured 27–33 % below the kit
+            # (isobufsrc_1 A 1.09 vs 1.49 fF); the Magic-extracted netlists close most of the gap
+            r = ours.pins[p.name].capacitance / p.capacitance
+            assert 0.6 < r < 1.05, (name, p.name, r)
+
+
+def test_held_out_points_against_direct_runs(sample, setup):
+    res = heldout.check(setup, sample, ["isobufsrc_1", "clkinvkapwr_1"])
+    assert sum(r.pct.size for r in res) == 6 * 2 * 9
+    last = 1.0e-9      # held-out input transition 1.08 ns: the middle of the kit's 0.65–1.5 ns step
+    inner = np.concatenate([r.pct[r.index_1 < last].ravel() for r in res])
+    outer = np.concatenate([r.pct[r.index_1 > last].ravel() for r in res])
+    assert inner.size == outer.size * 2
+    # measured: every held-out point below 0.65 ns within 4.7 % (target 5 %)
+    assert np.max(np.abs(inner)) <= heldout.TOLERANCE_PCT
+    # measured: at 1.08 ns, bilinear interpolation over the kit's coarse last step is up to −8.0 %
+    # (−5.4 ps, isobufsrc_1 SLEEP cell_fall) and −5.8 % (−21 ps, clkinvkapwr_1 cell_fall): the delay is
+    # convex in the input transition there, so the chord undershoots; a finer axis would be needed
+    assert np.max(np.abs(outer)) <= 10.0
+    assert np.median(np.abs(np.concatenate([inner, outer]))) < 2.0
+
+
+def test_opensta_reads_clean_and_sdf_roundtrip(sample, tt_lib, tmp_path):
+    assert stacheck.read_clean(sample, tmp_path / "read") == len(SAMPLE)
+    names = liberty.cell_names(sample)
+    ours, sdf = stacheck.sdf_roundtrip(sample, tmp_path / "ours", names)
+    assert sdf.exists() and "(DELAYFILE" in sdf.read_text()
+    kit, _ = stacheck.sdf_roundtrip(tt_lib, tmp_path / "kit", names)
+    assert ours == pytest.approx(kit, rel=0.10)         # measured 3.1 % (1.713 vs 1.662 ns)
+
+
+def test_yosys_maps_onto_vewire_cells_only(sample, tmp_path):
+    used = stacheck.yosys_map(sample, tmp_path)
+    assert used and set(used) <= set(liberty.cell_names(sample))
+
+
+# ---------------------------------------------------------------- planted faults
+
+def test_fault_swapped_rise_fall_flagged(sample, tt_lib, tmp_path):
+    bad = tmp_path / "swap.lib"
+    bad.write_text(faults.swap_rise_fall(sample.read_text(), ISO, "SLEEP"))
+    errs = {e.table: e.median_abs_pct for e in compare.compare_files(bad, tt_lib, [ISO]) if e.related_pin == "SLEEP"}
+    good = {e.table: e.median_abs_pct for e in compare.compare_files(sample, tt_lib, [ISO]) if e.related_pin == "SLEEP"}
+    assert good["cell_rise"] < faults.KIT_TOLERANCE_PCT and good["cell_fall"] < faults.KIT_TOLERANCE_PCT
+    # measured: 68.9 % and 186.6 %
+    assert errs["cell_rise"] > faults.KIT_TOLERANCE_PCT and errs["cell_fall"] > faults.KIT_TOLERANCE_PCT
+    assert errs["cell_fall"] == pytest.approx(186.6, abs=15)
+
+
+def test_fault_time_unit_off_by_1000_flagged(sample, tt_lib, tmp_path):
+    bad = tmp_path / "unit.lib"
+    bad.write_text(faults.time_unit_off(sample.read_text()))
+    o = compare.summary(compare.compare_files(bad, tt_lib))["overall"]
+    assert o["median_abs_pct"] == pytest.approx(99.9, abs=0.1)     # values read 1000× too small
+
+
+def test_fault_wrong_timing_sense_flagged(sample, setup, tmp_path):
+    bad = tmp_path / "sense.lib"
+    bad.write_text(faults.wrong_sense(sample.read_text(), ISO, "SLEEP"))
+    assert faults.sense_error(setup, sample, "isobufsrc_1", "SLEEP") < faults.SENSE_TOLERANCE_PCT
+    assert faults.sense_error(setup, bad, "isobufsrc_1", "SLEEP") == pytest.approx(200, abs=1)
+
+
+def test_fault_doubled_length_flagged(setup, sample, tmp_path):
+    from vewire.char import cells, liberty_writer
+    sub = faults.long_transistor("isobufsrc_1", "X1")       # the output pull-down nfet
+    bad = tmp_path / "long.lib"
+    liberty_writer.write(bad, "long", setup.header, cells.characterise(setup, [ISO], subckts={ISO: sub}))
+    res = {(r.related_pin, r.table): r for r in heldout.check(setup, bad, ["isobufsrc_1"])}
+    fall = res[("A", "cell_fall")]
+    # held-out vs the good netlist: the doubled L slows the pull-down (measured worst below)
+    assert fall.worst_pct > 20.0
+    good = {(r.related_pin, r.table): r for r in heldout.check(setup, sample, ["isobufsrc_1"])}
+    assert abs(good[("A", "cell_fall")].worst_pct) <= heldout.TOLERANCE_PCT
+
+
+# ---------------------------------------------------------------- edges
+
+def test_extracted_sizes_match_plain_and_mismatch_is_an_error():
+    sub = extract_cell.extract(ISO)
+    assert "C0 " in sub.text                                    # parasitic caps are there
+    assert extract_cell.sizes(sub) == extract_cell.sizes(catalogue.entry(ISO).subckt)
+    with pytest.raises(VewireError, match="W/L differ"):
+        extract_cell.check_sizes(sub, faults.long_transistor("isobufsrc_1", "X1"))
+
+
+def test_unknown_cell_is_one_line_error(capsys, tmp_path):
+    assert main(["char", "--cells", "nand2_1", "-o", str(tmp_path / "x.lib")]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert err == ["vewire: error: <command line>: unknown cell 'nand2_1' (not in the catalogue: vewire cells)"]
+    assert not (tmp_path / "x.lib").exists()

@@ -1,0 +1,73 @@
+"""Held-out check: direct transistor runs at points between the table's index values (never on the
+grid) against the Liberty's bilinear interpolation of the same arc.
+
+The held-out points are the arithmetic midpoints of neighbouring index values, where bilinear
+interpolation is furthest from the grid; they run through the same deck template as
+characterisation (one deck per arc–edge, every point in its control loop).
+"""
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import arcs, delay
+from .compare import bilinear
+from ..kit import catalogue, liberty
+from ..spice import runner
+
+TOLERANCE_PCT = 5.0
+
+
+def midpoints(index, which):
+    """Midpoints between index[k] and index[k+1] for k in `which`."""
+    index = np.asarray(index)
+    return np.array([(index[k] + index[k + 1]) / 2 for k in which])
+
+
+@dataclass
+class HeldOut:
+    cell: str
+    related_pin: str
+    table: str
+    index_1: np.ndarray
+    index_2: np.ndarray
+    direct: np.ndarray        # s, ngspice
+    interpolated: np.ndarray  # s, Liberty bilinear
+
+    @property
+    def pct(self):
+        return 100 * (self.interpolated - self.direct) / np.abs(self.direct)
+
+    @property
+    def worst_pct(self):
+        p = self.pct.ravel()
+        return float(p[np.argmax(np.abs(p))])
+
+
+def sweeps(entry, lib_cell, which=(1, 3, 5)):
+    """Sweeps at held-out points of every arc and input edge of a cell (axes from `lib_cell`)."""
+    out = []
+    for a in entry.arcs:
+        t = lib_cell.arc(a.related_pin, a.pin).tables["cell_rise"]
+        w1 = [k for k in which if k + 1 < len(t.index_1)]
+        w2 = [k for k in which if k + 1 < len(t.index_2)]
+        for edge in arcs.EDGES:
+            out.append(arcs.Sweep(entry, a, edge, midpoints(t.index_1, w1), midpoints(t.index_2, w2)))
+    return out
+
+
+def check(setup, lib_path, names, jobs=None, which=(1, 3, 5)):
+    """HeldOut results (delay and transition tables) for the named cells of a Liberty."""
+    plan = []
+    for n in names:
+        e = catalogue.entry(n, setup.corner)
+        plan += [(e, s) for s in sweeps(e, liberty.read_cell(lib_path, e.name), which)]
+    runs = runner.run([delay.deck(setup, s) for _e, s in plan], jobs, label="held-out decks")
+    out = []
+    for (e, s), run in zip(plan, runs):
+        r = delay.result(setup, s, run)
+        arc = liberty.read_cell(lib_path, e.name).arc(s.arc.related_pin, s.arc.pin)
+        x1, x2 = np.meshgrid(s.index_1, s.index_2, indexing="ij")
+        for table, direct in ((f"cell_{s.out_edge}", r.delay), (f"{s.out_edge}_transition", r.transition)):
+            out.append(HeldOut(e.name, s.arc.related_pin, table, s.index_1, s.index_2, direct,
+                               bilinear(arc.tables[table], x1, x2)))
+    return out

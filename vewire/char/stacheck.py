@@ -1,0 +1,84 @@
+"""The tools read what vewire writes: OpenSTA reads the Liberty with no warning, writes an SDF of a
+small design on it (with a SPEF) and reads it back with no warning; Yosys maps logic onto it and
+the mapped netlist uses only the Liberty's cells.
+"""
+import re
+from pathlib import Path
+
+from .. import spef
+from ..errors import VewireError
+from ..kit import liberty
+from ..sta import tools
+
+# A synthetic line for the SDF check, 200 µm of met1-like wire (R' = 1 kΩ/mm, C' = 0.2 fF/µm).
+R_PER_M, C_PER_M, LENGTH, SEGMENTS = 1e6, 2e-10, 200e-6, 4
+SIDE_PORT = {"SLEEP": "sleep", "SLEEP_B": "sleep_b"}
+
+
+def read_clean(lib, folder):
+    """OpenSTA reads the Liberty; returns the number of cells it holds (any warning raises)."""
+    log = tools.sta(tools.render("char_read.tcl", liberty=Path(lib).resolve()), folder)
+    return int(re.search(r"vewire-cells (\d+)", log).group(1))
+
+
+def chain(lib, names):
+    """Verilog instances: the named cells of the Liberty in a chain through each first arc's
+    related pin. Returns (instance text, [(net, driver instance, driver pin, receiver instance)])."""
+    lines, nets, prev = [], [], "in"
+    for k, name in enumerate(names):
+        cell = liberty.read_cell(lib, name)
+        arc = cell.arcs[0]
+        out = "out" if k == len(names) - 1 else f"n{k + 1}"
+        conns = [f".{arc.related_pin}({prev})", f".{arc.pin}({out})"]
+        for p in cell.inputs():
+            if p.name != arc.related_pin:
+                if p.name not in SIDE_PORT:
+                    raise VewireError(lib, f"{name}: no chain port for input {p.name}")
+                conns.append(f".{p.name}({SIDE_PORT[p.name]})")
+        lines.append(f"  {name} u{k} ({', '.join(conns)});")
+        if out != "out":
+            nets.append((out, f"u{k}", arc.pin, f"u{k + 1}"))
+        prev = out
+    return "\n".join(lines), nets
+
+
+def sdf_roundtrip(lib, folder, names, slew=50e-12, load=5e-15):
+    """Path delay (s) in→out of the chain with a SPEF on every inner net; write_sdf, read_sdf back.
+    Returns (delay, SDF path)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    insts, nets = chain(lib, names)
+    wires = "\n".join(f"  wire {n};" for n, *_ in nets)
+    v = folder / "chain.v"
+    v.write_text(tools.render("char_chain.v", top="chain", instances=insts).replace("  wire n1, n2, n3;", wires))
+    sp = spef.Spef(design="chain")
+    for net, drv, pin, rcv in nets:
+        cell = liberty.read_cell(lib, names[int(rcv[1:])])
+        sp.nets += spef.uniform_line(net, R_PER_M, C_PER_M, LENGTH, SEGMENTS, (drv, pin),
+                                     (rcv, cell.arcs[0].related_pin)).nets
+    spef.write(sp, folder / "chain.spef")
+    log = tools.sta(tools.render("char_sdf.tcl", liberty=Path(lib).resolve(), verilog=v, top="chain",
+                                 slew_ns=slew / 1e-9, load_pf=load / 1e-12, spef=folder / "chain.spef",
+                                 sdf=folder / "chain.sdf"), folder)
+    if "vewire-sdf-read-ok" not in log:
+        raise VewireError(folder / "run.tcl", "read_sdf did not finish")
+    m = re.search(r"^out \(output\)\s+[-\d.]+\s+([-\d.]+)", log, re.M)
+    if not m:
+        raise VewireError(folder / "sta.log", "no path delay to out")
+    return float(m.group(1)) * liberty.read_header(lib).time_unit, folder / "chain.sdf"
+
+
+def yosys_map(lib, folder):
+    """Map the small design onto the Liberty; returns {cell: count} of the mapped netlist."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    v = folder / "map.v"
+    v.write_text(tools.render("char_map.v", top="isomap"))
+    mapped = folder / "mapped.v"
+    tools.yosys(tools.render("char_map.ys", verilog=v, liberty=Path(lib).resolve(), top="isomap", mapped=mapped),
+                folder)
+    counts = {}
+    for u in re.findall(r"^\s*([A-Za-z_]\w*)\s+\S+\s*\(\s*$", mapped.read_text(), re.M):
+        if u != "module":
+            counts[u] = counts.get(u, 0) + 1
+    return counts
