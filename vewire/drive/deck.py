@@ -120,9 +120,13 @@ def window(ramp, r_wire, c_wire, c_load):
     return 3 * ramp + 8 * (r_wire * (c_wire / 2 + c_load) + R_DRIVER_MAX * (c_wire + c_load + C_MIN)) + 1e-9
 
 
-def _time(ramp, stop, t0=0.1e-9):
-    return dict(t0=deck.num(t0), t1=deck.num(t0 + ramp), step=deck.num(stop / 4000),
-                stop=deck.num(stop), tmax=deck.num(stop / 4000))
+POINTS = 4000        # the largest time step is the simulated time / POINTS
+T0 = 0.1e-9          # s: the input ramp starts here
+
+
+def _time(ramp, stop, t0=T0):
+    return dict(t0=deck.num(t0), t1=deck.num(t0 + ramp), step=deck.num(stop / POINTS),
+                stop=deck.num(stop), tmax=deck.num(stop / POINTS), points=POINTS)
 
 
 def path(corner, drv, rcv, r_wire, c_wire, counts, transition, cout, c_load_guess=5e-15, edges=EDGES):
@@ -147,9 +151,10 @@ def lumped(corner, drv, loads, transition, edges=EDGES):
     """One deck: the driver into each lumped C of `loads` (F)."""
     h = header(corner)
     ramp = ramp_time(h, "rise", transition)
-    stop = window(ramp, 0.0, max(loads), 0.0)
+    stop0 = T0 + window(ramp, 0.0, 0.0, 0.0)
     return deck.Deck(f"lumped_{drv.name.split('__')[-1]}_{drv.arc.related_pin}", deck.render(
-        "drive_lumped.sp", **_common(corner, h, [drv]), **levels(h, drv), **_time(ramp, stop),
+        "drive_lumped.sp", **_common(corner, h, [drv]), **levels(h, drv), **_time(ramp, stop0),
+        stop0=deck.num(stop0), stop_per_farad=deck.num(8 * R_DRIVER_MAX),
         driver=deck.instance(drv.entry, "d", tie(drv, {drv.arc.related_pin: "in", drv.arc.pin: "d"})),
         c0=deck.num(loads[0]), loads=" ".join(deck.num(c) for c in loads), edges=_up(edges)))
 
@@ -158,9 +163,10 @@ def receiver(corner, rcv, transitions, cout, edges=EDGES):
     """One deck: the receiver driven by ideal ramps of the given Liberty transitions (s)."""
     h = header(corner)
     ramps = [ramp_time(h, "rise", t) for t in transitions]
-    stop = max(ramps) + window(0.0, 0.0, 0.0, cout) / 4
+    stop0 = T0 + window(0.0, 0.0, 0.0, cout) / 4
     return deck.Deck(f"receiver_{rcv.name.split('__')[-1]}_{rcv.arc.related_pin}", deck.render(
-        "drive_receiver.sp", **_common(corner, h, [rcv]), **receiver_levels(h, rcv), **_time(ramps[0], stop),
+        "drive_receiver.sp", **_common(corner, h, [rcv]), **receiver_levels(h, rcv), **_time(ramps[0], stop0),
+        stop0=deck.num(stop0),
         receiver=deck.instance(rcv.entry, "r", tie(rcv, {rcv.arc.related_pin: "f", rcv.arc.pin: "o"})),
         ramp0=deck.num(ramps[0]), ramps=" ".join(deck.num(r) for r in ramps), cout=deck.num(cout),
         edges=_up(edges)))

@@ -1,6 +1,6 @@
 * vewire drive: driver cell into a lumped load C (swept), both input edges. Output delay and slew
 * (ta: delay to the first slew threshold) for fitting the driver model and for the delay-matched
-* effective capacitance.
+* effective capacitance. The simulated time grows with C: stop0 + stop_per_farad × C.
 {{prologue}}
 {{supplies}}
 .param v0=0 v1={{vdd}} cl={{c0}}
@@ -19,7 +19,9 @@ foreach up {{edges}}
   foreach c {{loads}}
     alterparam cl = $c
     reset
-    tran {{step}} {{stop}} 0 {{tmax}}
+    let tstop = {{stop0}} + {{stop_per_farad}} * $c
+    let tmax = tstop / {{points}}
+    tran {{step}} $&tstop 0 $&tmax
     if $up = 1
       meas tran tdrv trig v(in) val={{rise_in_mid}} cross=1 targ v(d) val={{rise_drv_mid}} cross=1
       meas tran sdrv trig v(d) val={{rise_drv_a}} cross=1 targ v(d) val={{rise_drv_b}} cross=1

@@ -20,7 +20,9 @@ foreach up {{edges}}
   foreach r {{ramps}}
     alterparam tr = $r
     reset
-    tran {{step}} {{stop}} 0 {{tmax}}
+    let tstop = {{stop0}} + $r
+    let tmax = tstop / {{points}}
+    tran {{step}} $&tstop 0 $&tmax
     if $up = 1
       meas tran trcv trig v(f) val={{rise_in_mid}} cross=1 targ v(o) val={{rise_rcv_mid}} cross=1
       meas tran srcv trig v(o) val={{rise_rcv_a}} cross=1 targ v(o) val={{rise_rcv_b}} cross=1
@@ -28,7 +30,7 @@ foreach up {{edges}}
       meas tran trcv trig v(f) val={{fall_in_mid}} cross=1 targ v(o) val={{fall_rcv_mid}} cross=1
       meas tran srcv trig v(o) val={{fall_rcv_a}} cross=1 targ v(o) val={{fall_rcv_b}} cross=1
     end
-    meas tran q integ i(vs) from=0 to={{stop}}
+    meas tran q integ i(vs) from=0 to=$&tstop
     echo "@@ _up=$up ramp=$r trcv=$&trcv srcv=$&srcv q=$&q"
   end
 end
