@@ -64,11 +64,11 @@ def test_line_model_against_ngspice(sample):
     """vewire's line model with the fitted driver model, on lines the fits never saw."""
     err = {q: max(abs(v["models"]["line"]["error"][q]) for r in sample.values() for v in r["edges"].values())
            for q in ("wire", "sfar", "path")}
-    assert err["path"] <= path.BOUNDS["path"]          # measured 3.7 %
-    # the issue's 5 % wire/slew bounds are not met everywhere (reports/accuracy.md); these guards are the
-    # measured worst of this sample plus one point: wire 6.3 % (clkbufkapwr_4 rise 2 mm), slew 11.8 %
-    assert err["wire"] < 0.073
-    assert err["sfar"] < 0.128
+    assert err["path"] <= path.BOUNDS["path"]          # measured 3.4 % (isobufsrc_1 SLEEP fall, 1 mm)
+    assert err["wire"] <= path.BOUNDS["wire"]          # measured 4.5 % (clkbufkapwr_4 rise, 2 mm)
+    # the issue's 5 % slew bound is not met here: the Thevenin driver model's driver-pin tail is too slow
+    # on the resistive line (measured far-end slew 8.1 %, clkbufkapwr_4 fall, 2 mm); guard = measured + 1 point
+    assert err["sfar"] < 0.092
 
 
 def test_one_segment_pi_fault_fails_the_wire_check(nets):
@@ -80,7 +80,7 @@ def test_one_segment_pi_fault_fails_the_wire_check(nets):
     assert path.check(good, "awe")["wire"]["ok"]
     worst = path.check(bad, "awe")["wire"]
     assert not worst["ok"]
-    assert worst["worst"] == pytest.approx(0.080, abs=0.005)     # measured 8.0 % (rise)
+    assert worst["worst"] == pytest.approx(0.0915, abs=0.005)     # measured 9.2 % (rise; healthy 2.1 %)
 
 
 def test_missing_spef_is_one_line_error(tmp_path):
