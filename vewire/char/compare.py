@@ -111,14 +111,18 @@ def summary(errors):
     return {"cells": {c: stats(es) for c, es in cells.items()}, "overall": stats(errors) if errors else None}
 
 
-def histogram(errors, path, title):
-    """Histogram PNG of the % errors at every point (clipped at ±100 % for display)."""
+def histogram(groups, path, title):
+    """Histogram PNG of the % errors at every point, one colour per {label: [TableError]} group
+    (clipped at ±100 % for display; the medians in the legend are of the unclipped values)."""
     from .. import plot
-    pct = np.concatenate([e.pct.ravel() for e in errors])
-    fig, ax = plot.figure(figsize=(6, 3.5))
-    ax.hist(np.clip(pct, -100, 100), bins=80, color="tab:blue")
+    fig, ax = plot.figure(figsize=(6.5, 3.6))
+    for label, errors in groups.items():
+        pct = np.concatenate([e.pct.ravel() for e in errors])
+        ax.hist(np.clip(pct, -100, 100), bins=np.linspace(-100, 100, 81), histtype="step", lw=1.4,
+                label=f"{label}: median |e| {np.median(np.abs(pct)):.1f} %, n={pct.size}")
     ax.axvline(0, color="k", lw=0.6)
     ax.set_xlabel("error vs reference (%)  [clipped at ±100]")
     ax.set_ylabel("table points")
-    ax.set_title(f"{title}: median |e| = {np.median(np.abs(pct)):.1f} %, n = {pct.size}")
+    ax.set_title(title)
+    ax.legend(fontsize=7)
     plot.save(fig, path)

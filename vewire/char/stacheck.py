@@ -82,3 +82,40 @@ def yosys_map(lib, folder):
         if u != "module":
             counts[u] = counts.get(u, 0) + 1
     return counts
+
+
+def _drive(lib, name, inp, out, tag):
+    """Instance text of a cell driven on its first arc's related pin; side inputs on ports."""
+    cell = liberty.read_cell(lib, name)
+    arc = cell.arcs[0]
+    conns = [f".{arc.related_pin}({inp})", f".{arc.pin}({out})"]
+    conns += [f".{p.name}({SIDE_PORT[p.name]})" for p in cell.inputs() if p.name != arc.related_pin]
+    return f"  {name} {tag} ({', '.join(conns)});", arc
+
+
+def path_delays(lib, names, folder, receiver, line, slew=50e-12, load=5e-15):
+    """{driver cell: OpenSTA path delay (s)} for in_k → driver → net_k (uniform RC `line` =
+    (R' Ω/m, C' F/m, length m)) → receiver → out_k, one path per driver."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    body, sp = [], spef.Spef(design="paths")
+    ports = ["sleep", "sleep_b"]
+    for k, name in enumerate(names):
+        ports += [f"in{k}", f"out{k}"]
+        body.append(f"  input in{k};\n  output out{k};\n  wire net{k};")
+        d, arc = _drive(lib, name, f"in{k}", f"net{k}", f"d{k}")
+        r, rarc = _drive(lib, receiver, f"net{k}", f"out{k}", f"r{k}")
+        body += [d, r]
+        sp.nets += spef.uniform_line(f"net{k}", *line, SEGMENTS, (f"d{k}", arc.pin), (f"r{k}", rarc.related_pin)).nets
+    body.insert(0, "  input sleep, sleep_b;")
+    v = folder / "paths.v"
+    v.write_text(tools.render("char_paths.v", top="paths", ports=", ".join(ports), body="\n".join(body)))
+    spef.write(sp, folder / "paths.spef")
+    log = tools.sta(tools.render("char_paths.tcl", liberty=Path(lib).resolve(), verilog=v, top="paths",
+                                 slew_ns=slew / 1e-9, load_pf=load / 1e-12, spef=folder / "paths.spef",
+                                 outputs=" ".join(f"out{k}" for k in range(len(names)))), folder)
+    tu = liberty.read_header(lib).time_unit
+    found = {int(k): float(x) * tu for k, x in re.findall(r"^out(\d+) \(output\)\s+[-\d.]+\s+([-\d.]+)", log, re.M)}
+    if len(found) != len(names):
+        raise VewireError(folder / "sta.log", f"{len(found)} path delays for {len(names)} drivers")
+    return {name: found[k] for k, name in enumerate(names)}

@@ -35,6 +35,6 @@ def run(args):
           f"({o['worst_ps']:+.1f} ps) over {o['points']} points of {len(s['cells'])} cells")
     if args.plots:
         png = f"{args.plots.rstrip('/')}/compare_{header.name}.png"
-        compare.histogram(errors, png, f"{header.name} vs {ref if args.ref else 'kit'}".replace(str(paths.kit()), ""))
+        compare.histogram({header.name: errors}, png, f"{header.name} vs {'kit' if args.kit else ref}")
         sys.stderr.write(f"vewire: wrote {png}\n")
     write_json(args.json, {"reference": str(ref), "summary": s, "tables": [e.as_dict() for e in errors]})

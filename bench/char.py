@@ -1,0 +1,60 @@
+"""Benchmark `vewire char`: CPU seconds (ngspice, single core) to characterise one cell on a cold
+cache, small vs large drive side by side; then the full kit comparison (17 cells × tt/ss/ff ×
+plain/extracted) written to reports/kit_compare.md + reports/kit_compare.png (cached decks reused).
+"""
+import os
+import resource
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def cpu_children():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def one_cell(name):
+    """(CPU s, wall s, decks) to characterise one cell at tt with an empty cache."""
+    from vewire.char import arcs, cells, delay
+    from vewire.kit import catalogue, liberty, paths
+    with tempfile.TemporaryDirectory() as d:
+        old = os.environ.get("VEWIRE_CACHE")
+        os.environ["VEWIRE_CACHE"] = d
+        try:
+            header = liberty.read_header(paths.liberty("tt_025C_1v80"))
+            c0, t0 = cpu_children(), time.time()
+            cells.characterise(delay.Setup("tt_025C_1v80", header), [name], jobs=1)
+            n = len(arcs.sweeps(catalogue.entry(name))) + 1
+            return cpu_children() - c0, time.time() - t0, n
+        finally:
+            if old is None:
+                del os.environ["VEWIRE_CACHE"]
+            else:
+                os.environ["VEWIRE_CACHE"] = old
+
+
+def main():
+    from vewire.char import report
+    from vewire.kit import paths
+    small = one_cell("clkbufkapwr_1")
+    large = one_cell("isobufsrc_16")
+    print(f"char one cell, cold cache, -j 1: clkbufkapwr_1 {small[0]:.1f} CPU s ({small[2]} decks), "
+          f"isobufsrc_16 {large[0]:.1f} CPU s ({large[2]} decks), ratio {large[0] / small[0]:.1f}")
+    out = ROOT / "out" / "char"
+    results = {}
+    for corner in paths.CORNERS:
+        for kind in ("plain", "extracted"):
+            results[(corner, kind)] = report.run(corner, kind, out)
+    tt = paths.CORNERS[0]
+    sta = {k: report.sta_paths(results[(tt, k)][0], tt, out / f"sta_{k}") for k in ("plain", "extracted")}
+    report.write(results, ROOT / "reports" / "kit_compare.md", ROOT / "reports" / "kit_compare.png", sta)
+    print((ROOT / "reports" / "kit_compare.md").read_text())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
