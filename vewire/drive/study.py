@@ -10,7 +10,7 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import deck, driver_model, path
+from . import deck, driver_model, path, receiver, reference
 from .. import plot
 from ..extract import extract, route, write_spef
 from ..kit import catalogue
@@ -44,6 +44,15 @@ def run(cells, lengths, receivers, corner, transition, folder, jobs=None, sta=Tr
     nets = {L: met2_spef(L, folder) for L in lengths}
     cases = [(c, a, L, r) for c, a in arcs(cells) for L in lengths for r in receivers]
     rows, done, lock = [None] * len(cases), [0], threading.Lock()
+    workers = max(1, jobs or runner.jobs_default())
+    # decks shared by many paths run once first: the runner's cache is not safe for the same deck
+    # started twice at the same time
+    shared = [lambda r=r: receiver.characterise(corner, deck.cell(r, corner), reference.COUT, jobs=1)
+              for r in receivers]
+    shared += [lambda c=c, a=a: driver_model.characterise(corner, deck.cell(c, corner, a), transition, jobs=1)
+               for c, a in arcs(cells)]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        list(pool.map(lambda f: f(), shared))
 
     def one(i):
         c, a, L, r = cases[i]
@@ -55,7 +64,7 @@ def run(cells, lengths, receivers, corner, transition, folder, jobs=None, sta=Tr
             sys.stderr.write(f"\rvewire: study drive {done[0]}/{len(cases)} paths")
             sys.stderr.flush()
 
-    with ThreadPoolExecutor(max_workers=max(1, jobs or runner.jobs_default())) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         list(pool.map(one, range(len(cases))))
     sys.stderr.write("\n")
     return rows
