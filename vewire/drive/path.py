@@ -56,17 +56,29 @@ def run(corner, cell, rcv_cell, spef_path, transition, arc=None, rcv_arc=None, n
                            "ceff": ce, "driver_model_worst_fit": dms[e].worst_fit, "models": models, "sta": {}}
     if sta:
         folder = Path(out_dir or "out/drive")
-        rn, _mo, _aw = reduce_net(net, cell=drv.name)
+        named = renamed(sp, {net.driver(): f"drv:{drv.arc.pin}", net.loads()[0]: f"rcv:{rcv.arc.related_pin}"})
+        spef.write(named, folder / "detailed.spef")
+        rn, _mo, _aw = reduce_net(named.net(), cell=drv.name)
         red = spef.Spef(units=dict(sp.units))
         red.rnets = [rn]
         spef.write(red, folder / "reduced.spef")
-        for kind, path in (("reduced", folder / "reduced.spef"), ("detailed", Path(spef_path))):
+        for kind, path in (("reduced", folder / "reduced.spef"), ("detailed", folder / "detailed.spef")):
             res = dcalc.run(drv, rcv, net.name, path, corner, transition, cout, h, folder / kind, c_total)
             for calc, edges in res.items():
                 for e, s in edges.items():
                     s = dict(s, path=s["trcv"])
                     out["edges"][e]["sta"][f"{calc}/{kind}"] = {**s, "error": _err(s, out["edges"][e]["ngspice"])}
     return out
+
+
+def renamed(sp, names):
+    """A copy of a one-net Spef with pin nodes renamed (old → new), so they match the cells' pins."""
+    n = sp.net()
+    f = lambda x: names.get(x, x)      # noqa: E731
+    net = spef.Net(n.name, n.total_cap, [spef.Conn(c.kind, f(c.name), c.direction, c.extra) for c in n.conns],
+                   [(f(a), None if b is None else f(b), v) for a, b, v in n.caps], [(f(a), f(b), v) for a, b, v in n.res])
+    return spef.Spef(design=sp.design, header=dict(sp.header), units=dict(sp.units), name_map={}, ports=[],
+                     nets=[net])
 
 
 def check(result, model="line"):
