@@ -1,0 +1,93 @@
+# `vewire drive` and `vewire study drive`: a cell driving a long wire into a cell
+
+```
+vewire drive --cell clkbufkapwr_4 --net net.spef --load inputiso1p_1 \
+             [--corner tt_025C_1v80] [--slew 100p] [--arc A:X] [--load-arc A:X] [--out out/drive] [--no-sta] [--json F]
+vewire study drive [--cells all] [--lengths 1m,2m,5m,10m] [--loads inputiso1p_1] [--slew 100p] \
+             [-o reports/accuracy.md] [--work out/study-drive] [-j N] [--json F]
+vewire demo        # = make demo: route → extract → line → reduce → drive, one summary table
+```
+
+## What one run does
+
+1. **ngspice reference** (`vewire/drive/deck.py`, template `spice/templates/drive_path.sp`): the driver
+   cell's transistor subckt from the kit with every pg pin tied to its `voltage_name` node (KAPWR,
+   VPWR, VPB to the supply; VGND, VNB to ground), an input ramp on the arc's related pin whose
+   Liberty transition is `--slew` (0–100 % time = slew × `slew_derate_from_library` ÷ the slew
+   threshold span, all read from the corner's Liberty header), the net as a ladder of π sections,
+   the receiver's transistor subckt at the far end with its side inputs at the values that
+   sensitise its arc (from its function), and 5 fF on the receiver output. Side inputs of the
+   driver are tied the same way (e.g. `A=1` for `SLEEP→X` of isobufsrc, negative unate: a rising
+   SLEEP makes the output fall — the tests check the sign of the delivered charge). Rising and
+   falling inputs run in the same deck (`foreach up 1 0`).
+2. **Ladder convergence** (`ladder.py`): the deck holds one copy of the whole path per segment
+   count 2, 4, 8, 16, 32, 64 (one ngspice run); the count reported is the first whose far-end 50 %
+   delay differs from the half count's by less than 0.5 %, with that last change. The net is the
+   uniform line of `vewire.wire.line.line_from_spef` (R = driver-to-load path resistance, C = all
+   capacitance, coupling grounded).
+3. **Effective capacitance** (`ceff.py`), both ways:
+   *charge-matched* — the charge delivered into the net (0 V sense source) from the input's start to
+   the driver output's delay threshold ÷ that voltage step; *delay-matched* — the lumped C with the
+   same driver-output delay, from a second ngspice run sweeping C over 5–100 % of the net's C and a
+   monotone interpolation. Stated margin between them: **3 %** (measured worst 2.3 % on the CI
+   sample; the study's worst is in reports/accuracy.md).
+4. **Driver model** (`driver_model.py`): a Thevenin source — a saturated ramp starting `td` after the
+   input threshold, rising in `tr`, behind `rd` — whose three parameters are set, at each of 16
+   lumped training loads (10 fF … 5 pF, ngspice), so that the model's crossings of the two slew
+   thresholds and the delay threshold land where ngspice's did. At a load of effective capacitance
+   C the parameters are interpolated in log C (as in Dartu–Menezes–Pileggi). Lumped loads only:
+   no wire is seen by the fit.
+5. **Predictions** (`predict.py`) with that same driver model, Ceff iterated to a fixed point
+   (secant, charge through `rd` up to the driver-output threshold):
+   `line` — vewire's distributed line, H(s) with Z_S = rd and Z_L = 1/(sC_in), inverted by Talbot;
+   `awe` — two-pole AWE of source → rd → net → C_in; `pi` — rd into the O'Brien–Savarino π, far end
+   through the load's AWE-2 poles (what a timer does with `*R_NET`); `elmore` — rd into the lumped
+   total C, far end + T_D (Elmore), slew by PERI. Receiver input capacitance C_in and receiver delay
+   against input transition come from their own ngspice run (`receiver.py`): the path delay is the
+   predicted far-end time + the receiver's delay at the predicted far-end slew.
+6. **OpenSTA** (`vewire/sta/dcalc.py`, templates `sta/templates/drive_path.v`, `drive_dcalc.tcl`):
+   the kit's Liberty of the corner, a tiny Verilog netlist (net name as an escaped identifier, side
+   inputs as ports held by `set_case_analysis`), `read_spef`, `set_delay_calculator` for
+   `dmp_ceff_elmore`, `dmp_ceff_two_pole` and `arnoldi`, `report_dcalc` (Ceff) and `report_checks`
+   (driver delay, wire delay, slews, receiver delay). Twice: on vewire's reduced SPEF (`*R_NET` from
+   `vewire.reduce.reduce_net`, `/reduced`) and on the detailed SPEF (`/detailed`). `ccs_ceff` is not
+   run: it segfaults on the NLDM-only sky130 libraries here. Measured OpenSTA 3.1 behaviour with an
+   `*R_NET`: only the rise arc of the driver is annotated (the fall arc sees the pin capacitance
+   alone, flagged `*` / `annotated: false`), `dmp_ceff_two_pole` reports zero wire delay, and
+   `arnoldi` ignores the `*R_NET` entirely.
+
+## Output and JSON keys
+
+The table prints, per input edge, the ladder count and last change, both Ceff values and their
+agreement, then ngspice's driver delay, driver slew, wire delay (far-end minus driver-output
+delay), far-end slew and path delay (input to receiver output), and each model's value with its
+% error. `--json`: `driver`, `arc`, `timing_sense`, `receiver`, `R` (Ω), `C` (F), `cin` (F per edge),
+`edges.{rise,fall}.ngspice.{tdrv,sdrv,tfar,sfar,wire,trcv,path,q,count,change}`,
+`.ladder.{count,last_change}`, `.ceff.{charge,delay,agreement}`, `.driver_model_worst_fit`,
+`.models.{line,awe,pi,elmore}.{tdrv,sdrv,tfar,sfar,wire,path,ceff,iterations,error.*}`,
+`.sta.{calculator/(reduced|detailed)}.{tdrv,sdrv,wire,sfar,rcv,path,cap,ceff,annotated,error.*}`,
+`check.{wire,sfar,path}.{worst,bound,ok}`. All SI; errors relative (0.05 = 5 %).
+
+## Checks and the planted fault
+
+`path.check(result, model)` compares a model's worst error over both edges with the issue's bounds:
+wire delay ≤ 5 %, far-end slew ≤ 5 %, path delay ≤ 10 %. The planted fault
+`vewire.reduce.faults.one_segment_pi` collapses the net into one π section; fed to the models
+(`net_for_models`) while ngspice keeps the true line, it moves AWE-2's wire-delay error on the
+2 mm line driven by isobufsrc_1 SLEEP:X from 2.1 % (passes) to 9.2 % (fails the 5 % check); the
+path-delay check (10 %) does not flip on that case (path error moves by about one point), and
+vewire's line model is immune to it by construction (it reads only the net's R and C).
+
+## Measured (CI sample, tt, 100 ps, minimum-width met2 extracted by vewire, into inputiso1p_1)
+
+| driver arc | length | wire delay error | far-end slew error | path delay error | Ceff charge vs delay |
+|---|---|---|---|---|---|
+| clkbufkapwr_4 A:X | 1 mm | +1.4 / −2.4 % | +1.2 / +3.7 % | −0.7 / −2.3 % | −1.2 % |
+| clkbufkapwr_4 A:X | 2 mm | +4.5 / +1.8 % | +3.4 / +8.1 % | −1.3 / −1.0 % | −2.3 / −1.8 % |
+| isobufsrc_1 SLEEP:X | 1 mm | −1.7 / −2.4 % | +0.7 / −3.0 % | −1.4 / +3.4 % | −0.5 / −0.1 % |
+| isobufsrc_1 SLEEP:X | 2 mm | −2.1 / −1.9 % | +1.7 / −5.2 % | −0.9 / +3.2 % | −0.9 / −0.2 % |
+
+(rise / fall input). The full study over all 17 cells and every arc, 1, 2, 5, 10 mm, with AWE, π,
+Elmore and OpenSTA beside it: [reports/accuracy.md](../reports/accuracy.md).
+
+Runtime: `tests/test_drive.py` costs 56 s of CPU on a cold cache (ngspice included).
