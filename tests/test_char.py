@@ -145,9 +145,11 @@ def test_fault_doubled_length_flagged(setup, sample, tmp_path):
     bad = tmp_path / "long.lib"
     liberty_writer.write(bad, "long", setup.header, cells.characterise(setup, [ISO], subckts={ISO: sub}))
     res = {(r.related_pin, r.table): r for r in heldout.check(setup, bad, ["isobufsrc_1"])}
-    fall = res[("A", "cell_fall")]
-    # held-out vs the good netlist: the doubled L slows the pull-down (measured worst below)
-    assert fall.worst_pct > 20.0
+    # held-out vs direct runs of the good netlist: the doubled L slows the pull-down. Measured worst:
+    # cell_fall +33.1 %, fall_transition +40.6 %. (Against the kit it would hide: plain netlists are
+    # fast, and the faulty cell_fall median moves from 11.1 % to 4.9 %.)
+    assert res[("A", "cell_fall")].worst_pct == pytest.approx(33.1, abs=3)
+    assert res[("A", "fall_transition")].worst_pct > heldout.TOLERANCE_PCT
     good = {(r.related_pin, r.table): r for r in heldout.check(setup, sample, ["isobufsrc_1"])}
     assert abs(good[("A", "cell_fall")].worst_pct) <= heldout.TOLERANCE_PCT
 

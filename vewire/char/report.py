@@ -47,7 +47,7 @@ def markdown(results, paths_pct=None):
              "(7×7 points each), compared point by point with the kit's Liberty of the same corner. "
              "Regenerate with `make bench` (bench/char.py). |e| is the absolute % error; ps beside it "
              "because % blows up where a delay is near zero.", "",
-             "| corner | netlist | median abs % | median abs ps | worst % | worst ps | points | target | met | char wall s |",
+             "| corner | netlist | median abs % | median abs ps | worst % | worst ps | points | target | met | char wall s (0: cached) |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for (corner, kind), (_p, errs, sec) in results.items():
         o = compare.summary(errs)["overall"]
