@@ -169,3 +169,29 @@ def test_unknown_cell_is_one_line_error(capsys, tmp_path):
     err = capsys.readouterr().err.strip().splitlines()
     assert err == ["vewire: error: <command line>: unknown cell 'nand2_1' (not in the catalogue: vewire cells)"]
     assert not (tmp_path / "x.lib").exists()
+
+
+def test_extended_load_axis_follows_kit_extrapolation(setup, tt_lib):
+    from vewire.char import cells
+    name = catalogue.full_name("clkbufkapwr_1")
+    ours = cells.characterise(setup, [name], max_load=3e-12)[0].arcs[0]
+    kit = liberty.read_cell(tt_lib, name).arcs[0]
+    i2 = ours.tables["cell_rise"].index_2
+    assert len(i2) == 11 and i2[-1] == pytest.approx(3e-12) and i2[6] == kit.tables["cell_rise"].index_2[-1]
+    for t in liberty.TABLES:
+        pct = 100 * (ours.tables[t].values[3] / compare.bilinear(kit.tables[t], ours.tables[t].index_1[3], i2) - 1)
+        # beyond the kit's 0.13 pF the error stays what it is at the kit's last load (the kit extrapolated
+        # linearly, as STA does). Measured at 0.12 ns: cell_rise +15.0 % → +18.3 % at 3 pF, cell_fall −2.9 → −0.9 %
+        assert np.all(np.abs(pct[7:] - pct[6]) < 5.0), (t, pct)
+
+
+def test_failed_deck_is_an_error_naming_it(setup):
+    from dataclasses import replace as dc_replace
+    from vewire.char import cells
+    name = catalogue.full_name("clkbufkapwr_1")
+    good = catalogue.entry(name).subckt
+    broken = dc_replace(good, text=good.text.replace("sky130_fd_pr__nfet_01v8", "no_such_model"))
+    with pytest.raises(VewireError) as e:
+        cells.characterise(setup, [name], subckts={name: broken})
+    assert e.value.path.endswith(".sp") and "char_lpflow_clkbufkapwr_1" in e.value.path
+    assert "ngspice failed" in e.value.what
