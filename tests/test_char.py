@@ -195,3 +195,13 @@ def test_failed_deck_is_an_error_naming_it(setup):
         cells.characterise(setup, [name], subckts={name: broken})
     assert e.value.path.endswith(".sp") and "char_lpflow_clkbufkapwr_1" in e.value.path
     assert "ngspice failed" in e.value.what
+
+
+def test_extracted_netlist_closer_to_kit(tmp_path, tt_lib):
+    out = tmp_path / "iso_ext.lib"
+    assert main(["char", "--cells", "isobufsrc_1", "--netlist", "extracted", "-o", str(out)]) == 0
+    ext = compare.summary(compare.compare_files(out, tt_lib))["overall"]["median_abs_pct"]
+    # measured at tt: 8.1 % extracted (target ≤ 10 %) vs 11.6 % plain
+    assert ext <= 10.0
+    cap = liberty.read_cell(out, ISO).pins["A"].capacitance / liberty.read_cell(tt_lib, ISO).pins["A"].capacitance
+    assert 0.95 < cap < 1.25                            # wiring capacitance now included
