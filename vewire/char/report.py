@@ -47,13 +47,13 @@ def markdown(results, paths_pct=None):
              "(7×7 points each), compared point by point with the kit's Liberty of the same corner. "
              "Regenerate with `make bench` (bench/char.py). |e| is the absolute % error; ps beside it "
              "because % blows up where a delay is near zero.", "",
-             "| corner | netlist | median abs % | median abs ps | worst % | worst ps | points | target | met | char wall s (0: cached) |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
-    for (corner, kind), (_p, errs, sec) in results.items():
+             "| corner | netlist | median abs % | median abs ps | worst % | worst ps | points | target | met |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for (corner, kind), (_p, errs, _sec) in results.items():
         o = compare.summary(errs)["overall"]
         lines.append(f"| {corner} | {kind} | {o['median_abs_pct']:.1f} | {o['median_abs_ps']:.1f} | "
                      f"{o['worst_pct']:+.0f} | {o['worst_ps']:+.0f} | {o['points']} | ≤ {TARGET[kind]:.0f} | "
-                     f"{'yes' if o['median_abs_pct'] <= TARGET[kind] else 'no'} | {sec:.0f} |")
+                     f"{'yes' if o['median_abs_pct'] <= TARGET[kind] else 'no'} |")
     lines += ["", "## Per cell (median |e| %, plain / extracted)", ""]
     corners = sorted({c for c, _k in results})
     lines.append("| cell | " + " | ".join(corners) + " |")

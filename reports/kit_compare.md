@@ -2,14 +2,14 @@
 
 All 17 lpflow cells, every arc, the four delay/transition tables on the kit's own axes (7×7 points each), compared point by point with the kit's Liberty of the same corner. Regenerate with `make bench` (bench/char.py). |e| is the absolute % error; ps beside it because % blows up where a delay is near zero.
 
-| corner | netlist | median abs % | median abs ps | worst % | worst ps | points | target | met | char wall s (0: cached) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | plain | 15.6 | 19.6 | -244 | -711 | 4704 | ≤ 25 | yes | 0 |
-| tt_025C_1v80 | extracted | 7.1 | 9.7 | +11493 | -698 | 4704 | ≤ 10 | yes | 0 |
-| ss_100C_1v60 | plain | 23.8 | 72.8 | -252 | -2380 | 4704 | ≤ 25 | yes | 0 |
-| ss_100C_1v60 | extracted | 13.6 | 43.2 | +218 | -2360 | 4704 | ≤ 10 | no | 0 |
-| ff_n40C_1v95 | plain | 13.3 | 11.0 | +1838 | -666 | 4704 | ≤ 25 | yes | 0 |
-| ff_n40C_1v95 | extracted | 11.8 | 12.7 | +4881 | -656 | 4704 | ≤ 10 | no | 0 |
+| corner | netlist | median abs % | median abs ps | worst % | worst ps | points | target | met |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | plain | 15.6 | 19.6 | -244 | -711 | 4704 | ≤ 25 | yes |
+| tt_025C_1v80 | extracted | 7.1 | 9.7 | +11493 | -698 | 4704 | ≤ 10 | yes |
+| ss_100C_1v60 | plain | 23.8 | 72.8 | -252 | -2380 | 4704 | ≤ 25 | yes |
+| ss_100C_1v60 | extracted | 13.6 | 43.2 | +218 | -2360 | 4704 | ≤ 10 | no |
+| ff_n40C_1v95 | plain | 13.3 | 11.0 | +1838 | -666 | 4704 | ≤ 25 | yes |
+| ff_n40C_1v95 | extracted | 11.8 | 12.7 | +4881 | -656 | 4704 | ≤ 10 | no |
 
 ## Per cell (median |e| %, plain / extracted)
 
