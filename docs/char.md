@@ -92,11 +92,21 @@ cell_fall) — the axis is too coarse there, not a characterisation error.
 
 OpenSTA: the 4-cell sample and the 17-cell files read with no warning; chain design (4 cells + SPEF)
 path delay 1.713 ns with vewire's Liberty vs 1.662 ns with the kit's (3.1 %); `write_sdf`/`read_sdf`
-clean. Yosys maps isolation/buffer logic onto vewire's cells only.
+clean. Yosys maps isolation/buffer logic onto vewire's cells only (the CI sample includes
+clkinvkapwr_1 because abc cannot map without an inverter). OpenSTA path delays, each of the 17
+drivers → synthetic line (125 Ω/mm, 200 fF/mm) → clkbufkapwr_1, vewire's Liberty vs the kit's on the
+same SPEF (tt): plain median |e| 10.5 % (1 mm) / 12.0 % (5 mm), extracted 7.0 % / 9.6 % (target
+≤ 25 % for synthetic lines); worst −39 % … −43 %, isobufsrc_16 again. Routes from `vewire extract`
+were not run through this check.
 
-Cost: one cell at tt, cold cache, one core: clkbufkapwr_1 2.1 CPU s (3 decks), isobufsrc_16
-61 CPU s (5 decks); all 17 cells ≈ 230 CPU s, 49 s wall with `-j 8`. `tests/test_char.py` (4-cell
-sample, held-out, OpenSTA/SDF/Yosys, four faults) costs 28 CPU s on a cold cache.
+Extended load axis (`--max-load 3p`, clkbufkapwr_1): beyond the kit's 0.13 pF our tables keep the
+error they have at the kit's last load against the kit's linear extrapolation (cell_rise +15.0 % →
++18.3 % at 3 pF, cell_fall −2.9 % → −0.9 %).
+
+Cost: one cell at tt, cold cache, one core (bench/char.py): clkbufkapwr_1 2.1–2.9 CPU s (3 decks),
+isobufsrc_16 61–70 CPU s (5 decks), ratio ≈ 25–30; all 17 cells ≈ 230 CPU s, 49 s wall with `-j 8`
+(extracted: 45 s). The non-slow `tests/test_char.py` (4-cell sample, extracted isobufsrc_1,
+held-out, extended axis, OpenSTA/SDF/Yosys, the four faults) costs 54 CPU s on a cold cache.
 
 ## Planted faults (tests/test_char.py)
 
