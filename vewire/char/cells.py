@@ -7,8 +7,6 @@ import hashlib
 import re
 from dataclasses import replace
 
-import numpy as np
-
 from . import arcs, capacitance, delay, power
 from .. import cache
 from ..errors import VewireError
@@ -86,7 +84,3 @@ def characterise(setup, names, jobs=None, max_load=None, subckts=None):
     return [assemble(setup, e, results, power.leakage(setup, e, lrun))
             for (e, results), lrun in zip(cells, runs[i:])]
 
-
-def grid_of(cell, related_pin, table):
-    """Values of one table of a Cell as an array (for checks and plots)."""
-    return np.asarray(cell.arc(related_pin).tables[table].values)
