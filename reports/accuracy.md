@@ -1,0 +1,109 @@
+# Driver–wire–receiver accuracy: vewire's line model, AWE-2, π, Elmore and OpenSTA vs ngspice
+
+Command: `vewire study drive --cells all --lengths 1m,2m,5m,10m --loads inputiso1p_1 --slew 100p --corner tt_025C_1v80 -o reports/accuracy.md`
+
+Corner tt_025C_1v80, input transition 100 ps, receiver output load 5 fF; 24 driver arcs × 4 lengths × 1 receiver(s) × 2 edges = 192 scored points.
+
+## Held out
+
+Fitted on (driver models): lumped loads only, 10, 15.1, 22.9, 34.7, 52.4, 79.4, 120, 182, 275, 416, 630, 953, 1.44e+03, 2.18e+03, 3.3e+03, 5e+03 fF.
+
+Scored on (never seen by a fit): minimum-width met2 lines extracted by vewire (Magic):
+
+| length (mm) | R (Ω) | C (fF) | R' (Ω/mm) | C' (fF/mm) |
+|---|---|---|---|---|
+| 1 | 892.86 | 77.981 | 892.86 | 77.981 |
+| 2 | 1785.7 | 155.95 | 892.86 | 77.975 |
+| 5 | 4464.3 | 389.86 | 892.86 | 77.972 |
+| 10 | 8928.6 | 779.71 | 892.86 | 77.971 |
+
+receivers: sky130_fd_sc_hd__lpflow_inputiso1p_1
+
+## The issue's bounds (vewire's line model, worst over every scored point)
+
+| quantity | worst error | bound | met |
+|---|---|---|---|
+| wire | 25.9% | 5% | **no** |
+| sfar | 43.9% | 5% | **no** |
+| path | 22.4% | 10% | **no** |
+
+Ladder: converged at ≤ 16 π-sections, worst last change 0.50% (criterion < 0.5 %). Effective capacitance: charge-matched and delay-matched agree within 6.3% everywhere. Driver-model fit: worst crossing error 6.1% of the delay on its training loads.
+
+## Model × length: worst / median |error| against ngspice
+
+`/detailed`: OpenSTA reads vewire's distributed SPEF and reduces it itself; `/reduced`: OpenSTA reads vewire's `*R_NET` (π + poles). OpenSTA 3.1 annotates only the rise arc from an `*R_NET` and `arnoldi` ignores it; those rows show what OpenSTA then reports.
+
+### wire delay
+
+| model | 1 mm | 2 mm | 5 mm | 10 mm |
+|---|---|---|---|---|
+| line | 7.1% / 1.8% | 19.9% / 2.5% | 24.4% / 5.2% | 25.9% / 5.4% |
+| awe | 7.2% / 1.8% | 20.0% / 2.5% | 24.2% / 4.2% | 25.7% / 4.2% |
+| pi | 7.0% / 1.8% | 20.0% / 2.5% | 24.2% / 4.1% | 25.7% / 3.9% |
+| elmore | 16.2% / 1.8% | 22.6% / 2.4% | 28.1% / 4.3% | 30.2% / 6.9% |
+| dmp_ceff_elmore/reduced | 100.0% / 56.1% | 100.0% / 57.4% | 100.0% / 56.4% | 100.0% / 56.3% |
+| dmp_ceff_two_pole/reduced | 100.0% / 100.0% | 100.0% / 100.0% | 100.0% / 100.0% | 100.0% / 100.0% |
+| arnoldi/reduced | 100.0% / 100.0% | 100.0% / 100.0% | 100.0% / 100.0% | 100.0% / 100.0% |
+| dmp_ceff_elmore/detailed | 11.2% / 2.0% | 13.2% / 5.0% | 12.2% / 6.2% | 12.2% / 4.7% |
+| dmp_ceff_two_pole/detailed | 15.9% / 0.8% | 11.4% / 2.8% | 18.4% / 6.6% | 19.8% / 9.7% |
+| arnoldi/detailed | 15.9% / 4.7% | 17.5% / 7.8% | 17.2% / 10.6% | 16.6% / 9.0% |
+
+### far-end slew
+
+| model | 1 mm | 2 mm | 5 mm | 10 mm |
+|---|---|---|---|---|
+| line | 27.5% / 6.0% | 37.5% / 10.8% | 43.7% / 12.4% | 43.9% / 11.5% |
+| awe | 27.6% / 6.0% | 37.4% / 10.8% | 43.7% / 12.8% | 43.8% / 11.9% |
+| pi | 27.6% / 6.0% | 37.4% / 10.8% | 43.7% / 12.7% | 43.8% / 11.8% |
+| elmore | 8.8% / 2.1% | 14.4% / 2.9% | 16.4% / 4.9% | 18.5% / 6.2% |
+| dmp_ceff_elmore/reduced | 95.3% / 44.4% | 97.7% / 68.7% | 99.2% / 68.2% | 99.7% / 66.3% |
+| dmp_ceff_two_pole/reduced | 95.3% / 43.2% | 97.7% / 73.2% | 99.2% / 94.9% | 99.7% / 98.4% |
+| arnoldi/reduced | 96.9% / 88.5% | 98.5% / 94.3% | 99.4% / 98.1% | 99.7% / 99.5% |
+| dmp_ceff_elmore/detailed | 122.1% / 13.7% | 65.0% / 14.4% | 41.8% / 18.1% | 34.1% / 24.3% |
+| dmp_ceff_two_pole/detailed | 98.8% / 7.0% | 44.0% / 12.6% | 28.6% / 12.7% | 34.1% / 19.2% |
+| arnoldi/detailed | 137.2% / 16.1% | 78.7% / 19.8% | 46.5% / 19.4% | 32.1% / 13.3% |
+
+### path delay
+
+| model | 1 mm | 2 mm | 5 mm | 10 mm |
+|---|---|---|---|---|
+| line | 4.2% / 2.2% | 10.1% / 1.7% | 19.6% / 3.5% | 22.4% / 6.0% |
+| awe | 4.2% / 2.2% | 10.1% / 1.8% | 19.2% / 3.1% | 20.9% / 6.6% |
+| pi | 4.2% / 2.3% | 10.1% / 1.7% | 19.3% / 3.1% | 20.9% / 6.4% |
+| elmore | 7.9% / 3.9% | 18.4% / 9.1% | 33.1% / 24.4% | 38.7% / 33.2% |
+| dmp_ceff_elmore/reduced | 68.8% / 18.1% | 81.6% / 35.5% | 91.9% / 50.7% | 96.2% / 55.7% |
+| dmp_ceff_two_pole/reduced | 68.8% / 12.6% | 81.6% / 33.5% | 91.9% / 74.3% | 96.2% / 90.4% |
+| arnoldi/reduced | 85.0% / 47.0% | 91.7% / 65.9% | 96.5% / 85.2% | 98.2% / 94.1% |
+| dmp_ceff_elmore/detailed | 54.6% / 9.8% | 51.1% / 7.7% | 31.0% / 7.4% | 22.0% / 11.2% |
+| dmp_ceff_two_pole/detailed | 54.3% / 9.6% | 51.5% / 5.5% | 26.7% / 3.5% | 10.4% / 4.2% |
+| arnoldi/detailed | 56.2% / 12.4% | 53.8% / 13.9% | 40.7% / 15.0% | 41.0% / 18.9% |
+
+### driver delay
+
+| model | 1 mm | 2 mm | 5 mm | 10 mm |
+|---|---|---|---|---|
+| line | 5.3% / 1.4% | 6.0% / 1.7% | 16.3% / 3.9% | 32.4% / 10.7% |
+| awe | 5.3% / 1.3% | 6.3% / 1.9% | 21.6% / 6.8% | 59.2% / 10.9% |
+| pi | 5.3% / 1.3% | 6.3% / 1.9% | 21.6% / 6.8% | 59.2% / 10.9% |
+| elmore | 30.6% / 9.2% | 78.3% / 22.5% | 256.5% / 85.0% | 536.0% / 207.2% |
+| dmp_ceff_elmore/reduced | 87.1% / 24.1% | 130.1% / 29.0% | 190.7% / 36.2% | 206.5% / 45.5% |
+| dmp_ceff_two_pole/reduced | 87.1% / 24.1% | 130.1% / 29.0% | 190.7% / 36.2% | 206.5% / 45.5% |
+| arnoldi/reduced | 91.5% / 58.4% | 95.5% / 70.8% | 98.1% / 77.2% | 98.9% / 77.8% |
+| dmp_ceff_elmore/detailed | 88.7% / 12.2% | 131.1% / 13.6% | 190.9% / 17.3% | 206.7% / 29.2% |
+| dmp_ceff_two_pole/detailed | 88.7% / 12.2% | 131.1% / 13.6% | 190.9% / 17.3% | 206.7% / 29.2% |
+| arnoldi/detailed | 89.1% / 14.0% | 125.2% / 16.4% | 161.2% / 25.3% | 230.5% / 36.8% |
+
+## Largest line-model wire-delay errors
+
+| error | cell | arc | input edge | length (mm) |
+|---|---|---|---|---|
+| 25.9% | lpflow_clkinvkapwr_1 | A:Y | fall | 10 |
+| 25.7% | lpflow_clkbufkapwr_2 | A:X | rise | 10 |
+| 24.7% | lpflow_isobufsrc_4 | SLEEP:X | fall | 10 |
+| 24.7% | lpflow_isobufsrc_4 | A:X | rise | 10 |
+| 24.4% | lpflow_isobufsrc_8 | A:X | rise | 5 |
+| 24.4% | lpflow_isobufsrc_8 | SLEEP:X | fall | 5 |
+| 22.9% | lpflow_clkbufkapwr_1 | A:X | fall | 10 |
+| 22.1% | lpflow_clkinvkapwr_1 | A:Y | rise | 10 |
+
+![worst error against length](accuracy.png)
