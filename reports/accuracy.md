@@ -31,7 +31,7 @@ Ladder: converged at ≤ 16 π-sections, worst last change 0.50% (criterion < 0.
 
 ## Model × length: worst / median |error| against ngspice
 
-`/detailed`: OpenSTA reads vewire's distributed SPEF and reduces it itself; `/reduced`: OpenSTA reads vewire's `*R_NET` (π + poles). OpenSTA 3.1 annotates only the rise arc from an `*R_NET` and `arnoldi` ignores it; those rows show what OpenSTA then reports.
+`/detailed`: OpenSTA reads vewire's distributed SPEF and reduces it itself; `/reduced`: OpenSTA reads vewire's `*R_NET` (π + poles). OpenSTA 3.1 annotates only the rise arc from an `*R_NET` and `arnoldi` ignores it; those rows show what OpenSTA then reports. OpenSTA's cells are the kit's Liberty, characterised on layout-extracted netlists: at a table point they are slower than vewire's ngspice runs of the kit's bare `.spice` netlists (e.g. isobufsrc_16 A→X rise, 122 ps, 55 fF: Liberty 287 ps, ngspice 176 ps), which dominates OpenSTA's driver-delay error.
 
 ### wire delay
 
