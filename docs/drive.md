@@ -29,8 +29,10 @@ vewire demo        # = make demo: route → extract → line → reduce → driv
    *charge-matched* — the charge delivered into the net (0 V sense source) from the input's start to
    the driver output's delay threshold ÷ that voltage step; *delay-matched* — the lumped C with the
    same driver-output delay, from a second ngspice run sweeping C over 5–100 % of the net's C and a
-   monotone interpolation. Stated margin between them: **3 %** (measured worst 2.3 % on the CI
-   sample; the study's worst is in reports/accuracy.md).
+   monotone interpolation. Measured agreement: worst 2.3 % on the CI sample (the test's margin is
+   3 %), median 1.7 % and worst 6.3 % over the whole study (isobufsrc_16 SLEEP:X rise, 2 mm: the
+   strongest drivers, whose driver-output delay changes least with C, so a small delay
+   difference maps to a larger C difference).
 4. **Driver model** (`driver_model.py`): a Thevenin source — a saturated ramp starting `td` after the
    input threshold, rising in `tr`, behind `rd` — whose three parameters are set, at each of 16
    lumped training loads (10 fF … 5 pF, ngspice), so that the model's crossings of the two slew
@@ -87,7 +89,29 @@ vewire's line model is immune to it by construction (it reads only the net's R a
 | isobufsrc_1 SLEEP:X | 1 mm | −1.7 / −2.4 % | +0.7 / −3.0 % | −1.4 / +3.4 % | −0.5 / −0.1 % |
 | isobufsrc_1 SLEEP:X | 2 mm | −2.1 / −1.9 % | +1.7 / −5.2 % | −0.9 / +3.2 % | −0.9 / −0.2 % |
 
-(rise / fall input). The full study over all 17 cells and every arc, 1, 2, 5, 10 mm, with AWE, π,
-Elmore and OpenSTA beside it: [reports/accuracy.md](../reports/accuracy.md).
+(rise / fall input).
+
+## Measured (the study: 17 cells, all 24 arcs, 1/2/5/10 mm, 192 scored points)
+
+`vewire study drive --cells all --lengths 1m,2m,5m,10m -o reports/accuracy.md` (about 25 min on
+8 busy cores from a cold cache, 1.5 min when the ngspice runs are cached). Against ngspice:
+
+| model | wire delay median / p90 / worst | within 5 % | far-end slew median / p90 / worst | within 5 % | path delay median / p90 / worst | within 10 % |
+|---|---|---|---|---|---|---|
+| vewire line | 4.0 / 16.6 / 25.9 % | 119/192 | 10.3 / 37.1 / 43.9 % | 40/192 | 3.0 / 13.2 / 22.4 % | 162/192 |
+| AWE-2 | 3.2 / 16.7 / 25.7 % | 139/192 | 10.4 / 36.9 / 43.8 % | 42/192 | 3.0 / 11.4 / 20.9 % | 163/192 |
+| π | 3.1 / 16.7 / 25.7 % | 142/192 | 10.3 / 36.9 / 43.8 % | 42/192 | 2.9 / 11.4 / 20.9 % | 163/192 |
+| Elmore | 3.4 / 22.6 / 30.2 % | 113/192 | 4.2 / 14.0 / 18.5 % | 119/192 | 16.5 / 34.1 / 38.7 % | 77/192 |
+
+**The issue's bounds are not met**: vewire's line model has worst wire-delay error 25.9 %
+(clkinvkapwr_1 A:Y fall, 10 mm), far-end slew 43.9 %, path delay 22.4 %. The error is the driver
+model's, not the line's: with the same Thevenin source the line, AWE-2 and π agree with one another
+within about 1 % on these min-width met2 nets (two poles describe them well), and the driver-pin
+waveform is where they all miss — e.g. clkbufkapwr_2 rise, 10 mm: driver-pin slew −70 %, model Ceff
+220 fF against ngspice's 279 fF. A ramp + resistor fitted on lumped loads does not reproduce a
+transistor's current-limited start and triode tail behind a resistive line; a nonlinear
+(current-source) driver model is the next step. Elmore's driver delay (total C, no shielding) is off
+by up to 5×, which is why its path error is the largest. OpenSTA per calculator and SPEF kind:
+reports/accuracy.md.
 
 Runtime: `tests/test_drive.py` costs 56 s of CPU on a cold cache (ngspice included).
