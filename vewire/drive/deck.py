@@ -8,6 +8,7 @@ input edge for positive_unate arcs and is opposite for negative_unate ones.
 from dataclasses import dataclass
 
 from . import ladder
+from ..errors import VewireError
 from ..kit import catalogue, liberty, paths
 from ..spice import deck
 
@@ -40,7 +41,6 @@ def cell(name, corner, arc=None):
     for a in e.arcs:
         if a.related_pin == rp and (not pin or a.pin == pin):
             return Cell(e, a)
-    from ..errors import VewireError
     raise VewireError(paths.liberty(corner), f"{e.name} has no arc {arc}")
 
 
