@@ -58,3 +58,10 @@ def test_trimmed_models_identical_to_full_lib(tt_header, fresh_cache):
     assert trimmed.deck != full.deck
     for a, b in zip(trimmed.rows, full.rows):
         assert a["tpd"] == b["tpd"] and a["tout"] == b["tout"]
+
+
+def test_same_deck_twice_at_once_runs_once(tt_header, fresh_cache):
+    d = probe(tt_header, loads="3f")
+    n0 = runner.STARTED
+    a, b = runner.run([d, d], jobs=2)
+    assert runner.STARTED == n0 + 1 and a.rows == b.rows

@@ -23,6 +23,7 @@ from ..kit import paths
 
 STARTED = 0                     # ngspice processes started by this process (tests count them)
 _LOCK = threading.Lock()
+_KEY_LOCKS = {}                 # deck key → lock, so the same deck never runs twice at once
 _INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\"\s]+)\"?", re.M | re.I)
 _FATAL = re.compile(r"^.*(?:\berror\b|timestep too small|singular matrix|no convergence|"
                     r"could not find|unknown subckt|unable to find definition).*$", re.M | re.I)
@@ -70,8 +71,16 @@ def _check(deck, log, rc):
 
 
 def _run_one(d, timeout):
-    global STARTED
+    """Run one deck unless its result is cached; threads asking for the same deck wait for one run."""
     k = key(d.text)
+    with _LOCK:
+        lock = _KEY_LOCKS.setdefault(k, threading.Lock())
+    with lock:
+        return _run_locked(d, k, timeout)
+
+
+def _run_locked(d, k, timeout):
+    global STARTED
     folder = cache.root() / "decks" / k[:2] / k
     deck = folder / (re.sub(r"[^\w.-]", "_", d.name)[:60] + ".sp")
     done = folder / "rows.json"
