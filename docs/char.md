@@ -80,6 +80,12 @@ Targets: ≤ 25 % plain (met at all three corners), ≤ 10 % extracted (met at t
 isobufsrc_16 is 33–46 % at every corner with either netlist (our transitions at the largest loads are
 up to 0.7 ns faster than the kit's); it and the other _16 drives dominate the tail.
 
+**Model set** (`--models`): `combined` (the kit's continuous models, trimmed file) is the default;
+`ngspice` (the kit's binned `libs.tech/ngspice` models) is selectable. Measured at tt over all 17
+cells: combined 15.6 % plain / 7.1 % extracted, binned 20.6 % plain / 8.6 % extracted, and the binned
+runs cost ~5× the CPU (20 min vs 3.8 min of ngspice for the plain set, mostly loading the full
+`.lib`). Combined is closer to the kit and cheaper, hence the default.
+
 Other quantities (tt, 17 cells): input `capacitance` plain median −13 % (−29…+2 %), extracted +8 %
 (+2…+18 %) vs the kit; `internal_power` within 1 % of each table's largest value (median);
 `leakage_power` about 1.9× the kit's (median ratio; the kit's per-state pattern is not reproduced —
