@@ -51,12 +51,14 @@ def test_cells_pg_pins_area_match_kit(sample, tt_lib):
     assert clk.pins["X"].related_power_pin == "KAPWR"
 
 
-def test_delay_transition_tables_against_kit(sample, tt_lib):
+def test_delay_transition_tables_against_kit(sample, tt_lib, gate):
     errors = compare.compare_files(sample, tt_lib)
     assert len(errors) == 6 * 4                         # 6 arcs × 4 tables, 49 points each
     worst_table = max(e.median_abs_pct for e in errors)
     overall = compare.summary(errors)["overall"]
     # measured: overall median |e| 12.8 %, worst table median 17.7 % (plain netlists; target ≤ 25 %)
+    gate.check("Liberty (plain netlists) vs kit tables, median |error|", overall["median_abs_pct"], "25 %", "%",
+               overall["median_abs_pct"] <= 25.0)
     assert overall["median_abs_pct"] <= 25.0
     assert worst_table <= faults.KIT_TOLERANCE_PCT
     assert overall["median_abs_ps"] < 30.0              # measured 16 ps
@@ -82,7 +84,7 @@ def test_input_capacitance_against_kit(sample, tt_lib):
             assert 0.6 < r < 1.05, (name, p.name, r)
 
 
-def test_held_out_points_against_direct_runs(sample, setup):
+def test_held_out_points_against_direct_runs(sample, setup, gate):
     res = heldout.check(setup, sample, ["isobufsrc_1", "clkinvkapwr_1"])
     assert sum(r.pct.size for r in res) == 6 * 2 * 9
     last = 1.0e-9      # held-out input transition 1.08 ns: the middle of the kit's 0.65–1.5 ns step
@@ -90,6 +92,8 @@ def test_held_out_points_against_direct_runs(sample, setup):
     outer = np.concatenate([r.pct[r.index_1 > last].ravel() for r in res])
     assert inner.size == outer.size * 2
     # measured: every held-out point below 0.65 ns within 4.7 % (target 5 %)
+    gate.check("Liberty vs direct runs, held-out points (slew < 0.65 ns), worst", float(np.max(np.abs(inner))),
+               f"{heldout.TOLERANCE_PCT:g} %", "%", np.max(np.abs(inner)) <= heldout.TOLERANCE_PCT)
     assert np.max(np.abs(inner)) <= heldout.TOLERANCE_PCT
     # measured: at 1.08 ns, bilinear interpolation over the kit's coarse last step is up to −8.0 %
     # (−5.4 ps, isobufsrc_1 SLEEP cell_fall) and −5.8 % (−21 ps, clkinvkapwr_1 cell_fall): the delay is
@@ -114,7 +118,7 @@ def test_yosys_maps_onto_vewire_cells_only(sample, tmp_path):
 
 # ---------------------------------------------------------------- planted faults
 
-def test_fault_swapped_rise_fall_flagged(sample, tt_lib, tmp_path):
+def test_fault_swapped_rise_fall_flagged(sample, tt_lib, tmp_path, gate):
     bad = tmp_path / "swap.lib"
     bad.write_text(faults.swap_rise_fall(sample.read_text(), ISO, "SLEEP"))
     errs = {e.table: e.median_abs_pct for e in compare.compare_files(bad, tt_lib, [ISO]) if e.related_pin == "SLEEP"}
@@ -123,23 +127,30 @@ def test_fault_swapped_rise_fall_flagged(sample, tt_lib, tmp_path):
     # measured: 68.9 % and 186.6 %
     assert errs["cell_rise"] > faults.KIT_TOLERANCE_PCT and errs["cell_fall"] > faults.KIT_TOLERANCE_PCT
     assert errs["cell_fall"] == pytest.approx(186.6, abs=15)
+    gate.check("fault caught: cell_rise/cell_fall swapped (isobufsrc_1 SLEEP)", errs["cell_fall"],
+               f"{faults.KIT_TOLERANCE_PCT:g} %", "%", errs["cell_fall"] > faults.KIT_TOLERANCE_PCT)
 
 
-def test_fault_time_unit_off_by_1000_flagged(sample, tt_lib, tmp_path):
+def test_fault_time_unit_off_by_1000_flagged(sample, tt_lib, tmp_path, gate):
     bad = tmp_path / "unit.lib"
     bad.write_text(faults.time_unit_off(sample.read_text()))
     o = compare.summary(compare.compare_files(bad, tt_lib))["overall"]
     assert o["median_abs_pct"] == pytest.approx(99.9, abs=0.1)     # values read 1000× too small
+    gate.check("fault caught: time_unit off by 1000", o["median_abs_pct"], f"{faults.KIT_TOLERANCE_PCT:g} %", "%",
+               o["median_abs_pct"] > faults.KIT_TOLERANCE_PCT)
 
 
-def test_fault_wrong_timing_sense_flagged(sample, setup, tmp_path):
+def test_fault_wrong_timing_sense_flagged(sample, setup, tmp_path, gate):
     bad = tmp_path / "sense.lib"
     bad.write_text(faults.wrong_sense(sample.read_text(), ISO, "SLEEP"))
     assert faults.sense_error(setup, sample, "isobufsrc_1", "SLEEP") < faults.SENSE_TOLERANCE_PCT
-    assert faults.sense_error(setup, bad, "isobufsrc_1", "SLEEP") == pytest.approx(200, abs=1)
+    err = faults.sense_error(setup, bad, "isobufsrc_1", "SLEEP")
+    assert err == pytest.approx(200, abs=1)
+    gate.check("fault caught: SLEEP→X written positive_unate", err, f"{faults.SENSE_TOLERANCE_PCT:g} %", "%",
+               err > faults.SENSE_TOLERANCE_PCT)
 
 
-def test_fault_doubled_length_flagged(setup, sample, tmp_path):
+def test_fault_doubled_length_flagged(setup, sample, tmp_path, gate):
     from vewire.char import cells, liberty_writer
     sub = faults.long_transistor("isobufsrc_1", "X1")       # the output pull-down nfet
     bad = tmp_path / "long.lib"
@@ -149,6 +160,8 @@ def test_fault_doubled_length_flagged(setup, sample, tmp_path):
     # cell_fall +33.1 %, fall_transition +40.6 %. (Against the kit it would hide: plain netlists are
     # fast, and the faulty cell_fall median moves from 11.1 % to 4.9 %.)
     assert res[("A", "cell_fall")].worst_pct == pytest.approx(33.1, abs=3)
+    gate.check("fault caught: isobufsrc_1 X1 length doubled (cell_fall)", res[("A", "cell_fall")].worst_pct,
+               f"{heldout.TOLERANCE_PCT:g} %", "%", res[("A", "cell_fall")].worst_pct > heldout.TOLERANCE_PCT)
     assert res[("A", "fall_transition")].worst_pct > heldout.TOLERANCE_PCT
     good = {(r.related_pin, r.table): r for r in heldout.check(setup, sample, ["isobufsrc_1"])}
     assert abs(good[("A", "cell_fall")].worst_pct) <= heldout.TOLERANCE_PCT
@@ -197,11 +210,12 @@ def test_failed_deck_is_an_error_naming_it(setup):
     assert "ngspice failed" in e.value.what
 
 
-def test_extracted_netlist_closer_to_kit(tmp_path, tt_lib):
+def test_extracted_netlist_closer_to_kit(tmp_path, tt_lib, gate):
     out = tmp_path / "iso_ext.lib"
     assert main(["char", "--cells", "isobufsrc_1", "--netlist", "extracted", "-o", str(out)]) == 0
     ext = compare.summary(compare.compare_files(out, tt_lib))["overall"]["median_abs_pct"]
     # measured at tt: 8.1 % extracted (target ≤ 10 %) vs 11.6 % plain
+    gate.check("Liberty (extracted netlist, isobufsrc_1) vs kit, median |error|", ext, "10 %", "%", ext <= 10.0)
     assert ext <= 10.0
     cap = liberty.read_cell(out, ISO).pins["A"].capacitance / liberty.read_cell(tt_lib, ISO).pins["A"].capacitance
     assert 0.95 < cap < 1.25                            # wiring capacitance now included

@@ -63,7 +63,7 @@ def test_spef_totals_and_opensta(met2, tmp_path):
     assert wire_pf * 1e-12 == pytest.approx(met2["C_total_F"], rel=1e-3)
 
 
-def test_fault_coupling_dropped(met2, tmp_path):
+def test_fault_coupling_dropped(met2, tmp_path, gate):
     """A SPEF that lost its coupling C is flagged: C off by −Cc/C_total (≈ −98 % here)."""
     bad = faults.drop_coupling(write_spef(met2, tmp_path / "ok.spef", segments=10))
     spef.write(bad, tmp_path / "bad.spef")
@@ -71,18 +71,22 @@ def test_fault_coupling_dropped(met2, tmp_path):
     dev = check.deviations(spef.read(tmp_path / "bad.spef").net(), met2["R_ohm"], met2["C_total_F"])
     assert dev["C"] == pytest.approx(expected, rel=1e-6)
     assert abs(dev["C"]) > check.TOL and abs(dev["R"]) < check.TOL
+    gate.check("fault caught: coupling C dropped from SPEF (total C)", dev["C"] * 100, f"{check.TOL:.0%}", "%",
+               abs(dev["C"]) > check.TOL)
     with pytest.raises(VewireError, match="net route: total C") as e:
         check.check_extraction(tmp_path / "bad.spef", met2)
     assert e.value.path == str(tmp_path / "bad.spef")
     _sta_read(tmp_path / "bad.spef", tmp_path / "sta")      # still valid SPEF: only the check catches it
 
 
-def test_fault_ohms_under_kohm(met2, tmp_path):
+def test_fault_ohms_under_kohm(met2, tmp_path, gate):
     """R written in Ω under `*R_UNIT 1 KOHM` reads 1000× too large: deviation +999 (i.e. +99 900 %)."""
     sp = write_spef(met2, tmp_path / "ok.spef", segments=10, units={"R_UNIT": "1 KOHM"})
     (tmp_path / "bad.spef").write_text(faults.ohms_under_kohm(sp))
     dev = check.deviations(spef.read(tmp_path / "bad.spef").net(), met2["R_ohm"], met2["C_total_F"])
     assert dev["R"] == pytest.approx(999.0, rel=1e-6) and abs(dev["C"]) < 1e-6
+    gate.check("fault caught: R in Ω under *R_UNIT 1 KOHM (total R)", dev["R"] * 100, f"{check.TOL:.0%}", "%",
+               abs(dev["R"]) > check.TOL)
     with pytest.raises(VewireError, match="total R"):
         check.check_extraction(tmp_path / "bad.spef", met2)
 

@@ -59,7 +59,7 @@ def _one_pi_delay(rs, cl, tr=100e-12, t0=10e-12):
     return brentq(lambda t: v(t) - 0.5, t0, 100e-9, xtol=1e-16) - t0 - tr / 2
 
 
-def test_one_segment_pi_fault_fails_verify():
+def test_one_segment_pi_fault_fails_verify(gate):
     """Planted: the 10 mm line collapsed into one π. --verify flags it by value: the far-end delay of the SPEF
     network is > 5 % off the fine ladder, and that value equals the one π's exact delay against ngspice."""
     bad = one_segment_pi(line(10e-3)).net()
@@ -67,6 +67,7 @@ def test_one_segment_pi_fault_fails_verify():
     assert not res.ok
     err = _err(res, "net", "rcv:A")[(100.0, 10e-15)]
     assert err < -0.05
+    gate.check("fault caught: 10 mm line as one-segment π (far-end delay)", err * 100, "5 %", "%", err < -0.05)
     ladder = next(r["spice"] for r in res.rows if (r["model"], r["pin"], r["quantity"]) == ("net", "rcv:A", "d"))
     assert err == pytest.approx(_one_pi_delay(100.0, 10e-15) / ladder - 1, abs=2e-3)
     assert any(f.startswith("R_S=100 C_L=1e-14 rcv:A net d: error") for f in res.failures)
