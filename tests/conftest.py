@@ -46,4 +46,4 @@ def pytest_terminal_summary(terminalreporter):
     tr.section("vewire gate: check, measured, bound")
     for name, value, bound, unit, passed in _GATE:
         v = f"{value:.4g}" if isinstance(value, float) else str(value)
-        tr.write_line(f"{'ok  ' if passed else 'FAIL'} {name:58s} {v:>12s} {unit:4s} bound {bound}")
+        tr.write_line(f"{'ok  ' if passed else 'FAIL'} {name:66s} {v:>12s} {unit:4s} bound {bound}")
