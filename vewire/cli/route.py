@@ -15,6 +15,11 @@ def add(sub):
     p.add_argument("--serpentine", type=int, default=1, metavar="N", help="fold into N legs (default 1: straight)")
     p.add_argument("--leg-space", help="gap between serpentine legs (default: --space)")
     p.add_argument("--neighbours", type=int, default=0, choices=(0, 1, 2), help="parallel neighbour wires")
+    p.add_argument("--diff", action="store_true", help="draw a bus of differential pairs (vewire.extract.bus)")
+    p.add_argument("--pairs", type=int, default=3, help="with --diff: number of pairs")
+    p.add_argument("--twists", type=int, default=0, choices=(0, 1, 2),
+                   help="with --diff: first pair's twists; pairs alternate 1/2 (0: none twisted)")
+    p.add_argument("--shields", action="store_true", help="with --diff: grounded shields at the bus edges")
     p.add_argument("-o", "--output", required=True, help="the .mag to write")
     common(p)
     p.set_defaults(func=run)
@@ -24,6 +29,8 @@ def run(args):
     ly = hand.layer(args.layer)
     w = units.parse(args.width, "--width") if args.width else ly.width
     s = units.parse(args.space, "--space") if args.space else ly.space
+    if args.diff:
+        return _diff(args, w, s)
     gap = units.parse(args.leg_space, "--leg-space") if args.leg_space else None
     lay = route.route(args.layer, units.parse(args.length, "--length"), w, s, args.serpentine, args.neighbours, gap)
     route.write_mag(lay, args.output)
@@ -31,3 +38,16 @@ def run(args):
           f"at {s * 1e6:g} µm, {len(lay.rects)} rects")
     write_json(args.json, {"mag": args.output, "layer": args.layer, "width_m": w, "space_m": s,
                            "legs": args.serpentine, "neighbours": args.neighbours, "rects": len(lay.rects)})
+
+
+def _diff(args, w, s):
+    from ..extract import bus
+    lay, _owner = bus.bus(args.layer, units.parse(args.length, "--length"), w, s, args.pairs, args.twists,
+                          args.shields)
+    bus.write_bus(lay, args.output)
+    counts = bus.twist_counts(args.pairs, args.twists)
+    print(f"{args.output}: {args.layer} bus of {args.pairs} differential pair(s), twists {counts}, "
+          f"w {w * 1e6:g} µm, space {s * 1e6:g} µm, {len(lay.rects)} rects")
+    write_json(args.json, {"mag": args.output, "layer": args.layer, "width_m": w, "space_m": s,
+                           "pairs": args.pairs, "twists": counts, "shields": args.shields,
+                           "rects": len(lay.rects)})
