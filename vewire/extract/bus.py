@@ -11,10 +11,11 @@ one track outside the bus. Coordinates are SI metres.
 Extraction: the whole bus in one Magic run gives each net's totals; each straight section
 between twist regions (cut at the union of every pair's twist positions) is clipped out and
 extracted alone, giving its capacitance matrix per track. The SPEF ladders every net with
-`segments` π-sections per section; coupling capacitors join nodes of different nets at the same
+π-sections at a given density per mm in each section; coupling capacitors join nodes of different nets at the same
 x. R of a section is R_□ · length / width with R_□ from Magic's `.ext` (the short twist jogs
 and vias are not in the ladder: < 2 µm of 5 mm).
 """
+import math
 from pathlib import Path
 
 from .. import cache, spef
@@ -240,23 +241,31 @@ def per_net(result, part):
     return {n: tuple(v) for n, v in out.items()}
 
 
-def to_spef(result, segments=4):
-    """One multi-net Spef: each net a ladder of `segments` π-sections per section; every coupling
-    capacitor appears in both nets' `*CAP` (each net's coupling entries sum to its coupling C)."""
-    if segments < 1:
-        raise VewireError("<command line>", "--segments must be at least 1")
+def section_segments(result, per_mm):
+    """π-sections of each section: ⌈per_mm · length in mm⌉, at least 1."""
+    if per_mm <= 0:
+        raise VewireError("<command line>", "--segments-per-mm must be positive")
+    return [max(1, math.ceil(per_mm * (s["x1_m"] - s["x0_m"]) / 1e-3 - 1e-9)) for s in result["sections"]]
+
+
+def to_spef(result, per_mm=2.0):
+    """One multi-net Spef: each net a ladder of π-sections (`per_mm` per mm in every section);
+    every coupling capacitor appears in both nets' `*CAP` (each net's coupling entries sum to its
+    coupling C)."""
     names, secs = result["nets"], result["sections"]
-    total = segments * len(secs)
+    nseg = section_segments(result, per_mm)
+    total = sum(nseg)
     sp = spef.Spef()
     node = {n: [f"d_{n}:X"] + [f"{n}:{k}" for k in range(1, total)] + [f"r_{n}:A"] for n in names}
     caps = {n: [0.0] * (total + 1) for n in names}
     cc = {}
     res = {n: [] for n in names}
-    for s_i, s in enumerate(secs):
+    k0 = 0
+    for s, segments in zip(secs, nseg):
         ln = s["x1_m"] - s["x0_m"]
         r = result["sheet_res_ohm_sq"] * ln / result["width_m"] / segments
         for j in range(segments):
-            k = s_i * segments + j
+            k = k0 + j
             for n in names:
                 res[n].append((node[n][k], node[n][k + 1], r))
                 caps[n][k] += s["C_ground_F"][n] / segments / 2
@@ -265,6 +274,7 @@ def to_spef(result, segments=4):
                 if v > 0:
                     for kk in (k, k + 1):
                         cc[(ab, kk)] = cc.get((ab, kk), 0.0) + v / segments / 2
+        k0 += segments
     for n in names:
         mine = [(node[n][k], None, c) for k, c in enumerate(caps[n])]
         for (ab, k), v in cc.items():
@@ -279,7 +289,7 @@ def to_spef(result, segments=4):
     return sp
 
 
-def write_spef(result, path, segments=4):
-    sp = to_spef(result, segments)
+def write_spef(result, path, per_mm=2.0):
+    sp = to_spef(result, per_mm)
     spef.write(sp, Path(path))
     return sp
