@@ -1,0 +1,88 @@
+"""Decks of the capacitive link (`captx_link.sp`) and of the conventional full-swing wire
+(`captx_conventional.sp`) for a bit sequence at one bit time.
+(one deck per data rate: the data source differs, the runner runs them in parallel)."""
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import sizing
+from ..drive import deck as ddeck
+from ..drive import ladder
+from ..kit import catalogue
+from ..spice import deck, runner
+
+SEGMENTS = 20          # π sections of the net (the SPEF's own count for `vewire extract`)
+TR = 50e-12            # s: 0–100 % edge of the ideal data source
+RECEIVER = "lpflow_clkinvkapwr_1"   # the lpflow cell behind the amplifier and the skewed inverter
+INVERTER = "lpflow_clkinvkapwr_1"   # data inverted for the G_M gate
+# receiver amplifier (µm): nfet input pair, pfet mirror load, nfet tail with gate at V_DD
+AMP = dict(w_in=4.0, l_in=1.0, w_ld=2.0, l_ld=0.5, w_tail=0.42, l_tail=4.0, w_bp=8.0, w_bn=0.42)
+POWERED = ("VPWR", "KAPWR", "VPB")   # supplies with a voltage; their charge is integrated
+
+
+@dataclass
+class Net:
+    R: float     # Ω, driver-to-load path
+    C: float     # F, total
+
+
+def pwl(bits, vdd, tb, tr=TR):
+    """PWL points (text) of a 0/V_DD bit sequence with bit time tb and edges of tr (s), times rounded
+    to 1 fs (edge times written as SPICE expressions of tb stopped ngspice 45 with "timestep too
+    small" on vin#branch at t = 151·tb, measured on the 10 mm net at tb = 1 ns)."""
+    b = [int(x) for x in bits]
+    v = {0: "0", 1: deck.num(vdd)}
+    pts = [f"0 {v[b[0]]}"]
+    for k in range(1, len(b)):
+        if b[k] != b[k - 1]:
+            pts += [f"{round(k * tb, 15):.15g} {v[b[k - 1]]}", f"{round(k * tb + tr, 15):.15g} {v[b[k]]}"]
+    return " ".join(pts)
+
+
+def _cells(corner, driver):
+    return (ddeck.cell(driver, corner), ddeck.cell(INVERTER, corner), ddeck.cell(RECEIVER, corner))
+
+
+def _common(corner, h, cells, bits, tb, t_from, raw, cout):
+    nodes = [n for c in cells for n in deck.pg_nodes(c.entry)] + ["VPWR", "VGND"]
+    vdd = ddeck.vdd(h)
+    on = [s for s in POWERED if s in nodes]
+    return dict(prologue=deck.prologue(corner, h), supplies=deck.supplies(h, nodes),
+                tb=deck.num(tb), tr=deck.num(TR), pwl=pwl(bits, vdd, tb), nbits=len(bits), t_from=deck.num(t_from),
+                supplies_on=" ".join(s.lower() for s in on),
+                q_rows=" ".join(f"q_{s.lower()}=$&q_{s.lower()}" for s in on), raw=raw, cout=deck.num(cout))
+
+
+def capacitive(corner, h, net, sizes, bits, tb, driver, cout=5e-15, t_from=0.0, raw="link", name="captx_link"):
+    drv, inv, rcv = _cells(corner, driver)
+    return deck.Deck(name, deck.render(
+        "captx_link.sp", **_common(corner, h, [drv, inv, rcv], bits, tb, t_from, raw, cout),
+        driver=deck.instance(drv.entry, "drv", ddeck.tie(drv, {drv.arc.related_pin: "in", drv.arc.pin: "d"})),
+        inverter=deck.instance(inv.entry, "inv", ddeck.tie(inv, {inv.arc.related_pin: "in", inv.arc.pin: "ginv"})),
+        receiver=deck.instance(rcv.entry, "rcv", ddeck.tie(rcv, {rcv.arc.related_pin: "ob", rcv.arc.pin: "out"})),
+        ladder="\n".join(ladder.sections("w", "near", "far", net.R, net.C, SEGMENTS)),
+        w_cs=sizing.W_CS, l_cs=sizing.L_CS, m_cs=sizes.m_cs, w_gm=sizing.W_GM, l_gm=f"{sizes.l_gm:.4g}",
+        w_rl=sizing.W_RL, l_rl=f"{sizes.l_rl:.4g}", **AMP))
+
+
+def conventional(corner, h, net, bits, tb, driver, cout=5e-15, t_from=0.0, raw="conv", name="captx_conventional"):
+    drv, _inv, rcv = _cells(corner, driver)
+    return deck.Deck(name, deck.render(
+        "captx_conventional.sp", **_common(corner, h, [drv, rcv], bits, tb, t_from, raw, cout),
+        driver=deck.instance(drv.entry, "drv", ddeck.tie(drv, {drv.arc.related_pin: "in", drv.arc.pin: "near"})),
+        receiver=deck.instance(rcv.entry, "rcv", ddeck.tie(rcv, {rcv.arc.related_pin: "far", rcv.arc.pin: "out"})),
+        ladder="\n".join(ladder.sections("w", "near", "far", net.R, net.C, SEGMENTS))))
+
+
+def energy(run, h, n_bits):
+    """Energy per bit (J) from the integrated supply charges: Σ_s V_s·(−∫i_s dt)/n_bits."""
+    r = run.rows[0]
+    return sum(-r[k] * h.voltage_map[k[2:].upper()] * h.voltage_unit for k in r if k.startswith("q_")) / n_bits
+
+
+def waves(run, raw="link"):
+    return run.raw(f"{raw}.raw")
+
+
+def run(decks, jobs=None, label="captx"):
+    return runner.run(decks, jobs=jobs, label=label)
