@@ -27,7 +27,7 @@ def network(sp):
     return lines
 
 
-def build(name, sp, inputs, vp, vn, corner, driver, receiver, t_on, step, stop):
+def build(name, sp, inputs, vp, vn, corner, driver, receiver, t_on, step, t_end):
     """A Deck. `inputs` {net: PWL text} for every signal net; vp, vn the victim's nets (vn None:
     single-ended); driver/receiver catalogue cell names (arc A→X)."""
     h = ddeck.header(corner)
@@ -50,4 +50,4 @@ def build(name, sp, inputs, vp, vn, corner, driver, receiver, t_on, step, stop):
         "xtalk_bus.sp", prologue=deck.prologue(corner, h), supplies=deck.supplies(h, pg),
         sources="\n".join(src), drivers="\n".join(drivers), network="\n".join(network(sp)),
         receivers="\n".join(receivers), vp=far[vp], vn=far[vn] if vn else "0",
-        t_on=num(t_on), step=num(step), stop=num(stop)))
+        t_on=num(t_on), step=num(step), t_end=num(t_end), stop=num(t_end + step / 3)))
