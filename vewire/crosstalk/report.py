@@ -97,10 +97,10 @@ def markdown(res, victim, conv, params, pngs):
          "common mode mV | CM % VDD |", "|---|---|---|---|---|---|---|---|"]
     for stem, e in sorted(res.items(), key=lambda kv: victim_twists(kv[1], victim)):
         d = e["diff"]
+        ratio = f"{d0 / d['diff_noise_pct']:.2f}× lower" if any(e["extraction"]["twists"]) else "reference"
         L.append(f"| {stem} | {e['extraction']['twists']} | {victim_twists(e, victim)} | "
-                 f"{d['diff_noise_V'] * 1e3:.1f} | {d['diff_noise_pct']:.2f} | "
-                 (f"{d0 / d['diff_noise_pct']:.2f}× lower" if any(e["extraction"]["twists"]) else "reference") + " |"
-                 f" {d['cm_noise_V'] * 1e3:.1f} | {d['cm_noise_pct']:.2f} |")
+                 f"{d['diff_noise_V'] * 1e3:.1f} | {d['diff_noise_pct']:.2f} | {ratio} | "
+                 f"{d['cm_noise_V'] * 1e3:.1f} | {d['cm_noise_pct']:.2f} |")
     s = base["single"]
     L += ["", f"Single-ended, same footprint (six wires, each its own PRBS7, victim wire p{victim} held low): "
           f"noise {s['diff_noise_V'] * 1e3:.1f} mV = {s['diff_noise_pct']:.2f} % of VDD.", "",
