@@ -289,6 +289,36 @@ def to_spef(result, per_mm=2.0):
     return sp
 
 
+TOL = 0.01      # SPEF vs whole-bus extraction, per net; measured: coupling ≤ 0.17 %, ground ≤ 0.78 %
+                # (the sections leave out the < 2 µm twist regions and the fringe across the cuts)
+
+
+def deviations(sp, result):
+    """{net: {"ground", "coupling"}} relative deviation of a Spef net's *CAP entries (ground, coupling
+    summed) from the whole-bus extraction's totals for that wire."""
+    whole = per_net(result, "whole")
+    out = {}
+    for n in result["nets"]:
+        try:
+            net = sp.net(n)
+        except KeyError:
+            raise VewireError(result["layout"], f"SPEF has no net {n}") from None
+        out[n] = {"ground": net.ground_cap() / whole[n][0] - 1.0, "coupling": net.coupling_cap() / whole[n][1] - 1.0}
+    return out
+
+
+def check_spef(spef_path, result, tol=TOL):
+    """Read a bus SPEF; raise VewireError naming it when a net's ground or coupling C is off the
+    whole-bus extraction by more than `tol`. Returns the deviations."""
+    dev = deviations(spef.read(spef_path), result)
+    for n, d in dev.items():
+        for k, v in d.items():
+            if abs(v) > tol:
+                raise VewireError(spef_path, f"net {n}: {k} C differs from the extraction by {100 * v:+.3g} % "
+                                  f"(tolerance {100 * tol:g} %)")
+    return dev
+
+
 def write_spef(result, path, per_mm=2.0):
     sp = to_spef(result, per_mm)
     spef.write(sp, Path(path))
