@@ -35,7 +35,12 @@ imports it without declaring it.
 | `vewire drive`, `vewire study drive` | driver cell + distributed ladder + receiver in ngspice; Ceff; OpenSTA; the accuracy study | [docs/drive.md](docs/drive.md) |
 | `vewire char`, `vewire compare` | the lpflow cells characterised into Liberty (NLDM), compared with the kit | [docs/char.md](docs/char.md) |
 | `vewire peer charlib` | the same drivers characterised by CharLib, side by side | [docs/peer.md](docs/peer.md) |
-| `vewire demo` | the built-in case end to end | |
+| `vewire crosstalk`, `vewire route --diff` | twisted differential pairs with neighbour crosstalk, from vewire's own layout and extraction | [docs/crosstalk.md](docs/crosstalk.md) |
+| (library, `vewire.captx`) | the capacitive transmitter in sky130 (partial: circuit, sizing, swing) | [docs/captx.md](docs/captx.md) |
+| `vewire demo` | the built-in case end to end: draw a 5 mm met2 route → extract → line model → reduce → drive clkbufkapwr_4 into inputiso1p_1, one summary table (ngspice, vewire's model, AWE-2, π, Elmore, OpenSTA) | [docs/drive.md](docs/drive.md) |
+
+The landing gate (what `make test` / `make ci` / `.ci/run` check, and its one-screen summary) is
+described in [docs/gate.md](docs/gate.md).
 
 ## Conventions every command follows
 
