@@ -147,13 +147,13 @@ def path(corner, drv, rcv, r_wire, c_wire, counts, transition, cout, c_load_gues
         copies="\n".join(copies), counts=" ".join(str(n) for n in counts), edges=_up(edges)))
 
 
-def lumped(corner, drv, loads, transition, edges=EDGES):
-    """One deck: the driver into each lumped C of `loads` (F)."""
+def lumped(corner, drv, loads, transition, edges=EDGES, template="drive_lumped.sp"):
+    """One deck: the driver into each lumped C of `loads` (F) (`drive_waveforms.sp`: with waveforms)."""
     h = header(corner)
     ramp = ramp_time(h, "rise", transition)
     stop0 = T0 + window(ramp, 0.0, 0.0, 0.0)
-    return deck.Deck(f"lumped_{drv.name.split('__')[-1]}_{drv.arc.related_pin}", deck.render(
-        "drive_lumped.sp", **_common(corner, h, [drv]), **levels(h, drv), **_time(ramp, stop0),
+    return deck.Deck(f"{template[6:-3]}_{drv.name.split('__')[-1]}_{drv.arc.related_pin}", deck.render(
+        template, **_common(corner, h, [drv]), **levels(h, drv), **_time(ramp, stop0),
         stop0=deck.num(stop0), stop_per_farad=deck.num(8 * R_DRIVER_MAX),
         driver=deck.instance(drv.entry, "d", tie(drv, {drv.arc.related_pin: "in", drv.arc.pin: "d"})),
         c0=deck.num(loads[0]), loads=" ".join(deck.num(c) for c in loads), edges=_up(edges)))

@@ -1,27 +1,34 @@
-"""Driver-output and far-end delay/slew predicted by driving a net model with the fitted driver model.
+"""Driver-output and far-end delay/slew predicted by driving a net model with the current-source
+driver model (driver_model.py): the driver pin from the model solved in time against the net's
+driving-point network, the far end from the driver-pin waveform through the net's transfer with an
+ideal source (convolution with its step response).
 
 Models of the net (receiver input capacitance C_in at the far end in each):
-  line   vewire's distributed line, H(s) of Mensink et al. with Z_S = r_d, Z_L = 1/(sC_in) (vewire.wire.line)
-  awe    two-pole AWE of the whole network source → r_d → net → C_in, at the driver pin and the far end
-  pi     r_d into the O'Brien–Savarino π at the driver pin; far end = driver pin × the load's AWE-2 poles
-  elmore r_d into the lumped total C at the driver pin; far end delayed by the Elmore T_D, slews by PERI
-The driver model's parameters are taken at the effective capacitance, iterated to a fixed point
-(charge delivered through r_d up to the driver output's delay threshold ÷ that threshold). Elmore
-uses the total C (the lumped-load textbook model). All times from the input's delay threshold.
+  line   driver pin: a fine ladder (LADDER_N π-sections) of vewire's distributed line + C_in;
+         far end: H(s) of Mensink et al. with Z_S = 0, Z_L = 1/(sC_in) (vewire.wire.line), Talbot
+  awe    driver pin as `line`; far end: the two-pole AWE of the net's transfer (what a timer keeps)
+  pi     driver pin: the O'Brien–Savarino π; far end: the same AWE-2 transfer
+  elmore driver pin: the lumped total C; far end delayed by the Elmore T_D, slews by PERI
+All times from the input's delay threshold.
 """
 import numpy as np
+from scipy.signal import fftconvolve
 
-from .driver_model import fractions, lumped
-from .. import spef
+from .driver_model import lumped_network, solve
 from ..errors import VewireError
 from ..reduce import awe, elmore, moments, pi_model
 from ..spice.meas import crossing
-from ..wire import line as wl
+from ..wire import ladder as wladder, line as wl
 
 MODELS = ("line", "awe", "pi", "elmore")
-POINTS = 1500            # log-spaced time grid of a response (step 1.1 %: crossings interpolate to < 1e-4)
-CEFF_TOL = 1e-3          # relative change of Ceff that ends the fixed-point iteration
-ITER_MAX = 60
+LADDER_N = 64            # π-sections of the driving-point ladder (driver-pin delay within 0.1 % of 128: tests)
+
+
+def fractions(h, out_edge):
+    """(delay, slew-first, slew-second) fractions of the normalised rising waveform u."""
+    mid = h.delay_fraction("output", out_edge)
+    lo, hi = h.slew_fractions(out_edge)
+    return (mid, lo, hi) if out_edge == "rise" else (1 - mid, 1 - hi, 1 - lo)
 
 
 def _times(t, u, fr, derate, what):
@@ -30,20 +37,12 @@ def _times(t, u, fr, derate, what):
     return x[0], (x[2] - x[1]) / derate
 
 
-def _ramp(t, tr):
-    return np.clip(t / tr, 0.0, 1.0)
-
-
-def _poles_response(p, k, t, tr):
-    return awe.ramp(np.asarray(p, complex), np.asarray(k, complex), t, tr)
-
-
-def _product(p1, k1, p2, k2):
-    """Poles/residues of the product of two unit-DC pole–residue transfers (distinct poles)."""
-    p = np.concatenate([p1, p2])
-    h2 = lambda s: np.sum(k2 / (s - p2))      # noqa: E731
-    h1 = lambda s: np.sum(k1 / (s - p1))      # noqa: E731
-    return p, np.concatenate([k1 * np.array([h2(x) for x in p1]), k2 * np.array([h1(x) for x in p2])])
+def far_end(t, u0, step):
+    """Far-end waveform: the driver-pin waveform u0 (uniform grid t) through a transfer whose unit-step
+    response is `step` (a function of time ≥ 0), by convolution of du0 with it."""
+    dt = t[1] - t[0]
+    s = step(np.arange(len(t)) * dt + dt / 2)      # du0 over [t_j, t_j+1] acts from its middle
+    return fftconvolve(np.diff(u0, prepend=0.0), s)[:len(t)]
 
 
 class Case:
@@ -64,59 +63,31 @@ class Case:
         else:
             raise VewireError(path, f"AWE-2 of the load failed: {lp.why[0]}")
         self.pi = pi_model(self.bare.y, net.name)
+        zl = wl.Termination("cap", c=cin)
+        _n, G, C, _g, _c = wladder.matrices(wladder.elements(self.line, wl.Termination("res", r=np.inf), zl, LADDER_N))
+        self.ladder = (G, C)
+        self.line_step = lambda t: wl.response(t, self.line, wl.Termination("res", r=0.0), zl, wl.step(), 1.0)
+        self.awe_step = lambda t: awe.step(self.load_poles[0], self.load_poles[1], t)
 
-    def waveforms(self, model, th, t):
-        """(driver pin, far end) normalised responses to the Thevenin source at times t (from its start)."""
-        zs, zl = wl.Termination("res", r=th.rd), wl.Termination("cap", c=self.cin)
-        if model == "line":
-            vin = wl.ramp(th.tr)
-            return (wl.response(t, self.line, zs, zl, vin, 0.0), wl.response(t, self.line, zs, zl, vin, 1.0))
-        if model == "awe":
-            mo = moments(self.net, order=4, rs=th.rd, cl=self.cin)
-            a = awe.awe2(np.stack([mo.at(mo.driver), mo.at(self.load)], axis=1))
-            if not a.ok.all():
-                raise VewireError(self.path, f"AWE-2 with r_d {th.rd:.4g} Ω failed: {' '.join(a.why)}")
-            return tuple(_poles_response(a.poles[j], a.residues[j], t, th.tr) for j in (0, 1))
+    def network(self, model):
+        """(G, C) of the driving-point network of a model (node 0 = driver pin)."""
+        if model in ("line", "awe"):
+            return self.ladder
         if model == "pi":
             c_near, r, c_far = (float(v) for v in self.pi)
-            pn = spef.Net("pi", c_near + c_far, [spef.Conn("I", "d:X", "O"), spef.Conn("I", "f:A", "I")],
-                          [("d:X", None, c_near), ("f:A", None, c_far)], [("d:X", "f:A", r)])
-            a = awe.awe2(moments(pn, order=4, rs=th.rd).at("d:X"))      # exact: two capacitors, two poles
-            p, k = _product(a.poles[0], a.residues[0], *self.load_poles)
-            return (_poles_response(a.poles[0], a.residues[0], t, th.tr), _poles_response(p, k, t, th.tr))
-        raise ValueError(model)
+            return np.array([[1 / r, -1 / r], [-1 / r, 1 / r]]), np.diag([c_near, c_far])
+        return lumped_network(self.c_total)
 
     def predict(self, model, dm, h, derate):
-        """{tdrv, sdrv, tfar, sfar, ceff, iterations} of one model for a DriverModel dm."""
+        """{tdrv, sdrv, tfar, sfar} of one model for a DriverModel dm (times in s)."""
         fr = fractions(h, dm.out_edge)
+        t, x = solve(dm, *self.network(model), where=self.path)
+        u0 = x[0]
+        tdrv, sdrv = _times(t, u0, fr, derate, f"{model} driver pin")
+        out = {"tdrv": tdrv, "sdrv": sdrv}
         if model == "elmore":
-            th = dm.at(self.c_total, self.path)
-            tdrv, sdrv = lumped(th, self.c_total, fr, derate)
             sfar = np.hypot(sdrv, np.log((1 - fr[1]) / (1 - fr[2])) * self.t_d / derate)
-            return {"tdrv": tdrv, "sdrv": sdrv, "tfar": tdrv + self.t_d, "sfar": sfar, "ceff": self.c_total,
-                    "iterations": 0}
-        def ceff(c):
-            """The model's charge-matched Ceff when driven by the Thevenin source fitted at c."""
-            th = dm.at(c, self.path)
-            span = th.tr + 12 * (th.rd * self.c_total + self.line.R * self.c_total)
-            t = np.r_[0.0, np.geomspace(span * 1e-7, span, POINTS)]   # fine early: the near end moves fast
-            vd, vf = (np.r_[0.0, v[1:]] for v in self.waveforms(model, th, t))
-            tdrv, sdrv = _times(t, vd, fr, derate, f"{model} driver pin")
-            tfar, sfar = _times(t, vf, fr, derate, f"{model} far end")
-            m = t <= tdrv
-            q = np.trapezoid(np.r_[(_ramp(t, th.tr) - vd)[m] / th.rd, 0.0], np.r_[t[m], tdrv])
-            return q / fr[0], {"tdrv": th.td + tdrv, "sdrv": sdrv, "tfar": th.td + tfar, "sfar": sfar}
-
-        lo, hi = dm.c[0], dm.c[-1]
-        c0 = min(self.c_total, hi)
-        g0 = ceff(c0)[0] - c0
-        c1 = min(max(c0 + g0, lo), hi)
-        for it in range(1, ITER_MAX + 1):                  # secant steps on g(c) = Ceff(c) − c
-            c_new, p = ceff(c1)
-            g1 = c_new - c1
-            if abs(g1) <= CEFF_TOL * c1:
-                return {**p, "ceff": c_new, "iterations": it}
-            step = -g1 * (c1 - c0) / (g1 - g0) if g1 != g0 else g1
-            c0, g0, c1 = c1, g1, min(max(c1 + step, lo), hi)
-        raise VewireError(self.path, f"{model}: effective capacitance did not settle in {ITER_MAX} iterations")
-
+            return {**out, "tfar": tdrv + self.t_d, "sfar": sfar}
+        uf = far_end(t, u0, self.line_step if model == "line" else self.awe_step)
+        tfar, sfar = _times(t, uf, fr, derate, f"{model} far end")
+        return {**out, "tfar": tfar, "sfar": sfar}
