@@ -8,3 +8,7 @@ class VewireError(Exception):
         self.path = str(path)
         self.what = what
         super().__init__(f"{self.path}: {what}")
+
+    def __reduce__(self):
+        """Picklable, so it crosses a process pool intact."""
+        return VewireError, (self.path, self.what)

@@ -14,27 +14,13 @@ All times from the input's delay threshold.
 import numpy as np
 from scipy.signal import fftconvolve
 
-from .driver_model import lumped_network, solve
+from .driver_model import fractions, lumped_network, solve, times
 from ..errors import VewireError
 from ..reduce import awe, elmore, moments, pi_model
-from ..spice.meas import crossing
 from ..wire import ladder as wladder, line as wl
 
 MODELS = ("line", "awe", "pi", "elmore")
 LADDER_N = 64            # π-sections of the driving-point ladder (driver-pin delay within 0.1 % of 128: tests)
-
-
-def fractions(h, out_edge):
-    """(delay, slew-first, slew-second) fractions of the normalised rising waveform u."""
-    mid = h.delay_fraction("output", out_edge)
-    lo, hi = h.slew_fractions(out_edge)
-    return (mid, lo, hi) if out_edge == "rise" else (1 - mid, 1 - hi, 1 - lo)
-
-
-def _times(t, u, fr, derate, what):
-    """(delay, Liberty slew) of a normalised rising waveform at fractions fr."""
-    x = [crossing(t, u, f, "rise", what=what) for f in fr]
-    return x[0], (x[2] - x[1]) / derate
 
 
 def far_end(t, u0, step):
@@ -83,11 +69,11 @@ class Case:
         fr = fractions(h, dm.out_edge)
         t, x = solve(dm, *self.network(model), where=self.path)
         u0 = x[0]
-        tdrv, sdrv = _times(t, u0, fr, derate, f"{model} driver pin")
+        tdrv, sdrv = times(t, u0, fr, derate, f"{model} driver pin")
         out = {"tdrv": tdrv, "sdrv": sdrv}
         if model == "elmore":
             sfar = np.hypot(sdrv, np.log((1 - fr[1]) / (1 - fr[2])) * self.t_d / derate)
             return {**out, "tfar": tdrv + self.t_d, "sfar": sfar}
         uf = far_end(t, u0, self.line_step if model == "line" else self.awe_step)
-        tfar, sfar = _times(t, uf, fr, derate, f"{model} far end")
+        tfar, sfar = times(t, uf, fr, derate, f"{model} far end")
         return {**out, "tfar": tfar, "sfar": sfar}

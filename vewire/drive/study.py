@@ -1,16 +1,16 @@
 """`vewire study drive`: every model against ngspice over cells × arcs × met2 lengths × receivers.
 
-Held out: the driver models are fitted on lumped loads only (driver_model.FIT_LOADS); every scored
-point is a distributed met2 line with a receiver cell, which no fit saw. met2 R' and C' come from
+Held out: the driver models are fitted on lumped loads (driver_model.FIT_LOADS) and resistively
+shielded π loads (shielded.PI_LOADS); every scored point is a distributed met2 line with a receiver
+cell, which no fit saw. met2 R' and C' come from
 vewire's own Magic extraction of a minimum-width met2 route of each length (vewire.extract).
 """
 import statistics
 import sys
-import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from . import deck, driver_model, path, receiver, reference
+from . import deck, driver_model, path, receiver, reference, shielded
 from .. import plot
 from ..extract import extract, route, write_spef
 from ..kit import catalogue
@@ -37,37 +37,38 @@ def arcs(cells):
     return [(c, f"{a.related_pin}:{a.pin}") for c in cells for a in catalogue.entry(c).arcs]
 
 
+def _arc(corner, cell, arc, nets, receivers, transition, folder, sta):
+    """Rows of one driver arc over every length and receiver (one worker process: the driver model is
+    fitted once, its ngspice decks run once)."""
+    rows = []
+    for L, (sp, ex) in nets.items():
+        for r in receivers:
+            res = path.run(corner, cell, r, sp, transition, arc=arc, sta=sta, jobs=1,
+                           out_dir=folder / f"{cell.split('__')[-1]}_{arc.replace(':', '')}_{L * 1e3:g}mm_{r.split('__')[-1]}")
+            rows.append({"cell": cell, "arc": arc, "length": L, "receiver": r, "extraction": ex, "result": res})
+    return rows
+
+
 def run(cells, lengths, receivers, corner, transition, folder, jobs=None, sta=True):
-    """Rows {cell, arc, length, receiver, result} for every combination (cases run in parallel)."""
+    """Rows {cell, arc, length, receiver, result} for every combination (driver arcs in parallel processes:
+    the current-source driver model is CPU-bound Python)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     nets = {L: met2_spef(L, folder) for L in lengths}
-    cases = [(c, a, L, r) for c, a in arcs(cells) for L in lengths for r in receivers]
-    rows, done, lock = [None] * len(cases), [0], threading.Lock()
-    workers = max(1, jobs or runner.jobs_default())
-    # decks shared by many paths run once first: the runner's cache is not safe for the same deck
-    # started twice at the same time
-    shared = [lambda r=r: receiver.characterise(corner, deck.cell(r, corner), reference.COUT, jobs=1)
-              for r in receivers]
-    shared += [lambda c=c, a=a: driver_model.characterise(corner, deck.cell(c, corner, a), transition, jobs=1)
-               for c, a in arcs(cells)]
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        list(pool.map(lambda f: f(), shared))
-
-    def one(i):
-        c, a, L, r = cases[i]
-        res = path.run(corner, c, r, nets[L][0], transition, arc=a, sta=sta, jobs=1,
-                       out_dir=folder / f"{c.split('__')[-1]}_{a.replace(':', '')}_{L * 1e3:g}mm_{r.split('__')[-1]}")
-        rows[i] = {"cell": c, "arc": a, "length": L, "receiver": r, "extraction": nets[L][1], "result": res}
-        with lock:
-            done[0] += 1
-            sys.stderr.write(f"\rvewire: study drive {done[0]}/{len(cases)} paths")
+    for r in receivers:              # shared by every path: run once before the workers start
+        receiver.characterise(corner, deck.cell(r, corner), reference.COUT, jobs=jobs)
+    todo = arcs(cells)
+    per_arc = len(lengths) * len(receivers)
+    rows, done = {}, 0
+    with ProcessPoolExecutor(max_workers=max(1, jobs or runner.jobs_default())) as pool:
+        futures = {pool.submit(_arc, corner, c, a, nets, receivers, transition, folder, sta): (c, a) for c, a in todo}
+        for f in as_completed(futures):
+            rows[futures[f]] = f.result()
+            done += per_arc
+            sys.stderr.write(f"\rvewire: study drive {done}/{len(todo) * per_arc} paths")
             sys.stderr.flush()
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        list(pool.map(one, range(len(cases))))
     sys.stderr.write("\n")
-    return rows
+    return [row for key in todo for row in rows[key]]
 
 
 def columns(rows):
@@ -127,8 +128,10 @@ def markdown(rows, cmd, png_name, corner, transition):
            f"{rows[0]['result']['cout'] * 1e15:g} fF; {len(cells)} driver arcs × {len(lengths)} lengths × "
            f"{len({r['receiver'] for r in rows})} receiver(s) × 2 edges = {2 * len(rows)} scored points.", "",
            "## Held out", "",
-           "Fitted on (driver models): lumped loads only, "
-           + ", ".join(f"{c * 1e15:.3g}" for c in driver_model.FIT_LOADS) + " fF.", "",
+           "Fitted on (driver models): the current source I(t, v) on lumped loads "
+           + ", ".join(f"{c * 1e15:.3g}" for c in driver_model.FIT_LOADS) + " fF; its output capacitance on "
+           "π loads (C1 – R – C2) " + ", ".join(f"{c1 * 1e15:g} fF – {r:g} Ω – {c2 * 1e15:g} fF"
+                                              for c1, r, c2 in shielded.PI_LOADS) + ".", "",
            "Scored on (never seen by a fit): minimum-width met2 lines extracted by vewire (Magic):", "",
            "| length (mm) | R (Ω) | C (fF) | R' (Ω/mm) | C' (fF/mm) |", "|---|---|---|---|---|"]
     for L in lengths:
@@ -143,7 +146,7 @@ def markdown(rows, cmd, png_name, corner, transition):
     out += ["", f"Ladder: converged at ≤ {s['ladder_max_count']} π-sections, worst last change "
             f"{s['ladder_worst_last_change']:.2%} (criterion < 0.5 %). Effective capacitance: charge-matched and "
             f"delay-matched agree within {s['ceff_worst_disagreement']:.1%} everywhere. Driver-model fit: worst "
-            f"crossing error {s['driver_fit_worst']:.1%} of the delay on its training loads.", "",
+            f"error {s['driver_fit_worst']:.1%} (driver-pin delay, far-node delay and slew) on its π training loads.", "",
             "## Model × length: worst / median |error| against ngspice", "",
             "`/detailed`: OpenSTA reads vewire's distributed SPEF and reduces it itself; `/reduced`: OpenSTA reads "
             "vewire's `*R_NET` (π + poles). OpenSTA 3.1 annotates only the rise arc from an `*R_NET` and "
