@@ -27,8 +27,9 @@ from ..spice.meas import crossing
 FIT_LOADS = tuple(np.geomspace(1e-15, 5e-12, 25))    # F: lumped training loads
 CS_MAX = 100e-15                                     # F: the output capacitance's search range (x16 cells fit ~15 fF)
 SETTLED_GATE = 1e-4                                  # the lightest load this close to the rail: drive settled
+FAILED = 1e3                                         # cost of a cs whose solve fails (measured costs of solving ones: < 1)
 N_FIT = 2 ** 13                                      # samples of a driver-pin waveform while fitting
-FIT_VERSION = 2                                      # the memoised fit's key: raise when fit_cs changes
+FIT_VERSION = 4                                      # the memoised fit's key: raise when fit_cs changes
 DT_MIN = 0.05e-12                                    # s: samples of the union time grid closer than this merge
 
 
@@ -53,7 +54,9 @@ class DriverModel:
                            self.i_load, self.dudt, self.worst_fit)
 
     def current(self, t, u):
-        """(I, dI/du) at time t (s) and normalised driver-pin voltage u, interpolated."""
+        """(I, dI/du) at time t (s) and normalised driver-pin voltage u, interpolated; below the lowest
+        sample the current is held (saturation), above the highest it follows the last segment (the
+        samples end at the rail with I = 0, so this restores u to the rail)."""
         j = int(np.clip(np.searchsorted(self.t, t) - 1, 0, len(self.t) - 2))
         w = float(np.clip((t - self.t[j]) / (self.t[j + 1] - self.t[j]), 0.0, 1.0))
         out = []
@@ -62,7 +65,10 @@ class DriverModel:
             k = int(np.clip(np.searchsorted(x, u) - 1, 0, len(x) - 2))
             dx = x[k + 1] - x[k]
             s = (y[k + 1] - y[k]) / dx if dx > 1e-12 else 0.0
-            out.append((y[k] + s * np.clip(u - x[k], 0.0, dx), s if x[k] <= u <= x[k + 1] else 0.0))
+            if u < x[0]:
+                out.append((y[0], 0.0))
+            else:
+                out.append((y[k] + s * (u - x[k]), s))
         return (1 - w) * out[0][0] + w * out[1][0], (1 - w) * out[0][1] + w * out[1][1]
 
 
@@ -78,6 +84,8 @@ def build(out_edge, runs, t_start, cs=0.0):
     u = np.stack([np.interp(t, r[1], r[2]) for r in runs], axis=1)
     i = np.stack([np.interp(t, r[1], r[3]) for r in runs], axis=1)
     g = np.stack([np.interp(t, r[1], np.gradient(r[2], r[1])) for r in runs], axis=1)
+    rail = np.maximum(1.0, u.max(axis=1, keepdims=True)) + 1e-6        # the rail: no current
+    u, i, g = np.hstack([u, rail]), np.hstack([i, 0 * rail]), np.hstack([g, 0 * rail])
     order = np.argsort(u, axis=1, kind="stable")
     u, i, g = (np.take_along_axis(x, order, 1) for x in (u, i, g))
     return DriverModel(out_edge, np.array([r[0] for r in runs]), t, u, i + cs * g, t_start, t_stop, cs, i, g)
@@ -157,8 +165,8 @@ def fit_cs(dm, measured, h, where="<fit>"):
     def cost(cs_ff):
         try:
             return float(np.sum(errs(cs_ff * 1e-15) ** 2))
-        except VewireError:         # a cs far above the cell's makes I(t, v) unphysical: the solve fails
-            return np.inf
+        except VewireError:         # a cs far above the cell's makes I(t, v) unphysical: the solve fails;
+            return FAILED           # scored worse than any cs that solves
 
     sol = minimize_scalar(cost, bounds=(0.0, CS_MAX * 1e15),
                           method="bounded", options={"xatol": 0.5})

@@ -20,7 +20,8 @@ from ..reduce import awe, elmore, moments, pi_model
 from ..wire import ladder as wladder, line as wl
 
 MODELS = ("line", "awe", "pi", "elmore")
-LADDER_N = 64            # π-sections of the driving-point ladder (driver-pin delay within 0.1 % of 128: tests)
+LADDER_N = 64            # π-sections of the driving-point ladder: driver-pin delay within 0.13 % of 128 sections
+                         # (measured, isobufsrc_16 SLEEP:X, 10 mm; 0.68 % at 32)
 
 
 def far_end(t, u0, step):
@@ -34,7 +35,7 @@ def far_end(t, u0, step):
 class Case:
     """One net with its receiver load, ready for every model."""
 
-    def __init__(self, net, cin, path="<spef>"):
+    def __init__(self, net, cin, path="<spef>", ladder_n=LADDER_N):
         self.net, self.cin, self.path = net, cin, path
         self.line, _info = wl.line_from_spef(net, path=path)
         self.load = net.loads()[0]
@@ -50,7 +51,7 @@ class Case:
             raise VewireError(path, f"AWE-2 of the load failed: {lp.why[0]}")
         self.pi = pi_model(self.bare.y, net.name)
         zl = wl.Termination("cap", c=cin)
-        _n, G, C, _g, _c = wladder.matrices(wladder.elements(self.line, wl.Termination("res", r=np.inf), zl, LADDER_N))
+        _n, G, C, _g, _c = wladder.matrices(wladder.elements(self.line, wl.Termination("res", r=np.inf), zl, ladder_n))
         self.ladder = (G, C)
         self.line_step = lambda t: wl.response(t, self.line, wl.Termination("res", r=0.0), zl, wl.step(), 1.0)
         self.awe_step = lambda t: awe.step(self.load_poles[0], self.load_poles[1], t)

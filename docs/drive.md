@@ -33,20 +33,33 @@ vewire demo        # = make demo: route → extract → line → reduce → driv
    3 %), median 1.7 % and worst 6.3 % over the whole study (isobufsrc_16 SLEEP:X rise, 2 mm: the
    strongest drivers, whose driver-output delay changes least with C, so a small delay
    difference maps to a larger C difference).
-4. **Driver model** (`driver_model.py`): a Thevenin source — a saturated ramp starting `td` after the
-   input threshold, rising in `tr`, behind `rd` — whose three parameters are set, at each of 16
-   lumped training loads (10 fF … 5 pF, ngspice), so that the model's crossings of the two slew
-   thresholds and the delay threshold land where ngspice's did. At a load of effective capacitance
-   C the parameters are interpolated in log C (as in Dartu–Menezes–Pileggi). Lumped loads only:
-   no wire is seen by the fit.
-5. **Predictions** (`predict.py`) with that same driver model, Ceff iterated to a fixed point
-   (secant, charge through `rd` up to the driver-output threshold):
-   `line` — vewire's distributed line, H(s) with Z_S = rd and Z_L = 1/(sC_in), inverted by Talbot;
-   `awe` — two-pole AWE of source → rd → net → C_in; `pi` — rd into the O'Brien–Savarino π, far end
-   through the load's AWE-2 poles (what a timer does with `*R_NET`); `elmore` — rd into the lumped
-   total C, far end + T_D (Elmore), slew by PERI. Receiver input capacitance C_in and receiver delay
-   against input transition come from their own ngspice run (`receiver.py`): the path delay is the
-   predicted far-end time + the receiver's delay at the predicted far-end slew.
+4. **Driver model** (`driver_model.py`, `shielded.py`): a *current-source model* (CSM) per cell, arc and
+   input edge. The cell's output stage is a nonlinear current source whose gate drive (the input pin
+   of a one-stage cell, the internal node of a two-stage one) hardly depends on the load, so the
+   current it delivers is a function I(t, v) of the time since the input's delay threshold and the
+   output voltage. One ngspice deck (`drive_waveforms.sp`) runs the cell into 25 lumped loads
+   (1 fF … 5 pF) and writes v(t) and the current into the load through a 0 V sense source; at each
+   time the 25 points (v_k, i_k) sample I(t, ·), interpolated linearly in v and t. After the lightest
+   load has settled (within 1e-4 of the rail) the gate drive is done and I(t, v) = I(v) is frozen.
+   The output's own capacitance c_s (its current c_s·dv/dt is part of what the source delivers but
+   not of what a lumped load receives) is fitted on 8 resistively shielded π loads
+   (C1 – R – C2, 15–80 fF, 300 Ω–10 kΩ, 40 fF–1 pF; one deck, `drive_shielded.sp`): the c_s in
+   [0, 100 fF] minimising the RMS error of driver-pin delay, far-node delay and far-node slew
+   (the driver-pin slew behind C1–R–C2 has a knee and is not fitted). Fitted c_s: about 0–3 fF for
+   the _1/_2 cells, 9–22 fF for the _16 cells. The fit is memoised in the cache (`drive_cs`).
+   Any load is then driven by integrating C dv/dt + G v = e₀ I(t, v₀) (BDF, analytic Jacobian).
+   None of the training loads is a scored met2 line.
+5. **Predictions** (`predict.py`) with that same driver model, the driver pin from the model solved
+   against each model's driving-point network, the far end from the driver-pin waveform through the
+   net's transfer with an ideal source (convolution of dv₀ with the step response):
+   `line` — driver pin into a 64-section ladder of vewire's distributed line + C_in (driver-pin delay
+   within 0.13 % of 128 sections, isobufsrc_16 at 10 mm), far end through H(s) of the distributed
+   line with Z_S = 0 and Z_L = 1/(sC_in), inverted by Talbot; `awe` — the same driver pin, far end
+   through the two-pole AWE of the net's transfer; `pi` — driver pin into the O'Brien–Savarino π,
+   far end through the same AWE-2 poles (what a timer does with `*R_NET`); `elmore` — driver pin into
+   the lumped total C, far end + T_D (Elmore), slew by PERI. Receiver input capacitance C_in and
+   receiver delay against input transition come from their own ngspice run (`receiver.py`): the path
+   delay is the predicted far-end time + the receiver's delay at the predicted far-end slew.
 6. **OpenSTA** (`vewire/sta/dcalc.py`, templates `sta/templates/drive_path.v`, `drive_dcalc.tcl`):
    the kit's Liberty of the corner, a tiny Verilog netlist (net name as an escaped identifier, side
    inputs as ports held by `set_case_analysis`), `read_spef`, `set_delay_calculator` for
@@ -66,7 +79,7 @@ delay), far-end slew and path delay (input to receiver output), and each model's
 % error. `--json`: `driver`, `arc`, `timing_sense`, `receiver`, `R` (Ω), `C` (F), `cin` (F per edge),
 `edges.{rise,fall}.ngspice.{tdrv,sdrv,tfar,sfar,wire,trcv,path,q,count,change}`,
 `.ladder.{count,last_change}`, `.ceff.{charge,delay,agreement}`, `.driver_model_worst_fit`,
-`.models.{line,awe,pi,elmore}.{tdrv,sdrv,tfar,sfar,wire,path,ceff,iterations,error.*}`,
+`.models.{line,awe,pi,elmore}.{tdrv,sdrv,tfar,sfar,wire,path,error.*}`,
 `.sta.{calculator/(reduced|detailed)}.{tdrv,sdrv,wire,sfar,rcv,path,cap,ceff,annotated,error.*}`,
 `check.{wire,sfar,path}.{worst,bound,ok}`. All SI; errors relative (0.05 = 5 %).
 
