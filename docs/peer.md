@@ -83,10 +83,12 @@ tool), both tools measured in the same run (`reports/peer_charlib.md`):
   kit's 46–131 ps) and for isobufsrc_16 (45 % / 41 %), whose kit SLEEP capacitance (32.3 fF) is twice
   what CharLib measures on the plain netlist (15.8 fF). vewire's own point runs reproduce CharLib's
   values there to ≤ 0.03 %: the gap is the netlist/model set behind the kit's tables.
-- **Speed.** vewire char at `-j 1`: 251.8 s wall, 466.5 s CPU; CharLib: 232.6 s wall, 273.6 s CPU.
-  vewire is **not faster**: 1.08× CharLib's wall time per cell, 1.70× its CPU time per table point
-  (vewire's decks also integrate supply and input charge for power, and run with a finer time step;
-  CPU above wall shows ngspice's own threads). This is the subject of the next issue.
-- **Memory.** Peak RSS per worker: vewire 244 MB, CharLib 11 859 MB (isobufsrc_16; 920–1 980 MB for the
+- **Speed.** vewire char at `-j 1` on an empty cache: 106.7 s wall, 107.3 s CPU; CharLib: 215.5 s wall,
+  256.2 s CPU, in the same run on the same 1078 table points. vewire / CharLib: 0.50× wall per cell,
+  0.42× CPU per table point (vewire also measures power and leakage). An earlier run measured vewire at
+  1.08× wall and 1.70× CPU: ngspice 45 starts 2 OpenMP threads per process by default, which doubled
+  vewire's CPU for no gain in wall time; vewire's runner now sets `num_threads=1` in each deck's
+  `.spiceinit` (identical results), and its decks end 0.5 ns after the output settles.
+- **Memory.** Peak RSS per worker: vewire 180 MB, CharLib 11 859 MB (isobufsrc_16; 920–1 980 MB for the
   others): 0.02×. CharLib keeps every analysis in the one shared ngspice process, and its transient
   runs to 10 000 × the ramp time.
