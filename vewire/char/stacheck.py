@@ -15,6 +15,12 @@ R_PER_M, C_PER_M, LENGTH, SEGMENTS = 1e6, 2e-10, 200e-6, 4
 SIDE_PORT = {"SLEEP": "sleep", "SLEEP_B": "sleep_b"}
 
 
+
+def _design(lib, verilog, top, slew, load, spef_path):
+    """The Tcl that loads a Liberty, a netlist and its SPEF with one input slew (s) and output load (F)."""
+    return tools.render("char_design.tcl", liberty=Path(lib).resolve(), verilog=verilog, top=top,
+                        slew_ns=slew / 1e-9, load_pf=load / 1e-12, spef=spef_path)
+
 def read_clean(lib, folder):
     """OpenSTA reads the Liberty; returns the number of cells it holds (any warning raises)."""
     log = tools.sta(tools.render("char_read.tcl", liberty=Path(lib).resolve()), folder)
@@ -57,8 +63,7 @@ def sdf_roundtrip(lib, folder, names, slew=50e-12, load=5e-15):
         sp.nets += spef.uniform_line(net, R_PER_M, C_PER_M, LENGTH, SEGMENTS, (drv, pin),
                                      (rcv, cell.arcs[0].related_pin)).nets
     spef.write(sp, folder / "chain.spef")
-    log = tools.sta(tools.render("char_sdf.tcl", liberty=Path(lib).resolve(), verilog=v, top="chain",
-                                 slew_ns=slew / 1e-9, load_pf=load / 1e-12, spef=folder / "chain.spef",
+    log = tools.sta(tools.render("char_sdf.tcl", design=_design(lib, v, "chain", slew, load, folder / "chain.spef"),
                                  sdf=folder / "chain.sdf"), folder)
     if "vewire-sdf-read-ok" not in log:
         raise VewireError(folder / "run.tcl", "read_sdf did not finish")
@@ -111,8 +116,7 @@ def path_delays(lib, names, folder, receiver, line, slew=50e-12, load=5e-15):
     v = folder / "paths.v"
     v.write_text(tools.render("char_paths.v", top="paths", ports=", ".join(ports), body="\n".join(body)))
     spef.write(sp, folder / "paths.spef")
-    log = tools.sta(tools.render("char_paths.tcl", liberty=Path(lib).resolve(), verilog=v, top="paths",
-                                 slew_ns=slew / 1e-9, load_pf=load / 1e-12, spef=folder / "paths.spef",
+    log = tools.sta(tools.render("char_paths.tcl", design=_design(lib, v, "paths", slew, load, folder / "paths.spef"),
                                  outputs=" ".join(f"out{k}" for k in range(len(names)))), folder)
     tu = liberty.read_header(lib).time_unit
     found = {int(k): float(x) * tu for k, x in re.findall(r"^out(\d+) \(output\)\s+[-\d.]+\s+([-\d.]+)", log, re.M)}
