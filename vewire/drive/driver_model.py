@@ -29,7 +29,7 @@ CS_MAX = 100e-15                                     # F: the output capacitance
 SETTLED_GATE = 1e-4                                  # the lightest load this close to the rail: drive settled
 FAILED = 1e3                                         # cost of a cs whose solve fails (measured costs of solving ones: < 1)
 N_FIT = 2 ** 13                                      # samples of a driver-pin waveform while fitting
-FIT_VERSION = 4                                      # the memoised fit's key: raise when fit_cs changes
+FIT_VERSION = 5                                      # the memoised fit's key: raise when fit_cs changes
 DT_MIN = 0.05e-12                                    # s: samples of the union time grid closer than this merge
 
 
@@ -115,13 +115,13 @@ def solve(dm, G, C, n_out=2 ** 15, settled=1e-3, where="<driver model>"):
         return x[-1] - (1 - settled)
     done.terminal, done.direction = True, 1
 
-    sol = solve_ivp(f, (dm.t_start, dm.t_stop), np.zeros(N), method="BDF", jac=jac, dense_output=True,
+    sol = solve_ivp(f, (dm.t_start, dm.t_stop), np.zeros(N), method="LSODA", jac=jac, dense_output=True,
                     events=done, rtol=1e-6, atol=1e-7, first_step=1e-14)
     if sol.status != 1:
         raise VewireError(where, f"driver model into the net did not settle by {dm.t_stop:.4g} s ({sol.message})")
     ts = sol.t[-1]
     t = np.linspace(dm.t_start, dm.t_start + 1.5 * (ts - dm.t_start), n_out)
-    tail = solve_ivp(f, (ts, t[-1]), sol.y[:, -1], method="BDF", jac=jac, dense_output=True, rtol=1e-6, atol=1e-7)
+    tail = solve_ivp(f, (ts, t[-1]), sol.y[:, -1], method="LSODA", jac=jac, dense_output=True, rtol=1e-6, atol=1e-7)
     return t, np.where(t <= ts, sol.sol(np.minimum(t, ts)), tail.sol(np.maximum(t, ts)))
 
 

@@ -47,7 +47,7 @@ vewire demo        # = make demo: route → extract → line → reduce → driv
    [0, 100 fF] minimising the RMS error of driver-pin delay, far-node delay and far-node slew
    (the driver-pin slew behind C1–R–C2 has a knee and is not fitted). Fitted c_s: about 0–3 fF for
    the _1/_2 cells, 9–22 fF for the _16 cells. The fit is memoised in the cache (`drive_cs`).
-   Any load is then driven by integrating C dv/dt + G v = e₀ I(t, v₀) (BDF, analytic Jacobian).
+   Any load is then driven by integrating C dv/dt + G v = e₀ I(t, v₀) (LSODA, analytic Jacobian).
    None of the training loads is a scored met2 line.
 5. **Predictions** (`predict.py`) with that same driver model, the driver pin from the model solved
    against each model's driving-point network, the far end from the driver-pin waveform through the
