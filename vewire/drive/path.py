@@ -53,7 +53,7 @@ def run(corner, cell, rcv_cell, spef_path, transition, arc=None, rcv_arc=None, n
             p["path"] = p["tfar"] + rx.delay_at(oe, p["sfar"])
             models[m] = {**p, "error": _err(p, r)}
         out["edges"][e] = {"ngspice": r, "ladder": {"count": r["count"], "last_change": r["change"]},
-                           "ceff": ce, "driver_model_worst_fit": dms[e].worst_fit, "models": models, "sta": {}}
+                           "ceff": ce, "driver_model_worst_fit": dms[e].worst_fit, "driver_model_cs": dms[e].cs, "models": models, "sta": {}}
     if sta:
         folder = Path(out_dir or "out/drive")
         named = renamed(sp, {net.driver(): f"drv:{drv.arc.pin}", net.loads()[0]: f"rcv:{rcv.arc.related_pin}"})

@@ -6,7 +6,7 @@ Corner tt_025C_1v80, input transition 100 ps, receiver output load 5 fF; 24 driv
 
 ## Held out
 
-Fitted on (driver models): lumped loads only, 10, 15.1, 22.9, 34.7, 52.4, 79.4, 120, 182, 275, 416, 630, 953, 1.44e+03, 2.18e+03, 3.3e+03, 5e+03 fF.
+Fitted on (driver models): the current source I(t, v) on lumped loads 1, 1.43, 2.03, 2.9, 4.14, 5.9, 8.41, 12, 17.1, 24.4, 34.8, 49.6, 70.7, 101, 144, 205, 292, 417, 595, 848, 1.21e+03, 1.72e+03, 2.46e+03, 3.51e+03, 5e+03 fF; its output capacitance on π loads (C1 – R – C2) 15 fF – 300 Ω – 60 fF, 20 fF – 1000 Ω – 100 fF, 10 fF – 3000 Ω – 300 fF, 40 fF – 500 Ω – 400 fF, 20 fF – 10000 Ω – 800 fF, 80 fF – 2000 Ω – 1000 fF, 15 fF – 1000 Ω – 40 fF, 30 fF – 5000 Ω – 200 fF.
 
 Scored on (never seen by a fit): minimum-width met2 lines extracted by vewire (Magic):
 
@@ -23,11 +23,11 @@ receivers: sky130_fd_sc_hd__lpflow_inputiso1p_1
 
 | quantity | worst error | bound | met |
 |---|---|---|---|
-| wire | 25.9% | 5% | **no** |
-| sfar | 43.9% | 5% | **no** |
-| path | 22.4% | 10% | **no** |
+| wire | 2.4% | 5% | yes |
+| sfar | 3.8% | 5% | yes |
+| path | 5.6% | 10% | yes |
 
-Ladder: converged at ≤ 16 π-sections, worst last change 0.50% (criterion < 0.5 %). Effective capacitance: charge-matched and delay-matched agree within 6.3% everywhere. Driver-model fit: worst crossing error 6.1% of the delay on its training loads.
+Ladder: converged at ≤ 16 π-sections, worst last change 0.50% (criterion < 0.5 %). Effective capacitance: charge-matched and delay-matched agree within 6.3% everywhere. Driver-model fit: worst error 9.2% (driver-pin delay, far-node delay and slew) on its π training loads.
 
 ## Model × length: worst / median |error| against ngspice
 
@@ -37,9 +37,9 @@ Ladder: converged at ≤ 16 π-sections, worst last change 0.50% (criterion < 0.
 
 | model | 1 mm | 2 mm | 5 mm | 10 mm |
 |---|---|---|---|---|
-| line | 7.1% / 1.8% | 19.9% / 2.5% | 24.4% / 5.2% | 25.9% / 5.4% |
-| awe | 7.2% / 1.8% | 20.0% / 2.5% | 24.2% / 4.2% | 25.7% / 4.2% |
-| pi | 7.0% / 1.8% | 20.0% / 2.5% | 24.2% / 4.1% | 25.7% / 3.9% |
+| line | 2.4% / 0.8% | 2.4% / 0.8% | 1.8% / 0.8% | 1.7% / 0.9% |
+| awe | 2.3% / 0.9% | 2.5% / 0.8% | 1.9% / 0.9% | 1.7% / 0.9% |
+| pi | 2.1% / 0.8% | 3.1% / 0.9% | 2.7% / 0.5% | 3.3% / 0.7% |
 | elmore | 16.2% / 1.8% | 22.6% / 2.4% | 28.1% / 4.3% | 30.2% / 6.9% |
 | dmp_ceff_elmore/reduced | 100.0% / 56.1% | 100.0% / 57.4% | 100.0% / 56.4% | 100.0% / 56.3% |
 | dmp_ceff_two_pole/reduced | 100.0% / 100.0% | 100.0% / 100.0% | 100.0% / 100.0% | 100.0% / 100.0% |
@@ -52,10 +52,10 @@ Ladder: converged at ≤ 16 π-sections, worst last change 0.50% (criterion < 0.
 
 | model | 1 mm | 2 mm | 5 mm | 10 mm |
 |---|---|---|---|---|
-| line | 27.5% / 6.0% | 37.5% / 10.8% | 43.7% / 12.4% | 43.9% / 11.5% |
-| awe | 27.6% / 6.0% | 37.4% / 10.8% | 43.7% / 12.8% | 43.8% / 11.9% |
-| pi | 27.6% / 6.0% | 37.4% / 10.8% | 43.7% / 12.7% | 43.8% / 11.8% |
-| elmore | 8.8% / 2.1% | 14.4% / 2.9% | 16.4% / 4.9% | 18.5% / 6.2% |
+| line | 3.8% / 1.0% | 3.3% / 1.4% | 3.1% / 1.2% | 3.7% / 1.2% |
+| awe | 3.9% / 1.0% | 3.6% / 1.4% | 3.2% / 1.3% | 3.8% / 1.2% |
+| pi | 3.7% / 1.0% | 3.6% / 1.5% | 3.2% / 1.3% | 3.9% / 1.2% |
+| elmore | 9.0% / 1.4% | 14.4% / 3.0% | 16.4% / 4.8% | 18.5% / 6.0% |
 | dmp_ceff_elmore/reduced | 95.3% / 44.4% | 97.7% / 68.7% | 99.2% / 68.2% | 99.7% / 66.3% |
 | dmp_ceff_two_pole/reduced | 95.3% / 43.2% | 97.7% / 73.2% | 99.2% / 94.9% | 99.7% / 98.4% |
 | arnoldi/reduced | 96.9% / 88.5% | 98.5% / 94.3% | 99.4% / 98.1% | 99.7% / 99.5% |
@@ -67,10 +67,10 @@ Ladder: converged at ≤ 16 π-sections, worst last change 0.50% (criterion < 0.
 
 | model | 1 mm | 2 mm | 5 mm | 10 mm |
 |---|---|---|---|---|
-| line | 4.2% / 2.2% | 10.1% / 1.7% | 19.6% / 3.5% | 22.4% / 6.0% |
-| awe | 4.2% / 2.2% | 10.1% / 1.8% | 19.2% / 3.1% | 20.9% / 6.6% |
-| pi | 4.2% / 2.3% | 10.1% / 1.7% | 19.3% / 3.1% | 20.9% / 6.4% |
-| elmore | 7.9% / 3.9% | 18.4% / 9.1% | 33.1% / 24.4% | 38.7% / 33.2% |
+| line | 4.0% / 1.1% | 5.6% / 1.4% | 3.8% / 1.2% | 4.6% / 2.6% |
+| awe | 4.0% / 1.1% | 5.5% / 1.4% | 3.8% / 1.2% | 4.6% / 2.6% |
+| pi | 4.0% / 1.1% | 5.3% / 1.3% | 3.7% / 1.3% | 4.6% / 2.5% |
+| elmore | 7.8% / 1.9% | 18.3% / 8.1% | 31.2% / 23.6% | 36.8% / 32.5% |
 | dmp_ceff_elmore/reduced | 68.8% / 18.1% | 81.6% / 35.5% | 91.9% / 50.7% | 96.2% / 55.7% |
 | dmp_ceff_two_pole/reduced | 68.8% / 12.6% | 81.6% / 33.5% | 91.9% / 74.3% | 96.2% / 90.4% |
 | arnoldi/reduced | 85.0% / 47.0% | 91.7% / 65.9% | 96.5% / 85.2% | 98.2% / 94.1% |
@@ -82,10 +82,10 @@ Ladder: converged at ≤ 16 π-sections, worst last change 0.50% (criterion < 0.
 
 | model | 1 mm | 2 mm | 5 mm | 10 mm |
 |---|---|---|---|---|
-| line | 5.3% / 1.4% | 6.0% / 1.7% | 16.3% / 3.9% | 32.4% / 10.7% |
-| awe | 5.3% / 1.3% | 6.3% / 1.9% | 21.6% / 6.8% | 59.2% / 10.9% |
-| pi | 5.3% / 1.3% | 6.3% / 1.9% | 21.6% / 6.8% | 59.2% / 10.9% |
-| elmore | 30.6% / 9.2% | 78.3% / 22.5% | 256.5% / 85.0% | 536.0% / 207.2% |
+| line | 3.1% / 0.6% | 5.2% / 1.0% | 16.0% / 1.9% | 32.6% / 3.1% |
+| awe | 3.1% / 0.6% | 5.2% / 1.0% | 16.0% / 1.9% | 32.6% / 3.1% |
+| pi | 3.1% / 0.6% | 5.3% / 1.0% | 21.8% / 2.1% | 58.6% / 8.4% |
+| elmore | 32.2% / 7.8% | 79.3% / 21.9% | 257.2% / 82.2% | 541.3% / 204.4% |
 | dmp_ceff_elmore/reduced | 87.1% / 24.1% | 130.1% / 29.0% | 190.7% / 36.2% | 206.5% / 45.5% |
 | dmp_ceff_two_pole/reduced | 87.1% / 24.1% | 130.1% / 29.0% | 190.7% / 36.2% | 206.5% / 45.5% |
 | arnoldi/reduced | 91.5% / 58.4% | 95.5% / 70.8% | 98.1% / 77.2% | 98.9% / 77.8% |
@@ -97,13 +97,13 @@ Ladder: converged at ≤ 16 π-sections, worst last change 0.50% (criterion < 0.
 
 | error | cell | arc | input edge | length (mm) |
 |---|---|---|---|---|
-| 25.9% | lpflow_clkinvkapwr_1 | A:Y | fall | 10 |
-| 25.7% | lpflow_clkbufkapwr_2 | A:X | rise | 10 |
-| 24.7% | lpflow_isobufsrc_4 | SLEEP:X | fall | 10 |
-| 24.7% | lpflow_isobufsrc_4 | A:X | rise | 10 |
-| 24.4% | lpflow_isobufsrc_8 | A:X | rise | 5 |
-| 24.4% | lpflow_isobufsrc_8 | SLEEP:X | fall | 5 |
-| 22.9% | lpflow_clkbufkapwr_1 | A:X | fall | 10 |
-| 22.1% | lpflow_clkinvkapwr_1 | A:Y | rise | 10 |
+| 2.4% | lpflow_isobufsrc_8 | SLEEP:X | rise | 2 |
+| 2.4% | lpflow_isobufsrc_16 | A:X | fall | 1 |
+| 2.2% | lpflow_isobufsrc_16 | A:X | rise | 2 |
+| 2.0% | lpflow_isobufsrc_1 | A:X | rise | 1 |
+| 2.0% | lpflow_isobufsrc_1 | SLEEP:X | fall | 1 |
+| 1.9% | lpflow_clkinvkapwr_8 | A:Y | rise | 2 |
+| 1.8% | lpflow_isobufsrc_16 | SLEEP:X | fall | 5 |
+| 1.8% | lpflow_clkinvkapwr_16 | A:Y | rise | 2 |
 
 ![worst error against length](accuracy.png)
