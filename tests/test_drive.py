@@ -1,21 +1,25 @@
-"""`vewire drive` on a fixed small sample: 2 driver arcs × 2 extracted met2 lengths × tt, into inputiso1p_1.
+"""`vewire drive` on a fixed small sample: 2 driver arcs × 2 extracted met2 lengths (1, 10 mm) × tt, into
+inputiso1p_1.
 
-References: ngspice on the transistor netlists (every model's error), OpenSTA's Ceff from the kit's
-Liberty (vewire's ngspice Ceff), the sign of the delivered charge (timing sense, physics).
+References: ngspice on the transistor netlists (every model's error, the driver model on loads it
+never saw), OpenSTA's Ceff from the kit's Liberty (vewire's ngspice Ceff), the sign of the delivered
+charge (timing sense, physics), a twice-as-fine ladder (the driving-point ladder's section count).
 """
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from vewire import spef
-from vewire.drive import path, study
+from vewire.drive import deck, driver_model, path, predict, study
+from vewire.spice import runner
 from vewire.reduce.faults import one_segment_pi
 
 CORNER = "tt_025C_1v80"
 SAMPLE = (("clkbufkapwr_4", "A:X"), ("isobufsrc_1", "SLEEP:X"))
-LENGTHS = (1e-3, 2e-3)
+LENGTHS = (1e-3, 10e-3)
 
 
 @pytest.fixture(scope="module")
@@ -46,41 +50,43 @@ def test_ladder_converged(sample):
 
 
 def test_ceff_charge_and_delay_matched_agree(sample):
-    # measured on this sample: worst 2.3 % (clkbufkapwr_4, 2 mm, rise); the stated margin is 3 %
+    # measured on this sample: worst 2.1 % (clkbufkapwr_4, 10 mm, rise); the stated margin is 3 %
     worst = max(abs(v["ceff"]["agreement"]) for r in sample.values() for v in r["edges"].values())
     assert worst < 0.03
 
 
 def test_ceff_against_opensta_from_the_kit_liberty(sample):
-    # OpenSTA's dmp Ceff comes from the kit's NLDM tables, vewire's from ngspice; measured worst 8.2 %
-    # (clkbufkapwr_4, 2 mm, fall: the kit's cells are slower than the bare .spice netlists at small loads)
-    for r in sample.values():
+    # OpenSTA's dmp Ceff comes from the kit's NLDM tables, vewire's from ngspice; on 1 mm measured worst
+    # 3.7 % (clkbufkapwr_4, fall). Not on 10 mm: there dmp_ceff_elmore's Ceff is 39 % / 71 % above the
+    # delay-matched one for clkbufkapwr_4 (rise / fall; 7.6 % for isobufsrc_1) — a finding about OpenSTA's
+    # one-π Ceff on a resistive line, reported in reports/accuracy.md, not a check of vewire.
+    for r in (v for (_c, L), v in sample.items() if L == 1e-3):
         for v in r["edges"].values():
             sta = v["sta"]["dmp_ceff_elmore/detailed"]["ceff"]
             assert abs(sta / v["ceff"]["delay"] - 1) < 0.10
 
 
 def test_line_model_against_ngspice(sample):
-    """vewire's line model with the fitted driver model, on lines the fits never saw."""
+    """vewire's line model with the current-source driver model, on lines the fits never saw: the issue's bounds."""
     err = {q: max(abs(v["models"]["line"]["error"][q]) for r in sample.values() for v in r["edges"].values())
            for q in ("wire", "sfar", "path")}
-    assert err["path"] <= path.BOUNDS["path"]          # measured 3.4 % (isobufsrc_1 SLEEP fall, 1 mm)
-    assert err["wire"] <= path.BOUNDS["wire"]          # measured 4.5 % (clkbufkapwr_4 rise, 2 mm)
-    # the issue's 5 % slew bound is not met here: the Thevenin driver model's driver-pin tail is too slow
-    # on the resistive line (measured far-end slew 8.1 %, clkbufkapwr_4 fall, 2 mm); guard = measured + 1 point
-    assert err["sfar"] < 0.092
+    assert err["path"] <= path.BOUNDS["path"]          # measured 3.6 % (isobufsrc_1 SLEEP:X fall, 10 mm)
+    assert err["wire"] <= path.BOUNDS["wire"]          # measured 2.0 % (isobufsrc_1 SLEEP:X fall, 1 mm)
+    assert err["sfar"] <= path.BOUNDS["sfar"]          # measured 2.2 % (clkbufkapwr_4 A:X fall, 1 mm)
 
 
-def test_one_segment_pi_fault_fails_the_wire_check(nets):
-    """The planted fault reaches AWE-2 (it reads the net's topology): its wire-delay error leaves the 5 % bound."""
-    sp = nets[2e-3]
-    good = path.run(CORNER, "isobufsrc_1", "inputiso1p_1", sp, 100e-12, arc="SLEEP:X", sta=False)
-    bad = path.run(CORNER, "isobufsrc_1", "inputiso1p_1", sp, 100e-12, arc="SLEEP:X", sta=False,
+def test_one_segment_pi_fault_fails_the_path_check(nets, sample):
+    """The planted fault reaches AWE-2's transfer (it reads the net's topology): on 10 mm its path-delay
+    error leaves the 10 % bound (and its wire delay the 5 % one); vewire's line model reads only R and C."""
+    sp = nets[10e-3]
+    good = sample[("clkbufkapwr_4", 10e-3)]
+    bad = path.run(CORNER, "clkbufkapwr_4", "inputiso1p_1", sp, 100e-12, arc="A:X", sta=False,
                    net_for_models=one_segment_pi(spef.read(sp)).net())
-    assert path.check(good, "awe")["wire"]["ok"]
-    worst = path.check(bad, "awe")["wire"]
-    assert not worst["ok"]
-    assert worst["worst"] == pytest.approx(0.0915, abs=0.005)     # measured 9.2 % (rise; healthy 2.1 %)
+    assert all(c["ok"] for c in path.check(good, "awe").values())
+    worst = path.check(bad, "awe")
+    assert not worst["path"]["ok"] and not worst["wire"]["ok"]
+    assert worst["path"]["worst"] == pytest.approx(0.1256, abs=0.005)     # measured 12.6 % (rise; healthy 3.1 %)
+    assert path.check(bad, "line") == path.check(good, "line")
 
 
 def test_missing_spef_is_one_line_error(tmp_path):
@@ -89,3 +95,32 @@ def test_missing_spef_is_one_line_error(tmp_path):
     assert p.returncode == 2
     assert p.stderr.strip().splitlines() == [f"vewire: error: {tmp_path / 'none.spef'}: cannot read SPEF "
                                              "(No such file or directory)"]
+
+
+def test_driver_model_on_unseen_lumped_loads():
+    """The current-source model into lumped loads between its training loads, against ngspice."""
+    drv = deck.cell("clkbufkapwr_4", CORNER, "A:X")
+    h = deck.header(CORNER)
+    dms = driver_model.characterise(CORNER, drv, 100e-12)
+    loads = [33e-15, 700e-15]                     # not in driver_model.FIT_LOADS
+    assert not set(loads) & set(driver_model.FIT_LOADS)
+    rows = deck.rows(runner.run_one(deck.lumped(CORNER, drv, loads, 100e-12)))
+    worst = 0.0
+    for r in rows:
+        dm = dms[r["edge"]]
+        t, x = driver_model.solve(dm, *driver_model.lumped_network(r["c"]))
+        tdrv, sdrv = driver_model.times(t, x[0], driver_model.fractions(h, dm.out_edge), h.slew_derate_from_library, "pin")
+        worst = max(worst, abs(tdrv / r["tdrv"] - 1), abs(sdrv / (r["sdrv"] / h.slew_derate_from_library) - 1))
+    assert worst < 0.03            # measured 1.1 % (fall, 33 fF, Liberty slew)
+
+
+def test_driving_point_ladder_is_fine_enough(nets):
+    """LADDER_N sections against twice as many: the driver-pin and far-end delays barely move."""
+    drv = deck.cell("clkbufkapwr_4", CORNER, "A:X")
+    h = deck.header(CORNER)
+    dm = driver_model.characterise(CORNER, drv, 100e-12)["rise"]
+    net = spef.read(nets[10e-3]).net()
+    out = [predict.Case(net, 2e-15, ladder_n=n).predict("line", dm, h, h.slew_derate_from_library)
+           for n in (predict.LADDER_N, 2 * predict.LADDER_N)]
+    assert abs(out[0]["tdrv"] / out[1]["tdrv"] - 1) < 0.002
+    assert abs(out[0]["tfar"] / out[1]["tfar"] - 1) < 0.002

@@ -46,7 +46,9 @@ vewire demo        # = make demo: route → extract → line → reduce → driv
    (C1 – R – C2, 15–80 fF, 300 Ω–10 kΩ, 40 fF–1 pF; one deck, `drive_shielded.sp`): the c_s in
    [0, 100 fF] minimising the RMS error of driver-pin delay, far-node delay and far-node slew
    (the driver-pin slew behind C1–R–C2 has a knee and is not fitted). Fitted c_s: about 0–3 fF for
-   the _1/_2 cells, 9–22 fF for the _16 cells. The fit is memoised in the cache (`drive_cs`).
+   the _1/_2 cells, 8–23 fF for most _8/_16 arcs (all 48: 0.3–23 fF; it is weakly determined for the
+   strongest drivers, e.g. isobufsrc_16 A:X 23 fF rise / 0.3 fF fall); worst training error 9.2 %
+   (clkinvkapwr_16 fall). The fit is memoised in the cache (`drive_cs`).
    Any load is then driven by integrating C dv/dt + G v = e₀ I(t, v₀) (LSODA, analytic Jacobian).
    None of the training loads is a scored met2 line.
 5. **Predictions** (`predict.py`) with that same driver model, the driver pin from the model solved
@@ -78,7 +80,7 @@ agreement, then ngspice's driver delay, driver slew, wire delay (far-end minus d
 delay), far-end slew and path delay (input to receiver output), and each model's value with its
 % error. `--json`: `driver`, `arc`, `timing_sense`, `receiver`, `R` (Ω), `C` (F), `cin` (F per edge),
 `edges.{rise,fall}.ngspice.{tdrv,sdrv,tfar,sfar,wire,trcv,path,q,count,change}`,
-`.ladder.{count,last_change}`, `.ceff.{charge,delay,agreement}`, `.driver_model_worst_fit`,
+`.ladder.{count,last_change}`, `.ceff.{charge,delay,agreement}`, `.driver_model_worst_fit`, `.driver_model_cs` (F),
 `.models.{line,awe,pi,elmore}.{tdrv,sdrv,tfar,sfar,wire,path,error.*}`,
 `.sta.{calculator/(reduced|detailed)}.{tdrv,sdrv,wire,sfar,rcv,path,cap,ceff,annotated,error.*}`,
 `check.{wire,sfar,path}.{worst,bound,ok}`. All SI; errors relative (0.05 = 5 %).
@@ -88,43 +90,46 @@ delay), far-end slew and path delay (input to receiver output), and each model's
 `path.check(result, model)` compares a model's worst error over both edges with the issue's bounds:
 wire delay ≤ 5 %, far-end slew ≤ 5 %, path delay ≤ 10 %. The planted fault
 `vewire.reduce.faults.one_segment_pi` collapses the net into one π section; fed to the models
-(`net_for_models`) while ngspice keeps the true line, it moves AWE-2's wire-delay error on the
-2 mm line driven by isobufsrc_1 SLEEP:X from 2.1 % (passes) to 9.2 % (fails the 5 % check); the
-path-delay check (10 %) does not flip on that case (path error moves by about one point), and
-vewire's line model is immune to it by construction (it reads only the net's R and C).
+(`net_for_models`) while ngspice keeps the true line, it moves AWE-2's path-delay error on the
+10 mm line driven by clkbufkapwr_4 from 3.1 % (passes) to 12.6 % (fails the 10 % path check; wire
+delay 0.8 % → 10.2 %, fails 5 %); on 2 mm with isobufsrc_1 SLEEP:X only the wire check flips
+(1.2 % → 5.8 %). vewire's line model is immune to it by construction (it reads only R and C).
 
 ## Measured (CI sample, tt, 100 ps, minimum-width met2 extracted by vewire, into inputiso1p_1)
 
+vewire's line model with the current-source driver model (rise / fall input):
+
 | driver arc | length | wire delay error | far-end slew error | path delay error | Ceff charge vs delay |
 |---|---|---|---|---|---|
-| clkbufkapwr_4 A:X | 1 mm | +1.4 / −2.4 % | +1.2 / +3.7 % | −0.7 / −2.3 % | −1.2 % |
-| clkbufkapwr_4 A:X | 2 mm | +4.5 / +1.8 % | +3.4 / +8.1 % | −1.3 / −1.0 % | −2.3 / −1.8 % |
-| isobufsrc_1 SLEEP:X | 1 mm | −1.7 / −2.4 % | +0.7 / −3.0 % | −1.4 / +3.4 % | −0.5 / −0.1 % |
-| isobufsrc_1 SLEEP:X | 2 mm | −2.1 / −1.9 % | +1.7 / −5.2 % | −0.9 / +3.2 % | −0.9 / −0.2 % |
-
-(rise / fall input).
+| clkbufkapwr_4 A:X | 1 mm | −0.2 / +0.8 % | +0.6 / +2.2 % | −0.3 / −2.4 % | −1.2 / −1.2 % |
+| clkbufkapwr_4 A:X | 10 mm | +0.7 / +0.4 % | +1.1 / −0.1 % | −3.1 / +1.7 % | −2.1 / −0.7 % |
+| isobufsrc_1 SLEEP:X | 1 mm | +0.3 / −2.0 % | +1.4 / +0.9 % | −0.7 / −1.3 % | −0.5 / −0.1 % |
+| isobufsrc_1 SLEEP:X | 10 mm | +1.3 / +0.8 % | +1.6 / +1.6 % | +3.0 / −3.6 % | −2.0 / −1.1 % |
 
 ## Measured (the study: 17 cells, all 24 arcs, 1/2/5/10 mm, 192 scored points)
 
-`vewire study drive --cells all --lengths 1m,2m,5m,10m -o reports/accuracy.md` (about 25 min on
-8 busy cores from a cold cache, 1.5 min when the ngspice runs are cached). Against ngspice:
+`vewire study drive --cells all --lengths 1m,2m,5m,10m -o reports/accuracy.md` (driver arcs run in
+worker processes; about 1.5 min on 8 cores when the ngspice runs and driver fits are cached; cold,
+the transistor-level path decks take about 25 min as before, plus per driver arc 12 s of ngspice for
+the two training decks and 19 s of CPU for the output-capacitance fit, measured on clkbufkapwr_4). Against ngspice:
 
 | model | wire delay median / p90 / worst | within 5 % | far-end slew median / p90 / worst | within 5 % | path delay median / p90 / worst | within 10 % |
 |---|---|---|---|---|---|---|
-| vewire line | 4.0 / 16.6 / 25.9 % | 119/192 | 10.3 / 37.1 / 43.9 % | 40/192 | 3.0 / 13.2 / 22.4 % | 162/192 |
-| AWE-2 | 3.2 / 16.7 / 25.7 % | 139/192 | 10.4 / 36.9 / 43.8 % | 42/192 | 3.0 / 11.4 / 20.9 % | 163/192 |
-| π | 3.1 / 16.7 / 25.7 % | 142/192 | 10.3 / 36.9 / 43.8 % | 42/192 | 2.9 / 11.4 / 20.9 % | 163/192 |
-| Elmore | 3.4 / 22.6 / 30.2 % | 113/192 | 4.2 / 14.0 / 18.5 % | 119/192 | 16.5 / 34.1 / 38.7 % | 77/192 |
+| vewire line | 0.8 / 1.5 / 2.4 % | 192/192 | 1.2 / 2.4 / 3.8 % | 192/192 | 1.5 / 3.7 / 5.6 % | 192/192 |
+| AWE-2 | 0.9 / 1.5 / 2.5 % | 192/192 | 1.3 / 2.5 / 3.9 % | 192/192 | 1.6 / 3.7 / 5.5 % | 192/192 |
+| π | 0.7 / 2.1 / 3.3 % | 192/192 | 1.3 / 2.5 / 3.9 % | 192/192 | 1.6 / 3.7 / 5.3 % | 192/192 |
+| Elmore | 3.4 / 22.6 / 30.2 % | 113/192 | 4.2 / 14.0 / 18.5 % | 124/192 | 11.9 / 33.3 / 36.8 % | 82/192 |
 
-**The issue's bounds are not met**: vewire's line model has worst wire-delay error 25.9 %
-(clkinvkapwr_1 A:Y fall, 10 mm), far-end slew 43.9 %, path delay 22.4 %. The error is the driver
-model's, not the line's: with the same Thevenin source the line, AWE-2 and π agree with one another
-within about 1 % on these min-width met2 nets (two poles describe them well), and the driver-pin
-waveform is where they all miss — e.g. clkbufkapwr_2 rise, 10 mm: driver-pin slew −70 %, model Ceff
-220 fF against ngspice's 279 fF. A ramp + resistor fitted on lumped loads does not reproduce a
-transistor's current-limited start and triode tail behind a resistive line; a nonlinear
-(current-source) driver model is the next step. Elmore's driver delay (total C, no shielding) is off
-by up to 5×, which is why its path error is the largest. OpenSTA per calculator and SPEF kind:
-reports/accuracy.md.
+**The issue's bounds are met** by vewire's line model: worst wire delay 2.4 % (isobufsrc_8 SLEEP:X
+rise, 2 mm), far-end slew 3.8 % (isobufsrc_16 A:X fall, 1 mm), path delay 5.6 % (isobufsrc_16
+SLEEP:X rise, 2 mm). With the earlier Thevenin ramp + resistance fitted on lumped loads the same
+study gave 25.9 % / 43.9 % / 22.4 %: the error was the driver model, as diagnosed — a ramp behind a
+resistor cannot reproduce a transistor's current-limited start and triode tail behind a resistive
+line, a current source I(t, v) does. On these min-width met2 nets two poles describe the transfer
+well, so with the same driver model AWE-2 and π agree with the distributed line within about a
+point; the distributed model's edge here is small (π's worst wire error 3.3 % against 2.4 %).
+Elmore (total C at the driver pin, no shielding; far end + T_D) stays far off. OpenSTA per
+calculator and SPEF kind: reports/accuracy.md.
 
-Runtime: `tests/test_drive.py` costs 56 s of CPU on a cold cache (ngspice included).
+Runtime: `tests/test_drive.py` (9 tests) costs 133 s of CPU (1 min 47 s wall) on a cold cache, ngspice, Magic
+and the two driver fits included (56 s before, with the Thevenin model and 1/2 mm lengths).
