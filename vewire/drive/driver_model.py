@@ -1,4 +1,5 @@
-"""A current-source driver model (CSM) per cell, arc and input edge, from lumped-load runs only.
+"""A current-source driver model (CSM) per cell, arc and input edge: I(t, v) from lumped-load runs,
+the output's own capacitance from resistively shielded π loads (shielded.py).
 
 The output stage of a cell is a nonlinear current source whose gate drive (the input pin for a
 one-stage cell, the internal node for a two-stage one) follows a waveform that hardly depends on the
@@ -7,7 +8,8 @@ and the output voltage alone. ngspice runs the cell into lumped loads C_k (`FIT_
 `drive_waveforms.sp`) and records v_k(t) and the current i_k(t) into the load through a 0 V sense
 source: at each time t the points (v_k(t), i_k(t)) sample I(t, ·), and the model interpolates
 linearly between them (in v) and between the recorded times (in t). Any load — a distributed line,
-a π, a lumped C — is then driven by solving C_n dv/dt + G v = e_0 I(t, v_0) (`solve`).
+a π, a lumped C — is then driven by solving C_n dv/dt + G v = e_0 I(t, v_0) (`solve`), with the
+output capacitance c_s added at node 0 (`fit_cs`).
 
 Waveforms are normalised: u rises 0→1 (a falling output is 1 − v/V_DD) and the current is per volt
 of swing (A/V). The wires the model later drives are never seen by the fit.
@@ -25,9 +27,9 @@ from ..spice import deck as spice_deck, runner
 from ..spice.meas import crossing
 
 FIT_LOADS = tuple(np.geomspace(1e-15, 5e-12, 25))    # F: lumped training loads
-CS_MAX = 100e-15                                     # F: the output capacitance's search range (x16 cells fit ~15 fF)
+CS_MAX = 100e-15                                     # F: the output capacitance's search range (fitted: 0.3–23 fF)
 SETTLED_GATE = 1e-4                                  # the lightest load this close to the rail: drive settled
-FAILED = 1e3                                         # cost of a cs whose solve fails (measured costs of solving ones: < 1)
+FAILED = 1e3                                         # cost of a cs whose solve fails (solving ones: errors of a few %, cost ≪ 1)
 N_FIT = 2 ** 13                                      # samples of a driver-pin waveform while fitting
 FIT_VERSION = 5                                      # the memoised fit's key: raise when fit_cs changes
 DT_MIN = 0.05e-12                                    # s: samples of the union time grid closer than this merge
