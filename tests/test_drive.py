@@ -66,16 +66,19 @@ def test_ceff_against_opensta_from_the_kit_liberty(sample):
             assert abs(sta / v["ceff"]["delay"] - 1) < 0.10
 
 
-def test_line_model_against_ngspice(sample):
+def test_line_model_against_ngspice(sample, gate):
     """vewire's line model with the current-source driver model, on lines the fits never saw: the issue's bounds."""
     err = {q: max(abs(v["models"]["line"]["error"][q]) for r in sample.values() for v in r["edges"].values())
            for q in ("wire", "sfar", "path")}
+    for q, what in (("wire", "wire delay"), ("sfar", "far-end slew"), ("path", "whole path delay")):
+        gate.check(f"drive: line model + CS driver vs ngspice, {what}, worst", err[q] * 100,
+                   f"{path.BOUNDS[q]:.0%}", "%", err[q] <= path.BOUNDS[q])
     assert err["path"] <= path.BOUNDS["path"]          # measured 3.6 % (isobufsrc_1 SLEEP:X fall, 10 mm)
     assert err["wire"] <= path.BOUNDS["wire"]          # measured 2.0 % (isobufsrc_1 SLEEP:X fall, 1 mm)
     assert err["sfar"] <= path.BOUNDS["sfar"]          # measured 2.2 % (clkbufkapwr_4 A:X fall, 1 mm)
 
 
-def test_one_segment_pi_fault_fails_the_path_check(nets, sample):
+def test_one_segment_pi_fault_fails_the_path_check(nets, sample, gate):
     """The planted fault reaches AWE-2's transfer (it reads the net's topology): on 10 mm its path-delay
     error leaves the 10 % bound (and its wire delay the 5 % one); vewire's line model reads only R and C."""
     sp = nets[10e-3]
@@ -85,6 +88,8 @@ def test_one_segment_pi_fault_fails_the_path_check(nets, sample):
     assert all(c["ok"] for c in path.check(good, "awe").values())
     worst = path.check(bad, "awe")
     assert not worst["path"]["ok"] and not worst["wire"]["ok"]
+    gate.check("fault caught: one-segment π in the path check (AWE-2, 10 mm)", worst["path"]["worst"] * 100,
+               f"{path.BOUNDS['path']:.0%}", "%", not worst["path"]["ok"])
     assert worst["path"]["worst"] == pytest.approx(0.1256, abs=0.005)     # measured 12.6 % (rise; healthy 3.1 %)
     assert path.check(bad, "line") == path.check(good, "line")
 

@@ -11,7 +11,7 @@ the measured figure and its bound (recorded through the `gate` fixture in `tests
 | 1. fresh models from ngspice on a fixed sample: Liberty (clkbufkapwr_1, clkinvkapwr_1, isobufsrc_1 incl. SLEEP, inputiso1p_1), full SPEF (extracted 5 mm met2 route, 1 and 10 mm lines), reduced SPEF, SDF | `tests/test_char.py`, `tests/test_extract.py`, `tests/test_reduce*.py`, `tests/test_drive.py` |
 | 2. OpenSTA reads every Liberty, SPEF and SDF with no error and no warning (any `Warning` line fails: `vewire.sta.tools.sta`) | same tests |
 | 3. Yosys maps a small design with the Liberty written, onto vewire's cells only | `tests/test_char.py::test_yosys_maps_onto_vewire_cells_only` |
-| 4. models no tool reads, played back in ngspice: the line transfer function against a 400-section ladder (`line --verify`), AWE-2 poles/residues as a pole–residue circuit against its closed form and the fine ladder | `tests/test_line.py`, `tests/test_gate_playback.py` |
+| 4. models no tool reads, played back in ngspice: the line transfer function against a 400-section ladder (`line --verify`), AWE-2 poles/residues as a pole–residue circuit against its closed form and the fine ladder; the fitted current-source driver model against ngspice on lumped loads it was not fitted on (in Python, not yet as an ngspice source) | `tests/test_line.py`, `tests/test_gate_playback.py`, `tests/test_drive.py` |
 | 5. agreement: kit tables (median ≤ 25 % plain, ≤ 10 % extracted), direct transistor runs at held-out points (≤ 5 %; ≤ 10 % at 1.08 ns with the measured reason beside it), paths (≤ 10 %) | `tests/test_char.py`, `tests/test_drive.py` |
 | 6. the seven planted faults, each caught by a value outside its tolerance | see below |
 | 7. the summary | printed by pytest at the end of the run |
@@ -24,6 +24,6 @@ The seven planted faults (each built by a small function that edits a good artef
 | `time_unit` off by 1000 | `vewire.char.faults.time_unit_off` | median error against the kit ≈ 99.9 % |
 | wrong `timing_sense` (SLEEP→X `positive_unate`) | `vewire.char.faults.wrong_sense` | direct DC run moves the other way: 200 % |
 | one transistor's length doubled | `vewire.char.faults.long_transistor` | held-out direct runs: cell_fall +33 % |
-| 10 mm line as a one-segment π | `vewire.reduce.faults.one_segment_pi` | `reduce --verify`: far-end delay −7.4 % (> 5 %) |
+| 10 mm line as a one-segment π | `vewire.reduce.faults.one_segment_pi` | `reduce --verify`: far-end delay −7.4 % (> 5 %); and in `drive`'s path check, AWE-2 path delay +12.6 % (> 10 %) |
 | coupling C dropped from a SPEF | `vewire.extract.faults.drop_coupling` | total C against the extraction: −97.9 % (> 1 %) |
 | R in Ω under `*R_UNIT 1 KOHM` | `vewire.extract.faults.ohms_under_kohm` | total R against the extraction: +99 900 % (> 1 %) |
