@@ -42,6 +42,28 @@ imports it without declaring it.
 The landing gate (what `make test` / `make ci` / `.ci/run` check, and its one-screen summary) is
 described in [docs/gate.md](docs/gate.md).
 
+## What has been measured (all from vewire's own runs; details and commands in `reports/` and `docs/`)
+
+- **The research question** (`reports/accuracy.md`, tt, 17 drivers × all 24 arcs × 1/2/5/10 mm extracted
+  met2 × rise/fall = 192 held-out points): with a current-source driver model fitted on lumped and π
+  loads only, vewire's distributed line model is within 2.4 % (wire delay), 3.8 % (far-end slew) and
+  5.6 % (whole driver–wire–receiver path) of transistor-level ngspice. With the same driver model AWE-2
+  and π are about as good on these nets (π worst wire 3.3 %); Elmore is off by up to 30 % (wire);
+  OpenSTA with the kit's Liberty is off mostly through the kit's slower driver tables.
+- **Liberty** (`reports/kit_compare.md`): median |error| against the kit over all 17 cells' delay and
+  transition tables: tt 15.6 % plain / 7.1 % extracted netlists; ss 23.8 / 13.6 %; ff 13.3 / 11.8 %.
+- **Extraction** (`reports/rc_table.md`): met2 at minimum width R' = 892.9 Ω/mm (= techlef sheet
+  resistance / width), C' = 78 fF/mm; OpenRCX's R' is 6–37 % high because its rules file's resistance
+  is not the kit's (docs/extract.md).
+- **Reduced models** (`reports/elmore.md`): AWE-2 within 0.12 % of ngspice on ideal-source drives
+  1–10 mm; Elmore +32 % on long lines.
+- **The paper's conventional case** (docs/line.md): f−3dB 62.29 MHz, eye closes at 0.497 Gb/s (10 mV),
+  ideal source 312.2 fF, ideal load 233.3 Ω.
+- **CharLib peer** (`reports/peer_charlib.md`): same numbers within 2.4 ps; vewire 0.50× CharLib's
+  wall time per cell and 0.02× its peak memory.
+- **Crosstalk** (`reports/crosstalk.md`): 3-pair 5 mm met2 bus, differential noise 17.6 % of VDD
+  untwisted, 3.8 % with one twist, 3.1 % with two.
+
 ## Conventions every command follows
 
 - Numbers on the command line take SPICE suffixes with optional units: `10f`, `10fF`, `1n`, `5m`, `5mm`,
