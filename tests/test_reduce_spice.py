@@ -89,16 +89,21 @@ def test_cli_verify_exit_codes(tmp_path, capsys):
     assert "vewire: error: " in capsys.readouterr().err
 
 
+def _dcalc(sp, lib, folder):
+    """OpenSTA's report_dcalc log for clkbufkapwr_4 → net `line` (the Spef) → clkbufkapwr_1."""
+    spef.write(sp, folder / "line.spef")
+    (folder / "top.v").write_text(tools.render("reduce_line.v", top="top", net="line",
+                                               driver_cell=LIB_CELL.format(4), load_cell=LIB_CELL.format(1)))
+    return tools.sta(tools.render("reduce_dcalc.tcl", liberty=lib, verilog=folder / "top.v", top="top",
+                                  slew_ns=0.1, spef=folder / "line.spef", net="line"), folder)
+
+
 def test_opensta_reads_reduced_spef(tmp_path, tt_lib, tt_header):
     """OpenSTA reads the *R_NET with no warning and report_dcalc shows our π (in the Liberty's units)."""
     rn, _mo, _aw = reduce_net(line(10e-3).net(), cell=LIB_CELL.format(4))
     sp = spef.Spef()
     sp.rnets.append(rn)
-    spef.write(sp, tmp_path / "line.spef")
-    (tmp_path / "top.v").write_text(tools.render("reduce_line.v", top="top", net="line",
-                                                 driver_cell=LIB_CELL.format(4), load_cell=LIB_CELL.format(1)))
-    log = tools.sta(tools.render("reduce_dcalc.tcl", liberty=tt_lib, verilog=tmp_path / "top.v", top="top",
-                                 slew_ns=0.1, spef=tmp_path / "line.spef", net="line"), tmp_path)
+    log = _dcalc(sp, tt_lib, tmp_path)
     m = re.search(r"Pi model C2=([\d.]+) Rpi=([\d.]+) C1=([\d.]+)", log)
     assert m, log
     c_u, r_u = tt_header.capacitive_load_unit, tt_header.pulling_resistance_unit
@@ -121,11 +126,7 @@ def test_pi_matches_openstas_own_reduction_of_the_detailed_net(tmp_path, tt_lib)
     """Independent reference: OpenSTA reduces the *D_NET itself (its O'Brien–Savarino code) with the
     receiver's pin capacitance; ours with C_L = the Liberty rise/fall_capacitance of rcv/A must agree."""
     sp = line(10e-3, 200)
-    spef.write(sp, tmp_path / "line.spef")
-    (tmp_path / "top.v").write_text(tools.render("reduce_line.v", top="top", net="line",
-                                                 driver_cell=LIB_CELL.format(4), load_cell=LIB_CELL.format(1)))
-    log = tools.sta(tools.render("reduce_dcalc.tcl", liberty=tt_lib, verilog=tmp_path / "top.v", top="top",
-                                 slew_ns=0.1, spef=tmp_path / "line.spef", net="line"), tmp_path)
+    log = _dcalc(sp, tt_lib, tmp_path)
     shown = re.findall(r"Pi model C2=([\d.]+) Rpi=([\d.]+) C1=([\d.]+)", log)
     assert len(shown) == 2                     # rise arc, then fall arc
     hdr = liberty.read_header(tt_lib)
