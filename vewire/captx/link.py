@@ -43,20 +43,22 @@ def _cells(corner, driver):
     return (ddeck.cell(driver, corner), ddeck.cell(INVERTER, corner), ddeck.cell(RECEIVER, corner))
 
 
-def _common(corner, h, cells, bits, tb, t_from, raw, cout):
+def _common(corner, h, cells, bits, tb, t_from, raw, cout, tr=TR):
     nodes = [n for c in cells for n in deck.pg_nodes(c.entry)] + ["VPWR", "VGND"]
     vdd = ddeck.vdd(h)
     on = [s for s in POWERED if s in nodes]
     return dict(prologue=deck.prologue(corner, h), supplies=deck.supplies(h, nodes),
-                tb=deck.num(tb), tr=deck.num(TR), pwl=pwl(bits, vdd, tb), nbits=len(bits), t_from=deck.num(t_from),
+                tb=deck.num(tb), tr=deck.num(tr), pwl=pwl(bits, vdd, tb, tr), nbits=len(bits), t_from=deck.num(t_from),
                 supplies_on=" ".join(s.lower() for s in on),
                 q_rows=" ".join(f"q_{s.lower()}=$&q_{s.lower()}" for s in on), raw=raw, cout=deck.num(cout))
 
 
-def capacitive(corner, h, net, sizes, bits, tb, driver, cout=5e-15, t_from=0.0, raw="link", name="captx_link"):
+def capacitive(corner, h, net, sizes, bits, tb, driver, cout=5e-15, t_from=0.0, raw="link", name="captx_link",
+               tr=TR):
+    """Deck of the capacitive link; tr (s) is the 0–100 % edge of the data source, cout (F) the receiver load."""
     drv, inv, rcv = _cells(corner, driver)
     return deck.Deck(name, deck.render(
-        "captx_link.sp", **_common(corner, h, [drv, inv, rcv], bits, tb, t_from, raw, cout),
+        "captx_link.sp", **_common(corner, h, [drv, inv, rcv], bits, tb, t_from, raw, cout, tr),
         driver=deck.instance(drv.entry, "drv", ddeck.tie(drv, {drv.arc.related_pin: "in", drv.arc.pin: "d"})),
         inverter=deck.instance(inv.entry, "inv", ddeck.tie(inv, {inv.arc.related_pin: "in", inv.arc.pin: "ginv"})),
         receiver=deck.instance(rcv.entry, "rcv", ddeck.tie(rcv, {rcv.arc.related_pin: "ob", rcv.arc.pin: "out"})),
