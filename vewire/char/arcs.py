@@ -43,11 +43,21 @@ def extend_loads(index_2, max_load, n=4):
     return np.concatenate([index_2, index_2[-1] * ratio ** np.arange(1, n + 1)])
 
 
-def sweeps(entry, max_load=None):
-    """All Sweeps of a catalogue entry on the kit's axes of each arc."""
+def dense(index):
+    """An index axis with the arithmetic midpoint inserted between every neighbouring pair."""
+    index = np.asarray(index, float)
+    return np.insert(index, np.arange(1, len(index)), (index[:-1] + index[1:]) / 2)
+
+
+INDEX = {"kit": np.asarray, "dense": dense}   # `vewire char --index`: the kit's axes, or denser ones
+
+
+def sweeps(entry, max_load=None, index="kit"):
+    """All Sweeps of a catalogue entry on the kit's axes of each arc (`index="dense"`: midpoints added)."""
+    axis = INDEX[index]
     out = []
     for a in entry.arcs:
         t = entry.cell.arc(a.related_pin, a.pin).tables["cell_rise"]
         for edge in EDGES:
-            out.append(Sweep(entry, a, edge, t.index_1, extend_loads(t.index_2, max_load)))
+            out.append(Sweep(entry, a, edge, axis(t.index_1), extend_loads(axis(t.index_2), max_load)))
     return out

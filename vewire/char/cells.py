@@ -64,15 +64,16 @@ def override_netlist(names, subckts):
     return str(path)
 
 
-def characterise(setup, names, jobs=None, max_load=None, subckts=None):
-    """liberty.Cells for catalogue cell names. `subckts`: {cell: netlist.Subckt} overrides (faults).
+def characterise(setup, names, jobs=None, max_load=None, subckts=None, index="kit"):
+    """liberty.Cells for catalogue cell names. `subckts`: {cell: netlist.Subckt} overrides (faults);
+    `index`: "kit" axes or "dense" (arcs.INDEX).
 
     Every deck runs through the runner; any failure raises before anything is returned.
     """
     entries = [catalogue.entry(n, setup.corner) for n in names]
     if subckts:
         setup = replace(setup, netlist=override_netlist([e.name for e in entries], subckts))
-    plan = [(e, arcs.sweeps(e, max_load)) for e in entries]
+    plan = [(e, arcs.sweeps(e, max_load, index)) for e in entries]
     decks = [delay.deck(setup, s) for _e, ss in plan for s in ss]
     decks += [power.leakage_deck(setup, e) for e in entries]
     runs = runner.run(decks, jobs, label="char decks")
