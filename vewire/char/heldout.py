@@ -1,9 +1,15 @@
 """Held-out check: direct transistor runs at points between the table's index values (never on the
 grid) against the Liberty's bilinear interpolation of the same arc.
 
-The held-out points are the arithmetic midpoints of neighbouring index values, where bilinear
-interpolation is furthest from the grid; they run through the same deck template as
-characterisation (one deck per arc–edge, every point in its control loop).
+The held-out points are the arithmetic midpoints of neighbouring index values of the Liberty being
+checked, where bilinear interpolation is furthest from the grid; they run through the same deck
+template as characterisation (one deck per arc–edge, every point in its control loop).
+
+Measured at tt (isobufsrc_1, clkinvkapwr_1, every interval): on the kit's axes the worst point is
+−10.4 % (isobufsrc_1 SLEEP cell_fall at 1.075 ns, 0.84 fF), because the delay is convex in the input
+transition and the kit's last step 0.65–1.5 ns is wide: the chord undershoots. It is interpolation,
+not characterisation: the dense lib's grid values at those same points equal the direct runs. With
+`--index dense` (midpoints inserted) the worst held-out point is −3.2 %.
 """
 from dataclasses import dataclass
 
@@ -44,12 +50,14 @@ class HeldOut:
 
 
 def sweeps(entry, lib_cell, which=(1, 3, 5)):
-    """Sweeps at held-out points of every arc and input edge of a cell (axes from `lib_cell`)."""
+    """Sweeps at held-out points of every arc and input edge of a cell (axes from `lib_cell`);
+    `which`: the intervals k (between index[k] and index[k+1]) to probe, None for every one."""
     out = []
     for a in entry.arcs:
         t = lib_cell.arc(a.related_pin, a.pin).tables["cell_rise"]
-        w1 = [k for k in which if k + 1 < len(t.index_1)]
-        w2 = [k for k in which if k + 1 < len(t.index_2)]
+        ks = range(max(len(t.index_1), len(t.index_2)) - 1) if which is None else which
+        w1 = [k for k in ks if k + 1 < len(t.index_1)]
+        w2 = [k for k in ks if k + 1 < len(t.index_2)]
         for edge in arcs.EDGES:
             out.append(arcs.Sweep(entry, a, edge, midpoints(t.index_1, w1), midpoints(t.index_2, w2)))
     return out

@@ -16,6 +16,8 @@ def add(sub):
                    help="kit transistor netlists, or Magic-extracted with parasitic caps")
     p.add_argument("--models", choices=("combined", "ngspice"), default="combined", help="ngspice model set")
     p.add_argument("--max-load", default=None, help="extend the load axis up to this load (e.g. 3p)")
+    p.add_argument("--index", choices=("kit", "dense"), default="kit",
+                   help="table axes: the kit's own, or with the midpoint inserted between neighbours")
     p.add_argument("-o", "--output", required=True, help="Liberty file to write")
     common(p, json=False, jobs=True, corner=True)
     p.set_defaults(func=run)
@@ -28,10 +30,10 @@ def run(args):
     netlist = extract_cell.netlist_file(names) if args.netlist == "extracted" else None
     setup = delay.Setup(args.corner, header, args.models, netlist)
     max_load = parse(args.max_load) if args.max_load else None
-    cells = char_cells.characterise(setup, names, args.jobs, max_load)
+    cells = char_cells.characterise(setup, names, args.jobs, max_load, index=args.index)
     lib = f"vewire_lpflow__{args.corner}"
     note = (f"vewire char --cells {args.cells} --corner {args.corner} --netlist {args.netlist} "
-            f"--models {args.models}" + (f" --max-load {args.max_load}" if args.max_load else "")
+            f"--models {args.models} --index {args.index}" + (f" --max-load {args.max_load}" if args.max_load else "")
             + f"; header from {paths.liberty(args.corner).name}")
     liberty_writer.write(args.output, lib, header, cells, note)
     sys.stderr.write(f"vewire: wrote {args.output}: {len(cells)} cells in {time.time() - t0:.0f} s\n")
