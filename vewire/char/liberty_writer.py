@@ -19,14 +19,17 @@ def _nums(v, scale):
 
 
 def _template_name(kind, t):
+    if t.index_2 is None:                   # 1-D: input-pin internal_power vs input transition
+        return f"vewire_{kind}_{len(t.index_1)}"
     return f"vewire_{kind}_{len(t.index_1)}x{len(t.index_2)}"
 
 
 def _table(name, kind, t, header, scale, ind):
     rows = ", \\\n".join(f'{ind}{INDENT}"{_nums(r, scale)}"' for r in np.atleast_2d(t.values))
+    index_2 = ("" if t.index_2 is None else
+               f'{ind}{INDENT}index_2 ("{_nums(t.index_2, header.capacitive_load_unit)}");\n')
     return (f'{ind}{name} ("{_template_name(kind, t)}") {{\n'
-            f'{ind}{INDENT}index_1 ("{_nums(t.index_1, header.time_unit)}");\n'
-            f'{ind}{INDENT}index_2 ("{_nums(t.index_2, header.capacitive_load_unit)}");\n'
+            f'{ind}{INDENT}index_1 ("{_nums(t.index_1, header.time_unit)}");\n{index_2}'
             f'{ind}{INDENT}values ( \\\n{rows});\n{ind}}}\n')
 
 
@@ -38,15 +41,18 @@ def _templates(cells):
                 shapes[_template_name("del", t)] = ("lu_table_template", t)
             for t in a.power.values():
                 shapes[_template_name("pow", t)] = ("power_lut_template", t)
+        for p in c.pins.values():
+            for t in getattr(p, "power", {}).values():
+                shapes[_template_name("pow", t)] = ("power_lut_template", t)
     out = []
     for name, (group, t) in sorted(shapes.items()):
-        out.append(f'{INDENT}{group} ("{name}") {{\n'
-                   f'{INDENT*2}variable_1 : "input_net_transition";\n'
-                   if group == "lu_table_template" else
-                   f'{INDENT}{group} ("{name}") {{\n{INDENT*2}variable_1 : "input_transition_time";\n')
-        out[-1] += (f'{INDENT*2}variable_2 : "total_output_net_capacitance";\n'
-                    f'{INDENT*2}index_1 ("{", ".join(str(i + 1) for i in range(len(t.index_1)))}");\n'
-                    f'{INDENT*2}index_2 ("{", ".join(str(i + 1) for i in range(len(t.index_2)))}");\n{INDENT}}}\n')
+        var_1 = "input_net_transition" if group == "lu_table_template" else "input_transition_time"
+        text = (f'{INDENT}{group} ("{name}") {{\n{INDENT*2}variable_1 : "{var_1}";\n'
+                + ("" if t.index_2 is None else f'{INDENT*2}variable_2 : "total_output_net_capacitance";\n')
+                + f'{INDENT*2}index_1 ("{", ".join(str(i + 1) for i in range(len(t.index_1)))}");\n')
+        if t.index_2 is not None:
+            text += f'{INDENT*2}index_2 ("{", ".join(str(i + 1) for i in range(len(t.index_2)))}");\n'
+        out.append(text + f"{INDENT}}}\n")
     return "".join(out)
 
 
@@ -73,13 +79,13 @@ def header_text(name, header, cells):
     return "\n".join(lines) + "\n" + _templates(cells)
 
 
-def cell_text(c, header):
-    """One `cell` group."""
+def cell_text(c, header, area_note=None):
+    """One `cell` group; area_note replaces the comment on where `area` comes from (default: kit LEF)."""
     i1, i2, i3, i4 = (INDENT * k for k in (1, 2, 3, 4))
     cu, tu = header.capacitive_load_unit, header.time_unit
     eu = cu * header.voltage_unit ** 2
     out = [f'{i1}cell ("{c.name}") {{',
-           f"{i2}/* area: kit LEF {paths.lef().name} MACRO {c.name} SIZE w BY h, in um^2 */",
+           f"{i2}/* area: {area_note or f'kit LEF {paths.lef().name} MACRO {c.name} SIZE w BY h, in um^2'} */",
            f"{i2}area : {c.area:.6g};"]
     if c.footprint:
         out.append(f'{i2}cell_footprint : "{c.footprint}";')
@@ -97,6 +103,10 @@ def cell_text(c, header):
         for k in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
             if getattr(p, k) is not None:
                 out.append(f"{i3}{k} : {getattr(p, k) / cu:.6g};")
+        if getattr(p, "power", None):       # input pin (power.InputPin): no related_pin, 1-D tables
+            out.append(f'{i3}internal_power () {{\n{i4}related_pg_pin : "{p.related_pg_pin}";')
+            out += [_table(k, "pow", p.power[k], header, eu, i4).rstrip("\n") for k in liberty.POWER_TABLES]
+            out.append(f"{i3}}}")
         for a in (a for a in c.arcs if a.pin == p.name):
             if a.power:
                 out.append(f'{i3}internal_power () {{\n{i4}related_pin : "{a.related_pin}";')
@@ -112,15 +122,15 @@ def cell_text(c, header):
     return "\n".join(out) + "\n"
 
 
-def text(name, header, cells, note=""):
+def text(name, header, cells, note="", area_note=None):
     """The whole Liberty text."""
     head = header_text(name, header, cells)
     if note:
         first, rest = head.split("\n", 1)
         head = f"{first}\n{INDENT}/* {note} */\n{rest}"
-    return head + "".join(cell_text(c, header) for c in cells) + "}\n"
+    return head + "".join(cell_text(c, header, area_note) for c in cells) + "}\n"
 
 
-def write(path, name, header, cells, note=""):
+def write(path, name, header, cells, note="", area_note=None):
     """Write atomically (nothing is written unless every cell is complete)."""
-    fileio.write_text(path, text(name, header, cells, note))
+    fileio.write_text(path, text(name, header, cells, note, area_note))
