@@ -18,6 +18,11 @@ INVERTER = "lpflow_clkinvkapwr_1"   # data inverted for the G_M gate
 # receiver amplifier (µm): nfet input pair, pfet mirror load, nfet tail with gate at V_DD
 AMP = dict(w_in=4.0, l_in=1.0, w_ld=2.0, l_ld=0.5, w_tail=0.42, l_tail=4.0, w_bp=8.0, w_bn=0.42)
 POWERED = ("VPWR", "KAPWR", "VPB")   # supplies with a voltage; their charge is integrated
+# tmax = tb/TMAX_BITS, not a divisor of tb. With tmax = tb/50 the steps of a flat data stretch land on
+# the bit grid and their float sum ends 2 ulp (2.5e-23 s) short of the next PWL corner at k·tb; ngspice
+# then tries that 2.5e-23 s step and aborts ("timestep too small", vin#branch). Measured on 1000-bit
+# Markov decks at 1 Gb/s (p_trans 0.1 and 0.3, 5 and 10 mm): all four failed at tb/50, all pass at tb/53.
+TMAX_BITS = 53
 
 
 @dataclass
@@ -43,28 +48,54 @@ def _cells(corner, driver):
     return (ddeck.cell(driver, corner), ddeck.cell(INVERTER, corner), ddeck.cell(RECEIVER, corner))
 
 
+def _nodes(cells):
+    return [n for c in cells for n in deck.pg_nodes(c.entry)] + ["VPWR", "VGND"]
+
+
 def _common(corner, h, cells, bits, tb, t_from, raw, cout, tr=TR):
-    nodes = [n for c in cells for n in deck.pg_nodes(c.entry)] + ["VPWR", "VGND"]
+    nodes = _nodes(cells)
     vdd = ddeck.vdd(h)
-    on = [s for s in POWERED if s in nodes]
+    on = [s.lower() for s in POWERED if s in nodes]
     return dict(prologue=deck.prologue(corner, h), supplies=deck.supplies(h, nodes),
                 tb=deck.num(tb), tr=deck.num(tr), pwl=pwl(bits, vdd, tb, tr), nbits=len(bits), t_from=deck.num(t_from),
-                supplies_on=" ".join(s.lower() for s in on),
-                q_rows=" ".join(f"q_{s.lower()}=$&q_{s.lower()}" for s in on), raw=raw, cout=deck.num(cout))
+                tmax=deck.num(tb / TMAX_BITS), supplies_on=" ".join(on),
+                q_rows=" ".join(f"q_{s}=$&q_{s}" for s in on), raw=raw, cout=deck.num(cout),
+                op_lets="\n".join(f"let i_{s} = i(v{s})" for s in on),
+                op_rows=" ".join(f"i_{s}=$&i_{s}" for s in on))
+
+
+def _rx(rcv, sizes, cout, amp):
+    """The receiver fragment (captx_rx.sp): vref replica, amplifier, skewed inverter, lpflow inverter."""
+    return deck.render("captx_rx.sp", receiver=deck.instance(
+        rcv.entry, "rcv", ddeck.tie(rcv, {rcv.arc.related_pin: "ob", rcv.arc.pin: "out"})),
+        cout=deck.num(cout), w_gm=sizing.W_GM, l_gm=f"{sizes.l_gm:.4g}", w_rl=sizing.W_RL,
+        l_rl=f"{sizes.l_rl:.4g}", **{**AMP, **(amp or {})})
 
 
 def capacitive(corner, h, net, sizes, bits, tb, driver, cout=5e-15, t_from=0.0, raw="link", name="captx_link",
-               tr=TR):
-    """Deck of the capacitive link; tr (s) is the 0–100 % edge of the data source, cout (F) the receiver load."""
+               tr=TR, amp=None):
+    """Deck of the capacitive link; tr (s) is the 0–100 % edge of the data source, cout (F) the receiver
+    load, amp a dict overriding AMP entries (µm). Rows: supply charges (first), then op supply currents."""
     drv, inv, rcv = _cells(corner, driver)
     return deck.Deck(name, deck.render(
         "captx_link.sp", **_common(corner, h, [drv, inv, rcv], bits, tb, t_from, raw, cout, tr),
         driver=deck.instance(drv.entry, "drv", ddeck.tie(drv, {drv.arc.related_pin: "in", drv.arc.pin: "d"})),
         inverter=deck.instance(inv.entry, "inv", ddeck.tie(inv, {inv.arc.related_pin: "in", inv.arc.pin: "ginv"})),
-        receiver=deck.instance(rcv.entry, "rcv", ddeck.tie(rcv, {rcv.arc.related_pin: "ob", rcv.arc.pin: "out"})),
+        rx=_rx(rcv, sizes, cout, amp),
         ladder="\n".join(ladder.sections("w", "near", "far", net.R, net.C, SEGMENTS)),
         w_cs=sizing.W_CS, l_cs=sizing.L_CS, m_cs=sizes.m_cs, w_gm=sizing.W_GM, l_gm=f"{sizes.l_gm:.4g}",
-        w_rl=sizing.W_RL, l_rl=f"{sizes.l_rl:.4g}", **AMP))
+        w_rl=sizing.W_RL, l_rl=f"{sizes.l_rl:.4g}"))
+
+
+def offset(corner, h, sizes, driver, cout=5e-15, span=0.05, step=5e-5, amp=None):
+    """Deck sweeping the receiver's input (far) across V_DD − swing/2 ± span (V), up and down."""
+    _drv, _inv, rcv = _cells(corner, driver)
+    vdd = ddeck.vdd(h)
+    mid = vdd - sizes.gm * sizes.rl * vdd / 2
+    return deck.Deck("captx_offset", deck.render(
+        "captx_offset.sp", prologue=deck.prologue(corner, h), supplies=deck.supplies(h, _nodes([rcv])),
+        rx=_rx(rcv, sizes, cout, amp), v0=deck.num(mid - span), v1=deck.num(mid + span), step=deck.num(step),
+        vhalf=deck.num(vdd / 2)))
 
 
 def conventional(corner, h, net, bits, tb, driver, cout=5e-15, t_from=0.0, raw="conv", name="captx_conventional"):

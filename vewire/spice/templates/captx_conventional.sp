@@ -12,7 +12,7 @@ Cout out 0 {{cout}}
 .control
 let tstop = {{nbits}} * {{tb}}
 let tstep = {{tb}} / 50
-tran $&tstep $&tstop 0 $&tstep
+tran $&tstep $&tstop 0 {{tmax}}
 foreach s {{supplies_on}}
   meas tran q_$s integ i(v$s) from={{t_from}} to=$&tstop
 end

@@ -6,6 +6,7 @@
 *            -> inverter skewed to the amplifier's output range (ob) -> lpflow inverter -> out
 *  vref: replica of R_L with two G_M replicas in series (half the current) (about half the swing below V_DD)
 * Data: bits with bit time tb, edges of time tr. Every supply's charge is integrated.
+* tmax is not a divisor of tb (see vewire/captx/link.py TMAX_BITS).
 {{prologue}}
 {{supplies}}
 .param tb={{tb}} tr={{tr}}
@@ -16,27 +17,18 @@ XMcs d near d VGND sky130_fd_pr__nfet_01v8 w={{w_cs}} l={{l_cs}} m={{m_cs}}
 XMgm near ginv VGND VGND sky130_fd_pr__nfet_01v8 w={{w_gm}} l={{l_gm}}
 {{ladder}}
 XMrl far VGND VPWR VPWR sky130_fd_pr__pfet_01v8 w={{w_rl}} l={{l_rl}}
-XMrr vref VGND VPWR VPWR sky130_fd_pr__pfet_01v8 w={{w_rl}} l={{l_rl}}
-XMgr1 vref VPWR gmid VGND sky130_fd_pr__nfet_01v8 w={{w_gm}} l={{l_gm}}
-XMgr2 gmid VPWR VGND VGND sky130_fd_pr__nfet_01v8 w={{w_gm}} l={{l_gm}}
-Cref vref VGND 100f
-XMa1 x1 far tail VGND sky130_fd_pr__nfet_01v8 w={{w_in}} l={{l_in}}
-XMa2 ota vref tail VGND sky130_fd_pr__nfet_01v8 w={{w_in}} l={{l_in}}
-XMa3 x1 x1 VPWR VPWR sky130_fd_pr__pfet_01v8_lvt w={{w_ld}} l={{l_ld}}
-XMa4 ota x1 VPWR VPWR sky130_fd_pr__pfet_01v8_lvt w={{w_ld}} l={{l_ld}}
-XMa5 tail VPWR VGND VGND sky130_fd_pr__nfet_01v8 w={{w_tail}} l={{l_tail}}
-XMb1 ob ota VPWR VPWR sky130_fd_pr__pfet_01v8 w={{w_bp}} l=0.15
-XMb2 ob ota VGND VGND sky130_fd_pr__nfet_01v8 w={{w_bn}} l=0.15
-{{receiver}}
-Cout out 0 {{cout}}
+{{rx}}
 .control
 let tstop = {{nbits}} * {{tb}}
 let tstep = {{tb}} / 50
-tran $&tstep $&tstop
+tran $&tstep $&tstop 0 {{tmax}}
 foreach s {{supplies_on}}
   meas tran q_$s integ i(v$s) from={{t_from}} to=$&tstop
 end
 echo "@@ tb={{tb}} {{q_rows}}"
 write {{raw}}.raw v(in) v(d) v(near) v(far) v(vref) v(ota) v(out) v(ob)
+op
+{{op_lets}}
+echo "@@ op=1 {{op_rows}}"
 .endc
 .end
