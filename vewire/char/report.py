@@ -29,14 +29,14 @@ def run(corner, kind, out_dir, jobs=None):
 
 
 def sta_paths(lib, corner, folder):
-    """{length m: % error per driver} of OpenSTA path delays (driver → synthetic line → clkbufkapwr_1)
-    on `lib` vs the kit's Liberty, same SPEF."""
+    """{length m: {(driver, input edge): % error}} of OpenSTA path delays (driver → synthetic line →
+    clkbufkapwr_1) on `lib` vs the kit's Liberty, same SPEF."""
     names = list(catalogue.CELLS)
     out = {}
     for length in LENGTHS:
         a = stacheck.path_delays(lib, names, folder / "ours", names[0], (*LINE, length))
         b = stacheck.path_delays(paths.liberty(corner), names, folder / "kit", names[0], (*LINE, length))
-        out[length] = {n: 100 * (a[n] / b[n] - 1) for n in names}
+        out[length] = {(n, e): 100 * (a[n][e] / b[n][e] - 1) for n in names for e in a[n]}
     return out
 
 
@@ -72,7 +72,7 @@ def markdown(results, paths_pct=None):
         lines += ["", "## OpenSTA path delays (tt): driver → synthetic line → clkbufkapwr_1, vewire's vs the "
                   "kit's Liberty on the same SPEF", "",
                   f"Line R' = {LINE[0] / 1e3:g} Ω/mm, C' = {LINE[1] * 1e12:g} fF/mm, 4 π segments; "
-                  "input transition 50 ps, 5 fF at the output. Target: median |e| ≤ 25 % for synthetic lines.", "",
+                  "rise and fall input edges, input transition 50 ps, 5 fF at the output. Target: median |e| ≤ 25 % for synthetic lines.", "",
                   "| netlist | length mm | median abs % | worst % |", "|---|---|---|---|"]
         for kind, per in paths_pct.items():
             for length, errs in per.items():

@@ -7,13 +7,15 @@ from pathlib import Path
 
 from .. import spef
 from ..errors import VewireError
+from ..extract import extract, route
 from ..kit import liberty
+from ..reduce import reduce_net
 from ..sta import tools
+from ..wire import hand
 
 # A synthetic line for the SDF check, 200 µm of met1-like wire (R' = 1 kΩ/mm, C' = 0.2 fF/µm).
 R_PER_M, C_PER_M, LENGTH, SEGMENTS = 1e6, 2e-10, 200e-6, 4
 SIDE_PORT = {"SLEEP": "sleep", "SLEEP_B": "sleep_b"}
-
 
 
 def _design(lib, verilog, top, slew, load, spef_path):
@@ -98,28 +100,53 @@ def _drive(lib, name, inp, out, tag):
     return f"  {name} {tag} ({', '.join(conns)});", arc
 
 
-def path_delays(lib, names, folder, receiver, line, slew=50e-12, load=5e-15):
-    """{driver cell: OpenSTA path delay (s)} for in_k → driver → net_k (uniform RC `line` =
-    (R' Ω/m, C' F/m, length m)) → receiver → out_k, one path per driver."""
+def route_line(layer, length, folder):
+    """(R' Ω/m, C' F/m, length m) of a minimum-width straight route drawn by `vewire route` on `layer`
+    (no neighbours) and extracted by Magic (`vewire extract`)."""
+    ly = hand.layer(layer)
+    mag = Path(folder) / f"{layer}_{length * 1e3:g}mm.mag"
+    route.write_mag(route.route(layer, length, ly.width, ly.space), mag)
+    ex = extract(mag)
+    return ex["R_per_m"], ex["C_total_F"] / ex["length_m"], ex["length_m"]
+
+
+def path_delays(lib, names, folder, receiver, line, slew=50e-12, load=5e-15, segments=SEGMENTS, reduced=False):
+    """{driver cell: {input edge: OpenSTA path delay (s)}} for in_k → driver → net_k → receiver → out_k.
+
+    net_k is the uniform RC `line` = (R' Ω/m, C' F/m, length m) as `segments` π-sections in a `*D_NET`
+    (OpenSTA reduces it per edge); `reduced`: the `*R_NET` of vewire.reduce instead, which OpenSTA 3.1
+    keeps under the net's rise edge only (docs/reduce.md), so only the input edge that makes the net
+    rise is returned then ('fall' for a negative_unate driver arc).
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     body, sp = [], spef.Spef(design="paths")
-    ports = ["sleep", "sleep_b"]
+    ports, edges = ["sleep", "sleep_b"], {}
     for k, name in enumerate(names):
         ports += [f"in{k}", f"out{k}"]
         body.append(f"  input in{k};\n  output out{k};\n  wire net{k};")
         d, arc = _drive(lib, name, f"in{k}", f"net{k}", f"d{k}")
         r, rarc = _drive(lib, receiver, f"net{k}", f"out{k}", f"r{k}")
         body += [d, r]
-        sp.nets += spef.uniform_line(f"net{k}", *line, SEGMENTS, (f"d{k}", arc.pin), (f"r{k}", rarc.related_pin)).nets
+        edges[name] = (("fall" if arc.timing_sense == "negative_unate" else "rise"),) if reduced else ("rise", "fall")
+        net = spef.uniform_line(f"net{k}", *line, segments, (f"d{k}", arc.pin), (f"r{k}", rarc.related_pin)).net()
+        if reduced:
+            sp.rnets.append(reduce_net(net, cell=name)[0])
+        else:
+            sp.nets.append(net)
     body.insert(0, "  input sleep, sleep_b;")
     v = folder / "paths.v"
     v.write_text(tools.render("char_paths.v", top="paths", ports=", ".join(ports), body="\n".join(body)))
     spef.write(sp, folder / "paths.spef")
-    log = tools.sta(tools.render("char_paths.tcl", design=_design(lib, v, "paths", slew, load, folder / "paths.spef"),
-                                 outputs=" ".join(f"out{k}" for k in range(len(names)))), folder)
+    log = tools.sta(tools.render("char_path_edges.tcl", indices=" ".join(str(k) for k in range(len(names))),
+                                 design=_design(lib, v, "paths", slew, load, folder / "paths.spef")), folder)
     tu = liberty.read_header(lib).time_unit
-    found = {int(k): float(x) * tu for k, x in re.findall(r"^out(\d+) \(output\)\s+[-\d.]+\s+([-\d.]+)", log, re.M)}
-    if len(found) != len(names):
-        raise VewireError(folder / "sta.log", f"{len(found)} path delays for {len(names)} drivers")
-    return {name: found[k] for k, name in enumerate(names)}
+    found = {}
+    for k, e, text in re.findall(r"^@@ path (\d+) (\w+)$(.*?)(?=^@@ path|\Z)", log, re.M | re.S):
+        m = re.search(rf"^out{k} \(output\)\s+[-\d.]+\s+([-\d.]+)", text, re.M)
+        if m and e in edges[names[int(k)]]:
+            found.setdefault(names[int(k)], {})[e] = float(m.group(1)) * tu
+    missing = [f"{n} {e}" for n in names for e in edges[n] if e not in found.get(n, {})]
+    if missing:
+        raise VewireError(folder / "sta.log", f"no path delay for {', '.join(missing)}")
+    return found
