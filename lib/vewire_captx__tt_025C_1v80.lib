@@ -86,33 +86,33 @@ library ("vewire_captx__tt_025C_1v80") {
                     index_1 ("0.05, 0.3, 1.5");
                     index_2 ("0.002, 0.02, 0.1");
                     values ( \
-                    "5.111231583, 5.676756949, 6.605841582", \
-                    "5.196605337, 5.762168775, 6.691395898", \
-                    "5.399407285, 5.965544574, 6.896296335");
+                    "5.110055312, 5.675610865, 6.604627231", \
+                    "5.195985114, 5.761637764, 6.690917046", \
+                    "5.397825606, 5.964021135, 6.89480911");
                 }
                 cell_fall ("vewire_del_3x3") {
                     index_1 ("0.05, 0.3, 1.5");
                     index_2 ("0.002, 0.02, 0.1");
                     values ( \
-                    "8.05619377, 8.54697127, 9.618798276", \
-                    "8.175971747, 8.667009536, 9.738752097", \
-                    "8.761409342, 9.256217732, 10.33634191");
+                    "8.056935724, 8.547451304, 9.619361173", \
+                    "8.175545993, 8.666490234, 9.738562684", \
+                    "8.760656253, 9.255497281, 10.3356009");
                 }
                 rise_transition ("vewire_del_3x3") {
                     index_1 ("0.05, 0.3, 1.5");
                     index_2 ("0.002, 0.02, 0.1");
                     values ( \
-                    "0.3857892755, 0.7079758861, 1.17842779", \
-                    "0.38594427, 0.7080221655, 1.178660243", \
-                    "0.3861675059, 0.7089572669, 1.180416385");
+                    "0.3853996079, 0.7079449378, 1.17820772", \
+                    "0.3856097953, 0.7082674184, 1.17864714", \
+                    "0.3860991176, 0.7091702584, 1.180470462");
                 }
                 fall_transition ("vewire_del_3x3") {
                     index_1 ("0.05, 0.3, 1.5");
                     index_2 ("0.002, 0.02, 0.1");
                     values ( \
-                    "0.2651683285, 0.6229246337, 1.49215396", \
-                    "0.2648226664, 0.6229836336, 1.492389021", \
-                    "0.2688201407, 0.628602486, 1.503268909");
+                    "0.2647326531, 0.6227720581, 1.492183148", \
+                    "0.2654126352, 0.6229321542, 1.492376439", \
+                    "0.2685186806, 0.6288360455, 1.50309045");
                 }
             }
         }

@@ -50,9 +50,9 @@ def test_committed_lib_is_current(fresh_cache, tmp_path):
     """lib/vewire_captx__tt_025C_1v80.lib is what `write` gives now (same tables, same input capacitance)."""
     new = liberty.read_cell(model.write(SPEF, tmp_path / "now.lib", jobs=2), "vewire_captx_route")
     old = liberty.read_cell(LIB, "vewire_captx_route")
-    assert np.isclose(old.pins["A"].capacitance, new.pins["A"].capacitance, rtol=1e-5)
+    assert np.isclose(old.pins["A"].capacitance, new.pins["A"].capacitance, rtol=1e-6, atol=0)
     for k, t in new.arc("A", "X").tables.items():
-        assert np.allclose(old.arc("A", "X").tables[k].values, t.values, rtol=1e-6), k
+        assert np.allclose(old.arc("A", "X").tables[k].values, t.values, rtol=1e-6, atol=0), k
     model.sta_delays(LIB, model.SLEWS[0], model.LOADS[0], tmp_path / "sta")   # OpenSTA reads it cleanly
 
 

@@ -106,10 +106,11 @@ def pin_capacitance(lk, jobs=None):
         inverter=deck.instance(inv.entry, "inv", ddeck.tie(inv, {inv.arc.related_pin: "in", inv.arc.pin: "ginv"})),
         w_cs=sizing.W_CS, l_cs=sizing.L_CS, m_cs=lk.sizes.m_cs, w_gm=sizing.W_GM, l_gm=f"{lk.sizes.l_gm:.4g}",
         step=deck.num(tr / 20), stop=deck.num(3 * TB), t_fall=deck.num(2 * TB)))
-    r = runner.run_one(d, jobs=jobs).rows[0]
+    run = runner.run_one(d, jobs=jobs)
+    r = run.rows[0]
     cr, cf = -r["q_rise"] / vdd, r["q_fall"] / vdd      # i(vin) is negative while Vin delivers charge
     if min(cr, cf) <= 0:
-        raise VewireError(d.name, f"input charge has the wrong sign (rise {cr:.3g} F, fall {cf:.3g} F)")
+        raise VewireError(run.deck, f"input charge has the wrong sign (rise {cr:.3g} F, fall {cf:.3g} F)")
     return 0.5 * (cr + cf), cr, cf
 
 

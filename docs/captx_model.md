@@ -61,11 +61,11 @@ compared with direct `captx_link.sp` runs at three points between the grid value
 
 | input transition | load | OpenSTA rise / fall | ngspice rise / fall | error rise / fall |
 |---|---|---|---|---|
-| 0.12 ns | 6 fF | 5.261 / 8.199 ns | 5.319 / 8.237 ns | −1.10 / −0.46 % |
-| 0.7 ns | 45 fF | 6.121 / 9.199 ns | 6.261 / 9.290 ns | −2.24 / −0.97 % |
-| 0.2 ns | 60 fF | 6.193 / 9.155 ns | 6.304 / 9.226 ns | −1.77 / −0.77 % |
+| 0.12 ns | 6 fF | 5.260 / 8.199 ns | 5.320 / 8.238 ns | −1.13 / −0.47 % |
+| 0.7 ns | 45 fF | 6.120 / 9.199 ns | 6.261 / 9.297 ns | −2.25 / −1.05 % |
+| 0.2 ns | 60 fF | 6.192 / 9.155 ns | 6.304 / 9.226 ns | −1.77 / −0.77 % |
 
-Worst 2.24 % (bound 10 %). A second test checks that the committed Liberty is what `write` produces now
+Worst 2.25 % (bound 10 %). A second test checks that the committed Liberty is what `write` produces now
 (it must be regenerated when the sizing or the circuit changes). Cost on an empty cache: 20 decks per
 `write` (sizing, 18 edges, input capacitance) + 6 reference decks; the test file takes 18 s wall, 21 s CPU
 on 2 jobs (each deck ≈ 0.5 s).
