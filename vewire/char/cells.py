@@ -76,12 +76,20 @@ def characterise(setup, names, jobs=None, max_load=None, subckts=None, index="ki
     plan = [(e, arcs.sweeps(e, max_load, index)) for e in entries]
     decks = [delay.deck(setup, s) for _e, ss in plan for s in ss]
     decks += [power.leakage_deck(setup, e) for e in entries]
+    inputs = [power.input_sweeps(e, index) for e in entries]
+    decks += [power.input_deck(setup, s) for ss in inputs for s in ss]
     runs = runner.run(decks, jobs, label="char decks")
     cells, i = [], 0
     for e, ss in plan:
         results = [delay.result(setup, s, r) for s, r in zip(ss, runs[i:i + len(ss)])]
         i += len(ss)
         cells.append((e, results))
-    return [assemble(setup, e, results, power.leakage(setup, e, lrun))
-            for (e, results), lrun in zip(cells, runs[i:])]
+    leak, i = runs[i:i + len(entries)], i + len(entries)
+    out = []
+    for (e, results), lrun, ss in zip(cells, leak, inputs):
+        c = assemble(setup, e, results, power.leakage(setup, e, lrun))
+        c.pins = power.input_pins(setup, e, ss, runs[i:i + len(ss)], c.pins)
+        i += len(ss)
+        out.append(c)
+    return out
 
