@@ -1,14 +1,26 @@
-"""Power from supply charge: leakage_power per input state (DC operating points) and internal_power
-rise_power / fall_power tables of an output (energy per transition).
+"""Power from supply charge: leakage_power per input state (DC operating points), internal_power
+rise_power / fall_power tables of an output (energy per transition) and of an input pin.
 
-Internal energy = energy drawn from the output's related_power_pin supply during the transition,
-leakage removed, minus ½·C_load·V²: the kit's convention (measured here: isobufsrc_1 A→X at 82 fF,
-tt, our supply energy − ½CV² = 0.140 pJ vs the kit's rise_power 0.138 pJ; fall −0.126 vs −0.129 pJ).
+Output: energy drawn from the output's related_power_pin supply during the transition, leakage
+removed, minus ½·C_load·V²: the kit's convention (measured here: isobufsrc_1 A→X at 82 fF, tt, our
+supply energy − ½CV² = 0.140 pJ vs the kit's rise_power 0.138 pJ; fall −0.126 vs −0.129 pJ).
+
+Input pin (the kit writes these for pins that can toggle without moving the output, 1-D in the input
+transition, no `when`): energy Σ V·Q delivered by the cell's supplies while the pin toggles in a state
+where no output switches (the function says which), leakage removed, averaged over such states. The
+nwell VPB is counted with VPWR (taps tie them; its junction charge is supply energy). Measured at tt,
+plain netlists: isobufsrc_1 A rise +1.16 fJ with VPB, −0.66 fJ without, vs the kit's +2.19 fJ; the
+sign pattern of the kit (a rising input pushes gate-overlap charge back into VPWR) is reproduced.
 """
-import numpy as np
+import itertools
+from dataclasses import dataclass, field
 
+import numpy as np
+from liberty.parser import parse_liberty
+
+from . import arcs, delay
 from ..errors import VewireError
-from ..kit import function
+from ..kit import function, liberty
 from ..spice import deck as sdeck
 
 
@@ -62,3 +74,134 @@ def leakage(setup, entry, run):
 def mean_leakage(states):
     """cell_leakage_power: the mean over input states (W)."""
     return float(np.mean([p for _w, p in states]))
+
+
+@dataclass
+class InputPin(liberty.Pin):
+    """An input Pin with its internal_power tables (rise_power / fall_power → Table, index_2 None)."""
+    power: dict = field(default_factory=dict)
+    related_pg_pin: str = None
+
+
+@dataclass
+class InputSweep:
+    """One deck's worth: an input pin toggled with one edge in a quiet side state over index_1."""
+    entry: object
+    pin: str
+    in_edge: str
+    side: dict
+    index_1: np.ndarray      # input transition, s
+
+    @property
+    def name(self):
+        bits = "".join(f"{p}{v}" for p, v in self.side.items())
+        return f"char_{self.entry.name.split('__', 1)[1]}_{self.pin}_{self.in_edge}_{bits}_inpower"
+
+
+def quiet_sides(entry, pin):
+    """Side-input assignments at which toggling `pin` switches no output."""
+    others = [p.name for p in entry.cell.inputs() if p.name != pin]
+    out = []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, bits))
+        if all(function.evaluate(o.function, {**side, pin: 0}) == function.evaluate(o.function, {**side, pin: 1})
+               for o in entry.cell.outputs()):
+            out.append(side)
+    return out
+
+
+def input_sweeps(entry, index="kit"):
+    """InputSweeps of every input pin that has a quiet state, on the axis of its arcs' index_1."""
+    out = []
+    for p in entry.cell.inputs():
+        axis = arcs.INDEX[index](entry.cell.arc(p.name).tables["cell_rise"].index_1)
+        out += [InputSweep(entry, p.name, e, side, axis) for side in quiet_sides(entry, p.name) for e in arcs.EDGES]
+    return out
+
+
+def _points(header, sweep):
+    """Ramp, stop time and largest time step (s) per input transition."""
+    ramp = delay.ramp_time(header, sweep.in_edge, sweep.index_1)
+    return ramp, delay.T0 + ramp + delay.SETTLE, 0 * ramp + delay.EDGE_MIN / delay.STEPS_PER_EDGE
+
+
+def input_deck(setup, sweep):
+    """The Deck of an InputSweep: every supply's charge and end currents echoed per point."""
+    e, vdd = sweep.entry, setup.vdd
+    ramps, stops, steps = _points(setup.header, sweep)
+    sources = sorted(set(sdeck.pg_nodes(e)))
+    pins = {sweep.pin: "in", **{p: f"side_{p}" for p in sweep.side},
+            **{o.name: f"out_{o.name}" for o in e.cell.outputs()}}
+    text = sdeck.render(
+        "char_input_power.sp", cell=e.name, pin=sweep.pin, in_edge=sweep.in_edge,
+        side_text=" ".join(f"{p}={v}" for p, v in sweep.side.items()) or "none",
+        prologue=sdeck.prologue(setup.corner, setup.header, setup.model_set,
+                                [setup.netlist] if setup.netlist else None),
+        supplies=sdeck.supplies(setup.header, sources), ramp=sdeck.num(ramps[0]), t0=sdeck.num(delay.T0),
+        v_from=sdeck.num(0 if sweep.in_edge == "rise" else vdd), v_to=sdeck.num(vdd if sweep.in_edge == "rise" else 0),
+        side=delay.side_sources(setup, sweep.side), dut=sdeck.instance(e, "dut", pins),
+        ramps=" ".join(map(sdeck.num, ramps)), stops=" ".join(map(sdeck.num, stops)),
+        steps=" ".join(map(sdeck.num, steps)),
+        measures="\n".join(f"  meas tran q_{n} integ i(V{n}) from=0 to=$&st\n  let i0_{n} = i(V{n})[0]\n"
+                           f"  let i1_{n} = i(V{n})[length(time) - 1]" for n in sources),
+        echoes=" ".join(f"q_{n}=$&q_{n} i0_{n}=$&i0_{n} i1_{n}=$&i1_{n}" for n in sources))
+    return sdeck.Deck(sweep.name, text)
+
+
+def input_energy(setup, sweep, run):
+    """J per point: Σ over supplies of V·(charge delivered − leakage charge)."""
+    if len(run.rows) != len(sweep.index_1):
+        raise VewireError(run.deck, f"{len(run.rows)} rows for {len(sweep.index_1)} input transitions")
+    ramps, stops, _steps = _points(setup.header, sweep)
+    t_mid = delay.T0 + ramps / 2
+    h = setup.header
+    e = 0.0
+    for n in sorted(set(sdeck.pg_nodes(sweep.entry))):
+        # ngspice currents flow into the source's + node: a supply delivering charge reads negative
+        q, i0, i1 = (-np.array([r[f"{k}_{n}"] for r in run.rows], float) for k in ("q", "i0", "i1"))
+        e = e + (q - i0 * t_mid - i1 * (stops - t_mid)) * h.voltage_map[n] * h.voltage_unit
+    return e
+
+
+def input_pins(setup, entry, sweeps, runs, pins):
+    """`pins` ({name: liberty.Pin}) with input pins that have quiet states as InputPins with
+    rise_power / fall_power (mean over quiet states) and related_pg_pin = related_power_pin."""
+    out = dict(pins)
+    by = {}
+    for s, r in zip(sweeps, runs):
+        by.setdefault((s.pin, s.in_edge), []).append((s, input_energy(setup, s, r)))
+    for p in {s.pin for s in sweeps}:
+        power = {f"{e}_power": liberty.Table(by[(p, e)][0][0].index_1, None,
+                                             np.mean([v for _s, v in by[(p, e)]], axis=0))
+                 for e in arcs.EDGES}
+        base = pins[p]
+        out[p] = InputPin(**{k: getattr(base, k) for k in base.__dataclass_fields__},
+                          power=power, related_pg_pin=base.related_power_pin)
+    return out
+
+
+def read_input_power(path, cell):
+    """{pin: {rise_power/fall_power: Table (J, index_2 None)}} of a Liberty cell's input pins."""
+    header = liberty.read_header(path)
+    text = open(path).read()
+    body = liberty.cut_group(text, f'cell ("{cell}")')
+    if body is None:
+        raise VewireError(path, f"unknown cell '{cell}' (not in this Liberty)")
+    try:
+        g = parse_liberty("library (x) {\n" + body + "\n}\n").get_groups("cell")[0]
+    except Exception as e:  # liberty-parser raises its own lark errors
+        raise VewireError(path, f"malformed cell group '{cell}': {str(e).splitlines()[0]}") from None
+    eu = header.capacitive_load_unit * header.voltage_unit ** 2
+    out = {}
+    for p in g.get_groups("pin"):
+        if str(p.get_attribute("direction")).strip('"') != "input":
+            continue
+        for ip in p.get_groups("internal_power"):
+            tables = {}
+            for k in liberty.POWER_TABLES:
+                for t in ip.get_groups(k):
+                    tables[k] = liberty.Table(np.ravel(t.get_array("index_1")) * header.time_unit, None,
+                                              np.ravel(np.array(t.get_array("values"), float)) * eu)
+            if tables:
+                out[str(p.args[0]).strip('"')] = tables
+    return out

@@ -1,0 +1,83 @@
+"""Input-pin internal_power (issue 7): rise_power / fall_power vs input transition from supply-charge
+integration in a state where no output switches, against the kit's input-pin tables (independent
+reference). The bounds follow the input capacitance (the same gate and wiring charge): plain netlists
+carry no wiring capacitance, Magic-extracted ones do."""
+import numpy as np
+import pytest
+
+from vewire.char import power
+from vewire.cli import main
+from vewire.errors import VewireError
+from vewire.kit import catalogue, liberty
+
+CORNER = "tt_025C_1v80"
+SAMPLE = ("clkbufkapwr_1", "isobufsrc_1", "inputiso1p_1", "clkinvkapwr_1")   # as tests/test_char.py
+
+
+def _char(tmp_path_factory, cells, netlist):
+    out = tmp_path_factory.mktemp(f"power_{netlist}") / f"{netlist}.lib"
+    assert main(["char", "--cells", ",".join(cells), "--corner", CORNER, "--netlist", netlist, "-j", "2",
+                 "-o", str(out)]) == 0
+    return out
+
+
+@pytest.fixture(scope="module")
+def plain(tmp_path_factory):
+    return _char(tmp_path_factory, SAMPLE, "plain")
+
+
+def _errors(lib, kit, cells):
+    """% error of every input-pin power point against the kit (cells with input power only)."""
+    out = []
+    for n in map(catalogue.full_name, cells):
+        ours, ref = power.read_input_power(lib, n), power.read_input_power(kit, n)
+        out += [100 * (ours[p][k].values / ref[p][k].values - 1) for p in ref for k in ref[p]]
+    return np.concatenate(out)
+
+
+def test_input_power_structure_follows_kit(plain, tt_lib):
+    for n in map(catalogue.full_name, SAMPLE):
+        ours, ref = power.read_input_power(plain, n), power.read_input_power(tt_lib, n)
+        # the kit writes input-pin power exactly for the pins that can toggle without moving the output
+        # (none on the single-input clkbuf/clkinv); derived here from the function alone
+        assert set(ours) == set(ref), n
+        cell = liberty.read_cell(plain, n)
+        for p, tables in ours.items():
+            assert set(tables) == set(ref[p]) == {"rise_power", "fall_power"}
+            assert np.allclose(tables["rise_power"].index_1, ref[p]["rise_power"].index_1, rtol=1e-6)
+            assert np.allclose(tables["rise_power"].index_1, cell.arc(p).tables["cell_rise"].index_1, rtol=1e-6)
+    text = plain.read_text()
+    assert text.count('related_pg_pin : "VPWR";') == 4      # isobufsrc_1 A, SLEEP; inputiso1p_1 A, SLEEP
+
+
+def test_input_power_plain_against_kit(plain, tt_lib, gate):
+    e = _errors(plain, tt_lib, ["isobufsrc_1", "inputiso1p_1"])
+    med = float(np.median(np.abs(e)))
+    # measured: median |e| 30.5 %, ours below the kit at every point (isobufsrc_1 A rise 1.16 vs 2.19 fJ).
+    # Bound 40 %: plain netlists carry no wiring capacitance, the same cause that puts their input
+    # capacitance up to 40 % below the kit's (tests/test_char.py); extracted netlists close it (below)
+    gate.check("input-pin internal_power (plain) vs kit, median |error|", med, "40 %", "%", med <= 40.0)
+    assert med <= 40.0
+    assert np.all(e < 0)
+
+
+def test_input_power_extracted_against_kit(tmp_path_factory, tt_lib, gate):
+    lib = _char(tmp_path_factory, ["isobufsrc_1"], "extracted")
+    med = float(np.median(np.abs(_errors(lib, tt_lib, ["isobufsrc_1"]))))
+    # measured: 13.1 % (all 7 cells with input power: 10.5 %). Bound 25 %: the input capacitance bound
+    # of extracted netlists against the kit (tests/test_char.py, ratio ≤ 1.25); the energy is that charge
+    gate.check("input-pin internal_power (extracted isobufsrc_1) vs kit, median |error|", med, "25 %", "%",
+               med <= 25.0)
+    assert med <= 25.0
+
+
+def test_quiet_states_from_function():
+    e = catalogue.entry("isobufsrc_1")                       # X = A & !SLEEP
+    assert power.quiet_sides(e, "A") == [{"SLEEP": 1}]
+    assert power.quiet_sides(e, "SLEEP") == [{"A": 0}]
+    assert power.quiet_sides(catalogue.entry("clkbufkapwr_1"), "A") == []
+
+
+def test_unknown_cell_is_an_error(tt_lib):
+    with pytest.raises(VewireError, match="unknown cell 'nand2_1'"):
+        power.read_input_power(tt_lib, "nand2_1")
