@@ -2,7 +2,7 @@
 
 ```
 vewire char --cells all --corner tt_025C_1v80 [--netlist plain|extracted] [--models combined|ngspice] \
-            [--max-load 3p] [-j N] -o lib/vewire_lpflow__tt_025C_1v80.lib
+            [--max-load 3p] [--index kit|dense] [-j N] -o lib/vewire_lpflow__tt_025C_1v80.lib
 vewire compare lib/vewire_lpflow__tt_025C_1v80.lib --kit [--plots reports/] [--json F]
 vewire compare mine.lib --ref other.lib            # any two Liberty files (e.g. CharLib's)
 make bench                                          # bench/char.py: timing + reports/kit_compare.md
@@ -31,11 +31,22 @@ kept stable for the CharLib peer (issue 8). The committed sample `lib/vewire_lpf
 * **capacitance.py** — `rise_capacitance`/`fall_capacitance` = charge delivered by the input source
   over the rising/falling sweep at the smallest load (mean over transitions) ÷ V; `capacitance`
   their mean.
-* **power.py** + `char_leakage.sp` — `leakage_power` per input state (`when`) from a DC operating
-  point: Σ V·I over the power pg_pins (`primary_power`, `backup_power`); `internal_power`
-  `rise_power`/`fall_power` of the output from the charge of the output's `related_power_pin` supply
-  (KAPWR for the kapwr cells), leakage removed, minus ½·C·V² — the kit's convention (isobufsrc_1 A→X
-  at 82 fF: 0.140 pJ vs the kit's 0.138 pJ).
+* **power.py** + `char_leakage.sp`, `char_input_power.sp` — `leakage_power` per input state (`when`)
+  from a DC operating point: Σ V·I over the power pg_pins (`primary_power`, `backup_power`);
+  `internal_power` `rise_power`/`fall_power` of the output from the charge of the output's
+  `related_power_pin` supply (KAPWR for the kapwr cells), leakage removed, minus ½·C·V² — the kit's
+  convention (isobufsrc_1 A→X at 82 fF: 0.140 pJ vs the kit's 0.138 pJ). **Input-pin
+  `internal_power`** (the kit's structure: on the input pin, no `related_pin`, no `when`, 1-D in the
+  input transition; vewire adds `related_pg_pin`, the pin's `related_power_pin`): written for the pins
+  that can toggle without moving any output (from the function: isobufsrc A with SLEEP=1, SLEEP with
+  A=0; none on clkbuf/clkinv, as in the kit), one deck per pin × edge × such state, every transition
+  in its control loop; energy = Σ V·Q over the cell's supplies during the toggle, leakage removed,
+  mean over the quiet states. VPB (nwell, tied to VPWR by taps) is counted: without it isobufsrc_1 A
+  rise is −0.66 fJ, with it +1.16 fJ (kit +2.19 fJ). The signs follow the kit (a rising input pushes
+  gate-overlap charge back into VPWR: SLEEP rise −3.1 fJ, kit −4.3 fJ).
+* **arcs.py** `--index dense` — the kit's axes with the arithmetic midpoint inserted between every
+  neighbouring pair (13 × 13 instead of 7 × 7; 3.4× the points), for tools that interpolate; the
+  default `kit` axes stay for the point-by-point comparison with the kit.
 * **liberty_writer.py** — header from the kit (units as the kit spells them, thresholds, derate,
   `nom_*`, `voltage_map`, `operating_conditions`), `pg_pin` with `pg_type`/`voltage_name`,
   `related_power_pin`/`related_ground_pin`, `function`, `area` from the kit LEF `SIZE w BY h`
@@ -51,8 +62,8 @@ kept stable for the CharLib peer (issue 8). The committed sample `lib/vewire_lpf
 * **compare.py** — reusable: `compare_files(test, ref)` → `TableError` per cell/arc/table with % and
   ps at every point (`ref` evaluated by bilinear interpolation / linear extrapolation where the axes
   differ), `summary()` per cell and overall, `histogram()`.
-* **heldout.py** — direct transistor runs at the midpoints between index values vs the Liberty's
-  bilinear interpolation.
+* **heldout.py** — direct transistor runs at the midpoints between the index values of the Liberty
+  being checked (never on its grid) vs that Liberty's bilinear interpolation.
 * **faults.py** — the four planted faults and the checks that catch them.
 * **stacheck.py** — OpenSTA read (no warning), a chain design + SPEF → `write_sdf` → `read_sdf`
   (no warning), Yosys `read_liberty -lib; synth; abc -liberty; stat -liberty` with only vewire's
@@ -91,10 +102,28 @@ Other quantities (tt, 17 cells): input `capacitance` plain median −13 % (−29
 `leakage_power` about 1.9× the kit's (median ratio; the kit's per-state pattern is not reproduced —
 not a target, reported as measured).
 
-Held-out points (isobufsrc_1, clkinvkapwr_1; 108 points at index midpoints): every point with input
-transition ≤ 0.65 ns within 4.7 % of the direct run (target 5 %); at 1.08 ns (middle of the kit's
-0.65–1.5 ns step) bilinear interpolation undershoots by up to 8.0 % (5.4 ps, isobufsrc_1 SLEEP
-cell_fall) — the axis is too coarse there, not a characterisation error.
+Held-out points (tests/test_char_heldout.py; isobufsrc_1, clkinvkapwr_1, 6 decks, midpoints of every
+interval of the lib's own axes):
+
+| lib | held-out points (× delay, transition) | worst | where | target |
+|---|---|---|---|---|
+| `--index dense` | 864 | −3.2 % (−0.8 ps) | isobufsrc_1 SLEEP cell_fall, 1.29 ns, 0.67 fF | ≤ 5 % (met) |
+| `--index kit` | 216 | −10.4 % (−4.1 ps) | isobufsrc_1 SLEEP cell_fall, 1.075 ns, 0.84 fF | reported |
+
+On the kit's axes the error is interpolation, not characterisation: the dense lib holds the kit's
+midpoints on its grid and its values there equal the direct runs (< 0.1 %), while bilinear
+interpolation over the kit's wide 0.65–1.5 ns step undershoots a delay that is convex in the input
+transition (below 0.65 ns the kit-axis worst is −5.4 %, clkinvkapwr_1 cell_fall at 0.47 ns, the
+0.28–0.65 ns step; the earlier 4.7 % figure probed every other interval only). Halving the step
+cuts the chord error about fourfold. Cost of the dense lib: 3.4× the points of the kit axes.
+
+Input-pin `internal_power` (tests/test_char_power.py) against the kit's input-pin tables, tt, all 7
+cells that have them (isobufsrc_1…16, inputiso0n_1, inputiso1p_1; 28 tables, 196 points): median
+|error| 26.5 % plain (ours smaller in magnitude at every point: no wiring capacitance, the same cause
+as the plain input `capacitance` being low), 10.5 % extracted. The test's sample: isobufsrc_1 +
+inputiso1p_1 plain 30.5 % (bound 40 %), isobufsrc_1 extracted 13.1 % (bound 25 %). The bounds are the input-capacitance
+bounds of the same netlists (the energy is the charge of the same gate and wiring capacitance). Worst
+extracted tables: isobufsrc_8/16 SLEEP fall_power +34 %, isobufsrc_2/4 A rise_power +37 %.
 
 OpenSTA: the 4-cell sample and the 17-cell files read with no warning; chain design (4 cells + SPEF)
 path delay 1.713 ns with vewire's Liberty vs 1.662 ns with the kit's (3.1 %); `write_sdf`/`read_sdf`
