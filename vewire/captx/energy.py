@@ -10,7 +10,7 @@ import numpy as np
 from . import link
 from ..plot import figure, save
 
-N_BITS = 1000     # bits per sequence; E_b at p = 0.5 changes < 1 % from 1000 to 2000 bits (reports/captx_energy.md)
+N_BITS = 1000     # bits per sequence: E_b at p = 0.5 (5 mm) 117.9, 112.4, 114.1 fJ at 250, 500, 1000 bits (+1.5 % 500→1000)
 SEED = 10         # numpy Generator seed of the sources
 
 
