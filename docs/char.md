@@ -133,6 +133,7 @@ drivers → synthetic line (125 Ω/mm, 200 fF/mm) → clkbufkapwr_1, vewire's Li
 same SPEF (tt): plain median |e| 10.5 % (1 mm) / 12.0 % (5 mm), extracted 7.0 % / 9.6 % (target
 ≤ 25 % for synthetic lines); worst −39 % … −43 %, isobufsrc_16 again. Routes from `vewire extract`
 were not run through this check.
+Extracted routes (`vewire route` + `vewire extract`, met2 1/5 mm, met4 5 mm, both edges, `*D_NET`; `make bench` → bench/sta_paths.py): [reports/sta_paths.md](../reports/sta_paths.md) — median |e| 3.4–4.7 % extracted / 5.1–11.2 % plain netlists, histogram reports/sta_paths.png.
 
 Extended load axis (`--max-load 3p`, clkbufkapwr_1): beyond the kit's 0.13 pF our tables keep the
 error they have at the kit's last load against the kit's linear extrapolation (cell_rise +15.0 % →
