@@ -72,7 +72,8 @@ def markdown(results, paths_pct=None):
         lines += ["", "## OpenSTA path delays (tt): driver → synthetic line → clkbufkapwr_1, vewire's vs the "
                   "kit's Liberty on the same SPEF", "",
                   f"Line R' = {LINE[0] / 1e3:g} Ω/mm, C' = {LINE[1] * 1e12:g} fF/mm, 4 π segments; "
-                  "rise and fall input edges, input transition 50 ps, 5 fF at the output. Target: median |e| ≤ 25 % for synthetic lines.", "",
+                  "rise and fall input edges, input transition 50 ps, 5 fF at the output. "
+                  "Target: median |e| ≤ 25 % for synthetic lines.", "",
                   "| netlist | length mm | median abs % | worst % |", "|---|---|---|---|"]
         for kind, per in paths_pct.items():
             for length, errs in per.items():
