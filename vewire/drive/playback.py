@@ -11,7 +11,7 @@ the drive has settled. At each driver pin a B-source delivers
 (u = v/V_DD for a rising output, 1 − v/V_DD falling; the last segment is not clamped above), i.e. the
 model's linear interpolation in u, held below the lowest sample and following the last segment above
 the rail. The model interpolates each time row in u and then between rows; the PWL columns interpolate
-in t first — the same samples, the order differs only inside one sample interval (≤ a few ps). c_s is
+in t first — the same samples; the two differ only inside one interval of the time grid. c_s is
 a capacitor at the pin. The transistor deck is the same template with the cell instead.
 """
 import numpy as np

@@ -133,3 +133,62 @@ calculator and SPEF kind: reports/accuracy.md.
 
 Runtime: `tests/test_drive.py` (9 tests) costs 133 s of CPU (1 min 47 s wall) on a cold cache, ngspice, Magic
 and the two driver fits included (56 s before, with the Thevenin model and 1/2 mm lengths).
+
+## The driver model played back in ngspice (`vewire/drive/playback.py`, issue #9)
+
+The current-source driver model is also a circuit: `playback.py` writes it into an ngspice deck
+(`spice/templates/drive_csm_playback.sp`) as a source and runs it into loads its fit never saw, beside
+the transistor cell into the same loads in the same template (same ladder, levels, measurements and
+time step; only the driver lines differ).
+
+- **How it is played back.** The model's samples are columns: at each time of its grid, the j-th
+  sorted normalised voltage u_j(t) and its current I_j(t) (A/V). Each column becomes a PWL voltage
+  source against time (deck time = t − t_start; a PWL holds its last value, as the model freezes
+  I(t, u) once the drive has settled). One B-source per driver pin delivers
+  ±V_DD·[I_0 + Σ_j (I_j+1 − I_j)·clamp((u − u_j)/(u_j+1 − u_j), 0, 1)] — the model's linear
+  interpolation in u, held below the lowest sample, the last segment unclamped above the rail — and
+  the fitted c_s is a capacitor at the pin; the pin starts at its rail (`.ic`). Why this and not a
+  2-D table: the model's u samples differ per time row (no rectilinear grid for `table2D`-style
+  interpolation without resampling), and a sum of time-gated `pwl()` rows would put thousands of
+  rows in one expression evaluated at every step; 2 × 26 PWL columns are ordinary sources and the
+  B-source has 25 terms. The only difference from the model: the columns interpolate in t before u,
+  the model in u before t, inside one interval of its time grid.
+- **Loads.** 20 fF and 1 pF lumped (each ≥ 14 % from the nearest of the 25 lumped training loads),
+  a 1 mm and a 10 mm minimum-width met2 line (892.86 Ω/mm, 77.97 fF/mm, 64 π-sections, 2 fF at the
+  far end). Loads whose simulated times are within 4× share a deck, stepped at the shortest one's
+  resolution (one deck over 1 ps … 190 ns steps too coarsely: the transistor's 20 fF slew came out
+  up to 14 % off the lumped deck's).
+- **Cost.** Per cell 8 decks (2 edges × 2 load groups × transistor / playback); a playback deck is
+  ~5 MB of PWL text and takes 6–7 s (mostly parsing). `tests/test_driver_playback.py`: 2 min 35 s
+  wall, 205 s CPU on a cold cache including both driver fits (shared with `tests/test_drive.py`),
+  10 s warm.
+
+Measured (tt, 100 ps input, input edge; delays from the input's threshold; error = played back vs
+transistor; last column: played back vs the model's own Python `solve`, worst of the four quantities):
+
+| driver arc | input | load | tdrv ps | err | tfar ps | err | sfar ps | err | driver-pin slew err | vs Python |
+|---|---|---|---|---|---|---|---|---|---|---|
+| clkbufkapwr_4 A:X | rise | 20 fF | 144.2 | +0.0 % | 144.2 | +0.0 % | 62.8 | +1.6 % | +1.6 % | 0.006 % |
+| clkbufkapwr_4 A:X | rise | 1 pF | 1947.4 | −0.7 % | 1947.4 | −0.7 % | 2630.0 | −0.3 % | −0.3 % | 0.011 % |
+| clkbufkapwr_4 A:X | rise | 1 mm | 236.5 | −0.6 % | 274.0 | −0.5 % | 234.6 | +0.7 % | +0.9 % | 0.012 % |
+| clkbufkapwr_4 A:X | rise | 10 mm | 372.7 | −1.2 % | 3639.5 | +0.4 % | 5057.7 | +1.2 % | +3.6 % | 0.051 % |
+| clkbufkapwr_4 A:X | fall | 20 fF | 167.3 | −0.0 % | 167.3 | −0.0 % | 48.0 | +1.7 % | +1.7 % | 0.006 % |
+| clkbufkapwr_4 A:X | fall | 1 pF | 1430.0 | −0.3 % | 1430.0 | −0.3 % | 1698.3 | +0.8 % | +0.8 % | 0.022 % |
+| clkbufkapwr_4 A:X | fall | 1 mm | 228.2 | −0.7 % | 265.2 | −0.5 % | 157.1 | +1.9 % | +2.8 % | 0.007 % |
+| clkbufkapwr_4 A:X | fall | 10 mm | 273.1 | −1.3 % | 3267.4 | +0.2 % | 4521.4 | +0.0 % | +9.9 % | 0.023 % |
+| isobufsrc_1 SLEEP:X | rise | 20 fF | 113.4 | −0.1 % | 113.4 | −0.1 % | 93.1 | +2.3 % | +2.3 % | 0.002 % |
+| isobufsrc_1 SLEEP:X | rise | 1 pF | 3259.5 | +0.1 % | 3259.5 | +0.1 % | 4231.5 | +1.7 % | +1.7 % | 0.001 % |
+| isobufsrc_1 SLEEP:X | rise | 1 mm | 284.9 | +0.0 % | 321.7 | +0.0 % | 355.0 | +1.3 % | +1.5 % | 0.001 % |
+| isobufsrc_1 SLEEP:X | rise | 10 mm | 811.1 | +0.4 % | 4226.3 | +1.0 % | 5612.1 | +1.7 % | +6.2 % | 0.005 % |
+| isobufsrc_1 SLEEP:X | fall | 20 fF | 382.7 | +0.1 % | 382.7 | +0.1 % | 438.7 | +1.4 % | +1.4 % | 0.002 % |
+| isobufsrc_1 SLEEP:X | fall | 1 pF | 15205.3 | −1.1 % | 15205.3 | −1.1 % | 20786.5 | +0.7 % | +0.7 % | 0.001 % |
+| isobufsrc_1 SLEEP:X | fall | 1 mm | 1270.2 | −0.7 % | 1306.9 | −0.6 % | 1697.7 | +1.0 % | +1.0 % | 0.001 % |
+| isobufsrc_1 SLEEP:X | fall | 10 mm | 9828.9 | −1.7 % | 13409.5 | −1.0 % | 17824.6 | +1.6 % | +1.8 % | 0.000 % |
+
+(SLEEP:X is negative unate: a rising SLEEP makes X fall. A lumped load's far end is its pin.)
+Against the transistor cell, worst 2.3 % over 50 % delay (driver pin and far end) and far-end slew —
+the issue's 5 % bound for points the fit never saw. The played-back circuit agrees with the model's
+Python solve within 0.051 % (the test's bound 0.1 %): the ngspice deck is the model. The driver-pin
+slew behind a 10 mm line is off by up to 9.9 % (clkbufkapwr_4 fall); it is not one of the issue's
+quantities and not fitted (the pin's knee behind a resistive load, see the driver model above), and
+the far-end slew it feeds is within 1.8 %.
