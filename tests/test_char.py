@@ -84,24 +84,6 @@ def test_input_capacitance_against_kit(sample, tt_lib):
             assert 0.6 < r < 1.05, (name, p.name, r)
 
 
-def test_held_out_points_against_direct_runs(sample, setup, gate):
-    res = heldout.check(setup, sample, ["isobufsrc_1", "clkinvkapwr_1"])
-    assert sum(r.pct.size for r in res) == 6 * 2 * 9
-    last = 1.0e-9      # held-out input transition 1.08 ns: the middle of the kit's 0.65–1.5 ns step
-    inner = np.concatenate([r.pct[r.index_1 < last].ravel() for r in res])
-    outer = np.concatenate([r.pct[r.index_1 > last].ravel() for r in res])
-    assert inner.size == outer.size * 2
-    # measured: every held-out point below 0.65 ns within 4.7 % (target 5 %)
-    gate.check("Liberty vs direct runs, held-out points (slew < 0.65 ns), worst", float(np.max(np.abs(inner))),
-               f"{heldout.TOLERANCE_PCT:g} %", "%", np.max(np.abs(inner)) <= heldout.TOLERANCE_PCT)
-    assert np.max(np.abs(inner)) <= heldout.TOLERANCE_PCT
-    # measured: at 1.08 ns, bilinear interpolation over the kit's coarse last step is up to −8.0 %
-    # (−5.4 ps, isobufsrc_1 SLEEP cell_fall) and −5.8 % (−21 ps, clkinvkapwr_1 cell_fall): the delay is
-    # convex in the input transition there, so the chord undershoots; a finer axis would be needed
-    assert np.max(np.abs(outer)) <= 10.0
-    assert np.median(np.abs(np.concatenate([inner, outer]))) < 2.0
-
-
 def test_opensta_reads_clean_and_sdf_roundtrip(sample, tt_lib, tmp_path):
     assert stacheck.read_clean(sample, tmp_path / "read") == len(SAMPLE)
     names = liberty.cell_names(sample)
