@@ -1,7 +1,8 @@
 """Capacitive link sweep (issue 10): on the 5 and 10 mm met2 nets, E_b vs p_trans 0:1:0.1 at 1 Gb/s
 (capacitive and conventional, fits), the sequence-length convergence, the PRBS-7 eye vs rate, the
 receiver's input offset and the highest rate above it, the TX→RX stage delays. Writes
-reports/captx_energy.md and reports/captx_energy.png; prints the summary. Runs 2 ngspice decks at a time.
+reports/captx_energy.md and reports/captx_energy.png; prints the summary. Runs 3 ngspice decks at a time.
+The sequence-length check runs on the first (5 mm) net only.
 """
 import sys
 from pathlib import Path
@@ -15,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 NETS = {"met2 5 mm": ROOT / "tests/cases/captx_met2_5mm.spef", "met2 10 mm": ROOT / "tests/cases/captx_met2_10mm.spef"}
 PTRANS = np.round(np.linspace(0, 1, 11), 10)
 LENGTHS = (250, 500, 1000, 2000)
-JOBS = 2
+JOBS = 3
 
 
 def fj(x):
@@ -24,13 +25,13 @@ def fj(x):
 
 def main():
     out, rows = [], []
-    for label, path in NETS.items():
+    for k, (label, path) in enumerate(NETS.items()):
         lk = design.setup(path, jobs=JOBS)
+        d = design.design(lk, 1e9, jobs=JOBS)
+        eyes = eye.at_rates(lk, eye.RATES, jobs=JOBS)
         r = energy.sweep(lk, PTRANS, jobs=JOBS)
-        r["label"] = label
-        r["length"] = energy.convergence(lk, LENGTHS, jobs=JOBS)
-        r["design"] = design.design(lk, 1e9, jobs=JOBS)
-        r["eyes"] = eye.at_rates(lk, eye.RATES, jobs=JOBS)
+        r.update(label=label, design=d, eyes=eyes)
+        r["length"] = energy.convergence(lk, LENGTHS, jobs=JOBS) if k == 0 else None
         r["max_rate"] = eye.max_rate(r["eyes"], r["design"]["offset"])
         out.append(r)
     png = ROOT / "reports/captx_energy.png"
@@ -51,7 +52,7 @@ def main():
     md += ["", "E_b in fJ/b. Ones in each sequence: " + "; ".join(f"{r['label']}: {r['ones']}" for r in out), "",
            "## Sequence length", "", "E_b of the capacitive link at p_trans = 0.5, same seed:", "",
            "| net | " + " | ".join(f"{n} bits" for n in LENGTHS) + " | change 1000→2000 |", "|---|" + "---|" * (len(LENGTHS) + 1)]
-    for r in out:
+    for r in out[:1]:
         e = r["length"]
         md.append(f"| {r['label']} | " + " | ".join(fj(x) for x in e) + f" | {(e[3] - e[2]) / e[3]:+.2%} |")
     md += ["", "## Eye (PRBS-7, two periods, second sampled) and receiver offset", "",
@@ -63,19 +64,21 @@ def main():
                   " | ".join(f"{e['eye'] * 1e3:.1f} mV" for e in r["eyes"]) + (f" | {mr / 1e9:.2f} Gb/s |" if mr else " | none |"))
     md += ["", "Eye = half-opening of v(far) − v(vref) at the best sampling phase (lowest '1', minus highest '0').", "",
            "## TX→RX stage delays (0^20 1^20 0^20 at 2 ns bits; time after the input's 50 %)", "",
-           "| net | edge | " + " | ".join(design.STAGES) + " | static supply current |", "|---|---|" + "---|" * (len(design.STAGES) + 1)]
+           "| net | edge | " + " | ".join(design.STAGES) + " | coupled step / swing | static supply current |",
+           "|---|---|" + "---|" * (len(design.STAGES) + 2)]
     for r in out:
         d = r["design"]
         for e in ("rise", "fall"):
             md.append(f"| {r['label']} | {e} | " + " | ".join(f"{d['stages_' + e][n] * 1e9:.2f} ns" for n in design.STAGES) +
-                      f" | {d['i_static'] * 1e6:.1f} µA |")
-    md.append("\nfar: crossing of vref; ota: middle of its range; d, ob, out: V_DD/2 (ob falls when the data rises).")
+                      f" | {d['step_' + e]:.3f} | {d['i_static'] * 1e6:.1f} µA |")
+    md.append("\nfar: crossing of vref; ota: middle of its range; d, ob, out: V_DD/2 (ob falls when the data rises). "
+              "Coupled step: far's change 2·R·C_T after the input edge / the DC swing (1 = matched C_S).")
     write_text(ROOT / "reports/captx_energy.md", "\n".join(md) + "\n")
     for r in out:
         d = r["design"]
         print(f"{r['label']}: E_b captx p=0/0.5/1 {fj(r['captx'][0])}/{fj(r['captx'][5])}/{fj(r['captx'][10])} fJ, "
               f"conventional {fj(r['conventional'][0])}/{fj(r['conventional'][5])}/{fj(r['conventional'][10])} fJ; "
-              f"swing {d['swing_ngspice'] * 1e3:.1f} mV, delay {d['delay_rise'] * 1e9:.2f}/{d['delay_fall'] * 1e9:.2f} ns, "
+              f"C_S {d['cs_fingers']} fingers, swing {d['swing_ngspice'] * 1e3:.1f} mV, step {d['step_rise']:.3f}/{d['step_fall']:.3f}, delay {d['delay_rise'] * 1e9:.2f}/{d['delay_fall'] * 1e9:.2f} ns, "
               f"offset {d['offset'] * 1e3:.2f} mV, max rate {r['max_rate']}")
     return 0
 

@@ -1,5 +1,5 @@
 library ("vewire_captx__tt_025C_1v80") {
-    /* vewire captx model: sky130_fd_sc_hd__lpflow_clkbufkapwr_4 -> C_S 6 x 5.03 fF -> net route of captx_met2_5mm.spef (R 4464.3 ohm, C 389.86 fF) -> R_L/G_M 40000 ohm / 2e-06 S -> receiver; edges from the settled line (docs/captx_model.md) */
+    /* vewire captx model: sky130_fd_sc_hd__lpflow_clkbufkapwr_4 -> C_S 10 x 4.75 fF -> net route of captx_met2_5mm.spef (R 4464.3 ohm, C 389.86 fF) -> R_L/G_M 40000 ohm / 2e-06 S -> receiver; edges from the settled line (docs/captx_model.md) */
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -68,9 +68,9 @@ library ("vewire_captx__tt_025C_1v80") {
             direction : "input";
             related_power_pin : "KAPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00414513;
-            rise_capacitance : 0.00414624;
-            fall_capacitance : 0.00414402;
+            capacitance : 0.00414594;
+            rise_capacitance : 0.00414743;
+            fall_capacitance : 0.00414446;
         }
         pin ("X") {
             direction : "output";
@@ -86,33 +86,33 @@ library ("vewire_captx__tt_025C_1v80") {
                     index_1 ("0.05, 0.3, 1.5");
                     index_2 ("0.002, 0.02, 0.1");
                     values ( \
-                    "5.110055312, 5.675610865, 6.604627231", \
-                    "5.195985114, 5.761637764, 6.690917046", \
-                    "5.397825606, 5.964021135, 6.89480911");
+                    "1.230961539, 1.383374469, 1.762237209", \
+                    "1.301442127, 1.45448009, 1.83352214", \
+                    "1.371524812, 1.52037069, 1.897543115");
                 }
                 cell_fall ("vewire_del_3x3") {
                     index_1 ("0.05, 0.3, 1.5");
                     index_2 ("0.002, 0.02, 0.1");
                     values ( \
-                    "8.056935724, 8.547451304, 9.619361173", \
-                    "8.175545993, 8.666490234, 9.738562684", \
-                    "8.760656253, 9.255497281, 10.3356009");
+                    "2.331265317, 2.535910083, 3.019258201", \
+                    "2.445132691, 2.650443446, 3.133695668", \
+                    "2.762178139, 2.969510904, 3.45542901");
                 }
                 rise_transition ("vewire_del_3x3") {
                     index_1 ("0.05, 0.3, 1.5");
                     index_2 ("0.002, 0.02, 0.1");
                     values ( \
-                    "0.3853996079, 0.7079449378, 1.17820772", \
-                    "0.3856097953, 0.7082674184, 1.17864714", \
-                    "0.3860991176, 0.7091702584, 1.180470462");
+                    "0.08090759022, 0.1829799183, 0.6480793692", \
+                    "0.08463903092, 0.1813275683, 0.6477772571", \
+                    "0.08147696063, 0.177815024, 0.6466016189");
                 }
                 fall_transition ("vewire_del_3x3") {
                     index_1 ("0.05, 0.3, 1.5");
                     index_2 ("0.002, 0.02, 0.1");
                     values ( \
-                    "0.2647326531, 0.6227720581, 1.492183148", \
-                    "0.2654126352, 0.6229321542, 1.492376439", \
-                    "0.2685186806, 0.6288360455, 1.50309045");
+                    "0.09170266621, 0.237179931, 0.7442963385", \
+                    "0.09075545669, 0.2364648278, 0.7444215522", \
+                    "0.09181096478, 0.2389105343, 0.746854458");
                 }
             }
         }

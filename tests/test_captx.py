@@ -1,6 +1,6 @@
 """Capacitive transmitter on the 5 mm met2 net (tests/cases/captx_met2_5mm.spef, from `vewire route` +
 `vewire extract`): the sized devices give the swing G_M·R_L·V_DD in ngspice, and C_S meets the
-matching condition C_S/G_M = R_L·C_T within one MOS-capacitor finger."""
+matching condition C_S/G_M = R_L·C_T in the circuit: the far node's coupled step is the full swing."""
 import numpy as np
 import pytest
 from pathlib import Path
@@ -18,16 +18,14 @@ GM, RL, VDD = 2e-6, 40e3, 1.8
 def test_swing_and_cs_5mm(fresh_cache):
     h = header(CORNER)
     ln, _ = line_from_spef(spef.read(SPEF).nets[0])
-    s, _run = sizing.size(CORNER, h, VDD, GM, RL, GM * RL * ln.C)
-    # matching condition: 2 µS · 40 kΩ · 389.9 fF = 31.2 fF; one finger measures ≈ 5.0 fF
-    assert abs(s.m_cs * s.c_unit - GM * RL * ln.C) <= s.c_unit / 2
+    s, _run = sizing.size(CORNER, h, VDD, GM, RL, ln.C)
     tb = 2e-9
     bits = [0] * 20 + [1] * 20
     r = link.run([link.capacitive(CORNER, h, link.Net(ln.R, ln.C), s, bits, tb, "lpflow_clkbufkapwr_4")])[0]
     w = link.waves(r)
     t, far, out = w["time"], w["v(far)"], w["v(out)"]
     swing = far[np.searchsorted(t, 39.9 * tb)] - far[np.searchsorted(t, 19.9 * tb)]
-    # closed form 144 mV; measured 143.8 mV (the pfet R_L is sized at half the swing, where it is measured)
+    # closed form 144 mV; measured 143.5 mV (G_M and R_L are sized at the line's low level, where they set it)
     assert abs(swing - GM * RL * VDD) / (GM * RL * VDD) < 0.02
     # the receiver restores full swing: out low after the long 0, high after the long 1
     assert out[np.searchsorted(t, 19.9 * tb)] < 0.1 * VDD and out[np.searchsorted(t, 39.9 * tb)] > 0.9 * VDD
@@ -75,8 +73,9 @@ def test_cli_bad_input(tmp_path, capsys):
 
 
 def test_cli_design_5mm(fresh_cache, tmp_path, gate):
-    """`vewire captx design` on 5 mm: ngspice swing vs the closed form G_M·R_L·V_DD; receiver offset
-    from the DC sweep is smaller than half the swing; JSON written."""
+    """`vewire captx design` on 5 mm: ngspice swing vs the closed form G_M·R_L·V_DD; the far node's
+    coupled step (2·R·C_T after the edge) vs its DC swing (matched C_S); receiver offset from the DC
+    sweep is smaller than half the swing; JSON written."""
     import json
     from vewire.cli import main
     out = tmp_path / "d.json"
@@ -85,6 +84,13 @@ def test_cli_design_5mm(fresh_cache, tmp_path, gate):
     rel = abs(r["swing_ngspice"] - GM * RL * VDD) / (GM * RL * VDD)
     ok = rel < 0.02
     gate.check("captx design swing vs G_M·R_L·V_DD, 5 mm", rel * 100, "< 2 %", "%", ok)
+    assert ok
+    # coupled step / swing, measured 0.984 rise / 0.985 fall with 10 fingers (0.52 with the 6 fingers sized
+    # with the MOS cap's gate at V_DD). Bound 0.1: one finger is 1/9.6 of the needed charge (rounding
+    # ±5 %), and the receiver's input pair (−1.3 fC of 56 fC per edge, measured) is not in the sizing.
+    worst = max(abs(r["step_rise"] - 1), abs(r["step_fall"] - 1))
+    ok = worst < 0.1
+    gate.check("captx coupled far step / DC swing, 5 mm, worst |1 − ratio|", worst, "< 0.1", "", ok)
     assert ok
     assert abs(r["offset"]) < r["swing_ngspice"] / 2
     assert r["delay_rise"] > 0 and r["delay_fall"] > 0

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vewire.captx import model
+from vewire.captx import design, model
 from vewire.errors import VewireError
 from vewire.kit import liberty
 
@@ -34,7 +34,7 @@ def test_opensta_times_link_cell_within_10pct(fresh_cache, tmp_path, gate, tt_he
     assert c.pins["A"].capacitance > 0
 
     assert all(_between(s, model.SLEWS) and _between(cl, model.LOADS) for s, cl in UNSEEN)
-    ref = model.timing(model.sized(SPEF, jobs=2), UNSEEN, jobs=2)
+    ref = model.timing(design.setup(SPEF, jobs=2), UNSEEN, jobs=2)
     worst = 0.0
     for k, (s, cl) in enumerate(UNSEEN):
         sta = model.sta_delays(out, s, cl, tmp_path / f"sta{k}")

@@ -24,6 +24,7 @@ class Sized:
     corner: str
     header: object
     path: str
+    net_name: str   # the SPEF's net
     net: link.Net
     sizes: sizing.Sizes
     driver: str
@@ -39,14 +40,14 @@ class Sized:
 
 
 def setup(net_path, corner="tt_025C_1v80", gm=GM, rl=RL, driver=DRIVER, jobs=None):
-    """Size G_M, R_L and C_S = G_M·R_L·C_T for the SPEF's one net."""
+    """Size G_M, R_L and C_S (matched: the coupled step = the swing) for the SPEF's one net."""
     nets = spef.read(net_path).nets
     if len(nets) != 1:
         raise VewireError(net_path, f"{len(nets)} nets; the capacitive link needs exactly one")
     ln, _ = line_from_spef(nets[0], path=net_path)
     h = ddeck.header(corner)
-    s, _run = sizing.size(corner, h, ddeck.vdd(h), gm, rl, gm * rl * ln.C, jobs=jobs)
-    return Sized(corner, h, str(net_path), link.Net(ln.R, ln.C), s, driver, gm, rl)
+    s, _run = sizing.size(corner, h, ddeck.vdd(h), gm, rl, ln.C, jobs=jobs)
+    return Sized(corner, h, str(net_path), nets[0].name, link.Net(ln.R, ln.C), s, driver, gm, rl)
 
 
 def step_bits():
@@ -78,16 +79,21 @@ def stages(run, vdd, t_edge, edge):
 
 
 def step(lk, amp=None, jobs=None):
-    """The 0^20 1^20 0^20 run at 2 ns bits: far-end swing (V), per-stage delays for the rise and fall,
-    static supply current (A, op at data 0) and power of the run."""
+    """The 0^20 1^20 0^20 run at 2 ns bits: far-end swing (V); the coupled-step ratio of each edge (far's
+    change 2·R·C_T after the input edge, when the line's own RC diffusion is over, / the swing; 1 when C_S
+    is matched, < 1 when part of the swing comes on the slow R_L·C_T tail); per-stage delays; static
+    supply current (A, op at data 0)."""
     r = link.run([lk.deck(step_bits(), STEP_TB, amp=amp)], jobs=jobs)[0]
     w = link.waves(r)
     t, far = w["time"], w["v(far)"]
     lo = _at(t, far, (STEP_RUN - 0.1) * STEP_TB)
     hi = _at(t, far, (2 * STEP_RUN - 0.1) * STEP_TB)
+    t_fast = 2 * lk.net.R * lk.net.C
+    step_rise = (_at(t, far, STEP_RUN * STEP_TB + t_fast) - lo) / (hi - lo)
+    step_fall = (hi - _at(t, far, 2 * STEP_RUN * STEP_TB + t_fast)) / (hi - _at(t, far, (3 * STEP_RUN - 0.1) * STEP_TB))
     op = r.rows[1]
     i_static = -sum(op[k] for k in op if k.startswith("i_"))
-    return dict(swing=hi - lo, far_low=lo, far_high=hi, i_static=i_static,
+    return dict(swing=hi - lo, far_low=lo, far_high=hi, i_static=i_static, step_rise=step_rise, step_fall=step_fall,
                 delay_rise=stages(r, lk.vdd, STEP_RUN * STEP_TB, "rise"),
                 delay_fall=stages(r, lk.vdd, 2 * STEP_RUN * STEP_TB, "fall"), deck=str(r.deck))
 
@@ -101,6 +107,7 @@ def design(lk, rate=1e9, jobs=None):
     return dict(net=lk.path, corner=lk.corner, driver=lk.driver, R=lk.net.R, C=lk.net.C,
                 gm_target=lk.gm, rl_target=lk.rl, l_gm=s.l_gm * 1e-6, l_rl=s.l_rl * 1e-6,
                 cs_matching=lk.gm * lk.rl * lk.net.C, cs_built=s.m_cs * s.c_unit, cs_fingers=s.m_cs,
+                q_finger=s.q_unit, q_devices=s.q_dev, step_rise=st["step_rise"], step_fall=st["step_fall"],
                 cs_paper=PAPER_CS, swing_closed_form=lk.gm * lk.rl * lk.vdd, swing_ngspice=st["swing"],
                 delay_rise=st["delay_rise"]["out"], delay_fall=st["delay_fall"]["out"],
                 stages_rise=st["delay_rise"], stages_fall=st["delay_fall"], i_static=st["i_static"],

@@ -10,22 +10,18 @@ of the previous data value, i.e. after a long run of equal bits with the line se
 """
 import re
 import tempfile
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import link, sizing
-from .. import spef
+from . import design, link, sizing
 from ..char import liberty_writer
 from ..drive import deck as ddeck
 from ..errors import VewireError
 from ..kit import liberty
 from ..spice import deck, meas, runner
 from ..sta import tools
-from ..wire.line import line_from_spef
 
-GM, RL = 2e-6, 40e3                       # S, Ω: the sizing targets of docs/captx.md
 TB = 2e-9                                 # s: bit time of the stimulus
 LEAD, HOLD = 1, 7                         # bits before / from the measured edge: 14 ns; the slowest edge
                                           # (5 mm net, fall into 100 fF) is 10.3 ns + 1.5 ns transition
@@ -35,38 +31,17 @@ A, X = "A", "X"                           # the cell's pins
 EDGES = ("rise", "fall")
 
 
-@dataclass
-class Link:
-    """A sized link on one net at one corner."""
-    corner: str
-    header: object
-    net: link.Net
-    net_name: str
-    sizes: sizing.Sizes
-    driver: str
-
-    @property
-    def cell_name(self):
-        return f"vewire_captx_{re.sub(r'[^A-Za-z0-9_]', '_', self.net_name)}"
-
-
-def sized(net_path, corner="tt_025C_1v80", driver="sky130_fd_sc_hd__lpflow_clkbufkapwr_4", jobs=None):
-    """The link on the SPEF's (only) net, devices sized by the matching condition C_S = G_M·R_L·C_T."""
-    nets = spef.read(net_path).nets
-    if len(nets) != 1:
-        raise VewireError(net_path, f"{len(nets)} nets; the link model needs exactly one")
-    ln, _ = line_from_spef(nets[0], path=net_path)
-    h = ddeck.header(corner)
-    s, _run = sizing.size(corner, h, ddeck.vdd(h), GM, RL, GM * RL * ln.C, jobs=jobs)
-    return Link(corner, h, link.Net(ln.R, ln.C), nets[0].name, s, driver)
+def cell_name(lk):
+    """Liberty cell name of the link on its net."""
+    return f"vewire_captx_{re.sub(r'[^A-Za-z0-9_]', '_', lk.net_name)}"
 
 
 def edge_deck(lk, edge, transition, load):
     """Deck of one input edge (Liberty transition, s) into `load` (F), from the settled other level."""
     first = 0 if edge == "rise" else 1
     bits = [first] * LEAD + [1 - first] * HOLD
-    return link.capacitive(lk.corner, lk.header, lk.net, lk.sizes, bits, TB, lk.driver, cout=load,
-                           tr=float(ddeck.ramp_time(lk.header, edge, transition)), name=f"captx_arc_{edge}")
+    return lk.deck(bits, TB, cout=load, tr=float(ddeck.ramp_time(lk.header, edge, transition)),
+                   name=f"captx_arc_{edge}")
 
 
 def edge_timing(run, h, edge):
@@ -134,18 +109,18 @@ def cell(lk, jobs=None):
             X: liberty.Pin(X, "output", function=A, max_capacitance=LOADS[-1],
                            related_power_pin=x_out.related_power_pin, related_ground_pin=x_out.related_ground_pin)}
     arc = liberty.Arc(X, A, "positive_unate", "combinational", tables)
-    return liberty.Cell(lk.cell_name, 0.0, pins, pg, [arc], [])
+    return liberty.Cell(cell_name(lk), 0.0, pins, pg, [arc], [])
 
 
 def write(net_path, out_path, corner="tt_025C_1v80", driver="sky130_fd_sc_hd__lpflow_clkbufkapwr_4", jobs=None):
     """Characterise the link on the SPEF's net and write it as a one-cell Liberty with the kit
     corner's header; returns the path."""
-    lk = sized(net_path, corner, driver, jobs)
+    lk = design.setup(net_path, corner, driver=driver, jobs=jobs)
     c = cell(lk, jobs)
     s = lk.sizes
     note = (f"vewire captx model: {ddeck.cell(driver, corner).name} -> C_S {s.m_cs} x {s.c_unit * 1e15:.3g} fF -> "
             f"net {lk.net_name} of {Path(net_path).name} (R {lk.net.R:.5g} ohm, C {lk.net.C * 1e15:.5g} fF) -> "
-            f"R_L/G_M {RL:g} ohm / {GM:g} S -> receiver; edges from the settled line (docs/captx_model.md)")
+            f"R_L/G_M {lk.rl:g} ohm / {lk.gm:g} S -> receiver; edges from the settled line (docs/captx_model.md)")
     liberty_writer.write(out_path, f"vewire_captx__{corner}", lk.header, [c], note,
                          area_note="not laid out (transistor-level link), area unknown")
     return Path(out_path)

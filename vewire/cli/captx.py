@@ -68,8 +68,10 @@ def run_design(args):
     print(f"net {r['net']}: R {e(r['R'], 'Ω')}, C {e(r['C'], 'F')}; G_M {e(gm, 'S')} (L {e(r['l_gm'], 'm')}), "
           f"R_L {e(rl, 'Ω')} (L {e(r['l_rl'], 'm')})")
     print(f"C_S: matching {e(r['cs_matching'], 'F')}, built {r['cs_fingers']} fingers = {e(r['cs_built'], 'F')} "
+          f"({e(r['q_finger'], 'C')} per finger per edge, G_M + R_L {e(r['q_devices'], 'C')}) "
           f"(paper: {e(r['cs_paper'], 'F')} on its 10 mm line)")
-    print(f"swing: G_M·R_L·V_DD {e(r['swing_closed_form'], 'V')}, ngspice {e(r['swing_ngspice'], 'V')}")
+    print(f"swing: G_M·R_L·V_DD {e(r['swing_closed_form'], 'V')}, ngspice {e(r['swing_ngspice'], 'V')}; "
+          f"coupled far step / swing: rise {r['step_rise']:.3f}, fall {r['step_fall']:.3f}")
     print(f"TX→RX delay: rise {e(r['delay_rise'], 's')}, fall {e(r['delay_fall'], 's')}; stages (rise) " +
           ", ".join(f"{k} {e(v, 's')}" for k, v in r["stages_rise"].items()))
     print(f"receiver input offset {e(r['offset'], 'V')}; far-end PRBS-7 eye at {e(rate, 'b/s')}: {e(r['eye'], 'V')} "
