@@ -144,6 +144,47 @@ isobufsrc_16 61–70 CPU s (5 decks), ratio ≈ 25–30; all 17 cells ≈ 230 CP
 (extracted: 45 s). The non-slow `tests/test_char.py` (4-cell sample, extracted isobufsrc_1,
 held-out, extended axis, OpenSTA/SDF/Yosys, the four faults) costs 54 CPU s on a cold cache.
 
+## Accuracy by drive strength
+
+The error against the kit grows with drive in every family, and isobufsrc_16 is the outlier. Cause,
+measured (tests/test_char_accuracy.py, `make test`): **the kit's isobufsrc_16 tables are
+inconsistent with the kit's own netlist and with its own other tables; vewire's runs are not.**
+
+* The kit netlist of isobufsrc_16 is isobufsrc_8 with every device doubled: same W/L (1/0.15 pfet_hvt,
+  0.65/0.15 nfet), same topology (A inverter 2→4 pairs, 8→16 output nfets on each of `!A` and SLEEP,
+  8→16 pfets in each of the two stacked rows). The Magic-extracted netlist has the same devices on the
+  same nets. The side inputs are right (A→X with SLEEP=0, SLEEP→X with A=1; X = A&!SLEEP) and the
+  model bin is the same for both cells (same W/L per device), so nothing in vewire differs between _8 and _16.
+* Output slope d(transition)/d(load) between isobufsrc_16's two largest loads, smallest input
+  transition, _8 ÷ _16 (closed form 2, device count): ngspice 1.96–2.01 (tt), 1.98–2.03 (ss),
+  1.92–2.06 (ff). The kit's: A→X rise 1.40, **fall 0.80** (the 16× cell falls slower than the 8×),
+  SLEEP→X 1.39 / 1.34 (tt); ss 1.02–1.52, ff 0.72–1.32. For comparison the kit's clkbufkapwr_8/_16
+  is 1.84/1.64 and clkinvkapwr 1.93/1.65. The kit's input capacitances do double (A 4.62 → 8.75 fF,
+  SLEEP 16.8 → 32.3 fF), so its cell did have twice the devices.
+* A→X fall and SLEEP→X fall both pull X down through 16 identical nfets: ngspice gives A/SLEEP
+  slope 0.95 (ss 0.97, ff 0.91); the kit's A→X fall is 2.13× its SLEEP→X fall (ss 1.68, ff 2.46).
+* Kit ÷ vewire slope at tt (extracted netlists) rises with drive in every family (clkbufkapwr
+  A rise 0.86 → 1.30 from _1 to _16, clkinvkapwr 0.88 → 1.18, isobufsrc 0.84 → 1.32 at _8 and 1.88 at
+  _16; isobufsrc_16 A fall 4.1), i.e. the kit's large cells are slower than their devices predict.
+  Signed median error by drive (tt extracted): _1 +6.0 %, _2 +1.2, _4 −4.2, _8 −8.9, _16 −20.6 %.
+
+Tried and not adopted: Magic resistance extraction (`extract do resistance`, `extresist`, `ext2spice
+extresist on`; X of isobufsrc_16 gets 94 resistors up to 345 Ω). It moves isobufsrc_16 at tt from
+33.1 % to 18.8 % and clkbufkapwr_16 from 10.5 to 4.1 %, but makes every small cell slower
+(clkbufkapwr_1 9.5 → 18.3 %, isobufsrc_1 8.1 → 16.9 %): the tt median goes from 7.1 % to 12.1 %, and
+isobufsrc_16 stays 1.6× slower in the kit than the rest of its family. It also costs ~2.6× the CPU.
+So vewire keeps C-only extraction; no vewire change for isobufsrc_16.
+
+Why ss and ff extracted stay above 10 % (measured on re-runs that reproduce 13.6 / 11.8 %):
+* ff_n40C_1v95 11.8 %: the small drives are slow against the kit, not isobufsrc_16 — signed median
+  by drive _1 +17.0 %, _2 +10.8, _4 +5.3, _8 −2.0, _16 −16.6 %; without isobufsrc_16 the median is
+  still 10.7 %. By table: cell_rise +9.7 %, cell_fall +8.5, rise_transition +9.5, fall_transition −1.8.
+* ss_100C_1v60 13.6 %: vewire is fast everywhere at ss, growing with drive — signed median by drive
+  _1 −7.7 %, _2 −9.9, _4 −13.5, _8 −17.2, _16 −25.5 %; every table is fast (cell_rise −13.1 %,
+  cell_fall −14.8, rise_transition −9.1, fall_transition −14.4). Without isobufsrc_16 12.6 %, without
+  all _16 cells 12.0 %: a corner-wide offset of the combined models against the kit's ss tables on top
+  of the drive trend above, not one cell.
+
 ## Planted faults (tests/test_char.py)
 
 | fault | made by | caught by | measured |
