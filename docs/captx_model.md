@@ -17,8 +17,8 @@ ONE cell `vewire_captx_<net name>` (`vewire_captx_route` for `tests/cases/captx_
 The arc in→out is therefore valid only for the net the file names (its header note gives the SPEF, R and C).
 
 ## How the tables are measured
-- `sized()`: R, C of the SPEF's one net (`line_from_spef`), devices from `sizing.size` for G_M = 2 µS,
-  R_L = 40 kΩ (docs/captx.md).
+- `design.setup` (the same sized link `vewire captx design` reports): R, C of the SPEF's one net
+  (`line_from_spef`), devices from `sizing.size` for G_M = 2 µS, R_L = 40 kΩ, C_S matched (docs/captx.md).
 - Tables `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` over index_1 = input transition
   0.05, 0.3, 1.5 ns and index_2 = load on X 2, 20, 100 fF; one `captx_link.sp` deck (`link.capacitive`) per
   edge and point, 18 decks. The data source's 0–100 % edge `tr` is the Liberty transition ×
@@ -32,7 +32,7 @@ The arc in→out is therefore valid only for the net the file names (its header 
   naming the deck.
 - Input pin capacitance: `captx_arc_cin.sp`: the data source drives the driver buffer (loaded by C_S) and
   the data inverter (loaded by the G_M gate), with the line node at V_DD. C = charge Vin delivers over the
-  edge / V_DD (`rise_capacitance`, `fall_capacitance`, mean = `capacitance`). Measured: 4.15 fF. For comparison
+  edge / V_DD (`rise_capacitance`, `fall_capacitance`, mean = `capacitance`). Measured: 4.15 fF (the driver's input; it hardly depends on C_S: 6 or 10 fingers give 4.15 fF). For comparison
   only, the kit lists 2.114 fF + 3.017 fF = 5.13 fF for the two input pins.
 - `pg_pin`s: the union of the three cells' (KAPWR, VGND, VNB, VPB, VPWR). The amplifier, R_L and the
   reference use VPWR/VGND; the cells' outputs use KAPWR. `related_power_pin` of A and X comes from the
@@ -40,19 +40,23 @@ The arc in→out is therefore valid only for the net the file names (its header 
   the largest characterised load. Header (units, thresholds, derate, operating conditions) from the kit's
   Liberty of the corner via `vewire/char/liberty_writer.py`.
 
-## Limit: the delay depends on the data history
-The line level creeps towards its DC value with a time constant of about R_L·(C_T + C_S) ≈ 17 ns, and the
-receiver switches when the far end crosses vref. Measured on the 5 mm net (tr = 100 ps, 5 fF):
+## Limit: the delay depends on the data history (now by ≤ 22 %)
+The receiver switches when the far end crosses vref. With C_S matched (docs/captx.md: the far node's
+coupled step is 0.98 of the DC swing) the line reaches its new level with the edge itself; what is left of
+the slow R_L·(C_T + C_S) tail is the last ~2 %, plus the receiver's own history. Measured on the 5 mm net
+(tr = 100 ps, 5 fF, 2 ns bits; the run starts from the DC point of the level before the previous one):
 
 | edge | after this much time at the previous level | delay in→out |
 |---|---|---|
-| fall | 10 / 20 / 40 ns / settled (DC) | 2.07 / 3.93 / 6.68 / 8.18 ns |
-| rise | 10 / 20 / 40 ns / settled (DC) | 1.06 / 1.48 / 3.00 / 5.26 ns |
+| fall | 2 / 4 / 10 / 20 / 40 ns / settled (DC) | 1.88 / 2.09 / 2.29 / 2.38 / 2.40 / 2.41 ns |
+| rise | 2 / 4 / 10 / 20 / 40 ns / settled (DC) | 1.13 / 1.18 / 1.24 / 1.27 / 1.28 / 1.29 ns |
 
-The tables hold the settled (DC-start) edge, which is the slowest measured: a max (setup) delay for any
-data, pessimistic for frequently toggling data. With alternating data at 2 ns per bit (500 Mb/s) the
-receiver misses edges until the line level has drifted up (waveforms of `captx_link.sp`), so this cell does
-not describe toggling data at that rate; an NLDM arc cannot.
+(Before the sizing fix, with 6 fingers and a 40 % coupled step: fall 2.07 ns after 10 ns … 8.18 ns settled,
+rise 1.06 … 5.26 ns, and alternating data at 500 Mb/s lost edges.) The tables hold the settled (DC-start)
+edge, still the slowest measured: a max (setup) delay for any data, at most 22 % (fall) / 12 % (rise)
+pessimistic for data that toggles every bit at 500 Mb/s. Alternating data at 2 ns per bit now passes: out
+makes all 23 edges of 0101… (`captx_link.sp` waveform). A min (hold) delay would need the 2 ns-history
+edge as a second table set; not written.
 
 ## Check (tests/test_captx_model.py, default suite)
 OpenSTA (`vewire.sta.tools.sta`, any warning fails) reads the written Liberty and times
@@ -61,14 +65,14 @@ compared with direct `captx_link.sp` runs at three points between the grid value
 
 | input transition | load | OpenSTA rise / fall | ngspice rise / fall | error rise / fall |
 |---|---|---|---|---|
-| 0.12 ns | 6 fF | 5.260 / 8.199 ns | 5.320 / 8.238 ns | −1.13 / −0.47 % |
-| 0.7 ns | 45 fF | 6.120 / 9.199 ns | 6.261 / 9.297 ns | −2.25 / −1.05 % |
-| 0.2 ns | 60 fF | 6.192 / 9.155 ns | 6.304 / 9.226 ns | −1.77 / −0.77 % |
+| 0.12 ns | 6 fF | 1.285 / 2.409 ns | 1.307 / 2.430 ns | −1.68 / −0.87 % |
+| 0.7 ns | 45 fF | 1.595 / 2.908 ns | 1.624 / 2.956 ns | −1.78 / −1.63 % |
+| 0.2 ns | 60 fF | 1.616 / 2.846 ns | 1.631 / 2.866 ns | −0.96 / −0.69 % |
 
-Worst 2.25 % (bound 10 %). A second test checks that the committed Liberty is what `write` produces now
-(it must be regenerated when the sizing or the circuit changes). Cost on an empty cache: 20 decks per
-`write` (sizing, 18 edges, input capacitance) + 6 reference decks; the test file takes 18 s wall, 21 s CPU
-on 2 jobs (each deck ≈ 0.5 s).
+Worst 1.78 % (bound 10 %). A second test checks that the committed Liberty is what `write` produces now
+(it must be regenerated when the sizing or the circuit changes). Cost on an empty cache: 21 decks per
+`write` (two sizing decks, 18 edges, input capacitance) + 6 reference decks; tests/test_captx.py and this
+file together take 25 s wall on 2 jobs (each deck ≈ 0.5 s).
 
-The 10 mm net (`tests/cases/captx_met2_10mm.spef`) also characterises cleanly (cell_rise 4.16–5.62 ns,
-cell_fall 6.92–8.41 ns over the grid's fastest input), not in CI.
+The 10 mm net (`tests/cases/captx_met2_10mm.spef`) also characterises cleanly (20 C_S fingers; cell_rise
+2.36–3.19 ns, cell_fall 3.95–5.16 ns over the grid), not in CI.
