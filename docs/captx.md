@@ -13,7 +13,7 @@ vewire captx model  --net net.spef -o LIB
 ```
 `--ptrans` takes start:stop:step when the step has a decimal point (`0:1:0.1`), otherwise the usual
 start:stop:count or a comma list. `python bench/captx.py` (`make bench`) runs the full sweep on both nets
-and writes reports/captx_energy.md + .png (≈1 h of ngspice at 2 jobs on a loaded 8-core machine).
+and writes reports/captx_energy.md + .png (≈25 min at 3 jobs on the shared 8-core machine with the conventional decks cached; the sequence-length check runs on 5 mm only).
 
 ## Module map
 - `link.py`: decks (`captx_link.sp` with the receiver fragment `captx_rx.sp`; `captx_conventional.sp`;

@@ -36,5 +36,5 @@ The 10 mm eye is limited by the line itself (R·C = 6.96 ns; far crosses vref 1.
 Before (6 fingers on 5 mm, C_S sized with the MOS cap's gate held at V_DD): 5.25 / 6.66 ns, the far node
 stepped only ~40 % of the swing and the rest came on the ~16 ns R_L·C_T tail. With C_S matched by the
 charge coupled at the operating point: far crosses vref 0.50 ns after the input (rise), out at 1.27 ns;
-fall 2.37 ns (the skewed inverter's weak 0.42 µm nfet pulls ob up slowly: ob 2.23 ns). Stage times per net
+fall 2.37 ns (far 0.54 ns, ota 1.44 ns, ob 2.23 ns: the time of the fall is in the receiver's amplifier and skewed inverter, not the line). Stage times per net
 in captx_energy.md. Energy for it: +14 % at p = 0.5 on 5 mm (114.1 → 129.9 fJ/b).
