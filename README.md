@@ -36,7 +36,7 @@ imports it without declaring it.
 | `vewire char`, `vewire compare` | the lpflow cells characterised into Liberty (NLDM), compared with the kit | [docs/char.md](docs/char.md) |
 | `vewire peer charlib` | the same drivers characterised by CharLib, side by side | [docs/peer.md](docs/peer.md) |
 | `vewire crosstalk`, `vewire route --diff` | twisted differential pairs with neighbour crosstalk, from vewire's own layout and extraction | [docs/crosstalk.md](docs/crosstalk.md) |
-| (library, `vewire.captx`) | the capacitive transmitter in sky130 (partial: circuit, sizing, swing) | [docs/captx.md](docs/captx.md) |
+| `vewire captx design\|energy\|model` | the capacitive transmitter in sky130 (Mensink et al. Fig. 11): circuit, C_S sized from measured coupled charge, swing, TX→RX delay, energy per bit vs p_trans, PRBS-7 eye vs rate, and the link as one Liberty cell OpenSTA times | [docs/captx.md](docs/captx.md), [docs/captx_model.md](docs/captx_model.md) |
 | `vewire demo` | the built-in case end to end: draw a 5 mm met2 route → extract → line model → reduce → drive clkbufkapwr_4 into inputiso1p_1, one summary table (ngspice, vewire's model, AWE-2, π, Elmore, OpenSTA) | [docs/drive.md](docs/drive.md) |
 
 The landing gate (what `make test` / `make ci` / `.ci/run` check, and its one-screen summary) is
@@ -51,7 +51,18 @@ described in [docs/gate.md](docs/gate.md).
   and π are about as good on these nets (π worst wire 3.3 %); Elmore is off by up to 30 % (wire);
   OpenSTA with the kit's Liberty is off mostly through the kit's slower driver tables.
 - **Liberty** (`reports/kit_compare.md`): median |error| against the kit over all 17 cells' delay and
-  transition tables: tt 15.6 % plain / 7.1 % extracted netlists; ss 23.8 / 13.6 %; ff 13.3 / 11.8 %.
+  transition tables: tt 15.6 % plain / 7.1 % extracted netlists; ss 23.8 / 13.6 %; ff 13.3 / 11.8 %
+  (ss and ff miss the 10 % target; the measured reasons, incl. the kit's own inconsistent isobufsrc_16
+  tables, are in docs/char.md "Accuracy by drive strength"). Held-out points between every pair of index
+  values: worst 3.2 % with `--index dense` (10.4 % on the kit's axes: interpolation). OpenSTA paths
+  through `vewire extract` routes, vewire's vs the kit's Liberty: median 3.4–4.7 % (extracted
+  netlists), `reports/sta_paths.md`.
+- **Driver model played back in ngspice** (docs/drive.md): as PWL columns + a B-source, within 2.3 % of
+  the transistor cell on unseen lumped loads and 1/10 mm lines, and 0.051 % of its own Python solve.
+- **Capacitive transmitter** (`reports/captx.md`, `reports/captx_energy.md`): 5 mm met2 link TX→RX
+  1.27 / 2.37 ns (rise/fall), 129.9 fJ/b at p_trans = 0.5 against 199.1 fJ/b for the full-swing driver,
+  PRBS-7 eye above the receiver's −9.2 mV offset up to 2.55 Gb/s; as a Liberty cell, OpenSTA within
+  1.8 % of ngspice at unseen points.
 - **Extraction** (`reports/rc_table.md`): met2 at minimum width R' = 892.9 Ω/mm (= techlef sheet
   resistance / width), C' = 78 fF/mm; OpenRCX's R' is 6–37 % high because its rules file's resistance
   is not the kit's (docs/extract.md).
