@@ -95,7 +95,22 @@ up to 0.7 ns faster than the kit's); it and the other _16 drives dominate the ta
 `ngspice` (the kit's binned `libs.tech/ngspice` models) is selectable. Measured at tt over all 17
 cells: combined 15.6 % plain / 7.1 % extracted, binned 20.6 % plain / 8.6 % extracted, and the binned
 runs cost ~5× the CPU (20 min vs 3.8 min of ngspice for the plain set, mostly loading the full
-`.lib`). Combined is closer to the kit and cheaper, hence the default.
+`.lib`). Combined is closer to the kit and cheaper at tt, hence the default.
+At the other corners the binned set is closer (all 17 cells, extracted netlists, measured 2026-12-16 with
+`vewire char --cells all --corner C --netlist extracted --models ngspice -j 4` + `vewire compare --kit`):
+
+| corner | combined (default) | binned (`--models ngspice`) |
+|---|---|---|
+| tt_025C_1v80 | 7.1 % | 8.6 % |
+| ss_100C_1v60 | 13.6 % | **8.4 %** (25.1 ps) |
+| ff_n40C_1v95 | 11.8 % | 10.4 % (10.6 ps) |
+
+With binned models the corner-wide offsets of "Accuracy by drive strength" go away for the small drives
+(ff: clkbufkapwr_1 3.1 %, isobufsrc_1 4.9 %, inputiso1p_1 2.1 %; combined gave _1 +17 %); what is left
+is the drive trend (ff binned: clkinvkapwr_16 24.1 %, isobufsrc_8 24.5 %, isobufsrc_16 45.2 %), i.e.
+the kit's large cells being slower than their device count, as measured below. The default was not
+switched per corner: the gate's fast tests and the committed sample are tt, where combined is both
+closer and ~5× cheaper; ss/ff runs that are compared with the kit should use `--models ngspice`.
 
 Other quantities (tt, 17 cells): input `capacitance` plain median −13 % (−29…+2 %), extracted +8 %
 (+2…+18 %) vs the kit; `internal_power` within 1 % of each table's largest value (median);
