@@ -12,8 +12,8 @@ from ..units import parse
 def add(sub):
     p = sub.add_parser("char", help="characterise cells into a Liberty (NLDM) from ngspice runs")
     p.add_argument("--cells", default="all", help="'all' or a comma list (e.g. clkbufkapwr_1,isobufsrc_1)")
-    p.add_argument("--netlist", choices=("plain", "extracted"), default="plain",
-                   help="kit transistor netlists, or Magic-extracted with parasitic caps")
+    p.add_argument("--netlist", choices=("plain",) + extract_cell.KINDS, default="plain",
+                   help="kit transistor netlists, Magic-extracted with parasitic caps, or with parasitic R and C")
     p.add_argument("--models", choices=("combined", "ngspice"), default="combined", help="ngspice model set")
     p.add_argument("--max-load", default=None, help="extend the load axis up to this load (e.g. 3p)")
     p.add_argument("--index", choices=("kit", "dense"), default="kit",
@@ -27,7 +27,7 @@ def run(args):
     t0 = time.time()
     header = liberty.read_header(paths.liberty(args.corner))
     names = catalogue.select(args.cells)
-    netlist = extract_cell.netlist_file(names) if args.netlist == "extracted" else None
+    netlist = extract_cell.netlist_file(names, args.netlist) if args.netlist != "plain" else None
     setup = delay.Setup(args.corner, header, args.models, netlist)
     max_load = parse(args.max_load) if args.max_load else None
     cells = char_cells.characterise(setup, names, args.jobs, max_load, index=args.index)

@@ -1,9 +1,11 @@
 """Magic extraction of standard-cell layouts (libs.ref/sky130_fd_sc_hd/mag) with parasitic
-capacitances, for `vewire char --netlist extracted`.
+capacitances (`vewire char --netlist extracted`), or with parasitic R and C (`--netlist rcx`).
 
 Pitfalls handled: `ext2spice cthresh 0` must follow `ext2spice lvs` (which resets it); the kit's
 magicrc sets `ext2spice scale off`, so W/L come out in µm, the unit the models' `.option scale=1u`
-expects — `check_sizes` proves it against the kit's plain netlist.
+expects — `check_sizes` proves it against the kit's plain netlist. R extraction follows Magic's
+`extresist` recipe (ext2sim, extresist, `ext2spice extresist on`); without `extract do resistance`
+Magic 8.3.629 writes no resistor at all. Resistors come out as two-terminal `R<n> a b <Ω>`.
 """
 import hashlib
 import re
@@ -19,17 +21,22 @@ from ..units import parse
 
 SCRIPT = """load {cell} -dereference
 extract do local
-extract all
-ext2spice lvs
+{extract}extract all
+{resist}ext2spice lvs
 ext2spice cthresh 0
-ext2spice -o {cell}.spice
+{spice}ext2spice -o {cell}.spice
 quit -noprompt
 """
+RESIST = dict(extract="extract do resistance\n",
+              resist="ext2sim labels on\next2sim\nextresist tolerance 10\nextresist all\n",
+              spice="ext2spice extresist on\n")
+KINDS = ("extracted", "rcx")     # C only; R and C
 
 
-def _magic(cell, folder):
+def _magic(cell, folder, kind):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "x.tcl").write_text(SCRIPT.format(cell=cell))
+    parts = RESIST if kind == "rcx" else dict.fromkeys(RESIST, "")
+    (folder / "x.tcl").write_text(SCRIPT.format(cell=cell, **parts))
     rc = folder / ".magicrc"
     rc.write_text(paths.magic_rc().read_text())
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "x.tcl"], cwd=folder,
@@ -40,21 +47,28 @@ def _magic(cell, folder):
     return out
 
 
-def extract(cell):
-    """The extracted Subckt of a cell (cached by the .mag file's digest)."""
+def extract(cell, kind="extracted"):
+    """The extracted Subckt of a cell, `kind` in KINDS (cached by the .mag file's digest)."""
     mag = paths.cell_mag(cell)
     if not mag.exists():
         raise VewireError(mag, "no layout for this cell")
-    folder = cache.root() / "extract" / cell / cache.file_digest(mag)[:16]
+    folder = cache.root() / "extract" / cell / (cache.file_digest(mag)[:16] + ("" if kind == "extracted" else f"_{kind}"))
     out = folder / f"{cell}.spice"
     if not out.exists():
-        _magic(cell, folder)
+        _magic(cell, folder, kind)
     sub = netlist.subckt(cell, out)
     plain = netlist.subckt(cell)
     if sub.ports != plain.ports:
         raise VewireError(out, f"ports {sub.ports} differ from the kit netlist's {plain.ports}")
     check_sizes(sub, plain)
+    if kind == "rcx" and not resistors(sub):
+        raise VewireError(out, "R extraction wrote no resistor")
     return sub
+
+
+def resistors(sub):
+    """Resistances (Ω) of a subckt's two-terminal `R` elements."""
+    return [parse(f[3]) for f in (line.split() for line in sub.text.splitlines()) if f and f[0][0] in "Rr"]
 
 
 def sizes(sub):
@@ -76,9 +90,9 @@ def check_sizes(extracted, plain):
                                             f"vs {sorted((b - a).elements())[:3]}")
 
 
-def netlist_file(cells):
-    """One spice file holding the extracted subckts of `cells`, in the cache; its path."""
-    subs = [extract(c) for c in cells]
+def netlist_file(cells, kind="extracted"):
+    """One spice file holding the extracted (`kind`) subckts of `cells`, in the cache; its path."""
+    subs = [extract(c, kind) for c in cells]
     text = "".join(s.text.rstrip() + "\n\n" for s in subs)
     path = cache.root() / "extract" / f"cells_{hashlib.sha256(text.encode()).hexdigest()[:16]}.spice"
     if not path.exists():
