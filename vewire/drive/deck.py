@@ -92,7 +92,7 @@ def receiver_levels(h, rcv):
     return out
 
 
-def _up(edges):
+def upper(edges):
     return " ".join("1" if e == "rise" else "0" for e in edges)
 
 
@@ -110,7 +110,7 @@ def tie(c, pins):
     return {**{p: (hi if b else lo) for p, b in c.arc.side.items()}, **pins}
 
 
-def _common(corner, h, cells):
+def common(corner, h, cells):
     nodes = [n for c in cells for n in deck.pg_nodes(c.entry)]
     return dict(prologue=deck.prologue(corner, h), supplies=deck.supplies(h, nodes), vdd=deck.num(vdd(h)))
 
@@ -124,7 +124,7 @@ POINTS = 4000        # the largest time step is the simulated time / POINTS
 T0 = 0.1e-9          # s: the input ramp starts here
 
 
-def _time(ramp, stop, t0=T0):
+def timing(ramp, stop, t0=T0):
     return dict(t0=deck.num(t0), t1=deck.num(t0 + ramp), step=deck.num(stop / POINTS),
                 stop=deck.num(stop), tmax=deck.num(stop / POINTS), points=POINTS)
 
@@ -143,8 +143,8 @@ def path(corner, drv, rcv, r_wire, c_wire, counts, transition, cout, c_load_gues
     stop = window(ramp, r_wire, c_wire, c_load_guess)
     name = f"path_{drv.name.split('__')[-1]}_{drv.arc.related_pin}_{rcv.name.split('__')[-1]}"
     return deck.Deck(name, deck.render(
-        "drive_path.sp", **_common(corner, h, [drv, rcv]), **levels(h, drv, rcv), **_time(ramp, stop),
-        copies="\n".join(copies), counts=" ".join(str(n) for n in counts), edges=_up(edges)))
+        "drive_path.sp", **common(corner, h, [drv, rcv]), **levels(h, drv, rcv), **timing(ramp, stop),
+        copies="\n".join(copies), counts=" ".join(str(n) for n in counts), edges=upper(edges)))
 
 
 def lumped(corner, drv, loads, transition, edges=EDGES, template="drive_lumped.sp"):
@@ -153,10 +153,10 @@ def lumped(corner, drv, loads, transition, edges=EDGES, template="drive_lumped.s
     ramp = ramp_time(h, "rise", transition)
     stop0 = T0 + window(ramp, 0.0, 0.0, 0.0)
     return deck.Deck(f"{template[6:-3]}_{drv.name.split('__')[-1]}_{drv.arc.related_pin}", deck.render(
-        template, **_common(corner, h, [drv]), **levels(h, drv), **_time(ramp, stop0),
+        template, **common(corner, h, [drv]), **levels(h, drv), **timing(ramp, stop0),
         stop0=deck.num(stop0), stop_per_farad=deck.num(8 * R_DRIVER_MAX),
         driver=deck.instance(drv.entry, "d", tie(drv, {drv.arc.related_pin: "in", drv.arc.pin: "d"})),
-        c0=deck.num(loads[0]), loads=" ".join(deck.num(c) for c in loads), edges=_up(edges)))
+        c0=deck.num(loads[0]), loads=" ".join(deck.num(c) for c in loads), edges=upper(edges)))
 
 
 def receiver(corner, rcv, transitions, cout, edges=EDGES):
@@ -165,8 +165,8 @@ def receiver(corner, rcv, transitions, cout, edges=EDGES):
     ramps = [ramp_time(h, "rise", t) for t in transitions]
     stop0 = T0 + window(0.0, 0.0, 0.0, cout) / 4
     return deck.Deck(f"receiver_{rcv.name.split('__')[-1]}_{rcv.arc.related_pin}", deck.render(
-        "drive_receiver.sp", **_common(corner, h, [rcv]), **receiver_levels(h, rcv), **_time(ramps[0], stop0),
+        "drive_receiver.sp", **common(corner, h, [rcv]), **receiver_levels(h, rcv), **timing(ramps[0], stop0),
         stop0=deck.num(stop0),
         receiver=deck.instance(rcv.entry, "r", tie(rcv, {rcv.arc.related_pin: "f", rcv.arc.pin: "o"})),
         ramp0=deck.num(ramps[0]), ramps=" ".join(deck.num(r) for r in ramps), cout=deck.num(cout),
-        edges=_up(edges)))
+        edges=upper(edges)))

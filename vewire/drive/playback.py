@@ -113,14 +113,14 @@ def make_deck(corner, drv, edge, loads, transition, dm=None):
     ramp = deck.ramp_time(h, "rise", transition)
     lv = deck.levels(h, drv)
     spans = [span(ld, ramp) for ld in loads]
-    fine = deck._time(ramp, min(spans))          # the shortest span's resolution over the longest span
-    time = {**deck._time(ramp, max(spans)), "step": fine["step"], "tmax": fine["tmax"]}
+    fine = deck.timing(ramp, min(spans))          # the shortest span's resolution over the longest span
+    time = {**deck.timing(ramp, max(spans)), "step": fine["step"], "tmax": fine["tmax"]}
     copies = []
     for k, load in enumerate(loads):
         copies += source(dm, k, vdd) if dm else [
             spice_deck.instance(drv.entry, f"d{k}", deck.tie(drv, {drv.arc.related_pin: "in", drv.arc.pin: f"d_{k}"}))]
         copies += load_lines(load, k)
-    common = deck._common(corner, h, [drv]) if dm is None else {"prologue": "", "supplies": ""}
+    common = deck.common(corner, h, [drv]) if dm is None else {"prologue": "", "supplies": ""}
     v0, v1 = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
     kind = "playback" if dm else "transistor"
     return spice_deck.Deck(f"{kind}_{drv.name.split('__')[-1]}_{drv.arc.related_pin}_{edge}", spice_deck.render(

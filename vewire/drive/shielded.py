@@ -30,8 +30,8 @@ def make_deck(corner, drv, transition, loads=PI_LOADS):
                    f"C2_{k} e_{k} 0 {spice_deck.num(c2)}"]
     stop = max(deck.window(ramp, r, 0.0, c1 + c2) for c1, r, c2 in loads)
     return spice_deck.Deck(f"shielded_{drv.name.split('__')[-1]}_{drv.arc.related_pin}", spice_deck.render(
-        "drive_shielded.sp", **deck._common(corner, h, [drv]), **deck.levels(h, drv), **deck._time(ramp, stop),
-        copies="\n".join(copies), ks=" ".join(str(k) for k in range(len(loads))), edges=deck._up(deck.EDGES)))
+        "drive_shielded.sp", **deck.common(corner, h, [drv]), **deck.levels(h, drv), **deck.timing(ramp, stop),
+        copies="\n".join(copies), ks=" ".join(str(k) for k in range(len(loads))), edges=deck.upper(deck.EDGES)))
 
 
 def measure(corner, drv, transition, loads=PI_LOADS, jobs=None):
