@@ -96,21 +96,43 @@ up to 0.7 ns faster than the kit's); it and the other _16 drives dominate the ta
 cells: combined 15.6 % plain / 7.1 % extracted, binned 20.6 % plain / 8.6 % extracted, and the binned
 runs cost ~5× the CPU (20 min vs 3.8 min of ngspice for the plain set, mostly loading the full
 `.lib`). Combined is closer to the kit and cheaper at tt, hence the default.
-At the other corners the binned set is closer (all 17 cells, extracted netlists, measured 2026-12-16 with
-`vewire char --cells all --corner C --netlist extracted --models ngspice -j 4` + `vewire compare --kit`):
+At the other corners the binned set is closer. All 17 cells, median |error| vs the kit (ps in
+brackets), `vewire char --cells all --corner C --netlist N --models M -j 3|4` + `vewire compare --kit --json`
+(extracted: measured 2026-12-16 earlier; rcx: 2026-12-16, ngspice 45, Magic 8.3.629):
 
-| corner | combined (default) | binned (`--models ngspice`) |
-|---|---|---|
-| tt_025C_1v80 | 7.1 % | 8.6 % |
-| ss_100C_1v60 | 13.6 % | **8.4 %** (25.1 ps) |
-| ff_n40C_1v95 | 11.8 % | 10.4 % (10.6 ps) |
+| corner | extracted, combined (default) | extracted, binned | rcx, combined | **rcx, binned** |
+|---|---|---|---|---|
+| tt_025C_1v80 | 7.1 % | 8.6 % | 12.1 % (14.2 ps) | **7.4 %** (8.9 ps) |
+| ss_100C_1v60 | 13.6 % | 8.4 % (25.1 ps) | 8.5 % (29.3 ps) | **7.0 %** (21.3 ps) |
+| ff_n40C_1v95 | 11.8 % | 10.4 % (10.6 ps) | 21.0 % (21.2 ps) | **8.0 %** (6.7 ps) |
 
-With binned models the corner-wide offsets of "Accuracy by drive strength" go away for the small drives
-(ff: clkbufkapwr_1 3.1 %, isobufsrc_1 4.9 %, inputiso1p_1 2.1 %; combined gave _1 +17 %); what is left
-is the drive trend (ff binned: clkinvkapwr_16 24.1 %, isobufsrc_8 24.5 %, isobufsrc_16 45.2 %), i.e.
-the kit's large cells being slower than their device count, as measured below. The default was not
-switched per corner: the gate's fast tests and the committed sample are tt, where combined is both
-closer and ~5× cheaper; ss/ff runs that are compared with the kit should use `--models ngspice`.
+`--netlist rcx` is Magic's extraction with parasitic R and C (`extract do resistance`, `ext2sim`,
+`extresist all`, `ext2spice extresist on`; vewire/extract/cell.py, same path and W/L check as
+`extracted`; clkinvkapwr_1 gets 25 resistors, isobufsrc_16 528, up to 2.2 kΩ, those > 1 kΩ all on VNB,
+the substrate). **RC extraction with the binned models is the only combination measured that meets ≤ 10 % at
+all three corners** (7.4 / 7.0 / 8.0 %), which supports the hypothesis that the kit's tables were made
+that way. Signed median error by drive (vewire − kit, all tables and points of the cells of that
+drive):
+
+| netlist, models, corner | _1 | _2 | _4 | _8 | _16 | worst cells (median abs) |
+|---|---|---|---|---|---|---|
+| rcx, binned, tt | +7.4 | +5.9 | +3.3 | −0.4 | −8.2 | isobufsrc_16 22.6, clkbufkapwr_1 11.1, clkinvkapwr_1 10.1 |
+| rcx, binned, ss | +6.4 | +5.1 | +2.3 | −0.1 | −6.2 | isobufsrc_16 18.0, clkinvkapwr_1 12.5, clkbufkapwr_1 10.5 |
+| rcx, binned, ff | +8.0 | +6.2 | +3.1 | −0.3 | −9.6 | isobufsrc_16 26.2, clkbufkapwr_1 11.9, isobufsrc_8 11.7 |
+| rcx, combined, tt | +14.8 | +13.3 | +10.1 | +5.5 | −3.8 | isobufsrc_16 18.8, clkbufkapwr_1 18.3, isobufsrc_1 16.9 |
+| rcx, combined, ss | −2.5 | −1.6 | −4.2 | −7.0 | −13.4 | isobufsrc_16 26.4, isobufsrc_8 13.4, clkbufkapwr_16 11.5 |
+| rcx, combined, ff | +27.3 | +23.9 | +19.3 | +13.1 | +1.7 | clkbufkapwr_1 34.8, isobufsrc_1 31.2, inputiso1p_1 30.2 |
+
+The wire resistance flattens the drive trend (binned: _8 within 0.4 % at every corner, against
+ff extracted-binned isobufsrc_8 24.5 %, clkinvkapwr_16 24.1 %), leaving the small drives ~6–8 % slow
+and isobufsrc_16 (the kit's inconsistent tables, "Accuracy by drive strength") as the tail. The R
+makes every corner slower (signed _1 median vs C-only, combined: tt +6.0 → +14.8, ss −7.7 → −2.5,
+ff +17.0 → +27.3 %), so with the combined models it helps only at ss, where C-only was fast; their
+corner offsets stay. Cost (wall, `-j 3`, shared 8-core machine): rcx
+combined 148–250 s, rcx binned 764–1214 s for the 17 cells. The default (plain, combined) and the
+committed sample are unchanged (tt, where the gate's fast tests run, is 7.1 % extracted/combined at ~1/5
+the CPU); switching the kit comparisons (`make report`, tests/test_char_full.py)
+to `--netlist rcx --models ngspice` is the recommendation, at ~8× the wall time of rcx/combined (tt 1152 vs 148 s, same machine and load).
 
 Other quantities (tt, 17 cells): input `capacitance` plain median −13 % (−29…+2 %), extracted +8 %
 (+2…+18 %) vs the kit; `internal_power` within 1 % of each table's largest value (median);
