@@ -1,6 +1,6 @@
 """Benchmark `vewire char`: CPU seconds (ngspice, single core) to characterise one cell on a cold
 cache, small vs large drive side by side; then the full kit comparison (17 cells × tt/ss/ff ×
-plain/extracted) written to reports/kit_compare.md + reports/kit_compare.png (cached decks reused).
+plain/extracted/rcx) written to reports/kit_compare.md + reports/kit_compare.png (cached decks reused).
 """
 import os
 import resource
@@ -47,7 +47,7 @@ def main():
     out = ROOT / "out" / "char"
     results = {}
     for corner in paths.CORNERS:
-        for kind in ("plain", "extracted"):
+        for kind in report.KINDS:
             results[(corner, kind)] = report.run(corner, kind, out)
     tt = paths.CORNERS[0]
     sta = {k: report.sta_paths(results[(tt, k)][0], tt, out / f"sta_{k}") for k in ("plain", "extracted")}

@@ -1,5 +1,5 @@
-"""reports/kit_compare.md: every catalogue cell characterised per corner with plain and
-Magic-extracted netlists, compared with the kit's Liberty (medians, worst, ps), plus a histogram."""
+"""reports/kit_compare.md: every catalogue cell characterised per corner with plain, Magic C-extracted
+and Magic RC-extracted netlists, compared with the kit's Liberty (medians, worst, ps), plus a histogram."""
 import time
 
 import numpy as np
@@ -9,7 +9,12 @@ from ..extract import cell as extract_cell
 from ..fileio import write_text
 from ..kit import catalogue, liberty, paths
 
-TARGET = {"plain": 25.0, "extracted": 10.0}
+KINDS = ("plain", "extracted", "rcx")
+TARGET = {"plain": 25.0, "extracted": 10.0, "rcx": 10.0}
+# model set per netlist kind (docs/char.md "Model set", all 17 cells, median |e| vs the kit at tt/ss/ff):
+# C-extracted + combined 7.1/13.6/11.8 %, RC-extracted + binned 7.4/7.0/8.0 %, RC-extracted + combined
+# 12.1/8.5/21.0 %; plain + combined 15.6/23.8/13.3 %, plain + binned 20.6/17.7/21.3 %
+MODELS = {"plain": "combined", "extracted": "combined", "rcx": "ngspice"}
 # synthetic met1-like line for the OpenSTA path check: R' = 125 kΩ/m, C' = 0.2 nF/m (0.2 fF/µm)
 LINE = (1.25e5, 2e-10)
 LENGTHS = (1e-3, 5e-3)          # m
@@ -19,12 +24,12 @@ def run(corner, kind, out_dir, jobs=None):
     """Characterise all cells; returns (Liberty path, [TableError], seconds)."""
     header = liberty.read_header(paths.liberty(corner))
     names = list(catalogue.CELLS)
-    net = extract_cell.netlist_file(names) if kind == "extracted" else None
+    net = None if kind == "plain" else extract_cell.netlist_file(names, kind)
     t0 = time.time()
-    lib = cells.characterise(delay.Setup(corner, header, netlist=net), names, jobs)
+    lib = cells.characterise(delay.Setup(corner, header, MODELS[kind], net), names, jobs)
     seconds = time.time() - t0
     path = out_dir / f"vewire_lpflow__{corner}_{kind}.lib"
-    liberty_writer.write(path, f"vewire_lpflow__{corner}", header, lib, f"{kind} netlists")
+    liberty_writer.write(path, f"vewire_lpflow__{corner}", header, lib, f"{kind} netlists, {MODELS[kind]} models")
     return path, compare.compare_files(path, paths.liberty(corner)), seconds
 
 
@@ -47,14 +52,16 @@ def markdown(results, paths_pct=None):
              "(7×7 points each), compared point by point with the kit's Liberty of the same corner. "
              "Regenerate with `make bench` (bench/char.py). |e| is the absolute % error; ps beside it "
              "because % blows up where a delay is near zero.", "",
-             "| corner | netlist | median abs % | median abs ps | worst % | worst ps | points | target | met |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "Netlists: plain (the kit's spice), extracted (Magic, parasitic C), rcx (Magic, parasitic R and C); "
+             "models: combined (continuous) or ngspice (binned), see docs/char.md \"Model set\".", "",
+             "| corner | netlist | models | median abs % | median abs ps | worst % | worst ps | points | target | met |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for (corner, kind), (_p, errs, _sec) in results.items():
         o = compare.summary(errs)["overall"]
-        lines.append(f"| {corner} | {kind} | {o['median_abs_pct']:.1f} | {o['median_abs_ps']:.1f} | "
+        lines.append(f"| {corner} | {kind} | {MODELS[kind]} | {o['median_abs_pct']:.1f} | {o['median_abs_ps']:.1f} | "
                      f"{o['worst_pct']:+.0f} | {o['worst_ps']:+.0f} | {o['points']} | ≤ {TARGET[kind]:.0f} | "
                      f"{'yes' if o['median_abs_pct'] <= TARGET[kind] else 'no'} |")
-    lines += ["", "## Per cell (median |e| %, plain / extracted)", ""]
+    lines += ["", f"## Per cell (median |e| %, {' / '.join(KINDS)})", ""]
     corners = sorted({c for c, _k in results})
     lines.append("| cell | " + " | ".join(corners) + " |")
     lines.append("|---|" + "---|" * len(corners))
@@ -62,7 +69,7 @@ def markdown(results, paths_pct=None):
         row = []
         for c in corners:
             v = []
-            for k in ("plain", "extracted"):
+            for k in KINDS:
                 if (c, k) in results:
                     s = compare.summary(results[(c, k)][1])["cells"].get(name)
                     v.append(f"{s['median_abs_pct']:.1f}" if s else "–")
