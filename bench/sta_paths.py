@@ -1,5 +1,5 @@
 """OpenSTA path delays on routes drawn by `vewire route` and extracted by `vewire extract` (Magic): each of
-the 17 lpflow drivers → route → clkbufkapwr_1, with vewire's Liberty (plain and extracted netlists, tt)
+the 17 lpflow drivers → route → clkbufkapwr_1, with vewire's Liberty (plain, extracted and rcx netlists, tt, models per report.MODELS)
 and with the kit's, on the same SPEF; rise and fall input edges. Writes reports/sta_paths.md +
 reports/sta_paths.png (issue 7, "Comparison with the kit"). Liberty decks and Magic runs are cached.
 """
@@ -19,10 +19,12 @@ SEGMENTS = 20                                                        # π-sectio
 
 def liberty_file(kind, out):
     """vewire's tt Liberty of all 17 cells for `kind` netlists (`vewire char`, decks cached)."""
+    from vewire.char import report
     from vewire.cli import main
     path = out / f"vewire_lpflow__{CORNER}_{kind}.lib"
     jobs = os.environ.get("VEWIRE_JOBS", "2")
-    if main(["char", "--cells", "all", "--corner", CORNER, "--netlist", kind, "-j", jobs, "-o", str(path)]):
+    if main(["char", "--cells", "all", "--corner", CORNER, "--netlist", kind, "--models", report.MODELS[kind],
+             "-j", jobs, "-o", str(path)]):
         raise SystemExit(f"vewire char --netlist {kind} failed")
     return path
 
@@ -109,7 +111,7 @@ def main():
     from vewire.fileio import write_text
     from vewire.kit import catalogue, paths
     out = ROOT / "out" / "sta_paths"
-    libs = {k: liberty_file(k, out) for k in ("plain", "extracted")}
+    libs = {k: liberty_file(k, out) for k in report.KINDS}
     t0 = time.time()
     lines = {f"{layer} {length * 1e3:g} mm": stacheck.route_line(layer, length, out / "routes")
              for layer, length in ROUTES}

@@ -51,11 +51,12 @@ described in [docs/gate.md](docs/gate.md).
   and π are about as good on these nets (π worst wire 3.3 %); Elmore is off by up to 30 % (wire);
   OpenSTA with the kit's Liberty is off mostly through the kit's slower driver tables.
 - **Liberty** (`reports/kit_compare.md`): median |error| against the kit over all 17 cells' delay and
-  transition tables: tt 15.6 % plain / 7.1 % extracted netlists; ss 23.8 / 13.6 %; ff 13.3 / 11.8 %
-  (ss and ff miss the 10 % target; the measured reasons, incl. the kit's own inconsistent isobufsrc_16
-  tables, are in docs/char.md "Accuracy by drive strength"). Held-out points between every pair of index
+  transition tables, plain / C-extracted (combined models) / RC-extracted (binned models) netlists:
+  tt 15.6 / 7.1 / 7.4 %; ss 23.8 / 13.6 / 7.0 %; ff 13.3 / 11.8 / 8.0 % — RC extraction with the binned
+  models meets the ≤ 10 % target at every corner (docs/char.md "Model set"; the tail is the kit's own
+  inconsistent isobufsrc_16 tables, "Accuracy by drive strength"). Held-out points between every pair of index
   values: worst 3.2 % with `--index dense` (10.4 % on the kit's axes: interpolation). OpenSTA paths
-  through `vewire extract` routes, vewire's vs the kit's Liberty: median 3.4–4.7 % (extracted
+  through `vewire extract` routes, vewire's vs the kit's Liberty: median 3.4–4.8 % (C- and RC-extracted
   netlists), `reports/sta_paths.md`.
 - **Driver model played back in ngspice** (docs/drive.md): as PWL columns + a B-source, within 2.3 % of
   the transistor cell on unseen lumped loads and 1/10 mm lines, and 0.051 % of its own Python solve.

@@ -81,15 +81,17 @@ kept stable for the CharLib peer (issue 8). The committed sample `lib/vewire_lpf
 All 17 cells, 24 arcs × 4 tables × 49 points, against the kit's Liberty (full table per cell in
 `reports/kit_compare.md`, histogram `reports/kit_compare.png`):
 
-| corner | plain median abs % (ps) | extracted median abs % (ps) |
-|---|---|---|
-| tt_025C_1v80 | 15.6 (19.6) | 7.1 (9.7) |
-| ss_100C_1v60 | 23.8 (72.8) | 13.6 (43.2) |
-| ff_n40C_1v95 | 13.3 (11.0) | 11.8 (12.7) |
+| corner | plain, combined | extracted (C), combined | rcx (R+C), binned |
+|---|---|---|---|
+| tt_025C_1v80 | 15.6 (19.6 ps) | 7.1 (9.7 ps) | 7.4 (8.9 ps) |
+| ss_100C_1v60 | 23.8 (72.8 ps) | 13.6 (43.2 ps) | 7.0 (21.3 ps) |
+| ff_n40C_1v95 | 13.3 (11.0 ps) | 11.8 (12.7 ps) | 8.0 (6.7 ps) |
 
-Targets: ≤ 25 % plain (met at all three corners), ≤ 10 % extracted (met at tt, missed at ss and ff).
-isobufsrc_16 is 33–46 % at every corner with either netlist (our transitions at the largest loads are
-up to 0.7 ns faster than the kit's); it and the other _16 drives dominate the tail.
+Targets: ≤ 25 % plain (met at all three corners), ≤ 10 % extracted: met at every corner by the
+RC-extracted netlists with the binned models (`--netlist rcx --models ngspice`), the kit comparison's
+extracted kind (`vewire.char.report.MODELS`); C-only extraction with the combined models meets it at tt
+only (why: "Model set" below). The tail is isobufsrc_16 (18–26 % with rcx; the kit's own tables are
+inconsistent, "Accuracy by drive strength").
 
 **Model set** (`--models`): `combined` (the kit's continuous models, trimmed file) is the default;
 `ngspice` (the kit's binned `libs.tech/ngspice` models) is selectable. Measured at tt over all 17
@@ -131,8 +133,9 @@ ff +17.0 → +27.3 %), so with the combined models it helps only at ss, where C-
 corner offsets stay. Cost (wall, `-j 3`, shared 8-core machine): rcx
 combined 148–250 s, rcx binned 764–1214 s for the 17 cells. The default (plain, combined) and the
 committed sample are unchanged (tt, where the gate's fast tests run, is 7.1 % extracted/combined at ~1/5
-the CPU); switching the kit comparisons (`make report`, tests/test_char_full.py)
-to `--netlist rcx --models ngspice` is the recommendation, at ~8× the wall time of rcx/combined (tt 1152 vs 148 s, same machine and load).
+the CPU). The kit comparison (`make bench` → reports/kit_compare.md, `make report` →
+tests/test_char_full.py) runs rcx with the binned models beside plain and C-extracted, at ~8× the wall
+time of rcx/combined (tt 1152 vs 148 s, same machine and load).
 
 Other quantities (tt, 17 cells): input `capacitance` plain median −13 % (−29…+2 %), extracted +8 %
 (+2…+18 %) vs the kit; `internal_power` within 1 % of each table's largest value (median);
@@ -168,9 +171,8 @@ clean. Yosys maps isolation/buffer logic onto vewire's cells only (the CI sample
 clkinvkapwr_1 because abc cannot map without an inverter). OpenSTA path delays, each of the 17
 drivers → synthetic line (125 Ω/mm, 200 fF/mm) → clkbufkapwr_1, vewire's Liberty vs the kit's on the
 same SPEF (tt): plain median |e| 10.5 % (1 mm) / 12.0 % (5 mm), extracted 7.0 % / 9.6 % (target
-≤ 25 % for synthetic lines); worst −39 % … −43 %, isobufsrc_16 again. Routes from `vewire extract`
-were not run through this check.
-Extracted routes (`vewire route` + `vewire extract`, met2 1/5 mm, met4 5 mm, both edges, `*D_NET`; `make bench` → bench/sta_paths.py): [reports/sta_paths.md](../reports/sta_paths.md) — median |e| 3.4–4.7 % extracted / 5.1–11.2 % plain netlists, histogram reports/sta_paths.png.
+≤ 25 % for synthetic lines); worst −39 % … −43 %, isobufsrc_16 again.
+Extracted routes (`vewire route` + `vewire extract`, met2 1/5 mm, met4 5 mm, both edges, `*D_NET`; `make bench` → bench/sta_paths.py): [reports/sta_paths.md](../reports/sta_paths.md) — `*D_NET`, median |e| 4.0 / 3.4 / 4.7 % extracted (C), 4.8 / 4.0 / 3.5 % rcx (R+C, binned), 11.2 / 5.1 / 9.4 % plain netlists (met2 1 mm / met2 5 mm / met4 5 mm; target ≤ 10 %, missed only by plain netlists on 1 mm), histogram reports/sta_paths.png.
 
 Extended load axis (`--max-load 3p`, clkbufkapwr_1): beyond the kit's 0.13 pF our tables keep the
 error they have at the kit's last load against the kit's linear extrapolation (cell_rise +15.0 % →
@@ -205,14 +207,14 @@ inconsistent with the kit's own netlist and with its own other tables; vewire's 
   _16; isobufsrc_16 A fall 4.1), i.e. the kit's large cells are slower than their devices predict.
   Signed median error by drive (tt extracted): _1 +6.0 %, _2 +1.2, _4 −4.2, _8 −8.9, _16 −20.6 %.
 
-Tried and not adopted: Magic resistance extraction (`extract do resistance`, `extresist`, `ext2spice
+With the combined models (for the binned ones see "Model set"), Magic resistance extraction (`extract do resistance`, `extresist`, `ext2spice
 extresist on`; X of isobufsrc_16 gets 94 resistors up to 345 Ω). It moves isobufsrc_16 at tt from
 33.1 % to 18.8 % and clkbufkapwr_16 from 10.5 to 4.1 %, but makes every small cell slower
 (clkbufkapwr_1 9.5 → 18.3 %, isobufsrc_1 8.1 → 16.9 %): the tt median goes from 7.1 % to 12.1 %, and
 isobufsrc_16 stays 1.6× slower in the kit than the rest of its family. It also costs ~2.6× the CPU.
-So vewire keeps C-only extraction; no vewire change for isobufsrc_16.
+With the binned models the same R extraction meets the target at every corner ("Model set"); no vewire change for isobufsrc_16.
 
-Why ss and ff extracted stay above 10 % (measured on re-runs that reproduce 13.6 / 11.8 %):
+Why ss and ff C-only extracted netlists with the combined models stay above 10 % (measured on re-runs that reproduce 13.6 / 11.8 %):
 * ff_n40C_1v95 11.8 %: the small drives are slow against the kit, not isobufsrc_16 — signed median
   by drive _1 +17.0 %, _2 +10.8, _4 +5.3, _8 −2.0, _16 −16.6 %; without isobufsrc_16 the median is
   still 10.7 %. By table: cell_rise +9.7 %, cell_fall +8.5, rise_transition +9.5, fall_transition −1.8.

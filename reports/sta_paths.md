@@ -28,6 +28,16 @@ Error = (vewire − kit) / kit of the whole path delay; |e| median over drivers 
 | extracted | synthetic 1 mm | 125.0 | 200.0 | R_NET | 17 | 7.0 (46.5) | -30.5 (-209.8) | lpflow_isobufsrc_16 rise | ≤ 25 | yes |
 | extracted | synthetic 5 mm | 125.0 | 200.0 | D_NET | 34 | 6.1 (123.1) | -38.8 (-880.6) | lpflow_isobufsrc_16 rise | ≤ 25 | yes |
 | extracted | synthetic 5 mm | 125.0 | 200.0 | R_NET | 17 | 10.6 (193.7) | -38.8 (-878.7) | lpflow_isobufsrc_16 rise | ≤ 25 | yes |
+| rcx | met2 1 mm | 892.9 | 78.0 | D_NET | 34 | 4.8 (22.8) | -21.1 (-99.4) | lpflow_isobufsrc_16 rise | ≤ 10 | yes |
+| rcx | met2 1 mm | 892.9 | 78.0 | R_NET | 17 | 6.7 (29.8) | -21.1 (-98.1) | lpflow_isobufsrc_16 rise | ≤ 10 | yes |
+| rcx | met2 5 mm | 892.9 | 78.0 | D_NET | 34 | 4.0 (68.6) | -19.9 (-290.1) | lpflow_isobufsrc_16 rise | ≤ 10 | yes |
+| rcx | met2 5 mm | 892.9 | 78.0 | R_NET | 17 | 4.6 (93.2) | -20.1 (-292.0) | lpflow_isobufsrc_16 rise | ≤ 10 | yes |
+| rcx | met4 5 mm | 156.7 | 75.9 | D_NET | 34 | 3.5 (37.1) | -31.1 (-337.2) | lpflow_isobufsrc_16 rise | ≤ 10 | yes |
+| rcx | met4 5 mm | 156.7 | 75.9 | R_NET | 17 | 6.0 (102.3) | -31.1 (-336.0) | lpflow_isobufsrc_16 rise | ≤ 10 | yes |
+| rcx | synthetic 1 mm | 125.0 | 200.0 | D_NET | 34 | 3.7 (29.7) | -28.4 (-196.6) | lpflow_isobufsrc_16 rise | ≤ 25 | yes |
+| rcx | synthetic 1 mm | 125.0 | 200.0 | R_NET | 17 | 6.7 (62.5) | -28.4 (-195.1) | lpflow_isobufsrc_16 rise | ≤ 25 | yes |
+| rcx | synthetic 5 mm | 125.0 | 200.0 | D_NET | 34 | 3.1 (65.5) | -37.8 (-856.6) | lpflow_isobufsrc_16 rise | ≤ 25 | yes |
+| rcx | synthetic 5 mm | 125.0 | 200.0 | R_NET | 17 | 6.0 (242.4) | -37.8 (-855.2) | lpflow_isobufsrc_16 rise | ≤ 25 | yes |
 
 ## Per driver (`*D_NET`, % error rise / fall, extracted netlists)
 
@@ -52,4 +62,4 @@ Error = (vewire − kit) / kit of the whole path delay; |e| median over drivers 
 | lpflow_inputiso1p_1 | +12.6 / +5.7 | +14.0 / +2.8 | +14.9 / +1.9 |
 
 Synthetic lines: R' = 125 Ω/mm, C' = 200 fF/mm (the line of reports/kit_compare.md, here with 20 sections and both edges).
-Wall time of the STA part: 13 s (Liberty characterisation cached).
+Wall time of the STA part: 18 s (Liberty characterisation cached).
