@@ -15,12 +15,11 @@ from pathlib import Path
 import numpy as np
 
 from . import design, link, sizing
-from ..char import liberty_writer
+from ..char import liberty_writer, stacheck
 from ..drive import deck as ddeck
 from ..errors import VewireError
 from ..kit import liberty
 from ..spice import deck, meas, runner
-from ..sta import tools
 
 TB = 2e-9                                 # s: bit time of the stimulus
 LEAD, HOLD = 1, 7                         # bits before / from the measured edge: 14 ns; the slowest edge
@@ -126,35 +125,13 @@ def write(net_path, out_path, corner="tt_025C_1v80", driver="sky130_fd_sc_hd__lp
     return Path(out_path)
 
 
-STA_TCL = """# vewire captx model: OpenSTA times in -> link cell -> out
-read_liberty {{liberty}}
-read_verilog {{verilog}}
-link_design top
-create_clock -name clk -period 1000
-set_input_delay 0 -clock clk [get_ports in]
-set_output_delay 0 -clock clk [get_ports out]
-set_input_transition {{slew}} [get_ports in]
-set_load {{load}} [get_ports out]
-puts "@@ rise"
-report_checks -rise_from [get_ports in] -to [get_ports out] -digits 6 -format end
-puts "@@ fall"
-report_checks -fall_from [get_ports in] -to [get_ports out] -digits 6 -format end
-"""
-
-
 def sta_delays(lib, transition, load, folder=None):
     """{edge: in→out delay (s)} OpenSTA reports for the Liberty's one cell at an input transition (s)
     and output load (F); any OpenSTA warning raises."""
     lib = Path(lib).resolve()
     name, = liberty.cell_names(lib)
-    h = liberty.read_header(lib)
     folder = Path(folder or tempfile.mkdtemp(prefix="vewire-captx-sta-"))
     folder.mkdir(parents=True, exist_ok=True)
     v = folder / "top.v"
-    v.write_text(f"module top (in, out);\n  input in;\n  output out;\n  {name} u0 (.{A}(in), .{X}(out));\nendmodule\n")
-    log = tools.sta(deck.render(STA_TCL, liberty=lib, verilog=v, slew=f"{transition / h.time_unit:.6g}",
-                                 load=f"{load / h.capacitive_load_unit:.6g}"), folder)
-    found = dict(re.findall(r"^@@ (rise|fall)\n(?:.*\n)*?out \(output\)\s+[-\d.]+\s+([-\d.]+)", log, re.M))
-    if set(found) != set(EDGES):
-        raise VewireError(v.parent / "sta.log", "no in->out path delay for " + ", ".join(set(EDGES) - set(found)))
-    return {e: float(found[e]) * h.time_unit for e in EDGES}
+    v.write_text(f"module top (in0, out0);\n  input in0;\n  output out0;\n  {name} u0 (.{A}(in0), .{X}(out0));\nendmodule\n")
+    return stacheck.edge_delays(lib, [name], {name: EDGES}, folder, v, "top", transition, load)[name]

@@ -18,10 +18,31 @@ R_PER_M, C_PER_M, LENGTH, SEGMENTS = 1e6, 2e-10, 200e-6, 4
 SIDE_PORT = {"SLEEP": "sleep", "SLEEP_B": "sleep_b"}
 
 
-def _design(lib, verilog, top, slew, load, spef_path):
-    """The Tcl that loads a Liberty, a netlist and its SPEF with one input slew (s) and output load (F)."""
+def design(lib, verilog, top, slew, load, spef_path=None):
+    """The Tcl that loads a Liberty, a netlist and (if given) its SPEF with one input slew (s) and output
+    load (F), written in the Liberty's own time and capacitance units."""
+    h = liberty.read_header(lib)
     return tools.render("char_design.tcl", liberty=Path(lib).resolve(), verilog=verilog, top=top,
-                        slew_ns=slew / 1e-9, load_pf=load / 1e-12, spef=spef_path)
+                        slew=f"{slew / h.time_unit:.6g}", load=f"{load / h.capacitive_load_unit:.6g}",
+                        read_spef=f"read_spef {spef_path}" if spef_path else "")
+
+
+def edge_delays(lib, names, edges, folder, verilog, top, slew, load, spef_path=None):
+    """{name: {input edge: OpenSTA delay (s) of path in_k → out_k}} for the k-th of `names`, edges[name]
+    the input edges wanted (`char_path_edges.tcl`); a missing path raises naming sta's log."""
+    log = tools.sta(tools.render("char_path_edges.tcl", indices=" ".join(str(k) for k in range(len(names))),
+                                 design=design(lib, verilog, top, slew, load, spef_path)), folder)
+    tu = liberty.read_header(lib).time_unit
+    found = {}
+    for k, e, text in re.findall(r"^@@ path (\d+) (\w+)$(.*?)(?=^@@ path|\Z)", log, re.M | re.S):
+        m = re.search(rf"^out{k} \(output\)\s+[-\d.]+\s+([-\d.]+)", text, re.M)
+        if m and e in edges[names[int(k)]]:
+            found.setdefault(names[int(k)], {})[e] = float(m.group(1)) * tu
+    missing = [f"{n} {e}" for n in names for e in edges[n] if e not in found.get(n, {})]
+    if missing:
+        raise VewireError(Path(folder) / "sta.log", f"no path delay for {', '.join(missing)}")
+    return found
+
 
 def read_clean(lib, folder):
     """OpenSTA reads the Liberty; returns the number of cells it holds (any warning raises)."""
@@ -65,7 +86,7 @@ def sdf_roundtrip(lib, folder, names, slew=50e-12, load=5e-15):
         sp.nets += spef.uniform_line(net, R_PER_M, C_PER_M, LENGTH, SEGMENTS, (drv, pin),
                                      (rcv, cell.arcs[0].related_pin)).nets
     spef.write(sp, folder / "chain.spef")
-    log = tools.sta(tools.render("char_sdf.tcl", design=_design(lib, v, "chain", slew, load, folder / "chain.spef"),
+    log = tools.sta(tools.render("char_sdf.tcl", design=design(lib, v, "chain", slew, load, folder / "chain.spef"),
                                  sdf=folder / "chain.sdf"), folder)
     if "vewire-sdf-read-ok" not in log:
         raise VewireError(folder / "run.tcl", "read_sdf did not finish")
@@ -138,15 +159,4 @@ def path_delays(lib, names, folder, receiver, line, slew=50e-12, load=5e-15, seg
     v = folder / "paths.v"
     v.write_text(tools.render("char_paths.v", top="paths", ports=", ".join(ports), body="\n".join(body)))
     spef.write(sp, folder / "paths.spef")
-    log = tools.sta(tools.render("char_path_edges.tcl", indices=" ".join(str(k) for k in range(len(names))),
-                                 design=_design(lib, v, "paths", slew, load, folder / "paths.spef")), folder)
-    tu = liberty.read_header(lib).time_unit
-    found = {}
-    for k, e, text in re.findall(r"^@@ path (\d+) (\w+)$(.*?)(?=^@@ path|\Z)", log, re.M | re.S):
-        m = re.search(rf"^out{k} \(output\)\s+[-\d.]+\s+([-\d.]+)", text, re.M)
-        if m and e in edges[names[int(k)]]:
-            found.setdefault(names[int(k)], {})[e] = float(m.group(1)) * tu
-    missing = [f"{n} {e}" for n in names for e in edges[n] if e not in found.get(n, {})]
-    if missing:
-        raise VewireError(folder / "sta.log", f"no path delay for {', '.join(missing)}")
-    return found
+    return edge_delays(lib, names, edges, folder, v, "paths", slew, load, folder / "paths.spef")
