@@ -26,18 +26,23 @@ def plain(tmp_path_factory):
     return _char(tmp_path_factory, SAMPLE, "plain")
 
 
+def _input_power(lib, name):
+    """{pin: {rise_power/fall_power: 1-D Table}} of a Liberty cell's input pins."""
+    return {p.name: p.power for p in liberty.read_cell(lib, name).pins.values() if p.power}
+
+
 def _errors(lib, kit, cells):
     """% error of every input-pin power point against the kit (cells with input power only)."""
     out = []
     for n in map(catalogue.full_name, cells):
-        ours, ref = power.read_input_power(lib, n), power.read_input_power(kit, n)
+        ours, ref = _input_power(lib, n), _input_power(kit, n)
         out += [100 * (ours[p][k].values / ref[p][k].values - 1) for p in ref for k in ref[p]]
     return np.concatenate(out)
 
 
 def test_input_power_structure_follows_kit(plain, tt_lib):
     for n in map(catalogue.full_name, SAMPLE):
-        ours, ref = power.read_input_power(plain, n), power.read_input_power(tt_lib, n)
+        ours, ref = _input_power(plain, n), _input_power(tt_lib, n)
         # the kit writes input-pin power exactly for the pins that can toggle without moving the output
         # (none on the single-input clkbuf/clkinv); derived here from the function alone
         assert set(ours) == set(ref), n
@@ -80,4 +85,4 @@ def test_quiet_states_from_function():
 
 def test_unknown_cell_is_an_error(tt_lib):
     with pytest.raises(VewireError, match="unknown cell 'nand2_1'"):
-        power.read_input_power(tt_lib, "nand2_1")
+        liberty.read_cell(tt_lib, "nand2_1")

@@ -103,7 +103,7 @@ def cell_text(c, header, area_note=None):
         for k in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
             if getattr(p, k) is not None:
                 out.append(f"{i3}{k} : {getattr(p, k) / cu:.6g};")
-        if getattr(p, "power", None):       # input pin (power.InputPin): no related_pin, 1-D tables
+        if p.power:                         # input pin: no related_pin, 1-D tables
             out.append(f'{i3}internal_power () {{\n{i4}related_pg_pin : "{p.related_pg_pin}";')
             out += [_table(k, "pow", p.power[k], header, eu, i4).rstrip("\n") for k in liberty.POWER_TABLES]
             out.append(f"{i3}}}")

@@ -13,10 +13,9 @@ plain netlists: isobufsrc_1 A rise +1.16 fJ with VPB, −0.66 fJ without, vs the
 sign pattern of the kit (a rising input pushes gate-overlap charge back into VPWR) is reproduced.
 """
 import itertools
-from dataclasses import dataclass, field
+from dataclasses import dataclass, replace
 
 import numpy as np
-from liberty.parser import parse_liberty
 
 from . import arcs, delay
 from ..errors import VewireError
@@ -74,13 +73,6 @@ def leakage(setup, entry, run):
 def mean_leakage(states):
     """cell_leakage_power: the mean over input states (W)."""
     return float(np.mean([p for _w, p in states]))
-
-
-@dataclass
-class InputPin(liberty.Pin):
-    """An input Pin with its internal_power tables (rise_power / fall_power → Table, index_2 None)."""
-    power: dict = field(default_factory=dict)
-    related_pg_pin: str = None
 
 
 @dataclass
@@ -164,7 +156,7 @@ def input_energy(setup, sweep, run):
 
 
 def input_pins(setup, entry, sweeps, runs, pins):
-    """`pins` ({name: liberty.Pin}) with input pins that have quiet states as InputPins with
+    """`pins` ({name: liberty.Pin}) with the input pins that have quiet states given
     rise_power / fall_power (mean over quiet states) and related_pg_pin = related_power_pin."""
     out = dict(pins)
     by = {}
@@ -174,34 +166,5 @@ def input_pins(setup, entry, sweeps, runs, pins):
         power = {f"{e}_power": liberty.Table(by[(p, e)][0][0].index_1, None,
                                              np.mean([v for _s, v in by[(p, e)]], axis=0))
                  for e in arcs.EDGES}
-        base = pins[p]
-        out[p] = InputPin(**{k: getattr(base, k) for k in base.__dataclass_fields__},
-                          power=power, related_pg_pin=base.related_power_pin)
-    return out
-
-
-def read_input_power(path, cell):
-    """{pin: {rise_power/fall_power: Table (J, index_2 None)}} of a Liberty cell's input pins."""
-    header = liberty.read_header(path)
-    text = open(path).read()
-    body = liberty.cut_group(text, f'cell ("{cell}")')
-    if body is None:
-        raise VewireError(path, f"unknown cell '{cell}' (not in this Liberty)")
-    try:
-        g = parse_liberty("library (x) {\n" + body + "\n}\n").get_groups("cell")[0]
-    except Exception as e:  # liberty-parser raises its own lark errors
-        raise VewireError(path, f"malformed cell group '{cell}': {str(e).splitlines()[0]}") from None
-    eu = header.capacitive_load_unit * header.voltage_unit ** 2
-    out = {}
-    for p in g.get_groups("pin"):
-        if str(p.get_attribute("direction")).strip('"') != "input":
-            continue
-        for ip in p.get_groups("internal_power"):
-            tables = {}
-            for k in liberty.POWER_TABLES:
-                for t in ip.get_groups(k):
-                    tables[k] = liberty.Table(np.ravel(t.get_array("index_1")) * header.time_unit, None,
-                                              np.ravel(np.array(t.get_array("values"), float)) * eu)
-            if tables:
-                out[str(p.args[0]).strip('"')] = tables
+        out[p] = replace(pins[p], power=power, related_pg_pin=pins[p].related_power_pin)
     return out

@@ -148,6 +148,8 @@ class Pin:
     max_transition: float = None
     related_power_pin: str = None
     related_ground_pin: str = None
+    power: dict = field(default_factory=dict)   # input pin: rise_power / fall_power → 1-D Table (J)
+    related_pg_pin: str = None                  # the supply of those tables
 
 
 @dataclass
@@ -192,11 +194,13 @@ def cut_group(text, head):
 
 
 def _table(g, header, scale):
-    """liberty-parser group → Table in SI (index_1 time, index_2 capacitance)."""
+    """liberty-parser group → Table in SI (index_1 time, index_2 capacitance; a 1-D table has index_2 None)."""
     i1 = np.array(g.get_array("index_1")).ravel() * header.time_unit
+    v = np.array(g.get_array("values"), dtype=float).ravel() * scale
+    if g.get_attribute("index_2") is None:
+        return Table(i1, None, v)
     i2 = np.array(g.get_array("index_2")).ravel() * header.capacitive_load_unit
-    v = np.array(g.get_array("values"), dtype=float).reshape(len(i1), len(i2)) * scale
-    return Table(i1, i2, v)
+    return Table(i1, i2, v.reshape(len(i1), len(i2)))
 
 
 def _parse_cell(path, name, header):
@@ -236,8 +240,11 @@ def _parse_cell(path, name, header):
         power = {}
         for ip in p.get_groups("internal_power"):
             rp = word(ip, "related_pin")
+            tables = {k: _table(ip.get_groups(k)[0], header, eu) for k in POWER_TABLES if ip.get_groups(k)}
             if rp:
-                power[rp] = {k: _table(ip.get_groups(k)[0], header, eu) for k in POWER_TABLES if ip.get_groups(k)}
+                power[rp] = tables
+            elif pin.direction == "input" and tables:     # input pin: 1-D in its own transition
+                pin.power, pin.related_pg_pin = tables, word(ip, "related_pg_pin")
         for t in p.get_groups("timing"):
             tables = {k: _table(t.get_groups(k)[0], header, tu) for k in TABLES if t.get_groups(k)}
             rp = word(t, "related_pin")
@@ -256,7 +263,7 @@ def _value_text(v):
 def read_cell(path, name):
     """One cell group of a Liberty file as a Cell (cached by file hash and cell name)."""
     header = read_header(path)
-    return cache.memo("liberty-cell", (cache.file_digest(path), name, 3), lambda: _parse_cell(path, name, header))
+    return cache.memo("liberty-cell", (cache.file_digest(path), name, 4), lambda: _parse_cell(path, name, header))
 
 
 def cell_names(path):
