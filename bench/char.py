@@ -38,7 +38,8 @@ def one_cell(name):
 
 
 def main():
-    from vewire.char import report
+    from vewire.char import kitcompare
+    from vewire.report import kit_compare
     from vewire.kit import paths
     small = one_cell("clkbufkapwr_1")
     large = one_cell("isobufsrc_16")
@@ -47,11 +48,11 @@ def main():
     out = ROOT / "out" / "char"
     results = {}
     for corner in paths.CORNERS:
-        for kind in report.KINDS:
-            results[(corner, kind)] = report.run(corner, kind, out)
+        for kind in kitcompare.KINDS:
+            results[(corner, kind)] = kitcompare.run(corner, kind, out)
     tt = paths.CORNERS[0]
-    sta = {k: report.sta_paths(results[(tt, k)][0], tt, out / f"sta_{k}") for k in ("plain", "extracted")}
-    report.write(results, ROOT / "reports" / "kit_compare.md", ROOT / "reports" / "kit_compare.png", sta)
+    sta = {k: kitcompare.sta_paths(results[(tt, k)][0], tt, out / f"sta_{k}") for k in ("plain", "extracted")}
+    kit_compare.write(results, ROOT / "reports" / "kit_compare.md", ROOT / "reports" / "kit_compare.png", sta)
     print((ROOT / "reports" / "kit_compare.md").read_text())
     return 0
 

@@ -1,5 +1,5 @@
 """OpenSTA path delays on routes drawn by `vewire route` and extracted by `vewire extract` (Magic): each of
-the 17 lpflow drivers → route → clkbufkapwr_1, with vewire's Liberty (plain, extracted and rcx netlists, tt, models per report.MODELS)
+the 17 lpflow drivers → route → clkbufkapwr_1, with vewire's Liberty (plain, extracted and rcx netlists, tt, models per kitcompare.MODELS)
 and with the kit's, on the same SPEF; rise and fall input edges. Writes reports/sta_paths.md +
 reports/sta_paths.png (issue 7, "Comparison with the kit"). Liberty decks and Magic runs are cached.
 """
@@ -19,11 +19,11 @@ SEGMENTS = 20                                                        # π-sectio
 
 def liberty_file(kind, out):
     """vewire's tt Liberty of all 17 cells for `kind` netlists (`vewire char`, decks cached)."""
-    from vewire.char import report
+    from vewire.char import kitcompare
     from vewire.cli import main
     path = out / f"vewire_lpflow__{CORNER}_{kind}.lib"
     jobs = os.environ.get("VEWIRE_JOBS", "2")
-    if main(["char", "--cells", "all", "--corner", CORNER, "--netlist", kind, "--models", report.MODELS[kind],
+    if main(["char", "--cells", "all", "--corner", CORNER, "--netlist", kind, "--models", kitcompare.MODELS[kind],
              "-j", jobs, "-o", str(path)]):
         raise SystemExit(f"vewire char --netlist {kind} failed")
     return path
@@ -45,7 +45,7 @@ def stats(rows):
 
 
 def markdown(cases, lines, seconds):
-    from vewire.char import report
+    from vewire.char import kitcompare
     out = ["# OpenSTA path delays on extracted routes: vewire's Liberty vs the kit's", "",
            "Each of the 17 lpflow drivers (first arc) → one net → clkbufkapwr_1 (A) → output with 5 fF; input "
            "transition 50 ps, rise and fall input edges; OpenSTA 3.1 `report_checks -rise_from/-fall_from in_k "
@@ -80,7 +80,7 @@ def markdown(cases, lines, seconds):
             d = {e: p for n, e, p, _ps in cases[("extracted", w, "D_NET")] if n == name}
             cols.append(f"{d['rise']:+.1f} / {d['fall']:+.1f}")
         out.append(f"| {name.split('__')[1]} | " + " | ".join(cols) + " |")
-    out += ["", f"Synthetic lines: R' = {report.LINE[0] / 1e3:g} Ω/mm, C' = {report.LINE[1] * 1e12:g} fF/mm "
+    out += ["", f"Synthetic lines: R' = {kitcompare.LINE[0] / 1e3:g} Ω/mm, C' = {kitcompare.LINE[1] * 1e12:g} fF/mm "
             f"(the line of reports/kit_compare.md, here with {SEGMENTS} sections and both edges).",
             f"Wall time of the STA part: {seconds:.0f} s (Liberty characterisation cached)."]
     return "\n".join(out) + "\n"
@@ -107,15 +107,15 @@ def histogram(cases, path):
 
 
 def main():
-    from vewire.char import report, stacheck
+    from vewire.char import kitcompare, stacheck
     from vewire.fileio import write_text
     from vewire.kit import catalogue, paths
     out = ROOT / "out" / "sta_paths"
-    libs = {k: liberty_file(k, out) for k in report.KINDS}
+    libs = {k: liberty_file(k, out) for k in kitcompare.KINDS}
     t0 = time.time()
     lines = {f"{layer} {length * 1e3:g} mm": stacheck.route_line(layer, length, out / "routes")
              for layer, length in ROUTES}
-    lines.update({f"synthetic {length * 1e3:g} mm": (*report.LINE, length) for length in report.LENGTHS})
+    lines.update({f"synthetic {length * 1e3:g} mm": (*kitcompare.LINE, length) for length in kitcompare.LENGTHS})
     names, kit = list(catalogue.CELLS), paths.liberty(CORNER)
     cases = {}
     for kind, lib in libs.items():

@@ -10,10 +10,10 @@ from ..drive import deck as ddeck
 from ..errors import VewireError
 from ..spice import meas
 from ..wire.line import line_from_spef
+from ..wire.paper import C_S as PAPER_CS
 
 GM, RL = 2e-6, 40e3                     # S, Ω: sizing targets (docs/captx.md)
 DRIVER = "sky130_fd_sc_hd__lpflow_clkbufkapwr_4"
-PAPER_CS = 311e-15                      # F: Mensink et al. Fig. 3/5, their 10 mm line
 STEP_TB, STEP_RUN = 2e-9, 20            # s, bits: the swing/delay stimulus 0^20 1^20 0^20
 STAGES = ("d", "far", "ota", "ob", "out")   # nodes after the input, in signal order
 

@@ -1,7 +1,6 @@
 """`vewire captx design|energy|model`: the capacitive transmitter (Mensink et al. Fig. 11) on a SPEF net."""
+import math
 from pathlib import Path
-
-import numpy as np
 
 from . import common
 from .. import units
@@ -45,7 +44,7 @@ def _ptrans(text):
         a, b, st = (units.parse(x, "--ptrans") for x in parts)
         if st <= 0:
             raise VewireError("<command line>", f"--ptrans '{text}': step must be > 0")
-        p = list(np.round(np.arange(a, b + st / 2, st), 10))
+        p = [round((a + k * st) * 1e10) / 1e10 for k in range(math.ceil((b + st / 2 - a) / st))]  # numpy.arange, round(…, 10)
     else:
         p = units.parse_list(text, "--ptrans")
     if not p or min(p) < 0 or max(p) > 1:

@@ -1,7 +1,6 @@
 """`vewire cells`: the lpflow catalogue read from the kit."""
 from . import common
 from ..fileio import write_json
-from ..kit import catalogue
 
 
 def add(sub):
@@ -11,6 +10,7 @@ def add(sub):
 
 
 def run(args):
+    from ..kit import catalogue
     entries = [catalogue.entry(n, args.corner) for n in catalogue.CELLS]
     for e in entries:
         pg = ",".join(f"{k}({t})" for k, (t, _v) in e.cell.pg_pins.items())

@@ -3,9 +3,7 @@ import sys
 import time
 
 from . import common
-from ..char import cells as char_cells, delay, liberty_writer
 from ..extract import cell as extract_cell
-from ..kit import catalogue, liberty, paths
 from ..units import parse
 
 
@@ -24,6 +22,8 @@ def add(sub):
 
 
 def run(args):
+    from ..char import cells as char_cells, delay, liberty_writer
+    from ..kit import catalogue, liberty, paths
     t0 = time.time()
     header = liberty.read_header(paths.liberty(args.corner))
     names = catalogue.select(args.cells)

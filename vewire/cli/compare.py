@@ -2,10 +2,8 @@
 import sys
 
 from . import common
-from ..char import compare
 from ..errors import VewireError
 from ..fileio import write_json
-from ..kit import liberty, paths
 
 
 def add(sub):
@@ -20,6 +18,8 @@ def add(sub):
 
 
 def run(args):
+    from ..char import compare
+    from ..kit import liberty, paths
     header = liberty.read_header(args.liberty)
     ref = paths.liberty(header.operating_conditions) if args.kit else args.ref
     errors = compare.compare_files(args.liberty, ref)

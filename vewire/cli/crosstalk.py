@@ -4,9 +4,7 @@ from pathlib import Path
 
 from . import common
 from .. import units
-from ..crosstalk import noise, report
 from ..errors import VewireError
-from ..extract import bus
 from ..fileio import write_json
 
 CONVERGENCE = (1.0, 2.0, 4.0, 8.0)      # π-sections per mm the report also runs
@@ -28,6 +26,9 @@ def add(sub):
 
 
 def run(args):
+    from ..crosstalk import noise
+    from ..extract import bus
+    from ..report import crosstalk as report
     rate = units.parse(args.rate, "--rate")
     kw = dict(victim=args.victim, rate=rate, nbits=args.bits, corner=args.corner, jobs=args.jobs)
     res = noise.study(args.mag, per_mm=args.segments_per_mm, waves=bool(args.plots or args.report), **kw)
@@ -47,10 +48,7 @@ def run(args):
     if args.report:
         if not any("single" in e for e in res.values()):
             raise VewireError("<command line>", "--report needs an untwisted layout among the inputs")
-        conv = {}
-        for pm in CONVERGENCE:
-            r = res if pm == args.segments_per_mm else noise.study(args.mag, per_mm=pm, **kw)
-            conv[pm] = {k: {m: e[m]["diff_noise_pct"] for m in ("diff", "single") if m in e} for k, e in r.items()}
+        conv = noise.convergence(args.mag, CONVERGENCE, res, args.segments_per_mm, **kw)
         params = dict(what=f"{len(args.mag)} layouts", command="vewire " + " ".join(sys.argv[1:]),
                       pairs=next(iter(res.values()))["extraction"]["pairs"], rate=rate, nbits=args.bits,
                       driver=noise.DRIVER, receiver=noise.RECEIVER, corner=args.corner,

@@ -4,9 +4,6 @@ with clkbufkapwr_4 into inputiso1p_1 in ngspice, beside every model and OpenSTA.
 from pathlib import Path
 
 from .. import spef, units
-from ..drive import path, study
-from ..reduce import reduce_net
-from ..wire.line import line_from_spef
 
 DRIVER, RECEIVER, LENGTH, SLEW = "clkbufkapwr_4", "inputiso1p_1", 5e-3, 100e-12
 ROWS = ("line", "awe", "pi", "elmore", "dmp_ceff_elmore/detailed", "dmp_ceff_two_pole/detailed",
@@ -38,6 +35,9 @@ def summary(r):
 
 
 def run(args):
+    from ..drive import path, study
+    from ..reduce import reduce_net
+    from ..wire.line import line_from_spef
     out = Path(args.out)
     print(f"1. route + extract: {LENGTH * 1e3:g} mm minimum-width met2 (Magic)")
     sp_path, ex = study.met2_spef(LENGTH, out)

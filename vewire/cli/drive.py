@@ -2,7 +2,6 @@
 AWE-2, π, Elmore (same fitted driver model) and OpenSTA's delay calculators."""
 from . import common
 from .. import units
-from ..drive import path
 from ..fileio import write_json
 
 NAMES = {"tdrv": "driver delay", "sdrv": "driver slew", "wire": "wire delay", "sfar": "far-end slew",
@@ -36,7 +35,7 @@ def table(r):
         cols = list(v["models"]) + list(v["sta"])
         lines.append(f"  {'quantity':14s}{'ngspice':>10s}" + "".join(f"{c.replace('/detailed', '/D').replace('/reduced', '/R'):>22s}"
                                                                  for c in cols))
-        for q in path.QUANTITIES:
+        for q in NAMES:
             row = f"  {NAMES[q]:14s}{units.eng(v['ngspice'][q], 's'):>10s}"
             for c in cols:
                 m = v["models"].get(c) or v["sta"][c]
@@ -50,6 +49,7 @@ def table(r):
 
 
 def run(args):
+    from ..drive import path
     r = path.run(args.corner, args.cell, args.load, args.net, units.parse(args.slew, "--slew"), arc=args.arc,
                  rcv_arc=args.load_arc, out_dir=args.out, sta=not args.no_sta, jobs=args.jobs)
     print(table(r))
@@ -74,9 +74,10 @@ def add_study(s):
 
 def run_study(args):
     from pathlib import Path
-    from ..drive import study
+    from ..drive import path, study
     from ..fileio import write_text
     from ..kit import catalogue
+    from ..report import accuracy
     cells = catalogue.select(args.cells)
     loads = catalogue.select(args.loads)
     lengths = units.parse_list(args.lengths, "--lengths")
@@ -84,10 +85,10 @@ def run_study(args):
     rows = study.run(cells, lengths, loads, args.corner, slew, args.work, jobs=args.jobs)
     md = Path(args.output)
     png = md.with_suffix(".png")
-    study.figure(rows, png)
+    accuracy.figure(rows, png)
     cmd = (f"vewire study drive --cells {args.cells} --lengths {args.lengths} --loads {args.loads} "
            f"--slew {args.slew} --corner {args.corner} -o {args.output}")
-    write_text(md, study.markdown(rows, cmd, png.name, args.corner, slew))
+    write_text(md, accuracy.markdown(rows, cmd, png.name, args.corner, slew))
     s = study.summary(rows)
     print("vewire's line model, worst over all points: " + ", ".join(
         f"{NAMES[q]} {w:.1%} ({'≤' if w <= path.BOUNDS[q] else '>'} {path.BOUNDS[q]:.0%})" for q, w in s["bounds"].items()))

@@ -1,8 +1,6 @@
 """`vewire extract`: Magic extraction of a route → R', C' per unit length, SPEF, hand estimate."""
 from . import common
-from ..extract import extract, rcx, write_spef
 from ..fileio import write_json
-from ..wire import hand
 
 
 def add(sub):
@@ -22,12 +20,13 @@ def _pct(a, b):
 
 
 def run(args):
+    from ..extract import extract, rcx, route, write_spef
+    from ..wire import hand
     r = extract(args.mag, args.corner)
     ly = hand.layer(r["layer"], args.corner)
     space = None
     if r["neighbours"]:
-        from ..extract.route import read_mag
-        space = _neighbour_space(read_mag(args.mag))
+        space = route.neighbour_space(route.read_mag(args.mag))
     h = hand.estimate(ly, r["width_m"], space)
     out = {"extraction": r, "hand": h}
     mm = 1e-3
@@ -54,10 +53,3 @@ def run(args):
         print(f"  SPEF {args.output} ({args.segments} segments)")
     write_json(args.json, out)
 
-
-def _neighbour_space(layout):
-    """Edge-to-edge gap between the `drv` wire and its nearest neighbour (m)."""
-    from ..extract import chain
-    first = chain(layout)[0][0]
-    nbs = [q for q in layout.rects if q.y1 <= first.y0 or q.y0 >= first.y1]
-    return min(max(first.y0 - q.y1, q.y0 - first.y1) for q in nbs if q.x1 - q.x0 > q.y1 - q.y0)

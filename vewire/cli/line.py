@@ -2,14 +2,10 @@
 the line, eye height against data rate, optional ngspice check (`--verify`)."""
 import sys
 
-import numpy as np
-
 from . import common
 from .. import spef, units
 from ..errors import VewireError
 from ..fileio import write_json
-from ..wire import eye, ladder
-from ..wire import line as L
 
 
 def line_args(p):
@@ -26,6 +22,7 @@ def line_args(p):
 
 def line_of(args):
     """(Line, info dict) from the parsed options."""
+    from ..wire import line as L
     if args.spef:
         sp = spef.read(args.spef)
         try:
@@ -70,39 +67,20 @@ def min_eye(text):
     return units.parse(text, "--min-eye")
 
 
-def evaluate(ln, zs, zl, zpos, f, rates, prbs_order, height):
-    """All numbers of `vewire line` as a dict (SI)."""
-    h = L.transfer(2j * np.pi * f, ln, zs, zl)
-    stop = max(L.settle_time(ln, zs, zl, z) for z in zpos)
-    t = np.linspace(0, stop, 8193)
-    steps = []
-    for z in zpos:
-        v = L.response(t, ln, zs, zl, L.step(), z)
-        final = L.dc_gain(ln, zs, zl, z)
-        steps.append({"z": z, "final": final, **L.measure(t, v, final, f"step at z={z:g}"), "_v": v})
-    y = steps[zpos.index(1.0)]["_v"] if 1.0 in zpos else L.response(t, ln, zs, zl, L.step(), 1.0)
-    worst, prbs_h = eye.sweep(t, y, rates, prbs_order)
-    return {"dc_gain": L.dc_gain(ln, zs, zl), "f3db": L.bandwidth(ln, zs, zl),
-            "frequency": f, "H": h, "H_mag_db": 20 * np.log10(np.abs(h)), "H_phase_deg": np.degrees(np.unwrap(np.angle(h))),
-            "time": t, "step": steps,
-            "eye": {"rate": rates, "worst_case": worst, "prbs": prbs_h, "prbs_order": prbs_order, "min_eye": height,
-                    "max_rate_worst_case": eye.max_rate(t, y, rates, height),
-                    "max_rate_prbs": eye.max_rate(t, y, rates, height,
-                                                  lambda t_, y_, r: eye.prbs_eye(t_, y_, r, prbs_order))}}
-
-
 def run(args):
+    from ..wire import analysis, ladder
+    from ..wire import line as L
     ln, info = line_of(args)
     zs, zl = L.termination(args.zs, "--zs"), L.termination(args.zl, "--zl")
     zpos = [float(z) for z in units.parse_list(args.z, "--z")]
     if any(not 0 <= z <= 1 for z in zpos):
         raise VewireError("<command line>", f"--z {args.z}: positions must lie in [0, 1]")
     f0, f1 = units.parse(args.fmin, "--fmin"), units.parse(args.fmax, "--fmax")
-    f = np.geomspace(f0, f1, max(2, int(round(np.log10(f1 / f0) * args.ppd)) + 1))
-    rates = np.geomspace(units.parse(args.rate_min, "--rate-min"), units.parse(args.rate_max, "--rate-max"),
-                         args.rate_points)
+    f = analysis.frequency_grid(f0, f1, args.ppd)
+    rates = analysis.rate_grid(units.parse(args.rate_min, "--rate-min"), units.parse(args.rate_max, "--rate-max"),
+                               args.rate_points)
     sys.stderr.write("vewire: line: evaluating H, step responses, eyes\n")
-    r = evaluate(ln, zs, zl, zpos, f, rates, args.prbs, min_eye(args.min_eye))
+    r = analysis.evaluate(ln, zs, zl, zpos, f, rates, args.prbs, min_eye(args.min_eye))
     if args.verify:
         r["verify"] = ladder.verify(ln, zs, zl, zpos, args.segments, jobs=args.jobs)
     report(ln, info, zs, zl, r)
@@ -111,7 +89,8 @@ def run(args):
     out["step"] = [{k: v for k, v in s.items() if k != "_v"} for s in r["step"]]
     write_json(args.json, out)
     if args.plots:
-        plots(args.plots, r, zs, zl)
+        from ..report.line import line_pngs
+        line_pngs(args.plots, r, zs, zl)
 
 
 def report(ln, info, zs, zl, r):
@@ -134,33 +113,3 @@ def report(ln, info, zs, zl, r):
         print(f"--verify: ngspice {v['segments']}-section ladder vs model, worst difference "
               f"{100 * v['worst_rel_diff']:.3f} % of the peak ({v['deck']})")
 
-
-def plots(folder, r, zs, zl):
-    from ..plot import figure, save
-    fig, (a, b) = figure(2, 1, sharex=True, figsize=(6, 5))
-    a.semilogx(r["frequency"], r["H_mag_db"])
-    a.axvline(r["f3db"], ls=":", c="k")
-    a.set_ylabel("|H| (dB)")
-    a.set_ylim(max(r["H_mag_db"].min(), r["H_mag_db"].max() - 80), r["H_mag_db"].max() + 3)
-    b.semilogx(r["frequency"], r["H_phase_deg"])
-    b.set_ylabel("phase (°)")
-    b.set_xlabel("f (Hz)")
-    a.set_title(f"Z_S {zs.spec}, Z_L {zl.spec}")
-    save(fig, f"{folder}/line_H.png")
-    fig, a = figure(figsize=(6, 4))
-    for s in r["step"]:
-        a.plot(r["time"] * 1e9, s["_v"], label=f"z = {s['z']:g}")
-    a.set_xlabel("t (ns)")
-    a.set_ylabel("V (1 V step)")
-    a.legend()
-    save(fig, f"{folder}/line_step.png")
-    fig, a = figure(figsize=(6, 4))
-    ey = r["eye"]
-    for key, lab in (("worst_case", "worst case"), ("prbs", f"PRBS-{ey['prbs_order']}")):
-        h = np.asarray(ey[key])
-        a.loglog(ey["rate"][h > 0], h[h > 0], label=lab)
-    a.axhline(ey["min_eye"], ls=":", c="k")
-    a.set_xlabel("data rate (b/s)")
-    a.set_ylabel("eye height (V, 1 V step)")
-    a.legend()
-    save(fig, f"{folder}/line_eye.png")

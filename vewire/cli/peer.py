@@ -3,13 +3,12 @@ from dataclasses import asdict
 
 from . import common
 from ..fileio import write_json
-from ..peer import charlib
 
 
 def add(sub):
     p = sub.add_parser("peer", help="run a peer tool on the same work and compare (CharLib)")
     p.add_argument("tool", choices=["charlib"])
-    p.add_argument("--cells", default=charlib.DEFAULT_CELLS, help="comma list of catalogue cells")
+    p.add_argument("--cells", help="comma list of catalogue cells (default: vewire.peer.charlib.DEFAULT_CELLS)")
     p.add_argument("--points", type=int, default=None,
                    help="slews and loads per axis for CharLib, evenly picked from the kit's index (default all)")
     p.add_argument("-o", "--output", default="reports/peer_charlib.md", help="report (a PNG is written beside it)")
@@ -21,7 +20,8 @@ def add(sub):
 
 
 def run(args):
-    summary = charlib.main(args.cells, args.corner, args.output, args.points, args.work, args.reuse)
+    from ..peer import charlib
+    summary = charlib.main(args.cells or charlib.DEFAULT_CELLS, args.corner, args.output, args.points, args.work, args.reuse)
     print(f"wrote {args.output}")
     write_json(args.json, {"charlib_usage": {c: asdict(u) for c, u in summary["charlib"].items()},
                            "vewire_usage": asdict(summary["vewire"]) if summary["vewire"] else None,

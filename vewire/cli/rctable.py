@@ -1,7 +1,6 @@
 """`vewire rctable`: met1–met4 R', C' tables from Magic extraction beside the hand estimate."""
 from . import common
 from ..errors import VewireError
-from ..extract import rctable
 from ..fileio import write_json, write_text
 
 
@@ -17,13 +16,15 @@ def add(sub):
 
 
 def run(args):
+    from ..extract import rctable
+    from ..report import rctable as table
     layers = [x for x in args.layers.split(",") if x]
     if not layers:
         raise VewireError("<command line>", "--layers is empty")
     rs = rctable.rows(layers, args.corner, not args.no_rcx)
-    text = f"# met1–met4 RC table\n\n{rctable.markdown(rs, args.corner)}"
+    text = f"# met1–met4 RC table\n\n{table.markdown(rs, args.corner)}"
     write_text(args.output, text)
     if args.csv:
-        write_text(args.csv, rctable.csv(rs))
+        write_text(args.csv, table.csv(rs))
     print(text, end="")
     write_json(args.json, rs)

@@ -6,7 +6,6 @@ from . import common
 from .. import spef, units
 from ..errors import VewireError
 from ..fileio import write_json
-from ..reduce import LN2, awe, elmore, moments, reduce_net, report, verify
 
 
 def _list(text, what):
@@ -33,6 +32,8 @@ def add(sub):
 
 
 def run(args):
+    from ..reduce import loads, reduce_net, rspef, verify
+    from ..report import reduce as report
     if args.awe not in (None, 2):
         raise VewireError("<command line>", f"--awe {args.awe}: only order 2 is implemented")
     rs_list, cl_list = _list(args.rs, "--rs"), _list(args.cl, "--cl")
@@ -54,31 +55,23 @@ def run(args):
              "pi": {"c_near_F": rn.c2, "r_ohm": rn.r1, "c_far_F": rn.c1}, "loads": []}
         if args.pi:
             print(f"  pi (O'Brien-Savarino): C_near {rn.c2:.6g} F  R {rn.r1:.6g} Ω  C_far {rn.c1:.6g} F")
-        for rs in rs_list:
-            for cl in cl_list:
-                mo = moments(net, args.miller, 4, rs=rs, cl=cl)
-                for pin in mo.loads:
-                    m = mo.at(pin)
-                    row = {"pin": pin, "rs_ohm": rs, "cl_F": cl, "elmore_s": float(elmore(m)),
-                           "ln2_elmore_s": float(LN2 * elmore(m))}
-                    if args.elmore:
-                        print(f"  {pin} R_S {rs:g} C_L {cl:g}: Elmore {row['elmore_s']:.6g} s, "
-                              f"ln2·Elmore (50 % estimate) {row['ln2_elmore_s']:.6g} s")
-                    if args.awe:
-                        row["awe2"] = _awe_row(m, slew, pin)
-                        a = row["awe2"]
-                        print(f"  {pin} R_S {rs:g} C_L {cl:g}: AWE-2 " + (
-                            f"poles {a['poles']} 1/s, 50 % delay {a['delay_s']:.6g} s, 10–90 % slew "
-                            f"{a['slew_10_90_s']:.6g} s (ramp {slew:g} s)" if a["ok"] else f"FAILED: {a['why']}"))
-                    d["loads"].append(row)
+        for row in loads.rows(net, args.miller, rs_list, cl_list, slew, with_awe=bool(args.awe)):
+            pin, rs, cl = row["pin"], row["rs_ohm"], row["cl_F"]
+            if args.elmore:
+                print(f"  {pin} R_S {rs:g} C_L {cl:g}: Elmore {row['elmore_s']:.6g} s, "
+                      f"ln2·Elmore (50 % estimate) {row['ln2_elmore_s']:.6g} s")
+            if args.awe:
+                a = row["awe2"]
+                print(f"  {pin} R_S {rs:g} C_L {cl:g}: AWE-2 " + (
+                    f"poles {a['poles']} 1/s, 50 % delay {a['delay_s']:.6g} s, 10–90 % slew "
+                    f"{a['slew_10_90_s']:.6g} s (ramp {slew:g} s)" if a["ok"] else f"FAILED: {a['why']}"))
+            d["loads"].append(row)
         for j, ld in enumerate(rn.loads):
             if not aw.ok[j]:
                 print(f"  {ld.pin}: AWE-2 of the bare net failed ({aw.why[j]}); *RC only in the reduced SPEF")
         out["nets"].append(d)
     if args.output:
-        red = spef.Spef(design=sp.design, header=dict(sp.header), units=dict(sp.units), name_map=dict(sp.name_map),
-                        ports=list(sp.ports), rnets=rnets)
-        spef.write(red, args.output)
+        spef.write(rspef.reduced_spef(sp, rnets), args.output)
         print(f"wrote {args.output}")
         out["reduced_spef"] = args.output
     code = 0
@@ -100,13 +93,3 @@ def run(args):
     write_json(args.json, out)
     return code
 
-
-def _awe_row(m, slew, pin):
-    a = awe.awe2(m)
-    if not a.ok[0]:
-        return {"ok": False, "why": a.why[0]}
-    p, k = a.poles[0].real, a.residues[0].real
-    return {"ok": True, "poles": p.tolist(), "residues": k.tolist(),
-            "delay_s": awe.delay50(p, k, slew, pin), "slew_10_90_s": awe.slew(p, k, 0.1, 0.9, slew, pin),
-            "slew_20_80_s": awe.slew(p, k, 0.2, 0.8, slew, pin),
-            "step_delay_s": awe.delay50(p, k, 0.0, pin)}

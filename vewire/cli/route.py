@@ -3,7 +3,6 @@ from . import common
 from .. import units
 from ..extract import route
 from ..fileio import write_json
-from ..wire import hand
 
 
 def add(sub):
@@ -26,6 +25,7 @@ def add(sub):
 
 
 def run(args):
+    from ..wire import hand
     ly = hand.layer(args.layer)
     w = units.parse(args.width, "--width") if args.width else ly.width
     s = units.parse(args.space, "--space") if args.space else ly.space

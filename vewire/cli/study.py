@@ -3,13 +3,10 @@
 Sub-subcommands register in `add` below (one parser each under `study`)."""
 from pathlib import Path
 
-import numpy as np
-
 from . import common
 from .. import units
 from ..errors import VewireError
 from ..fileio import write_json, write_text
-from ..reduce import elmore_study
 
 
 def add(sub):
@@ -36,21 +33,27 @@ def _lengths(text):
         n = int(n)
     except ValueError:
         raise VewireError("<command line>", f"--lengths '{text}': expected first:last:count") from None
-    return np.linspace(units.parse(a, "--lengths"), units.parse(b, "--lengths"), n)
+    a, b = units.parse(a, "--lengths"), units.parse(b, "--lengths")
+    if n < 2:
+        return [a][:n]
+    step = (b - a) / (n - 1)                      # numpy.linspace's arithmetic, last point exactly b
+    return [a + k * step for k in range(n - 1)] + [b]
 
 
 def run_elmore(args):
+    from ..reduce import elmore_study
+    from ..report import elmore as report
     rp, cp, cl, slew = (units.parse(v, w) for v, w in ((args.rp, "--rp"), (args.cp, "--cp"),
                                                         (args.cl, "--cl"), (args.slew, "--slew")))
     rs_list = [units.parse(v, "--rs") for v in args.rs.split(",")]
     rows = elmore_study.run(rp, cp, _lengths(args.lengths), rs_list, cl, slew, jobs=args.jobs)
     title = (f"R'={rp * 1e-3:g} Ω/mm, C'={cp * 1e9:g} pF/mm, C_L={cl * 1e15:g} fF, "
              f"ramp {slew * 1e12:g} ps")
-    elmore_study.figure(rows, args.output, title)
+    report.figure(rows, args.output, title)
     md = Path(args.md or Path(args.output).with_name("elmore.md"))
     cmd = (f"vewire study elmore --rp {args.rp} --cp {args.cp} --lengths {args.lengths} --rs {args.rs} "
            f"--cl {args.cl} --slew {args.slew} -o {args.output}")
-    write_text(md, elmore_study.markdown(rows, cmd, title, Path(args.output).name))
-    print(elmore_study.table(rows))
+    write_text(md, report.markdown(rows, cmd, title, Path(args.output).name))
+    print(report.table(rows))
     print(f"wrote {args.output} and {md}")
     write_json(args.json, rows)

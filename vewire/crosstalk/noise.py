@@ -78,3 +78,14 @@ def study(mags, victim=1, rate=1e9, nbits=64, per_mm=4, corner="tt_025C_1v80", j
             res.update(t=w["time"], vd=w["v(vd)"], vc=w["v(vc)"])
         out[stem][mode] = res
     return out
+
+
+def convergence(mags, densities, done=None, done_per_mm=None, **kw):
+    """Differential noise (% VDD) of the same study at other ladder densities (π-sections per mm):
+    {per_mm: {layout stem: {mode: diff_noise_pct}}}; `done` (the study already run at `done_per_mm`) is
+    reused for that density. `kw`: study's victim, rate, nbits, corner, jobs."""
+    conv = {}
+    for pm in densities:
+        r = done if pm == done_per_mm and done is not None else study(mags, per_mm=pm, **kw)
+        conv[pm] = {k: {m: e[m]["diff_noise_pct"] for m in ("diff", "single") if m in e} for k, e in r.items()}
+    return conv

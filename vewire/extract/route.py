@@ -138,3 +138,11 @@ def read_mag(path):
     if not rects:
         raise VewireError(path, "no met1–met4 shapes")
     return Layout(rects, labels)
+
+
+def neighbour_space(layout):
+    """Edge-to-edge gap between the `drv` wire and its nearest neighbour (m)."""
+    from . import chain
+    first = chain(layout)[0][0]
+    nbs = [q for q in layout.rects if q.y1 <= first.y0 or q.y0 >= first.y1]
+    return min(max(first.y0 - q.y1, q.y0 - first.y1) for q in nbs if q.x1 - q.x0 > q.y1 - q.y0)

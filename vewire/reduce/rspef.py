@@ -26,3 +26,9 @@ def reduce_net(net, miller=1.0, cell="", poles=True):
                                [complex(k) for k in aw.residues[j]] if ok else []))
     rn = spef.RNet(net.name, float(mo.y[0]), mo.driver, cell, float(c_near), float(r), float(c_far), loads)
     return rn, mo, aw
+
+
+def reduced_spef(sp, rnets):
+    """The Spef `sp` with its *D_NETs replaced by the reduced nets `rnets` (header, units, name map, ports kept)."""
+    return spef.Spef(design=sp.design, header=dict(sp.header), units=dict(sp.units), name_map=dict(sp.name_map),
+                     ports=list(sp.ports), rnets=rnets)

@@ -15,6 +15,7 @@ f_fit; the fit breaks where |Z_ideal|/|Z_fit| leaves 1 ± mag_tol or arg(Z_ideal
 import numpy as np
 
 from .line import Termination
+from ..units import eng
 
 
 def _common(s, line, td, A):
@@ -87,3 +88,27 @@ def cap_transmitter(line, gm, rl, vdd):
             "cs_two_pole_exact": gm * rl * ct * (1 - gm * rt) / (1 - gm * (rt + rl)),
             "cs_two_pole_paper_printed": gm * rl * ct * (1 + gm * rt) / (1 - gm * (rt + rl)),
             "R_T": rt, "C_T": ct}
+
+
+def evaluate(ln, given, side, td, A, f_fit, fmax, mag_tol, phase_tol):
+    """`vewire ideal`: the ideal source (side 'source', given Z_L) or load (side 'load', given Z_S) on a
+    log grid f_fit … fmax (Hz, 200 points per decade), the element fitted at f_fit (series capacitor F or
+    resistor Ω), where the fit breaks (Hz, or None) and the closed-form low-frequency limit (or None)."""
+    f = np.geomspace(f_fit, fmax, int(np.log10(fmax / f_fit) * 200) + 1)
+    s = 2j * np.pi * f
+    if side == "source":
+        z = ideal_source(s, ln, given, td, A)
+        el = fit(f[0], z[0], "cap")
+        limit = source_cap_limit(ln, given.c, A) if given.kind == "cap" else None
+        value = el.c
+    else:
+        z = ideal_load(s, ln, given, td, A)
+        el = fit(f[0], z[0], "res")
+        limit = load_res_limit(ln, given.r, A) if given.kind == "res" else None
+        value = el.r
+    fm, fp = break_frequency(f, z, el.z(s), mag_tol, phase_tol)
+    return {"ideal": side, "frequency": f, "Z_ideal": z, "fit": el.spec, "fit_value": value,
+            "fit_method": (f"{'series capacitor C = −1/(ω·Im Z_S,ideal)' if side == 'source' else 'resistor R = Re Z_L,ideal'}"
+                           f" at f_fit = {eng(f[0], 'Hz')}"),
+            "low_frequency_limit": limit, "f_break_magnitude": fm, "f_break_phase": fp,
+            "mag_tol": mag_tol, "phase_tol_deg": phase_tol, "_fit": el}

@@ -1,48 +1,11 @@
-"""reports/kit_compare.md: every catalogue cell characterised per corner with plain, Magic C-extracted
-and Magic RC-extracted netlists, compared with the kit's Liberty (medians, worst, ps), plus a histogram."""
-import time
-
+"""reports/kit_compare.md and kit_compare.png: the results of vewire.char.kitcompare (per corner and
+netlist kind: medians, worst, ps) and the OpenSTA path-delay check, plus a histogram."""
 import numpy as np
 
-from . import cells, compare, delay, liberty_writer, stacheck
-from ..extract import cell as extract_cell
+from ..char import compare
+from ..char.kitcompare import KINDS, LINE, MODELS, TARGET
 from ..fileio import write_text
-from ..kit import catalogue, liberty, paths
-
-KINDS = ("plain", "extracted", "rcx")
-TARGET = {"plain": 25.0, "extracted": 10.0, "rcx": 10.0}
-# model set per netlist kind (docs/char.md "Model set", all 17 cells, median |e| vs the kit at tt/ss/ff):
-# C-extracted + combined 7.1/13.6/11.8 %, RC-extracted + binned 7.4/7.0/8.0 %, RC-extracted + combined
-# 12.1/8.5/21.0 %; plain + combined 15.6/23.8/13.3 %, plain + binned 20.6/17.7/21.3 %
-MODELS = {"plain": "combined", "extracted": "combined", "rcx": "ngspice"}
-# synthetic met1-like line for the OpenSTA path check: R' = 125 kΩ/m, C' = 0.2 nF/m (0.2 fF/µm)
-LINE = (1.25e5, 2e-10)
-LENGTHS = (1e-3, 5e-3)          # m
-
-
-def run(corner, kind, out_dir, jobs=None):
-    """Characterise all cells; returns (Liberty path, [TableError], seconds)."""
-    header = liberty.read_header(paths.liberty(corner))
-    names = list(catalogue.CELLS)
-    net = None if kind == "plain" else extract_cell.netlist_file(names, kind)
-    t0 = time.time()
-    lib = cells.characterise(delay.Setup(corner, header, MODELS[kind], net), names, jobs)
-    seconds = time.time() - t0
-    path = out_dir / f"vewire_lpflow__{corner}_{kind}.lib"
-    liberty_writer.write(path, f"vewire_lpflow__{corner}", header, lib, f"{kind} netlists, {MODELS[kind]} models")
-    return path, compare.compare_files(path, paths.liberty(corner)), seconds
-
-
-def sta_paths(lib, corner, folder):
-    """{length m: {(driver, input edge): % error}} of OpenSTA path delays (driver → synthetic line →
-    clkbufkapwr_1) on `lib` vs the kit's Liberty, same SPEF."""
-    names = list(catalogue.CELLS)
-    out = {}
-    for length in LENGTHS:
-        a = stacheck.path_delays(lib, names, folder / "ours", names[0], (*LINE, length))
-        b = stacheck.path_delays(paths.liberty(corner), names, folder / "kit", names[0], (*LINE, length))
-        out[length] = {(n, e): 100 * (a[n][e] / b[n][e] - 1) for n in names for e in a[n]}
-    return out
+from ..kit import catalogue
 
 
 def markdown(results, paths_pct=None):

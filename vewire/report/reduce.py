@@ -1,4 +1,4 @@
-"""Text table and PNG of a --verify Result (presentation only)."""
+"""Text table and PNG of a `vewire reduce --verify` Result (vewire.reduce.verify)."""
 import numpy as np
 
 from .. import plot

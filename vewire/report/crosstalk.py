@@ -1,4 +1,4 @@
-"""The crosstalk report: noise against the victim's twist count, capacitance matrices per section,
+"""reports/crosstalk.md (vewire crosstalk --report): noise against the victim's twist count, capacitance matrices per section,
 segment-density convergence; markdown and PNGs."""
 from pathlib import Path
 
