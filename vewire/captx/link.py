@@ -3,13 +3,9 @@
 (one deck per data rate: the data source differs, the runner runs them in parallel)."""
 from dataclasses import dataclass
 
-import numpy as np
-
 from . import sizing
 from ..drive import deck as ddeck
-from ..drive import ladder
-from ..kit import catalogue
-from ..spice import deck, runner
+from ..spice import deck, rc, runner
 
 SEGMENTS = 20          # π sections of the net (the SPEF's own count for `vewire extract`)
 TR = 50e-12            # s: 0–100 % edge of the ideal data source
@@ -82,7 +78,7 @@ def capacitive(corner, h, net, sizes, bits, tb, driver, cout=5e-15, t_from=0.0, 
         driver=deck.instance(drv.entry, "drv", ddeck.tie(drv, {drv.arc.related_pin: "in", drv.arc.pin: "d"})),
         inverter=deck.instance(inv.entry, "inv", ddeck.tie(inv, {inv.arc.related_pin: "in", inv.arc.pin: "ginv"})),
         rx=_rx(rcv, sizes, cout, amp),
-        ladder="\n".join(ladder.sections("w", "near", "far", net.R, net.C, SEGMENTS)),
+        ladder="\n".join(rc.cards(rc.ladder(rc.chain("near", "far", "w_w_{k}", SEGMENTS), net.R, net.C, "R_w_{k}", "C_w_{k}"))),
         w_cs=sizing.W_CS, l_cs=sizing.L_CS, m_cs=sizes.m_cs, w_gm=sizing.W_GM, l_gm=f"{sizes.l_gm:.4g}",
         w_rl=sizing.W_RL, l_rl=f"{sizes.l_rl:.4g}"))
 
@@ -104,7 +100,7 @@ def conventional(corner, h, net, bits, tb, driver, cout=5e-15, t_from=0.0, raw="
         "captx_conventional.sp", **_common(corner, h, [drv, rcv], bits, tb, t_from, raw, cout),
         driver=deck.instance(drv.entry, "drv", ddeck.tie(drv, {drv.arc.related_pin: "in", drv.arc.pin: "near"})),
         receiver=deck.instance(rcv.entry, "rcv", ddeck.tie(rcv, {rcv.arc.related_pin: "far", rcv.arc.pin: "out"})),
-        ladder="\n".join(ladder.sections("w", "near", "far", net.R, net.C, SEGMENTS))))
+        ladder="\n".join(rc.cards(rc.ladder(rc.chain("near", "far", "w_w_{k}", SEGMENTS), net.R, net.C, "R_w_{k}", "C_w_{k}")))))
 
 
 def energy(run, h, n_bits):

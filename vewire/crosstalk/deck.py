@@ -2,8 +2,7 @@
 lpflow driver and one lpflow receiver per wire, shields grounded at both ends."""
 from ..drive import deck as ddeck
 from ..extract.bus import SHIELDS
-from ..kit import catalogue
-from ..spice import deck
+from ..spice import deck, rc
 from ..spice.deck import num
 
 
@@ -14,16 +13,10 @@ def node(spef_node):
 
 def network(sp):
     """Element lines of a Spef: its resistors and ground capacitors, each coupling capacitor once."""
-    lines, seen = [], set()
+    seen, lines = set(), []
     for net in sp.nets:
-        for k, (a, b, r) in enumerate(net.res):
-            lines.append(f"R_{net.name}_{k} {node(a)} {node(b)} {num(r)}")
-        for k, (a, b, c) in enumerate(net.caps):
-            if b is None:
-                lines.append(f"C_{net.name}_{k} {node(a)} 0 {num(c)}")
-            elif frozenset((a, b)) not in seen:
-                seen.add(frozenset((a, b)))
-                lines.append(f"CC_{net.name}_{k} {node(a)} {node(b)} {num(c)}")
+        lines += rc.cards(rc.spef_net(net, node, f"R_{net.name}_{{k}}", f"C_{net.name}_{{k}}",
+                                      ccname=f"CC_{net.name}_{{k}}", seen=seen))
     return lines
 
 

@@ -7,10 +7,9 @@ input edge for positive_unate arcs and is opposite for negative_unate ones.
 """
 from dataclasses import dataclass
 
-from . import ladder
 from ..errors import VewireError
 from ..kit import catalogue, liberty, paths
-from ..spice import deck
+from ..spice import deck, rc
 
 EDGES = ("rise", "fall")
 FLIP = {"rise": "fall", "fall": "rise"}
@@ -137,7 +136,7 @@ def path(corner, drv, rcv, r_wire, c_wire, counts, transition, cout, c_load_gues
     for n in counts:
         copies += [deck.instance(drv.entry, f"d_{n}", tie(drv, {drv.arc.related_pin: "in", drv.arc.pin: f"d_{n}"})),
                    f"Vs_{n} d_{n} w_{n}_0 0",
-                   *ladder.sections(f"{n}", f"w_{n}_0", f"f_{n}", r_wire, c_wire, n),
+                   *rc.cards(rc.ladder(rc.chain(f"w_{n}_0", f"f_{n}", f"w_{n}_{{k}}", n), r_wire, c_wire, f"R_{n}_{{k}}", f"C_{n}_{{k}}")),
                    deck.instance(rcv.entry, f"r_{n}", tie(rcv, {rcv.arc.related_pin: f"f_{n}", rcv.arc.pin: f"o_{n}"})),
                    f"Co_{n} o_{n} 0 {deck.num(cout)}"]
     stop = window(ramp, r_wire, c_wire, c_load_guess)

@@ -16,8 +16,8 @@ a capacitor at the pin. The transistor deck is the same template with the cell i
 """
 import numpy as np
 
-from . import deck, driver_model, ladder
-from ..spice import deck as spice_deck, runner
+from . import deck, driver_model
+from ..spice import deck as spice_deck, rc, runner
 from ..wire import ladder as wladder, line as wl
 
 R_MET2 = 892.86e3     # Ω/m: minimum-width met2 (reports/rc_table.md)
@@ -58,7 +58,7 @@ def load_lines(load, k):
     kind, x = load
     if kind == "lumped":
         return [f"Cl_{k} d_{k} 0 {spice_deck.num(x)}", f"Vf_{k} d_{k} f_{k} 0"]
-    return ladder.sections(f"{k}", f"d_{k}", f"f_{k}", x.R, x.C, LINE_N) + [f"Cf_{k} f_{k} 0 {spice_deck.num(C_FAR)}"]
+    return rc.cards(rc.ladder(rc.chain(f"d_{k}", f"f_{k}", f"w_{k}_{{k}}", LINE_N), x.R, x.C, f"R_{k}_{{k}}", f"C_{k}_{{k}}")) + [f"Cf_{k} f_{k} 0 {spice_deck.num(C_FAR)}"]
 
 
 def columns(dm):

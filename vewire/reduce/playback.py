@@ -2,7 +2,7 @@
 ladder of the same line: the ngspice waveform of the pole–residue circuit must equal the model's
 closed-form response, and both are compared with the ladder."""
 from . import awe, moments
-from .verify import LADDER, STEPS, _ladder
+from .verify import LADDER, STEPS, ladder_cards
 from ..errors import VewireError
 from ..spice import deck, runner
 
@@ -19,7 +19,7 @@ def build(net, rs, cl, slew, ladder=LADDER):
     t0, stop = slew / 10, slew + 12 * float(-1 / p[0])
     text = deck.render("reduce_awe_playback.sp", net=net.name, pin=pin, slew=deck.num(slew), t0=deck.num(t0),
                        rs=deck.num(rs), cl=deck.num(cl), ladder=ladder, cn=deck.num(CN),
-                       reference=_ladder(net.total_res(), net.ground_cap() + net.coupling_cap(), ladder),
+                       reference=ladder_cards(net.total_res(), net.ground_cap() + net.coupling_cap(), ladder),
                        ga=deck.num(k[0] * CN), ra=deck.num(-1 / (p[0] * CN)),
                        gb=deck.num(k[1] * CN), rb=deck.num(-1 / (p[1] * CN)),
                        step=deck.num(stop / STEPS), stop=deck.num(stop))

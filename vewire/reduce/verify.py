@@ -2,13 +2,13 @@
 
 One deck per net (a sweep over R_S and C_L in its control loop): an ideal ramp drives, each through
 R_S, (ref) a fine uniform ladder with the net's total R and C when the net is a two-pin chain —
-otherwise the network itself —, (net) the network as written, and (pi) the O'Brien–Savarino π.
-Elmore and AWE-2 are evaluated in closed form from the moments with the same R_S and C_L and compared
+otherwise the network itself —, (net) the network as written, and (pi) the O'Brien–Savarino (1989) π.
+Elmore (1948) and AWE-2 (Pillage and Rohrer 1990) are evaluated in closed form from the moments with the same R_S and C_L and compared
 with the reference's 50 % delay and 10–90 % / 20–80 % slews. Nothing is fitted: a held-out check.
 """
 from dataclasses import dataclass, field
 
-from ..spice import deck, runner
+from ..spice import deck, rc, runner
 from . import awe
 from .elmore import LN2, elmore
 from .mna import moments
@@ -49,32 +49,21 @@ def chain(net):
     return all(d == (1 if n in ends else 2) for n, d in deg.items()) and len(deg) == len(net.res) + 1
 
 
-def _elements(prefix, net, miller, names):
-    """R/C cards of a network with SPICE-safe node names `<prefix><k>`."""
-    def node(x):
-        return names.setdefault(x, f"{prefix}{len(names)}")
-    out = [f"R{prefix}{k} {node(a)} {node(b)} {deck.num(r)}" for k, (a, b, r) in enumerate(net.res)]
-    out += [f"C{prefix}{k} {node(a)} 0 {deck.num(v if b is None else miller * v)}"
-            for k, (a, b, v) in enumerate(net.caps)]
-    return "\n".join(out)
-
-
-def _ladder(r, c, n):
-    """A uniform ladder of n π-sections between nodes ref0 and ref<n>."""
-    out = [f"Rref{k} ref{k} ref{k + 1} {deck.num(r / n)}" for k in range(n)]
-    out += [f"Cref{k} ref{k} 0 {deck.num(c / n * (0.5 if k in (0, n) else 1.0))}" for k in range(n + 1)]
-    return "\n".join(out)
+def ladder_cards(r, c, n):
+    """The reference: a uniform ladder of n π-sections (total r Ω, c F) between nodes ref0 and ref<n>."""
+    return "\n".join(rc.cards(rc.ladder([f"ref{k}" for k in range(n + 1)], r, c, "Rref{k}", "Cref{k}")))
 
 
 def build(net, rs_list, cl_list, slew=100e-12, miller=1.0, ladder=LADDER):
     """(Deck, probe tags {(model, pin, k): tag}, reference note) for one net; k indexes cl_list for the π."""
     drv, loads = net.driver(), net.loads()
     names = {}
-    network = _elements("n", net, miller, names)
+    network = "\n".join(rc.cards(rc.spef_net(net, lambda x: names.setdefault(x, f"n{len(names)}"), "Rn{k}", "Cn{k}",
+                                             miller)))
     is_chain = chain(net)
     if is_chain:
         note = f"a uniform ladder of {ladder} sections with the net's total R and C"
-        reference = _ladder(net.total_res(), net.ground_cap() + miller * net.coupling_cap(), ladder)
+        reference = ladder_cards(net.total_res(), net.ground_cap() + miller * net.coupling_cap(), ladder)
         ref_nodes = {drv: "ref0", loads[0]: f"ref{ladder}"}
     else:
         note = "the network itself (not a two-pin chain: nothing to refine)"
@@ -85,8 +74,8 @@ def build(net, rs_list, cl_list, slew=100e-12, miller=1.0, ladder=LADDER):
     pis = []
     for k, cl in enumerate(cl_list):
         c_near, r_pi, c_far = pi_model(moments(net, miller, 3, cl=cl).y, net.name)
-        pis.append(deck.render("reduce_pi.sp", k=k, c_near=deck.num(c_near), r_pi=deck.num(r_pi),
-                               c_far=deck.num(c_far)))
+        pis.append(deck.render("reduce_pi.sp", k=k,
+                               pi="\n".join(rc.cards(rc.pi(f"pi{k}_near", f"pi{k}_far", c_near, r_pi, c_far, k)))))
         probes[("pi", drv, k)] = f"pi{k}_near"
     cards = sorted({ref_nodes[p] for p in loads} | ({names[p] for p in loads} if is_chain else set()))
     tags = {key: f"p{i}" for i, key in enumerate(probes)}

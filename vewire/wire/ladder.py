@@ -13,6 +13,7 @@ import numpy as np
 from scipy.linalg import eigh, eigh_tridiagonal
 
 from ..errors import VewireError
+from ..spice import rc
 from ..spice.deck import num
 
 
@@ -29,17 +30,7 @@ def elements(line, zs, zl, n):
             el += [("R", f"R{inner}", a, inner, term.r), ("C", f"C{inner}", inner, b, term.c)]
         else:
             el += [("R", f"R{inner}", a, b, term.r), ("C", f"C{inner}", a, b, term.c)]
-    r, c = line.R / n, line.C / n
-    for k in range(n):
-        el.append(("R", f"Rw{k}", f"n{k}", f"n{k + 1}", r))
-    for k in range(n + 1):
-        el.append(("C", f"Cw{k}", f"n{k}", "0", c / 2 if k in (0, n) else c))
-    return el
-
-
-def spice(el):
-    """The elements as SPICE lines."""
-    return "\n".join(f"{name} {a} {b} {num(v)}" for _k, name, a, b, v in el)
+    return el + rc.ladder([f"n{k}" for k in range(n + 1)], line.R, line.C, "Rw{k}", "Cw{k}")
 
 
 def matrices(el):
@@ -96,7 +87,7 @@ def deck(line, zs, zl, n, rise, stop, zs_at):
     from ..spice.deck import Deck, render
     probes = " ".join(f"v({node(n, z)})" for z in zs_at)
     text = render("line_ladder.sp", segments=n, zs=zs.spec, zl=zl.spec, rtotal=num(line.R), ctotal=num(line.C),
-                  rise=num(rise), ladder=spice(elements(line, zs, zl, n)), step=num(stop / 4000), stop=num(stop),
+                  rise=num(rise), ladder="\n".join(rc.cards(elements(line, zs, zl, n))), step=num(stop / 4000), stop=num(stop),
                   probes=probes)
     return Deck(f"line_ladder_{n}", text)
 
