@@ -1,9 +1,12 @@
 """Shared fixtures: the tt corner's header and a temporary cache for tests that count runs."""
+from pathlib import Path
+
 import pytest
 
 from vewire.kit import liberty, paths
 
 CORNER = "tt_025C_1v80"
+TEMPLATES = Path(__file__).parent / "templates"      # templates only tests use (not shipped)
 
 
 @pytest.fixture(scope="session")

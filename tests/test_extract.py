@@ -14,6 +14,8 @@ from vewire.kit import paths
 from vewire.sta import tools
 from vewire.wire import hand
 
+from conftest import TEMPLATES
+
 CASES = Path(__file__).parent / "cases"
 MET2 = CASES / "route_met2_5mm.mag"
 
@@ -43,8 +45,8 @@ def test_corners_follow_techlef(corner, rpersq):
 
 
 def _sta_read(spef_path, folder):
-    tcl = tools.render("extract_read_spef.tcl", liberty=paths.liberty("tt_025C_1v80"),
-                       verilog=tools.TEMPLATES / "extract_top.v", spef=spef_path)
+    tcl = tools.render(TEMPLATES.joinpath("extract_read_spef.tcl").read_text(), liberty=paths.liberty("tt_025C_1v80"),
+                       verilog=TEMPLATES / "extract_top.v", spef=spef_path)
     return tools.sta(tcl, folder)
 
 

@@ -5,6 +5,8 @@ from vewire.errors import VewireError
 from vewire.kit import catalogue
 from vewire.spice import deck, runner
 
+from conftest import TEMPLATES
+
 
 def probe(header, model_set="combined", trim=True, loads="2f 20f", corner="tt_025C_1v80"):
     e = catalogue.entry("clkbufkapwr_1", corner)
@@ -14,7 +16,7 @@ def probe(header, model_set="combined", trim=True, loads="2f 20f", corner="tt_02
         from vewire.kit import models
         pro = pro.replace(models.include_lines(corner, model_set), models.include_lines(corner, model_set, trim=False))
     return deck.Deck("probe_clkbuf1", deck.render(
-        "inverter_probe.sp", prologue=pro, supplies=deck.supplies(header, deck.pg_nodes(e)),
+        TEMPLATES.joinpath("inverter_probe.sp").read_text(), prologue=pro, supplies=deck.supplies(header, deck.pg_nodes(e)),
         load="2f", ramp="50p", t0="100p", vdd=vdd, side="", dut=deck.instance(e, "dut", {"A": "in", "X": "out"}),
         loads=loads, step="1p", stop="2n", vmid=vdd / 2, vlo=0.2 * vdd, vhi=0.8 * vdd, edge="rise"))
 

@@ -1,0 +1,54 @@
+"""Structure that keeps vewire installable and quick to start (issue 20, issue 19 item 1): the CLI
+imports no science at import time, every file the package reads ships as package data, and no
+template inside the package is used only by tests."""
+import re
+import subprocess
+import sys
+import tomllib
+from fnmatch import fnmatch
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PKG = ROOT / "vewire"
+HEAVY = ("numpy", "scipy", "matplotlib", "liberty", "sympy", "spicelib")
+
+
+def test_cli_imports_no_science():
+    """Importing every module of vewire.cli (what `vewire --help` does) loads none of HEAVY."""
+    code = ("import importlib, pkgutil, sys, vewire.cli as c\n"
+            "for m in pkgutil.iter_modules(c.__path__): importlib.import_module('vewire.cli.' + m.name)\n"
+            "c.parser()\n"
+            f"print(' '.join(k for k in {HEAVY!r} if k in sys.modules))")
+    out = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True).stdout.split()
+    assert out == []
+
+
+def test_cli_source_has_no_numpy():
+    """No module of vewire/cli imports numpy or scipy at all (not even inside a function)."""
+    hits = [f"{p.name}:{i}" for p in (PKG / "cli").glob("*.py")
+            for i, line in enumerate(p.read_text().splitlines(), 1) if re.match(r"\s*(import|from)\s+(numpy|scipy)\b", line)]
+    assert hits == []
+
+
+def _package_data():
+    data = tomllib.loads((ROOT / "pyproject.toml").read_text())["tool"]["setuptools"]["package-data"]
+    return {PKG.parent.joinpath(*pkg.split(".")): globs for pkg, globs in data.items()}
+
+
+def test_every_data_file_is_package_data():
+    """Each non-Python file under vewire/ matches a package-data glob of its package (a missing one
+    breaks the command that reads it outside an editable install)."""
+    data = _package_data()
+    files = [p for p in PKG.rglob("*") if p.is_file() and p.suffix not in (".py", ".pyc")]
+    assert files, "no data files found"
+    missing = [str(p.relative_to(ROOT)) for p in files
+               if not any(p.is_relative_to(d) and fnmatch(str(p.relative_to(d)), g) for d, gs in data.items() for g in gs)]
+    assert missing == []
+
+
+def test_no_test_only_template_in_the_package():
+    """Every template under vewire/*/templates is named in vewire's own source; those only tests use
+    live in tests/templates."""
+    source = "\n".join(p.read_text() for p in PKG.rglob("*.py"))
+    unused = [str(p.relative_to(ROOT)) for p in PKG.glob("*/templates/*") if p.name not in source]
+    assert unused == []

@@ -69,7 +69,7 @@ legs at least the sidehalo apart.
 (`--segments`), the extracted R' and C'_ground, and coupling capacitors to each neighbour net
 (`nb1:k`, `nb2:k`) with that neighbour's own C'_coupling. Net `route`, driver `drv:X`, load
 `rcv:A`. OpenSTA reads it (`read_spef`) with no warning on the tiny netlist
-`vewire/sta/templates/extract_top.v` and reports the same wire capacitance (1.1604 pF for
+`tests/templates/extract_top.v` and reports the same wire capacitance (1.1604 pF for
 `route_met2_5mm.mag`).
 
 **Check and planted faults.** `check` compares a SPEF net's total R and total C (ground +
