@@ -5,7 +5,7 @@ BIN     := $(VENV)/bin
 STAMP   := $(VENV)/.installed
 export TMPDIR ?= /tmp
 
-.PHONY: demo test ci bench report peer clean
+.PHONY: demo test ci bench report slow peer clean $(REPORTS)
 
 $(STAMP): pyproject.toml
 	$(PY) -m venv $(VENV)
@@ -25,7 +25,57 @@ ci: test
 bench: $(STAMP)
 	for b in bench/*.py; do $(BIN)/python $$b || exit 1; done
 
-report: $(STAMP)
+# `make report` regenerates every committed report in reports/ from the command that made it (slow: the
+# drive study and the kit comparison take hours on 3 cores; decks are cached, so a rerun is quick).
+# One target per report, so `make report-elmore` redoes one; `make -j2 report` runs two at a time.
+V       := $(BIN)/vewire
+J       ?= 3
+PAPER   := --rp 200/mm --cp 0.28p/mm --length 10m --prbs 15
+REPORTS := report-line report-elmore report-rctable report-crosstalk report-captx report-sta report-kit \
+           report-accuracy report-peer
+
+report: $(REPORTS)
+
+report-line: $(STAMP)           # Mensink et al. Fig. 10 shapes and the conventional eye (docs/line.md)
+	$(V) line $(PAPER) --zs res:100 --zl cap:10f --plots out/report/line_conventional
+	$(V) line $(PAPER) --zs cap:311f --zl cap:10f --plots out/report/line_capacitive
+	$(V) line $(PAPER) --zs res:100 --zl res:233 --plots out/report/line_current_sensing
+	cp out/report/line_conventional/line_eye.png reports/line_eye_conventional.png
+	cp out/report/line_capacitive/line_step.png reports/line_fig10_capacitive.png
+	cp out/report/line_current_sensing/line_step.png reports/line_fig10_current_sensing.png
+
+report-elmore: $(STAMP)
+	$(V) study elmore --rp 125/mm --cp 0.2p/mm --lengths 1m:10m:10 --rs 100,1k --cl 10f --slew 100p \
+	    -o reports/elmore_vs_length.png -j $(J)
+
+report-rctable: $(STAMP)
+	$(V) rctable -o reports/rc_table.md > /dev/null
+
+report-crosstalk: $(STAMP)
+	$(V) crosstalk tests/cases/bus_met2_5mm_tw0.mag tests/cases/bus_met2_5mm_tw1.mag \
+	    tests/cases/bus_met2_5mm_tw2.mag --victim 1 --report reports/crosstalk.md --json out/xtalk.json
+
+# reports/captx.md is a written summary of these runs (not generated text): they print its numbers
+report-captx: $(STAMP)
+	$(V) captx design --net tests/cases/captx_met2_5mm.spef --json out/report/captx_5mm.json -j $(J)
+	$(V) captx design --net tests/cases/captx_met2_10mm.spef --json out/report/captx_10mm.json -j $(J)
+	$(BIN)/python bench/captx.py
+
+report-sta: $(STAMP)
+	$(BIN)/python bench/sta_paths.py
+
+report-kit: $(STAMP)
+	$(BIN)/python bench/char.py
+
+report-accuracy: $(STAMP)
+	$(V) study drive --cells all --lengths 1m,2m,5m,10m --loads inputiso1p_1 --slew 100p \
+	    --corner tt_025C_1v80 -o reports/accuracy.md -j $(J)
+
+report-peer: $(STAMP)           # needs CharLib (`make peer` installs it once)
+	$(V) peer charlib -o reports/peer_charlib.md
+
+# the heavy sweeps among the tests (marked slow)
+slow: $(STAMP)
 	$(BIN)/python -m pytest -q -m slow tests
 
 peer: $(STAMP)

@@ -1,5 +1,5 @@
 """All 17 cells at the three corners, plain, Magic C-extracted and RC-extracted, against the kit's Liberty
-(slow: `make report`; 93 decks per run). Targets from issue 7: median |error| ≤ 25 % plain, ≤ 10 % extracted."""
+(slow: `make slow`; 93 decks per run). Targets from issue 7: median |error| ≤ 25 % plain, ≤ 10 % extracted."""
 import pytest
 
 from vewire.char import compare, kitcompare, stacheck

@@ -165,6 +165,7 @@ def test_rctable_against_tech_file_closed_forms():
     """met2 grid: R' = R_□/w for every width, and Magic's coupling per neighbour follows the tech
     file's own sidewall law C' = k/(s + s0) (`defaultsidewall allm2 metal2 k s0`), width-independent."""
     from vewire.extract import rctable
+    from vewire.report import rctable as table
     m = re.search(r"^\s*defaultsidewall\s+allm2\s+metal2\s+([\d.]+)\s+([\d.]+)", paths.magic_tech().read_text(), re.M)
     k, s0 = float(m.group(1)) * 1e-18, float(m.group(2)) * 1e-6     # aF/µm per 1/µm → F, µm → m
     rows = rctable.rows(["met2"], with_rcx=False)
@@ -173,4 +174,4 @@ def test_rctable_against_tech_file_closed_forms():
         assert r["R_per_m"] == pytest.approx(0.125 / r["width_m"], rel=1e-3)
         if r["neighbours"]:
             assert r["C_coupling_per_m"] == pytest.approx(k / (r["space_m"] + s0), rel=0.01)
-    assert "| met2 | 0.14 | 0.14 | 2 | 892.9 |" in rctable.markdown(rows, "nom")
+    assert "| met2 | 0.14 | 0.14 | 2 | 892.9 |" in table.markdown(rows, "nom")

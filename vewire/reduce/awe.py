@@ -1,5 +1,8 @@
 """Two-pole AWE: Padé approximant of order (1/2) matched to m_0 … m_3, H(s) ≈ Σ k_i/(s − p_i).
 
+Asymptotic waveform evaluation: L. T. Pillage and R. A. Rohrer, "Asymptotic waveform evaluation for
+timing analysis", IEEE Trans. Computer-Aided Design 9(4):352–366, 1990.
+
 Denominator 1 + b_1 s + b_2 s² from m_2 + b_1 m_1 + b_2 m_0 = 0 and m_3 + b_1 m_2 + b_2 m_1 = 0; poles p_i
 are its roots (1/s); residues k_i (1/s) from m_0 = −Σ k_i/p_i and m_1 = −Σ k_i/p_i². A model that is
 not physical for an RC network (a pole with Re p ≥ 0, complex poles, or a dominant residue k_1 ≤ 0,

@@ -1,4 +1,7 @@
-"""Elmore delay: the first moment of the impulse response, T_D = −m_1/m_0 (s)."""
+"""Elmore delay: the first moment of the impulse response, T_D = −m_1/m_0 (s).
+
+W. C. Elmore, "The transient response of damped linear networks with particular regard to wideband
+amplifiers", J. Applied Physics 19(1):55–63, 1948."""
 import numpy as np
 
 LN2 = float(np.log(2.0))

@@ -1,5 +1,8 @@
 """O'Brien–Savarino π model of a driving-point admittance Y(s) = y_1 s + y_2 s² + y_3 s³ + …
 
+P. R. O'Brien and T. L. Savarino, "Modeling the driving-point characteristic of resistive
+interconnect for accurate delay estimation", Proc. IEEE ICCAD 1989, pp. 512–515.
+
 C_far = y_2²/y_3, R = −y_3²/y_2³, C_near = y_1 − y_2²/y_3, so C_near + C_far = y_1 = total C.
 """
 import numpy as np

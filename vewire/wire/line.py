@@ -1,5 +1,9 @@
 """The terminated distributed-RC line of Mensink et al. (JSSC 2010), section II, eq. 1–6.
 
+E. Mensink, D. Schinkel, E. A. M. Klumperink, E. van Tuijl and B. Nauta, "Power Efficient Gigabit
+Communication Over Capacitively Driven RC-Limited On-Chip Interconnects", IEEE J. Solid-State Circuits
+45(2):447–457, 2010.
+
 A uniform line of resistance R' (Ω/m) and capacitance C' (F/m) over length l (m), driven by V_S
 through Z_S and loaded by Z_L:
 

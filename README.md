@@ -14,8 +14,9 @@ make demo    # creates .venv, installs vewire and its packages, runs the built-i
 make test    # runs the test suite (what CI runs through .ci/run)
 ```
 
-Heavier targets: `make bench` (side-by-side timings), `make report` (the slow sweeps that regenerate
-`reports/`), `make peer` (CharLib in its own `.venv-peer/`, see docs/peer.md).
+Heavier targets: `make bench` (side-by-side timings), `make report` (regenerates every report in
+`reports/` from the command that made it; `make report-<name>` one of them; hours on 3 cores), `make slow`
+(the slow tests), `make peer` (CharLib in its own `.venv-peer/`, see docs/peer.md).
 
 Needs on the machine: ngspice 45, Magic, OpenSTA (`sta`), Yosys, OpenROAD (for the OpenRCX
 cross-check), the sky130A kit at `$PDK_ROOT`, Python ≥ 3.10. Python packages (installed by `make demo`

@@ -89,7 +89,7 @@ All 17 cells, 24 arcs × 4 tables × 49 points, against the kit's Liberty (full 
 
 Targets: ≤ 25 % plain (met at all three corners), ≤ 10 % extracted: met at every corner by the
 RC-extracted netlists with the binned models (`--netlist rcx --models ngspice`), the kit comparison's
-extracted kind (`vewire.char.report.MODELS`); C-only extraction with the combined models meets it at tt
+extracted kind (`vewire.char.kitcompare.MODELS`); C-only extraction with the combined models meets it at tt
 only (why: "Model set" below). The tail is isobufsrc_16 (18–26 % with rcx; the kit's own tables are
 inconsistent, "Accuracy by drive strength").
 
@@ -133,7 +133,7 @@ ff +17.0 → +27.3 %), so with the combined models it helps only at ss, where C-
 corner offsets stay. Cost (wall, `-j 3`, shared 8-core machine): rcx
 combined 148–250 s, rcx binned 764–1214 s for the 17 cells. The default (plain, combined) and the
 committed sample are unchanged (tt, where the gate's fast tests run, is 7.1 % extracted/combined at ~1/5
-the CPU). The kit comparison (`make bench` → reports/kit_compare.md, `make report` →
+the CPU). The kit comparison (`make bench` or `make report-kit` → reports/kit_compare.md, `make slow` →
 tests/test_char_full.py) runs rcx with the binned models beside plain and C-extracted, at ~8× the wall
 time of rcx/combined (tt 1152 vs 148 s, same machine and load).
 

@@ -21,9 +21,10 @@ time of the ideal input ramp. `--verify` exits 1 when a check fails (2 is kept f
 | `awe.py` | `awe2(m)`: order-(1/2) Padé from m_0…m_3, poles/residues per load. A pole with Re ≥ 0, complex poles, or a dominant residue k_1 ≤ 0 marks that load's model as failed with the value in `why`; nothing is clipped. `delay50`, `slew` (any fractions) for a step (`tr=0`) or a 0→1 ramp of duration `tr`. |
 | `pi_obrien_savarino.py` | `pi_model(y)` → (C_near, R, C_far) = (y_1 − y_2²/y_3, −y_3²/y_2³, y_2²/y_3); C_near + C_far = total C. |
 | `rspef.py` | `reduce_net(net, miller, cell)` → (`spef.RNet`, Moments, Awe2): `*C2_R1_C1` (C2 = C_near, R1, C1 = C_far), per load `*RC` (Elmore) and `*Q`/`*K` when AWE-2 passed. Values of the bare wire (R_S = 0, no pin C): the timer adds the driver and the pins. |
-| `verify.py` | one deck per net (`templates/reduce_verify.sp`, `reduce_probe.sp`, `reduce_pi.sp`), looping over R_S and C_L. An ideal ramp drives through R_S: (ref) a 200-section uniform ladder with the net's total R and C if the net is a two-pin chain, otherwise the network itself; (net) the network as written; (pi) the π of the loaded net. Elmore and AWE-2 come from the moments with the same R_S, C_L and ramp. Checked: AWE-2 at the loads within 2 %, the network as written within 5 % of the ladder. Elmore, ln2·Elmore and the π's driving-point waveform are reported, not checked (their errors are those models' known limits, below). |
+| `verify.py` | one deck per net (`templates/reduce_verify.sp`, `reduce_probe.sp`, `reduce_pi.sp`; networks written by `vewire.spice.rc`), looping over R_S and C_L. An ideal ramp drives through R_S: (ref) a 200-section uniform ladder with the net's total R and C if the net is a two-pin chain, otherwise the network itself; (net) the network as written; (pi) the π of the loaded net. Elmore and AWE-2 come from the moments with the same R_S, C_L and ramp. Checked: AWE-2 at the loads within 2 %, the network as written within 5 % of the ladder. Elmore, ln2·Elmore and the π's driving-point waveform are reported, not checked (their errors are those models' known limits, below). |
 | `faults.py` | `one_segment_pi(spef)`: the planted fault — a chain collapsed into one resistor, each capacitor moved to the nearer end (by path resistance; the middle node goes to the driver). |
-| `elmore_study.py` | `vewire study elmore`: uniform lines (100 sections) per length, one verify deck each, PNG + markdown (`elmore_report.md` template). |
+| `elmore_study.py` | `vewire study elmore`: uniform lines (100 sections) per length, one verify deck each; the PNG and markdown are written by `vewire.report.elmore` (template `vewire/report/templates/elmore.md`). |
+| `loads.py` | `rows(net, miller, rs_list, cl_list, slew, with_awe)`: Elmore, ln2·Elmore and AWE-2 delay/slew per R_S × C_L × load (what `--elmore`/`--awe` print). |
 
 ## JSON (`--json`, SI units)
 
