@@ -9,10 +9,10 @@ from ..fileio import write_json
 def add(sub):
     p = sub.add_parser("compare", help="per cell/table %% and ps error of a Liberty against the kit's")
     p.add_argument("liberty", help="Liberty file to check (e.g. written by vewire char)")
+    p.add_argument("--plots", metavar="DIR", help="write the histogram PNG here")
     g = p.add_mutually_exclusive_group(required=True)
     g.add_argument("--kit", action="store_true", help="reference: the kit's Liberty of the same corner")
     g.add_argument("--ref", metavar="LIB", help="reference: another Liberty file")
-    p.add_argument("--plots", metavar="DIR", help="write the histogram PNG here")
     common(p)
     p.set_defaults(func=run)
 

@@ -9,6 +9,7 @@ def add(sub):
     p = sub.add_parser("route", help="draw a straight/serpentine route (with neighbours) as a Magic .mag")
     p.add_argument("--layer", required=True, choices=sorted(route.LAYERS))
     p.add_argument("--length", required=True, help="centreline length, e.g. 5m (5 mm) or 5mm")
+    p.add_argument("-o", "--output", required=True, help="the .mag to write")
     p.add_argument("--width", help="wire width, e.g. 0.14u (default: the layer's minimum)")
     p.add_argument("--space", help="spacing to the neighbours (default: the layer's minimum)")
     p.add_argument("--serpentine", type=int, default=1, metavar="N", help="fold into N legs (default 1: straight)")
@@ -19,7 +20,6 @@ def add(sub):
     p.add_argument("--twists", type=int, default=0, choices=(0, 1, 2),
                    help="with --diff: first pair's twists; pairs alternate 1/2 (0: none twisted)")
     p.add_argument("--shields", action="store_true", help="with --diff: grounded shields at the bus edges")
-    p.add_argument("-o", "--output", required=True, help="the .mag to write")
     common(p)
     p.set_defaults(func=run)
 

@@ -25,11 +25,7 @@ def peaks_png(res, victim, path):
     if se:
         ax.plot([0] * len(se), se, "^", label="single-ended wire")
     ax.set_xticks(sorted(set(x)))
-    ax.set_xlabel("victim pair's twists")
-    ax.set_ylabel("peak noise at receiver (% of VDD)")
-    ax.grid(alpha=0.3)
-    ax.legend()
-    plot.save(fig, path)
+    _finish(fig, ax, "victim pair's twists", "peak noise at receiver (% of VDD)", path)
 
 
 def waves_png(res, victim, path):
@@ -38,8 +34,13 @@ def waves_png(res, victim, path):
     for e in sorted(res.values(), key=lambda e: victim_twists(e, victim)):
         d = e["diff"]
         ax.plot(d["t"] * 1e9, (d["vd"] - d["vd0"]) * 1e3, lw=0.8, label=f"{victim_twists(e, victim)} twist(s)")
-    ax.set_xlabel("t (ns)")
-    ax.set_ylabel("v_d − v_d0 (mV)")
+    _finish(fig, ax, "t (ns)", "v_d − v_d0 (mV)", path)
+
+
+def _finish(fig, ax, xlabel, ylabel, path):
+    """Axis labels, a light grid and the legend; save the PNG."""
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
     ax.grid(alpha=0.3)
     ax.legend()
     plot.save(fig, path)
