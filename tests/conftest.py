@@ -1,4 +1,5 @@
 """Shared fixtures: the tt corner's header and a temporary cache for tests that count runs."""
+import re
 from pathlib import Path
 
 import pytest
@@ -7,6 +8,11 @@ from vewire.kit import liberty, paths
 
 CORNER = "tt_025C_1v80"
 TEMPLATES = Path(__file__).parent / "templates"      # templates only tests use (not shipped)
+
+
+def fill(name, **values):
+    """tests/templates/<name> with its {{placeholders}} filled (a missing value is a KeyError)."""
+    return re.sub(r"\{\{(\w+)\}\}", lambda m: str(values[m.group(1)]), (TEMPLATES / name).read_text())
 
 
 @pytest.fixture(scope="session")

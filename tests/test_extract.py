@@ -14,7 +14,7 @@ from vewire.kit import paths
 from vewire.sta import tools
 from vewire.wire import hand
 
-from conftest import TEMPLATES
+from conftest import TEMPLATES, fill
 
 CASES = Path(__file__).parent / "cases"
 MET2 = CASES / "route_met2_5mm.mag"
@@ -45,7 +45,7 @@ def test_corners_follow_techlef(corner, rpersq):
 
 
 def _sta_read(spef_path, folder):
-    tcl = tools.render(TEMPLATES.joinpath("extract_read_spef.tcl").read_text(), liberty=paths.liberty("tt_025C_1v80"),
+    tcl = fill("extract_read_spef.tcl", liberty=paths.liberty("tt_025C_1v80"),
                        verilog=TEMPLATES / "extract_top.v", spef=spef_path)
     return tools.sta(tcl, folder)
 

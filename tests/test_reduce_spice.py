@@ -15,7 +15,7 @@ from vewire.reduce.faults import one_segment_pi
 from vewire.reduce.verify import verify
 from vewire.sta import tools
 
-from conftest import TEMPLATES
+from conftest import fill
 
 RP, CP = 200e3, 0.2e-9          # Ω/m, F/m
 LIB_CELL = "sky130_fd_sc_hd__lpflow_clkbufkapwr_{}"
@@ -94,9 +94,9 @@ def test_cli_verify_exit_codes(tmp_path, capsys):
 def _dcalc(sp, lib, folder):
     """OpenSTA's report_dcalc log for clkbufkapwr_4 → net `line` (the Spef) → clkbufkapwr_1."""
     spef.write(sp, folder / "line.spef")
-    (folder / "top.v").write_text(tools.render(TEMPLATES.joinpath("reduce_line.v").read_text(), top="top", net="line",
+    (folder / "top.v").write_text(fill("reduce_line.v", top="top", net="line",
                                                driver_cell=LIB_CELL.format(4), load_cell=LIB_CELL.format(1)))
-    return tools.sta(tools.render(TEMPLATES.joinpath("reduce_dcalc.tcl").read_text(), liberty=lib, verilog=folder / "top.v", top="top",
+    return tools.sta(fill("reduce_dcalc.tcl", liberty=lib, verilog=folder / "top.v", top="top",
                                   slew_ns=0.1, spef=folder / "line.spef", net="line"), folder)
 
 

@@ -5,7 +5,7 @@ from vewire.errors import VewireError
 from vewire.kit import catalogue
 from vewire.spice import deck, runner
 
-from conftest import TEMPLATES
+from conftest import fill
 
 
 def probe(header, model_set="combined", trim=True, loads="2f 20f", corner="tt_025C_1v80"):
@@ -15,8 +15,8 @@ def probe(header, model_set="combined", trim=True, loads="2f 20f", corner="tt_02
     if not trim:
         from vewire.kit import models
         pro = pro.replace(models.include_lines(corner, model_set), models.include_lines(corner, model_set, trim=False))
-    return deck.Deck("probe_clkbuf1", deck.render(
-        TEMPLATES.joinpath("inverter_probe.sp").read_text(), prologue=pro, supplies=deck.supplies(header, deck.pg_nodes(e)),
+    return deck.Deck("probe_clkbuf1", fill(
+        "inverter_probe.sp", prologue=pro, supplies=deck.supplies(header, deck.pg_nodes(e)),
         load="2f", ramp="50p", t0="100p", vdd=vdd, side="", dut=deck.instance(e, "dut", {"A": "in", "X": "out"}),
         loads=loads, step="1p", stop="2n", vmid=vdd / 2, vlo=0.2 * vdd, vhi=0.8 * vdd, edge="rise"))
 
