@@ -20,15 +20,15 @@ def cpu_children():
 def one_cell(name):
     """(CPU s, wall s, decks) to characterise one cell at tt with an empty cache."""
     from vewire.char import arcs, cells, delay
-    from vewire.kit import catalogue, liberty, paths
+    from vewire.kit import catalogue, corner
     with tempfile.TemporaryDirectory() as d:
         old = os.environ.get("VEWIRE_CACHE")
         os.environ["VEWIRE_CACHE"] = d
         try:
-            header = liberty.read_header(paths.liberty("tt_025C_1v80"))
+            tt = corner.of("tt_025C_1v80")
             c0, t0 = cpu_children(), time.time()
-            cells.characterise(delay.Setup("tt_025C_1v80", header), [name], jobs=1)
-            n = len(arcs.sweeps(catalogue.entry(name))) + 1
+            cells.characterise(delay.Setup(tt), [name], jobs=1)
+            n = len(arcs.sweeps(catalogue.entry(name, tt))) + 1
             return cpu_children() - c0, time.time() - t0, n
         finally:
             if old is None:
@@ -40,7 +40,7 @@ def one_cell(name):
 def main():
     from vewire.char import kitcompare
     from vewire.report import kit_compare
-    from vewire.kit import paths
+    from vewire.kit import corner as kcorner, paths
     small = one_cell("clkbufkapwr_1")
     large = one_cell("isobufsrc_16")
     print(f"char one cell, cold cache, -j 1: clkbufkapwr_1 {small[0]:.1f} CPU s ({small[2]} decks), "
@@ -49,9 +49,9 @@ def main():
     results = {}
     for corner in paths.CORNERS:
         for kind in kitcompare.KINDS:
-            results[(corner, kind)] = kitcompare.run(corner, kind, out)
+            results[(corner, kind)] = kitcompare.run(kcorner.of(corner), kind, out)
     tt = paths.CORNERS[0]
-    sta = {k: kitcompare.sta_paths(results[(tt, k)][0], tt, out / f"sta_{k}") for k in ("plain", "extracted")}
+    sta = {k: kitcompare.sta_paths(results[(tt, k)][0], kcorner.of(tt), out / f"sta_{k}") for k in ("plain", "extracted")}
     kit_compare.write(results, ROOT / "reports" / "kit_compare.md", ROOT / "reports" / "kit_compare.png", sta)
     print((ROOT / "reports" / "kit_compare.md").read_text())
     return 0

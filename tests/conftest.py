@@ -4,9 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from vewire.kit import liberty, paths
+from vewire.kit import corner, liberty, paths
 
-CORNER = "tt_025C_1v80"
+CORNER = corner.of("tt_025C_1v80")
 TEMPLATES = Path(__file__).parent / "templates"      # templates only tests use (not shipped)
 
 

@@ -1,27 +1,26 @@
 """Capacitive transmitter on the 5 mm met2 net (tests/cases/captx_met2_5mm.spef, from `vewire route` +
 `vewire extract`): the sized devices give the swing G_M·R_L·V_DD in ngspice, and C_S meets the
 matching condition C_S/G_M = R_L·C_T in the circuit: the far node's coupled step is the full swing."""
+from vewire.kit import corner
 import numpy as np
 import pytest
 from pathlib import Path
 
 from vewire import spef
 from vewire.captx import link, sizing
-from vewire.drive.deck import header
 from vewire.wire.line import line_from_spef
 
-CORNER = "tt_025C_1v80"
+CORNER = corner.of("tt_025C_1v80")
 SPEF = Path(__file__).parent / "cases" / "captx_met2_5mm.spef"
 GM, RL, VDD = 2e-6, 40e3, 1.8
 
 
 def test_swing_and_cs_5mm(fresh_cache):
-    h = header(CORNER)
     ln, _ = line_from_spef(spef.read(SPEF).nets[0])
-    s, _run = sizing.size(CORNER, h, VDD, GM, RL, ln.C)
+    s, _run = sizing.size(CORNER, GM, RL, ln.C)
     tb = 2e-9
     bits = [0] * 20 + [1] * 20
-    r = link.run([link.capacitive(CORNER, h, link.Net(ln.R, ln.C), s, bits, tb, "lpflow_clkbufkapwr_4")])[0]
+    r = link.run([link.capacitive(CORNER, link.Net(ln.R, ln.C), s, bits, tb, "lpflow_clkbufkapwr_4")])[0]
     w = link.waves(r)
     t, far, out = w["time"], w["v(far)"], w["v(out)"]
     swing = far[np.searchsorted(t, 39.9 * tb)] - far[np.searchsorted(t, 19.9 * tb)]
@@ -39,9 +38,9 @@ def test_static_energy_matches_op(fresh_cache, gate):
     tb, n = 1e-9, 40
     bits = energy.markov(n, 0.0, np.random.default_rng(3))
     r = link.run([lk.deck(bits, tb)])[0]
-    e = link.energy(r, lk.header, n)
+    e = link.energy(r, lk.corner, n)
     op = r.rows[1]
-    ref = sum(-op[k] * lk.header.voltage_map[k[2:].upper()] * lk.header.voltage_unit for k in op if k.startswith("i_")) * tb
+    ref = sum(-op[k] * lk.corner.header.voltage_map[k[2:].upper()] * lk.corner.header.voltage_unit for k in op if k.startswith("i_")) * tb
     rel = abs(e - ref) / ref
     # measured 0.0003 % (data 1, 40 bits at 1 ns): the run starts at the op and nothing switches
     ok = rel < 0.01

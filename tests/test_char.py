@@ -1,6 +1,7 @@
 """vewire char on a fixed sample (tt, the kit's axes): against the kit's tables (independent
 reference), direct transistor runs at held-out points, OpenSTA / Yosys read-back, the four planted
 faults. The 17-cell × 3-corner runs are in tests/test_char_full.py (slow)."""
+from vewire.kit import corner
 import numpy as np
 import pytest
 
@@ -8,9 +9,9 @@ from vewire.char import compare, delay, faults, heldout, stacheck
 from vewire.cli import main
 from vewire.extract import cell as extract_cell
 from vewire.errors import VewireError
-from vewire.kit import catalogue, liberty, paths
+from vewire.kit import catalogue, liberty
 
-CORNER = "tt_025C_1v80"
+CORNER = corner.of("tt_025C_1v80")
 # clkinvkapwr_1 is in the sample because abc cannot map without an inverter
 SAMPLE = ("clkbufkapwr_1", "isobufsrc_1", "inputiso1p_1", "clkinvkapwr_1")
 ISO = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
@@ -20,13 +21,13 @@ ISO = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
 def sample(tmp_path_factory):
     """The sample Liberty, written by the CLI exactly as a user would."""
     out = tmp_path_factory.mktemp("char") / "sample.lib"
-    assert main(["char", "--cells", ",".join(SAMPLE), "--corner", CORNER, "-o", str(out)]) == 0
+    assert main(["char", "--cells", ",".join(SAMPLE), "--corner", CORNER.name, "-o", str(out)]) == 0
     return out
 
 
 @pytest.fixture(scope="module")
 def setup():
-    return delay.Setup(CORNER, liberty.read_header(paths.liberty(CORNER)))
+    return delay.Setup(CORNER)
 
 
 def test_header_units_thresholds_from_kit(sample, tt_header):
@@ -34,7 +35,7 @@ def test_header_units_thresholds_from_kit(sample, tt_header):
     assert h.unit_text == tt_header.unit_text
     assert h.thresholds == tt_header.thresholds
     assert h.slew_derate_from_library == tt_header.slew_derate_from_library
-    assert h.voltage_map == tt_header.voltage_map and h.operating_conditions == CORNER
+    assert h.voltage_map == tt_header.voltage_map and h.operating_conditions == CORNER.name
 
 
 def test_cells_pg_pins_area_match_kit(sample, tt_lib):
@@ -154,7 +155,7 @@ def test_fault_doubled_length_flagged(setup, sample, tmp_path, gate):
 def test_extracted_sizes_match_plain_and_mismatch_is_an_error():
     sub = extract_cell.extract(ISO)
     assert "C0 " in sub.text                                    # parasitic caps are there
-    assert extract_cell.sizes(sub) == extract_cell.sizes(catalogue.entry(ISO).subckt)
+    assert extract_cell.sizes(sub) == extract_cell.sizes(catalogue.entry(ISO, CORNER).subckt)
     with pytest.raises(VewireError, match="W/L differ"):
         extract_cell.check_sizes(sub, faults.long_transistor("isobufsrc_1", "X1"))
 
@@ -184,7 +185,7 @@ def test_failed_deck_is_an_error_naming_it(setup):
     from dataclasses import replace as dc_replace
     from vewire.char import cells
     name = catalogue.full_name("clkbufkapwr_1")
-    good = catalogue.entry(name).subckt
+    good = catalogue.entry(name, CORNER).subckt
     broken = dc_replace(good, text=good.text.replace("sky130_fd_pr__nfet_01v8", "no_such_model"))
     with pytest.raises(VewireError) as e:
         cells.characterise(setup, [name], subckts={name: broken})

@@ -7,6 +7,7 @@ count ratio). ngspice gives that; the kit's tables do not, and the kit's A→X f
 own SLEEP→X fall although both pull X down through 16 identical nfets. The kit's input capacitances
 do double (A 4.62 → 8.75 fF, SLEEP 16.8 → 32.3 fF at tt), so the kit's cell did have twice the devices.
 """
+from vewire.kit import corner
 from collections import Counter
 from dataclasses import replace
 
@@ -14,17 +15,17 @@ import numpy as np
 import pytest
 
 from vewire.char import arcs, delay
-from vewire.kit import catalogue, liberty, paths
+from vewire.kit import catalogue
 from vewire.spice import runner
 
-CORNER = "tt_025C_1v80"
+CORNER = corner.of("tt_025C_1v80")
 CELLS = ("isobufsrc_8", "isobufsrc_16")
 
 
 def devices(name):
     """Multiset of (model, gate, sorted source/drain, "w=… l=…") of a kit netlist, the internal nets
     renamed by role: `inv` (driven by the A-gated devices), `mid` (the other)."""
-    rows = [line.split() for line in catalogue.entry(name).subckt.text.splitlines() if line[:1] in "Xx"]
+    rows = [line.split() for line in catalogue.entry(name, CORNER).subckt.text.splitlines() if line[:1] in "Xx"]
     inv = {n for f in rows if f[2] == "A" for n in (f[1], f[3]) if n.startswith("a_")}
     role = {n: "inv" if n in inv else "mid" for f in rows for n in f[1:4] if n.startswith("a_")}
     return Counter((f[5], role.get(f[2], f[2]), tuple(sorted(role.get(n, n) for n in (f[1], f[3]))), " ".join(f[6:]))
@@ -45,8 +46,7 @@ def test_isobufsrc_16_netlist_is_isobufsrc_8_doubled():
 def slopes():
     """{(cell, related_pin, out_edge): (ours, kit)} transition slopes (s/F) at the smallest input
     transition between isobufsrc_16's two largest kit loads; plain netlists, one deck per arc edge."""
-    h = liberty.read_header(paths.liberty(CORNER))
-    setup = delay.Setup(CORNER, h)
+    setup = delay.Setup(CORNER)
     kit16 = catalogue.entry("isobufsrc_16", CORNER).cell.arc("A", "X").tables["rise_transition"]
     sweeps = [replace(s, index_1=kit16.index_1[:1], index_2=kit16.index_2[-2:])
               for c in CELLS for s in arcs.sweeps(catalogue.entry(c, CORNER))]

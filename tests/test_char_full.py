@@ -3,7 +3,7 @@
 import pytest
 
 from vewire.char import compare, kitcompare, stacheck
-from vewire.kit import liberty, paths
+from vewire.kit import corner as kcorner, liberty, paths
 
 
 # measured (reports/kit_compare.md, docs/char.md "Accuracy by drive strength"): C-only extracted netlists
@@ -19,7 +19,7 @@ CASES = [pytest.param(c, k, marks=[pytest.mark.xfail(strict=True, reason="median
 @pytest.mark.slow
 @pytest.mark.parametrize("corner,kind", CASES)
 def test_all_cells_against_kit(corner, kind, tmp_path):
-    path, errors, _s = kitcompare.run(corner, kind, tmp_path)
+    path, errors, _s = kitcompare.run(kcorner.of(corner), kind, tmp_path)
     assert len(liberty.cell_names(path)) == 17
     assert len(errors) == 24 * 4                        # 24 arcs × 4 tables
     assert compare.summary(errors)["overall"]["median_abs_pct"] <= kitcompare.TARGET[kind]

@@ -1,27 +1,28 @@
 """Held-out check (issue 7): direct transistor runs at points between the index values of the Liberty
 being checked vs its bilinear interpolation. `--index dense` is the lib held to 5 %; the kit-axis lib's
 larger error is shown to be interpolation over the kit's wide last step, not characterisation."""
+from vewire.kit import corner
 import numpy as np
 import pytest
 
 from vewire.char import delay, heldout
 from vewire.cli import main
-from vewire.kit import catalogue, liberty, paths
+from vewire.kit import catalogue, liberty
 
-CORNER = "tt_025C_1v80"
+CORNER = corner.of("tt_025C_1v80")
 CELLS = ("isobufsrc_1", "clkinvkapwr_1")
 
 
 def _lib(tmp_path_factory, index):
     out = tmp_path_factory.mktemp(f"heldout_{index}") / f"{index}.lib"
-    assert main(["char", "--cells", ",".join(CELLS), "--corner", CORNER, "--index", index, "-j", "2",
+    assert main(["char", "--cells", ",".join(CELLS), "--corner", CORNER.name, "--index", index, "-j", "2",
                  "-o", str(out)]) == 0
     return out
 
 
 @pytest.fixture(scope="module")
 def setup():
-    return delay.Setup(CORNER, liberty.read_header(paths.liberty(CORNER)))
+    return delay.Setup(CORNER)
 
 
 @pytest.fixture(scope="module")

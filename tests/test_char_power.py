@@ -2,6 +2,7 @@
 integration in a state where no output switches, against the kit's input-pin tables (independent
 reference). The bounds follow the input capacitance (the same gate and wiring charge): plain netlists
 carry no wiring capacitance, Magic-extracted ones do."""
+from vewire.kit import corner
 import numpy as np
 import pytest
 
@@ -10,13 +11,13 @@ from vewire.cli import main
 from vewire.errors import VewireError
 from vewire.kit import catalogue, liberty
 
-CORNER = "tt_025C_1v80"
+CORNER = corner.of("tt_025C_1v80")
 SAMPLE = ("clkbufkapwr_1", "isobufsrc_1", "inputiso1p_1", "clkinvkapwr_1")   # as tests/test_char.py
 
 
 def _char(tmp_path_factory, cells, netlist):
     out = tmp_path_factory.mktemp(f"power_{netlist}") / f"{netlist}.lib"
-    assert main(["char", "--cells", ",".join(cells), "--corner", CORNER, "--netlist", netlist, "-j", "2",
+    assert main(["char", "--cells", ",".join(cells), "--corner", CORNER.name, "--netlist", netlist, "-j", "2",
                  "-o", str(out)]) == 0
     return out
 
@@ -77,10 +78,10 @@ def test_input_power_extracted_against_kit(tmp_path_factory, tt_lib, gate):
 
 
 def test_quiet_states_from_function():
-    e = catalogue.entry("isobufsrc_1")                       # X = A & !SLEEP
+    e = catalogue.entry("isobufsrc_1", CORNER)                       # X = A & !SLEEP
     assert power.quiet_sides(e, "A") == [{"SLEEP": 1}]
     assert power.quiet_sides(e, "SLEEP") == [{"A": 0}]
-    assert power.quiet_sides(catalogue.entry("clkbufkapwr_1"), "A") == []
+    assert power.quiet_sides(catalogue.entry("clkbufkapwr_1", CORNER), "A") == []
 
 
 def test_unknown_cell_is_an_error(tt_lib):

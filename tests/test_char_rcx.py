@@ -1,5 +1,6 @@
 """`--netlist rcx` (Magic extraction with parasitic R and C): the same devices as the kit's plain
 netlist plus resistors, and one characterised arc against the kit's table (independent reference)."""
+from vewire.kit import corner
 import numpy as np
 import pytest
 
@@ -7,7 +8,7 @@ from vewire.char import cells, compare, delay, faults
 from vewire.extract import cell as extract_cell
 from vewire.kit import catalogue, liberty
 
-CORNER = "tt_025C_1v80"
+CORNER = corner.of("tt_025C_1v80")
 INV = catalogue.full_name("clkinvkapwr_1")
 
 
@@ -17,14 +18,14 @@ def rcx():
 
 
 def test_rcx_netlist_has_plain_devices_and_resistors(rcx):
-    assert extract_cell.sizes(rcx) == extract_cell.sizes(catalogue.entry(INV).subckt)   # W/L in µm, device by device
+    assert extract_cell.sizes(rcx) == extract_cell.sizes(catalogue.entry(INV, CORNER).subckt)   # W/L in µm, device by device
     r = extract_cell.resistors(rcx)
     assert len(r) >= 10 and all(x > 0 for x in r)          # measured: 25 resistors, 0.02 Ω … 2.1 kΩ
     assert "C0 " in rcx.text                                # the parasitic caps are still there
 
 
 def _char(kind, header):
-    setup = delay.Setup(CORNER, header, netlist=extract_cell.netlist_file([INV], kind))
+    setup = delay.Setup(CORNER, netlist=extract_cell.netlist_file([INV], kind))
     return cells.characterise(setup, [INV])[0]
 
 

@@ -12,6 +12,7 @@ from vewire.cli import crosstalk as xcli
 from vewire.cli import route as rcli
 from vewire.crosstalk import noise
 from vewire.errors import VewireError
+from vewire.kit import corner
 from vewire.extract import bus
 
 CASES = Path(__file__).parent / "cases"
@@ -123,4 +124,4 @@ def test_bad_inputs(ext):
     with pytest.raises(VewireError, match="not a differential bus"):
         bus.extract_bus(CASES / "route_met2_5mm.mag")
     with pytest.raises(VewireError, match="victim pair 5"):
-        noise.case_deck(ext[1], 5, "diff", 1e9, 8, 1.0, "tt_025C_1v80")
+        noise.case_deck(ext[1], 5, "diff", 1e9, 8, 1.0, corner.of("tt_025C_1v80"))

@@ -5,11 +5,11 @@ References: ngspice on the transistor netlists (every model's error, the driver 
 never saw), OpenSTA's Ceff from the kit's Liberty (vewire's ngspice Ceff), the sign of the delivered
 charge (timing sense, physics), a twice-as-fine ladder (the driving-point ladder's section count).
 """
+from vewire.kit import corner
 import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from vewire import spef
@@ -17,7 +17,7 @@ from vewire.drive import deck, driver_model, path, predict, study
 from vewire.spice import runner
 from vewire.reduce.faults import one_segment_pi
 
-CORNER = "tt_025C_1v80"
+CORNER = corner.of("tt_025C_1v80")
 SAMPLE = (("clkbufkapwr_4", "A:X"), ("isobufsrc_1", "SLEEP:X"))
 LENGTHS = (1e-3, 10e-3)
 
@@ -105,7 +105,7 @@ def test_missing_spef_is_one_line_error(tmp_path):
 def test_driver_model_on_unseen_lumped_loads():
     """The current-source model into lumped loads between its training loads, against ngspice."""
     drv = deck.cell("clkbufkapwr_4", CORNER, "A:X")
-    h = deck.header(CORNER)
+    h = CORNER.header
     dms = driver_model.characterise(CORNER, drv, 100e-12)
     loads = [33e-15, 700e-15]                     # not in driver_model.FIT_LOADS
     assert not set(loads) & set(driver_model.FIT_LOADS)
@@ -122,7 +122,7 @@ def test_driver_model_on_unseen_lumped_loads():
 def test_driving_point_ladder_is_fine_enough(nets):
     """LADDER_N sections against twice as many: the driver-pin and far-end delays barely move."""
     drv = deck.cell("clkbufkapwr_4", CORNER, "A:X")
-    h = deck.header(CORNER)
+    h = CORNER.header
     dm = driver_model.characterise(CORNER, drv, 100e-12)["rise"]
     net = spef.read(nets[10e-3]).net()
     out = [predict.Case(net, 2e-15, ladder_n=n).predict("line", dm, h, h.slew_derate_from_library)

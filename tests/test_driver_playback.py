@@ -5,6 +5,7 @@ isobufsrc_1 SLEEP:X (negative unate), both input edges.
 References: the model's own Python solve (the played-back circuit is the model), the transistor cell
 in ngspice into the same loads in the same template (issue #9: ≤ 5 % on 50 % delay and far-end slew).
 """
+from vewire.kit import corner
 import numpy as np
 import pytest
 
@@ -12,7 +13,7 @@ from vewire.drive import deck, driver_model, playback
 from vewire.errors import VewireError
 from vewire.spice import runner
 
-CORNER = "tt_025C_1v80"
+CORNER = corner.of("tt_025C_1v80")
 CELLS = (("clkbufkapwr_4", "A:X"), ("isobufsrc_1", "SLEEP:X"))
 LOADS = (playback.lumped(20e-15), playback.lumped(1e-12), playback.met2(1e-3), playback.met2(10e-3))
 ISSUE_BOUND = 0.05         # issue #9: points the fit never saw

@@ -3,8 +3,10 @@ import re
 
 import pytest
 
-from vewire.kit import catalogue, function, liberty, paths
+from vewire.kit import catalogue, conventions, corner, function, liberty, paths
 from vewire.errors import VewireError
+
+TT = corner.of("tt_025C_1v80")
 
 
 def _regex(text, key):
@@ -36,7 +38,7 @@ def _cell_text(name):
 
 @pytest.mark.parametrize("name", catalogue.CELLS)
 def test_catalogue_entry_against_text(name):
-    e = catalogue.entry(name)
+    e = catalogue.entry(name, TT)
     body = _cell_text(name)
     assert e.cell.area == pytest.approx(float(re.search(r"^\s{8}area\s*:\s*([\d.]+)", body, re.M).group(1)))
     pg = dict(re.findall(r'pg_pin \("(\w+)"\) \{[^}]*?pg_type : "(\w+)"', body))
@@ -53,10 +55,10 @@ def test_catalogue_entry_against_text(name):
 
 
 def test_isobufsrc_sleep_is_negative_unate_with_a_high():
-    e = catalogue.entry("isobufsrc_1")
+    e = catalogue.entry("isobufsrc_1", TT)
     a = [a for a in e.arcs if a.related_pin == "SLEEP"][0]
     assert a.timing_sense == "negative_unate" and a.side == {"A": 1}
-    assert catalogue.entry("clkbufkapwr_4").supply_of("X") == "KAPWR"
+    assert catalogue.entry("clkbufkapwr_4", TT).supply_of("X") == "KAPWR"
 
 
 @pytest.mark.parametrize("expr,vals,out", [("(A&!SLEEP)", {"A": 1, "SLEEP": 0}, 1), ("(A&!SLEEP)", {"A": 1, "SLEEP": 1}, 0),
@@ -78,3 +80,43 @@ def test_malformed_liberty(tmp_path):
     bad.write_text('library ("x") {\n time_unit : "1ns" \n cell ("a") { }\n')
     with pytest.raises(VewireError, match="bad.lib"):
         liberty.read_header(bad)
+
+
+def test_corner_represents_every_kit_corner():
+    """Every distinct hd Liberty of the kit is a Corner whose section, temperature and supplies agree
+    with the Liberty text itself (read here with a regex, not the header parser)."""
+    names = corner.kit_corners()
+    assert len(names) == 16 and "ss_n40C_1v28" in names and "ff_100C_1v95" in names and "tt_100C_1v80" in names
+    for n in names:
+        c = corner.of(n)
+        text = open(c.liberty).read().split("cell (", 1)[0]
+        assert c.section == n[:2]           # every hd corner's process field is tt/ss/ff: the .lib section name
+        assert c.temperature == float(re.search(r"nom_temperature\s*:\s*([-\d.]+)", text).group(1))
+        v = float(re.search(r"nom_voltage\s*:\s*([\d.]+)", text).group(1))
+        assert c.vdd == pytest.approx(v, rel=1e-12)
+        vmap = dict(re.findall(r'voltage_map\s*\(\s*"?(\w+)"?\s*,\s*([\d.]+)\s*\)', text))
+        assert c.supplies == {k: pytest.approx(float(x), rel=1e-12) for k, x in vmap.items()}
+
+
+def test_corner_refuses_unknown_process_and_rc_corner_names():
+    with pytest.raises(VewireError, match="no model section"):
+        corner.of("xx_025C_1v80")
+    with pytest.raises(VewireError, match="not <process>"):
+        corner.of("typical")
+    with pytest.raises(VewireError, match="no Liberty"):
+        corner.of("tt_050C_1v80")
+    with pytest.raises(VewireError, match="RC corner"):
+        corner.rc_corner("typ")
+
+
+def test_conventions_against_the_header_numbers():
+    h = TT.header                                   # tt: thresholds 20/80 %, 50 %, derate 1.0, 1.8 V
+    assert conventions.ramp_time(h, "rise", 120e-12) == pytest.approx(120e-12 * h.slew_derate_from_library / 0.6)
+    assert conventions.slew_from_ramp(h, "fall", conventions.ramp_time(h, "fall", 1e-10)) == pytest.approx(1e-10)
+    assert conventions.slew_levels(h, "fall") == pytest.approx((0.8 * 1.8, 0.2 * 1.8))
+    assert conventions.delay_level(h, "output", "rise") == pytest.approx(0.9)
+    assert conventions.out_edge("negative_unate", "rise") == "fall"
+    assert conventions.in_edge("positive_unate", "fall") == "fall"
+    with pytest.raises(VewireError):
+        conventions.out_edge("non_unate", "rise")
+    assert conventions.leakage_charge(1e-9, 2e-9, 1e-10, 3e-10) == pytest.approx(1e-19 + 4e-19)

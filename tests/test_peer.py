@@ -1,7 +1,7 @@
 """vewire peer charlib without CharLib: config and wrapper generation, reading CharLib's Liberty,
 the comparison arithmetic and the resource measurement, each against an independent reference."""
+from vewire.kit import corner
 import json
-import subprocess
 import sys
 
 import numpy as np
@@ -13,7 +13,7 @@ from vewire.kit import catalogue, function, liberty, models, netlist, paths
 from vewire.peer import compare, config, point, resources, wrapper
 from vewire.spice import runner
 
-CORNER = "tt_025C_1v80"
+CORNER = corner.of("tt_025C_1v80")
 FIXTURE = "tests/fixtures/charlib_clkbufkapwr_1_tt_3x3.lib"
 
 
@@ -71,8 +71,8 @@ def test_wrapper_ties_pg_pins_and_keeps_the_cells_delay(tmp_path, tt_header):
     assert e.name.lower() not in netlist.subckt(wrapper.CORE, f).text.lower()
     # the wrapped cell and the kit's cell, same point, same models: identical delay (ngspice)
     a = e.arcs[0]
-    direct, wrapped = runner.run([point.deck(e, a, "rise", 1.2247e-10, 8.09106e-15, CORNER, tt_header),
-                                  point.deck(e, a, "rise", 1.2247e-10, 8.09106e-15, CORNER, tt_header,
+    direct, wrapped = runner.run([point.deck(e, a, "rise", 1.2247e-10, 8.09106e-15, CORNER),
+                                  point.deck(e, a, "rise", 1.2247e-10, 8.09106e-15, CORNER,
                                              netlist=f, subckt=w)])
     assert wrapped.rows[0]["tpd"] == pytest.approx(direct.rows[0]["tpd"], rel=1e-6)
 
@@ -106,7 +106,7 @@ def test_charlib_values_match_vewires_own_ngspice(charlib_fixture, table):
     e = catalogue.entry("clkbufkapwr_1", CORNER)
     t = c.arcs[("A", "X")][table]
     pts = [(t.index_1[-1], t.index_2[0]), (t.index_1[0], t.index_2[-1])]
-    mine = point.values(e, e.arcs[0], table, pts, CORNER, h)
+    mine = point.values(e, e.arcs[0], table, pts, CORNER)
     theirs = [compare.on_grid(t, [s], [l])[0, 0] for s, l in pts]
     # CharLib writes 6 decimals of ns (1 fs) and steps at ≤ slew/4; measured agreement ≤ 0.3 %
     assert np.allclose(mine, theirs, rtol=5e-3, atol=2e-15)

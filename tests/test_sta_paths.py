@@ -2,6 +2,7 @@
 → 1 mm met2 → clkbufkapwr_1, with vewire's Liberty (extracted netlists, characterised here) against the
 kit's Liberty (independent reference) on the same SPEF, rise and fall. The 17-driver run is
 bench/sta_paths.py (reports/sta_paths.md)."""
+from vewire.kit import corner
 import numpy as np
 import pytest
 
@@ -9,7 +10,7 @@ from vewire.char import stacheck
 from vewire.cli import main
 from vewire.kit import catalogue, paths
 
-CORNER = "tt_025C_1v80"
+CORNER = corner.of("tt_025C_1v80")
 SAMPLE = ("clkbufkapwr_1", "clkinvkapwr_1", "isobufsrc_1", "inputiso1p_1")
 NAMES = [catalogue.full_name(n) for n in SAMPLE]
 RECEIVER = NAMES[0]
@@ -19,7 +20,7 @@ RECEIVER = NAMES[0]
 def extracted_lib(tmp_path_factory):
     """The sample characterised from Magic-extracted netlists, written by the CLI."""
     out = tmp_path_factory.mktemp("char") / "sample_extracted.lib"
-    assert main(["char", "--cells", ",".join(SAMPLE), "--corner", CORNER, "--netlist", "extracted",
+    assert main(["char", "--cells", ",".join(SAMPLE), "--corner", CORNER.name, "--netlist", "extracted",
                  "-j", "2", "-o", str(out)]) == 0
     return out
 

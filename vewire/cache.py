@@ -1,9 +1,20 @@
-"""The git-ignored cache folder (`$VEWIRE_CACHE`, default `.vewire-cache/`) and file identities."""
+"""The git-ignored cache folder (`$VEWIRE_CACHE`, default `.vewire-cache/`): content-keyed, verified entries.
+
+Every key is a sha256 of content (text, file digests), never of an absolute path or an mtime, so a cache
+folder copied elsewhere still hits. An entry is a folder holding its files and `sealed.json`, the sha256
+of each file; reading an entry re-hashes its files, and an entry that does not match (edited, truncated,
+deleted, unreadable) is discarded with a one-line note on stderr and computed again, never served.
+Files are written under per-process temporary names and moved into place.
+"""
 import hashlib
+import json
 import os
 import pickle
+import shutil
+import sys
 from pathlib import Path
 
+SEAL = "sealed.json"
 
 
 def root():
@@ -17,7 +28,7 @@ _DIGESTS = {}
 
 
 def file_digest(path):
-    """sha256 of a file's bytes, memoised on (path, size, mtime) within the process."""
+    """sha256 of a file's bytes (memoised within the process on path, size and mtime)."""
     st = os.stat(path)
     key = (str(path), st.st_size, st.st_mtime_ns)
     if key not in _DIGESTS:
@@ -29,17 +40,87 @@ def file_digest(path):
     return _DIGESTS[key]
 
 
-def memo(kind, key, compute):
-    """Pickle-cache `compute()` under cache/<kind>/<sha(key)>.pkl."""
-    d = root() / kind
-    d.mkdir(exist_ok=True)
-    f = d / (hashlib.sha256(repr(key).encode()).hexdigest()[:24] + ".pkl")
-    if f.exists():
-        with open(f, "rb") as fh:
-            return pickle.load(fh)
+def _sha(data):
+    return hashlib.sha256(data).hexdigest()
+
+
+def key(*parts):
+    """sha256 of the parts' reprs: a content key (pass file digests, not paths)."""
+    return _sha(repr(parts).encode())
+
+
+def entry(kind, k):
+    """The folder of entry `k` (a content key) of `kind`."""
+    return root() / kind / k[:2] / k
+
+
+def write_atomic(path, data):
+    """Write bytes or text to `path` through a per-process temporary name."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(f".{path.name}.tmp{os.getpid()}")
+    tmp.write_bytes(data if isinstance(data, bytes) else data.encode())
+    os.replace(tmp, path)
+
+
+def note(folder, why):
+    sys.stderr.write(f"vewire: cache: discarded {folder}: {why}; computing it again\n")
+
+
+def discard(folder, why):
+    """Remove a bad entry (one-line note on stderr)."""
+    note(folder, why)
+    shutil.rmtree(folder, ignore_errors=True)
+
+
+def seal(folder, names):
+    """Record the sha256 of each named file of an entry; the entry counts as present from now on."""
+    folder = Path(folder)
+    digests = {n: _sha((folder / n).read_bytes()) for n in names}
+    write_atomic(folder / SEAL, json.dumps(digests, sort_keys=True))
+
+
+def valid(folder, names):
+    """True if the entry is sealed over `names` and every file still has its digest; an entry that
+    exists but does not verify is discarded (and False returned)."""
+    folder = Path(folder)
+    if not folder.exists():
+        return False
+    try:
+        digests = json.loads((folder / SEAL).read_text())
+        bad = [n for n in names if n not in digests or _sha((folder / n).read_bytes()) != digests[n]]
+    except (OSError, ValueError) as e:
+        discard(folder, f"unreadable ({type(e).__name__})")
+        return False
+    if bad:
+        discard(folder, f"{bad[0]} does not match its recorded sha256")
+        return False
+    return True
+
+
+def put_text(kind, name, text):
+    """A content-addressed text file in the cache (written, or rewritten if it differs); its path."""
+    path = root() / kind / _sha(text.encode())[:24] / name
+    try:
+        same = path.read_text() == text
+    except OSError:
+        same = False
+    if not same:
+        write_atomic(path, text)
+    return path
+
+
+def memo(kind, k, compute):
+    """`compute()` pickled under a verified entry of cache/<kind>/ keyed by the content key `k`
+    (any repr-able value: pass file digests, not paths)."""
+    folder = entry(kind, key(k))
+    if valid(folder, ["value.pkl"]):
+        try:
+            with open(folder / "value.pkl", "rb") as fh:
+                return pickle.load(fh)
+        except Exception as e:          # a sealed pickle that no longer loads (e.g. a class changed)
+            discard(folder, f"value.pkl does not load ({type(e).__name__})")
     value = compute()
-    tmp = f.with_suffix(f".tmp{os.getpid()}")
-    with open(tmp, "wb") as fh:
-        pickle.dump(value, fh)
-    os.replace(tmp, f)
+    write_atomic(folder / "value.pkl", pickle.dumps(value))
+    seal(folder, ["value.pkl"])
     return value

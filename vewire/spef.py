@@ -106,11 +106,6 @@ class Spef:
 
 # ---------------------------------------------------------------- reading
 
-def _tokens(text):
-    text = re.sub(r"//[^\n]*", "", text)
-    return re.findall(r'"[^"]*"|\(|\)|[^\s()]+', text)
-
-
 def read(path):
     """Parse a SPEF file; every value converted to SI with the header's units."""
     try:

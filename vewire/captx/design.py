@@ -6,8 +6,8 @@ import numpy as np
 
 from . import eye, link, sizing
 from .. import spef
-from ..drive import deck as ddeck
 from ..errors import VewireError
+from ..kit import corner as kcorner
 from ..spice import meas
 from ..wire.line import line_from_spef
 from ..wire.paper import C_S as PAPER_CS
@@ -21,8 +21,7 @@ STAGES = ("d", "far", "ota", "ob", "out")   # nodes after the input, in signal o
 @dataclass
 class Sized:
     """A link sized for one net at one corner."""
-    corner: str
-    header: object
+    corner: object  # kit.corner.Corner
     path: str
     net_name: str   # the SPEF's net
     net: link.Net
@@ -31,23 +30,19 @@ class Sized:
     gm: float       # S, target
     rl: float       # Ω, target
 
-    @property
-    def vdd(self):
-        return ddeck.vdd(self.header)
-
     def deck(self, bits, tb, **kw):
-        return link.capacitive(self.corner, self.header, self.net, self.sizes, bits, tb, self.driver, **kw)
+        return link.capacitive(self.corner, self.net, self.sizes, bits, tb, self.driver, **kw)
 
 
-def setup(net_path, corner="tt_025C_1v80", gm=GM, rl=RL, driver=DRIVER, jobs=None):
+def setup(net_path, corner=None, gm=GM, rl=RL, driver=DRIVER, jobs=None):
     """Size G_M, R_L and C_S (matched: the coupled step = the swing) for the SPEF's one net."""
     nets = spef.read(net_path).nets
     if len(nets) != 1:
         raise VewireError(net_path, f"{len(nets)} nets; the capacitive link needs exactly one")
     ln, _ = line_from_spef(nets[0], path=net_path)
-    h = ddeck.header(corner)
-    s, _run = sizing.size(corner, h, ddeck.vdd(h), gm, rl, ln.C, jobs=jobs)
-    return Sized(corner, h, str(net_path), nets[0].name, link.Net(ln.R, ln.C), s, driver, gm, rl)
+    corner = kcorner.default(corner)
+    s, _run = sizing.size(corner, gm, rl, ln.C, jobs=jobs)
+    return Sized(corner, str(net_path), nets[0].name, link.Net(ln.R, ln.C), s, driver, gm, rl)
 
 
 def step_bits():
@@ -94,8 +89,8 @@ def step(lk, amp=None, jobs=None):
     op = r.rows[1]
     i_static = -sum(op[k] for k in op if k.startswith("i_"))
     return dict(swing=hi - lo, far_low=lo, far_high=hi, i_static=i_static, step_rise=step_rise, step_fall=step_fall,
-                delay_rise=stages(r, lk.vdd, STEP_RUN * STEP_TB, "rise"),
-                delay_fall=stages(r, lk.vdd, 2 * STEP_RUN * STEP_TB, "fall"), deck=str(r.deck))
+                delay_rise=stages(r, lk.corner.vdd, STEP_RUN * STEP_TB, "rise"),
+                delay_fall=stages(r, lk.corner.vdd, 2 * STEP_RUN * STEP_TB, "fall"), deck=str(r.deck))
 
 
 def design(lk, rate=1e9, jobs=None):
@@ -104,11 +99,11 @@ def design(lk, rate=1e9, jobs=None):
     st = step(lk, jobs=jobs)
     off = eye.offset(lk, jobs=jobs)
     e = eye.at_rates(lk, [rate], jobs=jobs)[0]
-    return dict(net=lk.path, corner=lk.corner, driver=lk.driver, R=lk.net.R, C=lk.net.C,
+    return dict(net=lk.path, corner=lk.corner.name, driver=lk.driver, R=lk.net.R, C=lk.net.C,
                 gm_target=lk.gm, rl_target=lk.rl, l_gm=s.l_gm * 1e-6, l_rl=s.l_rl * 1e-6,
                 cs_matching=lk.gm * lk.rl * lk.net.C, cs_built=s.m_cs * s.c_unit, cs_fingers=s.m_cs,
                 q_finger=s.q_unit, q_devices=s.q_dev, step_rise=st["step_rise"], step_fall=st["step_fall"],
-                cs_paper=PAPER_CS, swing_closed_form=lk.gm * lk.rl * lk.vdd, swing_ngspice=st["swing"],
+                cs_paper=PAPER_CS, swing_closed_form=lk.gm * lk.rl * lk.corner.vdd, swing_ngspice=st["swing"],
                 delay_rise=st["delay_rise"]["out"], delay_fall=st["delay_fall"]["out"],
                 stages_rise=st["delay_rise"], stages_fall=st["delay_fall"], i_static=st["i_static"],
                 offset=off["offset"], rate=rate, eye=e["eye"], eye_phase=e["phase"])

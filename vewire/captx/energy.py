@@ -37,10 +37,10 @@ def sweep(lk, ptrans, rate=1e9, n_bits=N_BITS, seed=SEED, jobs=None):
     tb = 1.0 / rate
     seqs = sequences(ptrans, n_bits, seed)
     cap = [lk.deck(b, tb, name=f"captx_energy_p{p:g}") for p, b in zip(ptrans, seqs)]
-    conv = [link.conventional(lk.corner, lk.header, lk.net, b, tb, lk.driver, name=f"captx_conv_p{p:g}")
+    conv = [link.conventional(lk.corner, lk.net, b, tb, lk.driver, name=f"captx_conv_p{p:g}")
             for p, b in zip(ptrans, seqs)]
     runs = link.run(cap + conv, jobs=jobs, label="captx energy")
-    e = np.array([link.energy(r, lk.header, n_bits) for r in runs]).reshape(2, len(ptrans))
+    e = np.array([link.energy(r, lk.corner, n_bits) for r in runs]).reshape(2, len(ptrans))
     ptrans = np.asarray(ptrans, float)
     return dict(net=lk.path, rate=rate, n_bits=n_bits, seed=seed, ptrans=ptrans,
                 ones=[int(np.sum(b)) for b in seqs], captx=e[0], conventional=e[1],
@@ -50,7 +50,7 @@ def sweep(lk, ptrans, rate=1e9, n_bits=N_BITS, seed=SEED, jobs=None):
 def convergence(lk, lengths, p=0.5, rate=1e9, seed=SEED, jobs=None):
     """E_b (J) of the capacitive link at p for sequences of each length (same seed)."""
     decks = [lk.deck(sequences([p], n, seed)[0], 1.0 / rate, name=f"captx_energy_n{n}") for n in lengths]
-    return [link.energy(r, lk.header, n) for r, n in zip(link.run(decks, jobs=jobs, label="captx length"), lengths)]
+    return [link.energy(r, lk.corner, n) for r, n in zip(link.run(decks, jobs=jobs, label="captx length"), lengths)]
 
 
 def plot(results, path):

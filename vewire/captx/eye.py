@@ -43,7 +43,7 @@ def at_rates(lk, rates, jobs=None):
 def offset(lk, jobs=None):
     """The receiver's input offset (V): far input at which out crosses V_DD/2 (mean of the upward and
     downward DC sweeps) minus vref; hysteresis = up − down."""
-    r = link.run([link.offset(lk.corner, lk.header, lk.sizes, lk.driver)], jobs=jobs)[0]
+    r = link.run([link.offset(lk.corner, lk.sizes, lk.driver)], jobs=jobs)[0]
     row = {k: v for x in r.rows for k, v in x.items()}
     return dict(offset=(row["vup"] + row["vdown"]) / 2 - row["vref"], hysteresis=row["vup"] - row["vdown"],
                 vref=row["vref"], deck=str(r.deck))

@@ -48,11 +48,11 @@ def _nodes(cells):
     return [n for c in cells for n in deck.pg_nodes(c.entry)] + ["VPWR", "VGND"]
 
 
-def _common(corner, h, cells, bits, tb, t_from, raw, cout, tr=TR):
+def _common(corner, cells, bits, tb, t_from, raw, cout, tr=TR):
     nodes = _nodes(cells)
-    vdd = ddeck.vdd(h)
+    vdd = corner.vdd
     on = [s.lower() for s in POWERED if s in nodes]
-    return dict(prologue=deck.prologue(corner, h), supplies=deck.supplies(h, nodes),
+    return dict(prologue=deck.prologue(corner), supplies=deck.supplies(corner, nodes),
                 tb=deck.num(tb), tr=deck.num(tr), pwl=pwl(bits, vdd, tb, tr), nbits=len(bits), t_from=deck.num(t_from),
                 tmax=deck.num(tb / TMAX_BITS), supplies_on=" ".join(on),
                 q_rows=" ".join(f"q_{s}=$&q_{s}" for s in on), raw=raw, cout=deck.num(cout),
@@ -68,13 +68,13 @@ def _rx(rcv, sizes, cout, amp):
         l_rl=f"{sizes.l_rl:.4g}", **{**AMP, **(amp or {})})
 
 
-def capacitive(corner, h, net, sizes, bits, tb, driver, cout=5e-15, t_from=0.0, raw="link", name="captx_link",
+def capacitive(corner, net, sizes, bits, tb, driver, cout=5e-15, t_from=0.0, raw="link", name="captx_link",
                tr=TR, amp=None):
     """Deck of the capacitive link; tr (s) is the 0–100 % edge of the data source, cout (F) the receiver
     load, amp a dict overriding AMP entries (µm). Rows: supply charges (first), then op supply currents."""
     drv, inv, rcv = _cells(corner, driver)
     return deck.Deck(name, deck.render(
-        "captx_link.sp", **_common(corner, h, [drv, inv, rcv], bits, tb, t_from, raw, cout, tr),
+        "captx_link.sp", **_common(corner, [drv, inv, rcv], bits, tb, t_from, raw, cout, tr),
         driver=deck.instance(drv.entry, "drv", ddeck.tie(drv, {drv.arc.related_pin: "in", drv.arc.pin: "d"})),
         inverter=deck.instance(inv.entry, "inv", ddeck.tie(inv, {inv.arc.related_pin: "in", inv.arc.pin: "ginv"})),
         rx=_rx(rcv, sizes, cout, amp),
@@ -83,30 +83,30 @@ def capacitive(corner, h, net, sizes, bits, tb, driver, cout=5e-15, t_from=0.0, 
         w_rl=sizing.W_RL, l_rl=f"{sizes.l_rl:.4g}"))
 
 
-def offset(corner, h, sizes, driver, cout=5e-15, span=0.05, step=5e-5, amp=None):
+def offset(corner, sizes, driver, cout=5e-15, span=0.05, step=5e-5, amp=None):
     """Deck sweeping the receiver's input (far) across V_DD − swing/2 ± span (V), up and down."""
     _drv, _inv, rcv = _cells(corner, driver)
-    vdd = ddeck.vdd(h)
+    vdd = corner.vdd
     mid = vdd - sizes.gm * sizes.rl * vdd / 2
     return deck.Deck("captx_offset", deck.render(
-        "captx_offset.sp", prologue=deck.prologue(corner, h), supplies=deck.supplies(h, _nodes([rcv])),
+        "captx_offset.sp", prologue=deck.prologue(corner), supplies=deck.supplies(corner, _nodes([rcv])),
         rx=_rx(rcv, sizes, cout, amp), v0=deck.num(mid - span), v1=deck.num(mid + span), step=deck.num(step),
         vhalf=deck.num(vdd / 2)))
 
 
-def conventional(corner, h, net, bits, tb, driver, cout=5e-15, t_from=0.0, raw="conv", name="captx_conventional"):
+def conventional(corner, net, bits, tb, driver, cout=5e-15, t_from=0.0, raw="conv", name="captx_conventional"):
     drv, _inv, rcv = _cells(corner, driver)
     return deck.Deck(name, deck.render(
-        "captx_conventional.sp", **_common(corner, h, [drv, rcv], bits, tb, t_from, raw, cout),
+        "captx_conventional.sp", **_common(corner, [drv, rcv], bits, tb, t_from, raw, cout),
         driver=deck.instance(drv.entry, "drv", ddeck.tie(drv, {drv.arc.related_pin: "in", drv.arc.pin: "near"})),
         receiver=deck.instance(rcv.entry, "rcv", ddeck.tie(rcv, {rcv.arc.related_pin: "far", rcv.arc.pin: "out"})),
         ladder="\n".join(rc.cards(rc.ladder(rc.chain("near", "far", "w_w_{k}", SEGMENTS), net.R, net.C, "R_w_{k}", "C_w_{k}")))))
 
 
-def energy(run, h, n_bits):
+def energy(run, corner, n_bits):
     """Energy per bit (J) from the integrated supply charges: Σ_s V_s·(−∫i_s dt)/n_bits."""
     r = run.rows[0]
-    return sum(-r[k] * h.voltage_map[k[2:].upper()] * h.voltage_unit for k in r if k.startswith("q_")) / n_bits
+    return sum(-r[k] * corner.supplies[k[2:].upper()] for k in r if k.startswith("q_")) / n_bits
 
 
 def waves(run, raw="link"):

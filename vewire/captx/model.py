@@ -18,6 +18,7 @@ from . import design, link, sizing
 from ..char import liberty_writer, stacheck
 from ..drive import deck as ddeck
 from ..errors import VewireError
+from ..kit import conventions
 from ..kit import liberty
 from ..spice import deck, meas, runner
 
@@ -39,7 +40,7 @@ def edge_deck(lk, edge, transition, load):
     """Deck of one input edge (Liberty transition, s) into `load` (F), from the settled other level."""
     first = 0 if edge == "rise" else 1
     bits = [first] * LEAD + [1 - first] * HOLD
-    return lk.deck(bits, TB, cout=load, tr=float(ddeck.ramp_time(lk.header, edge, transition)),
+    return lk.deck(bits, TB, cout=load, tr=float(conventions.ramp_time(lk.corner.header, edge, transition)),
                    name=f"captx_arc_{edge}")
 
 
@@ -47,34 +48,33 @@ def edge_timing(run, h, edge):
     """(delay, transition) in s of the deck's one edge; X must make exactly one `edge` (positive_unate)."""
     w = link.waves(run)
     t, vin, out = w["time"], w["v(in)"], w["v(out)"]
-    v = ddeck.vdd(h)
-    d = out - h.delay_fraction("output", edge) * v
+    d = out - conventions.delay_level(h, "output", edge)
     flips = np.count_nonzero(np.sign(d[:-1]) * np.sign(d[1:]) < 0)
     if flips != 1 or (d[-1] > 0) != (edge == "rise"):
         raise VewireError(run.deck, f"v(out) does not make exactly one {edge} after the input {edge} "
                                     f"({flips} crossings): the arc is not positive_unate here")
-    t_in = meas.crossing(t, vin, h.delay_fraction("input", edge) * v, edge, deck=run.deck, what="v(in)")
-    t_out = meas.crossing(t, out, h.delay_fraction("output", edge) * v, edge, deck=run.deck, what="v(out)")
-    a, b = (meas.crossing(t, out, x, edge, deck=run.deck, what="v(out)") for x in ddeck.slew_levels(h, edge))
-    return t_out - t_in, (b - a) / h.slew_derate_from_library
+    t_in = meas.crossing(t, vin, conventions.delay_level(h, "input", edge), edge, deck=run.deck, what="v(in)")
+    t_out = meas.crossing(t, out, conventions.delay_level(h, "output", edge), edge, deck=run.deck, what="v(out)")
+    a, b = (meas.crossing(t, out, x, edge, deck=run.deck, what="v(out)") for x in conventions.slew_levels(h, edge))
+    return t_out - t_in, conventions.table_transition(h, b - a)
 
 
 def timing(lk, points, jobs=None):
     """{edge: [(delay, transition)]} at each (transition, load) of `points`, from ngspice."""
     decks = [edge_deck(lk, e, s, c) for e in EDGES for s, c in points]
     runs = iter(runner.run(decks, jobs=jobs, label="captx model"))
-    return {e: [edge_timing(next(runs), lk.header, e) for _p in points] for e in EDGES}
+    return {e: [edge_timing(next(runs), lk.corner.header, e) for _p in points] for e in EDGES}
 
 
 def pin_capacitance(lk, jobs=None):
     """(capacitance, rise_capacitance, fall_capacitance) of A in F: charge Vin delivers over a full-swing
     edge / V_DD, with what A drives in the link (`captx_arc_cin.sp`)."""
-    h, vdd = lk.header, ddeck.vdd(lk.header)
+    h, vdd = lk.corner.header, lk.corner.vdd
     drv, inv = ddeck.cell(lk.driver, lk.corner), ddeck.cell(link.INVERTER, lk.corner)
-    tr = float(ddeck.ramp_time(h, "rise", SLEWS[1]))
+    tr = float(conventions.ramp_time(h, "rise", SLEWS[1]))
     nodes = [n for c in (drv, inv) for n in deck.pg_nodes(c.entry)] + ["VPWR", "VGND"]
     d = deck.Deck("captx_arc_cin", deck.render(
-        "captx_arc_cin.sp", prologue=deck.prologue(lk.corner, h), supplies=deck.supplies(h, nodes),
+        "captx_arc_cin.sp", prologue=deck.prologue(lk.corner), supplies=deck.supplies(lk.corner, nodes),
         pwl=link.pwl([0, 1, 0], vdd, TB, tr),
         driver=deck.instance(drv.entry, "drv", ddeck.tie(drv, {drv.arc.related_pin: "in", drv.arc.pin: "d"})),
         inverter=deck.instance(inv.entry, "inv", ddeck.tie(inv, {inv.arc.related_pin: "in", inv.arc.pin: "ginv"})),
@@ -111,16 +111,17 @@ def cell(lk, jobs=None):
     return liberty.Cell(cell_name(lk), 0.0, pins, pg, [arc], [])
 
 
-def write(net_path, out_path, corner="tt_025C_1v80", driver="sky130_fd_sc_hd__lpflow_clkbufkapwr_4", jobs=None):
+def write(net_path, out_path, corner=None, driver="sky130_fd_sc_hd__lpflow_clkbufkapwr_4", jobs=None):
     """Characterise the link on the SPEF's net and write it as a one-cell Liberty with the kit
     corner's header; returns the path."""
     lk = design.setup(net_path, corner, driver=driver, jobs=jobs)
+    corner = lk.corner
     c = cell(lk, jobs)
     s = lk.sizes
     note = (f"vewire captx model: {ddeck.cell(driver, corner).name} -> C_S {s.m_cs} x {s.c_unit * 1e15:.3g} fF -> "
             f"net {lk.net_name} of {Path(net_path).name} (R {lk.net.R:.5g} ohm, C {lk.net.C * 1e15:.5g} fF) -> "
             f"R_L/G_M {lk.rl:g} ohm / {lk.gm:g} S -> receiver; edges from the settled line (docs/captx_model.md)")
-    liberty_writer.write(out_path, f"vewire_captx__{corner}", lk.header, [c], note,
+    liberty_writer.write(out_path, f"vewire_captx__{corner}", lk.corner.header, [c], note,
                          area_note="not laid out (transistor-level link), area unknown")
     return Path(out_path)
 

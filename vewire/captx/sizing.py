@@ -40,18 +40,20 @@ class Sizes:
     rl: float          # Ω at l_rl (interpolated)
 
 
-def devices_deck(corner, h, vdd, swing):
+def devices_deck(corner, swing):
     """G_M and R_L over LENGTHS with the drain at the line's low level V_DD − swing (V)."""
+    vdd = corner.vdd
     return deck.Deck("captx_devices", deck.render(
-        "captx_devices.sp", prologue=deck.prologue(corner, h), vdd=deck.num(vdd), vlo=deck.num(vdd - swing),
+        "captx_devices.sp", prologue=deck.prologue(corner), vdd=deck.num(vdd), vlo=deck.num(vdd - swing),
         w_gm=W_GM, w_rl=W_RL, lengths=" ".join(f"{x:g}" for x in LENGTHS)))
 
 
-def coupling_deck(corner, h, vdd, swing, l_gm, l_rl):
+def coupling_deck(corner, swing, l_gm, l_rl):
     """Charges coupled into the line per data edge by one C_S finger and the sized G_M, R_L."""
+    vdd = corner.vdd
     t = [0.1e-9, 0.1e-9 + TR_EDGE, 0.1e-9 + T_EDGE, 0.1e-9 + T_EDGE + TR_EDGE]
     return deck.Deck("captx_coupling", deck.render(
-        "captx_coupling.sp", prologue=deck.prologue(corner, h), vdd=deck.num(vdd), vhi=deck.num(vdd),
+        "captx_coupling.sp", prologue=deck.prologue(corner), vdd=deck.num(vdd), vhi=deck.num(vdd),
         vlo=deck.num(vdd - swing), tr=deck.num(TR_EDGE), tw=deck.num(T_EDGE), w_cs=W_CS, l_cs=L_CS, w_gm=W_GM, l_gm=f"{l_gm:.4g}",
         w_rl=W_RL, l_rl=f"{l_rl:.4g}", **{f"t{k}": deck.num(x) for k, x in enumerate(t)},
         step=deck.num(TR_EDGE / 20), stop=deck.num(t[2] + T_EDGE)))
@@ -70,17 +72,18 @@ def _edge_charge(run, row):
     return (row["q_rise"] - row["q_fall"]) / 2
 
 
-def size(corner, h, vdd, gm, rl, c_line, jobs=None):
-    """Sizes for target G_M (S), R_L (Ω) on supply vdd (line levels vdd − swing, vdd), C_S matched to the
-    line's capacitance c_line (F)."""
+def size(corner, gm, rl, c_line, jobs=None):
+    """Sizes for target G_M (S), R_L (Ω) on the corner's supply vdd (line levels vdd − swing, vdd), C_S
+    matched to the line's capacitance c_line (F)."""
+    vdd = corner.vdd
     swing = gm * rl * vdd
-    run = runner.run_one(devices_deck(corner, h, vdd, swing), jobs=jobs)
+    run = runner.run_one(devices_deck(corner, swing), jobs=jobs)
     l = np.array([r["l"] for r in run.rows])
     gms = np.array([r["igm"] for r in run.rows]) / vdd
     rls = swing / np.array([r["irl"] for r in run.rows])
     l_gm = _length(run, l, gms, gm, "G_M")
     l_rl = _length(run, l, 1 / rls, 1 / rl, "1/R_L")
-    cp = runner.run_one(coupling_deck(corner, h, vdd, swing, l_gm, l_rl), jobs=jobs)
+    cp = runner.run_one(coupling_deck(corner, swing, l_gm, l_rl), jobs=jobs)
     q = {r["_dev"]: _edge_charge(cp, r) for r in cp.rows}
     if q["cs"] <= 0:
         raise VewireError(cp.deck, f"one C_S finger couples {q['cs']:.3g} C against the edge")

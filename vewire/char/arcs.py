@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ..kit import catalogue
+from ..kit import catalogue, conventions
 
 EDGES = ("rise", "fall")
 
@@ -25,9 +25,7 @@ class Sweep:
     @property
     def out_edge(self):
         """Output edge: same as the input for positive_unate, opposite for negative_unate."""
-        if self.arc.derived_sense == "positive_unate":
-            return self.in_edge
-        return "fall" if self.in_edge == "rise" else "rise"
+        return conventions.out_edge(self.arc.derived_sense, self.in_edge)
 
     @property
     def name(self):

@@ -3,14 +3,12 @@
 The result is a list of `vewire.kit.liberty.Cell` (the same type the kit's reader returns), so the
 writer, the comparison and the planted faults all work on one representation.
 """
-import hashlib
 import re
 from dataclasses import replace
 
 from . import arcs, capacitance, delay, power
 from .. import cache
 from ..errors import VewireError
-from ..fileio import write_text
 from ..kit import catalogue, liberty, netlist, paths
 from ..spice import runner
 
@@ -58,10 +56,7 @@ def assemble(setup, entry, results, leak):
 def override_netlist(names, subckts):
     """A netlist file (in the cache) with the kit subckts of `names`, `subckts` replacing some."""
     text = "".join((subckts.get(n) or netlist.subckt(n)).text.rstrip() + "\n\n" for n in names)
-    path = cache.root() / "netlists" / f"cells_{hashlib.sha256(text.encode()).hexdigest()[:16]}.spice"
-    if not path.exists():
-        write_text(path, text)
-    return str(path)
+    return str(cache.put_text("netlists", "cells.spice", text))
 
 
 def characterise(setup, names, jobs=None, max_load=None, subckts=None, index="kit"):

@@ -4,13 +4,15 @@ Delay: input crossing at input_threshold_pct_<in edge> to output crossing at
 output_threshold_pct_<out edge>. Transition: time between the slew thresholds of the output edge,
 divided by slew_derate_from_library (Liberty: table transition = measured threshold time / derate,
 so that derate × table value is the threshold-to-threshold time; 1.0 in the kit). The input ramp is
-linear and full-swing, so its full time is index_1 × derate / (upper − lower).
+linear and full-swing, so its full time is index_1 × derate / (upper − lower). The conventions are
+vewire.kit.conventions; the deck is `char_arc.sp`, which peer checks (vewire.peer.point) run too.
 """
 from dataclasses import dataclass
 
 import numpy as np
 
 from ..errors import VewireError
+from ..kit import conventions
 from ..spice import deck as sdeck
 
 T0 = 50e-12                  # s, input held still before the ramp starts (DC operating point first)
@@ -26,65 +28,64 @@ STEPS_PER_EDGE = 5           # largest time step = (EDGE_MIN + 2.2·R_STRONG·C)
 @dataclass
 class Setup:
     """What every deck of a characterisation shares."""
-    corner: str
-    header: object           # kit Liberty Header
+    corner: object           # kit.corner.Corner
     model_set: str = "combined"
     netlist: str = None      # file with the cells' .subckt (default: the kit's spice file)
 
     @property
+    def header(self):
+        return self.corner.header
+
+    @property
     def vdd(self):
-        return self.header.nom_voltage * self.header.voltage_unit
-
-
-def ramp_time(header, edge, transition):
-    """Full-swing linear ramp time (s) for a table input transition (s)."""
-    lo, hi = header.slew_fractions(edge)
-    return np.asarray(transition) * header.slew_derate_from_library / (hi - lo)
+        return self.corner.vdd
 
 
 def points(header, sweep):
     """Per table point (index_1-major): ramp time, load, stop time, largest time step (s, F, s, s)."""
-    ramp = ramp_time(header, sweep.in_edge, sweep.index_1)[:, None] + 0 * sweep.index_2
+    ramp = conventions.ramp_time(header, sweep.in_edge, sweep.index_1)[:, None] + 0 * sweep.index_2
     load = 0 * ramp + sweep.index_2
     stop = T0 + ramp + SETTLE + 5 * R_WEAK * load
     step = (EDGE_MIN + 2.2 * R_STRONG * load) / STEPS_PER_EDGE
     return ramp.ravel(), load.ravel(), stop.ravel(), step.ravel()
 
 
-def side_sources(setup, side):
-    """DC sources holding the side inputs ({pin: 0/1}) at the values that sensitise an arc."""
-    return "\n".join(f"Vside_{p} side_{p} 0 {sdeck.num(v * setup.vdd)}" for p, v in side.items())
+def side_sources(vdd, side):
+    """DC sources holding the side inputs ({pin: 0/1}) at the values that sensitise an arc (vdd in V)."""
+    return "\n".join(f"Vside_{p} side_{p} 0 {sdeck.num(v * vdd)}" for p, v in side.items())
 
 
-def supply_of(sweep):
-    """The voltage source of the output's related_power_pin (KAPWR for the kapwr cells)."""
-    e = sweep.entry
-    return "V" + e.cell.pg_pins[e.supply_of(sweep.arc.pin)][1]
+def arc_deck(name, corner, entry, arc, in_edge, ramps, loads, stops, steps, model_set="combined",
+             netlist=None, subckt=None, supply_source=None, t0=T0):
+    """`char_arc.sp`: one arc (catalogue ArcInfo) of `entry` driven with `in_edge` (ramp from t0 s) at
+    each (ramp s, load F, stop s, largest step s); `netlist`/`subckt` replace the kit's spice file and the cell's subckt;
+    `supply_source` is the source whose charge is echoed (default: the output's related_power_pin)."""
+    h, vdd = corner.header, corner.vdd
+    out_edge = conventions.out_edge(arc.derived_sense, in_edge)
+    first, second = conventions.slew_fractions(h, out_edge)
+    pins = {arc.related_pin: "in", arc.pin: "out", **{p: f"side_{p}" for p in arc.side}}
+    n = sdeck.num
+    text = sdeck.render(
+        "char_arc.sp", cell=entry.name, related_pin=arc.related_pin, pin=arc.pin,
+        in_edge=in_edge, out_edge=out_edge,
+        prologue=sdeck.prologue(corner, model_set, [netlist] if netlist else None),
+        supplies=sdeck.supplies(corner, sdeck.pg_nodes(entry)), load=n(loads[0]),
+        ramp=n(ramps[0]), t0=n(t0),
+        v_from=n(0 if in_edge == "rise" else vdd), v_to=n(vdd if in_edge == "rise" else 0),
+        side=side_sources(vdd, arc.side), dut=sdeck.instance(entry, "dut", pins, subckt),
+        **{k: " ".join(n(x) for x in v) for k, v in
+           dict(ramps=ramps, loads=loads, stops=stops, steps=steps).items()},
+        v_in=n(conventions.delay_level(h, "input", in_edge)),
+        v_out=n(conventions.delay_level(h, "output", out_edge)),
+        v_first=n(first * vdd), v_second=n(second * vdd),
+        supply_source=supply_source or "V" + entry.cell.pg_pins[entry.supply_of(arc.pin)][1])
+    return sdeck.Deck(name, text)
 
 
 def deck(setup, sweep):
     """The Deck of a Sweep."""
-    h, e, vdd = setup.header, sweep.entry, setup.vdd
-    out_edge = sweep.out_edge
-    lo, hi = h.slew_fractions(out_edge)
-    first, second = (lo, hi) if out_edge == "rise" else (hi, lo)
-    ramps, loads, stops, steps = points(h, sweep)
-    pins = {sweep.arc.related_pin: "in", sweep.arc.pin: "out", **{p: f"side_{p}" for p in sweep.arc.side}}
-    text = sdeck.render(
-        "char_arc.sp", cell=e.name, related_pin=sweep.arc.related_pin, pin=sweep.arc.pin,
-        in_edge=sweep.in_edge, out_edge=out_edge,
-        prologue=sdeck.prologue(setup.corner, h, setup.model_set, [setup.netlist] if setup.netlist else None),
-        supplies=sdeck.supplies(h, sdeck.pg_nodes(e)), load=sdeck.num(sweep.index_2[0]),
-        ramp=sdeck.num(ramps[0]), t0=sdeck.num(T0),
-        v_from=sdeck.num(0 if sweep.in_edge == "rise" else vdd), v_to=sdeck.num(vdd if sweep.in_edge == "rise" else 0),
-        side=side_sources(setup, sweep.arc.side), dut=sdeck.instance(e, "dut", pins),
-        **{k: " ".join(sdeck.num(x) for x in v) for k, v in
-           dict(ramps=ramps, loads=loads, stops=stops, steps=steps).items()},
-        v_in=sdeck.num(h.delay_fraction("input", sweep.in_edge) * vdd),
-        v_out=sdeck.num(h.delay_fraction("output", out_edge) * vdd),
-        v_first=sdeck.num(first * vdd), v_second=sdeck.num(second * vdd),
-        supply_source=supply_of(sweep))
-    return sdeck.Deck(sweep.name, text)
+    return arc_deck(sweep.name, setup.corner, sweep.entry, sweep.arc, sweep.in_edge, *points(setup.header, sweep),
+                    model_set=setup.model_set, netlist=setup.netlist)
 
 
 @dataclass
@@ -109,12 +110,11 @@ def grid(run, sweep, key):
 def result(setup, sweep, run):
     """Tables of a Sweep from its run (every crossing was found, or the runner raised)."""
     h = setup.header
-    ttr = grid(run, sweep, "ttr") / h.slew_derate_from_library
+    ttr = conventions.table_transition(h, grid(run, sweep, "ttr"))
     ramps, _loads, stops, _steps = (v.reshape(len(sweep.index_1), -1) for v in points(h, sweep))
     # ngspice currents flow into the source's + node: a supply delivering charge reads negative
     i0, i1 = -grid(run, sweep, "isup0"), -grid(run, sweep, "isup")
-    t_mid = T0 + ramps / 2
-    q_leak = i0 * t_mid + i1 * (stops - t_mid)
+    q_leak = conventions.leakage_charge(i0, i1, T0 + ramps / 2, stops)
     e_sup = (-grid(run, sweep, "qsup") - q_leak) * setup.vdd
     q_in = -grid(run, sweep, "qin")
     return Result(sweep, grid(run, sweep, "tpd"), ttr, q_in, e_sup, str(run.deck))

@@ -64,10 +64,10 @@ def sense_error(setup, lib_path, name, related_pin):
     written = liberty.read_cell(lib_path, e.name).arc(related_pin, info.pin).timing_sense
     pins = {related_pin: "in", info.pin: "out", **{p: f"side_{p}" for p in info.side}}
     text = sdeck.render("char_sense.sp", cell=e.name, related_pin=related_pin, pin=info.pin,
-                        prologue=sdeck.prologue(setup.corner, setup.header, setup.model_set,
+                        prologue=sdeck.prologue(setup.corner, setup.model_set,
                                                 [setup.netlist] if setup.netlist else None),
-                        supplies=sdeck.supplies(setup.header, sdeck.pg_nodes(e)),
-                        side=delay.side_sources(setup, info.side), dut=sdeck.instance(e, "dut", pins),
+                        supplies=sdeck.supplies(setup.corner, sdeck.pg_nodes(e)),
+                        side=delay.side_sources(setup.vdd, info.side), dut=sdeck.instance(e, "dut", pins),
                         vdd=sdeck.num(setup.vdd))
     run = runner.run_one(sdeck.Deck(f"char_{e.name.split('__', 1)[1]}_{related_pin}_sense", text))
     if len(run.rows) != 1:

@@ -5,7 +5,7 @@ import time
 
 from . import cells, compare, delay, liberty_writer, stacheck
 from ..extract import cell as extract_cell
-from ..kit import catalogue, liberty, paths
+from ..kit import catalogue
 
 KINDS = ("plain", "extracted", "rcx")
 TARGET = {"plain": 25.0, "extracted": 10.0, "rcx": 10.0}
@@ -20,15 +20,14 @@ LENGTHS = (1e-3, 5e-3)          # m
 
 def run(corner, kind, out_dir, jobs=None):
     """Characterise all cells; returns (Liberty path, [TableError], seconds)."""
-    header = liberty.read_header(paths.liberty(corner))
     names = list(catalogue.CELLS)
     net = None if kind == "plain" else extract_cell.netlist_file(names, kind)
     t0 = time.time()
-    lib = cells.characterise(delay.Setup(corner, header, MODELS[kind], net), names, jobs)
+    lib = cells.characterise(delay.Setup(corner, MODELS[kind], net), names, jobs)
     seconds = time.time() - t0
     path = out_dir / f"vewire_lpflow__{corner}_{kind}.lib"
-    liberty_writer.write(path, f"vewire_lpflow__{corner}", header, lib, f"{kind} netlists, {MODELS[kind]} models")
-    return path, compare.compare_files(path, paths.liberty(corner)), seconds
+    liberty_writer.write(path, f"vewire_lpflow__{corner}", corner.header, lib, f"{kind} netlists, {MODELS[kind]} models")
+    return path, compare.compare_files(path, corner.liberty), seconds
 
 
 def sta_paths(lib, corner, folder):
@@ -38,7 +37,7 @@ def sta_paths(lib, corner, folder):
     out = {}
     for length in LENGTHS:
         a = stacheck.path_delays(lib, names, folder / "ours", names[0], (*LINE, length))
-        b = stacheck.path_delays(paths.liberty(corner), names, folder / "kit", names[0], (*LINE, length))
+        b = stacheck.path_delays(corner.liberty, names, folder / "kit", names[0], (*LINE, length))
         out[length] = {(n, e): 100 * (a[n][e] / b[n][e] - 1) for n in names for e in a[n]}
     return out
 

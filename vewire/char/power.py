@@ -19,13 +19,19 @@ import numpy as np
 
 from . import arcs, delay
 from ..errors import VewireError
-from ..kit import function, liberty
+from ..kit import conventions, function, liberty
 from ..spice import deck as sdeck
 
 
 def internal_energy(setup, result):
     """rise_power/fall_power values (J) of a delay Result: supply energy − ½·C·V²."""
     return result.e_supply - 0.5 * result.sweep.index_2[None, :] * setup.vdd ** 2
+
+
+def _each(fragment, sep, **one):
+    """A template fragment rendered once per value of its one placeholder list, joined by `sep`."""
+    (name, values), = one.items()
+    return sep.join(sdeck.render(fragment, **{name: v}) for v in values)
 
 
 def leakage_deck(setup, entry):
@@ -37,16 +43,16 @@ def leakage_deck(setup, entry):
     sources = sorted(set(sdeck.pg_nodes(entry)))
     text = sdeck.render(
         "char_leakage.sp", cell=entry.name,
-        prologue=sdeck.prologue(setup.corner, setup.header, setup.model_set,
+        prologue=sdeck.prologue(setup.corner, setup.model_set,
                                 [setup.netlist] if setup.netlist else None),
-        supplies=sdeck.supplies(setup.header, sources),
-        inputs="\n".join(f".param v_{p}=0\nVin_{p} in_{p} 0 'v_{p}'" for p in ins),
+        supplies=sdeck.supplies(setup.corner, sources),
+        inputs=_each("char_leakage_input.sp", "\n", pin=ins),
         dut=sdeck.instance(entry, "dut", pins),
-        states="\n".join(f"compose s_{p} values " + " ".join(sdeck.num(s[p] * setup.vdd) for s in states)
-                         for p in ins),
+        states="\n".join(sdeck.render("char_leakage_state.sp", pin=p,
+                                       values=" ".join(sdeck.num(s[p] * setup.vdd) for s in states)) for p in ins),
         count=len(states),
-        alters="\n".join(f"  let x = s_{p}[k]\n  alterparam v_{p} = $&x" for p in ins),
-        currents=" ".join(f"i_{n}=$&V{n}#branch" for n in sources))
+        alters=_each("char_leakage_alter.sp", "\n", pin=ins),
+        currents=_each("char_leakage_echo.sp", " ", n=sources))
     return sdeck.Deck(f"char_{entry.name.split('__', 1)[1]}_leakage", text)
 
 
@@ -62,17 +68,11 @@ def leakage(setup, entry, run):
     whens = [w for _s, w in function.when_states(ins)]
     out = []
     for w, row in zip(whens, run.rows):
-        p = sum(-row[f"i_{n}"] * setup.header.voltage_map[n] * setup.header.voltage_unit
-                for n in power_supplies(entry))
+        p = sum(-row[f"i_{n}"] * conventions.rail(setup.header, n) for n in power_supplies(entry))
         out.append((w, float(p)))
     if len(out) != len(whens):
         raise VewireError(run.deck, f"{len(run.rows)} operating points for {len(whens)} states")
     return out
-
-
-def mean_leakage(states):
-    """cell_leakage_power: the mean over input states (W)."""
-    return float(np.mean([p for _w, p in states]))
 
 
 @dataclass
@@ -113,7 +113,7 @@ def input_sweeps(entry, index="kit"):
 
 def _points(header, sweep):
     """Ramp, stop time and largest time step (s) per input transition."""
-    ramp = delay.ramp_time(header, sweep.in_edge, sweep.index_1)
+    ramp = conventions.ramp_time(header, sweep.in_edge, sweep.index_1)
     return ramp, delay.T0 + ramp + delay.SETTLE, 0 * ramp + delay.EDGE_MIN / delay.STEPS_PER_EDGE
 
 
@@ -127,16 +127,15 @@ def input_deck(setup, sweep):
     text = sdeck.render(
         "char_input_power.sp", cell=e.name, pin=sweep.pin, in_edge=sweep.in_edge,
         side_text=" ".join(f"{p}={v}" for p, v in sweep.side.items()) or "none",
-        prologue=sdeck.prologue(setup.corner, setup.header, setup.model_set,
+        prologue=sdeck.prologue(setup.corner, setup.model_set,
                                 [setup.netlist] if setup.netlist else None),
-        supplies=sdeck.supplies(setup.header, sources), ramp=sdeck.num(ramps[0]), t0=sdeck.num(delay.T0),
+        supplies=sdeck.supplies(setup.corner, sources), ramp=sdeck.num(ramps[0]), t0=sdeck.num(delay.T0),
         v_from=sdeck.num(0 if sweep.in_edge == "rise" else vdd), v_to=sdeck.num(vdd if sweep.in_edge == "rise" else 0),
-        side=delay.side_sources(setup, sweep.side), dut=sdeck.instance(e, "dut", pins),
+        side=delay.side_sources(setup.vdd, sweep.side), dut=sdeck.instance(e, "dut", pins),
         ramps=" ".join(map(sdeck.num, ramps)), stops=" ".join(map(sdeck.num, stops)),
         steps=" ".join(map(sdeck.num, steps)),
-        measures="\n".join(f"  meas tran q_{n} integ i(V{n}) from=0 to=$&st\n  let i0_{n} = i(V{n})[0]\n"
-                           f"  let i1_{n} = i(V{n})[length(time) - 1]" for n in sources),
-        echoes=" ".join(f"q_{n}=$&q_{n} i0_{n}=$&i0_{n} i1_{n}=$&i1_{n}" for n in sources))
+        measures=_each("char_supply_charge.sp", "\n", n=sources),
+        echoes=_each("char_supply_echo.sp", " ", n=sources))
     return sdeck.Deck(sweep.name, text)
 
 
@@ -146,12 +145,11 @@ def input_energy(setup, sweep, run):
         raise VewireError(run.deck, f"{len(run.rows)} rows for {len(sweep.index_1)} input transitions")
     ramps, stops, _steps = _points(setup.header, sweep)
     t_mid = delay.T0 + ramps / 2
-    h = setup.header
     e = 0.0
     for n in sorted(set(sdeck.pg_nodes(sweep.entry))):
         # ngspice currents flow into the source's + node: a supply delivering charge reads negative
         q, i0, i1 = (-np.array([r[f"{k}_{n}"] for r in run.rows], float) for k in ("q", "i0", "i1"))
-        e = e + (q - i0 * t_mid - i1 * (stops - t_mid)) * h.voltage_map[n] * h.voltage_unit
+        e = e + (q - conventions.leakage_charge(i0, i1, t_mid, stops)) * conventions.rail(setup.header, n)
     return e
 
 

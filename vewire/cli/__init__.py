@@ -8,14 +8,23 @@ import sys
 from ..errors import VewireError
 
 
-def common(p, json=True, jobs=False, corner=False):
-    """Options shared by commands: --json, -j, --corner."""
+def kit_corner(name):
+    """--corner → kit.corner.Corner (built once per command; imported here lazily)."""
+    from ..kit.corner import of
+    return of(name)
+
+
+def common(p, json=True, jobs=False, corner=False, rc_corner=False):
+    """Options shared by commands: --json, -j, --corner (PVT, a kit Liberty), --rc-corner (interconnect)."""
     if json:
         p.add_argument("--json", metavar="FILE", help="write results (SI units) as JSON; '-' for stdout")
     if jobs:
         p.add_argument("-j", "--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
     if corner:
-        p.add_argument("--corner", default="tt_025C_1v80", help="kit corner, e.g. tt_025C_1v80")
+        p.add_argument("--corner", default="tt_025C_1v80", type=kit_corner, help="kit corner, e.g. tt_025C_1v80")
+    if rc_corner:
+        p.add_argument("--rc-corner", default="nom", choices=("nom", "min", "max"),
+                       help="interconnect corner of Magic's extraction style and the techlef (default nom)")
 
 
 def parser():
@@ -27,9 +36,27 @@ def parser():
     return ap
 
 
+# external tools a command needs, checked before any work (an option may add or drop one)
+TOOLS = {"char": ("ngspice",), "captx": ("ngspice", "sta"), "crosstalk": ("ngspice", "magic"),
+         "extract": ("magic",), "rctable": ("magic",), "drive": ("ngspice", "sta"), "peer": ("ngspice",),
+         "study": ("ngspice", "magic"), "demo": ("ngspice", "sta")}
+
+
+def tools(args):
+    """The tools `args` will run: TOOLS of the command, with --rcx / --no-rcx / --no-sta applied."""
+    need = set(TOOLS.get(args.command, ()))
+    if getattr(args, "rcx", False) or getattr(args, "no_rcx", None) is False:
+        need.add("openroad")
+    if getattr(args, "no_sta", False):
+        need.discard("sta")
+    return sorted(need)
+
+
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
+        from ..external import require
+        require(*tools(args))
         return args.func(args) or 0
     except VewireError as e:
         sys.stderr.write(f"vewire: error: {e.path}: {e.what}\n")

@@ -23,17 +23,16 @@ def add(sub):
 
 def run(args):
     from ..char import cells as char_cells, delay, liberty_writer
-    from ..kit import catalogue, liberty, paths
+    from ..kit import catalogue
     t0 = time.time()
-    header = liberty.read_header(paths.liberty(args.corner))
     names = catalogue.select(args.cells)
     netlist = extract_cell.netlist_file(names, args.netlist) if args.netlist != "plain" else None
-    setup = delay.Setup(args.corner, header, args.models, netlist)
+    setup = delay.Setup(args.corner, args.models, netlist)
     max_load = parse(args.max_load) if args.max_load else None
     cells = char_cells.characterise(setup, names, args.jobs, max_load, index=args.index)
     lib = f"vewire_lpflow__{args.corner}"
     note = (f"vewire char --cells {args.cells} --corner {args.corner} --netlist {args.netlist} "
             f"--models {args.models} --index {args.index}" + (f" --max-load {args.max_load}" if args.max_load else "")
-            + f"; header from {paths.liberty(args.corner).name}")
-    liberty_writer.write(args.output, lib, header, cells, note)
+            + f"; header from {args.corner.liberty.name}")
+    liberty_writer.write(args.output, lib, args.corner.header, cells, note)
     sys.stderr.write(f"vewire: wrote {args.output}: {len(cells)} cells in {time.time() - t0:.0f} s\n")

@@ -21,7 +21,7 @@ def add(sub):
     p.add_argument("--plots", metavar="DIR", help="write noise-peak and waveform PNGs here")
     p.add_argument("--report", metavar="MD", help="write the markdown report (PNGs beside it; runs the "
                    f"convergence densities {', '.join(f'{c:g}' for c in CONVERGENCE)} per mm too)")
-    common(p, jobs=True, corner=True)
+    common(p, jobs=True, corner=True, rc_corner=True)
     p.set_defaults(func=run)
 
 
@@ -30,7 +30,7 @@ def run(args):
     from ..extract import bus
     from ..report import crosstalk as report
     rate = units.parse(args.rate, "--rate")
-    kw = dict(victim=args.victim, rate=rate, nbits=args.bits, corner=args.corner, jobs=args.jobs)
+    kw = dict(victim=args.victim, rate=rate, nbits=args.bits, corner=args.corner, rc_corner=args.rc_corner, jobs=args.jobs)
     res = noise.study(args.mag, per_mm=args.segments_per_mm, waves=bool(args.plots or args.report), **kw)
     for stem, e in res.items():
         for mode in ("diff", "single"):
@@ -51,7 +51,7 @@ def run(args):
         conv = noise.convergence(args.mag, CONVERGENCE, res, args.segments_per_mm, **kw)
         params = dict(what=f"{len(args.mag)} layouts", command="vewire " + " ".join(sys.argv[1:]),
                       pairs=next(iter(res.values()))["extraction"]["pairs"], rate=rate, nbits=args.bits,
-                      driver=noise.DRIVER, receiver=noise.RECEIVER, corner=args.corner,
+                      driver=noise.DRIVER, receiver=noise.RECEIVER, corner=f"{args.corner.name}, RC corner {args.rc_corner}",
                       per_mm=args.segments_per_mm)
         report.write(res, args.victim, conv, params, args.report)
     write_json(args.json, {k: {m: ({x: y for x, y in v.items() if x not in ("t", "vd", "vc")}

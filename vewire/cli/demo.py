@@ -35,11 +35,12 @@ def summary(r):
 
 
 def run(args):
+    from . import kit_corner
     from ..drive import path, study
     from ..reduce import reduce_net
     from ..wire.line import line_from_spef
     out = Path(args.out)
-    print(f"1. route + extract: {LENGTH * 1e3:g} mm minimum-width met2 (Magic)")
+    print(f"1. route + extract: {LENGTH * 1e3:g} mm minimum-width met2 (Magic, RC corner nom)")
     sp_path, ex = study.met2_spef(LENGTH, out)
     print(f"   R' {ex['R_per_m'] * 1e-3:.5g} Ω/mm, C' {ex['C_total_F'] / LENGTH * 1e12:.5g} fF/mm → {sp_path}")
     net = spef.read(sp_path).net()
@@ -49,7 +50,7 @@ def run(args):
     print(f"3. reduce: π C_near {rn.c2 * 1e15:.4g} fF, R {rn.r1:.5g} Ω, C_far {rn.c1 * 1e15:.4g} fF; "
           f"Elmore {units.eng(rn.loads[0].rc, 's')} (bare net)")
     print(f"4. drive: {DRIVER} → net → {RECEIVER}, ngspice + models + OpenSTA (slew {units.eng(SLEW, 's')})")
-    r = path.run("tt_025C_1v80", DRIVER, RECEIVER, sp_path, SLEW, out_dir=out / "drive")
+    r = path.run(kit_corner("tt_025C_1v80"), DRIVER, RECEIVER, sp_path, SLEW, out_dir=out / "drive")
     for e, v in r["edges"].items():
         print(f"   input {e}: ladder {v['ladder']['count']} sections (last change {v['ladder']['last_change']:.2%}), "
               f"Ceff {v['ceff']['charge'] * 1e15:.4g} fF charge-matched / {v['ceff']['delay'] * 1e15:.4g} fF "

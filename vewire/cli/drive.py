@@ -68,7 +68,7 @@ def add_study(s):
     q.add_argument("--slew", default="100p", help="input transition (Liberty transition)")
     q.add_argument("--work", default="out/study-drive", help="folder for routes, SPEFs and OpenSTA runs")
     q.add_argument("-o", "--output", default="reports/accuracy.md", help="markdown report (PNG beside it)")
-    common(q, jobs=True, corner=True)
+    common(q, jobs=True, corner=True, rc_corner=True)
     q.set_defaults(func=run_study)
 
 
@@ -82,13 +82,13 @@ def run_study(args):
     loads = catalogue.select(args.loads)
     lengths = units.parse_list(args.lengths, "--lengths")
     slew = units.parse(args.slew, "--slew")
-    rows = study.run(cells, lengths, loads, args.corner, slew, args.work, jobs=args.jobs)
+    rows = study.run(cells, lengths, loads, args.corner, slew, args.work, jobs=args.jobs, rc_corner=args.rc_corner)
     md = Path(args.output)
     png = md.with_suffix(".png")
     accuracy.figure(rows, png)
     cmd = (f"vewire study drive --cells {args.cells} --lengths {args.lengths} --loads {args.loads} "
-           f"--slew {args.slew} --corner {args.corner} -o {args.output}")
-    write_text(md, accuracy.markdown(rows, cmd, png.name, args.corner, slew))
+           f"--slew {args.slew} --corner {args.corner} --rc-corner {args.rc_corner} -o {args.output}")
+    write_text(md, accuracy.markdown(rows, cmd, png.name, args.corner, slew, args.rc_corner))
     s = study.summary(rows)
     print("vewire's line model, worst over all points: " + ", ".join(
         f"{NAMES[q]} {w:.1%} ({'≤' if w <= path.BOUNDS[q] else '>'} {path.BOUNDS[q]:.0%})" for q, w in s["bounds"].items()))

@@ -9,9 +9,8 @@ def add(sub):
     p.add_argument("-o", "--output", metavar="SPEF", help="write the distributed SPEF here")
     p.add_argument("--segments", type=int, default=20, help="π-sections in the SPEF ladder")
     p.add_argument("--net", default="route", help="net name in the SPEF")
-    p.add_argument("--corner", default="nom", choices=("nom", "min", "max"), help="Magic/techlef corner")
     p.add_argument("--rcx", action="store_true", help="also extract with OpenRCX (straight routes)")
-    common(p)
+    common(p, rc_corner=True)
     p.set_defaults(func=run)
 
 
@@ -22,15 +21,15 @@ def _pct(a, b):
 def run(args):
     from ..extract import extract, rcx, route, write_spef
     from ..wire import hand
-    r = extract(args.mag, args.corner)
-    ly = hand.layer(r["layer"], args.corner)
+    r = extract(args.mag, args.rc_corner)
+    ly = hand.layer(r["layer"], args.rc_corner)
     space = None
     if r["neighbours"]:
         space = route.neighbour_space(route.read_mag(args.mag))
     h = hand.estimate(ly, r["width_m"], space)
     out = {"extraction": r, "hand": h}
     mm = 1e-3
-    print(f"{args.mag}: {r['layer']} w {r['width_m'] * 1e6:g} µm, l {r['length_m'] / mm:g} mm, {r['pieces']} piece(s)")
+    print(f"{args.mag}: {r['layer']} w {r['width_m'] * 1e6:g} µm, l {r['length_m'] / mm:g} mm, {r['pieces']} piece(s), RC corner {args.rc_corner}")
     print(f"  R'  {r['R_per_m'] * mm:10.4g} Ω/mm     hand {h['R_per_m'] * mm:10.4g} ({_pct(h['R_per_m'], r['R_per_m']):+.1f} %)"
           f"   Magic lumped R {r['R_magic_lumped_ohm']:.6g} Ω")
     print(f"  C'g {r['C_ground_per_m'] * 1e15 * mm:10.4g} fF/mm    hand {h['C_ground_per_m'] * 1e15 * mm:10.4g}"
@@ -42,7 +41,7 @@ def run(args):
     print(f"  C'  {ct * 1e15 * mm:10.4g} fF/mm    hand {cth * 1e15 * mm:10.4g} ({_pct(cth, ct):+.1f} %)  (ground + coupling)")
     print(f"  totals R {r['R_ohm']:.6g} Ω, C {r['C_total_F'] * 1e15:.6g} fF; A_c {h['A_c_m2'] * 1e12:.4g} µm²")
     if args.rcx:
-        x = rcx.extract(args.mag, args.corner)
+        x = rcx.extract(args.mag, args.rc_corner)
         out["rcx"] = x
         print(f"  OpenRCX: R' {x['R_per_m'] * mm:.4g} Ω/mm ({_pct(x['R_per_m'], r['R_per_m']):+.1f} %), "
               f"C'g {x['C_ground_per_m'] * 1e15 * mm:.4g} fF/mm, C total {x['C_total_F'] * 1e15:.6g} fF "

@@ -23,7 +23,6 @@ def network(sp):
 def build(name, sp, inputs, vp, vn, corner, driver, receiver, t_on, step, t_end):
     """A Deck. `inputs` {net: PWL text} for every signal net; vp, vn the victim's nets (vn None:
     single-ended); driver/receiver catalogue cell names (arc A→X)."""
-    h = ddeck.header(corner)
     drv, rcv = ddeck.cell(driver, corner), ddeck.cell(receiver, corner)
     src, drivers, receivers = [], [], []
     for net in sp.nets:
@@ -40,7 +39,7 @@ def build(name, sp, inputs, vp, vn, corner, driver, receiver, t_on, step, t_end)
     far = {n.name: node(n.loads()[0]) for n in sp.nets}
     pg = deck.pg_nodes(drv.entry) + deck.pg_nodes(rcv.entry)
     return deck.Deck(name, deck.render(
-        "xtalk_bus.sp", prologue=deck.prologue(corner, h), supplies=deck.supplies(h, pg),
+        "xtalk_bus.sp", prologue=deck.prologue(corner), supplies=deck.supplies(corner, pg),
         sources="\n".join(src), drivers="\n".join(drivers), network="\n".join(network(sp)),
         receivers="\n".join(receivers), vp=far[vp], vn=far[vn] if vn else "0",
         t_on=num(t_on), step=num(step), t_end=num(t_end), stop=num(t_end + step / 3)))

@@ -8,8 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from ..drive import deck as ddeck
 from ..errors import VewireError
+from ..kit import conventions
+from ..kit import corner as kcorner
 from ..extract import bus
 from ..spice import runner
 from . import deck, prbs
@@ -42,7 +43,7 @@ def case_deck(result, victim, mode, rate, nbits, per_mm, corner):
     if not 0 <= victim < result["pairs"]:
         raise VewireError(result["layout"], f"victim pair {victim} not in 0…{result['pairs'] - 1}")
     sp = bus.to_spef(result, per_mm)
-    v1 = ddeck.vdd(ddeck.header(corner))
+    v1 = conventions.supply(corner.header)
     sig = [n for n in result["nets"] if n not in bus.SHIELDS]
     src = inputs(sig, victim, mode, rate, nbits, v1)
     stop = SETTLE + (nbits + 2) / rate
@@ -54,19 +55,20 @@ def case_deck(result, victim, mode, rate, nbits, per_mm, corner):
 def measure(run, corner):
     """Noise numbers of a finished deck (V, and % of VDD)."""
     m = run.meas("vd0", "vc0", "vd_max", "vd_min", "vc_max", "vc_min")
-    v1 = ddeck.vdd(ddeck.header(corner))
+    v1 = conventions.supply(corner.header)
     dn = max(m["vd_max"] - m["vd0"], m["vd0"] - m["vd_min"])
     cn = max(m["vc_max"] - m["vc0"], m["vc0"] - m["vc_min"])
     return {**m, "diff_noise_V": dn, "cm_noise_V": cn, "diff_noise_pct": 100 * dn / v1,
             "cm_noise_pct": 100 * cn / v1, "vdd_V": v1}
 
 
-def study(mags, victim=1, rate=1e9, nbits=64, per_mm=4, corner="tt_025C_1v80", jobs=None, waves=False):
+def study(mags, victim=1, rate=1e9, nbits=64, per_mm=4, corner=None, rc_corner="nom", jobs=None, waves=False):
     """Per layout: extraction, 'diff' noise; for untwisted layouts also 'single'. Returns
     {layout stem: {"extraction": …, "diff": {…}, "single": {…}?}} (waves: add t, vd, vc arrays)."""
     todo, out = [], {}
+    corner = kcorner.default(corner)
     for mag in mags:
-        r = bus.extract_bus(mag)
+        r = bus.extract_bus(mag, rc_corner)
         out[Path(mag).stem] = {"extraction": r}
         modes = ("diff", "single") if not any(r["twists"]) else ("diff",)
         todo += [(Path(mag).stem, m, case_deck(r, victim, m, rate, nbits, per_mm, corner)) for m in modes]

@@ -10,6 +10,7 @@ from scipy.interpolate import PchipInterpolator
 
 from . import deck
 from ..errors import VewireError
+from ..kit import conventions
 from ..spice import runner
 
 GRID = np.linspace(0.05, 1.0, 20)     # × total C (wire + receiver pin): Ceff lies below the total
@@ -20,7 +21,7 @@ def charge(h, drv, edge, q):
     oe = drv.out_edge(edge)
     f = h.delay_fraction("output", oe)
     step = f if oe == "rise" else 1.0 - f
-    return abs(q) / (step * deck.vdd(h))
+    return abs(q) / (step * conventions.supply(h))
 
 
 def delay(corner, drv, transition, targets, c_total, jobs=None):

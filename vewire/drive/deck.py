@@ -1,18 +1,16 @@
 """Decks of a driver–wire–receiver path, filled from the `drive_*.sp` templates.
 
-Levels (delay and slew thresholds) come from the Liberty header of the corner; the input
-ramp's 0–100 % time is the requested Liberty transition × slew_derate_from_library divided by
-the slew threshold span. Timing sense is respected: the driver's output edge follows the
-input edge for positive_unate arcs and is opposite for negative_unate ones.
+Levels, ramp and output edge follow vewire.kit.conventions (Liberty's own, from the corner's header).
+Every `.meas` names its edge (`rise=1`/`fall=1`, the input edge at the input, the driver's output edge
+at the driver pin and the far end, the receiver's at its output), as char_arc.sp does.
 """
 from dataclasses import dataclass
 
 from ..errors import VewireError
-from ..kit import catalogue, liberty, paths
+from ..kit import catalogue, conventions
+from ..kit.conventions import EDGES, ramp_time, slew_levels
 from ..spice import deck, rc
 
-EDGES = ("rise", "fall")
-FLIP = {"rise": "fall", "fall": "rise"}
 R_DRIVER_MAX = 20e3      # Ω: above the output resistance of every catalogue driver (sets the window only)
 C_MIN = 1e-15            # F: the smallest load the window is sized for
 
@@ -28,11 +26,11 @@ class Cell:
         return self.entry.name
 
     def out_edge(self, edge):
-        return edge if self.arc.timing_sense == "positive_unate" else FLIP[edge]
+        return conventions.out_edge(self.arc.timing_sense, edge)
 
 
 def cell(name, corner, arc=None):
-    """A Cell from a catalogue name and an arc `A:X` (default: the cell's first arc)."""
+    """A Cell of a Corner from a catalogue name and an arc `A:X` (default: the cell's first arc)."""
     e = catalogue.entry(name, corner)
     if arc is None:
         return Cell(e, e.arcs[0])
@@ -40,28 +38,7 @@ def cell(name, corner, arc=None):
     for a in e.arcs:
         if a.related_pin == rp and (not pin or a.pin == pin):
             return Cell(e, a)
-    raise VewireError(paths.liberty(corner), f"{e.name} has no arc {arc}")
-
-
-def header(corner):
-    return liberty.read_header(paths.liberty(corner))
-
-
-def vdd(h):
-    return h.nom_voltage * h.voltage_unit
-
-
-def ramp_time(h, edge, transition):
-    """0–100 % time of a linear ramp whose Liberty transition is `transition` (s)."""
-    lo, hi = h.slew_fractions(edge)
-    return transition * h.slew_derate_from_library / (hi - lo)
-
-
-def slew_levels(h, edge):
-    """(first, second) voltage crossed by an `edge` between the slew thresholds."""
-    lo, hi = h.slew_fractions(edge)
-    v = vdd(h)
-    return (lo * v, hi * v) if edge == "rise" else (hi * v, lo * v)
+    raise VewireError(corner.liberty, f"{e.name} has no arc {arc}")
 
 
 def levels(h, drv, rcv=None):
@@ -70,13 +47,13 @@ def levels(h, drv, rcv=None):
     for e in EDGES:
         oe = drv.out_edge(e)
         a, b = slew_levels(h, oe)
-        out.update({f"{e}_in_mid": h.delay_fraction("input", e) * vdd(h),
-                    f"{e}_drv_mid": h.delay_fraction("output", oe) * vdd(h),
-                    f"{e}_drv_a": a, f"{e}_drv_b": b})
+        out.update({f"{e}_in_mid": conventions.delay_level(h, "input", e),
+                    f"{e}_drv_mid": conventions.delay_level(h, "output", oe),
+                    f"{e}_drv_a": a, f"{e}_drv_b": b, f"{e}_drv_edge": oe})
         if rcv is not None:
             re_ = rcv.out_edge(oe)
-            out.update({f"{e}_far_mid": h.delay_fraction("input", oe) * vdd(h),
-                        f"{e}_rcv_mid": h.delay_fraction("output", re_) * vdd(h)})
+            out.update({f"{e}_far_mid": conventions.delay_level(h, "input", oe),
+                        f"{e}_rcv_mid": conventions.delay_level(h, "output", re_), f"{e}_rcv_edge": re_})
     return out
 
 
@@ -85,9 +62,9 @@ def receiver_levels(h, rcv):
     out = {}
     for e in EDGES:
         a, b = slew_levels(h, rcv.out_edge(e))
-        out.update({f"{e}_in_mid": h.delay_fraction("input", e) * vdd(h),
-                    f"{e}_rcv_mid": h.delay_fraction("output", rcv.out_edge(e)) * vdd(h),
-                    f"{e}_rcv_a": a, f"{e}_rcv_b": b})
+        out.update({f"{e}_in_mid": conventions.delay_level(h, "input", e),
+                    f"{e}_rcv_mid": conventions.delay_level(h, "output", rcv.out_edge(e)),
+                    f"{e}_rcv_a": a, f"{e}_rcv_b": b, f"{e}_rcv_edge": rcv.out_edge(e)})
     return out
 
 
@@ -109,9 +86,9 @@ def tie(c, pins):
     return {**{p: (hi if b else lo) for p, b in c.arc.side.items()}, **pins}
 
 
-def common(corner, h, cells):
+def common(corner, cells):
     nodes = [n for c in cells for n in deck.pg_nodes(c.entry)]
-    return dict(prologue=deck.prologue(corner, h), supplies=deck.supplies(h, nodes), vdd=deck.num(vdd(h)))
+    return dict(prologue=deck.prologue(corner), supplies=deck.supplies(corner, nodes), vdd=deck.num(corner.vdd))
 
 
 def window(ramp, r_wire, c_wire, c_load):
@@ -130,7 +107,7 @@ def timing(ramp, stop, t0=T0):
 
 def path(corner, drv, rcv, r_wire, c_wire, counts, transition, cout, c_load_guess=5e-15, edges=EDGES):
     """One deck: driver → uniform ladder (R, C total; one copy per count in `counts`) → receiver."""
-    h = header(corner)
+    h = corner.header
     ramp = ramp_time(h, "rise", transition)
     copies = []
     for n in counts:
@@ -142,17 +119,17 @@ def path(corner, drv, rcv, r_wire, c_wire, counts, transition, cout, c_load_gues
     stop = window(ramp, r_wire, c_wire, c_load_guess)
     name = f"path_{drv.name.split('__')[-1]}_{drv.arc.related_pin}_{rcv.name.split('__')[-1]}"
     return deck.Deck(name, deck.render(
-        "drive_path.sp", **common(corner, h, [drv, rcv]), **levels(h, drv, rcv), **timing(ramp, stop),
+        "drive_path.sp", **common(corner, [drv, rcv]), **levels(h, drv, rcv), **timing(ramp, stop),
         copies="\n".join(copies), counts=" ".join(str(n) for n in counts), edges=upper(edges)))
 
 
 def lumped(corner, drv, loads, transition, edges=EDGES, template="drive_lumped.sp"):
     """One deck: the driver into each lumped C of `loads` (F) (`drive_waveforms.sp`: with waveforms)."""
-    h = header(corner)
+    h = corner.header
     ramp = ramp_time(h, "rise", transition)
     stop0 = T0 + window(ramp, 0.0, 0.0, 0.0)
     return deck.Deck(f"{template[6:-3]}_{drv.name.split('__')[-1]}_{drv.arc.related_pin}", deck.render(
-        template, **common(corner, h, [drv]), **levels(h, drv), **timing(ramp, stop0),
+        template, **common(corner, [drv]), **levels(h, drv), **timing(ramp, stop0),
         stop0=deck.num(stop0), stop_per_farad=deck.num(8 * R_DRIVER_MAX),
         driver=deck.instance(drv.entry, "d", tie(drv, {drv.arc.related_pin: "in", drv.arc.pin: "d"})),
         c0=deck.num(loads[0]), loads=" ".join(deck.num(c) for c in loads), edges=upper(edges)))
@@ -160,11 +137,11 @@ def lumped(corner, drv, loads, transition, edges=EDGES, template="drive_lumped.s
 
 def receiver(corner, rcv, transitions, cout, edges=EDGES):
     """One deck: the receiver driven by ideal ramps of the given Liberty transitions (s)."""
-    h = header(corner)
+    h = corner.header
     ramps = [ramp_time(h, "rise", t) for t in transitions]
     stop0 = T0 + window(0.0, 0.0, 0.0, cout) / 4
     return deck.Deck(f"receiver_{rcv.name.split('__')[-1]}_{rcv.arc.related_pin}", deck.render(
-        "drive_receiver.sp", **common(corner, h, [rcv]), **receiver_levels(h, rcv), **timing(ramps[0], stop0),
+        "drive_receiver.sp", **common(corner, [rcv]), **receiver_levels(h, rcv), **timing(ramps[0], stop0),
         stop0=deck.num(stop0),
         receiver=deck.instance(rcv.entry, "r", tie(rcv, {rcv.arc.related_pin: "f", rcv.arc.pin: "o"})),
         ramp0=deck.num(ramps[0]), ramps=" ".join(deck.num(r) for r in ramps), cout=deck.num(cout),

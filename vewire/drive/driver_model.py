@@ -23,6 +23,7 @@ from scipy.optimize import minimize_scalar
 from . import deck, shielded
 from .. import cache
 from ..errors import VewireError
+from ..kit import conventions
 from ..spice import deck as spice_deck, runner
 from ..spice.meas import crossing
 
@@ -180,12 +181,12 @@ def fit_cs(dm, measured, h, where="<fit>"):
 def characterise(corner, drv, transition, loads=FIT_LOADS, jobs=None):
     """{input edge: DriverModel}: I(t, v) from one deck of lumped-load runs with waveforms, the output
     capacitance from one deck of shielded π loads."""
-    h = deck.header(corner)
+    h = corner.header
     d = deck.lumped(corner, drv, list(loads), transition, template="drive_waveforms.sp")
     run = runner.run_one(d, jobs=jobs)
     trained, sd = shielded.measure(corner, drv, transition, jobs=jobs)
-    vdd = deck.vdd(h)
-    ramp = deck.ramp_time(h, "rise", transition)
+    vdd = conventions.supply(h)
+    ramp = conventions.ramp_time(h, "rise", transition)
     out = {}
     for e, up in zip(deck.EDGES, "10"):
         f_in = h.delay_fraction("input", e)

@@ -25,7 +25,7 @@ def _err(p, r):
 def run(corner, cell, rcv_cell, spef_path, transition, arc=None, rcv_arc=None, net_for_models=None,
         out_dir=None, sta=True, jobs=None, cout=reference.COUT):
     """Everything about one path; times in s, capacitances in F, errors relative (0.05 = 5 %)."""
-    h = deck.header(corner)
+    h = corner.header
     drv, rcv = deck.cell(cell, corner, arc), deck.cell(rcv_cell, corner, rcv_arc)
     sp = spef.read(spef_path)
     net = sp.net()
@@ -36,7 +36,7 @@ def run(corner, cell, rcv_cell, spef_path, transition, arc=None, rcv_arc=None, n
     model_net = net_for_models or net
     c_total = line.C + max(rx.cin.values())
     ce_delay = ceff.delay(corner, drv, transition, {e: ref[e]["tdrv"] for e in deck.EDGES}, c_total, jobs=jobs)
-    out = {"corner": corner, "driver": drv.name, "arc": f"{drv.arc.related_pin}:{drv.arc.pin}",
+    out = {"corner": corner.name, "driver": drv.name, "arc": f"{drv.arc.related_pin}:{drv.arc.pin}",
            "timing_sense": drv.arc.timing_sense, "receiver": rcv.name,
            "receiver_arc": f"{rcv.arc.related_pin}:{rcv.arc.pin}", "spef": str(spef_path), "net": net.name,
            "R": line.R, "C": line.C, "transition": transition, "cout": cout, "cin": rx.cin, "edges": {}}
@@ -63,7 +63,7 @@ def run(corner, cell, rcv_cell, spef_path, transition, arc=None, rcv_arc=None, n
         red.rnets = [rn]
         spef.write(red, folder / "reduced.spef")
         for kind, path in (("reduced", folder / "reduced.spef"), ("detailed", folder / "detailed.spef")):
-            res = dcalc.run(drv, rcv, net.name, path, corner, transition, cout, h, folder / kind, c_total)
+            res = dcalc.run(drv, rcv, net.name, path, corner, transition, cout, folder / kind, c_total)
             for calc, edges in res.items():
                 for e, s in edges.items():
                     s = dict(s, path=s["trcv"])

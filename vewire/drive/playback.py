@@ -17,6 +17,7 @@ a capacitor at the pin. The transistor deck is the same template with the cell i
 import numpy as np
 
 from . import deck, driver_model
+from ..kit import conventions
 from ..spice import deck as spice_deck, rc, runner
 from ..wire import ladder as wladder, line as wl
 
@@ -108,9 +109,9 @@ def groups(loads, ramp):
 
 def make_deck(corner, drv, edge, loads, transition, dm=None):
     """One deck: input edge `edge` of drv into every load; the transistor cell, or the model dm played back."""
-    h = deck.header(corner)
-    vdd = deck.vdd(h)
-    ramp = deck.ramp_time(h, "rise", transition)
+    h = corner.header
+    vdd = conventions.supply(h)
+    ramp = conventions.ramp_time(h, "rise", transition)
     lv = deck.levels(h, drv)
     spans = [span(ld, ramp) for ld in loads]
     fine = deck.timing(ramp, min(spans))          # the shortest span's resolution over the longest span
@@ -120,14 +121,15 @@ def make_deck(corner, drv, edge, loads, transition, dm=None):
         copies += source(dm, k, vdd) if dm else [
             spice_deck.instance(drv.entry, f"d{k}", deck.tie(drv, {drv.arc.related_pin: "in", drv.arc.pin: f"d_{k}"}))]
         copies += load_lines(load, k)
-    common = deck.common(corner, h, [drv]) if dm is None else {"prologue": "", "supplies": ""}
+    common = deck.common(corner, [drv]) if dm is None else {"prologue": "", "supplies": ""}
     v0, v1 = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
     kind = "playback" if dm else "transistor"
     return spice_deck.Deck(f"{kind}_{drv.name.split('__')[-1]}_{drv.arc.related_pin}_{edge}", spice_deck.render(
         "drive_csm_playback.sp", prologue=common["prologue"], supplies=common["supplies"],
         v0=spice_deck.num(v0), v1=spice_deck.num(v1), **time,
         sources="\n".join(columns(dm)) if dm else "", copies="\n".join(copies), ks=" ".join(map(str, range(len(loads)))),
-        in_mid=lv[f"{edge}_in_mid"], drv_mid=lv[f"{edge}_drv_mid"], drv_a=lv[f"{edge}_drv_a"], drv_b=lv[f"{edge}_drv_b"]))
+        in_mid=lv[f"{edge}_in_mid"], drv_mid=lv[f"{edge}_drv_mid"], drv_a=lv[f"{edge}_drv_a"], drv_b=lv[f"{edge}_drv_b"],
+        in_edge=edge, drv_edge=lv[f"{edge}_drv_edge"]))
 
 
 def measured(run, derate):
@@ -148,9 +150,9 @@ def solved(dm, load, h, where="<driver model>"):
 def compare(corner, cell, arc, loads, transition=100e-12, jobs=2):
     """{edge: [{load, transistor, playback, python}]} for a cell's arc, both input edges (times in s)."""
     drv = deck.cell(cell, corner, arc)
-    h = deck.header(corner)
+    h = corner.header
     dms = driver_model.characterise(corner, drv, transition, jobs=jobs)
-    parts = groups(loads, deck.ramp_time(h, "rise", transition))
+    parts = groups(loads, conventions.ramp_time(h, "rise", transition))
     keys = [(e, g, kind) for e in deck.EDGES for g in range(len(parts)) for kind in ("transistor", "playback")]
     runs = runner.run([make_deck(corner, drv, e, [loads[k] for k in parts[g]], transition,
                                  dms[e] if kind == "playback" else None) for e, g, kind in keys],

@@ -6,6 +6,7 @@ import numpy as np
 
 from . import deck
 from ..errors import VewireError
+from ..kit import conventions
 from ..spice import runner
 
 TRANSITIONS = tuple(np.geomspace(10e-12, 20e-9, 10))    # s: Liberty transitions at the receiver input
@@ -28,12 +29,12 @@ class Receiver:
 
 def characterise(corner, rcv, cout, jobs=None):
     """Receiver from one deck sweeping the input transition."""
-    h = deck.header(corner)
+    h = corner.header
     d = deck.receiver(corner, rcv, list(TRANSITIONS), cout)
     rows = deck.rows(runner.run_one(d, jobs=jobs))
     out = Receiver({}, np.array(TRANSITIONS), {}, d.name)
     for e in deck.EDGES:
         r = [x for x in rows if x["edge"] == e]
-        out.cin[e] = float(np.median([abs(x["q"]) for x in r])) / deck.vdd(h)
+        out.cin[e] = float(np.median([abs(x["q"]) for x in r])) / conventions.supply(h)
         out.delay[e] = np.array([x["trcv"] for x in r])
     return out

@@ -4,6 +4,7 @@ Times are from the input's delay threshold; slews are Liberty transitions (measu
 span ÷ slew_derate_from_library). `wire` is far-end minus driver-output delay.
 """
 from . import deck, ladder
+from ..kit import conventions
 from ..spice import runner
 
 COUT = 5e-15      # F on the receiver's output (stated fixed load, the same in every run)
@@ -11,15 +12,15 @@ COUT = 5e-15      # F on the receiver's output (stated fixed load, the same in e
 
 def measured(h, row):
     """A deck row → SI quantities of one input edge."""
-    d = h.slew_derate_from_library
-    return {"tdrv": row["tdrv"], "sdrv": row["sdrv"] / d, "tfar": row["tfar"], "sfar": row["sfar"] / d,
+    tt = conventions.table_transition
+    return {"tdrv": row["tdrv"], "sdrv": tt(h, row["sdrv"]), "tfar": row["tfar"], "sfar": tt(h, row["sfar"]),
             "wire": row["tfar"] - row["tdrv"], "trcv": row["trcv"], "rcv": row["trcv"] - row["tfar"],
             "q": row["q"]}
 
 
 def run(corner, drv, rcv, line, transition, cout=COUT, counts=ladder.COUNTS, jobs=None):
     """{edge: {count, change, tdrv, sdrv, tfar, sfar, wire, trcv, rcv, q}} at the converged count."""
-    h = deck.header(corner)
+    h = corner.header
     d = deck.path(corner, drv, rcv, line.R, line.C, counts, transition, cout)
     rows = deck.rows(runner.run_one(d, jobs=jobs))
     by = {(r["edge"], int(r["n"])): r for r in rows}

@@ -6,6 +6,7 @@ own capacitance (driver_model.fit_cs).
 import numpy as np
 
 from . import deck
+from ..kit import conventions
 from ..spice import deck as spice_deck, runner
 
 # (C1 F, R Ω, C2 F): far-end C 40 fF – 1 pF behind 300 Ω – 10 kΩ
@@ -21,8 +22,8 @@ def network(load):
 
 def make_deck(corner, drv, transition, loads=PI_LOADS):
     """One deck: a copy of the driver per π load."""
-    h = deck.header(corner)
-    ramp = deck.ramp_time(h, "rise", transition)
+    h = corner.header
+    ramp = conventions.ramp_time(h, "rise", transition)
     copies = []
     for k, (c1, r, c2) in enumerate(loads):
         copies += [spice_deck.instance(drv.entry, f"d_{k}", deck.tie(drv, {drv.arc.related_pin: "in", drv.arc.pin: f"d_{k}"})),
@@ -30,15 +31,15 @@ def make_deck(corner, drv, transition, loads=PI_LOADS):
                    f"C2_{k} e_{k} 0 {spice_deck.num(c2)}"]
     stop = max(deck.window(ramp, r, 0.0, c1 + c2) for c1, r, c2 in loads)
     return spice_deck.Deck(f"shielded_{drv.name.split('__')[-1]}_{drv.arc.related_pin}", spice_deck.render(
-        "drive_shielded.sp", **deck.common(corner, h, [drv]), **deck.levels(h, drv), **deck.timing(ramp, stop),
+        "drive_shielded.sp", **deck.common(corner, [drv]), **deck.levels(h, drv), **deck.timing(ramp, stop),
         copies="\n".join(copies), ks=" ".join(str(k) for k in range(len(loads))), edges=deck.upper(deck.EDGES)))
 
 
 def measure(corner, drv, transition, loads=PI_LOADS, jobs=None):
     """{input edge: [(load, (tdrv, tfar, sfar))]} from ngspice (s; delays from the input's threshold,
     tfar at the far node, sfar its Liberty slew)."""
-    h = deck.header(corner)
+    h = corner.header
     d = make_deck(corner, drv, transition, loads)
     rows = deck.rows(runner.run_one(d, jobs=jobs))
-    return {e: [(loads[int(r["k"])], np.array([r["tdrv"], r["tfar"], r["sfar"] / h.slew_derate_from_library]))
+    return {e: [(loads[int(r["k"])], np.array([r["tdrv"], r["tfar"], conventions.table_transition(h, r["sfar"])]))
                 for r in rows if r["edge"] == e] for e in deck.EDGES}, d

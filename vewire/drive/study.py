@@ -18,21 +18,22 @@ from ..wire import hand
 SEGMENTS = 20          # π-sections in the extracted SPEF (the ngspice ladder is refined on its own)
 
 
-def met2_spef(length, folder):
-    """Draw, extract and write a minimum-width met2 route of `length` (m); returns (SPEF path, extraction)."""
-    ly = hand.layer("met2")
+def met2_spef(length, folder, rc_corner="nom"):
+    """Draw, extract (at `rc_corner`) and write a minimum-width met2 route of `length` (m); returns
+    (SPEF path, extraction)."""
+    ly = hand.layer("met2", rc_corner)
     folder = Path(folder)
     mag = folder / f"met2_{length * 1e3:g}mm.mag"
     route.write_mag(route.route("met2", length, ly.width, ly.space), mag)
-    r = extract(mag)
+    r = extract(mag, rc_corner)
     sp = folder / f"met2_{length * 1e3:g}mm.spef"
     write_spef(r, sp, SEGMENTS, net="route")
     return sp, r
 
 
-def arcs(cells):
+def arcs(cells, corner):
     """(cell, 'REL:PIN') for every arc of each cell."""
-    return [(c, f"{a.related_pin}:{a.pin}") for c in cells for a in catalogue.entry(c).arcs]
+    return [(c, f"{a.related_pin}:{a.pin}") for c in cells for a in catalogue.entry(c, corner).arcs]
 
 
 def _arc(corner, cell, arc, nets, receivers, transition, folder, sta):
@@ -47,15 +48,16 @@ def _arc(corner, cell, arc, nets, receivers, transition, folder, sta):
     return rows
 
 
-def run(cells, lengths, receivers, corner, transition, folder, jobs=None, sta=True):
+def run(cells, lengths, receivers, corner, transition, folder, jobs=None, sta=True, rc_corner="nom"):
     """Rows {cell, arc, length, receiver, result} for every combination (driver arcs in parallel processes:
     the current-source driver model is CPU-bound Python)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    nets = {L: met2_spef(L, folder) for L in lengths}
+    sys.stderr.write(f"vewire: study drive: {corner.name}, met2 extracted at RC corner {rc_corner}\n")
+    nets = {L: met2_spef(L, folder, rc_corner) for L in lengths}
     for r in receivers:              # shared by every path: run once before the workers start
         receiver.characterise(corner, deck.cell(r, corner), reference.COUT, jobs=jobs)
-    todo = arcs(cells)
+    todo = arcs(cells, corner)
     per_arc = len(lengths) * len(receivers)
     rows, done = {}, 0
     with ProcessPoolExecutor(max_workers=max(1, jobs or runner.jobs_default())) as pool:

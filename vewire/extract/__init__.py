@@ -69,7 +69,7 @@ def chain(layout, path="<layout>"):
     return out
 
 
-def extract(mag_path, corner="nom"):
+def extract(mag_path, rc_corner="nom"):
     """Extract a route drawn by `vewire route`: SI totals and per-unit-length values.
 
     Keys: layer, width_m, length_m, sheet_res_ohm_sq, R_ohm, R_per_m (Ω/m), R_magic_lumped_ohm,
@@ -78,7 +78,7 @@ def extract(mag_path, corner="nom"):
     """
     layout = read_mag(mag_path)
     pieces = chain(layout, mag_path)
-    ex_path = magic.extract(mag_path, corner)
+    ex_path = magic.extract(mag_path, rc_corner)
     ex = extfile.read(ex_path)
     try:
         node = ex.node("drv")
@@ -98,7 +98,7 @@ def extract(mag_path, corner="nom"):
             cc[nb] = ex.cc(node, nb)
         except KeyError:
             raise VewireError(ex_path, f"no node for neighbour '{nb}'") from None
-    return {"layout": str(mag_path), "corner": corner, "layer": r0.layer, "width_m": width, "length_m": length,
+    return {"layout": str(mag_path), "rc_corner": rc_corner, "layer": r0.layer, "width_m": width, "length_m": length,
             "sheet_res_ohm_sq": rs, "R_ohm": r_total, "R_per_m": r_total / length,
             "R_magic_lumped_ohm": r_lumped, "C_ground_F": c_ground, "C_ground_per_m": c_ground / length,
             "C_coupling_F": cc, "C_coupling_per_m": {k: v / length for k, v in cc.items()},

@@ -78,7 +78,7 @@ def bus(layer, length, width, space, pairs, twists, shields=False):
     counts = twist_counts(pairs, twists)
     up, (via, vs) = UPPER[layer], VIA[layer]
     wu = max(UPPER_WIDTH[up], vs)
-    h, p = width / 2, width + space
+    h = width / 2
     if HOP - vs / 2 - h < space:
         raise VewireError("<command line>", "space too wide for the twist jog")
     rects, owner, labels = [], [], []
@@ -199,28 +199,25 @@ def _matrix(ex, ex_path, names):
     return cg, cc
 
 
-def extract_bus(mag_path, corner="nom"):
+def extract_bus(mag_path, rc_corner="nom"):
     """Magic on the whole bus and on each section. Keys: layer, length_m, width_m, space_m,
     pairs, twists (per pair), shields, nets, sheet_res_ohm_sq, whole {C_ground_F, C_coupling_F},
     sections [{x0_m, x1_m, tracks {track: net}, C_ground_F {net: F}, C_coupling_F {"a|b": F}}]."""
     layer, length, width, space, pairs, counts, shields = describe(mag_path)
     names = nets(pairs, shields)
-    ex_path = magic.extract(mag_path, corner)
+    ex_path = magic.extract(mag_path, rc_corner)
     ex = extfile.read(ex_path)
     cg, cc = _matrix(ex, ex_path, names)
     rs = ex.resistclasses[ex.layer_class[ex.node("p0")]]
     secs = []
-    folder = cache.root() / "bus" / cache.file_digest(mag_path)[:24]
     for i, (x0, x1) in enumerate(sections(length, counts)):
         lay, on = section_layout(layer, width, space, pairs, counts, length, shields, x0, x1)
-        p = folder / f"{Path(mag_path).stem}_s{i}.mag"
-        if not p.is_file():
-            write_text(p, mag_text(lay))
-        sp = magic.extract(p, corner)
+        p = cache.put_text("bus", f"{Path(mag_path).stem}_s{i}.mag", mag_text(lay))
+        sp = magic.extract(p, rc_corner)
         scg, scc = _matrix(extfile.read(sp), sp, names)
         secs.append({"x0_m": x0, "x1_m": x1, "tracks": on, "C_ground_F": scg,
                      "C_coupling_F": {f"{a}|{b}": v for (a, b), v in scc.items()}})
-    return {"layout": str(mag_path), "corner": corner, "layer": layer, "length_m": length, "width_m": width,
+    return {"layout": str(mag_path), "rc_corner": rc_corner, "layer": layer, "length_m": length, "width_m": width,
             "space_m": space, "pairs": pairs, "twists": counts, "shields": shields, "nets": names,
             "sheet_res_ohm_sq": rs, "ext": str(ex_path),
             "whole": {"C_ground_F": cg, "C_coupling_F": {f"{a}|{b}": v for (a, b), v in cc.items()}},

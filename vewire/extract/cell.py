@@ -7,15 +7,11 @@ expects — `check_sizes` proves it against the kit's plain netlist. R extractio
 `extresist` recipe (ext2sim, extresist, `ext2spice extresist on`); without `extract do resistance`
 Magic 8.3.629 writes no resistor at all. Resistors come out as two-terminal `R<n> a b <Ω>`.
 """
-import hashlib
 import re
-import subprocess
 from collections import Counter
-from pathlib import Path
 
-from .. import cache
+from .. import cache, external
 from ..errors import VewireError
-from ..fileio import write_text
 from ..kit import netlist, paths
 from ..units import parse
 
@@ -39,11 +35,12 @@ def _magic(cell, folder, kind):
     (folder / "x.tcl").write_text(SCRIPT.format(cell=cell, **parts))
     rc = folder / ".magicrc"
     rc.write_text(paths.magic_rc().read_text())
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "x.tcl"], cwd=folder,
-                       capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
+    rc_, log = external.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "x.tcl"], folder,
+                            paths.cell_mag(cell), 300, check=False)
     out = folder / f"{cell}.spice"
-    if p.returncode != 0 or not out.exists():
-        raise VewireError(paths.cell_mag(cell), f"magic extraction failed: {(p.stderr or p.stdout).strip()[-200:]}")
+    if rc_ != 0 or not out.exists():
+        raise VewireError(paths.cell_mag(cell), f"magic extraction failed: {external.last_line(log, rc_)}")
+    cache.seal(folder, [out.name])
     return out
 
 
@@ -52,9 +49,9 @@ def extract(cell, kind="extracted"):
     mag = paths.cell_mag(cell)
     if not mag.exists():
         raise VewireError(mag, "no layout for this cell")
-    folder = cache.root() / "extract" / cell / (cache.file_digest(mag)[:16] + ("" if kind == "extracted" else f"_{kind}"))
+    folder = cache.entry("extract", cache.key(cell, kind, cache.file_digest(mag), cache.file_digest(paths.magic_tech())))
     out = folder / f"{cell}.spice"
-    if not out.exists():
+    if not cache.valid(folder, [out.name]):
         _magic(cell, folder, kind)
     sub = netlist.subckt(cell, out)
     plain = netlist.subckt(cell)
@@ -94,7 +91,4 @@ def netlist_file(cells, kind="extracted"):
     """One spice file holding the extracted (`kind`) subckts of `cells`, in the cache; its path."""
     subs = [extract(c, kind) for c in cells]
     text = "".join(s.text.rstrip() + "\n\n" for s in subs)
-    path = cache.root() / "extract" / f"cells_{hashlib.sha256(text.encode()).hexdigest()[:16]}.spice"
-    if not path.exists():
-        write_text(path, text)
-    return Path(path)
+    return cache.put_text("extract", "cells.spice", text)

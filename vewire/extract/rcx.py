@@ -1,17 +1,19 @@
 """Second extractor: OpenROAD's OpenRCX (`extract_parasitics` with the sky130hd
 `rcx_patterns.rules` under $FLOW_HOME/platforms/sky130hd) on a DEF of the same straight route,
 read back from the SPEF it writes. The DEF and Tcl are templates under vewire/sta/templates."""
-import hashlib
 import os
-import subprocess
+import re
 import tempfile
 from pathlib import Path
 
-from .. import cache, spef
+from .. import cache, external, spef
 from ..errors import VewireError
 from ..sta.tools import render
 from ..wire.hand import techlef
 from .route import read_mag
+
+
+_BAD = re.compile(r"^.*(?:ERROR|WARNING).*$", re.M)
 
 
 def rules():
@@ -65,7 +67,7 @@ def def_text(layout, path="<layout>"):
                   n_nets=len(nets), nets="\n".join(net_lines))
 
 
-def extract(mag_path, corner="nom", timeout=300):
+def extract(mag_path, rc_corner="nom", timeout=300):
     """OpenRCX on the route: R (Ω), C to ground (F), coupling per neighbour (F) of net `wire`,
     per unit length too (length from the layout's drv/rcv pins as drawn)."""
     from . import chain
@@ -75,24 +77,19 @@ def extract(mag_path, corner="nom", timeout=300):
         raise VewireError(mag_path, "OpenRCX cross-check is for straight routes only")
     length = abs(pieces[0][2][0] - pieces[0][1][0])
     dtext = def_text(layout, mag_path)
-    tl, ru = techlef(corner), rules()
-    key = hashlib.sha256(f"{dtext}{cache.file_digest(tl)}{cache.file_digest(ru)}".encode()).hexdigest()[:24]
-    out = cache.root() / "rcx" / key / "route.spef"
-    if not out.is_file():
+    tl, ru = techlef(rc_corner), rules()
+    folder = cache.entry("rcx", cache.key(dtext, cache.file_digest(tl), cache.file_digest(ru)))
+    out = folder / "route.spef"
+    if not cache.valid(folder, [out.name]):
         with tempfile.TemporaryDirectory(prefix="vewire-rcx-") as tmp:
             (Path(tmp) / "route.def").write_text(dtext)
             (Path(tmp) / "run.tcl").write_text(render("extract_rcx.tcl", techlef=tl, rules=ru))
-            try:
-                p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=tmp,
-                                   capture_output=True, text=True, timeout=timeout, stdin=subprocess.DEVNULL)
-            except subprocess.TimeoutExpired:
-                raise VewireError(mag_path, f"openroad did not finish in {timeout} s") from None
-            log = p.stdout + p.stderr
-            bad = [ln for ln in log.splitlines() if "ERROR" in ln or "WARNING" in ln]
-            if p.returncode != 0 or bad or not (Path(tmp) / "route.spef").is_file():
-                raise VewireError(mag_path, f"OpenRCX: {bad[0] if bad else f'exit {p.returncode}'}")
-            out.parent.mkdir(parents=True, exist_ok=True)
-            os.replace(Path(tmp) / "route.spef", out)
+            external.run(["openroad", "-no_init", "-no_splash", "-exit", "run.tcl"], tmp, mag_path, timeout,
+                         bad=_BAD)
+            if not (Path(tmp) / "route.spef").is_file():
+                raise VewireError(mag_path, "OpenRCX wrote no route.spef")
+            cache.write_atomic(out, (Path(tmp) / "route.spef").read_bytes())
+            cache.seal(folder, [out.name])
     net = spef.read(out).net("wire")
     cc = {}
     for _a, b, v in net.caps:

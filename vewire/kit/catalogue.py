@@ -46,10 +46,10 @@ class Entry:
         return self.cell.pins[pin_name].related_power_pin
 
 
-def entry(name, corner="tt_025C_1v80"):
-    """A catalogue entry: Liberty cell + netlist + arcs with sensitising side inputs."""
+def entry(name, corner):
+    """A catalogue entry of a Corner: Liberty cell + netlist + arcs with sensitising side inputs."""
     name = full_name(name)
-    cell = liberty.read_cell(paths.liberty(corner), name)
+    cell = liberty.read_cell(corner.liberty, name)
     sub = netlist.subckt(name)
     ins = [p.name for p in cell.inputs()]
     arcs = []

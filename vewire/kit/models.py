@@ -12,17 +12,8 @@ from pathlib import Path
 from . import paths
 from .. import cache
 from ..errors import VewireError
-from ..fileio import write_text
 
 KEEP = ("parameters_fet_", "parameters_res_nom", "parameters_cap_nom", "models_global", "models_fet")
-
-
-def section(corner):
-    """Model-lib section of a corner name: tt_025C_1v80 → tt."""
-    s = corner.split("_", 1)[0]
-    if s not in ("tt", "ss", "ff", "sf", "fs"):
-        raise VewireError("<command line>", f"unknown corner '{corner}'")
-    return s
 
 
 def lib_section_text(lib, sec):
@@ -34,9 +25,9 @@ def lib_section_text(lib, sec):
 
 
 def trimmed(corner):
-    """Path of the trimmed model file for a corner (generated into the cache on first use)."""
+    """Path of the trimmed model file for a Corner (generated into the cache on first use)."""
     lib = paths.model_lib("combined")
-    sec = section(corner)
+    sec = corner.section
     body = lib_section_text(lib, sec)
     out = [f"* vewire: trimmed from {lib} section {sec} (FET models only)"]
     for line in body.splitlines():
@@ -47,14 +38,11 @@ def trimmed(corner):
         if m and Path(m.group(1)).name.startswith(KEEP):
             out.append(f'.include "{(lib.parent / m.group(1)).resolve()}"')
     text = "\n".join(out) + "\n"
-    path = cache.root() / "models" / f"sky130_fet_{sec}.spice"
-    if not path.exists() or path.read_text() != text:
-        write_text(path, text)
-    return path
+    return cache.put_text("models", f"sky130_fet_{sec}.spice", text)
 
 
 def include_lines(corner, model_set="combined", trim=True):
-    """The deck lines that load the models of a corner."""
+    """The deck lines that load the models of a Corner."""
     if model_set == "combined" and trim:
         return f'.include "{trimmed(corner)}"'
-    return f'.lib "{paths.model_lib(model_set)}" {section(corner)}'
+    return f'.lib "{paths.model_lib(model_set)}" {corner.section}'

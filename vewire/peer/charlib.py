@@ -14,7 +14,7 @@ from . import compare, config, point, resources
 from .. import plot
 from ..errors import VewireError
 from ..fileio import write_text
-from ..kit import catalogue, liberty, paths
+from ..kit import catalogue, liberty
 
 PEER_PYTHON = Path(".venv-peer/bin/python")
 LAUNCHER = Path(__file__).with_name("launcher.py")
@@ -81,7 +81,7 @@ def run_vewire(cells, corner, work, reuse=False):
         shutil.rmtree(d, ignore_errors=True)
     d.mkdir(parents=True, exist_ok=True)
     env = {**os.environ, "VEWIRE_CACHE": str(d / "cache")}
-    cmd = [sys.executable, "-c", "import sys; from vewire.cli import main; sys.exit(main())", "char", "--cells", ",".join(cells), "--corner", corner,
+    cmd = [sys.executable, "-c", "import sys; from vewire.cli import main; sys.exit(main())", "char", "--cells", ",".join(cells), "--corner", corner.name,
            "-j", "1", "-o", str(lib)]
     _progress(f"vewire char on {len(cells)} cells …")
     u = _measured(cmd, Path.cwd(), d / "vewire.log", lib, reuse, env)
@@ -105,7 +105,7 @@ def _agreement(entry, arc, key, row, cl, corner, header):
     if abs(row.charlib.worst_pct) <= compare.LIMIT:
         return None, "", None
     slew, load, tn = row.charlib.at
-    mine = point.values(entry, arc, tn, [(slew, load)], corner, header)[0]
+    mine = point.values(entry, arc, tn, [(slew, load)], corner)[0]
     theirs = compare.on_grid(cl.arcs[key][tn], [slew], [load], entry.name)[0, 0]
     return (abs(mine - theirs) / abs(theirs) * 100,
             f"vewire's own run at that point: {mine / 1e-12:.1f} ps vs CharLib {theirs / 1e-12:.1f} ps",
@@ -258,7 +258,7 @@ def figure(pts, png):
 def main(cells, corner, out_md, points=None, work=Path("out/peer_charlib"), reuse=False):
     """Run both tools, compare, write the report and its PNG; returns the JSON-able summary."""
     cells = catalogue.select(cells)
-    header = liberty.read_header(paths.liberty(corner))
+    header = corner.header
     work = Path(work).resolve()
     charlib = run_charlib(cells, corner, work, points, header, reuse)
     vew = run_vewire(cells, corner, work, reuse)

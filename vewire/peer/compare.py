@@ -3,7 +3,6 @@
 Tables are compared point by point on the grid CharLib ran (a subset of the kit's own index points);
 a point that is not on another file's axes is an error, never an interpolation.
 """
-import re
 from dataclasses import dataclass
 
 import numpy as np

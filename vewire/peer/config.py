@@ -18,21 +18,19 @@ import numpy as np
 from . import wrapper
 from ..errors import VewireError
 from ..fileio import write_text
-from ..kit import catalogue, function, liberty, models, paths
+from ..kit import catalogue, conventions, function, liberty, models, paths
 
 VDD, VSS = "VPWR", "VGND"
 
 
 def ramp_from_slew(slew, header, edge="rise"):
     """Liberty slew (s) → 0–100 % ramp time (s) of CharLib's PWL source."""
-    lo, hi = header.slew_fractions(edge)
-    return np.asarray(slew) * header.slew_derate_from_library / (hi - lo)
+    return conventions.ramp_time(header, edge, slew)
 
 
 def slew_from_ramp(ramp, header, edge="rise"):
     """CharLib's 0–100 % ramp time (s) → Liberty slew (s)."""
-    lo, hi = header.slew_fractions(edge)
-    return np.asarray(ramp) * (hi - lo) / header.slew_derate_from_library
+    return conventions.slew_from_ramp(header, edge, ramp)
 
 
 def charlib_function(expr, inputs):
@@ -77,14 +75,14 @@ def build(cells, corner, workdir, points=None):
 
     Returns {"config": path, "cells": {kit name: {"slews": s, "loads": F}}}.
     """
-    header = liberty.read_header(paths.liberty(corner))
+    header = corner.header
     t = header.thresholds
     for kind in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct",
                  "slew_upper_threshold_pct"):
         if t[f"{kind}_rise"] != t[f"{kind}_fall"]:
-            raise VewireError(paths.liberty(corner), f"{kind} differs for rise and fall (CharLib has one)")
+            raise VewireError(corner.liberty, f"{kind} differs for rise and fall (CharLib has one)")
     if t["input_threshold_pct_rise"] != t["output_threshold_pct_rise"]:
-        raise VewireError(paths.liberty(corner), "input and output delay thresholds differ (CharLib has one)")
+        raise VewireError(corner.liberty, "input and output delay thresholds differ (CharLib has one)")
     model = models.trimmed(corner)
     if re.search(r"\s", str(model)) or re.search(r"\s", str(workdir)):
         raise VewireError(model, "CharLib splits model and netlist paths on whitespace: path has a space")

@@ -24,7 +24,7 @@ def figure(rows, png):
     plot.save(fig, png)
 
 
-def markdown(rows, cmd, png_name, corner, transition):
+def markdown(rows, cmd, png_name, corner, transition, rc_corner="nom"):
     """reports/accuracy.md: held-out sets, the bounds, and model × length worst/median errors."""
     s = summary(rows)
     ex = {r["length"]: r["extraction"] for r in rows}
@@ -32,7 +32,7 @@ def markdown(rows, cmd, png_name, corner, transition):
     cells = sorted({(r["cell"], r["arc"]) for r in rows})
     out = ["# Driver–wire–receiver accuracy: vewire's line model, AWE-2, π, Elmore and OpenSTA vs ngspice", "",
            f"Command: `{cmd}`", "",
-           f"Corner {corner}, input transition {transition * 1e12:g} ps, receiver output load "
+           f"Corner {corner}, met2 extracted at RC corner {rc_corner}, input transition {transition * 1e12:g} ps, receiver output load "
            f"{rows[0]['result']['cout'] * 1e15:g} fF; {len(cells)} driver arcs × {len(lengths)} lengths × "
            f"{len({r['receiver'] for r in rows})} receiver(s) × 2 edges = {2 * len(rows)} scored points.", "",
            "## Held out", "",

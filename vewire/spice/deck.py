@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..errors import VewireError
-from ..kit import models, paths
+from ..kit import conventions, models, paths
 
 TEMPLATES = Path(__file__).parent / "templates"
 _PLACE = re.compile(r"\{\{(\w+)\}\}")
@@ -18,14 +18,25 @@ class Deck:
     text: str
 
 
-def render(template, **values):
-    """Fill a template file (name under templates/) or text; every placeholder must be given."""
-    path = TEMPLATES / template
-    text = path.read_text() if path.suffix == ".sp" and path.exists() else template
+def template_text(folder, name):
+    """The text of template `name` under `folder`; a missing template is an error, never the deck."""
+    path = Path(folder) / name
+    if not path.is_file():
+        raise VewireError(path, "no such template")
+    return path.read_text()
+
+
+def render_text(text, source="<template>", **values):
+    """Fill literal template text; every placeholder must be given (`source` names it in errors)."""
     missing = sorted({m for m in _PLACE.findall(text) if m not in values})
     if missing:
-        raise VewireError(path if path.exists() else "<template>", f"placeholders not given: {', '.join(missing)}")
+        raise VewireError(source, f"placeholders not given: {', '.join(missing)}")
     return _PLACE.sub(lambda m: str(values[m.group(1)]), text)
+
+
+def render(template, **values):
+    """Fill the template file `template` under spice/templates/; a missing file raises."""
+    return render_text(template_text(TEMPLATES, template), TEMPLATES / template, **values)
 
 
 def num(x):
@@ -33,22 +44,20 @@ def num(x):
     return f"{x:.10g}"
 
 
-def prologue(corner, header, model_set="combined", netlists=None):
-    """Models, cell netlists, temperature: the first lines of every transistor-level deck."""
+def prologue(corner, model_set="combined", netlists=None):
+    """Models, cell netlists, temperature of a Corner: the first lines of every transistor-level deck."""
     inc = [models.include_lines(corner, model_set)]
     for n in netlists or [paths.cell_spice()]:
         inc.append(f'.include "{n}"')
-    inc.append(f".temp {num(header.nom_temperature)}")
+    inc.append(f".temp {num(corner.temperature)}")
     return "\n".join(inc)
 
 
-def supplies(header, names):
-    """DC sources for the named supplies (voltage_map of the corner's Liberty)."""
+def supplies(corner, names):
+    """DC sources for the named supplies (voltage_map of the Corner's Liberty)."""
     lines = []
     for n in sorted(set(names)):
-        if n not in header.voltage_map:
-            raise VewireError(header.name, f"voltage_map has no '{n}'")
-        lines.append(f"V{n} {n} 0 {num(header.voltage_map[n] * header.voltage_unit)}")
+        lines.append(f"V{n} {n} 0 {num(conventions.rail(corner.header, n))}")
     return "\n".join(lines)
 
 

@@ -1,15 +1,16 @@
-"""Run ngspice decks in batch, in parallel, cached by a hash of the deck text.
+"""Run ngspice decks in batch, in parallel, cached by deck content.
 
-The key is sha256 of the deck text plus the identity (path, size, mtime) of every file the
-deck includes. A deck runs in its own folder `<cache>/decks/<key>/` beside a copy of the
-kit's spinit as `.spiceinit`; the log and the parsed rows stay there, so a second identical
-run starts no ngspice. Failures raise VewireError naming the deck file and ngspice's message.
+The key is sha256 of the deck text with every included file's path replaced by that file's sha256, so
+it depends on content only (a copied cache folder still hits). A deck runs in its own cache entry
+`<cache>/decks/<key>/` beside a copy of the kit's spinit as `.spiceinit`; the log and the parsed rows
+stay there, sealed by their digests (vewire.cache), so a second identical run starts no ngspice and an
+entry that was tampered with runs again. Failures raise VewireError naming the deck file and ngspice's
+message. ngspice is started by vewire.external.
 """
 import hashlib
 import json
 import os
 import re
-import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -17,17 +18,19 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import meas
-from .. import cache
+from .. import cache, external
 from ..errors import VewireError
 from ..kit import paths
 
 STARTED = 0                     # ngspice processes started by this process (tests count them)
 _LOCK = threading.Lock()
 _KEY_LOCKS = {}                 # deck key → lock, so the same deck never runs twice at once
-_INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\"\s]+)\"?", re.M | re.I)
+_INCLUDE = re.compile(r"^(\s*\.(?:include|inc|lib)\s+\"?)([^\"\s]+)", re.M | re.I)
 _FATAL = re.compile(r"^.*(?:\berror\b|timestep too small|singular matrix|no convergence|"
                     r"could not find|unknown subckt|unable to find definition).*$", re.M | re.I)
-_BENIGN = re.compile(r"no compatibility mode|measure .* failed|&\w+: no such variable|out of interval", re.I)
+_BENIGN = (r"(?i)no compatibility mode", r"(?i)measure .* failed", r"(?i)&\w+: no such variable",
+           r"(?i)out of interval")
+FILES = ("rows.json", "ngspice.log")
 
 
 @dataclass
@@ -53,21 +56,11 @@ class Run:
 
 
 def key(text):
-    """The cache key of a deck: its text and its included files' identities."""
-    h = hashlib.sha256(text.encode())
-    for inc in _INCLUDE.findall(text):
-        p = Path(os.path.expandvars(inc))
-        if p.exists():
-            st = p.stat()
-            h.update(f"\n{p.resolve()}|{st.st_size}|{st.st_mtime_ns}".encode())
-    return h.hexdigest()
-
-
-def _check(deck, log, rc):
-    fatal = [ln.strip() for ln in _FATAL.findall(log) if not _BENIGN.search(ln)]
-    if rc != 0 or fatal:
-        msg = fatal[0] if fatal else f"ngspice exited with {rc}"
-        raise VewireError(deck, f"ngspice failed: {msg}")
+    """The cache key of a deck: its text with each existing included file's path replaced by its sha256."""
+    def digest(m):
+        p = Path(os.path.expandvars(m.group(2)))
+        return m.group(1) + (cache.file_digest(p) if p.is_file() else m.group(2))
+    return hashlib.sha256(_INCLUDE.sub(digest, text).encode()).hexdigest()
 
 
 def _run_one(d, timeout):
@@ -81,12 +74,15 @@ def _run_one(d, timeout):
 
 def _run_locked(d, k, timeout):
     global STARTED
-    folder = cache.root() / "decks" / k[:2] / k
+    folder = cache.entry("decks", k)
     deck = folder / (re.sub(r"[^\w.-]", "_", d.name)[:60] + ".sp")
-    done = folder / "rows.json"
-    if done.exists() and deck.exists():
-        return Run(deck, (folder / "ngspice.log").read_text(), json.loads(done.read_text()), True)
+    if cache.valid(folder, FILES + (deck.name,)):
+        try:
+            return Run(deck, (folder / "ngspice.log").read_text(), json.loads((folder / "rows.json").read_text()), True)
+        except (OSError, ValueError) as e:
+            cache.discard(folder, f"unreadable ({type(e).__name__})")
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / cache.SEAL).unlink(missing_ok=True)
     deck.write_text(d.text)
     # the kit's spinit, plus one OpenMP thread: ngspice 45 defaults to 2 threads per process, which
     # doubles CPU for the same wall time (measured: 29.4 s → 12.8 s user, 15.6 s → 14.9 s wall,
@@ -94,18 +90,10 @@ def _run_locked(d, k, timeout):
     (folder / ".spiceinit").write_text(paths.spinit().read_text() + "\nset num_threads=1\n")
     with _LOCK:
         STARTED += 1
-    try:
-        p = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                           timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise VewireError(deck, f"ngspice did not finish in {timeout} s") from None
-    log = p.stdout + p.stderr
-    (folder / "ngspice.log").write_text(log)
-    _check(deck, log, p.returncode)
+    _rc, log = external.run(["ngspice", "-b", deck.name], folder, deck, timeout, bad=_FATAL, allow=_BENIGN)
     rows = meas.rows(deck, log)
-    tmp = done.with_suffix(".tmp")
-    tmp.write_text(json.dumps(rows))
-    os.replace(tmp, done)
+    cache.write_atomic(folder / "rows.json", json.dumps(rows))
+    cache.seal(folder, FILES + (deck.name,))
     return Run(deck, log, rows, False)
 
 

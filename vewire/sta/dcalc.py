@@ -9,10 +9,9 @@ from pathlib import Path
 
 from . import tools
 from ..errors import VewireError
-from ..kit import paths
 
+# ccs_ceff is left out: it segfaults on the NLDM-only sky130 Liberty (no CCS tables)
 CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi")
-SKIPPED = {"ccs_ceff": "segfaults on the NLDM-only sky130 Liberty (no CCS tables)"}
 _ROW = re.compile(r"^\s*(?:([-\d.]+)\s+)?([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([\^v])\s+(\S+)", re.M)
 _ARC = re.compile(r"^(\w+) ([\^v]) -> (\w+) ([\^v])\s*$", re.M)
 _CEFF = re.compile(r"Ceff=([-\d.eE+]+)")
@@ -32,7 +31,7 @@ def _pins(c, tag, signal):
     return ", ".join(f".{p}({n})" for p, n in conns.items())
 
 
-def script(drv, rcv, net, spef_path, corner, transition, cout, calculator, header, folder):
+def script(drv, rcv, net, spef_path, corner, transition, cout, calculator, folder):
     """Write the Verilog netlist into `folder` and return the Tcl text."""
     esc = f"\\{net} "
     side = _ports(drv, rcv)
@@ -46,9 +45,9 @@ def script(drv, rcv, net, spef_path, corner, transition, cout, calculator, heade
     (folder / "path.v").write_text(verilog)
     case = "\n".join(f"set_case_analysis {v} [get_ports {p}]" for p, v in side.items())
     return tools.render(
-        "drive_dcalc.tcl", liberty=paths.liberty(corner), verilog=(folder / "path.v").resolve(), top="vewire_drive",
-        case_analysis=case, slew=f"{transition / header.time_unit:.9g}",
-        cout=f"{cout / header.capacitive_load_unit:.9g}", spef=Path(spef_path).resolve(), calculator=calculator,
+        "drive_dcalc.tcl", liberty=corner.liberty, verilog=(folder / "path.v").resolve(), top="vewire_drive",
+        case_analysis=case, slew=f"{transition / corner.header.time_unit:.9g}",
+        cout=f"{cout / corner.header.capacitive_load_unit:.9g}", spef=Path(spef_path).resolve(), calculator=calculator,
         drv_in=drv.arc.related_pin, drv_out=drv.arc.pin)
 
 
@@ -79,12 +78,12 @@ def parse(log, drv, rcv, header, where, c_net):
     return out
 
 
-def run(drv, rcv, net, spef_path, corner, transition, cout, header, folder, c_net, calculators=CALCULATORS):
+def run(drv, rcv, net, spef_path, corner, transition, cout, folder, c_net, calculators=CALCULATORS):
     """{calculator: {edge: {...}}} from one sta run per calculator."""
     out = {}
     for calc in calculators:
         sub = Path(folder) / calc
-        tcl = script(drv, rcv, net, spef_path, corner, transition, cout, calc, header, sub)
+        tcl = script(drv, rcv, net, spef_path, corner, transition, cout, calc, sub)
         log = tools.sta(tcl, sub)
-        out[calc] = parse(log, drv, rcv, header, sub / "run.tcl", c_net)
+        out[calc] = parse(log, drv, rcv, corner.header, sub / "run.tcl", c_net)
     return out

@@ -1,7 +1,7 @@
 """Hand estimate of a wire's R' and C' from the layer's geometry in the kit's technology files.
 
 R' = R_□ / w, with the sheet resistance R_□ (`RESISTANCE RPERSQ`), width w (`WIDTH`) and minimum
-spacing s (first `SPACINGTABLE` entry) from the kit's techlef of the corner, and the layer's
+spacing s (first `SPACINGTABLE` entry) from the kit's techlef of the RC corner (nom|min|max), and the layer's
 thickness h and height d above the substrate from Magic's extraction `height` lines.
 
 C' from Sakurai & Tamaru, "Simple formulas for two- and three-dimensional capacitances",
@@ -35,10 +35,10 @@ class Layer:
     cpersq: float         # F/m², plate capacitance to substrate
 
 
-def techlef(corner="nom"):
-    p = paths.ref("techlef", f"{paths.LIBRARY}__{corner}.tlef")
+def techlef(rc_corner="nom"):
+    p = paths.ref("techlef", f"{paths.LIBRARY}__{rc_corner}.tlef")
     if not p.is_file():
-        raise VewireError(p, f"no techlef for corner '{corner}' (nom|min|max)")
+        raise VewireError(p, f"no techlef for RC corner '{rc_corner}' (nom|min|max)")
     return p
 
 
@@ -49,11 +49,11 @@ def _num(block, pat, path, layer):
     return float(m.group(1))
 
 
-def layer(name, corner="nom"):
+def layer(name, rc_corner="nom"):
     """Read one routing layer's geometry (SI) from the techlef and the Magic tech file."""
     if name not in _MAGIC:
         raise VewireError("<command line>", f"layer '{name}' is not one of {', '.join(_MAGIC)}")
-    tl = techlef(corner)
+    tl = techlef(rc_corner)
     m = re.search(rf"^LAYER {name}\s*$(.*?)^END {name}", tl.read_text(), re.M | re.S)
     if not m:
         raise VewireError(tl, f"no LAYER {name}")

@@ -1,7 +1,8 @@
 * vewire char: {{cell}} {{related_pin}}->{{pin}}, input {{in_edge}}, output {{out_edge}}
 * one deck per cell-arc-edge: every (input transition, load) point in one control loop.
 * Input: ideal ramp whose full-swing time `tr` = table transition / (slew_upper - slew_lower).
-* Per point, vewire lists the ramp, the load, the stop time and the largest time step.
+* Per point, vewire lists the ramp, the load, the stop time and the largest time step; a trailing 0
+* ends each list (ngspice indexes no one-element vector, and a peer check is one point).
 {{prologue}}
 {{supplies}}
 .param cl={{load}} tr={{ramp}}
@@ -11,12 +12,12 @@ Vin in 0 PWL(0 {{v_from}} {{t0}} {{v_from}} '{{t0}}+tr' {{v_to}})
 Cl out 0 'cl'
 .control
 set noaskquit
-compose ramps values {{ramps}}
-compose loads values {{loads}}
-compose stops values {{stops}}
-compose steps values {{steps}}
+compose ramps values {{ramps}} 0
+compose loads values {{loads}} 0
+compose stops values {{stops}} 0
+compose steps values {{steps}} 0
 let k = 0
-while k < length(ramps)
+while k < length(ramps) - 1
   let r = ramps[k]
   let c = loads[k]
   let st = stops[k]

@@ -12,10 +12,10 @@ Vin in 0 PWL(0 {{v0}} {{t0}} {{v0}} {{t1}} {{v1}})
 .control
 tran {{step}} {{stop}} 0 {{tmax}}
 foreach k {{ks}}
-  meas tran tdrv trig v(in) val={{in_mid}} cross=1 targ v(d_$k) val={{drv_mid}} cross=1
-  meas tran sdrv trig v(d_$k) val={{drv_a}} cross=1 targ v(d_$k) val={{drv_b}} cross=1
-  meas tran tfar trig v(in) val={{in_mid}} cross=1 targ v(f_$k) val={{drv_mid}} cross=1
-  meas tran sfar trig v(f_$k) val={{drv_a}} cross=1 targ v(f_$k) val={{drv_b}} cross=1
+  meas tran tdrv trig v(in) val={{in_mid}} {{in_edge}}=1 targ v(d_$k) val={{drv_mid}} {{drv_edge}}=1
+  meas tran sdrv trig v(d_$k) val={{drv_a}} {{drv_edge}}=1 targ v(d_$k) val={{drv_b}} {{drv_edge}}=1
+  meas tran tfar trig v(in) val={{in_mid}} {{in_edge}}=1 targ v(f_$k) val={{drv_mid}} {{drv_edge}}=1
+  meas tran sfar trig v(f_$k) val={{drv_a}} {{drv_edge}}=1 targ v(f_$k) val={{drv_b}} {{drv_edge}}=1
   echo "@@ k=$k tdrv=$&tdrv sdrv=$&sdrv tfar=$&tfar sfar=$&sfar"
 end
 .endc

@@ -23,13 +23,13 @@ foreach up {{edges}}
     let tmax = tstop / {{points}}
     tran {{step}} $&tstop 0 $&tmax
     if $up = 1
-      meas tran tdrv trig v(in) val={{rise_in_mid}} cross=1 targ v(d) val={{rise_drv_mid}} cross=1
-      meas tran sdrv trig v(d) val={{rise_drv_a}} cross=1 targ v(d) val={{rise_drv_b}} cross=1
-      meas tran ta trig v(in) val={{rise_in_mid}} cross=1 targ v(d) val={{rise_drv_a}} cross=1
+      meas tran tdrv trig v(in) val={{rise_in_mid}} rise=1 targ v(d) val={{rise_drv_mid}} {{rise_drv_edge}}=1
+      meas tran sdrv trig v(d) val={{rise_drv_a}} {{rise_drv_edge}}=1 targ v(d) val={{rise_drv_b}} {{rise_drv_edge}}=1
+      meas tran ta trig v(in) val={{rise_in_mid}} rise=1 targ v(d) val={{rise_drv_a}} {{rise_drv_edge}}=1
     else
-      meas tran tdrv trig v(in) val={{fall_in_mid}} cross=1 targ v(d) val={{fall_drv_mid}} cross=1
-      meas tran sdrv trig v(d) val={{fall_drv_a}} cross=1 targ v(d) val={{fall_drv_b}} cross=1
-      meas tran ta trig v(in) val={{fall_in_mid}} cross=1 targ v(d) val={{fall_drv_a}} cross=1
+      meas tran tdrv trig v(in) val={{fall_in_mid}} fall=1 targ v(d) val={{fall_drv_mid}} {{fall_drv_edge}}=1
+      meas tran sdrv trig v(d) val={{fall_drv_a}} {{fall_drv_edge}}=1 targ v(d) val={{fall_drv_b}} {{fall_drv_edge}}=1
+      meas tran ta trig v(in) val={{fall_in_mid}} fall=1 targ v(d) val={{fall_drv_a}} {{fall_drv_edge}}=1
     end
     echo "@@ _up=$up c=$c tdrv=$&tdrv sdrv=$&sdrv ta=$&ta"
   end

@@ -20,19 +20,19 @@ foreach up {{edges}}
   tran {{step}} {{stop}} 0 {{tmax}}
   foreach k {{counts}}
     if $up = 1
-      meas tran tdrv trig v(in) val={{rise_in_mid}} cross=1 targ v(d_$k) val={{rise_drv_mid}} cross=1
-      meas tran sdrv trig v(d_$k) val={{rise_drv_a}} cross=1 targ v(d_$k) val={{rise_drv_b}} cross=1
-      meas tran tfar trig v(in) val={{rise_in_mid}} cross=1 targ v(f_$k) val={{rise_far_mid}} cross=1
-      meas tran sfar trig v(f_$k) val={{rise_drv_a}} cross=1 targ v(f_$k) val={{rise_drv_b}} cross=1
-      meas tran trcv trig v(in) val={{rise_in_mid}} cross=1 targ v(o_$k) val={{rise_rcv_mid}} cross=1
-      meas tran t50 when v(d_$k)={{rise_drv_mid}} cross=1
+      meas tran tdrv trig v(in) val={{rise_in_mid}} rise=1 targ v(d_$k) val={{rise_drv_mid}} {{rise_drv_edge}}=1
+      meas tran sdrv trig v(d_$k) val={{rise_drv_a}} {{rise_drv_edge}}=1 targ v(d_$k) val={{rise_drv_b}} {{rise_drv_edge}}=1
+      meas tran tfar trig v(in) val={{rise_in_mid}} rise=1 targ v(f_$k) val={{rise_far_mid}} {{rise_drv_edge}}=1
+      meas tran sfar trig v(f_$k) val={{rise_drv_a}} {{rise_drv_edge}}=1 targ v(f_$k) val={{rise_drv_b}} {{rise_drv_edge}}=1
+      meas tran trcv trig v(in) val={{rise_in_mid}} rise=1 targ v(o_$k) val={{rise_rcv_mid}} {{rise_rcv_edge}}=1
+      meas tran t50 when v(d_$k)={{rise_drv_mid}} {{rise_drv_edge}}=1
     else
-      meas tran tdrv trig v(in) val={{fall_in_mid}} cross=1 targ v(d_$k) val={{fall_drv_mid}} cross=1
-      meas tran sdrv trig v(d_$k) val={{fall_drv_a}} cross=1 targ v(d_$k) val={{fall_drv_b}} cross=1
-      meas tran tfar trig v(in) val={{fall_in_mid}} cross=1 targ v(f_$k) val={{fall_far_mid}} cross=1
-      meas tran sfar trig v(f_$k) val={{fall_drv_a}} cross=1 targ v(f_$k) val={{fall_drv_b}} cross=1
-      meas tran trcv trig v(in) val={{fall_in_mid}} cross=1 targ v(o_$k) val={{fall_rcv_mid}} cross=1
-      meas tran t50 when v(d_$k)={{fall_drv_mid}} cross=1
+      meas tran tdrv trig v(in) val={{fall_in_mid}} fall=1 targ v(d_$k) val={{fall_drv_mid}} {{fall_drv_edge}}=1
+      meas tran sdrv trig v(d_$k) val={{fall_drv_a}} {{fall_drv_edge}}=1 targ v(d_$k) val={{fall_drv_b}} {{fall_drv_edge}}=1
+      meas tran tfar trig v(in) val={{fall_in_mid}} fall=1 targ v(f_$k) val={{fall_far_mid}} {{fall_drv_edge}}=1
+      meas tran sfar trig v(f_$k) val={{fall_drv_a}} {{fall_drv_edge}}=1 targ v(f_$k) val={{fall_drv_b}} {{fall_drv_edge}}=1
+      meas tran trcv trig v(in) val={{fall_in_mid}} fall=1 targ v(o_$k) val={{fall_rcv_mid}} {{fall_rcv_edge}}=1
+      meas tran t50 when v(d_$k)={{fall_drv_mid}} {{fall_drv_edge}}=1
     end
     meas tran q integ i(vs_$k) from={{t0}} to=$&t50
     echo "@@ _up=$up n=$k tdrv=$&tdrv sdrv=$&sdrv tfar=$&tfar sfar=$&sfar trcv=$&trcv q=$&q"

@@ -24,11 +24,11 @@ foreach up {{edges}}
     let tmax = tstop / {{points}}
     tran {{step}} $&tstop 0 $&tmax
     if $up = 1
-      meas tran trcv trig v(f) val={{rise_in_mid}} cross=1 targ v(o) val={{rise_rcv_mid}} cross=1
-      meas tran srcv trig v(o) val={{rise_rcv_a}} cross=1 targ v(o) val={{rise_rcv_b}} cross=1
+      meas tran trcv trig v(f) val={{rise_in_mid}} rise=1 targ v(o) val={{rise_rcv_mid}} {{rise_rcv_edge}}=1
+      meas tran srcv trig v(o) val={{rise_rcv_a}} {{rise_rcv_edge}}=1 targ v(o) val={{rise_rcv_b}} {{rise_rcv_edge}}=1
     else
-      meas tran trcv trig v(f) val={{fall_in_mid}} cross=1 targ v(o) val={{fall_rcv_mid}} cross=1
-      meas tran srcv trig v(o) val={{fall_rcv_a}} cross=1 targ v(o) val={{fall_rcv_b}} cross=1
+      meas tran trcv trig v(f) val={{fall_in_mid}} fall=1 targ v(o) val={{fall_rcv_mid}} {{fall_rcv_edge}}=1
+      meas tran srcv trig v(o) val={{fall_rcv_a}} {{fall_rcv_edge}}=1 targ v(o) val={{fall_rcv_b}} {{fall_rcv_edge}}=1
     end
     meas tran q integ i(vs) from=0 to=$&tstop
     echo "@@ _up=$up ramp=$r trcv=$&trcv srcv=$&srcv q=$&q"

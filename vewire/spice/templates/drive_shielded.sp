@@ -19,15 +19,15 @@ foreach up {{edges}}
   tran {{step}} {{stop}} 0 {{tmax}}
   foreach k {{ks}}
     if $up = 1
-      meas tran tdrv trig v(in) val={{rise_in_mid}} cross=1 targ v(d_$k) val={{rise_drv_mid}} cross=1
-      meas tran sdrv trig v(d_$k) val={{rise_drv_a}} cross=1 targ v(d_$k) val={{rise_drv_b}} cross=1
-      meas tran tfar trig v(in) val={{rise_in_mid}} cross=1 targ v(e_$k) val={{rise_drv_mid}} cross=1
-      meas tran sfar trig v(e_$k) val={{rise_drv_a}} cross=1 targ v(e_$k) val={{rise_drv_b}} cross=1
+      meas tran tdrv trig v(in) val={{rise_in_mid}} rise=1 targ v(d_$k) val={{rise_drv_mid}} {{rise_drv_edge}}=1
+      meas tran sdrv trig v(d_$k) val={{rise_drv_a}} {{rise_drv_edge}}=1 targ v(d_$k) val={{rise_drv_b}} {{rise_drv_edge}}=1
+      meas tran tfar trig v(in) val={{rise_in_mid}} rise=1 targ v(e_$k) val={{rise_drv_mid}} {{rise_drv_edge}}=1
+      meas tran sfar trig v(e_$k) val={{rise_drv_a}} {{rise_drv_edge}}=1 targ v(e_$k) val={{rise_drv_b}} {{rise_drv_edge}}=1
     else
-      meas tran tdrv trig v(in) val={{fall_in_mid}} cross=1 targ v(d_$k) val={{fall_drv_mid}} cross=1
-      meas tran sdrv trig v(d_$k) val={{fall_drv_a}} cross=1 targ v(d_$k) val={{fall_drv_b}} cross=1
-      meas tran tfar trig v(in) val={{fall_in_mid}} cross=1 targ v(e_$k) val={{fall_drv_mid}} cross=1
-      meas tran sfar trig v(e_$k) val={{fall_drv_a}} cross=1 targ v(e_$k) val={{fall_drv_b}} cross=1
+      meas tran tdrv trig v(in) val={{fall_in_mid}} fall=1 targ v(d_$k) val={{fall_drv_mid}} {{fall_drv_edge}}=1
+      meas tran sdrv trig v(d_$k) val={{fall_drv_a}} {{fall_drv_edge}}=1 targ v(d_$k) val={{fall_drv_b}} {{fall_drv_edge}}=1
+      meas tran tfar trig v(in) val={{fall_in_mid}} fall=1 targ v(e_$k) val={{fall_drv_mid}} {{fall_drv_edge}}=1
+      meas tran sfar trig v(e_$k) val={{fall_drv_a}} {{fall_drv_edge}}=1 targ v(e_$k) val={{fall_drv_b}} {{fall_drv_edge}}=1
     end
     echo "@@ _up=$up k=$k tdrv=$&tdrv sdrv=$&sdrv tfar=$&tfar sfar=$&sfar"
   end

@@ -1,0 +1,2 @@
+  let x = s_{{pin}}[k]
+  alterparam v_{{pin}} = $&x

@@ -1,0 +1,1 @@
+i_{{n}}=$&V{{n}}#branch

@@ -1,0 +1,1 @@
+compose s_{{pin}} values {{values}}

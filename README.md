@@ -95,8 +95,9 @@ Data flows one way: kit → decks → ngspice → measurements → models → fi
 
 | module | concept |
 |---|---|
-| `vewire/kit/` | `$PDK_ROOT` paths; Liberty header (units, thresholds, derate, `voltage_map`, nominal corner) and single cell groups read with liberty-parser (cut out of the text first, cached by file hash); the cell catalogue; boolean functions and arc sensitisation; transistor netlists; model files |
-| `vewire/spice/` | deck templates (`templates/*.sp`, placeholders `{{name}}`), the ngspice runner (deck-hash cache, parallel, progress), measurements (`.meas`, `@@` rows, raw-file crossings) |
+| `vewire/kit/` | `Corner` (`kit/corner.py`: a kit PVT corner — name, Liberty, header, model section, temperature, supplies — built once by `--corner` and passed down; the interconnect corner is `rc_corner`, `--rc-corner nom\|min\|max`); Liberty's measurement conventions (`kit/conventions.py`: threshold levels, ramp from a table slew, output edge from timing_sense, supply levels, leakage charge); `$PDK_ROOT` paths; Liberty header (units, thresholds, derate, `voltage_map`, nominal corner) and single cell groups read with liberty-parser (cut out of the text first, cached by file hash); the cell catalogue; boolean functions and arc sensitisation; transistor netlists; model files |
+| `vewire/external.py`, `vewire/cache.py` | the one runner of external tools (ngspice, sta, yosys, magic, openroad: timeout, log, error scan; `require` before a command works); the cache: content keys, entries sealed by sha256 and verified on read |
+| `vewire/spice/` | deck templates (`templates/*.sp`, placeholders `{{name}}`; a missing template is an error, literal text goes through `render_text`), the ngspice runner (deck-hash cache, parallel, progress), measurements (`.meas`, `@@` rows, raw-file crossings) |
 | `vewire/spef.py` | IEEE 1481 SPEF read/write: `*D_NET` (`*CONN`, `*CAP`, `*RES`), `*R_NET` (`*DRIVER`, `*C2_R1_C1`, `*LOADS`, `*RC`, `*Q`/`*K`), `*NAME_MAP`; SI in memory, declared units at the edges |
 | `vewire/wire/` | R'/C' hand estimate, the distributed line model, ideal terminations, eye |
 | `vewire/reduce/` | moments (sparse MNA), Elmore, AWE, O'Brien–Savarino pi |
@@ -118,7 +119,9 @@ Data flows one way: kit → decks → ngspice → measurements → models → fi
 - One deck per driver–wire–load; a sweep of loads/slews is one deck with a `.control` `foreach` /
   `alterparam` loop whose results are echoed as `@@ key=value` rows. A deck runs in
   `$VEWIRE_CACHE/decks/<sha256>/` (default `.vewire-cache/`, git-ignored) beside the kit's `spinit`
-  copied as `.spiceinit`; the key hashes the deck text and the identity of every included file, so a
-  second identical run starts no ngspice.
+  copied as `.spiceinit`; the key hashes the deck text with every included file's path replaced by its
+  sha256 (content only: a copied cache folder still hits), so a second identical run starts no ngspice.
+  The rows and log are sealed by their sha256; an entry edited, truncated or deleted in part is
+  discarded with a one-line note on stderr and run again, never served.
 - A deck that fails, does not converge, or whose measurement finds nothing raises an error naming the
   deck file; no default value is ever returned.

@@ -5,9 +5,9 @@
 ```
 vewire route --layer met2 --length 5mm [--width 0.14u] [--space 0.14u] [--serpentine N] [--leg-space 10u] \
              [--neighbours 0|1|2] -o tests/cases/route_met2_5mm.mag
-vewire extract tests/cases/route_met2_5mm.mag [--corner nom|min|max] [--rcx] [-o net.spef] [--segments 20] \
+vewire extract tests/cases/route_met2_5mm.mag [--rc-corner nom|min|max] [--rcx] [-o net.spef] [--segments 20] \
              [--net route] [--json F]
-vewire rctable [--layers met1,met2,met3,met4] [--corner nom|min|max] [--no-rcx] [--csv F] -o reports/rc_table.md
+vewire rctable [--layers met1,met2,met3,met4] [--rc-corner nom|min|max] [--no-rcx] [--csv F] -o reports/rc_table.md
 ```
 
 * `route` writes a sky130A Magic `.mag` (`magscale 1 2`, 5 nm grid). Width and spacing default to
