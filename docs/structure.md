@@ -9,7 +9,21 @@ A folder per concern; the command line is a thin layer over them.
 | `vewire/reduce/` | moments (`mna`), Elmore 1948 (`elmore`), AWE (Pillage–Rohrer 1990, `awe`), O'Brien–Savarino 1989 π (`pi_obrien_savarino`), `*R_NET` (`rspef`), per-load delays behind `vewire reduce` (`loads`), `--verify` (`verify`), the Elmore study (`elmore_study`). |
 | `vewire/spice/` | deck templates (`templates/*.sp`), `deck` (render, prologue, instances, supplies), `rc` (every RC network written into SPICE), `meas`, `runner`. |
 | `vewire/report/` | report writers side by side: `reduce` (`--verify` table and PNG), `elmore` (+ `templates/elmore.md`), `crosstalk`, `accuracy` (study drive), `rctable`, `kit_compare`, `line` (PNGs of `line`/`ideal`). Science modules return numbers; these render them. |
-| `drive/`, `char/`, `captx/`, `crosstalk/`, `extract/`, `kit/`, `peer/`, `sta/` | as before (see each doc). `char.kitcompare` runs the kit comparison that `report.kit_compare` writes. |
+| `vewire/kit/` | `corner.Corner` (below), `conventions` (Liberty's measurement conventions: threshold levels, ramp from a table slew incl. slew_derate, table transition from a measured one, output edge from timing_sense, supply level per rail, leakage charge of a window), paths, Liberty reader, catalogue, functions, netlists, model files. |
+| `vewire/external.py` | the one place outside `peer/` that starts a tool (ngspice, sta, yosys, magic, openroad): `require(*tools)` (a command checks its tools before any work: `vewire: error: $PATH: magic (Magic) is not installed or not on PATH`), `run(argv, cwd, what, timeout, log, bad, allow, env, check)` → (exit code, log): timeout, log file beside the inputs, error/warning scan, `STARTED[tool]` counts. |
+| `vewire/cache.py` | content keys (`key(*parts)`, `file_digest`), entries (`entry(kind, key)`) sealed with the sha256 of each file (`seal`) and verified on every read (`valid`: a mismatch, a missing or unreadable file discards the entry with one line on stderr and it is computed again), `memo` (pickled values, same sealing), `put_text` (content-addressed generated inputs), `write_atomic` (per-process temporary names). The ngspice key replaces every included file's path by its sha256, so a copied cache folder still hits. |
+| `drive/`, `char/`, `captx/`, `crosstalk/`, `extract/`, `peer/`, `sta/` | as before (see each doc). `char.kitcompare` runs the kit comparison that `report.kit_compare` writes. |
+
+## Corners: `vewire.kit.corner`
+
+`corner.of("ss_n40C_1v28")` → `Corner(name, liberty, header, section)` with `temperature` (°C),
+`vdd` (V, nom_voltage × voltage_unit) and `supplies` ({voltage_map rail: V}); `--corner` builds it once
+(argparse `type`) and every function below takes it. The model section comes from `PROCESS_SECTION`
+(tt/ss/ff/sf/fs → the `.lib` section of the same name), not from slicing the name; the name's
+temperature and voltage are checked against the header. `kit_corners()` lists the 16 distinct hd corners
+of the kit (the `_ccsnoise` copies left out); `tests/test_kit.py` builds every one. The interconnect corner
+`nom|min|max` (Magic extraction style, techlef) is `rc_corner` / `--rc-corner`; `extract`, `rctable`,
+`crosstalk`, `study drive` and `demo` print or record the one they used.
 
 ## RC networks into SPICE: `vewire.spice.rc`
 
