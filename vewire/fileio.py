@@ -1,9 +1,20 @@
-"""Writing outputs at the edges: temp file then rename, so nothing half-written is left."""
+"""Files at the edges: inputs read with a one-line error; outputs written to a temp file then renamed,
+so nothing half-written is left."""
 import json
 import os
 import sys
 import tempfile
 from pathlib import Path
+
+from .errors import VewireError
+
+
+def read_text(path, what):
+    """The text of an input file; an unreadable one is `<path>: cannot read <what> (<reason>)`."""
+    try:
+        return open(path).read()
+    except OSError as e:
+        raise VewireError(path, f"cannot read {what} ({e.strerror})") from None
 
 
 def write_text(path, text):

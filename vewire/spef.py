@@ -9,7 +9,7 @@ import re
 from dataclasses import dataclass, field
 
 from .errors import VewireError
-from .fileio import write_text
+from .fileio import read_text, write_text
 
 _UNIT = {"T_UNIT": {"S": 1.0, "MS": 1e-3, "US": 1e-6, "NS": 1e-9, "PS": 1e-12, "FS": 1e-15},
          "C_UNIT": {"F": 1.0, "MF": 1e-3, "UF": 1e-6, "NF": 1e-9, "PF": 1e-12, "FF": 1e-15},
@@ -108,10 +108,7 @@ class Spef:
 
 def read(path):
     """Parse a SPEF file; every value converted to SI with the header's units."""
-    try:
-        text = open(path).read()
-    except OSError as e:
-        raise VewireError(path, f"cannot read SPEF ({e.strerror})") from None
+    text = read_text(path, "SPEF")
     try:
         return parse(text)
     except (ValueError, IndexError, KeyError) as e:

@@ -4,6 +4,7 @@ R × rscale is mΩ, C × cscale is aF)."""
 from dataclasses import dataclass, field
 
 from ..errors import VewireError
+from ..fileio import read_text
 
 
 @dataclass
@@ -28,10 +29,7 @@ class Ext:
 
 def read(path):
     """Parse a `.ext` file."""
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as e:
-        raise VewireError(path, f"cannot read extraction ({e.strerror})") from None
+    lines = read_text(path, "extraction").splitlines()
     ex, rscale, cscale = Ext(), None, None
     try:
         for ln in lines:

@@ -7,7 +7,7 @@ import re
 from dataclasses import dataclass
 
 from ..errors import VewireError
-from ..fileio import write_text
+from ..fileio import read_text, write_text
 
 UNIT = 5e-9                     # m per Magic internal unit under `magscale 1 2`
 LAYERS = {"met1": "metal1", "met2": "metal2", "met3": "metal3", "met4": "metal4"}
@@ -115,10 +115,7 @@ _RECT = re.compile(r"^rect\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s*$")
 
 def read_mag(path):
     """`.mag` → Layout (routing-layer rects and their labels, metres). Other layers are ignored."""
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as e:
-        raise VewireError(path, f"cannot read layout ({e.strerror})") from None
+    lines = read_text(path, "layout").splitlines()
     if not lines or lines[0].strip() != "magic" or "magscale 1 2" not in lines:
         raise VewireError(path, "not a sky130A .mag with 'magscale 1 2'")
     rects, labels, layer = [], [], None

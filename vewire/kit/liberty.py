@@ -13,6 +13,7 @@ from liberty.parser import parse_liberty
 
 from .. import cache
 from ..errors import VewireError
+from ..fileio import read_text
 
 _SCALE = {"": 1.0, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -62,10 +63,7 @@ THRESHOLD_KEYS = tuple(f"{k}_{e}" for k in ("input_threshold_pct", "output_thres
 
 
 def _text(path):
-    try:
-        return open(path).read()
-    except OSError as e:
-        raise VewireError(path, f"cannot read Liberty ({e.strerror})") from None
+    return read_text(path, "Liberty")
 
 
 def _attr(group, name, path, required=True):
