@@ -5,7 +5,7 @@ BIN     := $(VENV)/bin
 STAMP   := $(VENV)/.installed
 export TMPDIR ?= /tmp
 
-.PHONY: demo test ci bench report slow peer clean $(REPORTS)
+.PHONY: demo test ci bench report slow peer release clean $(REPORTS)
 
 $(STAMP): pyproject.toml
 	$(PY) -m venv $(VENV)
@@ -81,6 +81,14 @@ slow: $(STAMP)
 peer: $(STAMP)
 	bash vewire/peer/install.sh
 	$(BIN)/vewire peer charlib
+
+# tag a release: VERSION=x.y.z; refused while UNMET.md has a row (tests/unmet.py lists them)
+release:
+	$(PY) tests/unmet.py UNMET.md
+	test -n "$(VERSION)" || { echo "make release VERSION=x.y.z" >&2; exit 2; }
+	sed -i 's/^version = ".*"/version = "$(VERSION)"/' pyproject.toml
+	git commit -m "release $(VERSION)" pyproject.toml
+	git tag -a "v$(VERSION)" -m "vewire $(VERSION)"
 
 clean:
 	rm -rf $(VENV) .vewire-cache build out

@@ -36,7 +36,8 @@ _GATE = []
 
 
 class Gate:
-    """Record a gate check: `gate.check(name, value, bound, unit, passed)`; printed after the run."""
+    """Record a gate check: `gate.check(name, value, bound, unit, passed)` (passed None: a row of UNMET.md);
+    printed after the run."""
 
     def check(self, name, value, bound, unit="", passed=True):
         _GATE.append((name, value, bound, unit, passed))
@@ -55,4 +56,5 @@ def pytest_terminal_summary(terminalreporter):
     tr.section("vewire gate: check, measured, bound")
     for name, value, bound, unit, passed in _GATE:
         v = f"{value:.4g}" if isinstance(value, float) else str(value)
-        tr.write_line(f"{'ok  ' if passed else 'FAIL'} {name:66s} {v:>12s} {unit:4s} bound {bound}")
+        mark = "UNMET" if passed is None else "ok   " if passed else "FAIL "    # None: a row of UNMET.md
+        tr.write_line(f"{mark} {name:66s} {v:>12s} {unit:4s} bound {bound}")

@@ -5,15 +5,13 @@ import pytest
 from vewire.char import compare, kitcompare, stacheck
 from vewire.kit import corner as kcorner, liberty, paths
 
+import unmet
 
-# measured (reports/kit_compare.md, docs/char.md "Accuracy by drive strength"): C-only extracted netlists
-# with the combined models give 13.6 % at ss and 11.8 % at ff, over the 10 % target (the RC-extracted
-# netlists with the binned models meet it at every corner: kitcompare.MODELS). ss: vewire faster on every table, more with drive
-# (signed median _1 −7.7 % … _16 −25.5 %); ff: the small drives slower (_1 +17 %, _2 +11 %); the kit's
-# isobufsrc_16 tables are inconsistent with its own _8 and with its own SLEEP arc (tests/test_char_accuracy.py)
-MISSED = {("ss_100C_1v60", "extracted"), ("ff_n40C_1v95", "extracted")}
-CASES = [pytest.param(c, k, marks=[pytest.mark.xfail(strict=True, reason="median over target, see MISSED")]
-                      if (c, k) in MISSED else []) for c in paths.CORNERS for k in kitcompare.KINDS]
+
+# figures not met are rows of UNMET.md (char-extracted-ss, char-extracted-ff): their medians are asserted
+# against the row, the others against the target
+CASES = [(c, k) for c in paths.CORNERS for k in kitcompare.KINDS]
+ROWS = {("ss_100C_1v60", "extracted"): "char-extracted-ss", ("ff_n40C_1v95", "extracted"): "char-extracted-ff"}
 
 
 @pytest.mark.slow
@@ -22,7 +20,14 @@ def test_all_cells_against_kit(corner, kind, tmp_path):
     path, errors, _s = kitcompare.run(kcorner.of(corner), kind, tmp_path)
     assert len(liberty.cell_names(path)) == 17
     assert len(errors) == 24 * 4                        # 24 arcs × 4 tables
-    assert compare.summary(errors)["overall"]["median_abs_pct"] <= kitcompare.TARGET[kind]
+    med = compare.summary(errors)["overall"]["median_abs_pct"]
+    if (corner, kind) in ROWS:
+        r = unmet.row(ROWS[corner, kind])
+        assert r.bound() == kitcompare.TARGET[kind]
+        assert med == pytest.approx(r.measured, abs=r.tolerance), f"UNMET.md row {r.id} is stale: {med:.2f} %"
+        assert med > r.bound()
+    else:
+        assert med <= kitcompare.TARGET[kind]
     assert stacheck.read_clean(path, tmp_path / "sta") == 17
     used = stacheck.yosys_map(path, tmp_path / "yosys")
     assert set(used) <= set(liberty.cell_names(path))

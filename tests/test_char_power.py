@@ -11,6 +11,8 @@ from vewire.cli import main
 from vewire.errors import VewireError
 from vewire.kit import catalogue, liberty
 
+import unmet
+
 CORNER = corner.of("tt_025C_1v80")
 SAMPLE = ("clkbufkapwr_1", "isobufsrc_1", "inputiso1p_1", "clkinvkapwr_1")   # as tests/test_char.py
 
@@ -56,25 +58,29 @@ def test_input_power_structure_follows_kit(plain, tt_lib):
     assert text.count('related_pg_pin : "VPWR";') == 4      # isobufsrc_1 A, SLEEP; inputiso1p_1 A, SLEEP
 
 
+def _against_row(med, id_, gate, name):
+    """A figure not yet met (UNMET.md): the measurement equals the row's within its tolerance and is
+    still over the target (once met, the row goes and this test with it)."""
+    r = unmet.row(id_)
+    gate.check(name, med, r.target, "%", None)
+    assert med == pytest.approx(r.measured, abs=r.tolerance), f"UNMET.md row {id_} is stale: measured {med:.2f} %"
+    assert med > r.bound()
+
+
 def test_input_power_plain_against_kit(plain, tt_lib, gate):
     e = _errors(plain, tt_lib, ["isobufsrc_1", "inputiso1p_1"])
     med = float(np.median(np.abs(e)))
-    # measured: median |e| 30.5 %, ours below the kit at every point (isobufsrc_1 A rise 1.16 vs 2.19 fJ).
-    # Bound 40 %: plain netlists carry no wiring capacitance, the same cause that puts their input
-    # capacitance up to 40 % below the kit's (tests/test_char.py); extracted netlists close it (below)
-    gate.check("input-pin internal_power (plain) vs kit, median |error|", med, "40 %", "%", med <= 40.0)
-    assert med <= 40.0
+    # ours below the kit at every point (isobufsrc_1 A rise 1.16 vs 2.19 fJ): no wiring capacitance in
+    # plain netlists; the figure and its reason are UNMET.md's row power-input-plain
+    _against_row(med, "power-input-plain", gate, "input-pin internal_power (plain) vs kit, median |error|")
     assert np.all(e < 0)
 
 
 def test_input_power_extracted_against_kit(tmp_path_factory, tt_lib, gate):
     lib = _char(tmp_path_factory, ["isobufsrc_1"], "extracted")
     med = float(np.median(np.abs(_errors(lib, tt_lib, ["isobufsrc_1"]))))
-    # measured: 13.1 % (all 7 cells with input power: 10.5 %). Bound 25 %: the input capacitance bound
-    # of extracted netlists against the kit (tests/test_char.py, ratio ≤ 1.25); the energy is that charge
-    gate.check("input-pin internal_power (extracted isobufsrc_1) vs kit, median |error|", med, "25 %", "%",
-               med <= 25.0)
-    assert med <= 25.0
+    _against_row(med, "power-input-extracted", gate,
+                 "input-pin internal_power (extracted isobufsrc_1) vs kit, median |error|")
 
 
 def test_quiet_states_from_function():

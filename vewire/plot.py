@@ -12,7 +12,16 @@ def figure(nrows=1, ncols=1, **kw):
     return plt.subplots(nrows, ncols, **kw)
 
 
+def distinct(n):
+    """n colours, no two alike: tab10 up to 10, else evenly spaced on the turbo map."""
+    if n <= 10:
+        return [plt.get_cmap("tab10")(k) for k in range(n)]
+    return [plt.get_cmap("turbo")(k / (n - 1)) for k in range(n)]
+
+
 def save(fig, path):
-    """Write the PNG and free the figure."""
-    save_png(fig, path)
-    plt.close(fig)
+    """Write the PNG and free the figure (whatever happens)."""
+    try:
+        save_png(fig, path)
+    finally:
+        plt.close(fig)

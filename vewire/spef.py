@@ -5,6 +5,7 @@ Sections: header (`*SPEF` … `*L_UNIT`), `*NAME_MAP`, `*PORTS`, `*D_NET` with `
 `*LOADS`, `*RC` and pole–residue `*Q`/`*K`. In memory every value is SI (s, F, Ω); the declared
 units apply only when reading and writing. Node names are stored resolved (name map applied).
 """
+import math
 import re
 from dataclasses import dataclass, field
 
@@ -96,7 +97,7 @@ class Spef:
     def net(self, name=None):
         if name is None:
             if len(self.nets) != 1:
-                raise KeyError(f"{len(self.nets)} nets: name one")
+                raise KeyError(f"{len(self.nets)} nets: name one" if self.nets else "no *D_NET")
             return self.nets[0]
         for n in self.nets:
             if n.name == name:
@@ -110,9 +111,54 @@ def read(path):
     """Parse a SPEF file; every value converted to SI with the header's units."""
     text = read_text(path, "SPEF")
     try:
-        return parse(text)
-    except (ValueError, IndexError, KeyError) as e:
+        sp = parse(text)
+    except (ValueError, IndexError, KeyError, AttributeError) as e:
         raise VewireError(path, f"malformed SPEF: {e}") from None
+    why = physical(sp)
+    if why:
+        raise VewireError(path, why)
+    return sp
+
+
+def physical(sp):
+    """What makes the parsed nets physically meaningless, or None: every R and C finite and ≥ 0, at most
+    one driver per net and exactly one if it has loads, each load reached from the driver through *RES,
+    net names unique. (A net without loads, e.g. a grounded neighbour written as a port, is kept.)"""
+    seen = set()
+    for net in sp.nets:
+        if net.name in seen:
+            return f"net {net.name}: two *D_NET with one name"
+        seen.add(net.name)
+        if not (math.isfinite(net.total_cap) and net.total_cap >= 0):
+            return f"net {net.name}: total capacitance {net.total_cap:g} F (must be finite and ≥ 0)"
+        for a, b, v in net.caps:
+            if not (math.isfinite(v) and v >= 0):
+                return f"net {net.name}: *CAP {a}{' ' + b if b else ''} {v:g} F (capacitance must be finite and ≥ 0)"
+        for a, b, v in net.res:
+            if not (math.isfinite(v) and v >= 0):
+                return f"net {net.name}: *RES {a} {b} {v:g} Ω (resistance must be finite and ≥ 0)"
+        drivers = [c.name for c in net.conns if (c.kind, c.direction) in (("I", "O"), ("P", "I"))]
+        loads = [c.name for c in net.conns if c.name not in drivers]
+        if len(drivers) > 1 or (loads and not drivers):
+            return (f"net {net.name}: {len(drivers)} drivers in *CONN ({', '.join(drivers) or 'none'}); "
+                    f"a net with loads has exactly one (an output pin or an input port)")
+        if not drivers:
+            continue
+        if net.res:
+            adj = {}
+            for a, b, _v in net.res:
+                adj.setdefault(a, set()).add(b)
+                adj.setdefault(b, set()).add(a)
+            reached, todo = {drivers[0]}, [drivers[0]]
+            while todo:
+                for m in adj.get(todo.pop(), ()):
+                    if m not in reached:
+                        reached.add(m)
+                        todo.append(m)
+            cut = [n for n in loads + sorted(adj) if n not in reached]
+            if cut:
+                return f"net {net.name}: {cut[0]} has no *RES path to the driver {drivers[0]}"
+    return None
 
 
 def parse(text):
@@ -299,6 +345,19 @@ def write(sp, path):
 
 # ---------------------------------------------------------------- uniform line
 
+def unit_text(key, text):
+    """A header unit such as `*R_UNIT 1 KOHM` given as '1 KOHM' → normalised text, or the one-line error."""
+    t = str(text).split()
+    try:
+        ok = len(t) == 2 and t[1].upper() in _UNIT[key] and math.isfinite(float(t[0])) and float(t[0]) > 0
+    except ValueError:
+        ok = False
+    if not ok:
+        raise VewireError("<command line>", f"*{key} '{text}': expected a number > 0 and one of "
+                          f"{', '.join(_UNIT[key])}")
+    return f"{t[0]} {t[1].upper()}"
+
+
 def uniform_line(name, r_per_m, c_per_m, length, segments, driver=("drv", "X"), load=("rcv", "A"),
                  neighbours=(), cc_per_m=0.0, units=None):
     """A Spef with one net: a uniform RC line of `segments` π-sections (R', C' per metre, length m).
@@ -308,8 +367,8 @@ def uniform_line(name, r_per_m, c_per_m, length, segments, driver=("drv", "X"), 
     (a dict {neighbour: F/m} gives each neighbour its own value).
     """
     sp = Spef()
-    if units:
-        sp.units.update(units)
+    for key, text in (units or {}).items():
+        sp.units[key] = unit_text(key, text)
     drv, ld = f"{driver[0]}:{driver[1]}", f"{load[0]}:{load[1]}"
     nodes = [drv] + [f"{name}:{k}" for k in range(1, segments)] + [ld]
     cc = cc_per_m if isinstance(cc_per_m, dict) else {nb: cc_per_m for nb in neighbours}

@@ -4,6 +4,7 @@ Accepted: `10f`, `10fF`, `1n`, `5m`, `5mm`, `0.14u`, `200/mm` (per millimetre),
 `0.28p/mm`, `16k`, `1meg`, `1e-3`. A trailing unit word (F, s, ohm, m, V, Hz) is
 dropped after the scale suffix; a lone `m`-unit such as `5mm` is 5e-3 m.
 """
+import math
 import re
 
 from .errors import VewireError
@@ -29,15 +30,27 @@ def _split(suffix):
     return scale, rest
 
 
-def parse(text, what="value"):
-    """Parse one number with an optional SPICE suffix and unit; `X/len` divides by a length."""
+def parse(text, what="value", above=None, least=None):
+    """Parse one number with an optional SPICE suffix and unit; `X/len` divides by a length.
+    The value must be finite, and `> above` / `≥ least` when given (the rule is in the error)."""
+    v = _parse(text, what)
+    if not math.isfinite(v):
+        raise VewireError("<command line>", f"{what} '{text}' is not finite")
+    if above is not None and not v > above:
+        raise VewireError("<command line>", f"{what} '{text}': must be > {above:g}")
+    if least is not None and not v >= least:
+        raise VewireError("<command line>", f"{what} '{text}': must be ≥ {least:g}")
+    return v
+
+
+def _parse(text, what):
     text = str(text).strip()
     if "/" in text:
         num, per = text.split("/", 1)
         per = per.strip().lower()
         if per not in _LEN:
             raise VewireError("<command line>", f"{what} '{text}': unknown length unit '{per}'")
-        return parse(num, what) / _LEN[per]
+        return _parse(num, what) / _LEN[per]
     m = _NUM.match(text)
     if not m:
         raise VewireError("<command line>", f"{what} '{text}' is not a number")
@@ -48,15 +61,25 @@ def parse(text, what="value"):
     return float(m.group(1)) * scale
 
 
-def parse_list(text, what="value"):
-    """`1m,2m,5m` or `1m:10m:10` (start:stop:count, linear) → list of floats."""
+def parse_list(text, what="value", above=None, least=None):
+    """`1m,2m,5m` or `1m:10m:10` (start:stop:count, linear) → list of floats, each checked as in `parse`."""
     text = str(text)
     if ":" in text:
         parts = text.split(":")
-        a, b = parse(parts[0], what), parse(parts[1], what)
-        n = int(parts[2]) if len(parts) > 2 else int(round(b / a))
+        if len(parts) != 3:
+            raise VewireError("<command line>", f"{what} '{text}': expected first:last:count")
+        a, b = parse(parts[0], what, above, least), parse(parts[1], what, above, least)
+        try:
+            n = int(parts[2])
+        except ValueError:
+            raise VewireError("<command line>", f"{what} '{text}': count '{parts[2]}' is not an integer") from None
+        if n < 1:
+            raise VewireError("<command line>", f"{what} '{text}': count must be ≥ 1")
         return [a + (b - a) * i / (n - 1) for i in range(n)] if n > 1 else [a]
-    return [parse(t, what) for t in text.split(",") if t.strip()]
+    out = [parse(t, what, above, least) for t in text.split(",") if t.strip()]
+    if not out:
+        raise VewireError("<command line>", f"{what} '{text}': no value")
+    return out
 
 
 def eng(x, unit=""):

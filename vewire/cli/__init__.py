@@ -2,10 +2,49 @@
 `add(subparsers)` that registers its parser and sets `func(args)`; no physics lives here."""
 import argparse
 import importlib
+import math
 import pkgutil
 import sys
+from pathlib import Path
 
+from .. import fileio
 from ..errors import VewireError
+
+OUTPUT_FILES = ("output", "json", "csv", "md", "report", "plot")    # dests naming files a command writes
+OUTPUT_FOLDERS = ("plots",)
+WORK_FOLDERS = ("out", "work")                                       # folders a command works in
+
+
+class Parser(argparse.ArgumentParser):
+    """argparse with its usage errors as the one-line `vewire: error: <command line>: …`, exit 2."""
+
+    def error(self, message):
+        sys.stderr.write(f"vewire: error: <command line>: {self.prog}: {message}\n")
+        sys.exit(2)
+
+
+def at_least(low, kind=int):
+    """argparse type: a finite number (int or float) ≥ `low`."""
+    def conv(text):
+        try:
+            v = kind(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"'{text}' is not {'an integer' if kind is int else 'a number'}") from None
+        if not (math.isfinite(v) and v >= low):
+            raise argparse.ArgumentTypeError(f"'{text}': must be finite and ≥ {low}")
+        return v
+    return conv
+
+
+def jobs_count(text):
+    """`-j N`: parallel ngspice processes, an integer ≥ 1."""
+    try:
+        n = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"-j '{text}' is not an integer") from None
+    if n < 1:
+        raise argparse.ArgumentTypeError(f"-j {n}: the number of parallel runs must be ≥ 1")
+    return n
 
 
 def kit_corner(name):
@@ -19,7 +58,8 @@ def common(p, json=True, jobs=False, corner=False, rc_corner=False):
     if json:
         p.add_argument("--json", metavar="FILE", help="write results (SI units) as JSON; '-' for stdout")
     if jobs:
-        p.add_argument("-j", "--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
+        p.add_argument("-j", "--jobs", type=jobs_count, default=None,
+                       help="parallel ngspice runs, ≥ 1 (default: the cores this process may use)")
     if corner:
         p.add_argument("--corner", default="tt_025C_1v80", type=kit_corner, help="kit corner, e.g. tt_025C_1v80")
     if rc_corner:
@@ -28,7 +68,7 @@ def common(p, json=True, jobs=False, corner=False, rc_corner=False):
 
 
 def parser():
-    ap = argparse.ArgumentParser(prog="vewire", description="Long on-chip RC wires in sky130: distributed "
+    ap = Parser(prog="vewire", description="Long on-chip RC wires in sky130: distributed "
                                  "line model vs reduced models, checked against ngspice and the kit.")
     sub = ap.add_subparsers(dest="command", required=True, metavar="COMMAND")
     for m in sorted(pkgutil.iter_modules(__path__), key=lambda m: m.name):
@@ -53,13 +93,35 @@ def tools(args):
 
 
 def main(argv=None):
-    args = parser().parse_args(argv)
     try:
+        args = parser().parse_args(argv)
+        outs = getattr(args, "outputs", OUTPUT_FILES)
+        files = [(_opt(d), getattr(args, d, None)) for d in outs]
+        folders = [getattr(args, d, None) for d in OUTPUT_FOLDERS]
+        work = [getattr(args, d, None) for d in WORK_FOLDERS]
         from ..external import require
         require(*tools(args))
-        return args.func(args) or 0
+        with fileio.outputs(files, folders, _inputs(args, outs), work, json_stdout=getattr(args, "json", None) == "-"):
+            code = args.func(args) or 0
+        return code
     except VewireError as e:
         sys.stderr.write(f"vewire: error: {e.path}: {e.what}\n")
         return 2
     except KeyboardInterrupt:
         return 130
+
+
+def _inputs(args, outs):
+    """Every argument naming an existing file that is not one of the command's outputs."""
+    found = []
+    for k, v in vars(args).items():
+        if k in outs or k in OUTPUT_FOLDERS + WORK_FOLDERS:
+            continue
+        for x in (v if isinstance(v, list) else [v]):
+            if isinstance(x, str) and x and Path(x).is_file():
+                found.append(x)
+    return found
+
+
+def _opt(dest):
+    return "-o" if dest == "output" else "--" + dest

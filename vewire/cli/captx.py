@@ -2,7 +2,7 @@
 import math
 from pathlib import Path
 
-from . import common
+from . import at_least, common
 from .. import units
 from ..errors import VewireError
 from ..fileio import write_json
@@ -21,7 +21,7 @@ def add(sub):
     _net(e)
     e.add_argument("--rate", default="1g", help="data rate (1/s), default 1g")
     e.add_argument("--ptrans", default="0:1:11", help="transition probabilities, list or start:stop:count")
-    e.add_argument("--bits", type=int, default=1000, help="bits per Markov sequence (default 1000)")
+    e.add_argument("--bits", type=at_least(2), default=1000, help="bits per Markov sequence (default 1000)")
     e.add_argument("--seed", type=int, default=10, help="numpy Generator seed")
     e.add_argument("--plots", metavar="DIR", help="write captx_energy.png into DIR")
     e.set_defaults(func=run_energy)
@@ -61,7 +61,7 @@ def _sized(args, **kw):
 
 def run_design(args):
     from ..captx import design
-    gm, rl, rate = units.parse(args.gm, "--gm"), units.parse(args.rl, "--rl"), units.parse(args.rate, "--rate")
+    gm, rl, rate = units.parse(args.gm, "--gm", 0), units.parse(args.rl, "--rl", 0), units.parse(args.rate, "--rate", 0)
     r = design.design(_sized(args, gm=gm, rl=rl), rate, jobs=args.jobs)
     e = units.eng
     print(f"net {r['net']}: R {e(r['R'], 'Ω')}, C {e(r['C'], 'F')}; G_M {e(gm, 'S')} (L {e(r['l_gm'], 'm')}), "
@@ -80,7 +80,7 @@ def run_design(args):
 
 def run_energy(args):
     from ..captx import energy
-    rate, p = units.parse(args.rate, "--rate"), _ptrans(args.ptrans)
+    rate, p = units.parse(args.rate, "--rate", 0), _ptrans(args.ptrans)
     if args.bits < 2:
         raise VewireError("<command line>", "--bits must be at least 2")
     r = energy.sweep(_sized(args), p, rate, args.bits, args.seed, jobs=args.jobs)

@@ -28,7 +28,7 @@ def run(args):
     names = catalogue.select(args.cells)
     netlist = extract_cell.netlist_file(names, args.netlist) if args.netlist != "plain" else None
     setup = delay.Setup(args.corner, args.models, netlist)
-    max_load = parse(args.max_load) if args.max_load else None
+    max_load = parse(args.max_load, "--max-load", 0) if args.max_load else None
     cells = char_cells.characterise(setup, names, args.jobs, max_load, index=args.index)
     lib = f"vewire_lpflow__{args.corner}"
     note = (f"vewire char --cells {args.cells} --corner {args.corner} --netlist {args.netlist} "

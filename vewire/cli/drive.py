@@ -50,7 +50,7 @@ def table(r):
 
 def run(args):
     from ..drive import path
-    r = path.run(args.corner, args.cell, args.load, args.net, units.parse(args.slew, "--slew"), arc=args.arc,
+    r = path.run(args.corner, args.cell, args.load, args.net, units.parse(args.slew, "--slew", 0), arc=args.arc,
                  rcv_arc=args.load_arc, out_dir=args.out, sta=not args.no_sta, jobs=args.jobs)
     print(table(r))
     ok = path.check(r)
@@ -80,8 +80,8 @@ def run_study(args):
     from ..report import accuracy
     cells = catalogue.select(args.cells)
     loads = catalogue.select(args.loads)
-    lengths = units.parse_list(args.lengths, "--lengths")
-    slew = units.parse(args.slew, "--slew")
+    lengths = units.parse_list(args.lengths, "--lengths", 0)
+    slew = units.parse(args.slew, "--slew", 0)
     rows = study.run(cells, lengths, loads, args.corner, slew, args.work, jobs=args.jobs, rc_corner=args.rc_corner)
     md = Path(args.output)
     png = md.with_suffix(".png")

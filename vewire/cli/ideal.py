@@ -1,7 +1,7 @@
 """`vewire ideal`: the ideal source (for a given --zl) or ideal load (for a given --zs) that makes the line's
 transfer A·e^(−jωt_d) (paper eq. 7), the element fitted to it and where the fit breaks, and the
 capacitive-transmitter block of section V.A."""
-from . import common
+from . import at_least, common
 from .line import line_args, line_of
 from .. import units
 from ..errors import VewireError
@@ -22,8 +22,8 @@ def add(sub):
     g = p.add_argument_group("element fit")
     g.add_argument("--f-fit", default="1meg", help="frequency of the element fit (Hz)")
     g.add_argument("--fmax", default="10g", help="end of the frequency grid (Hz)")
-    g.add_argument("--mag-tol", type=float, default=0.10, help="magnitude criterion of the fit (relative)")
-    g.add_argument("--phase-tol", type=float, default=10.0, help="phase criterion of the fit (degrees)")
+    g.add_argument("--mag-tol", type=at_least(0, float), default=0.10, help="magnitude criterion of the fit (relative)")
+    g.add_argument("--phase-tol", type=at_least(0, float), default=10.0, help="phase criterion of the fit (degrees)")
     g = p.add_argument_group("capacitive transmitter (section V.A)")
     g.add_argument("--gm", default="5u", help="G_M (S)")
     g.add_argument("--rl", default="16k", help="R_L (Ω)")
@@ -39,12 +39,13 @@ def run(args):
     side = "source" if args.zl else "load"
     given = L.termination(args.zl or args.zs, "--zl" if args.zl else "--zs")
     td, A = units.parse(args.td, "--td"), units.parse(args.a, "--a")
-    if not (0 < A):
-        raise VewireError("<command line>", f"--a {args.a}: gain must be > 0")
-    r = ideal.evaluate(ln, given, side, td, A, units.parse(args.f_fit, "--f-fit"), units.parse(args.fmax, "--fmax"),
-                 args.mag_tol, args.phase_tol)
-    tx = ideal.cap_transmitter(ln, units.parse(args.gm, "--gm"), units.parse(args.rl, "--rl"),
-                               units.parse(args.vdd, "--vdd"))
+    ideal.check_target(td, A)
+    f_fit, fmax = units.parse(args.f_fit, "--f-fit", 0), units.parse(args.fmax, "--fmax", 0)
+    if fmax <= f_fit:
+        raise VewireError("<command line>", f"--fmax {args.fmax} must be above --f-fit {args.f_fit}")
+    r = ideal.evaluate(ln, given, side, td, A, f_fit, fmax, args.mag_tol, args.phase_tol)
+    tx = ideal.cap_transmitter(ln, units.parse(args.gm, "--gm", 0), units.parse(args.rl, "--rl", 0),
+                               units.parse(args.vdd, "--vdd", 0))
     e = units.eng
     name, unit, pv = ("C_S", "F", paper.C_S) if side == "source" else ("R_L", "Ω", paper.R_L)
     print(f"line: R'l = {e(ln.R, 'Ω')}, C'l = {e(ln.C, 'F')}; given {'Z_L' if side == 'source' else 'Z_S'} = "

@@ -2,7 +2,7 @@
 the line, eye height against data rate, optional ngspice check (`--verify`)."""
 import sys
 
-from . import common
+from . import at_least, common
 from .. import spef, units
 from ..errors import VewireError
 from ..fileio import write_json
@@ -14,7 +14,7 @@ def line_args(p):
     g.add_argument("--spef", help="SPEF file; R = driver-to-load path resistance, C = ground + miller × coupling")
     g.add_argument("--net", help="net name in the SPEF (default: the only net)")
     g.add_argument("--load", help="load pin of the net (default: the only load)")
-    g.add_argument("--miller", type=float, default=1.0, help="factor on coupling C counted to ground (default 1)")
+    g.add_argument("--miller", type=at_least(0, float), default=1.0, help="factor on coupling C counted to ground (default 1)")
     g.add_argument("--rp", help="R' per length, e.g. 200/mm")
     g.add_argument("--cp", help="C' per length, e.g. 0.28p/mm")
     g.add_argument("--length", help="length, e.g. 10m; with --spef only used to quote R' and C' (default 1 m)")
@@ -29,11 +29,12 @@ def line_of(args):
             net = sp.net(args.net)
         except KeyError as e:
             raise VewireError(args.spef, f"net: {e.args[0]}") from None
-        length = units.parse(args.length, "--length") if args.length else 1.0
+        length = units.parse(args.length, "--length", 0) if args.length else 1.0
         return L.line_from_spef(net, args.miller, length, args.load, args.spef)
     if not (args.rp and args.cp and args.length):
         raise VewireError("<command line>", "give --spef, or all of --rp, --cp and --length")
-    ln = L.Line(units.parse(args.rp, "--rp"), units.parse(args.cp, "--cp"), units.parse(args.length, "--length"))
+    ln = L.Line(units.parse(args.rp, "--rp", 0), units.parse(args.cp, "--cp", 0),
+                units.parse(args.length, "--length", 0))
     return ln, {"source": "command line"}
 
 
@@ -47,16 +48,16 @@ def add(sub):
     g = p.add_argument_group("frequency grid")
     g.add_argument("--fmin", default="1k", help="start (Hz)")
     g.add_argument("--fmax", default="1T", help="end (Hz)")
-    g.add_argument("--ppd", type=int, default=10, help="points per decade")
+    g.add_argument("--ppd", type=at_least(1), default=10, help="points per decade")
     g = p.add_argument_group("eye against data rate")
     g.add_argument("--rate-min", default="50meg", help="lowest data rate (bit/s)")
     g.add_argument("--rate-max", default="10g", help="highest data rate (bit/s)")
-    g.add_argument("--rate-points", type=int, default=41, help="log-spaced rates")
+    g.add_argument("--rate-points", type=at_least(1), default=41, help="log-spaced rates")
     g.add_argument("--prbs", type=int, choices=(7, 15), default=7)
     g.add_argument("--min-eye", default="10m", help="eye height for the achievable rate: volts for a 1 V step "
                    "(10m) or relative (1%%)")
     p.add_argument("--verify", action="store_true", help="compare with a fine ladder in ngspice (one deck)")
-    p.add_argument("--segments", type=int, default=400, help="ladder sections for --verify")
+    p.add_argument("--segments", type=at_least(1), default=400, help="ladder sections for --verify")
     p.add_argument("--plots", metavar="DIR", help="write line_H.png, line_step.png, line_eye.png")
     common(p, jobs=True)
     p.set_defaults(func=run)
@@ -66,8 +67,8 @@ def min_eye(text):
     """`10m` (V for a 1 V step) or `1%` → height in V for a 1 V step."""
     text = str(text).strip()
     if text.endswith("%"):
-        return units.parse(text[:-1], "--min-eye") / 100
-    return units.parse(text, "--min-eye")
+        return units.parse(text[:-1], "--min-eye", 0) / 100
+    return units.parse(text, "--min-eye", 0)
 
 
 def run(args):
@@ -78,9 +79,11 @@ def run(args):
     zpos = [float(z) for z in units.parse_list(args.z, "--z")]
     if any(not 0 <= z <= 1 for z in zpos):
         raise VewireError("<command line>", f"--z {args.z}: positions must lie in [0, 1]")
-    f0, f1 = units.parse(args.fmin, "--fmin"), units.parse(args.fmax, "--fmax")
+    f0, f1 = units.parse(args.fmin, "--fmin", 0), units.parse(args.fmax, "--fmax", 0)
+    if f1 <= f0:
+        raise VewireError("<command line>", f"--fmax {args.fmax} must be above --fmin {args.fmin}")
     f = analysis.frequency_grid(f0, f1, args.ppd)
-    rates = analysis.rate_grid(units.parse(args.rate_min, "--rate-min"), units.parse(args.rate_max, "--rate-max"),
+    rates = analysis.rate_grid(units.parse(args.rate_min, "--rate-min", 0), units.parse(args.rate_max, "--rate-max", 0),
                                args.rate_points)
     sys.stderr.write("vewire: line: evaluating H, step responses, eyes\n")
     r = analysis.evaluate(ln, zs, zl, zpos, f, rates, args.prbs, min_eye(args.min_eye))

@@ -1,7 +1,7 @@
 """`vewire peer charlib`: the same drivers characterised by CharLib and by vewire, compared with the kit."""
 from dataclasses import asdict
 
-from . import common
+from . import at_least, common
 from ..fileio import write_json
 
 
@@ -9,7 +9,7 @@ def add(sub):
     p = sub.add_parser("peer", help="run a peer tool on the same work and compare (CharLib)")
     p.add_argument("tool", choices=["charlib"])
     p.add_argument("--cells", help="comma list of catalogue cells (default: vewire.peer.charlib.DEFAULT_CELLS)")
-    p.add_argument("--points", type=int, default=None,
+    p.add_argument("--points", type=at_least(2), default=None,
                    help="slews and loads per axis for CharLib, evenly picked from the kit's index (default all)")
     p.add_argument("-o", "--output", default="reports/peer_charlib.md", help="report (a PNG is written beside it)")
     p.add_argument("--work", default="out/peer_charlib", help="folder for both tools' runs and Liberty files")

@@ -2,14 +2,14 @@
 import sys
 from pathlib import Path
 
-from . import common
+from . import at_least, common
 from .. import spef, units
 from ..errors import VewireError
 from ..fileio import write_json
 
 
 def _list(text, what):
-    return [units.parse(v, what) for v in text.split(",") if v.strip()]
+    return units.parse_list(text, what, least=0)
 
 
 def add(sub):
@@ -19,7 +19,7 @@ def add(sub):
     p.add_argument("--elmore", action="store_true", help="print Elmore and ln2·Elmore per load")
     p.add_argument("--awe", type=int, metavar="ORDER", help="print AWE poles/residues, delay, slew (order 2)")
     p.add_argument("--pi", action="store_true", help="print the O'Brien–Savarino π at the driver pin")
-    p.add_argument("--miller", type=float, default=1.0, help="coupling C counted as K × C to ground (default 1)")
+    p.add_argument("--miller", type=at_least(0, float), default=1.0, help="coupling C counted as K × C to ground (default 1)")
     p.add_argument("--rs", default="100", help="source resistance(s) for delays and --verify, comma list (Ω)")
     p.add_argument("--cl", default="10f", help="load pin capacitance(s), comma list (F)")
     p.add_argument("--slew", default="100p", help="input ramp time 0→100 %% (s)")
@@ -37,7 +37,7 @@ def run(args):
     if args.awe not in (None, 2):
         raise VewireError("<command line>", f"--awe {args.awe}: only order 2 is implemented")
     rs_list, cl_list = _list(args.rs, "--rs"), _list(args.cl, "--cl")
-    slew = units.parse(args.slew, "--slew")
+    slew = units.parse(args.slew, "--slew", least=0)
     sp = spef.read(args.spef)
     try:
         nets = [sp.net(args.net)] if args.net else sp.nets

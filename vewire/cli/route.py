@@ -1,5 +1,5 @@
 """`vewire route`: draw a straight or serpentine route on met1–met4 as a Magic .mag."""
-from . import common
+from . import at_least, common
 from .. import units
 from ..extract import route
 from ..fileio import write_json
@@ -12,11 +12,11 @@ def add(sub):
     p.add_argument("-o", "--output", required=True, help="the .mag to write")
     p.add_argument("--width", help="wire width, e.g. 0.14u (default: the layer's minimum)")
     p.add_argument("--space", help="spacing to the neighbours (default: the layer's minimum)")
-    p.add_argument("--serpentine", type=int, default=1, metavar="N", help="fold into N legs (default 1: straight)")
+    p.add_argument("--serpentine", type=at_least(1), default=1, metavar="N", help="fold into N legs (default 1: straight)")
     p.add_argument("--leg-space", help="gap between serpentine legs (default: --space)")
     p.add_argument("--neighbours", type=int, default=0, choices=(0, 1, 2), help="parallel neighbour wires")
     p.add_argument("--diff", action="store_true", help="draw a bus of differential pairs (vewire.extract.bus)")
-    p.add_argument("--pairs", type=int, default=3, help="with --diff: number of pairs")
+    p.add_argument("--pairs", type=at_least(1), default=3, help="with --diff: number of pairs")
     p.add_argument("--twists", type=int, default=0, choices=(0, 1, 2),
                    help="with --diff: first pair's twists; pairs alternate 1/2 (0: none twisted)")
     p.add_argument("--shields", action="store_true", help="with --diff: grounded shields at the bus edges")
@@ -27,12 +27,13 @@ def add(sub):
 def run(args):
     from ..wire import hand
     ly = hand.layer(args.layer)
-    w = units.parse(args.width, "--width") if args.width else ly.width
-    s = units.parse(args.space, "--space") if args.space else ly.space
+    w = units.parse(args.width, "--width", 0) if args.width else ly.width
+    s = units.parse(args.space, "--space", 0) if args.space else ly.space
+    hand.check_rules(ly, w, s)
     if args.diff:
         return _diff(args, w, s)
-    gap = units.parse(args.leg_space, "--leg-space") if args.leg_space else None
-    lay = route.route(args.layer, units.parse(args.length, "--length"), w, s, args.serpentine, args.neighbours, gap)
+    gap = units.parse(args.leg_space, "--leg-space", 0) if args.leg_space else None
+    lay = route.route(args.layer, units.parse(args.length, "--length", 0), w, s, args.serpentine, args.neighbours, gap)
     route.write_mag(lay, args.output)
     print(f"{args.output}: {args.layer} w {w * 1e6:g} µm, {args.serpentine} leg(s), {args.neighbours} neighbour(s) "
           f"at {s * 1e6:g} µm, {len(lay.rects)} rects")
@@ -42,7 +43,7 @@ def run(args):
 
 def _diff(args, w, s):
     from ..extract import bus
-    lay, _owner = bus.bus(args.layer, units.parse(args.length, "--length"), w, s, args.pairs, args.twists,
+    lay, _owner = bus.bus(args.layer, units.parse(args.length, "--length", 0), w, s, args.pairs, args.twists,
                           args.shields)
     bus.write_bus(lay, args.output)
     counts = bus.twist_counts(args.pairs, args.twists)

@@ -1,5 +1,5 @@
 """`vewire spef line`: write a uniform distributed RC line as SPEF (test inputs for other commands)."""
-from . import common
+from . import at_least, common
 from .. import spef, units
 from ..fileio import write_json
 
@@ -11,7 +11,7 @@ def add(sub):
     q.add_argument("--rp", required=True, help="R' per length, e.g. 200/mm or 0.2k/mm")
     q.add_argument("--cp", required=True, help="C' to ground per length, e.g. 0.28p/mm")
     q.add_argument("--length", required=True, help="length, e.g. 10m or 10mm")
-    q.add_argument("--segments", type=int, default=100)
+    q.add_argument("--segments", type=at_least(1), default=100)
     q.add_argument("--cc", default="0", help="coupling C per length to each neighbour")
     q.add_argument("--neighbours", default="", help="comma list of neighbour net names")
     q.add_argument("--net", default="wire")
@@ -24,10 +24,10 @@ def add(sub):
 
 def run_line(args):
     nb = tuple(n for n in args.neighbours.split(",") if n)
-    sp = spef.uniform_line(args.net, units.parse(args.rp, "--rp"), units.parse(args.cp, "--cp"),
-                           units.parse(args.length, "--length"), args.segments, neighbours=nb,
-                           cc_per_m=units.parse(args.cc, "--cc"),
-                           units={"R_UNIT": args.r_unit.upper(), "C_UNIT": args.c_unit.upper()})
+    sp = spef.uniform_line(args.net, units.parse(args.rp, "--rp", least=0), units.parse(args.cp, "--cp", least=0),
+                           units.parse(args.length, "--length", 0), args.segments, neighbours=nb,
+                           cc_per_m=units.parse(args.cc, "--cc", least=0),
+                           units={"R_UNIT": args.r_unit, "C_UNIT": args.c_unit})
     spef.write(sp, args.output)
     n = sp.net()
     print(f"{args.output}: net {n.name}, {args.segments} segments, R {n.total_res():.6g} Ω, "

@@ -33,7 +33,9 @@ def _lengths(text):
         n = int(n)
     except ValueError:
         raise VewireError("<command line>", f"--lengths '{text}': expected first:last:count") from None
-    a, b = units.parse(a, "--lengths"), units.parse(b, "--lengths")
+    if n < 1:
+        raise VewireError("<command line>", f"--lengths '{text}': count must be ≥ 1")
+    a, b = units.parse(a, "--lengths", 0), units.parse(b, "--lengths", 0)
     if n < 2:
         return [a][:n]
     step = (b - a) / (n - 1)                      # numpy.linspace's arithmetic, last point exactly b
@@ -43,9 +45,9 @@ def _lengths(text):
 def run_elmore(args):
     from ..reduce import elmore_study
     from ..report import elmore as report
-    rp, cp, cl, slew = (units.parse(v, w) for v, w in ((args.rp, "--rp"), (args.cp, "--cp"),
+    rp, cp, cl, slew = (units.parse(v, w, 0) for v, w in ((args.rp, "--rp"), (args.cp, "--cp"),
                                                         (args.cl, "--cl"), (args.slew, "--slew")))
-    rs_list = [units.parse(v, "--rs") for v in args.rs.split(",")]
+    rs_list = units.parse_list(args.rs, "--rs", least=0)
     rows = elmore_study.run(rp, cp, _lengths(args.lengths), rs_list, cl, slew, jobs=args.jobs)
     title = (f"R'={rp * 1e-3:g} Ω/mm, C'={cp * 1e9:g} pF/mm, C_L={cl * 1e15:g} fF, "
              f"ramp {slew * 1e12:g} ps")

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from . import ceff, deck, driver_model, predict, receiver, reference
 from .. import spef
+from ..errors import VewireError
 from ..reduce import reduce_net
 from ..sta import dcalc
 from ..wire.line import line_from_spef
@@ -28,7 +29,10 @@ def run(corner, cell, rcv_cell, spef_path, transition, arc=None, rcv_arc=None, n
     h = corner.header
     drv, rcv = deck.cell(cell, corner, arc), deck.cell(rcv_cell, corner, rcv_arc)
     sp = spef.read(spef_path)
-    net = sp.net()
+    try:
+        net = sp.net()
+    except KeyError as e:
+        raise VewireError(spef_path, f"net: {e.args[0]}") from None
     line, info = line_from_spef(net, path=spef_path)
     ref = reference.run(corner, drv, rcv, line, transition, cout, jobs=jobs)
     rx = receiver.characterise(corner, rcv, cout, jobs=jobs)

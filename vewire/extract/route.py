@@ -39,6 +39,9 @@ class Layout:
 
 def _grid(x, what):
     n = round(x / UNIT)
+    if abs(n) >= 2 ** 30:
+        raise VewireError("<command line>", f"{what} {x:.6g} m: Magic coordinates are 32-bit integers of 5 nm "
+                          f"(at most {2 ** 30 * UNIT:.3g} m here)")
     if abs(n * UNIT - x) > 1e-3 * UNIT:
         raise VewireError("<command line>", f"{what} {x:.6g} m is not on the 5 nm grid")
     return n

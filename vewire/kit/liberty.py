@@ -13,7 +13,7 @@ from liberty.parser import parse_liberty
 
 from .. import cache
 from ..errors import VewireError
-from ..fileio import read_text
+from ..fileio import need, read_text
 
 _SCALE = {"": 1.0, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -113,6 +113,7 @@ def _parse_header(path):
 
 def read_header(path):
     """The Header of a Liberty file (cached by file hash)."""
+    need(path, "Liberty")
     return cache.memo("liberty-header", (cache.file_digest(path), 2), lambda: _parse_header(path))
 
 
@@ -251,7 +252,33 @@ def _parse_cell(path, name, header):
     pg = {str(_value_text(q.args[0])): (word(q, "pg_type"), word(q, "voltage_name")) for q in g.get_groups("pg_pin")}
     leak = [(word(q, "when"), float(q.get_attribute("value")) * header.leakage_power_unit)
             for q in g.get_groups("leakage_power")]
-    return Cell(name, float(g.get_attribute("area")), pins, pg, arcs, leak, word(g, "cell_footprint"))
+    return _physical(Cell(name, float(g.get_attribute("area")), pins, pg, arcs, leak, word(g, "cell_footprint")), path)
+
+
+def _parse_cell_checked(path, name, header):
+    try:
+        return _parse_cell(path, name, header)
+    except (ValueError, TypeError, IndexError) as e:       # a table whose values do not fit its indices …
+        raise VewireError(path, f"malformed cell group '{name}': {e}") from None
+
+
+def _physical(cell, path):
+    """The cell if its numbers make physical sense: pin capacitances finite and ≥ 0, every timing table
+    value finite, delays/transitions/indices ≥ 0 (power may be negative); else the one-line error."""
+    for p in cell.pins.values():
+        for k in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
+            v = getattr(p, k)
+            if v is not None and not (np.isfinite(v) and v >= 0):
+                raise VewireError(path, f"cell {cell.name} pin {p.name}: {k} {v:g} F (must be finite and ≥ 0)")
+    for a in cell.arcs:
+        for k, t in list(a.tables.items()) + list(a.power.items()):
+            idx = [t.index_1] + ([] if t.index_2 is None else [t.index_2])
+            if not all(np.all(np.isfinite(x)) for x in idx + [t.values]):
+                raise VewireError(path, f"cell {cell.name} {a.related_pin}→{a.pin} {k}: a value is not finite")
+            if any(np.any(x < 0) for x in idx) or ("transition" in k and np.any(t.values < 0)):
+                raise VewireError(path, f"cell {cell.name} {a.related_pin}→{a.pin} {k}: negative index or "
+                                  "transition (must be ≥ 0)")
+    return cell
 
 
 def _value_text(v):
@@ -260,8 +287,9 @@ def _value_text(v):
 
 def read_cell(path, name):
     """One cell group of a Liberty file as a Cell (cached by file hash and cell name)."""
+    need(path, "Liberty")
     header = read_header(path)
-    return cache.memo("liberty-cell", (cache.file_digest(path), name, 4), lambda: _parse_cell(path, name, header))
+    return cache.memo("liberty-cell", (cache.file_digest(path), name, 5), lambda: _parse_cell_checked(path, name, header))
 
 
 def cell_names(path):

@@ -6,6 +6,7 @@ load pins' capacitance itself. A load whose AWE-2 model failed its check gets `*
 import numpy as np
 
 from .. import spef
+from ..errors import VewireError
 from .awe import awe2
 from .elmore import elmore
 from .mna import moments
@@ -14,6 +15,8 @@ from .pi_obrien_savarino import pi_model
 
 def reduce_net(net, miller=1.0, cell="", poles=True):
     """spef.Net → (spef.RNet, Moments, Awe2) with the reduced models of the bare net."""
+    if not net.loads():
+        raise VewireError(net.name, "no load pin in *CONN: nothing to reduce (name a net with --net)")
     mo = moments(net, miller=miller, order=4)
     c_near, r, c_far = pi_model(mo.y, net.name)
     mload = np.stack([mo.at(p) for p in mo.loads], axis=1)

@@ -21,6 +21,7 @@ def figure(rows, png):
         ax.set_yscale("log")
         ax.grid(True, which="both", alpha=0.3)
     axs[1].legend(fontsize=7)
+    fig.suptitle("driver → met2 wire → receiver: worst model error vs ngspice against length")
     plot.save(fig, png)
 
 

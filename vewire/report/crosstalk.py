@@ -25,7 +25,8 @@ def peaks_png(res, victim, path):
     if se:
         ax.plot([0] * len(se), se, "^", label="single-ended wire")
     ax.set_xticks(sorted(set(x)))
-    _finish(fig, ax, "victim pair's twists", "peak noise at receiver (% of VDD)", path)
+    _finish(fig, ax, "victim pair's twists", "peak noise at receiver (% of VDD)",
+            f"victim pair {victim}: peak noise against twists", path)
 
 
 def waves_png(res, victim, path):
@@ -34,13 +35,14 @@ def waves_png(res, victim, path):
     for e in sorted(res.values(), key=lambda e: victim_twists(e, victim)):
         d = e["diff"]
         ax.plot(d["t"] * 1e9, (d["vd"] - d["vd0"]) * 1e3, lw=0.8, label=f"{victim_twists(e, victim)} twist(s)")
-    _finish(fig, ax, "t (ns)", "v_d − v_d0 (mV)", path)
+    _finish(fig, ax, "t (ns)", "v_d − v_d0 (mV)", f"victim pair {victim}: differential noise at the receiver", path)
 
 
-def _finish(fig, ax, xlabel, ylabel, path):
-    """Axis labels, a light grid and the legend; save the PNG."""
+def _finish(fig, ax, xlabel, ylabel, title, path):
+    """Axis labels, title, a light grid and the legend; save the PNG."""
     ax.set_xlabel(xlabel)
     ax.set_ylabel(ylabel)
+    ax.set_title(title)
     ax.grid(alpha=0.3)
     ax.legend()
     plot.save(fig, path)

@@ -7,25 +7,27 @@ from .. import plot
 
 
 def figure(rows, path, title):
-    """Delay vs length (top) and error vs length (bottom), one colour per R_S."""
+    """Delay vs length (top) and error vs length (bottom), one colour per series (model × R_S)."""
     fig, (a1, a2) = plot.figure(2, 1, figsize=(7, 7), sharex=True)
-    for i, rs in enumerate(sorted({r["rs"] for r in rows})):
+    rss = sorted({r["rs"] for r in rows})
+    models = (("elmore", "o-", "Elmore"), ("ln2_elmore", "s--", "ln2·Elmore"), ("awe2", "^:", "AWE-2"))
+    colours = iter(plot.distinct(len(rss) * (len(models) + 1)))
+    for i, rs in enumerate(rss):
         rr = [r for r in rows if r["rs"] == rs]
         x = np.array([r["length"] for r in rr]) * 1e3
         sp = np.array([r["spice"] for r in rr])
-        col = f"C{i}"
-        a1.plot(x, sp * 1e9, "k-" if i == 0 else "k--", lw=2, label=f"ngspice 50 %, R_S={rs:g} Ω")
-        for m, style, lab in (("elmore", "o-", "Elmore"), ("ln2_elmore", "s--", "ln2·Elmore"), ("awe2", "^:", "AWE-2")):
-            y = np.array([r[m] for r in rr])
+        a1.plot(x, sp * 1e9, "-" if i == 0 else "--", color=next(colours), lw=2, label=f"ngspice 50 %, R_S={rs:g} Ω")
+        for m, style, lab in models:
+            y, col = np.array([r[m] for r in rr]), next(colours)
             a1.plot(x, y * 1e9, style, color=col, ms=4, label=f"{lab}, R_S={rs:g} Ω")
             a2.plot(x, (y / sp - 1) * 100, style, color=col, ms=4, label=f"{lab}, R_S={rs:g} Ω")
         cross = [r["length"] * 1e3 for r in rr if r["rl"] >= rs]
         if cross:
-            a2.axvline(cross[0], color=col, lw=0.6, ls="-.")
+            a2.axvline(cross[0], color="k", lw=0.6, ls="-." if i == 0 else ":")
     a2.axhline(0, color="k", lw=0.5)
     a1.set_ylabel("far-end 50 % delay (ns)")
     a2.set_ylabel("error vs ngspice (%)")
-    a2.set_xlabel("length (mm)   (dash-dot: first length with R'l ≥ R_S)")
+    a2.set_xlabel("length (mm)   (black dash-dot / dotted: first length with R'l ≥ R_S, first / second R_S)")
     a1.set_title(title, fontsize=9)
     a1.legend(fontsize=6, ncol=2)
     a2.legend(fontsize=6, ncol=2)

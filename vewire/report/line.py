@@ -21,6 +21,7 @@ def line_pngs(folder, r, zs, zl):
         a.plot(r["time"] * 1e9, s["_v"], label=f"z = {s['z']:g}")
     a.set_xlabel("t (ns)")
     a.set_ylabel("V (1 V step)")
+    a.set_title(f"step response along the line, Z_S {zs.spec}, Z_L {zl.spec}")
     a.legend()
     save(fig, f"{folder}/line_step.png")
     fig, a = figure(figsize=(6, 4))
@@ -31,6 +32,7 @@ def line_pngs(folder, r, zs, zl):
     a.axhline(ey["min_eye"], ls=":", c="k")
     a.set_xlabel("data rate (b/s)")
     a.set_ylabel("eye height (V, 1 V step)")
+    a.set_title(f"eye height against data rate, Z_S {zs.spec}, Z_L {zl.spec}")
     a.legend()
     save(fig, f"{folder}/line_eye.png")
 
@@ -49,6 +51,7 @@ def ideal_png(path, r, side):
             a.axvline(x, ls=":", c="k")
             b.axvline(x, ls=":", c="k")
     a.set_ylabel("|Z| (Ω)")
+    a.set_title(f"ideal {side} impedance and the fitted {r['fit']}")
     b.set_ylabel("phase (°)")
     b.set_xlabel("f (Hz)")
     a.legend()

@@ -21,11 +21,11 @@ def plot_errors(res, path):
     """50 % delay error (%) against C_L, one line per (model, pin, R_S)."""
     fig, ax = plot.figure(figsize=(7, 4))
     keys = sorted({(r["model"], r["pin"], r["rs"]) for r in res.rows if r["quantity"] == "d"})
-    for model, pin, rs in keys:
+    for (model, pin, rs), colour in zip(keys, plot.distinct(len(keys))):
         pts = sorted((r["cl"], r["error"]) for r in res.rows
                      if (r["model"], r["pin"], r["rs"], r["quantity"]) == (model, pin, rs, "d"))
         x, y = np.array(pts).T
-        ax.semilogx(x * 1e15, y * 100, "o-", label=f"{model} @ {pin}, R_S={rs:g} Ω")
+        ax.semilogx(x * 1e15, y * 100, "o-", color=colour, label=f"{model} @ {pin}, R_S={rs:g} Ω")
     ax.axhline(0, color="k", lw=0.5)
     ax.set_xlabel("C_L (fF)")
     ax.set_ylabel("50 % delay error vs ngspice (%)")

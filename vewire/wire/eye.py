@@ -14,7 +14,10 @@ Heights are in volts for a 1 V input step (divide by nothing: H is dimensionless
 import numpy as np
 from scipy.optimize import brentq
 
+from ..errors import VewireError
+
 PHASES = 64
+MAX_BITS = 1_000_000    # bit periods in one step record: 64 phases × 1e6 cursors is 0.5 GB of float64
 _TAPS = {7: (7, 6), 15: (15, 14)}
 
 
@@ -35,6 +38,10 @@ def prbs(order):
 def cursors(t, y, rate, phases=PHASES):
     """c[j, k] = p(τ_j + kT) for τ_j = T(j+1)/phases, k = −1 … up to the end of the step record (t uniform from 0)."""
     T = 1.0 / rate
+    if t[-1] / T > MAX_BITS:
+        raise VewireError("<line>", f"the step response takes {t[-1]:.3g} s to settle, {t[-1] / T:.3g} bit periods "
+                          f"at {rate:.3g} b/s: over the limit of {MAX_BITS:.0e} bit periods (0.5 GB of cursors); "
+                          "shorten the line or lower --rate-max")
     tau = T * np.arange(1, phases + 1) / phases
     k = np.arange(-1, int(np.ceil(t[-1] / T)) + 1)
     tt = tau[:, None] + k[None, :] * T

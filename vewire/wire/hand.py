@@ -71,6 +71,14 @@ def layer(name, rc_corner="nom"):
     return Layer(name, w, s, float(hm.group(2)) * um, float(hm.group(1)) * um, rs, cpsq)
 
 
+def check_rules(ly, width, space):
+    """A drawn width/space below the layer's minimum (the tech LEF's WIDTH / SPACING) is refused."""
+    for what, v, lo in (("--width", width, ly.width), ("--space", space, ly.space)):
+        if v < lo * (1 - 1e-9):
+            raise VewireError("<command line>", f"{what} {v * 1e6:g} µm is below {ly.name}'s minimum "
+                              f"{lo * 1e6:g} µm (tech LEF)")
+
+
 def estimate(ly, width=None, space=None):
     """R' (Ω/m), C'_ground and C'_coupling per neighbour (F/m), ε_r and A_c (m²) of a layer at
     `width`/`space` (default: the layer's minimum)."""

@@ -14,8 +14,19 @@ f_fit; the fit breaks where |Z_ideal|/|Z_fit| leaves 1 ± mag_tol or arg(Z_ideal
 """
 import numpy as np
 
+from ..errors import VewireError
 from .line import Termination
 from ..units import eng
+
+
+def check_target(td, A):
+    """The target H = A·e^(−s·t_d) must be reachable by a passive RC line: 0 < A < 1 (a passive network's
+    gain is at most 1, and A = 1 needs an infinite C_S / R_L) and t_d ≥ 0 (causal)."""
+    if not (0 < A < 1):
+        raise VewireError("<command line>", f"--a {A:g}: the target gain must satisfy 0 < A < 1 "
+                          "(passive line: |H| ≤ 1; A = 1 needs an infinite C_S or R_L)")
+    if not td >= 0:
+        raise VewireError("<command line>", f"--td {td:g} s: the target delay must be ≥ 0 (causal)")
 
 
 def _common(s, line, td, A):

@@ -81,9 +81,14 @@ def step_response(line, zs, zl, n, t, at):
     return phi[rows] @ modal
 
 
+MAX_SECTIONS = 10_000   # a deck of 2 × 10 000 elements; 400 sections already agree with the model to 0.1 % (docs/line.md)
+
+
 def deck(line, zs, zl, n, rise, stop, zs_at):
     """The `line_ladder.sp` deck: n sections, ramp 0 → 1 V in `rise` (s), transient to `stop` (s),
     waveforms of the nodes at positions zs_at written to out.raw."""
+    if not 1 <= n <= MAX_SECTIONS:
+        raise VewireError("<command line>", f"--segments {n}: a ladder has 1 … {MAX_SECTIONS} sections")
     from ..spice.deck import Deck, render
     probes = " ".join(f"v({node(n, z)})" for z in zs_at)
     text = render("line_ladder.sp", segments=n, zs=zs.spec, zl=zl.spec, rtotal=num(line.R), ctotal=num(line.C),

@@ -1,0 +1,260 @@
+"""Bad inputs (issue 18): every one is the one line `vewire: error: <file>: <what is wrong>`, exit 2, no
+traceback, its input files unchanged and nothing left in the output folder. Inputs are the small files
+under tests/cases/bad/ (written for these cases; the Liberty ones carry a hand-written header, nothing
+from the kit's files); none of the cases reaches ngspice."""
+import hashlib
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from vewire.cli import main
+from vewire.kit import paths
+
+CASES_DIR = Path(__file__).resolve().parent / "cases"
+BAD = CASES_DIR / "bad"
+LINE = ["--rp", "200/mm", "--cp", "0.2p/mm", "--length", "1mm"]
+TERMS = ["--zs", "res:100", "--zl", "cap:10f"]
+
+# (id, argv with {bad}/{cases} for the input folders (outputs are relative: the test's empty folder),
+#  the expected start of the line after `vewire: error: `)
+CASES = [
+    # binary, empty, truncated and misnamed input files
+    ("spef-garbage", ["reduce", "{bad}/garbage.spef"], "{bad}/garbage.spef: not a SPEF text file"),
+    ("spef-latin1", ["reduce", "{bad}/latin1.spef"], "{bad}/latin1.spef: not a SPEF text file"),
+    ("spef-nul", ["reduce", "{bad}/nul.spef"], "{bad}/nul.spef: not a SPEF text file (NUL byte"),
+    ("spef-empty", ["reduce", "{bad}/empty.spef"], "{bad}/empty.spef: malformed SPEF: no *SPEF header"),
+    ("spef-missing", ["reduce", "{bad}/none.spef"], "{bad}/none.spef: cannot read SPEF"),
+    ("spef-folder", ["reduce", "{bad}"], "{bad}: is a folder, not a SPEF file"),
+    ("spef-no-end", ["reduce", "{bad}/no_end.spef"], "{bad}/no_end.spef: malformed SPEF: last net has no *END"),
+    ("spef-unit", ["reduce", "{bad}/bad_unit.spef"], "{bad}/bad_unit.spef: malformed SPEF: *C_UNIT: unit '1 XF'"),
+    ("spef-word", ["reduce", "{bad}/word_cap.spef"], "{bad}/word_cap.spef: malformed SPEF: 'lots' is not a number"),
+    ("spef-short-res", ["reduce", "{bad}/short_res.spef"], "{bad}/short_res.spef: malformed SPEF: *RES line"),
+    ("spef-no-net", ["reduce", "{bad}/header_only.spef"], "{bad}/header_only.spef: no *D_NET to reduce"),
+    ("line-spef-garbage", ["line", "--spef", "{bad}/garbage.spef", *TERMS], "{bad}/garbage.spef: not a SPEF text"),
+    ("mag-garbage", ["extract", "{bad}/garbage.mag"], "{bad}/garbage.mag: not a layout text file"),
+    ("mag-empty", ["extract", "{bad}/empty.mag"], "{bad}/empty.mag: not a sky130A .mag"),
+    ("mag-not-magic", ["extract", "{bad}/not_magic.mag"], "{bad}/not_magic.mag: not a sky130A .mag"),
+    ("mag-bad-rect", ["extract", "{bad}/bad_rect.mag"], "{bad}/bad_rect.mag: line 5: malformed rect"),
+    ("mag-no-shapes", ["extract", "{bad}/no_shapes.mag"], "{bad}/no_shapes.mag: no met1–met4 shapes"),
+    ("mag-no-labels", ["extract", "{bad}/no_labels.mag"], "{bad}/no_labels.mag: no 'drv' port label"),
+    ("mag-inverted-rect", ["extract", "{bad}/inverted_rect.mag"], "{bad}/inverted_rect.mag: the 'drv' label is on no"),
+    ("crosstalk-garbage", ["crosstalk", "{bad}/garbage.mag"], "{bad}/garbage.mag: not a layout text file"),
+    ("crosstalk-not-bus", ["crosstalk", "{cases}/route_met1_1mm.mag"], "{cases}/route_met1_1mm.mag: not a differential"),
+    ("lib-garbage", ["compare", "{bad}/garbage.lib", "--kit"], "{bad}/garbage.lib: not a Liberty text file"),
+    ("lib-missing", ["compare", "{bad}/none.lib", "--kit"], "{bad}/none.lib: no such Liberty file"),
+    ("lib-ref-missing", ["compare", "{bad}/garbage.lib", "--ref", "{bad}/none.lib"],
+     "{bad}/garbage.lib: not a Liberty text file"),
+    ("lib-empty", ["compare", "{bad}/empty.lib", "--kit"], "{bad}/empty.lib: not a Liberty library"),
+    ("lib-truncated", ["compare", "{bad}/truncated.lib", "--kit"], "{bad}/truncated.lib: Liberty header has no"),
+    ("lib-folder", ["compare", "{bad}", "--kit"], "{bad}: is a folder, not a Liberty file"),
+    ("lib-broken-cell", ["compare", "{bad}/broken_cell.lib", "--kit"], "{bad}/broken_cell.lib: malformed cell group"),
+    ("lib-table-shape", ["compare", "{bad}/table_shape.lib", "--kit"], "{bad}/table_shape.lib: malformed cell group"),
+    ("lib-ref-broken", ["compare", "{bad}/ok_cell.lib", "--ref", "{bad}/broken_cell.lib"],
+     "{bad}/broken_cell.lib: malformed cell group"),
+    # physically meaningless Liberty values
+    ("lib-nan-table", ["compare", "{bad}/nan_table.lib", "--kit"],
+     "{bad}/nan_table.lib: cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1 A→X cell_rise: a value is not finite"),
+    ("lib-neg-cap", ["compare", "{bad}/neg_cap.lib", "--kit"],
+     "{bad}/neg_cap.lib: cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1 pin A: capacitance -2e-15 F (must be"),
+    ("lib-neg-transition", ["compare", "{bad}/neg_transition.lib", "--kit"],
+     "{bad}/neg_transition.lib: cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1 A→X rise_transition: negative"),
+    # physically meaningless SPEF values
+    ("spef-nan-cap", ["reduce", "{bad}/nan_cap.spef"], "{bad}/nan_cap.spef: net wire: *CAP drv:X nan F (capacitance must"),
+    ("spef-nan-total", ["reduce", "{bad}/nan_total.spef"], "{bad}/nan_total.spef: net wire: total capacitance nan"),
+    ("spef-neg-cap", ["reduce", "{bad}/neg_cap.spef"], "{bad}/neg_cap.spef: net wire: *CAP wire:1 -1e-13 F"),
+    ("spef-neg-coupling", ["reduce", "{bad}/neg_coupling.spef"], "{bad}/neg_coupling.spef: net wire: *CAP wire:1 other:1"),
+    ("spef-neg-res", ["reduce", "{bad}/neg_res.spef"], "{bad}/neg_res.spef: net wire: *RES drv:X wire:1 -50"),
+    ("spef-inf-res", ["reduce", "{bad}/inf_res.spef"], "{bad}/inf_res.spef: net wire: *RES drv:X wire:1 inf"),
+    ("spef-zero-res", ["reduce", "{bad}/zero_res.spef"], "wire: resistor with value 0 Ω (must be > 0)"),
+    ("spef-two-drivers", ["reduce", "{bad}/two_drivers.spef"], "{bad}/two_drivers.spef: net wire: 2 drivers in *CONN"),
+    ("spef-no-driver", ["reduce", "{bad}/no_driver.spef"], "{bad}/no_driver.spef: net wire: 0 drivers in *CONN"),
+    ("spef-no-load", ["reduce", "{bad}/no_load.spef"], "wire: no load pin in *CONN"),
+    ("spef-open-load", ["reduce", "{bad}/open_load.spef"], "{bad}/open_load.spef: net wire: rcv:A has no *RES path"),
+    ("spef-dangling-res", ["reduce", "{bad}/res_unknown_node.spef"], "{bad}/res_unknown_node.spef: net wire: wire:7"),
+    ("spef-dup-net", ["reduce", "{bad}/dup_net.spef"], "{bad}/dup_net.spef: net wire: two *D_NET"),
+    ("drive-two-drivers", ["drive", "--cell", "clkbufkapwr_4", "--net", "{bad}/two_drivers.spef", "--load",
+                           "inputiso1p_1"], "{bad}/two_drivers.spef: net wire: 2 drivers"),
+    ("captx-neg-cap", ["captx", "design", "--net", "{bad}/neg_cap.spef"], "{bad}/neg_cap.spef: net wire: *CAP"),
+    ("line-two-nets", ["line", "--spef", "{bad}/two_nets.spef", *TERMS], "{bad}/two_nets.spef: net: 2 nets: name one"),
+    ("line-no-such-load", ["line", "--spef", "{bad}/ok_line.spef", "--load", "x", *TERMS],
+     "{bad}/ok_line.spef: net wire has no load 'x'"),
+    ("reduce-rnet-only", ["reduce", "{bad}/rnet_only.spef"], "{bad}/rnet_only.spef: no *D_NET to reduce"),
+    ("line-rnet-only", ["line", "--spef", "{bad}/rnet_only.spef", *TERMS], "{bad}/rnet_only.spef: net: no *D_NET"),
+    ("drive-rnet-only", ["drive", "--cell", "clkbufkapwr_4", "--net", "{bad}/rnet_only.spef", "--load",
+                         "inputiso1p_1"], "{bad}/rnet_only.spef: net: no *D_NET"),
+    ("route-width-below-min", ["route", "--layer", "met2", "--length", "1mm", "--width", "0.01u", "-o", "r.mag"],
+     "<command line>: --width 0.01 µm is below met2's minimum 0.14 µm"),
+    ("route-space-below-min", ["route", "--layer", "met2", "--length", "1mm", "--space", "0.01u", "-o", "r.mag"],
+     "<command line>: --space 0.01 µm is below met2's minimum"),
+    ("route-too-long", ["route", "--layer", "met2", "--length", "100", "-o", "r.mag"],
+     "<command line>: length 100 m: Magic coordinates are 32-bit"),
+    ("reduce-no-such-net", ["reduce", "{bad}/ok_line.spef", "--net", "x"], "{bad}/ok_line.spef: no net 'x'"),
+    # command-line values against their physical rule
+    ("spef-line-length-0", ["spef", "line", "--rp", "200/mm", "--cp", "0.2p/mm", "--length", "0", "-o", "x.spef"],
+     "<command line>: --length '0': must be > 0"),
+    ("spef-line-length-neg", ["spef", "line", "--rp", "200/mm", "--cp", "0.2p/mm", "--length=-5mm", "-o", "x.spef"],
+     "<command line>: --length '-5mm': must be > 0"),
+    ("spef-line-rp-neg", ["spef", "line", "--rp=-200/mm", "--cp", "0.2p/mm", "--length", "1mm", "-o", "x.spef"],
+     "<command line>: --rp '-200/mm': must be ≥ 0"),
+    ("spef-line-cp-nan", ["spef", "line", "--rp", "200/mm", "--cp", "nan", "--length", "1mm", "-o", "x.spef"],
+     "<command line>: --cp 'nan' is not a number"),
+    ("spef-line-cp-inf", ["spef", "line", "--rp", "200/mm", "--cp", "1e999", "--length", "1mm", "-o", "x.spef"],
+     "<command line>: --cp '1e999' is not finite"),
+    ("spef-line-segments-0", ["spef", "line", *LINE, "--segments", "0", "-o", "x.spef"],
+     "<command line>: vewire spef line: argument --segments: '0': must be finite and ≥ 1"),
+    ("spef-line-r-unit", ["spef", "line", *LINE, "--r-unit", "1 GOHM", "-o", "x.spef"],
+     "<command line>: *R_UNIT '1 GOHM': expected a number > 0"),
+    ("ideal-f-fit-above-fmax", ["ideal", *LINE, "--zl", "cap:10f", "--f-fit", "1t"],
+     "<command line>: --fmax 10g must be above --f-fit 1t"),
+    ("ideal-a-2", ["ideal", *LINE, "--zl", "cap:10f", "--a", "2"], "<command line>: --a 2: the target gain must"),
+    ("ideal-a-1", ["ideal", *LINE, "--zl", "cap:10f", "--a", "1"], "<command line>: --a 1: the target gain must"),
+    ("ideal-td-neg", ["ideal", *LINE, "--zl", "cap:10f", "--td=-1n"], "<command line>: --td -1e-09 s: the target delay"),
+    ("line-absurd-verify", ["line", "--rp", "200/mm", "--cp", "0.2p/mm", "--length", "1e6", *TERMS, "--verify"],
+     "<line>: the step response takes"),
+    ("line-segments-limit", ["line", *LINE, *TERMS, "--verify", "--segments", "100000"],
+     "<command line>: --segments 100000: a ladder has 1 … 10000 sections"),
+    ("line-length-0", ["line", "--rp", "200/mm", "--cp", "0.2p/mm", "--length", "0", *TERMS],
+     "<command line>: --length '0': must be > 0"),
+    ("line-zs-neg", ["line", *LINE, "--zs", "res:-100", "--zl", "cap:10f"], "<command line>: --zs 'res:-100'"),
+    ("line-fmin-0", ["line", *LINE, *TERMS, "--fmin", "0"], "<command line>: --fmin '0': must be > 0"),
+    ("line-f-order", ["line", *LINE, *TERMS, "--fmin", "1g", "--fmax", "1k"], "<command line>: --fmax 1k must be"),
+    ("line-miller-neg", ["line", "--spef", "{bad}/ok_line.spef", "--miller=-1", *TERMS],
+     "<command line>: vewire line: argument --miller"),
+    ("study-lengths-count-0", ["study", "elmore", "--rp", "125/mm", "--cp", "0.2p/mm", "--lengths", "10m:1m:0",
+                               "-o", "e.png"], "<command line>: --lengths '10m:1m:0': count must be ≥ 1"),
+    ("study-lengths-0", ["study", "elmore", "--rp", "125/mm", "--cp", "0.2p/mm", "--lengths", "0:1m:3", "-o", "e.png"],
+     "<command line>: --lengths '0': must be > 0"),
+    ("route-length-0", ["route", "--layer", "met2", "--length", "0", "-o", "r.mag"], "<command line>: --length '0'"),
+    ("route-width-neg", ["route", "--layer", "met2", "--length", "1mm", "--width=-1u", "-o", "r.mag"],
+     "<command line>: --width '-1u': must be > 0"),
+    ("reduce-rs-neg", ["reduce", "{bad}/ok_line.spef", "--rs=-100"], "<command line>: --rs '-100': must be ≥ 0"),
+    ("reduce-cl-neg", ["reduce", "{bad}/ok_line.spef", "--cl=-1f"], "<command line>: --cl '-1f': must be ≥ 0"),
+    ("extract-segments-0", ["extract", "{cases}/route_met1_1mm.mag", "--segments", "0"],
+     "<command line>: vewire extract: argument --segments"),
+    ("crosstalk-report-twisted", ["crosstalk", "{cases}/bus_met2_5mm_tw1.mag", "--report", "r.md"],
+     "<command line>: --report needs an untwisted layout"),
+    ("captx-ptrans", ["captx", "energy", "--net", "{bad}/ok_line.spef", "--ptrans", "0:2:3"],
+     "<command line>: --ptrans '0:2:3': probabilities"),
+    ("jobs-0", ["reduce", "{bad}/ok_line.spef", "-j", "0"], "<command line>: vewire reduce: argument -j/--jobs: -j 0"),
+    ("jobs-neg", ["reduce", "{bad}/ok_line.spef", "-j", "-2"], "<command line>: vewire reduce: argument -j/--jobs: -j -2"),
+    ("jobs-word", ["char", "-j", "x", "-o", "x.lib"], "<command line>: vewire char: argument -j/--jobs: -j 'x'"),
+    ("unknown-cell", ["char", "--cells", "nope", "-o", "x.lib"], "<command line>: unknown cell 'nope'"),
+    ("unknown-corner", ["char", "--corner", "xx_0C_1v00", "-o", "x.lib"], "{kit}: no Liberty for corner 'xx_0C_1v00'"),
+    ("unknown-option", ["reduce", "{bad}/ok_line.spef", "--bogus"], "<command line>: vewire: unrecognized arguments"),
+    ("no-command", [], "<command line>: vewire: the following arguments are required"),
+    # outputs: never an input, never twice, never a folder, only where they can be written
+    ("out-is-input", ["reduce", "{bad}/ok_line.spef", "-o", "{bad}/ok_line.spef"],
+     "{bad}/ok_line.spef: is an input of this command"),
+    ("json-is-input", ["reduce", "{bad}/ok_line.spef", "--json", "{bad}/ok_line.spef"],
+     "{bad}/ok_line.spef: is an input of this command"),
+    ("crosstalk-spef-is-input", ["crosstalk", "{cases}/bus_met2_5mm_tw0.mag", "--spef", "{cases}/bus_met2_5mm_tw0.mag"],
+     "{cases}/bus_met2_5mm_tw0.mag: is an input of this command"),
+    ("json-is-output", ["reduce", "{bad}/ok_line.spef", "-o", "x.spef", "--json", "x.spef"],
+     "x.spef: named by both -o and --json"),
+    ("json-is-folder", ["reduce", "{bad}/ok_line.spef", "--json", "."], ".: is a folder, not a file"),
+    ("json-trailing-slash", ["cells", "--json", "x/"], "x/: is a folder, not a file"),
+    ("out-under-file", ["reduce", "{bad}/ok_line.spef", "-o", "{bad}/ok_line.spef/x.spef"],
+     "{bad}/ok_line.spef/x.spef: {bad}/ok_line.spef is a file, not a folder"),
+    ("out-unwritable", ["reduce", "{bad}/ok_line.spef", "-o", "ok.spef", "--json", "/proc/vewire.json"],
+     "/proc/vewire.json: folder /proc is not writable"),
+    ("plots-is-file", ["reduce", "{bad}/ok_line.spef", "--verify", "--plots", "{bad}/ok_line.spef"],
+     "{bad}/ok_line.spef: is a file, not a folder"),
+    ("lib-out-folder", ["char", "--cells", "clkbufkapwr_1", "-o", "."], ".: is a folder, not a file"),
+    ("rctable-unwritable", ["rctable", "-o", "/proc/x.md"], "/proc/x.md: folder /proc is not writable"),
+    ("demo-out-file", ["demo", "--out", "{bad}/ok_line.spef"], "{bad}/ok_line.spef: is a file, not a folder"),
+]
+
+
+def _digests():
+    return {p: hashlib.sha256(p.read_bytes()).hexdigest() for p in CASES_DIR.rglob("*") if p.is_file()}
+
+
+def _fill(a):
+    kit = str(paths.liberty("tt_025C_1v80")).replace("tt_025C_1v80", "xx_0C_1v00")
+    return a.replace("{bad}", str(BAD)).replace("{cases}", str(CASES_DIR)).replace("{kit}", kit)
+
+
+@pytest.fixture(scope="module")
+def before():
+    return _digests()
+
+
+@pytest.mark.parametrize("argv,expected", [c[1:] for c in CASES], ids=[c[0] for c in CASES])
+def test_bad_input(argv, expected, before, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    try:
+        code = main([_fill(a) for a in argv])
+    except SystemExit as e:
+        code = e.code
+    err = capsys.readouterr().err
+    lines = [ln for ln in err.splitlines() if not ln.startswith("vewire: ") or ln.startswith("vewire: error: ")]
+    errors = [ln for ln in lines if ln.startswith("vewire: error: ")]
+    assert code == 2
+    assert len(errors) == 1 and lines == errors, err           # progress lines `vewire: <what>: …` aside
+    assert errors[0][len("vewire: error: "):].startswith(_fill(expected)), errors[0]
+    assert "Traceback" not in err
+    assert [p.name for p in tmp_path.iterdir() if p.name != ".vewire-cache"] == []
+    assert _digests() == before
+
+
+def test_at_least_40_cases_of_every_kind():
+    assert len(CASES) >= 40 and len({c[0] for c in CASES}) == len(CASES)
+
+
+def test_as_a_process():
+    """The installed entry point: exit status 2 and the one line, no traceback."""
+    p = subprocess.run([str(Path(sys.executable).with_name("vewire")), "reduce", str(BAD / "nan_cap.spef")],
+                       capture_output=True, text=True)
+    assert p.returncode == 2
+    assert p.stderr == (f"vewire: error: {BAD / 'nan_cap.spef'}: net wire: *CAP drv:X nan F "
+                        "(capacitance must be finite and ≥ 0)\n")
+
+
+def test_outputs_land_together_or_not_at_all(tmp_path, monkeypatch, capsys):
+    """`reduce -o … --json … --verify`: an interrupt or an error after the SPEF is made leaves no file."""
+    from vewire.reduce import verify
+    monkeypatch.chdir(tmp_path)
+    args = ["reduce", str(BAD / "ok_line.spef"), "-o", "r.spef", "--json", "r.json", "--verify"]
+
+    def interrupted(*a, **k):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(verify, "verify", interrupted)
+    assert main(args) == 130
+    assert list(tmp_path.iterdir()) == []
+    from vewire.errors import VewireError
+
+    def failed(*a, **k):
+        raise VewireError("line_ladder_deck", "ngspice failed")
+
+    monkeypatch.setattr(verify, "verify", failed)
+    assert main(args) == 2
+    assert capsys.readouterr().err == "vewire: error: line_ladder_deck: ngspice failed\n"
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_outputs_follow_the_umask(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    old = os.umask(0o027)
+    try:
+        assert main(["reduce", str(BAD / "ok_line.spef"), "-o", "r.spef", "--json", "r.json"]) == 0
+    finally:
+        os.umask(old)
+    assert {p.name: p.stat().st_mode & 0o777 for p in tmp_path.iterdir()} == {"r.spef": 0o640, "r.json": 0o640}
+
+
+def test_json_stdout_is_only_json(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert main(["reduce", str(BAD / "ok_line.spef"), "--pi", "--json", "-"]) == 0
+    out, err = capsys.readouterr()
+    assert json.loads(out)["nets"][0]["net"] == "wire"
+    assert "pi (O'Brien-Savarino)" in err
+
+
+def test_jobs_default_is_the_cores_this_process_may_use():
+    from vewire.spice import runner
+    assert runner.jobs_default() == len(os.sched_getaffinity(0))

@@ -83,11 +83,24 @@ described in [docs/gate.md](docs/gate.md).
   `0.14u`, `16k`, `1meg`; per-length values as `200/mm` or `0.28p/mm`; lists as `1m,2m,5m` or
   `1m:10m:10` (start:stop:count). Inside the code everything is SI.
 - `--json FILE` (or `-` for stdout) writes the results in SI units with self-explaining keys; the human
-  table goes to stdout.
-- Bad input — missing file, malformed Liberty/SPEF, unknown cell or corner, unit mismatch, a deck that
-  fails or does not converge, a measurement that finds no crossing — exits 2 with one line
-  `vewire: error: <file>: <what is wrong>`. Outputs are written to a temp file and renamed.
-- Long runs print progress (`vewire: <what> done/total`) on stderr.
+  table goes to stdout, or to stderr with `--json -` so stdout carries only JSON.
+- Bad input — missing, binary or malformed Liberty/SPEF/`.mag`, unknown cell or corner, unit mismatch, a
+  value against its physical rule (R, C finite and ≥ 0; one driver per net; lengths, frequencies, rates
+  > 0; 0 < A < 1, t_d ≥ 0 for `ideal`; `-j` ≥ 1), a deck that fails or does not converge, a measurement
+  that finds no crossing — exits 2 with one line `vewire: error: <file>: <what is wrong>` (the net or
+  deck where there is no file, `<command line>` for options), the rule in the message. 103 such cases
+  are `tests/test_bad_inputs.py` (inputs in `tests/cases/bad/`).
+- Outputs (`-o`, `--json`, `--csv`, `--md`, `--report`, `--plot`, files under `--plots`, PNGs/markdown
+  beside a declared output) are checked before any work — never an input of the command, never two on
+  one path, never a folder, only in a writable folder — held until the command ends and then written
+  together (temp files first, then renames): an error or Ctrl-C leaves none of them. Files follow the
+  user's umask. `-j` defaults to the cores this process may use (`sched_getaffinity`).
+- Long runs print progress (`vewire: <what> done/total`) on stderr. Every PNG has a title and each
+  series of an axes its own colour (`vewire.fileio.save_png` refuses otherwise).
+- Figures the project set itself and has not met are the rows of [`UNMET.md`](UNMET.md) (figure, target,
+  measured ± tolerance, where measured, measured reason). No test is skipped or expected to fail: the
+  test named in a row asserts its measurement against the row. `.ci/run` prints `UNMET.md` after every
+  run; `make release VERSION=x.y.z` (version bump + tag) refuses while the table has a row.
 
 ## How it is built
 

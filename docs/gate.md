@@ -15,6 +15,8 @@ the measured figure and its bound (recorded through the `gate` fixture in `tests
 | 5. agreement: kit tables (median ≤ 25 % plain, ≤ 10 % extracted), direct transistor runs at held-out points between every pair of index values (≤ 5 % on the `--index dense` lib, worst 3.2 %; the kit-axis lib's 10.4 % is reported beside it: bilinear interpolation of a convex delay across 0.65–1.5 ns, the dense lib holds those midpoints to 0.00 %), OpenSTA paths through an extracted 1 mm route with vewire's vs the kit's Liberty (median ≤ 10 %), driver–wire–receiver paths (≤ 10 %) | `tests/test_char.py`, `tests/test_char_heldout.py`, `tests/test_sta_paths.py`, `tests/test_drive.py` |
 | 6. the seven planted faults, each caught by a value outside its tolerance | see below |
 | 7. the summary | printed by pytest at the end of the run |
+| 8. bad inputs: 103 cases, each exit 2 with one `vewire: error: <file>: …` line, inputs unchanged, nothing left behind; outputs all-or-nothing on an error or interrupt | `tests/test_bad_inputs.py` |
+| 9. unmet figures: each row of `UNMET.md` asserted by its test (measured ± tolerance); no skip/xfail in tests; `make release` refuses while a row is left | `tests/test_unmet.py`, the tests the rows name |
 
 The seven planted faults (each built by a small function that edits a good artefact):
 
@@ -27,3 +29,14 @@ The seven planted faults (each built by a small function that edits a good artef
 | 10 mm line as a one-segment π | `vewire.reduce.faults.one_segment_pi` | `reduce --verify`: far-end delay −7.4 % (> 5 %); and in `drive`'s path check, AWE-2 path delay +12.6 % (> 10 %) |
 | coupling C dropped from a SPEF | `vewire.extract.faults.drop_coupling` | total C against the extraction: −97.9 % (> 1 %) |
 | R in Ω under `*R_UNIT 1 KOHM` | `vewire.extract.faults.ohms_under_kohm` | total R against the extraction: +99 900 % (> 1 %) |
+
+## Unmet figures and the release
+
+`UNMET.md` at the root lists every figure the project set itself and has not met: id, figure, target,
+measured (`value ± tolerance unit`), where it is measured (a test), and the measured reason. Nothing in
+the tests is skipped or marked to fail; a known miss is a row, and the test it names asserts its
+measurement equals the row's within the tolerance and is still over the target (`tests/unmet.py`
+reads the table), so a row cannot drift from the code silently and has to go once the figure is met.
+`.ci/run` prints the table after every run, passing or failing. `make release VERSION=x.y.z` bumps the
+version and tags, and refuses (exit 1, the rows named) while the table has a row
+(`tests/test_unmet.py` runs the target on a copy outside git, without tagging).

@@ -19,6 +19,11 @@ frequency grid of H; `--rate-min 50meg --rate-max 10g --rate-points 41` (log) da
 `--min-eye 10m` (volts for a 1 V input step) or `--min-eye 1%` (relative); `--verify` with `--segments 400`.
 `ideal` options: `--f-fit 1meg`, `--fmax 10g`, `--mag-tol 0.10`, `--phase-tol 10` (degrees),
 `--gm 5u --rl 16k --vdd 1.2` (the capacitive-transmitter block, the paper's values as defaults).
+Limits, refused with the rule in the one-line error: R', C', l > 0; `--fmin` > 0 and below `--fmax`;
+`ideal` targets 0 < A < 1 (a passive line's |H| ≤ 1; A = 1 needs an infinite C_S or R_L) and t_d ≥ 0;
+the step record may span at most 10⁶ bit periods at `--rate-max` (`vewire.wire.eye.MAX_BITS`: 64 phases ×
+10⁶ cursors is 0.5 GB; a 1000 km line asked for 10¹⁶) and `--verify` ladders 1 … 10 000 sections
+(`vewire.wire.ladder.MAX_SECTIONS`).
 
 ## Method
 
