@@ -12,7 +12,6 @@ from pathlib import Path
 import pytest
 
 from vewire.cli import main
-from vewire.kit import paths
 
 CASES_DIR = Path(__file__).resolve().parent / "cases"
 BAD = CASES_DIR / "bad"
@@ -143,7 +142,7 @@ CASES = [
     ("jobs-neg", ["reduce", "{bad}/ok_line.spef", "-j", "-2"], "<command line>: vewire reduce: argument -j/--jobs: -j -2"),
     ("jobs-word", ["char", "-j", "x", "-o", "x.lib"], "<command line>: vewire char: argument -j/--jobs: -j 'x'"),
     ("unknown-cell", ["char", "--cells", "nope", "-o", "x.lib"], "<command line>: unknown cell 'nope'"),
-    ("unknown-corner", ["char", "--corner", "xx_0C_1v00", "-o", "x.lib"], "{kit}: no Liberty for corner 'xx_0C_1v00'"),
+    ("unknown-corner", ["char", "--corner", "xx_0C_1v00", "-o", "x.lib"], "<command line>: corner 'xx_0C_1v00': process 'xx' has no model section"),
     ("unknown-option", ["reduce", "{bad}/ok_line.spef", "--bogus"], "<command line>: vewire: unrecognized arguments"),
     ("no-command", [], "<command line>: vewire: the following arguments are required"),
     # outputs: never an input, never twice, never a folder, only where they can be written
@@ -174,8 +173,7 @@ def _digests():
 
 
 def _fill(a):
-    kit = str(paths.liberty("tt_025C_1v80")).replace("tt_025C_1v80", "xx_0C_1v00")
-    return a.replace("{bad}", str(BAD)).replace("{cases}", str(CASES_DIR)).replace("{kit}", kit)
+    return a.replace("{bad}", str(BAD)).replace("{cases}", str(CASES_DIR))
 
 
 @pytest.fixture(scope="module")
