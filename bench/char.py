@@ -52,7 +52,8 @@ def main():
             results[(corner, kind)] = kitcompare.run(kcorner.of(corner), kind, out)
     tt = paths.CORNERS[0]
     sta = {k: kitcompare.sta_paths(results[(tt, k)][0], kcorner.of(tt), out / f"sta_{k}") for k in ("plain", "extracted")}
-    kit_compare.write(results, ROOT / "reports" / "kit_compare.md", ROOT / "reports" / "kit_compare.png", sta)
+    cons = {key: kitcompare.constraints(r[0], kcorner.of(key[0])) for key, r in results.items()}
+    kit_compare.write(results, ROOT / "reports" / "kit_compare.md", ROOT / "reports" / "kit_compare.png", sta, cons)
     print((ROOT / "reports" / "kit_compare.md").read_text())
     return 0
 

@@ -74,7 +74,7 @@ def markdown(cases, lines, seconds):
     walls = [w for w in lines if not w.startswith("synthetic")]
     out += ["| driver | " + " | ".join(walls) + " |", "|---|" + "---|" * len(walls)]
     from vewire.kit import catalogue
-    for name in catalogue.CELLS:
+    for name in catalogue.LOGIC:
         cols = []
         for w in walls:
             d = {e: p for n, e, p, _ps in cases[("extracted", w, "D_NET")] if n == name}
@@ -116,7 +116,7 @@ def main():
     lines = {f"{layer} {length * 1e3:g} mm": stacheck.route_line(layer, length, out / "routes")
              for layer, length in ROUTES}
     lines.update({f"synthetic {length * 1e3:g} mm": (*kitcompare.LINE, length) for length in kitcompare.LENGTHS})
-    names, kit = list(catalogue.CELLS), paths.liberty(CORNER)
+    names, kit = list(catalogue.LOGIC), paths.liberty(CORNER)
     cases = {}
     for kind, lib in libs.items():
         for wire, line in lines.items():

@@ -6,7 +6,9 @@ writer, the comparison and the planted faults all work on one representation.
 import re
 from dataclasses import replace
 
-from . import arcs, capacitance, delay, power
+import numpy as np
+
+from . import arcs, capacitance, delay, latch, power
 from .. import cache
 from ..errors import VewireError
 from ..kit import catalogue, liberty, netlist, paths
@@ -33,6 +35,10 @@ def assemble(setup, entry, results, leak):
     by = {(r.sweep.arc.related_pin, r.sweep.in_edge): r for r in results}
     pins = {}
     for p in kit.inputs():
+        if (p.name, "rise") not in by:      # no delay deck drives it: from its input-power decks (pin_attrs)
+            pins[p.name] = liberty.Pin(p.name, "input", None, None, None, None, None, None,
+                                       p.related_power_pin, p.related_ground_pin)
+            continue
         c, cr, cf = capacitance.pin_capacitance(setup, by[(p.name, "rise")], by[(p.name, "fall")])
         pins[p.name] = liberty.Pin(p.name, "input", None, c, cr, cf, None, None,
                                    p.related_power_pin, p.related_ground_pin)
@@ -53,6 +59,99 @@ def assemble(setup, entry, results, leak):
     return liberty.Cell(entry.name, lef_area(entry.name), pins, dict(kit.pg_pins), out_arcs, leak, kit.footprint)
 
 
+def _leakage_deck(setup, e):
+    return latch.leakage_deck(setup, e) if e.latch else power.leakage_deck(setup, e)
+
+
+def _leakage(setup, e, run):
+    if e.latch:
+        return latch.leakage(setup, e, run, power.power_supplies(e))
+    return power.leakage(setup, e, run)
+
+
+def latch_decks(setup, e, index="kit"):
+    """The decks of a latch beyond its data→Q arc: enable→Q per output edge, the four setup/hold
+    constraint tables, min_pulse_width per Q edge (vewire.char.latch)."""
+    mpw = e.cell.constraint(e.latch.enable, e.latch.enable, "min_pulse_width").tables["rise_constraint"].index_1
+    plan = {"enable": latch.enable_sweeps(e, index), "constraint": latch.constraint_sweeps(e), "mpw": mpw}
+    decks = [latch.enable_deck(setup, s) for s in plan["enable"]]
+    decks += [latch.constraint_deck(setup, s) for s in plan["constraint"]]
+    decks += [latch.mpw_deck(setup, e, mpw, edge) for edge in arcs.EDGES]
+    return plan, decks
+
+
+def add_latch_arcs(setup, e, cell, plan, runs):
+    """`cell` with the enable→Q arc, the setup/hold groups and min_pulse_width of a latch from its runs."""
+    lt, ea = e.latch, e.enable_arc
+    tables, pw = {}, {}
+    for s, r in zip(plan["enable"], runs):
+        d, t, energy = latch.enable_result(setup, s, r)
+        tables[f"cell_{s.out_edge}"] = liberty.Table(s.index_1, s.index_2, d)
+        tables[f"{s.out_edge}_transition"] = liberty.Table(s.index_1, s.index_2, t)
+        pw[f"{s.out_edge}_power"] = liberty.Table(s.index_1, s.index_2, energy)
+    arcs_ = [liberty.Arc(lt.out, lt.enable, "non_unate", ea.timing_type, tables, pw)]
+    runs = runs[len(plan["enable"]):]
+    checks = {}
+    for s, r in zip(plan["constraint"], runs):
+        checks.setdefault(s.timing_type, {})[s.table] = liberty.Table(s.index_1, s.index_2, latch.constraint_table(s, r))
+    for tt, tabs in checks.items():
+        arcs_.append(liberty.Arc(lt.data, lt.enable, None, tt, tabs, degrade_pct=100 * latch.degrade(e, tt)))
+    runs = runs[len(plan["constraint"]):]
+    w = np.maximum(*(latch.mpw_values(r, plan["mpw"]) for r in runs))
+    arcs_.append(liberty.Arc(lt.enable, lt.enable, None, "min_pulse_width",
+                             {"rise_constraint": liberty.Table(plan["mpw"], None, w)}, related_output_pin=lt.out,
+                             degrade_pct=100 * latch.degrade(e, "min_pulse_width")))
+    return replace(cell, arcs=cell.arcs + arcs_, latch=dict(e.cell.latch))
+
+
+def pin_capacitances(setup, sweeps, runs, pins):
+    """`pins` with the capacitance of inputs that no delay deck drives from their input-power decks:
+    C = Q_in / V of the input source over a full swing, averaged over transitions and quiet states."""
+    q = {}
+    for s, r in zip(sweeps, runs):
+        if pins[s.pin].capacitance is None:
+            q.setdefault((s.pin, s.in_edge), []).append(np.mean([-row["qin"] for row in r.rows]))
+    out = dict(pins)
+    for p in {p for p, _e in q}:
+        v = delay.pin_rail(setup.corner, sweeps[0].entry, p)
+        cr, cf = np.mean(q[(p, "rise")]) / v, -np.mean(q[(p, "fall")]) / v
+        out[p] = replace(pins[p], capacitance=0.5 * (cr + cf), rise_capacitance=cr, fall_capacitance=cf)
+    return out
+
+
+def intent(e, cell):
+    """`cell` with the kit cell's design intent that vewire writes (the kit says which cell is a level
+    shifter, which pin is always on): is_level_shifter, level_shifter_type, the voltage ranges by the
+    rule of voltage_ranges, and per pin always_on, level_shifter_data_pin, input_signal_level (= the
+    voltage name of the pin's related_power_pin), clock for a latch enable."""
+    k = e.cell
+    attrs = {a: k.attrs[a] for a in ("is_level_shifter", "level_shifter_type") if a in k.attrs}
+    if "is_level_shifter" in attrs:
+        attrs.update(voltage_ranges(e))
+    pins = dict(cell.pins)
+    for n, p in pins.items():
+        a = {x: k.pins[n].attrs[x] for x in ("always_on", "level_shifter_data_pin") if x in k.pins[n].attrs}
+        if "level_shifter_data_pin" in a:
+            a["input_signal_level"] = k.pg_pins[p.related_power_pin][1]
+        if e.latch and n == e.latch.enable:
+            a["clock"] = "true"
+        pins[n] = replace(p, attrs=a)
+    return replace(cell, pins=pins, attrs=attrs)
+
+
+def voltage_ranges(e):
+    """input_voltage_range / output_voltage_range (V) of a level shifter by a stated rule: the lowest and
+    highest level of the input pin's rail (output: the output's rail) over every kit corner's
+    voltage_map, i.e. the supplies vewire characterises the cell at."""
+    from ..kit import conventions, corner as kcorner
+    out = {}
+    for key, pins in (("input_voltage_range", e.cell.inputs()), ("output_voltage_range", e.cell.outputs())):
+        rail = e.cell.pg_pins[pins[0].related_power_pin][1]
+        v = [conventions.rail(kcorner.of(c).header, rail) for c in kcorner.kit_corners()]
+        out[key] = (min(v), max(v))
+    return out
+
+
 def override_netlist(names, subckts):
     """A netlist file (in the cache) with the kit subckts of `names`, `subckts` replacing some."""
     text = "".join((subckts.get(n) or netlist.subckt(n)).text.rstrip() + "\n\n" for n in names)
@@ -70,10 +169,14 @@ def characterise(setup, names, jobs=None, max_load=None, subckts=None, index="ki
         setup = replace(setup, netlist=override_netlist([e.name for e in entries], subckts))
     plan = [(e, arcs.sweeps(e, max_load, index)) for e in entries]
     decks = [delay.deck(setup, s) for _e, ss in plan for s in ss]
-    decks += [power.leakage_deck(setup, e) for e in entries]
+    decks += [_leakage_deck(setup, e) for e in entries]
     inputs = [power.input_sweeps(e, index) for e in entries]
     decks += [power.input_deck(setup, s) for ss in inputs for s in ss]
+    latches = {e.name: latch_decks(setup, e, index) for e in entries if e.latch}
+    n_main = len(decks)
+    decks += [d for _p, ds in latches.values() for d in ds]
     runs = runner.run(decks, jobs, label="char decks")
+    latch_runs, runs = runs[n_main:], runs[:n_main]
     cells, i = [], 0
     for e, ss in plan:
         results = [delay.result(setup, s, r) for s, r in zip(ss, runs[i:i + len(ss)])]
@@ -82,9 +185,16 @@ def characterise(setup, names, jobs=None, max_load=None, subckts=None, index="ki
     leak, i = runs[i:i + len(entries)], i + len(entries)
     out = []
     for (e, results), lrun, ss in zip(cells, leak, inputs):
-        c = assemble(setup, e, results, power.leakage(setup, e, lrun))
+        c = assemble(setup, e, results, _leakage(setup, e, lrun))
         c.pins = power.input_pins(setup, e, ss, runs[i:i + len(ss)], c.pins)
+        c.pins = pin_capacitances(setup, ss, runs[i:i + len(ss)], c.pins)
         i += len(ss)
-        out.append(c)
+        if not e.cell.inputs():             # decoupling cells: one state, written as cell_leakage_power
+            c = replace(c, leakage=[], cell_leakage_power=c.leakage[0][1])
+        if e.latch:
+            p, ds = latches[e.name]
+            c = add_latch_arcs(setup, e, c, p, latch_runs[:len(ds)])
+            latch_runs = latch_runs[len(ds):]
+        out.append(intent(e, c))
     return out
 

@@ -126,3 +126,34 @@ def histogram(groups, path, title):
     ax.set_title(title)
     ax.legend(fontsize=7)
     plot.save(fig, path)
+
+
+def compare_constraints(test, ref):
+    """TableErrors of the setup/hold (2-D) and min_pulse_width (1-D) tables two liberty.Cells share,
+    table named `<timing_type> <rise|fall>_constraint`; `ref` read by bilinear (or linear) interpolation."""
+    out = []
+    for a in test.constraints():
+        try:
+            r = ref.constraint(a.pin, a.related_pin, a.timing_type)
+        except KeyError:
+            continue
+        for k in liberty.CONSTRAINT_TABLES:
+            if k in a.tables and k in r.tables:
+                t, rt = a.tables[k], r.tables[k]
+                if t.index_2 is None:
+                    ref_v = np.interp(t.index_1, rt.index_1, rt.values)
+                else:
+                    x1, x2 = np.meshgrid(t.index_1, t.index_2, indexing="ij")
+                    ref_v = bilinear(rt, x1, x2)
+                out.append(TableError(test.name, a.related_pin, a.pin, f"{a.timing_type} {k}",
+                                      np.asarray(t.values), ref_v, t.index_1, t.index_2))
+    return out
+
+
+def constraint_files(test_path, ref_path, cells=None):
+    """compare_constraints for every cell of `test_path` (or the named ones) that has constraint groups."""
+    names = cells or [n for n in liberty.cell_names(test_path) if n in set(liberty.cell_names(ref_path))]
+    out = []
+    for n in names:
+        out += compare_constraints(liberty.read_cell(test_path, n), liberty.read_cell(ref_path, n))
+    return out

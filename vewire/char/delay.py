@@ -50,6 +50,12 @@ def points(header, sweep):
     return ramp.ravel(), load.ravel(), stop.ravel(), step.ravel()
 
 
+def pin_rail(corner, entry, pin):
+    """Level (V) of the rail a pin swings on: voltage_map of its related_power_pin's voltage_name. A level
+    shifter's input is on its own rail (LOWLVPWR, VPWRIN); Liberty's thresholds are fractions of it."""
+    return conventions.rail(corner.header, entry.cell.pg_pins[entry.cell.pins[pin].related_power_pin][1])
+
+
 def side_sources(vdd, side):
     """DC sources holding the side inputs ({pin: 0/1}) at the values that sensitise an arc (vdd in V)."""
     return "\n".join(f"Vside_{p} side_{p} 0 {sdeck.num(v * vdd)}" for p, v in side.items())
@@ -61,6 +67,7 @@ def arc_deck(name, corner, entry, arc, in_edge, ramps, loads, stops, steps, mode
     each (ramp s, load F, stop s, largest step s); `netlist`/`subckt` replace the kit's spice file and the cell's subckt;
     `supply_source` is the source whose charge is echoed (default: the output's related_power_pin)."""
     h, vdd = corner.header, corner.vdd
+    v_in, v_out = pin_rail(corner, entry, arc.related_pin), pin_rail(corner, entry, arc.pin)
     out_edge = conventions.out_edge(arc.derived_sense, in_edge)
     first, second = conventions.slew_fractions(h, out_edge)
     pins = {arc.related_pin: "in", arc.pin: "out", **{p: f"side_{p}" for p in arc.side}}
@@ -71,13 +78,13 @@ def arc_deck(name, corner, entry, arc, in_edge, ramps, loads, stops, steps, mode
         prologue=sdeck.prologue(corner, model_set, [netlist] if netlist else None),
         supplies=sdeck.supplies(corner, sdeck.pg_nodes(entry)), load=n(loads[0]),
         ramp=n(ramps[0]), t0=n(t0),
-        v_from=n(0 if in_edge == "rise" else vdd), v_to=n(vdd if in_edge == "rise" else 0),
+        v_from=n(0 if in_edge == "rise" else v_in), v_to=n(v_in if in_edge == "rise" else 0),
         side=side_sources(vdd, arc.side), dut=sdeck.instance(entry, "dut", pins, subckt),
         **{k: " ".join(n(x) for x in v) for k, v in
            dict(ramps=ramps, loads=loads, stops=stops, steps=steps).items()},
-        v_in=n(conventions.delay_level(h, "input", in_edge)),
-        v_out=n(conventions.delay_level(h, "output", out_edge)),
-        v_first=n(first * vdd), v_second=n(second * vdd),
+        v_in=n(h.delay_fraction("input", in_edge) * v_in),
+        v_out=n(h.delay_fraction("output", out_edge) * v_out),
+        v_first=n(first * v_out), v_second=n(second * v_out),
         supply_source=supply_source or "V" + entry.cell.pg_pins[entry.supply_of(arc.pin)][1])
     return sdeck.Deck(name, text)
 

@@ -30,10 +30,18 @@ def run(corner, kind, out_dir, jobs=None):
     return path, compare.compare_files(path, corner.liberty), seconds
 
 
+CONSTRAINT_TARGET_PS = 25.0    # setup/hold: median |Δ| against the kit's tables
+
+
+def constraints(lib, corner):
+    """[TableError] of the setup/hold and min_pulse_width tables of `lib` vs the kit's Liberty."""
+    return compare.constraint_files(lib, corner.liberty)
+
+
 def sta_paths(lib, corner, folder):
     """{length m: {(driver, input edge): % error}} of OpenSTA path delays (driver → synthetic line →
-    clkbufkapwr_1) on `lib` vs the kit's Liberty, same SPEF."""
-    names = list(catalogue.CELLS)
+    clkbufkapwr_1) on `lib` vs the kit's Liberty, same SPEF (the one-supply logic cells)."""
+    names = list(catalogue.LOGIC)
     out = {}
     for length in LENGTHS:
         a = stacheck.path_delays(lib, names, folder / "ours", names[0], (*LINE, length))

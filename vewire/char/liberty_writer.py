@@ -37,7 +37,7 @@ def _templates(cells):
     shapes = {}
     for c in cells:
         for a in c.arcs:
-            for t in a.tables.values():
+            for t in (a.tables.values() if a.is_delay else ()):
                 shapes[_template_name("del", t)] = ("lu_table_template", t)
             for t in a.power.values():
                 shapes[_template_name("pow", t)] = ("power_lut_template", t)
@@ -45,7 +45,14 @@ def _templates(cells):
             for t in getattr(p, "power", {}).values():
                 shapes[_template_name("pow", t)] = ("power_lut_template", t)
     out = []
+    for c in cells:
+        for a in c.arcs:
+            for t in a.constraint_tables():
+                shapes[_constraint_template_name(t)] = ("constraint", t)
     for name, (group, t) in sorted(shapes.items()):
+        if group == "constraint":
+            out.append(_constraint_template(name, t))
+            continue
         var_1 = "input_net_transition" if group == "lu_table_template" else "input_transition_time"
         text = (f'{INDENT}{group} ("{name}") {{\n{INDENT*2}variable_1 : "{var_1}";\n'
                 + ("" if t.index_2 is None else f'{INDENT*2}variable_2 : "total_output_net_capacitance";\n')
@@ -54,6 +61,62 @@ def _templates(cells):
             text += f'{INDENT*2}index_2 ("{", ".join(str(i + 1) for i in range(len(t.index_2)))}");\n'
         out.append(text + f"{INDENT}}}\n")
     return "".join(out)
+
+
+def _constraint_template_name(t):
+    return f"vewire_vio_{len(t.index_1)}x{len(t.index_2)}" if t.index_2 is not None else f"vewire_mpw_{len(t.index_1)}"
+
+
+def _constraint_template(name, t):
+    """lu_table_template of a constraint table: related_pin_transition (× constrained_pin_transition)."""
+    text = (f'{INDENT}lu_table_template ("{name}") {{\n{INDENT*2}variable_1 : "related_pin_transition";\n'
+            + ("" if t.index_2 is None else f'{INDENT*2}variable_2 : "constrained_pin_transition";\n')
+            + f'{INDENT*2}index_1 ("{", ".join(str(i + 1) for i in range(len(t.index_1)))}");\n')
+    if t.index_2 is not None:
+        text += f'{INDENT*2}index_2 ("{", ".join(str(i + 1) for i in range(len(t.index_2)))}");\n'
+    return text + f"{INDENT}}}\n"
+
+
+def constraint_timing(a, header, ind):
+    """A setup/hold or min_pulse_width `timing` group (index_2 of a setup/hold table is a transition)."""
+    i2 = INDENT
+    out = [f'{ind}timing () {{', f'{ind}{i2}related_pin : "{a.related_pin}";']
+    if a.related_output_pin:
+        out.append(f'{ind}{i2}related_output_pin : "{a.related_output_pin}";')
+    out.append(f'{ind}{i2}timing_type : "{a.timing_type}";')
+    if a.degrade_pct is not None:
+        out.append(f"{ind}{i2}violation_delay_degrade_pct : {a.degrade_pct:g};")
+    tu = header.time_unit
+    for k in liberty.CONSTRAINT_TABLES:
+        if k in a.tables:
+            t = a.tables[k]
+            rows = ", \\\n".join(f'{ind}{i2 * 2}"{_nums(r, tu)}"' for r in np.atleast_2d(t.values))
+            idx2 = "" if t.index_2 is None else f'{ind}{i2 * 2}index_2 ("{_nums(t.index_2, tu)}");\n'
+            out.append(f'{ind}{i2}{k} ("{_constraint_template_name(t)}") {{\n'
+                       f'{ind}{i2 * 2}index_1 ("{_nums(t.index_1, tu)}");\n{idx2}'
+                       f'{ind}{i2 * 2}values ( \\\n{rows});\n{ind}{i2}}}')
+    out.append(f"{ind}}}")
+    return "\n".join(out)
+
+
+def intent_text(c, ind):
+    """Cell-level attributes beyond tables: level-shifter intent and voltage ranges (V), the latch group."""
+    out = []
+    for k in ("is_level_shifter", "level_shifter_type"):
+        if k in c.attrs:
+            out.append(f'{ind}{k} : "{c.attrs[k]}";')
+    for k in ("input_voltage_range", "output_voltage_range"):
+        if k in c.attrs:
+            out.append(f"{ind}{k} ({c.attrs[k][0]:g}, {c.attrs[k][1]:g});")
+    if c.latch:
+        out.append(f'{ind}latch ("{c.latch["vars"][0]}", "{c.latch["vars"][1]}") {{\n'
+                   f'{ind}{INDENT}enable : "{c.latch["enable"]}";\n{ind}{INDENT}data_in : "{c.latch["data_in"]}";\n{ind}}}')
+    return out
+
+
+def pin_intent_text(p, ind):
+    """Pin attributes beyond tables (always_on, clock, level_shifter_data_pin, input_signal_level)."""
+    return [f'{ind}{k} : "{v}";' for k, v in sorted(p.attrs.items())]
 
 
 def header_text(name, header, cells):
@@ -91,6 +154,9 @@ def cell_text(c, header, area_note=None):
         out.append(f'{i2}cell_footprint : "{c.footprint}";')
     if c.leakage:
         out.append(f"{i2}cell_leakage_power : {np.mean([p for _w, p in c.leakage]) / header.leakage_power_unit:.6g};")
+    elif c.cell_leakage_power is not None:      # a cell with no input states (decoupling cells)
+        out.append(f"{i2}cell_leakage_power : {c.cell_leakage_power / header.leakage_power_unit:.6g};")
+    out += intent_text(c, i2)
     for w, p in c.leakage:
         out.append(f'{i2}leakage_power () {{\n{i3}when : "{w}";\n{i3}value : {p / header.leakage_power_unit:.6g};\n{i2}}}')
     for n, (t, v) in c.pg_pins.items():
@@ -100,6 +166,7 @@ def cell_text(c, header, area_note=None):
         if p.function:
             out.append(f'{i3}function : "{p.function}";')
         out.append(f'{i3}related_power_pin : "{p.related_power_pin}";\n{i3}related_ground_pin : "{p.related_ground_pin}";')
+        out += pin_intent_text(p, i3)
         for k in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
             if getattr(p, k) is not None:
                 out.append(f"{i3}{k} : {getattr(p, k) / cu:.6g};")
@@ -108,6 +175,9 @@ def cell_text(c, header, area_note=None):
             out += [_table(k, "pow", p.power[k], header, eu, i4).rstrip("\n") for k in liberty.POWER_TABLES]
             out.append(f"{i3}}}")
         for a in (a for a in c.arcs if a.pin == p.name):
+            if not a.is_delay:
+                out.append(constraint_timing(a, header, i3))
+                continue
             if a.power:
                 out.append(f'{i3}internal_power () {{\n{i4}related_pin : "{a.related_pin}";')
                 out += [_table(k, "pow", a.power[k], header, eu, i4).rstrip("\n")

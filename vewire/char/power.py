@@ -17,7 +17,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from . import arcs, delay
+from . import arcs, delay, latch
 from ..errors import VewireError
 from ..kit import conventions, function, liberty
 from ..spice import deck as sdeck
@@ -92,6 +92,8 @@ class InputSweep:
 
 def quiet_sides(entry, pin):
     """Side-input assignments at which toggling `pin` switches no output."""
+    if entry.latch:
+        return latch.quiet_sides(entry.latch, pin)
     others = [p.name for p in entry.cell.inputs() if p.name != pin]
     out = []
     for bits in itertools.product((0, 1), repeat=len(others)):
@@ -106,7 +108,11 @@ def input_sweeps(entry, index="kit"):
     """InputSweeps of every input pin that has a quiet state, on the axis of its arcs' index_1."""
     out = []
     for p in entry.cell.inputs():
-        axis = arcs.INDEX[index](entry.cell.arc(p.name).tables["cell_rise"].index_1)
+        try:
+            kit_axis = entry.cell.arc(p.name).tables["cell_rise"].index_1
+        except KeyError:            # a pin with no delay arc (bleeder_1 SHORT): its own power table's axis
+            kit_axis = p.power["rise_power"].index_1
+        axis = arcs.INDEX[index](kit_axis)
         out += [InputSweep(entry, p.name, e, side, axis) for side in quiet_sides(entry, p.name) for e in arcs.EDGES]
     return out
 
@@ -131,12 +137,22 @@ def input_deck(setup, sweep):
                                 [setup.netlist] if setup.netlist else None),
         supplies=sdeck.supplies(setup.corner, sources), ramp=sdeck.num(ramps[0]), t0=sdeck.num(delay.T0),
         v_from=sdeck.num(0 if sweep.in_edge == "rise" else vdd), v_to=sdeck.num(vdd if sweep.in_edge == "rise" else 0),
-        side=delay.side_sources(setup.vdd, sweep.side), dut=sdeck.instance(e, "dut", pins),
-        ramps=" ".join(map(sdeck.num, ramps)), stops=" ".join(map(sdeck.num, stops)),
+        side=delay.side_sources(setup.vdd, sweep.side) + stored_nodeset(setup, e, sweep.side),
+        dut=sdeck.instance(e, "dut", pins), ramps=" ".join(map(sdeck.num, ramps)), stops=" ".join(map(sdeck.num, stops)),
         steps=" ".join(map(sdeck.num, steps)),
         measures=_each("char_supply_charge.sp", "\n", n=sources),
         echoes=_each("char_supply_echo.sp", " ", n=sources))
     return sdeck.Deck(sweep.name, text)
+
+
+def stored_nodeset(setup, entry, side):
+    """A latch's stored value for the first operating point (`.nodeset` of its output): the side data
+    value when the enable toggles, 0 when the data toggles; '' for a cell with no state."""
+    lt = entry.latch
+    if lt is None:
+        return ""
+    q = lt.stored(side.get(lt.data, 0))
+    return f"\n.nodeset v(out_{lt.out})={sdeck.num(q * setup.vdd)}"
 
 
 def input_energy(setup, sweep, run):

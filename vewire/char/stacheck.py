@@ -56,7 +56,7 @@ def chain(lib, names):
     lines, nets, prev = [], [], "in"
     for k, name in enumerate(names):
         cell = liberty.read_cell(lib, name)
-        arc = cell.arcs[0]
+        arc = next(a for a in cell.arcs if a.is_delay)
         out = "out" if k == len(names) - 1 else f"n{k + 1}"
         conns = [f".{arc.related_pin}({prev})", f".{arc.pin}({out})"]
         for p in cell.inputs():
@@ -84,7 +84,7 @@ def sdf_roundtrip(lib, folder, names, slew=50e-12, load=5e-15):
     for net, drv, pin, rcv in nets:
         cell = liberty.read_cell(lib, names[int(rcv[1:])])
         sp.nets += spef.uniform_line(net, R_PER_M, C_PER_M, LENGTH, SEGMENTS, (drv, pin),
-                                     (rcv, cell.arcs[0].related_pin)).nets
+                                     (rcv, next(a for a in cell.arcs if a.is_delay).related_pin)).nets
     spef.write(sp, folder / "chain.spef")
     log = tools.sta(tools.render("char_sdf.tcl", design=design(lib, v, "chain", slew, load, folder / "chain.spef"),
                                  sdf=folder / "chain.sdf"), folder)
@@ -105,20 +105,25 @@ def yosys_map(lib, folder):
     mapped = folder / "mapped.v"
     tools.yosys(tools.render("char_map.ys", verilog=v, liberty=Path(lib).resolve(), top="isomap", mapped=mapped),
                 folder)
-    counts = {}
-    for u in re.findall(r"^\s*([A-Za-z_]\w*)\s+\S+\s*\(\s*$", mapped.read_text(), re.M):
-        if u != "module":
-            counts[u] = counts.get(u, 0) + 1
-    return counts
+    return cell_counts(mapped)
 
 
 def _drive(lib, name, inp, out, tag):
     """Instance text of a cell driven on its first arc's related pin; side inputs on ports."""
     cell = liberty.read_cell(lib, name)
-    arc = cell.arcs[0]
+    arc = next(a for a in cell.arcs if a.is_delay)
     conns = [f".{arc.related_pin}({inp})", f".{arc.pin}({out})"]
     conns += [f".{p.name}({SIDE_PORT[p.name]})" for p in cell.inputs() if p.name != arc.related_pin]
     return f"  {name} {tag} ({', '.join(conns)});", arc
+
+
+def cell_counts(mapped):
+    """{cell: instance count} of a Verilog netlist written by Yosys."""
+    counts = {}
+    for u in re.findall(r"^\s*([A-Za-z_]\w*)\s+\S+\s*\(\s*$", Path(mapped).read_text(), re.M):
+        if u != "module":
+            counts[u] = counts.get(u, 0) + 1
+    return counts
 
 
 def route_line(layer, length, folder):
@@ -160,3 +165,33 @@ def path_delays(lib, names, folder, receiver, line, slew=50e-12, load=5e-15, seg
     v.write_text(tools.render("char_paths.v", top="paths", ports=", ".join(ports), body="\n".join(body)))
     spef.write(sp, folder / "paths.spef")
     return edge_delays(lib, names, edges, folder, v, "paths", slew, load, folder / "paths.spef")
+
+
+def latch_timing(lib, folder, name, period=10e-9, input_delay=2e-9, slew=50e-12, load=5e-15):
+    """OpenSTA on d → latch (enable = clock `en`) → out: {"setup", "hold", "through", "mpw"} → the text of
+    each report; any warning raises. Times in s, loads in F, written in the Liberty's units."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    h, cell = liberty.read_header(lib), liberty.read_cell(lib, name)
+    g = cell.latch
+    q = next(p.name for p in cell.outputs())
+    v = folder / "latch.v"
+    v.write_text(tools.render("char_latch.v", top="lat", latch=name, data=g["data_in"], enable=g["enable"], q=q))
+    tu = h.time_unit
+    log = tools.sta(tools.render("char_latch.tcl", liberty=Path(lib).resolve(), verilog=v, top="lat",
+                                 period=f"{period / tu:.6g}", input_delay=f"{input_delay / tu:.6g}",
+                                 slew=f"{slew / tu:.6g}", load=f"{load / h.capacitive_load_unit:.6g}",
+                                 data=g["data_in"], q=q), folder)
+    return dict(re.findall(r"^@@ (\w+)$(.*?)(?=^@@ |\Z)", log, re.M | re.S))
+
+
+def latch_map(lib, folder):
+    """Yosys maps `always @* if (en) q = d;` with dfflibmap onto the Liberty; {cell: count} of the result."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    v = folder / "latch.v"
+    v.write_text(tools.render("char_latch_map.v", top="lat"))
+    mapped = folder / "mapped.v"
+    tools.yosys(tools.render("char_latch_map.ys", verilog=v, liberty=Path(lib).resolve(), mapped=mapped), folder,
+                allow=(r"Latch inferred for signal", r"^Warnings: 1 unique messages"))   # a latch on purpose
+    return cell_counts(mapped)

@@ -78,8 +78,8 @@ def run_study(args):
     from ..fileio import write_text
     from ..kit import catalogue
     from ..report import accuracy
-    cells = catalogue.select(args.cells)
-    loads = catalogue.select(args.loads)
+    cells = catalogue.select(args.cells, catalogue.LOGIC)
+    loads = catalogue.select(args.loads, catalogue.LOGIC)
     lengths = units.parse_list(args.lengths, "--lengths", 0)
     slew = units.parse(args.slew, "--slew", 0)
     rows = study.run(cells, lengths, loads, args.corner, slew, args.work, jobs=args.jobs, rc_corner=args.rc_corner)

@@ -53,7 +53,7 @@ def extract(cell, kind="extracted"):
     out = folder / f"{cell}.spice"
     if not cache.valid(folder, [out.name]):
         _magic(cell, folder, kind)
-    sub = netlist.subckt(cell, out)
+    sub = tie_floating(netlist.subckt(cell, out))
     plain = netlist.subckt(cell)
     if sub.ports != plain.ports:
         raise VewireError(out, f"ports {sub.ports} differ from the kit netlist's {plain.ports}")
@@ -61,6 +61,34 @@ def extract(cell, kind="extracted"):
     if kind == "rcx" and not resistors(sub):
         raise VewireError(out, "R extraction wrote no resistor")
     return sub
+
+
+R_TIE = 1e15     # Ω: at 1.8 V it passes 1.8 fA (3 fW), 1e-4 of the smallest lpflow state leakage (0.003 nW)
+
+
+def tie_floating(sub):
+    """The subckt with every node that only capacitors touch (no device, no resistor, not a port) tied
+    through R_TIE to the node it has the largest capacitance to. Magic marks such nodes `**FLOATING`
+    (lsbuf_lh_isowell_4: the isolated well w_n38_261#, whose tap is outside the cell); left alone they
+    make ngspice's matrix singular ("check node xdut.w_n38_261#", measured)."""
+    caps, touched = {}, set(sub.ports)
+    for line in sub.text.splitlines():
+        f = line.split()
+        if not f or f[0][0] in "*.+":
+            continue
+        if f[0][0] in "Cc" and len(f) >= 4:
+            v = parse(f[3])
+            for a, b in ((f[1], f[2]), (f[2], f[1])):
+                caps.setdefault(a, []).append((v, b))
+        else:
+            touched.update(f[1:5] if f[0][0] in "XxMm" else f[1:3])
+    ties = [(n, max(caps[n])[1]) for n in caps if n not in touched]
+    if not ties:
+        return sub
+    cards = "".join(f"Rtie{k} {n} {b} {R_TIE:g}\n" for k, (n, b) in enumerate(ties))
+    i = sub.text.lower().rindex(".ends")
+    return netlist.Subckt(sub.name, sub.ports, sub.text[:i] + cards + sub.text[i:],
+                          sub.source + f" ({len(ties)} capacitor-only node(s) tied through {R_TIE:g} ohm)")
 
 
 def resistors(sub):

@@ -4,9 +4,22 @@ from dataclasses import dataclass
 from . import function, liberty, netlist, paths
 from ..errors import VewireError
 
-FAMILIES = {"lpflow_clkbufkapwr": (1, 2, 4, 8, 16), "lpflow_clkinvkapwr": (1, 2, 4, 8, 16),
-            "lpflow_isobufsrc": (1, 2, 4, 8, 16), "lpflow_inputiso0n": (1,), "lpflow_inputiso1p": (1,)}
-CELLS = tuple(f"{paths.LIBRARY}__{f}_{d}" for f, ds in FAMILIES.items() for d in ds)
+# every sky130_fd_sc_hd__lpflow_* cell of the kit (34): logic on one supply, a latch, level shifters with
+# the input on its own rail, a bleeder (an input, no output) and decoupling cells (no signal pin)
+LOGIC_FAMILIES = {"lpflow_clkbufkapwr": (1, 2, 4, 8, 16), "lpflow_clkinvkapwr": (1, 2, 4, 8, 16),
+                  "lpflow_isobufsrc": (1, 2, 4, 8, 16), "lpflow_inputiso0n": (1,), "lpflow_inputiso1p": (1,),
+                  "lpflow_inputiso0p": (1,), "lpflow_inputiso1n": (1,), "lpflow_isobufsrckapwr": (16,)}
+FAMILIES = {**LOGIC_FAMILIES, "lpflow_inputisolatch": (1,), "lpflow_lsbuf_lh_isowell": (4,),
+            "lpflow_lsbuf_lh_isowell_tap": (1, 2, 4), "lpflow_lsbuf_lh_hl_isowell_tap": (1, 2, 4),
+            "lpflow_bleeder": (1,), "lpflow_decapkapwr": (3, 4, 6, 8, 12)}
+
+
+def _names(families):
+    return tuple(f"{paths.LIBRARY}__{f}_{d}" for f, ds in families.items() for d in ds)
+
+
+CELLS = _names(FAMILIES)
+LOGIC = _names(LOGIC_FAMILIES)      # combinational, one supply per pin: drivers and loads of `drive`, peers
 
 
 def full_name(name):
@@ -17,9 +30,9 @@ def full_name(name):
     raise VewireError("<command line>", f"unknown cell '{name}' (not in the catalogue: vewire cells)")
 
 
-def select(spec):
-    """'all' or a comma list → full names."""
-    return list(CELLS) if spec in (None, "all") else [full_name(n.strip()) for n in spec.split(",") if n.strip()]
+def select(spec, among=CELLS):
+    """'all' (every cell of `among`) or a comma list → full names."""
+    return list(among) if spec in (None, "all") else [full_name(n.strip()) for n in spec.split(",") if n.strip()]
 
 
 @dataclass
@@ -35,7 +48,16 @@ class ArcInfo:
 class Entry:
     cell: liberty.Cell
     subckt: netlist.Subckt
-    arcs: list
+    arcs: list                 # combinational arcs, sensitised (char_arc.sp decks)
+    latch: function.Latch = None
+
+    @property
+    def enable_arc(self):
+        """The latch's enable→output arc (rising_edge / falling_edge, non_unate) as the kit writes it."""
+        if self.latch is None:
+            return None
+        kind = "rising_edge" if self.latch.enable_high else "falling_edge"
+        return next(a for a in self.cell.arcs if a.related_pin == self.latch.enable and a.timing_type == kind)
 
     @property
     def name(self):
@@ -52,11 +74,18 @@ def entry(name, corner):
     cell = liberty.read_cell(corner.liberty, name)
     sub = netlist.subckt(name)
     ins = [p.name for p in cell.inputs()]
+    latch = function.latch(cell)
     arcs = []
     for a in cell.arcs:
-        side, sense = function.sensitise(cell.pins[a.pin].function, ins, a.related_pin)
+        if a.timing_type != "combinational":
+            continue
+        if latch:     # data→output through the open latch: the enable held at its active level
+            side = {latch.enable: int(latch.enable_high)}
+            sense = "negative_unate" if latch.inverted else "positive_unate"
+        else:
+            side, sense = function.sensitise(cell.pins[a.pin].function, ins, a.related_pin)
         arcs.append(ArcInfo(a.related_pin, a.pin, a.timing_sense, sense, side))
-    return Entry(cell, sub, arcs)
+    return Entry(cell, sub, arcs, latch)
 
 
 def as_dict(e):

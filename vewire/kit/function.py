@@ -1,6 +1,7 @@
 """Liberty boolean functions (`(A&!SLEEP)`, `!A`, `A|B`, `A^B`, `A B` = and) evaluated in Python,
 and the side-input values that sensitise an arc, derived from the function alone."""
 import itertools
+from dataclasses import dataclass
 import re
 
 _TOKEN = re.compile(r"\s*([A-Za-z_][\w\[\]]*|[!&|+*^()']|[01])")
@@ -69,3 +70,32 @@ def when_states(inputs):
     """All input assignments as Liberty `when` strings, e.g. '!A&SLEEP'."""
     for bits in itertools.product((0, 1), repeat=len(inputs)):
         yield dict(zip(inputs, bits)), "&".join(p if b else f"!{p}" for p, b in zip(inputs, bits))
+
+
+@dataclass
+class Latch:
+    """A Liberty `latch ("IQ", "IQ_N") { enable; data_in }` group read as pins: the enable pin and its
+    active level, the data pin, the output pin (the one whose function is IQ, or !IQ: inverted)."""
+    enable: str
+    data: str
+    out: str
+    enable_high: bool = True
+    inverted: bool = False
+
+    def stored(self, d):
+        """Q for a stored data value d (0/1)."""
+        return 1 - d if self.inverted else d
+
+
+def latch(cell):
+    """The Latch of a liberty.Cell with a latch group (None without one)."""
+    g = cell.latch
+    if not g:
+        return None
+    iq, iqn = g["vars"]
+    en = g["enable"].strip()
+    for p in cell.outputs():
+        f = p.function.replace(" ", "").strip("()")
+        if f in (iq, f"!{iqn}", iqn, f"!{iq}"):
+            return Latch(en.lstrip("!"), g["data_in"].strip(), p.name, not en.startswith("!"), f in (iqn, f"!{iq}"))
+    raise ValueError(f"{cell.name}: no output pin is the latch variable {iq}")

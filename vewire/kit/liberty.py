@@ -18,6 +18,12 @@ from ..fileio import need, read_text
 _SCALE = {"": 1.0, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
+# setup/hold (2-D: related_pin_transition × constrained_pin_transition) and min_pulse_width (1-D) tables
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+DELAY_TYPES = ("combinational", "rising_edge", "falling_edge")
+CELL_ATTRS = ("is_isolation_cell", "is_level_shifter", "level_shifter_type", "always_on")
+PIN_ATTRS = ("always_on", "clock", "input_signal_level", "level_shifter_data_pin", "isolation_cell_data_pin",
+             "isolation_cell_enable_pin", "power_down_function")
 
 
 def unit_scale(text, base):
@@ -131,8 +137,18 @@ class Arc:
     related_pin: str
     timing_sense: str
     timing_type: str
-    tables: dict             # cell_rise / cell_fall / rise_transition / fall_transition → Table (s)
+    tables: dict             # cell_rise / cell_fall / rise_transition / fall_transition → Table (s);
+                             # constraint arcs: rise_constraint / fall_constraint (index_2 in s, or None)
     power: dict = field(default_factory=dict)   # rise_power / fall_power → Table (J per transition)
+    related_output_pin: str = None              # min_pulse_width: the output that shows the pulse
+    degrade_pct: float = None                   # violation_delay_degrade_pct of a constraint group
+
+    @property
+    def is_delay(self):
+        return self.timing_type in DELAY_TYPES
+
+    def constraint_tables(self):
+        return [self.tables[k] for k in CONSTRAINT_TABLES if k in self.tables]
 
 
 @dataclass
@@ -149,6 +165,7 @@ class Pin:
     related_ground_pin: str = None
     power: dict = field(default_factory=dict)   # input pin: rise_power / fall_power → 1-D Table (J)
     related_pg_pin: str = None                  # the supply of those tables
+    attrs: dict = field(default_factory=dict)   # PIN_ATTRS present on the pin, as written (text)
 
 
 @dataclass
@@ -160,6 +177,9 @@ class Cell:
     arcs: list                         # [Arc]
     leakage: list                      # [(when, W)]
     footprint: str = None
+    latch: dict = None                 # latch group: {"vars": (IQ, IQ_N), "enable": .., "data_in": ..}
+    attrs: dict = field(default_factory=dict)   # CELL_ATTRS, plus input/output_voltage_range → (lo, hi) V
+    cell_leakage_power: float = None   # W, as written (the only leakage figure of cells with no states)
 
     def inputs(self):
         return [p for p in self.pins.values() if p.direction == "input"]
@@ -168,10 +188,21 @@ class Cell:
         return [p for p in self.pins.values() if p.direction == "output"]
 
     def arc(self, related_pin, pin=None):
+        """The delay arc (combinational, rising_edge, falling_edge) from related_pin (to pin)."""
         for a in self.arcs:
-            if a.related_pin == related_pin and (pin is None or a.pin == pin):
+            if a.is_delay and a.related_pin == related_pin and (pin is None or a.pin == pin):
                 return a
         raise KeyError(f"{self.name} has no arc {related_pin}→{pin or '?'}")
+
+    def constraint(self, pin, related_pin, timing_type):
+        """The constraint arc (setup_*, hold_*, min_pulse_width) of `pin` against `related_pin`."""
+        for a in self.arcs:
+            if (a.pin, a.related_pin, a.timing_type) == (pin, related_pin, timing_type):
+                return a
+        raise KeyError(f"{self.name} has no {timing_type} of {pin} against {related_pin}")
+
+    def constraints(self):
+        return [a for a in self.arcs if not a.is_delay]
 
 
 def cut_group(text, head):
@@ -192,13 +223,14 @@ def cut_group(text, head):
     raise ValueError(f"unbalanced braces after {head}")
 
 
-def _table(g, header, scale):
-    """liberty-parser group → Table in SI (index_1 time, index_2 capacitance; a 1-D table has index_2 None)."""
+def _table(g, header, scale, index_2_unit=None):
+    """liberty-parser group → Table in SI (index_1 time, index_2 capacitance or `index_2_unit`; a 1-D
+    table has index_2 None)."""
     i1 = np.array(g.get_array("index_1")).ravel() * header.time_unit
     v = np.array(g.get_array("values"), dtype=float).ravel() * scale
     if g.get_attribute("index_2") is None:
         return Table(i1, None, v)
-    i2 = np.array(g.get_array("index_2")).ravel() * header.capacitive_load_unit
+    i2 = np.array(g.get_array("index_2")).ravel() * (index_2_unit or header.capacitive_load_unit)
     return Table(i1, i2, v.reshape(len(i1), len(i2)))
 
 
@@ -235,6 +267,7 @@ def _parse_cell(path, name, header):
                     for k in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance")),
                   None if num(p, "max_transition") is None else num(p, "max_transition") * tu,
                   word(p, "related_power_pin"), word(p, "related_ground_pin"))
+        pin.attrs = {k: word(p, k) for k in PIN_ATTRS if p.get_attribute(k) is not None}
         pins[pn] = pin
         power = {}
         for ip in p.get_groups("internal_power"):
@@ -246,13 +279,27 @@ def _parse_cell(path, name, header):
                 pin.power, pin.related_pg_pin = tables, word(ip, "related_pg_pin")
         for t in p.get_groups("timing"):
             tables = {k: _table(t.get_groups(k)[0], header, tu) for k in TABLES if t.get_groups(k)}
+            tables.update({k: _table(t.get_groups(k)[0], header, tu, tu) for k in CONSTRAINT_TABLES
+                           if t.get_groups(k)})
             rp = word(t, "related_pin")
             arcs.append(Arc(pn, rp, word(t, "timing_sense"), word(t, "timing_type") or "combinational",
-                            tables, power.get(rp, {})))
+                            tables, power.get(rp, {}), word(t, "related_output_pin"),
+                            num(t, "violation_delay_degrade_pct")))
     pg = {str(_value_text(q.args[0])): (word(q, "pg_type"), word(q, "voltage_name")) for q in g.get_groups("pg_pin")}
     leak = [(word(q, "when"), float(q.get_attribute("value")) * header.leakage_power_unit)
             for q in g.get_groups("leakage_power")]
-    return _physical(Cell(name, float(g.get_attribute("area")), pins, pg, arcs, leak, word(g, "cell_footprint")), path)
+    latch = None
+    for lg in g.get_groups("latch"):
+        latch = {"vars": tuple(str(_value_text(a)) for a in lg.args), "enable": word(lg, "enable"),
+                 "data_in": word(lg, "data_in")}
+    attrs = {k: word(g, k) for k in CELL_ATTRS if g.get_attribute(k) is not None}
+    for k in ("input_voltage_range", "output_voltage_range"):
+        v = g.get_attributes(k)
+        if v:
+            attrs[k] = tuple(float(x) * header.voltage_unit for x in v[0])
+    return _physical(Cell(name, float(g.get_attribute("area")), pins, pg, arcs, leak, word(g, "cell_footprint"), latch,
+                          attrs, None if num(g, "cell_leakage_power") is None
+                          else num(g, "cell_leakage_power") * header.leakage_power_unit), path)
 
 
 def _parse_cell_checked(path, name, header):
@@ -289,7 +336,7 @@ def read_cell(path, name):
     """One cell group of a Liberty file as a Cell (cached by file hash and cell name)."""
     need(path, "Liberty")
     header = read_header(path)
-    return cache.memo("liberty-cell", (cache.file_digest(path), name, 5), lambda: _parse_cell_checked(path, name, header))
+    return cache.memo("liberty-cell", (cache.file_digest(path), name, 6), lambda: _parse_cell_checked(path, name, header))
 
 
 def cell_names(path):

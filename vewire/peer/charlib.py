@@ -257,7 +257,7 @@ def figure(pts, png):
 
 def main(cells, corner, out_md, points=None, work=Path("out/peer_charlib"), reuse=False):
     """Run both tools, compare, write the report and its PNG; returns the JSON-able summary."""
-    cells = catalogue.select(cells)
+    cells = catalogue.select(cells, catalogue.LOGIC)
     header = corner.header
     work = Path(work).resolve()
     charlib = run_charlib(cells, corner, work, points, header, reuse)

@@ -3,15 +3,16 @@ netlist kind: medians, worst, ps) and the OpenSTA path-delay check, plus a histo
 import numpy as np
 
 from ..char import compare
-from ..char.kitcompare import KINDS, LINE, MODELS, TARGET
+from ..char.kitcompare import CONSTRAINT_TARGET_PS, KINDS, LINE, MODELS, TARGET
 from ..fileio import write_text
 from ..kit import catalogue
 
 
-def markdown(results, paths_pct=None):
-    """Report text from {(corner, kind): (path, errors, seconds)}."""
+def markdown(results, paths_pct=None, constraints=None):
+    """Report text from {(corner, kind): (path, errors, seconds)}, optionally the OpenSTA path check and
+    {(corner, kind): [constraint TableError]}."""
     lines = ["# vewire char vs the kit's Liberty", "",
-             "All 17 lpflow cells, every arc, the four delay/transition tables on the kit's own axes "
+             f"All {len(catalogue.CELLS)} lpflow cells, every arc, the four delay/transition tables on the kit's own axes "
              "(7×7 points each), compared point by point with the kit's Liberty of the same corner. "
              "Regenerate with `make bench` (bench/char.py). |e| is the absolute % error; ps beside it "
              "because % blows up where a delay is near zero.", "",
@@ -38,6 +39,9 @@ def markdown(results, paths_pct=None):
                     v.append(f"{s['median_abs_pct']:.1f}" if s else "–")
             row.append(" / ".join(v))
         lines.append(f"| {name.split('__', 1)[1]} | " + " | ".join(row) + " |")
+    lines += per_table(results)
+    if constraints:
+        lines += constraint_section(constraints)
     if paths_pct:
         lines += ["", "## OpenSTA path delays (tt): driver → synthetic line → clkbufkapwr_1, vewire's vs the "
                   "kit's Liberty on the same SPEF", "",
@@ -53,8 +57,41 @@ def markdown(results, paths_pct=None):
     return "\n".join(lines) + "\n"
 
 
-def write(results, md_path, png_path, paths_pct=None):
-    write_text(md_path, markdown(results, paths_pct))
+def per_table(results):
+    """Lines: per cell, median |e| % of each delay/transition table, one column per (corner, netlist)."""
+    keys = list(results)
+    out = ["", "## Per cell and table (median |e| %: cell_rise / cell_fall / rise_transition / fall_transition)", "",
+           "| cell | " + " | ".join(f"{c} {k}" for c, k in keys) + " |", "|---|" + "---|" * len(keys)]
+    for name in catalogue.CELLS:
+        row = []
+        for key in keys:
+            errs = [e for e in results[key][1] if e.cell == name]
+            v = []
+            for t in compare.DELAY_TABLES:
+                es = [e for e in errs if e.table == t]
+                v.append(f"{np.median(np.abs(np.concatenate([e.pct.ravel() for e in es]))):.1f}" if es else "–")
+            row.append(" / ".join(v) if errs else "–")
+        out.append(f"| {name.split('__', 1)[1]} | " + " | ".join(row) + " |")
+    return out
+
+
+def constraint_section(constraints):
+    """Lines: setup/hold and min_pulse_width tables vs the kit, median and worst |Δ| in ps."""
+    out = ["", "## Constraint tables (setup/hold: bisection in ngspice; docs/char.md \"Latch\")", "",
+           f"Target: median |Δ| ≤ {CONSTRAINT_TARGET_PS:g} ps for setup/hold; min_pulse_width listed.", "",
+           "| corner | netlist | cell | table | median abs ps | worst ps | points | met |", "|---|---|---|---|---|---|---|---|"]
+    for (corner, kind), errs in constraints.items():
+        for e in errs:
+            med = float(np.median(np.abs(e.ps)))
+            check = "min_pulse_width" not in e.table
+            out.append(f"| {corner} | {kind} | {e.cell.split('__', 1)[1]} | {e.table} | {med:.1f} | "
+                       f"{e.ps.ravel()[np.argmax(np.abs(e.ps))]:+.1f} | {e.ps.size} | "
+                       f"{('yes' if med <= CONSTRAINT_TARGET_PS else 'no') if check else '–'} |")
+    return out
+
+
+def write(results, md_path, png_path, paths_pct=None, constraints=None):
+    write_text(md_path, markdown(results, paths_pct, constraints))
     tt = {f"{c} {k}": r[1] for (c, k), r in results.items() if c.startswith("tt")}
     compare.histogram(tt or {f"{c} {k}": r[1] for (c, k), r in results.items()}, png_path,
                       "vewire char vs kit Liberty (delay + transition tables)")

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..errors import VewireError
-from ..kit import conventions, models, paths
+from ..kit import conventions, models, netlist, paths
 
 TEMPLATES = Path(__file__).parent / "templates"
 _PLACE = re.compile(r"\{\{(\w+)\}\}")
@@ -47,7 +47,7 @@ def num(x):
 def prologue(corner, model_set="combined", netlists=None):
     """Models, cell netlists, temperature of a Corner: the first lines of every transistor-level deck."""
     inc = [models.include_lines(corner, model_set)]
-    for n in netlists or [paths.cell_spice()]:
+    for n in netlists or [netlist.kit_file()]:
         inc.append(f'.include "{n}"')
     inc.append(f".temp {num(corner.temperature)}")
     return "\n".join(inc)

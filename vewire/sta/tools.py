@@ -37,8 +37,9 @@ def sta(tcl, folder=None, allow=(), timeout=600):
                         bad=_STA_BAD, allow=allow)[1]
 
 
-def yosys(script, folder=None, timeout=600):
-    """Run `yosys -s` on script text with a short writable TMPDIR (abc needs it); returns the log."""
+def yosys(script, folder=None, timeout=600, allow=()):
+    """Run `yosys -s` on script text with a short writable TMPDIR (abc needs it); returns the log. Any
+    ERROR/Warning line not matching a pattern in `allow` raises."""
     path = _script(script, folder, "run.ys")
     env = dict(os.environ, TMPDIR="/tmp", TERM=os.environ.get("TERM") or "xterm")
-    return external.run(["yosys", "-s", path.name], path.parent, path, timeout, bad=_YOSYS_BAD, env=env)[1]
+    return external.run(["yosys", "-s", path.name], path.parent, path, timeout, bad=_YOSYS_BAD, env=env, allow=allow)[1]
