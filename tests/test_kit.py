@@ -43,15 +43,22 @@ def test_catalogue_entry_against_text(name):
     assert e.cell.area == pytest.approx(float(re.search(r"^\s{8}area\s*:\s*([\d.]+)", body, re.M).group(1)))
     pg = dict(re.findall(r'pg_pin \("(\w+)"\) \{[^}]*?pg_type : "(\w+)"', body))
     assert {k: t for k, (t, _v) in e.cell.pg_pins.items()} == pg
-    chunks = body.split("timing () {")[1:]
+    chunks = [c for c in body.split("timing () {")[1:] if "timing_sense" in c]       # delay arcs
     senses = [(re.search(r'related_pin : "(\w+)"', c).group(1), re.search(r'timing_sense : "(\w+)"', c).group(1))
               for c in chunks]
-    assert [(a.related_pin, a.timing_sense) for a in e.arcs] == senses
-    # the derived sense from the function equals the Liberty's
+    # a latch's enable arc is measured by its own decks (vewire.char.latch), the others by char_arc.sp
+    ours = [(a.related_pin, a.timing_sense) for a in e.arcs]
+    if e.latch:
+        ours.append((e.enable_arc.related_pin, e.enable_arc.timing_sense))
+    assert sorted(ours) == sorted(senses)
+    # the derived sense from the function (or the latch group) equals the Liberty's
     for a in e.arcs:
         assert a.derived_sense == a.timing_sense
-    ports = re.search(rf"^\.subckt {name} (.*)$", open(paths.cell_spice()).read(), re.M).group(1).split()
-    assert e.subckt.ports == ports
+    # the port list, `+` continuation lines joined (isobufsrckapwr_16 continues with `+ X`)
+    m = re.search(rf"^\.subckt {name} (.*(?:\n\+.*)*)$", open(paths.cell_spice()).read(), re.M)
+    assert e.subckt.ports == m.group(1).replace("\n+", " ").split()
+    # every port is a Liberty pin or pg_pin of the cell and the other way round
+    assert set(e.subckt.ports) == set(e.cell.pins) | set(e.cell.pg_pins)
 
 
 def test_isobufsrc_sleep_is_negative_unate_with_a_high():

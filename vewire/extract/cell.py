@@ -71,7 +71,7 @@ def tie_floating(sub):
     through R_TIE to the node it has the largest capacitance to. Magic marks such nodes `**FLOATING`
     (lsbuf_lh_isowell_4: the isolated well w_n38_261#, whose tap is outside the cell); left alone they
     make ngspice's matrix singular ("check node xdut.w_n38_261#", measured)."""
-    caps, touched = {}, set(sub.ports)
+    caps, touched = {}, set(sub.ports) | {"0", "gnd", "GND"}
     for line in sub.text.splitlines():
         f = line.split()
         if not f or f[0][0] in "*.+":

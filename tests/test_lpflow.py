@@ -1,0 +1,233 @@
+"""The lpflow cells beyond the logic gates (issue 16): the latch, level shifters, bleeder, decaps,
+isobufsrckapwr_16, inputiso0p/1n. Sampled: the committed sample Liberty (tests/cases, written by
+`vewire char`, see make_cases.sh) is checked against the kit's tables and re-run at held-out points with
+ngspice; the latch's constraint bisection runs on a 2×2 axis against the kit; OpenSTA and Yosys read the
+sample. Misses are rows of the unmet list (issue 16 rows; UNMET.md) and asserted at their measured value."""
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from vewire.char import cells, compare, delay, heldout, latch, stacheck
+from vewire.errors import VewireError
+from vewire.extract import cell as extract_cell
+from vewire.kit import catalogue, corner, liberty, models, netlist, paths
+from vewire.spice import deck as sdeck, runner
+
+TT = corner.of("tt_025C_1v80")
+SAMPLE = Path(__file__).parent / "cases" / "lpflow_issue16_tt.lib"
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+LS = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1"
+NS, PS = 1e-9, 1e-12
+
+# unmet rows (figure → measured value) of issue 16, plain netlists, tt; each asserted below at its value
+UNMET = {
+    ("inputisolatch_1", "setup_falling fall_constraint 2x2"): 132.2,    # median |Δ| ps, target ≤ 25
+    ("inputisolatch_1", "min_pulse_width 0.01ns"): 166.7,               # ps; kit 311.5
+    ("inputisolatch_1", "SLEEP_B cell_rise"): 29.7,                     # median |e| %, target ≤ 25 plain
+    ("isobufsrckapwr_16", "A cell_rise"): 28.4,
+    ("isobufsrckapwr_16", "A rise_transition"): 37.2,
+    ("isobufsrckapwr_16", "A fall_transition"): 34.2,
+    ("isobufsrckapwr_16", "SLEEP cell_rise"): 26.7,
+    ("isobufsrckapwr_16", "SLEEP cell_fall"): 25.9,
+    ("isobufsrckapwr_16", "SLEEP rise_transition"): 37.1,
+    ("isobufsrckapwr_16", "SLEEP fall_transition"): 34.7,
+    ("inputiso0p_1", "SLEEP cell_fall"): 31.8,
+}
+
+
+@pytest.fixture(scope="module")
+def setup():
+    return delay.Setup(TT)
+
+
+@pytest.fixture(scope="module")
+def sample_cells():
+    return {n: liberty.read_cell(SAMPLE, n) for n in liberty.cell_names(SAMPLE)}
+
+
+# ---- reading the kit -----------------------------------------------------------------------------
+
+def test_reader_constraints_latch_and_intent_against_text():
+    text = open(TT.liberty).read()
+    body = liberty.cut_group(text, f'cell ("{LATCH}")')
+    c = liberty.read_cell(TT.liberty, LATCH)
+    assert c.latch == {"vars": ("IQ", "IQ_N"), "enable": "SLEEP_B", "data_in": "D"}
+    # the kit's setup_falling group: its fall_constraint first row, as written
+    grp = body[body.index('timing_type : "setup_falling"') - 1400:body.index('timing_type : "setup_falling"')]
+    row = [float(x) for x in grp.split('fall_constraint ("vio_3_3_1")')[1].split('values("')[1].split('"')[0].split(",")]
+    assert c.constraint("D", "SLEEP_B", "setup_falling").tables["fall_constraint"].values[0] == \
+        pytest.approx(np.array(row) * NS)
+    assert c.constraint("D", "SLEEP_B", "setup_falling").degrade_pct == 10.0
+    mpw = c.constraint("SLEEP_B", "SLEEP_B", "min_pulse_width")
+    assert mpw.related_output_pin == "Q" and mpw.tables["rise_constraint"].index_2 is None
+    # delay-arc lookup skips constraint groups (the D←SLEEP_B setup group comes first in the kit)
+    assert c.arc("SLEEP_B").timing_type == "rising_edge" and c.arc("D").pin == "Q"
+    ls = liberty.read_cell(TT.liberty, LS)
+    assert ls.attrs["level_shifter_type"] == "LH" and ls.pins["A"].attrs["input_signal_level"] == "LOWLVPWR"
+    d = liberty.read_cell(TT.liberty, "sky130_fd_sc_hd__lpflow_decapkapwr_3")
+    assert not d.pins and not d.leakage and d.cell_leakage_power == pytest.approx(3.240037e-3 * 1e-9)
+
+
+def test_kit_netlist_fix_b3_is_the_only_change():
+    """FIXES renames one node in one subckt; every other line of the kit's file is unchanged."""
+    raw = open(paths.cell_spice()).read()
+    fixed = open(netlist.kit_file()).read()
+    diff = [(a, b) for a, b in zip(raw.splitlines(), fixed.splitlines()) if a != b]
+    assert len(raw.splitlines()) == len(fixed.splitlines()) and 0 < len(diff) <= 9
+    assert all("a_424_82#" in a and "a_424_82#" not in b and "VGND" in b for a, b in diff)
+
+
+def test_trimmed_models_hold_special_nfet_and_equal_the_full_lib(setup):
+    """bleeder_1 (five special_nfet_01v8 in series) leakage with the trimmed file = the full `.lib` section;
+    SHORT = 1 against the kit: measured −7.1 % (bound 10 %: a DC current through five series devices)."""
+    text = open(models.trimmed(TT)).read()
+    assert "special_nfet_01v8__tt.pm3" in text
+    e = catalogue.entry("bleeder_1", TT)
+    from vewire.char import power
+    d = power.leakage_deck(setup, e)
+    full = sdeck.Deck(d.name + "_full", d.text.replace(models.include_lines(TT), models.include_lines(TT, trim=False)))
+    a, b = runner.run([d, full], 2)
+    la, lb = power.leakage(setup, e, a), power.leakage(setup, e, b)
+    assert [w for w, _p in la] == ["!SHORT", "SHORT"]
+    assert la[1][1] == pytest.approx(lb[1][1], rel=1e-6)
+    kit = dict(e.cell.leakage)["SHORT"]
+    assert abs(la[1][1] / kit - 1) < 0.10
+
+
+def test_floating_extracted_node_is_tied():
+    sub = netlist.Subckt("x", ["A", "VGND"], ".subckt x A VGND\nM1 A A VGND VGND nfet\nC1 w A 1f\nC2 w VGND 3f\n"
+                                             "C3 A VGND 1f\n.ends\n", "test")
+    t = extract_cell.tie_floating(sub)
+    assert f"Rtie0 w VGND {extract_cell.R_TIE:g}" in t.text
+    assert extract_cell.tie_floating(netlist.Subckt("y", ["A"], ".subckt y A\nC1 A 0 1f\n.ends\n", "t")).text.count("Rtie") == 0
+    ls4 = extract_cell.extract("sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4")
+    assert "Rtie0 w_n38_261# VNB" in ls4.text
+
+
+# ---- the sample Liberty against the kit ------------------------------------------------------------
+
+def test_sample_has_every_kit_arc_and_intent(sample_cells):
+    for name, c in sample_cells.items():
+        kit = liberty.read_cell(TT.liberty, name)
+        want = {(a.pin, a.related_pin, a.timing_type, a.timing_sense) for a in kit.arcs}
+        got = {(a.pin, a.related_pin, a.timing_type, a.timing_sense) for a in c.arcs}
+        assert got == want, name
+        assert {p: (q.direction, q.related_power_pin) for p, q in c.pins.items()} == \
+            {p: (q.direction, q.related_power_pin) for p, q in kit.pins.items()}
+        assert c.pg_pins == kit.pg_pins
+        if "is_level_shifter" in kit.attrs:
+            assert c.attrs["is_level_shifter"] == "true" and c.attrs["level_shifter_type"] == kit.attrs["level_shifter_type"]
+            # the stated rule: the rail's levels over the kit's corners (1.28 V at ss_n40C_1v28 … 1.95 V)
+            assert c.attrs["input_voltage_range"] == pytest.approx((1.28, 1.95))
+            assert c.pins["A"].attrs["level_shifter_data_pin"] == "true"
+    assert sample_cells[LATCH].latch == {"vars": ("IQ", "IQ_N"), "enable": "SLEEP_B", "data_in": "D"}
+    k = sample_cells["sky130_fd_sc_hd__lpflow_isobufsrckapwr_16"]
+    assert (k.pins["A"].related_power_pin, k.pins["SLEEP"].related_power_pin, k.pins["X"].related_power_pin) == \
+        ("VPWR", "KAPWR", "KAPWR")
+
+
+def test_sample_delay_tables_against_kit(sample_cells):
+    """Per cell and table median |e| ≤ 25 % (plain), or the unmet row's measured value."""
+    for e in compare.compare_files(SAMPLE, TT.liberty):
+        short = e.cell.split("__lpflow_", 1)[1]
+        key = (short, f"{e.related_pin} {e.table}")
+        if key in UNMET:
+            assert e.median_abs_pct == pytest.approx(UNMET[key], abs=0.05), key
+        else:
+            assert e.median_abs_pct <= 25.0, key
+
+
+def test_sample_bleeder_and_decap(sample_cells):
+    b = sample_cells["sky130_fd_sc_hd__lpflow_bleeder_1"]
+    kit = liberty.read_cell(TT.liberty, "sky130_fd_sc_hd__lpflow_bleeder_1")
+    assert b.pins["SHORT"].attrs == {"always_on": "true"} and not b.outputs()
+    assert abs(dict(b.leakage)["SHORT"] / dict(kit.leakage)["SHORT"] - 1) < 0.10     # measured −7.1 %
+    d = sample_cells["sky130_fd_sc_hd__lpflow_decapkapwr_3"]
+    assert d.area == pytest.approx(liberty.read_cell(TT.liberty, d.name).area)
+    # the kit's value is ngspice's default GMIN across the supply (1e-12 S × 1.8² V² = 3.24 pW, every size);
+    # the models have no gate tunnelling, so the DC leakage of the decap's devices is far below it
+    assert liberty.read_cell(TT.liberty, d.name).cell_leakage_power == pytest.approx(1e-12 * 1.8 ** 2, rel=1e-4)
+    assert 0 < d.cell_leakage_power < 1e-3 * 3.24e-12
+
+
+def test_sample_latch_constraints_against_kit(sample_cells):
+    """The committed 3×3 tables: setup rise, hold rise/fall median |Δ| ≤ 25 ps; min_pulse_width at 0.5
+    and 1.5 ns = the full-ramp width (tr / 0.6, slew 20–80 %), a closed form."""
+    errs = {e.table: e for e in compare.compare_constraints(sample_cells[LATCH], liberty.read_cell(TT.liberty, LATCH))}
+    for t in ("setup_falling rise_constraint", "hold_falling rise_constraint", "hold_falling fall_constraint"):
+        assert np.median(np.abs(errs[t].ps)) <= 25.0, t
+    mpw = errs["min_pulse_width rise_constraint"]
+    assert mpw.test[1:] == pytest.approx(mpw.index_1[1:] / 0.6, rel=1e-3)
+    assert mpw.test[0] / PS == pytest.approx(UNMET[("inputisolatch_1", "min_pulse_width 0.01ns")], abs=0.5)
+
+
+# ---- ngspice: the constraint bisection on a 2×2 axis, held-out direct runs ---------------------------
+
+def test_latch_constraint_bisection_2x2_against_kit(setup):
+    e = catalogue.entry("inputisolatch_1", TT)
+    axis = np.array([0.01, 0.5]) * NS          # kit grid points: compared without interpolation
+    sws = latch.constraint_sweeps(e, axis, axis)
+    runs = runner.run([latch.constraint_deck(setup, s) for s in sws], 3)
+    kit = e.cell
+    for s, r in zip(sws, runs):
+        got = latch.constraint_table(s, r)
+        ref = kit.constraint("D", "SLEEP_B", s.timing_type).tables[s.table].values[:2, :2]
+        med = float(np.median(np.abs(got - ref))) / PS
+        if (s.timing_type, s.table) == ("setup_falling", "fall_constraint"):
+            assert med == pytest.approx(UNMET[("inputisolatch_1", "setup_falling fall_constraint 2x2")], abs=1.0)
+        else:
+            assert med <= 25.0, (s.timing_type, s.table, med)
+    # one boundary: setup = −hold of the same edge (the value criterion) within the degradation allowance
+    by = {(s.kind, s.d_edge): latch.constraint_table(s, r) for s, r in zip(sws, runs)}
+    assert np.max(np.abs(by[("setup", "rise")] + by[("hold", "rise")])) / PS < 25
+
+
+def test_heldout_latch_dq_and_level_shifter(setup):
+    """Direct runs between the sample's index values vs its bilinear interpolation: worst ≤ 5 %."""
+    res = heldout.check(setup, SAMPLE, ["inputisolatch_1", "lsbuf_lh_isowell_tap_1"], jobs=3, which=(1, 4))
+    assert {(h.cell, h.related_pin) for h in res} == {(LATCH, "D"), (LS, "A")}
+    worst = max(abs(h.worst_pct) for h in res)
+    assert worst <= heldout.TOLERANCE_PCT
+
+
+def test_level_shifter_b3_planted(setup, tmp_path):
+    """lsbuf_lh_isowell_4 with the kit's netlist as is (node a_424_82# floating) vs with the fix:
+    the fixed cell measures like lh_isowell_tap_4 (same devices) within 1 %; the raw one does not."""
+    e4 = catalogue.entry("lsbuf_lh_isowell_4", TT)
+    e4t = catalogue.entry("lsbuf_lh_isowell_tap_4", TT)
+    from vewire.char import arcs
+    mk = lambda e: arcs.Sweep(e, e.arcs[0], "rise", np.array([0.0230506, 0.282311]) * NS,
+                              np.array([1.26022e-3, 20.178e-3]) * 1e-12)
+    raw = netlist.subckt(e4.name, paths.cell_spice())
+    raw_file = cells.override_netlist([e4.name], {e4.name: raw})
+    decks = [delay.deck(setup, mk(e4)), delay.deck(setup, mk(e4t))]
+    a, b = (delay.result(setup, mk(e), r) for e, r in zip((e4, e4t), runner.run(decks, 2)))
+    assert np.max(np.abs(a.delay / b.delay - 1)) < 0.01
+    try:
+        r = runner.run_one(delay.deck(delay.Setup(TT, netlist=raw_file), mk(e4)))
+        bad = delay.result(setup, mk(e4), r).delay
+        assert np.max(np.abs(bad / a.delay - 1)) > 0.2
+    except VewireError:
+        pass                                      # measured: the raw netlist also fails outright
+
+
+# ---- the tools read it ---------------------------------------------------------------------------------
+
+def test_opensta_times_through_the_latch(sample_cells, tmp_path):
+    assert stacheck.read_clean(SAMPLE, tmp_path / "read") == len(sample_cells)
+    r = stacheck.latch_timing(SAMPLE, tmp_path / "latch", LATCH)
+    assert "positive level-sensitive latch clocked by en" in r["setup"]
+    setup_t = float(r["setup"].split("library setup time")[1].split()[0]) * NS
+    # OpenSTA's ideal clock has no slew: our rise_constraint extrapolated to 0 ns enable, 50 ps data
+    t = sample_cells[LATCH].constraint("D", "SLEEP_B", "setup_falling").tables["rise_constraint"]
+    assert abs(setup_t) == pytest.approx(abs(float(compare.bilinear(t, 0.0, 50 * PS))), abs=0.2 * PS)
+    assert "u_lat/Q" in r["through"]
+    req = float(r["mpw"].split("required pulse width (high)")[0].split()[-1]) * NS
+    m = sample_cells[LATCH].constraint("SLEEP_B", "SLEEP_B", "min_pulse_width").tables["rise_constraint"]
+    slope = (m.values[1] - m.values[0]) / (m.index_1[1] - m.index_1[0])
+    assert req == pytest.approx(m.values[0] - slope * m.index_1[0], abs=0.2 * PS)
+
+
+def test_yosys_maps_a_latch_onto_inputisolatch(tmp_path):
+    assert stacheck.latch_map(SAMPLE, tmp_path) == {LATCH: 1}
