@@ -269,7 +269,12 @@ def internal_nodes(sub):
 
 def leakage_deck(setup, entry):
     """One deck of DC operating points: per state write (enable open, data = stored value), close, set the
-    final data; each point starts from the last (every internal node `.nodeset`)."""
+    final data; each point starts from the last (every internal node `.nodeset`).
+
+    Always on the kit's plain netlist: extracted netlists hold the same transistors (W/L checked one by
+    one) plus capacitors, open at DC, and (rcx) resistors carrying pA; with the extracted netlist the
+    `.nodeset` did not keep the stored value through the closing point (measured: Q flipped to 1 in
+    state !D&!SLEEP_B&!Q), with the plain one every state holds (checked per state in `leakage`)."""
     lt, vdd = entry.latch, setup.vdd
     states = leakage_states(lt)
     nodes = internal_nodes(entry.subckt)
@@ -278,8 +283,7 @@ def leakage_deck(setup, entry):
     vec = lambda vals: " ".join(sdeck.num(v * vdd) for v in vals)
     written = [lt.stored(v[lt.out]) for v, _w in states]     # data value that stores the state's Q
     text = sdeck.render(
-        "latch_leakage_op.sp", cell=entry.name,
-        prologue=sdeck.prologue(setup.corner, setup.model_set, [setup.netlist] if setup.netlist else None),
+        "latch_leakage_op.sp", cell=entry.name, prologue=sdeck.prologue(setup.corner, setup.model_set),
         supplies=sdeck.supplies(setup.corner, sources), ns_params=" ".join(f"ns_{i}=0" for i in range(len(nodes))),
         dut=sdeck.instance(entry, "dut", {lt.enable: "en", lt.data: "d", lt.out: "q"}),
         nodesets=" ".join(f"v(xdut.{x})='ns_{i}'" for i, x in enumerate(nodes)), count=len(states),

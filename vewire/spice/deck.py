@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..errors import VewireError
-from ..kit import conventions, models, netlist, paths
+from ..kit import conventions, models, netlist
 
 TEMPLATES = Path(__file__).parent / "templates"
 _PLACE = re.compile(r"\{\{(\w+)\}\}")
