@@ -28,7 +28,7 @@ imports it without declaring it.
 
 | command | what it does | details |
 |---|---|---|
-| `vewire cells` | the 17 lpflow cells read from the kit: pins, `function`, `pg_pin`s, netlist ports, arcs with `timing_sense` and the side inputs that sensitise them (derived from the function) | below |
+| `vewire cells` | all 34 lpflow cells read from the kit (logic, the latch, level shifters, bleeder, decaps): pins, `function`, `pg_pin`s, netlist ports, arcs with `timing_sense` and the side inputs that sensitise them (derived from the function) | below |
 | `vewire spef line` | writes a uniform distributed RC line as a SPEF net (test inputs) | below |
 | `vewire route`, `vewire extract`, `vewire rctable` | draw routes in Magic, extract R'/C', write SPEF, hand estimate, met1–met4 tables | [docs/extract.md](docs/extract.md) |
 | `vewire line`, `vewire ideal` | the terminated distributed-RC line model, eye height, ideal terminations | [docs/line.md](docs/line.md) |
