@@ -231,3 +231,14 @@ def test_opensta_times_through_the_latch(sample_cells, tmp_path):
 
 def test_yosys_maps_a_latch_onto_inputisolatch(tmp_path):
     assert stacheck.latch_map(SAMPLE, tmp_path) == {LATCH: 1}
+
+
+def test_kit_compare_report_lists_new_cells_and_constraints():
+    from vewire.report import kit_compare
+    errs = compare.compare_files(SAMPLE, TT.liberty)
+    cons = compare.constraint_files(SAMPLE, TT.liberty)
+    md = kit_compare.markdown({(TT.name, "plain"): (SAMPLE, errs, 0.0)}, constraints={(TT.name, "plain"): cons})
+    row = next(line for line in md.splitlines() if line.startswith("| lpflow_inputisolatch_1 | SLEEP_B→Q | "))
+    d = [e for e in errs if e.cell == LATCH and e.related_pin == "SLEEP_B" and e.table == "cell_rise"][0]
+    assert row.split(" | ")[2].split(" / ")[0] == "29.7" and d.median_abs_pct == pytest.approx(29.7, abs=0.05)
+    assert "| inputisolatch_1 | setup_falling fall_constraint | 131.5 |" in md.replace("lpflow_", "")

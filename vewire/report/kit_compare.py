@@ -58,20 +58,18 @@ def markdown(results, paths_pct=None, constraints=None):
 
 
 def per_table(results):
-    """Lines: per cell, median |e| % of each delay/transition table, one column per (corner, netlist)."""
+    """Lines: per cell and arc, median |e| % of each delay/transition table, one column per (corner, netlist)."""
     keys = list(results)
-    out = ["", "## Per cell and table (median |e| %: cell_rise / cell_fall / rise_transition / fall_transition)", "",
-           "| cell | " + " | ".join(f"{c} {k}" for c, k in keys) + " |", "|---|" + "---|" * len(keys)]
+    out = ["", "## Per cell, arc and table (median |e| %: cell_rise / cell_fall / rise_transition / fall_transition)",
+           "", "| cell | arc | " + " | ".join(f"{c} {k}" for c, k in keys) + " |", "|---|---|" + "---|" * len(keys)]
     for name in catalogue.CELLS:
-        row = []
-        for key in keys:
-            errs = [e for e in results[key][1] if e.cell == name]
-            v = []
-            for t in compare.DELAY_TABLES:
-                es = [e for e in errs if e.table == t]
-                v.append(f"{np.median(np.abs(np.concatenate([e.pct.ravel() for e in es]))):.1f}" if es else "–")
-            row.append(" / ".join(v) if errs else "–")
-        out.append(f"| {name.split('__', 1)[1]} | " + " | ".join(row) + " |")
+        arcs = sorted({(e.related_pin, e.pin) for key in keys for e in results[key][1] if e.cell == name})
+        for rp, pin in arcs:
+            row = []
+            for key in keys:
+                es = {e.table: e for e in results[key][1] if (e.cell, e.related_pin, e.pin) == (name, rp, pin)}
+                row.append(" / ".join(f"{es[t].median_abs_pct:.1f}" if t in es else "–" for t in compare.DELAY_TABLES))
+            out.append(f"| {name.split('__', 1)[1]} | {rp}→{pin} | " + " | ".join(row) + " |")
     return out
 
 
