@@ -14,26 +14,23 @@ from vewire.extract import cell as extract_cell
 from vewire.kit import catalogue, corner, liberty, models, netlist, paths
 from vewire.spice import deck as sdeck, runner
 
+import unmet
+
 TT = corner.of("tt_025C_1v80")
 SAMPLE = Path(__file__).parent / "cases" / "lpflow_issue16_tt.lib"
 LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 LS = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1"
 NS, PS = 1e-9, 1e-12
 
-# unmet rows (figure → measured value) of issue 16, plain netlists, tt; each asserted below at its value
-UNMET = {
-    ("inputisolatch_1", "setup_falling fall_constraint 2x2"): 132.2,    # median |Δ| ps, target ≤ 25
-    ("inputisolatch_1", "min_pulse_width 0.01ns"): 166.7,               # ps; kit 311.5
-    ("inputisolatch_1", "SLEEP_B cell_rise"): 29.7,                     # median |e| %, target ≤ 25 plain
-    ("isobufsrckapwr_16", "A cell_rise"): 28.4,
-    ("isobufsrckapwr_16", "A rise_transition"): 37.2,
-    ("isobufsrckapwr_16", "A fall_transition"): 34.2,
-    ("isobufsrckapwr_16", "SLEEP cell_rise"): 26.7,
-    ("isobufsrckapwr_16", "SLEEP cell_fall"): 25.9,
-    ("isobufsrckapwr_16", "SLEEP rise_transition"): 37.1,
-    ("isobufsrckapwr_16", "SLEEP fall_transition"): 34.7,
-    ("inputiso0p_1", "SLEEP cell_fall"): 31.8,
-}
+
+
+def against_row(value, id_, gate, name, unit):
+    """A figure not yet met (UNMET.md row `id_`): the measurement equals the row's within its tolerance
+    and is still over the target."""
+    r = unmet.row(id_)
+    gate.check(name, value, r.target, unit, None)
+    assert value == pytest.approx(r.measured, abs=r.tolerance), f"UNMET.md row {id_} is stale: measured {value:.2f}"
+    assert value > r.bound()
 
 
 @pytest.fixture(scope="module")
@@ -127,20 +124,28 @@ def test_sample_has_every_kit_arc_and_intent(sample_cells):
         ("VPWR", "KAPWR", "KAPWR")
 
 
-def test_sample_delay_tables_against_kit(sample_cells):
-    """Per cell and table median |e| ≤ 25 % (plain), or the unmet row's measured value."""
-    for e in compare.compare_files(SAMPLE, TT.liberty):
-        short = e.cell.split("__lpflow_", 1)[1]
-        key = (short, f"{e.related_pin} {e.table}")
-        if key in UNMET:
-            assert e.median_abs_pct == pytest.approx(UNMET[key], abs=0.05), key
-        else:
+def test_sample_delay_tables_against_kit(sample_cells, gate):
+    """Per cell, arc and table median |e| ≤ 25 % (plain), or the UNMET.md row's measured value."""
+    rows = {(LATCH, "SLEEP_B", "cell_rise"): "lpflow-latch-enable-plain",
+            ("sky130_fd_sc_hd__lpflow_inputiso0p_1", "SLEEP", "cell_fall"): "lpflow-inputiso0p-sleep-plain"}
+    kap = "sky130_fd_sc_hd__lpflow_isobufsrckapwr_16"
+    errs = compare.compare_files(SAMPLE, TT.liberty)
+    for e in errs:
+        key = (e.cell, e.related_pin, e.table)
+        if key in rows:
+            against_row(e.median_abs_pct, rows[key], gate, f"{e.cell.split('__')[1]} {e.related_pin} {e.table} plain", "%")
+        elif e.cell != kap:
             assert e.median_abs_pct <= 25.0, key
+    pooled = compare.summary([e for e in errs if e.cell == kap])["overall"]["median_abs_pct"]
+    against_row(pooled, "lpflow-isobufsrckapwr16-plain", gate, "isobufsrckapwr_16 plain, 8 tables", "%")
 
 
-def test_sample_bleeder_and_decap(sample_cells):
+def test_sample_bleeder_and_decap(sample_cells, gate):
     b = sample_cells["sky130_fd_sc_hd__lpflow_bleeder_1"]
     kit = liberty.read_cell(TT.liberty, "sky130_fd_sc_hd__lpflow_bleeder_1")
+    ours, ref = b.pins["SHORT"].power, kit.pins["SHORT"].power
+    e = np.concatenate([100 * (ours[k].values - ref[k].values) / np.abs(ref[k].values) for k in liberty.POWER_TABLES])
+    against_row(float(np.median(np.abs(e))), "lpflow-bleeder-power", gate, "bleeder_1 SHORT internal_power", "%")
     assert b.pins["SHORT"].attrs == {"always_on": "true"} and not b.outputs()
     assert abs(dict(b.leakage)["SHORT"] / dict(kit.leakage)["SHORT"] - 1) < 0.10     # measured −7.1 %
     d = sample_cells["sky130_fd_sc_hd__lpflow_decapkapwr_3"]
@@ -151,7 +156,7 @@ def test_sample_bleeder_and_decap(sample_cells):
     assert 0 < d.cell_leakage_power < 1e-3 * 3.24e-12
 
 
-def test_sample_latch_constraints_against_kit(sample_cells):
+def test_sample_latch_constraints_against_kit(sample_cells, gate):
     """The committed 3×3 tables: setup rise, hold rise/fall median |Δ| ≤ 25 ps; min_pulse_width at 0.5
     and 1.5 ns = the full-ramp width (tr / 0.6, slew 20–80 %), a closed form."""
     errs = {e.table: e for e in compare.compare_constraints(sample_cells[LATCH], liberty.read_cell(TT.liberty, LATCH))}
@@ -159,12 +164,12 @@ def test_sample_latch_constraints_against_kit(sample_cells):
         assert np.median(np.abs(errs[t].ps)) <= 25.0, t
     mpw = errs["min_pulse_width rise_constraint"]
     assert mpw.test[1:] == pytest.approx(mpw.index_1[1:] / 0.6, rel=1e-3)
-    assert mpw.test[0] / PS == pytest.approx(UNMET[("inputisolatch_1", "min_pulse_width 0.01ns")], abs=0.5)
+    against_row(abs(mpw.ps[0]), "lpflow-latch-mpw", gate, "inputisolatch_1 min_pulse_width at 0.01 ns", "ps")
 
 
 # ---- ngspice: the constraint bisection on a 2×2 axis, held-out direct runs ---------------------------
 
-def test_latch_constraint_bisection_2x2_against_kit(setup):
+def test_latch_constraint_bisection_2x2_against_kit(setup, gate):
     e = catalogue.entry("inputisolatch_1", TT)
     axis = np.array([0.01, 0.5]) * NS          # kit grid points: compared without interpolation
     sws = latch.constraint_sweeps(e, axis, axis)
@@ -175,7 +180,7 @@ def test_latch_constraint_bisection_2x2_against_kit(setup):
         ref = kit.constraint("D", "SLEEP_B", s.timing_type).tables[s.table].values[:2, :2]
         med = float(np.median(np.abs(got - ref))) / PS
         if (s.timing_type, s.table) == ("setup_falling", "fall_constraint"):
-            assert med == pytest.approx(UNMET[("inputisolatch_1", "setup_falling fall_constraint 2x2")], abs=1.0)
+            against_row(med, "lpflow-latch-setup-fall", gate, "inputisolatch_1 setup D fall 2x2", "ps")
         else:
             assert med <= 25.0, (s.timing_type, s.table, med)
     # one boundary: setup = −hold of the same edge (the value criterion) within the degradation allowance
@@ -242,3 +247,22 @@ def test_kit_compare_report_lists_new_cells_and_constraints():
     d = [e for e in errs if e.cell == LATCH and e.related_pin == "SLEEP_B" and e.table == "cell_rise"][0]
     assert row.split(" | ")[2].split(" / ")[0] == "29.7" and d.median_abs_pct == pytest.approx(29.7, abs=0.05)
     assert "| inputisolatch_1 | setup_falling fall_constraint | 131.5 |" in md.replace("lpflow_", "")
+
+
+@pytest.mark.slow
+def test_new_cells_extracted_against_kit(tmp_path, gate):
+    """All new cells with arcs, Magic C-extracted netlists, combined models (the kit comparison's
+    `extracted` kind): per cell median |e| ≤ 10 % or the UNMET.md row; the latch's constraints likewise."""
+    from vewire.char import kitcompare
+    names = [n for n in catalogue.CELLS if n not in catalogue.LOGIC or n.endswith(("0p_1", "1n_1", "kapwr_16"))]
+    net = extract_cell.netlist_file(names, "extracted")
+    lib = tmp_path / "x.lib"
+    from vewire.char import liberty_writer
+    liberty_writer.write(lib, "x", TT.header, cells.characterise(delay.Setup(TT, "combined", net), names, 3))
+    per = compare.summary(compare.compare_files(lib, TT.liberty))["cells"]
+    worst = max(v["median_abs_pct"] for v in per.values())
+    assert sum(v["median_abs_pct"] > 10 for v in per.values()) == 2       # isobufsrckapwr_16, inputiso1n_1
+    against_row(worst, "lpflow-extracted-cells", gate, "new cells, C-extracted, worst per-cell median", "%")
+    cons = [e for e in kitcompare.constraints(lib, TT) if "min_pulse_width" not in e.table]
+    against_row(max(float(np.median(np.abs(e.ps))) for e in cons), "lpflow-latch-constraints-extracted", gate,
+                "inputisolatch_1 setup/hold, C-extracted, worst table", "ps")

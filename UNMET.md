@@ -11,3 +11,11 @@ figure moves, the test fails until the row is updated — or removed, once the t
 | char-extracted-ff | median \|error\| of all 17 cells' delay/transition tables vs the kit, Magic C-extracted netlists, combined models, ff_n40C_1v95 | ≤ 10 % | 11.8 ± 0.1 % | tests/test_char_full.py::test_all_cells_against_kit (slow, `make slow`); reports/kit_compare.md; re-run 2026-12-16: 11.77 % | the small drives slower than the kit (_1 +17 %, _2 +11 %); the kit's isobufsrc_16 tables are inconsistent with its own _8 (tests/test_char_accuracy.py); RC-extracted + binned meets it (8.0 %) |
 | power-input-plain | median \|error\| of input-pin internal_power (rise_power/fall_power) vs the kit, plain netlists, tt, isobufsrc_1 + inputiso1p_1 | ≤ 25 % | 30.5 ± 0.1 % | tests/test_char_power.py::test_input_power_plain_against_kit (all 7 cells with input power: 26.5 %, docs/char.md) | ours below the kit at every point (isobufsrc_1 A rise 1.16 vs 2.19 fJ): plain netlists carry no wiring capacitance, the cause that puts their input capacitance up to 40 % below the kit's (tests/test_char.py) |
 | power-input-extracted | median \|error\| of input-pin internal_power vs the kit, Magic C-extracted netlist, tt, isobufsrc_1 | ≤ 10 % | 13.1 ± 0.1 % | tests/test_char_power.py::test_input_power_extracted_against_kit (all 7 cells: 10.5 %, docs/char.md) | worst extracted tables isobufsrc_2/4 A rise_power +37 %, isobufsrc_8/16 SLEEP fall_power +34 %; the input capacitance of extracted netlists is within 1.25× of the kit's (tests/test_char.py), the energy is that charge |
+| lpflow-latch-setup-fall | inputisolatch_1 setup_falling fall_constraint (D falling against SLEEP_B closing) vs the kit, median \|Δ\|, plain, tt, the CI 2×2 axis (SLEEP_B, D transition 0.01/0.5 ns; the 3×3 table: 131.5 ps) | ≤ 25 ps | 132.2 ± 1 ps | tests/test_lpflow.py::test_latch_constraint_bisection_2x2_against_kit | our capture boundary is one number (setup = −hold to 0.5 ps at every point) and the kit's hold tables sit on it (19–23 ps), but the kit's D-falling setup lies 37–174 ps beyond it; the 10 % D→Q degradation the kit's groups declare moves our boundary by 0–21 ps, so the kit's D-falling setup is no 10 % push-out of this netlist (its setup_fall(0.01, 0.01) 304 ps ≈ its D→Q fall 258 + fall transition 48 ps); C-extracted 107.1, rcx 102.7 ps (docs/char.md) |
+| lpflow-latch-constraints-extracted | inputisolatch_1 worst of the four setup/hold tables' median \|Δ\| vs the kit, Magic C-extracted netlist, combined models, tt (setup rise 52.9, setup fall 107.1, hold rise 38.2, hold fall 34.9 ps) | ≤ 25 ps | 107.1 ± 1 ps | tests/test_lpflow.py::test_new_cells_extracted_against_kit (slow) | the extracted storage node closes earlier (setup rise −23 ps vs +5 plain at [0,0]) while the extracted delay tables improve (D→Q 3–10 %); the boundary moves with the storage node's wiring capacitance; rcx: 45.1 / 102.7 / 31.4 / 26.1 ps |
+| lpflow-latch-mpw | inputisolatch_1 min_pulse_width (high) at SLEEP_B transition 0.01 ns, \|Δ\| vs the kit's 311.5 ps, plain, tt | ≤ 25 ps | 144.8 ± 0.5 ps | tests/test_lpflow.py::test_sample_latch_constraints_against_kit | ours (166.7 ps, Q fall) is the narrowest pulse after which Q holds the new value within the 10 % delay degradation; the kit's ≈ its SLEEP_B→Q fall 268.5 + fall transition 47.7 ps (Q completes its edge before the pulse ends); at 0.5 / 1.5 ns both are the full-ramp width tr/0.6 |
+| lpflow-latch-enable-plain | inputisolatch_1 SLEEP_B→Q cell_rise median \|e\| vs the kit, plain, tt | ≤ 25 % | 29.7 ± 0.1 % | tests/test_lpflow.py::test_sample_delay_tables_against_kit | the plain netlist has no wiring capacitance on the storage and output nodes (ours faster, worst −49.6 %); C-extracted 4.6 %, rcx 7.1 % |
+| lpflow-isobufsrckapwr16-plain | isobufsrckapwr_16 median \|e\| of its 8 delay/transition tables pooled vs the kit, plain, tt (per table 14.5–37.2 %, 7 of 8 over 25 %) | ≤ 25 % | 30.1 ± 0.1 % | tests/test_lpflow.py::test_sample_delay_tables_against_kit | a ×16 driver without its output wiring capacitance (as isobufsrc_16 plain, 43.7 %); C-extracted 16.3 %, rcx + binned 7.9 % |
+| lpflow-inputiso0p-sleep-plain | inputiso0p_1 SLEEP→X cell_fall median \|e\| vs the kit, plain, tt | ≤ 25 % | 31.8 ± 0.1 % | tests/test_lpflow.py::test_sample_delay_tables_against_kit | plain netlist, parasitic C missing (ours faster, worst −61.6 %); C-extracted 3.2 % |
+| lpflow-extracted-cells | worst per-cell median \|e\| of the 11 new cells with arcs vs the kit, Magic C-extracted, combined models, tt (isobufsrckapwr_16 16.3, inputiso1n_1 12.5, the other nine 4.0–7.7 %) | ≤ 10 % | 16.3 ± 0.1 % | tests/test_lpflow.py::test_new_cells_extracted_against_kit (slow) | C-only extraction with combined models leaves the rise transitions of the small cells 19–20 % and the ×16 transitions 17–23 % slow, as for the 17 earlier cells; RC-extracted + binned (the kit comparison's rcx kind) meets it: isobufsrckapwr_16 7.9, inputiso0p_1 7.0, lsbuf_lh_isowell_tap_1 9.0, inputisolatch_1 6.8 % |
+| lpflow-bleeder-power | bleeder_1 SHORT input internal_power (rise_power, fall_power) median \|e\| vs the kit, plain, tt | ≤ 25 % | 103.2 ± 0.5 % | tests/test_lpflow.py::test_sample_bleeder_and_decap | the kit's numbers track the 56 µA static current of the five series devices (sign by edge, growing with the transition: +40.7…+493 / −48.9…−709 fJ); vewire's convention removes static current by its leakage interpolation (start current until mid-ramp, end current after), leaving −2…−67 fJ: different bookkeeping, not a gate-charge effect |
