@@ -254,7 +254,8 @@ def test_new_cells_extracted_against_kit(tmp_path, gate):
     """All new cells with arcs, Magic C-extracted netlists, combined models (the kit comparison's
     `extracted` kind): per cell median |e| ≤ 10 % or the UNMET.md row; the latch's constraints likewise."""
     from vewire.char import kitcompare
-    names = [n for n in catalogue.CELLS if n not in catalogue.LOGIC or n.endswith(("0p_1", "1n_1", "kapwr_16"))]
+    names = [catalogue.full_name(n) for n in ("inputiso0p_1", "inputiso1n_1", "isobufsrckapwr_16")]
+    names += [n for n in catalogue.CELLS if n not in catalogue.LOGIC]
     net = extract_cell.netlist_file(names, "extracted")
     lib = tmp_path / "x.lib"
     from vewire.char import liberty_writer
