@@ -52,3 +52,20 @@ def test_no_test_only_template_in_the_package():
     source = "\n".join(p.read_text() for p in PKG.rglob("*.py"))
     unused = [str(p.relative_to(ROOT)) for p in PKG.glob("*/templates/*") if p.name not in source]
     assert unused == []
+
+
+def test_report_templates_render():
+    """report.fill reads the template file (it once passed the file's text as a template name, so every
+    markdown report ended in a traceback); a missing one is the one-line error."""
+    from vewire.errors import VewireError
+    from vewire.report import elmore, fill
+    rows = [{"length": 1e-3, "rs": 100.0, "rl": 125.0, "spice": 40e-12, "elmore": 44e-12, "ln2_elmore": 30e-12,
+             "awe2": 40e-12, "pi_error": 0.02}]
+    md = elmore.markdown(rows, "vewire study elmore", "t", "e.png")
+    assert "{{" not in md and "| 1 | 100 | 125 | 40 | +10.0% | -25.0% | +0.00% | +2.0% |" in md
+    try:
+        fill("no_such.md")
+    except VewireError as e:
+        assert e.what == "no such template"
+    else:
+        raise AssertionError("a missing report template was filled")

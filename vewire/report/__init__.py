@@ -7,5 +7,5 @@ TEMPLATES = Path(__file__).parent / "templates"
 
 def fill(name, **values):
     """The markdown template `templates/<name>` with its `{{placeholders}}` filled (every one must be given)."""
-    from ..spice.deck import render
-    return render((TEMPLATES / name).read_text(), **values)
+    from ..spice.deck import render_text, template_text
+    return render_text(template_text(TEMPLATES, name), TEMPLATES / name, **values)
