@@ -134,9 +134,15 @@ def physical(sp):
         for a, b, v in net.caps:
             if not (math.isfinite(v) and v >= 0):
                 return f"net {net.name}: *CAP {a}{' ' + b if b else ''} {v:g} F (capacitance must be finite and ≥ 0)"
+        grounded = [a for a, b, _v in net.caps if b is None]
+        twice = sorted({a for a in grounded if grounded.count(a) > 1})
+        if twice:
+            return f"net {net.name}: node {twice[0]} has two *CAP to ground (one per node)"
         for a, b, v in net.res:
             if not (math.isfinite(v) and v >= 0):
                 return f"net {net.name}: *RES {a} {b} {v:g} Ω (resistance must be finite and ≥ 0)"
+            if a == b:
+                return f"net {net.name}: *RES {a} {b}: both ends on one node"
         drivers = [c.name for c in net.conns if (c.kind, c.direction) in (("I", "O"), ("P", "I"))]
         loads = [c.name for c in net.conns if c.name not in drivers]
         if len(drivers) > 1 or (loads and not drivers):
@@ -144,20 +150,19 @@ def physical(sp):
                     f"a net with loads has exactly one (an output pin or an input port)")
         if not drivers:
             continue
-        if net.res:
-            adj = {}
-            for a, b, _v in net.res:
-                adj.setdefault(a, set()).add(b)
-                adj.setdefault(b, set()).add(a)
-            reached, todo = {drivers[0]}, [drivers[0]]
-            while todo:
-                for m in adj.get(todo.pop(), ()):
-                    if m not in reached:
-                        reached.add(m)
-                        todo.append(m)
-            cut = [n for n in loads + sorted(adj) if n not in reached]
-            if cut:
-                return f"net {net.name}: {cut[0]} has no *RES path to the driver {drivers[0]}"
+        adj = {}
+        for a, b, _v in net.res:
+            adj.setdefault(a, set()).add(b)
+            adj.setdefault(b, set()).add(a)
+        reached, todo = {drivers[0]}, [drivers[0]]
+        while todo:
+            for m in adj.get(todo.pop(), ()):
+                if m not in reached:
+                    reached.add(m)
+                    todo.append(m)
+        cut = [n for n in loads + sorted(adj) + grounded if n not in reached]
+        if cut:
+            return f"net {net.name}: {cut[0]} has no *RES path to the driver {drivers[0]}"
     return None
 
 
@@ -171,10 +176,11 @@ def parse(text):
     section = None
 
     def resolve(name):
-        if ":" in name[1:]:
-            a, b = name.rsplit(":", 1)
-            return f"{sp.name_map.get(a, a)}:{b}"
-        return sp.name_map.get(name, name)
+        a, b = name.rsplit(":", 1) if ":" in name[1:] else (name, None)
+        if a.startswith("*") and a not in sp.name_map:
+            raise ValueError(f"'{a}' is not in *NAME_MAP")
+        a = sp.name_map.get(a, a)
+        return a if b is None else f"{a}:{b}"
 
     def num(tok, scale):
         try:
@@ -193,7 +199,7 @@ def parse(text):
             sp.header["DESIGN"] = ln.split(None, 1)[1]
         elif kw.lstrip("*") in _UNIT:
             u = kw[1:]
-            if len(t) != 3 or t[2].upper() not in _UNIT[u]:
+            if len(t) != 3 or t[2].upper() not in _UNIT[u] or not _positive(t[1]):
                 raise ValueError(f"{kw}: unit '{' '.join(t[1:])}' not understood")
             sp.units[u] = f"{t[1]} {t[2].upper()}"
         elif kw in ("*NAME_MAP", "*PORTS", "*CONN", "*CAP", "*RES", "*LOADS"):
@@ -343,16 +349,20 @@ def write(sp, path):
     write_text(path, format(sp))
 
 
+def _positive(text):
+    """True for a finite number > 0 (a header unit's multiplier)."""
+    try:
+        return math.isfinite(float(text)) and float(text) > 0
+    except ValueError:
+        return False
+
+
 # ---------------------------------------------------------------- uniform line
 
 def unit_text(key, text):
     """A header unit such as `*R_UNIT 1 KOHM` given as '1 KOHM' → normalised text, or the one-line error."""
     t = str(text).split()
-    try:
-        ok = len(t) == 2 and t[1].upper() in _UNIT[key] and math.isfinite(float(t[0])) and float(t[0]) > 0
-    except ValueError:
-        ok = False
-    if not ok:
+    if not (len(t) == 2 and t[1].upper() in _UNIT[key] and _positive(t[0])):
         raise VewireError("<command line>", f"*{key} '{text}': expected a number > 0 and one of "
                           f"{', '.join(_UNIT[key])}")
     return f"{t[0]} {t[1].upper()}"

@@ -2,7 +2,7 @@
 import sys
 from pathlib import Path
 
-from . import at_least, common
+from . import at_least, common, spef_name
 from .. import spef, units
 from ..errors import VewireError
 from ..fileio import write_json
@@ -23,7 +23,7 @@ def add(sub):
     p.add_argument("--rs", default="100", help="source resistance(s) for delays and --verify, comma list (Ω)")
     p.add_argument("--cl", default="10f", help="load pin capacitance(s), comma list (F)")
     p.add_argument("--slew", default="100p", help="input ramp time 0→100 %% (s)")
-    p.add_argument("--cell", default="", help="*CELL written for the driver in the reduced SPEF")
+    p.add_argument("--cell", type=spef_name, default=None, help="*CELL written for the driver in the reduced SPEF")
     p.add_argument("-o", "--output", help="write the reduced SPEF (*R_NET per net)")
     p.add_argument("--verify", action="store_true", help="check every model against ngspice (exit 1 if it fails)")
     p.add_argument("--plots", metavar="DIR", help="with --verify: error-vs-C_L PNG per net")
@@ -48,7 +48,12 @@ def run(args):
     out = {"spef": args.spef, "miller": args.miller, "slew_s": slew, "nets": []}
     rnets = []
     for net in nets:
-        rn, _mo, aw = reduce_net(net, args.miller, args.cell)
+        try:
+            rn, _mo, aw = reduce_net(net, args.miller, args.cell or "")
+        except VewireError as e:
+            if e.path != net.name:
+                raise
+            raise VewireError(args.spef, f"net {net.name}: {e.what}") from None
         rnets.append(rn)
         print(f"net {net.name}: driver {rn.driver}, total C {rn.total_cap:.6g} F, R {net.total_res():.6g} Ω")
         d = {"net": net.name, "driver": rn.driver, "total_cap_F": rn.total_cap,

@@ -15,7 +15,11 @@ from .pi_obrien_savarino import pi_model
 
 def reduce_net(net, miller=1.0, cell="", poles=True):
     """spef.Net → (spef.RNet, Moments, Awe2) with the reduced models of the bare net."""
-    if not net.loads():
+    try:
+        pins = net.loads()
+    except ValueError:
+        raise VewireError(net.name, "no driver in *CONN: nothing to reduce (name a net with --net)") from None
+    if not pins:
         raise VewireError(net.name, "no load pin in *CONN: nothing to reduce (name a net with --net)")
     mo = moments(net, miller=miller, order=4)
     c_near, r, c_far = pi_model(mo.y, net.name)
