@@ -5,6 +5,7 @@ for the header, and one cell group cut out of the text by brace matching (a full
 of the tt file takes ~6 s). Parsed results are cached keyed by the file's sha256.
 Everything returned is SI: seconds, farads, volts, ohms, amperes, watts.
 """
+import math
 import re
 from dataclasses import dataclass, field
 
@@ -25,7 +26,13 @@ def unit_scale(text, base):
     m = re.fullmatch(rf"\s*([\d.eE+-]+)\s*([kmunpf]?){base}\s*", str(text), re.I)
     if not m:
         raise ValueError(f"unit '{text}' is not a multiple of {base}")
-    return float(m.group(1)) * _SCALE[m.group(2).lower()]
+    try:
+        v = float(m.group(1))
+    except ValueError:
+        raise ValueError(f"unit '{text}': '{m.group(1)}' is not a number") from None
+    if not (math.isfinite(v) and v > 0):
+        raise ValueError(f"unit '{text}': must be a finite multiple > 0 of {base}")
+    return v * _SCALE[m.group(2).lower()]
 
 
 @dataclass
@@ -97,11 +104,11 @@ def _parse_header(path):
                      current_unit=unit_scale(unit_text["current_unit"], "a"),
                      pulling_resistance_unit=unit_scale(unit_text["pulling_resistance_unit"], "ohm"),
                      leakage_power_unit=unit_scale(unit_text["leakage_power_unit"], "w"),
-                     capacitive_load_unit=float(num) * unit_scale("1" + word, "f"))
+                     capacitive_load_unit=unit_scale(f"{num}{word}", "f"))
     except ValueError as e:
         raise VewireError(path, str(e)) from None
     vmap = {str(_value_text(a[0])): float(a[1]) for a in lib.get_attributes("voltage_map")}
-    return Header(name=str(_value_text(lib.args[0])), **units, unit_text=unit_text,
+    header = Header(name=str(_value_text(lib.args[0])), **units, unit_text=unit_text,
                   thresholds={k: float(_attr(lib, k, path)) for k in THRESHOLD_KEYS},
                   slew_derate_from_library=float(_attr(lib, "slew_derate_from_library", path)),
                   nom_voltage=float(_attr(lib, "nom_voltage", path)),
@@ -109,6 +116,28 @@ def _parse_header(path):
                   nom_process=float(_attr(lib, "nom_process", path)),
                   voltage_map=vmap,
                   operating_conditions=str(_attr(lib, "default_operating_conditions", path)))
+    why = _header_sense(header)
+    if why:
+        raise VewireError(path, why)
+    return header
+
+
+def _header_sense(h):
+    """What makes the header's thresholds, derate or supply meaningless, or None: every threshold within
+    0 … 100 %, a slew's lower threshold below its upper, slew_derate_from_library and nom_voltage > 0."""
+    for k, v in h.thresholds.items():
+        if not 0 <= v <= 100:
+            return f"{k} : {v:g} (a threshold is 0 … 100 %)"
+    for edge in ("rise", "fall"):
+        lo, hi = h.slew_fractions(edge)
+        if not lo < hi:
+            return (f"slew_lower_threshold_pct_{edge} {100 * lo:g} ≥ slew_upper_threshold_pct_{edge} "
+                    f"{100 * hi:g} (lower must be below upper)")
+    for k in ("slew_derate_from_library", "nom_voltage"):
+        v = getattr(h, k)
+        if not (math.isfinite(v) and v > 0):
+            return f"{k} : {v:g} (must be finite and > 0)"
+    return None
 
 
 def read_header(path):
