@@ -135,6 +135,8 @@ def _what_is_wrong(path):
     p = Path(path)
     if p.is_dir() or str(path).endswith(("/", os.sep)):
         return "is a folder, not a file"
+    if p.exists() and not p.is_file():
+        return "is not a regular file (a device, FIFO or socket); name a file to write"
     folder = p.parent
     while not folder.exists():
         if folder.is_symlink():
