@@ -23,8 +23,8 @@ class Parser(argparse.ArgumentParser):
         sys.exit(2)
 
 
-def at_least(low, kind=int):
-    """argparse type: a finite number (int or float) ≥ `low`."""
+def at_least(low, kind=int, most=math.inf):
+    """argparse type: a finite number (int or float) ≥ `low` (and ≤ `most`)."""
     def conv(text):
         try:
             v = kind(text)
@@ -32,8 +32,24 @@ def at_least(low, kind=int):
             raise argparse.ArgumentTypeError(f"'{text}' is not {'an integer' if kind is int else 'a number'}") from None
         if not (math.isfinite(v) and v >= low):
             raise argparse.ArgumentTypeError(f"'{text}': must be finite and ≥ {low}")
+        if v > most:
+            raise argparse.ArgumentTypeError(f"'{text}': must be ≤ {most}")
         return v
     return conv
+
+
+def sections(text):
+    """`--segments N`: RC sections of one ladder, 1 … spice.MAX_SECTIONS."""
+    from ..spice import MAX_SECTIONS
+    return at_least(1, most=MAX_SECTIONS)(text)
+
+
+def spef_name(text):
+    """A SPEF net or cell name: no blanks (SPEF separates tokens by them), no leading '*' (a *NAME_MAP index),
+    no ':' (the pin delimiter)."""
+    if not text or any(c.isspace() for c in text) or text.startswith("*") or ":" in text:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a SPEF name (no blanks, ':' or leading '*')")
+    return text
 
 
 def jobs_count(text):
@@ -45,6 +61,14 @@ def jobs_count(text):
     if n < 1:
         raise argparse.ArgumentTypeError(f"-j {n}: the number of parallel runs must be ≥ 1")
     return n
+
+
+def arc_spec(text):
+    """`--arc RELATED:PIN`, e.g. SLEEP:X (a Liberty timing arc: related pin, output pin)."""
+    parts = text.split(":")
+    if len(parts) != 2 or not all(parts) or any(c.isspace() for c in text):
+        raise argparse.ArgumentTypeError(f"'{text}' is not RELATED:PIN, e.g. A:X")
+    return text
 
 
 def kit_corner(name):

@@ -22,7 +22,7 @@ def add(sub):
     e.add_argument("--rate", default="1g", help="data rate (1/s), default 1g")
     e.add_argument("--ptrans", default="0:1:11", help="transition probabilities, list or start:stop:count")
     e.add_argument("--bits", type=at_least(2), default=1000, help="bits per Markov sequence (default 1000)")
-    e.add_argument("--seed", type=int, default=10, help="numpy Generator seed")
+    e.add_argument("--seed", type=at_least(0), default=10, help="numpy Generator seed")
     e.add_argument("--plots", metavar="DIR", help="write captx_energy.png into DIR")
     e.set_defaults(func=run_energy)
     m = s.add_parser("model", help="the link on its net as one Liberty cell (vewire.captx.model)")

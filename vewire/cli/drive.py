@@ -1,6 +1,6 @@
 """`vewire drive`: a driver cell, a SPEF net and a receiver cell in ngspice, beside vewire's line model,
 AWE-2, π, Elmore (same fitted driver model) and OpenSTA's delay calculators."""
-from . import common
+from . import arc_spec, common
 from .. import units
 from ..fileio import write_json
 
@@ -13,8 +13,8 @@ def add(sub):
     p.add_argument("--cell", required=True, help="driver cell (catalogue name, e.g. clkbufkapwr_4)")
     p.add_argument("--net", required=True, help="SPEF with the net (*D_NET, driver → one load)")
     p.add_argument("--load", required=True, help="receiver cell at the far end (e.g. inputiso1p_1)")
-    p.add_argument("--arc", help="driver arc RELATED:PIN, e.g. SLEEP:X (default: the cell's first arc)")
-    p.add_argument("--load-arc", help="receiver arc RELATED:PIN (default: its first arc)")
+    p.add_argument("--arc", type=arc_spec, help="driver arc RELATED:PIN, e.g. SLEEP:X (default: the cell's first arc)")
+    p.add_argument("--load-arc", type=arc_spec, help="receiver arc RELATED:PIN (default: its first arc)")
     p.add_argument("--slew", default="100p", help="input transition (Liberty transition), default 100p")
     p.add_argument("--out", default="out/drive", help="folder for the reduced SPEF and OpenSTA runs")
     p.add_argument("--no-sta", action="store_true", help="skip OpenSTA")

@@ -1,5 +1,5 @@
 """`vewire extract`: Magic extraction of a route → R', C' per unit length, SPEF, hand estimate."""
-from . import at_least, common
+from . import common, spef_name, sections
 from ..fileio import write_json
 
 
@@ -7,8 +7,8 @@ def add(sub):
     p = sub.add_parser("extract", help="extract a route (.mag) with Magic: R', C', SPEF, hand estimate")
     p.add_argument("mag", help="layout written by `vewire route`")
     p.add_argument("-o", "--output", metavar="SPEF", help="write the distributed SPEF here")
-    p.add_argument("--segments", type=at_least(1), default=20, help="π-sections in the SPEF ladder")
-    p.add_argument("--net", default="route", help="net name in the SPEF")
+    p.add_argument("--segments", type=sections, default=20, help="π-sections in the SPEF ladder")
+    p.add_argument("--net", type=spef_name, default="route", help="net name in the SPEF")
     p.add_argument("--rcx", action="store_true", help="also extract with OpenRCX (straight routes)")
     common(p, rc_corner=True)
     p.set_defaults(func=run)

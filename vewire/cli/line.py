@@ -23,6 +23,8 @@ def line_args(p):
 def line_of(args):
     """(Line, info dict) from the parsed options."""
     from ..wire import line as L
+    if args.spef and (args.rp or args.cp):
+        raise VewireError("<command line>", "give --spef or --rp/--cp, not both (the SPEF sets R and C)")
     if args.spef:
         sp = spef.read(args.spef)
         try:
@@ -66,9 +68,10 @@ def add(sub):
 def min_eye(text):
     """`10m` (V for a 1 V step) or `1%` → height in V for a 1 V step."""
     text = str(text).strip()
-    if text.endswith("%"):
-        return units.parse(text[:-1], "--min-eye", 0) / 100
-    return units.parse(text, "--min-eye", 0)
+    v = units.parse(text[:-1], "--min-eye", 0) / 100 if text.endswith("%") else units.parse(text, "--min-eye", 0)
+    if v >= 1:
+        raise VewireError("<command line>", f"--min-eye {text}: an eye of a 1 V step is below 1 V (100 %)")
+    return v
 
 
 def run(args):
@@ -83,10 +86,13 @@ def run(args):
     if f1 <= f0:
         raise VewireError("<command line>", f"--fmax {args.fmax} must be above --fmin {args.fmin}")
     f = analysis.frequency_grid(f0, f1, args.ppd)
-    rates = analysis.rate_grid(units.parse(args.rate_min, "--rate-min", 0), units.parse(args.rate_max, "--rate-max", 0),
-                               args.rate_points)
+    r0, r1 = units.parse(args.rate_min, "--rate-min", 0), units.parse(args.rate_max, "--rate-max", 0)
+    if r1 < r0:
+        raise VewireError("<command line>", f"--rate-max {args.rate_max} is below --rate-min {args.rate_min}")
+    rates = analysis.rate_grid(r0, r1, args.rate_points)
+    eye = min_eye(args.min_eye)
     sys.stderr.write("vewire: line: evaluating H, step responses, eyes\n")
-    r = analysis.evaluate(ln, zs, zl, zpos, f, rates, args.prbs, min_eye(args.min_eye))
+    r = analysis.evaluate(ln, zs, zl, zpos, f, rates, args.prbs, eye)
     if args.verify:
         r["verify"] = ladder.verify(ln, zs, zl, zpos, args.segments, jobs=args.jobs)
     report(ln, info, zs, zl, r)

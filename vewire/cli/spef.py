@@ -1,6 +1,9 @@
 """`vewire spef line`: write a uniform distributed RC line as SPEF (test inputs for other commands)."""
-from . import at_least, common
+from argparse import ArgumentTypeError
+
+from . import common, spef_name, sections
 from .. import spef, units
+from ..errors import VewireError
 from ..fileio import write_json
 
 
@@ -11,10 +14,10 @@ def add(sub):
     q.add_argument("--rp", required=True, help="R' per length, e.g. 200/mm or 0.2k/mm")
     q.add_argument("--cp", required=True, help="C' to ground per length, e.g. 0.28p/mm")
     q.add_argument("--length", required=True, help="length, e.g. 10m or 10mm")
-    q.add_argument("--segments", type=at_least(1), default=100)
+    q.add_argument("--segments", type=sections, default=100)
     q.add_argument("--cc", default="0", help="coupling C per length to each neighbour")
     q.add_argument("--neighbours", default="", help="comma list of neighbour net names")
-    q.add_argument("--net", default="wire")
+    q.add_argument("--net", type=spef_name, default="wire")
     q.add_argument("--r-unit", default="1 OHM", help="*R_UNIT to write, e.g. '1 KOHM'")
     q.add_argument("--c-unit", default="1 PF", help="*C_UNIT to write, e.g. '1 FF'")
     q.add_argument("-o", "--output", required=True)
@@ -23,7 +26,15 @@ def add(sub):
 
 
 def run_line(args):
-    nb = tuple(n for n in args.neighbours.split(",") if n)
+    nb = tuple(n.strip() for n in args.neighbours.split(",") if n.strip())
+    for n in nb:
+        try:
+            spef_name(n)
+        except ArgumentTypeError as e:
+            raise VewireError("<command line>", f"--neighbours: {e}") from None
+    if len(set(nb + (args.net,))) != len(nb) + 1:
+        raise VewireError("<command line>", f"--neighbours '{args.neighbours}': a name twice, or the net "
+                          f"'{args.net}' itself")
     sp = spef.uniform_line(args.net, units.parse(args.rp, "--rp", least=0), units.parse(args.cp, "--cp", least=0),
                            units.parse(args.length, "--length", 0), args.segments, neighbours=nb,
                            cc_per_m=units.parse(args.cc, "--cc", least=0),

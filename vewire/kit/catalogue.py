@@ -19,7 +19,12 @@ def full_name(name):
 
 def select(spec):
     """'all' or a comma list → full names."""
-    return list(CELLS) if spec in (None, "all") else [full_name(n.strip()) for n in spec.split(",") if n.strip()]
+    if spec in (None, "all"):
+        return list(CELLS)
+    names = [full_name(n.strip()) for n in spec.split(",") if n.strip()]
+    if not names or len(set(names)) != len(names):
+        raise VewireError("<command line>", f"--cells '{spec}': name each cell once, at least one")
+    return names
 
 
 @dataclass

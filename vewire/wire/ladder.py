@@ -13,7 +13,7 @@ import numpy as np
 from scipy.linalg import eigh, eigh_tridiagonal
 
 from ..errors import VewireError
-from ..spice import rc
+from ..spice import MAX_SECTIONS, rc
 from ..spice.deck import num
 
 
@@ -79,9 +79,6 @@ def step_response(line, zs, zl, n, t, at):
     modal = a0[:, None] * e + b[:, None] * rise
     rows = [nodes.index(x) for x in at]
     return phi[rows] @ modal
-
-
-MAX_SECTIONS = 10_000   # a deck of 2 × 10 000 elements; 400 sections already agree with the model to 0.1 % (docs/line.md)
 
 
 def deck(line, zs, zl, n, rise, stop, zs_at):
