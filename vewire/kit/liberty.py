@@ -116,28 +116,25 @@ def _parse_header(path):
                   nom_process=float(_attr(lib, "nom_process", path)),
                   voltage_map=vmap,
                   operating_conditions=str(_attr(lib, "default_operating_conditions", path)))
-    why = _header_sense(header)
-    if why:
-        raise VewireError(path, why)
+    _header_sense(header, path)
     return header
 
 
-def _header_sense(h):
-    """What makes the header's thresholds, derate or supply meaningless, or None: every threshold within
+def _header_sense(h, path):
+    """Refuse a header whose thresholds, derate or supply are meaningless: every threshold within
     0 … 100 %, a slew's lower threshold below its upper, slew_derate_from_library and nom_voltage > 0."""
     for k, v in h.thresholds.items():
         if not 0 <= v <= 100:
-            return f"{k} : {v:g} (a threshold is 0 … 100 %)"
+            raise VewireError(path, f"{k} : {v:g} (a threshold is 0 … 100 %)")
     for edge in ("rise", "fall"):
         lo, hi = h.slew_fractions(edge)
         if not lo < hi:
-            return (f"slew_lower_threshold_pct_{edge} {100 * lo:g} ≥ slew_upper_threshold_pct_{edge} "
-                    f"{100 * hi:g} (lower must be below upper)")
+            raise VewireError(path, f"slew_lower_threshold_pct_{edge} {100 * lo:g} ≥ slew_upper_threshold_pct_"
+                              f"{edge} {100 * hi:g} (lower must be below upper)")
     for k in ("slew_derate_from_library", "nom_voltage"):
         v = getattr(h, k)
         if not (math.isfinite(v) and v > 0):
-            return f"{k} : {v:g} (must be finite and > 0)"
-    return None
+            raise VewireError(path, f"{k} : {v:g} (must be finite and > 0)")
 
 
 def read_header(path):
