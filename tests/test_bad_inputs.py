@@ -210,6 +210,9 @@ CASES = [
     ("char-cells-empty", ["char", "--cells", "", "-o", "x.lib"], "<command line>: --cells '': name each cell once"),
     ("char-cells-twice", ["char", "--cells", "clkbufkapwr_1,lpflow_clkbufkapwr_1", "-o", "x.lib"],
      "<command line>: --cells 'clkbufkapwr_1,lpflow_clkbufkapwr_1': name each cell once"),
+    ("out-empty-name", ["route", "--layer", "met2", "--length", "1mm", "-o", ""], "<command line>: -o '': an empty file"),
+    ("json-empty-name", ["reduce", "{bad}/ok_line.spef", "--json", ""], "<command line>: --json '': an empty file"),
+    ("reduce-net-empty", ["reduce", "{bad}/ok_line.spef", "--net", ""], "{bad}/ok_line.spef: no net ''"),
     ("captx-seed-neg", ["captx", "energy", "--net", "{bad}/ok_line.spef", "--seed=-1"],
      "<command line>: vewire captx energy: argument --seed: '-1': must be finite and ≥ 0"),
 ]

@@ -173,6 +173,8 @@ class Outputs:
         """Refuse, before any work, outputs that would overwrite an input or each other, or cannot be written."""
         seen = {}
         for opt, name in self.named:
+            if not name.strip():
+                raise VewireError("<command line>", f"{opt} '{name}': an empty file name")
             res = self.files[name]
             if res in seen:
                 raise VewireError(name, f"named by both {seen[res]} and {opt}: two outputs on one path")

@@ -40,7 +40,7 @@ def run(args):
     slew = units.parse(args.slew, "--slew", least=0)
     sp = spef.read(args.spef)
     try:
-        nets = [sp.net(args.net)] if args.net else sp.nets
+        nets = [sp.net(args.net)] if args.net is not None else sp.nets
     except KeyError:
         raise VewireError(args.spef, f"no net '{args.net}'") from None
     if not nets:
