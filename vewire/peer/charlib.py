@@ -16,7 +16,7 @@ from ..errors import VewireError
 from ..fileio import write_text
 from ..kit import catalogue, liberty
 
-PEER_PYTHON = Path(".venv-peer/bin/python")
+PEER_PYTHON = Path(os.environ.get("PEER_VENV", ".venv-peer")) / "bin" / "python"   # as install.sh
 LAUNCHER = Path(__file__).with_name("launcher.py")
 DEFAULT_CELLS = "clkbufkapwr_1,clkbufkapwr_8,clkinvkapwr_2,isobufsrc_1,isobufsrc_16,inputiso0n_1,inputiso1p_1"
 
@@ -50,7 +50,7 @@ def _measured(cmd, cwd, log, done, reuse, env=None):
 def run_charlib(cells, corner, work, points, header, reuse=False):
     """One CharLib process per cell (a failure stays with its cell): {cell: ToolRun}."""
     if not PEER_PYTHON.exists():
-        raise VewireError(PEER_PYTHON, "no CharLib venv: run `make peer` (bash vewire/peer/install.sh)")
+        raise VewireError(PEER_PYTHON, "no CharLib venv: run `make peer` (bash vewire/peer/install.sh), or set PEER_VENV to its folder")
     out = {}
     for i, name in enumerate(cells, 1):
         d = work / "charlib" / name

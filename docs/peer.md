@@ -12,7 +12,8 @@ CharLib (stineje/CharLib, PyPI `charlib` 1.0.0) is a peer only: vewire never imp
 
 ## Install (`vewire/peer/install.sh`)
 CharLib lives in its own venv, `.venv-peer/`, because it pins `numpy<2` and `liberty-parser<0.0.17`,
-which must not pin vewire's `.venv`.
+which must not pin vewire's `.venv`. `PEER_VENV` names another folder, for install.sh and for
+`vewire peer` alike (e.g. when vewire is installed and run outside the repository).
 
 **Substitution note:** CharLib imports PySpice but does not declare it, and was written against a
 patched PySpice fork. `install.sh` installs **PySpice 1.5 from the registry (PyPI)** into `.venv-peer`
