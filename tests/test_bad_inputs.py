@@ -306,3 +306,20 @@ def test_json_stdout_is_only_json(tmp_path, monkeypatch, capsys):
 def test_jobs_default_is_the_cores_this_process_may_use():
     from vewire.spice import runner
     assert runner.jobs_default() == len(os.sched_getaffinity(0))
+
+
+def test_missing_tools_are_named_before_work(tmp_path, monkeypatch, capsys):
+    """Each command asks for the tools it runs, before any work: demo needs Magic (it extracts), study
+    elmore does not; a missing one is the one line naming it."""
+    from vewire.cli import parser, tools
+    p = parser()
+    assert tools(p.parse_args(["demo"])) == ["magic", "ngspice", "sta"]
+    assert tools(p.parse_args(["study", "elmore", "--rp", "1", "--cp", "1", "-o", "e.png"])) == ["ngspice"]
+    assert tools(p.parse_args(["study", "drive"])) == ["magic", "ngspice", "sta"]
+    assert tools(p.parse_args(["captx", "energy", "--net", "x"])) == ["ngspice"]
+    assert tools(p.parse_args(["captx", "model", "--net", "x", "-o", "x.lib"])) == ["ngspice", "sta"]
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert main(["demo", "--out", "d"]) == 2
+    assert capsys.readouterr().err == "vewire: error: $PATH: magic (Magic) is not installed or not on PATH\n"
+    assert list(tmp_path.iterdir()) == []

@@ -100,15 +100,17 @@ def parser():
     return ap
 
 
-# external tools a command needs, checked before any work (an option may add or drop one)
-TOOLS = {"char": ("ngspice",), "captx": ("ngspice", "sta"), "crosstalk": ("ngspice", "magic"),
-         "extract": ("magic",), "rctable": ("magic",), "drive": ("ngspice", "sta"), "peer": ("ngspice",),
-         "study": ("ngspice", "magic"), "demo": ("ngspice", "sta")}
+# external tools a command (or 'command action') needs, checked before any work (an option may add or drop one)
+TOOLS = {"char": ("ngspice",), "captx": ("ngspice",), "captx model": ("ngspice", "sta"),
+         "crosstalk": ("ngspice", "magic"), "extract": ("magic",), "rctable": ("magic",),
+         "drive": ("ngspice", "sta"), "peer": ("ngspice",), "study elmore": ("ngspice",),
+         "study drive": ("ngspice", "magic", "sta"), "demo": ("ngspice", "magic", "sta")}
 
 
 def tools(args):
     """The tools `args` will run: TOOLS of the command, with --rcx / --no-rcx / --no-sta applied."""
-    need = set(TOOLS.get(args.command, ()))
+    action = getattr(args, "study", None) or getattr(args, "captx", None)
+    need = set(TOOLS.get(f"{args.command} {action}", TOOLS.get(args.command, ())))
     if getattr(args, "rcx", False) or getattr(args, "no_rcx", None) is False:
         need.add("openroad")
     if getattr(args, "no_sta", False):
