@@ -169,8 +169,6 @@ CASES = [
     ("json-device", ["reduce", "{bad}/ok_line.spef", "--json", "/dev/null"], "/dev/null: is not a regular file"),
     ("lib-out-device", ["char", "--cells", "clkbufkapwr_1", "-o", "/dev/null"], "/dev/null: is not a regular file"),
     # a second set, tried as a new user (issue 18's fresh round)
-    ("spef-dup-cap-node", ["reduce", "{bad}/dup_cap_node.spef"],
-     "{bad}/dup_cap_node.spef: net wire: node wire:1 has two *CAP to ground"),
     ("spef-no-conn", ["reduce", "{bad}/no_conn.spef"], "{bad}/no_conn.spef: net wire: no driver in *CONN"),
     ("spef-empty-net", ["reduce", "{bad}/empty_net.spef"], "{bad}/empty_net.spef: net wire: no driver in *CONN"),
     ("spef-no-res", ["reduce", "{bad}/no_res.spef"], "{bad}/no_res.spef: net wire: rcv:A has no *RES path"),

@@ -134,10 +134,7 @@ def physical(sp):
         for a, b, v in net.caps:
             if not (math.isfinite(v) and v >= 0):
                 return f"net {net.name}: *CAP {a}{' ' + b if b else ''} {v:g} F (capacitance must be finite and ≥ 0)"
-        grounded = [a for a, b, _v in net.caps if b is None]
-        twice = sorted({a for a in grounded if grounded.count(a) > 1})
-        if twice:
-            return f"net {net.name}: node {twice[0]} has two *CAP to ground (one per node)"
+        grounded = [a for a, b, _v in net.caps if b is None]      # (several on one node are in parallel)
         for a, b, v in net.res:
             if not (math.isfinite(v) and v >= 0):
                 return f"net {net.name}: *RES {a} {b} {v:g} Ω (resistance must be finite and ≥ 0)"

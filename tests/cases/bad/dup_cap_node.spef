@@ -1,26 +1,0 @@
-*SPEF "IEEE 1481-1998"
-*DESIGN "bad"
-*DIVIDER /
-*DELIMITER :
-*BUS_DELIMITER [ ]
-*T_UNIT 1 NS
-*C_UNIT 1 PF
-*R_UNIT 1 OHM
-*L_UNIT 1 HENRY
-
-*D_NET wire 0.2
-
-*CONN
-*I drv:X O
-*I rcv:A I
-
-*CAP
-1 drv:X 0.05
-2 wire:1 0.1
-3 rcv:A 0.05
-4 wire:1 0.1
-
-*RES
-1 drv:X wire:1 50
-2 wire:1 rcv:A 50
-*END
