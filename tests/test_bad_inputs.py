@@ -68,10 +68,11 @@ CASES = [
     ("spef-neg-coupling", ["reduce", "{bad}/neg_coupling.spef"], "{bad}/neg_coupling.spef: net wire: *CAP wire:1 other:1"),
     ("spef-neg-res", ["reduce", "{bad}/neg_res.spef"], "{bad}/neg_res.spef: net wire: *RES drv:X wire:1 -50"),
     ("spef-inf-res", ["reduce", "{bad}/inf_res.spef"], "{bad}/inf_res.spef: net wire: *RES drv:X wire:1 inf"),
-    ("spef-zero-res", ["reduce", "{bad}/zero_res.spef"], "wire: resistor with value 0 Ω (must be > 0)"),
+    ("spef-zero-res", ["reduce", "{bad}/zero_res.spef"],
+     "{bad}/zero_res.spef: net wire: resistor with value 0 Ω (must be > 0)"),
     ("spef-two-drivers", ["reduce", "{bad}/two_drivers.spef"], "{bad}/two_drivers.spef: net wire: 2 drivers in *CONN"),
     ("spef-no-driver", ["reduce", "{bad}/no_driver.spef"], "{bad}/no_driver.spef: net wire: 0 drivers in *CONN"),
-    ("spef-no-load", ["reduce", "{bad}/no_load.spef"], "wire: no load pin in *CONN"),
+    ("spef-no-load", ["reduce", "{bad}/no_load.spef"], "{bad}/no_load.spef: net wire: no load pin in *CONN"),
     ("spef-open-load", ["reduce", "{bad}/open_load.spef"], "{bad}/open_load.spef: net wire: rcv:A has no *RES path"),
     ("spef-dangling-res", ["reduce", "{bad}/res_unknown_node.spef"], "{bad}/res_unknown_node.spef: net wire: wire:7"),
     ("spef-dup-net", ["reduce", "{bad}/dup_net.spef"], "{bad}/dup_net.spef: net wire: two *D_NET"),
@@ -165,6 +166,53 @@ CASES = [
     ("lib-out-folder", ["char", "--cells", "clkbufkapwr_1", "-o", "."], ".: is a folder, not a file"),
     ("rctable-unwritable", ["rctable", "-o", "/proc/x.md"], "/proc/x.md: folder /proc is not writable"),
     ("demo-out-file", ["demo", "--out", "{bad}/ok_line.spef"], "{bad}/ok_line.spef: is a file, not a folder"),
+    ("json-device", ["reduce", "{bad}/ok_line.spef", "--json", "/dev/null"], "/dev/null: is not a regular file"),
+    ("lib-out-device", ["char", "--cells", "clkbufkapwr_1", "-o", "/dev/null"], "/dev/null: is not a regular file"),
+    # a second set, tried as a new user (issue 18's fresh round)
+    ("spef-no-conn", ["reduce", "{bad}/no_conn.spef"], "{bad}/no_conn.spef: net wire: no driver in *CONN"),
+    ("spef-empty-net", ["reduce", "{bad}/empty_net.spef"], "{bad}/empty_net.spef: net wire: no driver in *CONN"),
+    ("spef-no-res", ["reduce", "{bad}/no_res.spef"], "{bad}/no_res.spef: net wire: rcv:A has no *RES path"),
+    ("spef-zero-c-unit", ["reduce", "{bad}/zero_c_unit.spef"], "{bad}/zero_c_unit.spef: malformed SPEF: *C_UNIT"),
+    ("spef-unmapped-name", ["reduce", "{bad}/unmapped_name.spef"],
+     "{bad}/unmapped_name.spef: malformed SPEF: '*99' is not in *NAME_MAP"),
+    ("spef-self-res", ["reduce", "{bad}/self_res.spef"], "{bad}/self_res.spef: net wire: *RES wire:1 wire:1: both ends"),
+    ("lib-threshold-150", ["compare", "{bad}/threshold_150.lib", "--kit"],
+     "{bad}/threshold_150.lib: slew_upper_threshold_pct_rise : 150 (a threshold is 0 … 100 %)"),
+    ("lib-slew-inverted", ["compare", "{bad}/slew_inverted.lib", "--kit"],
+     "{bad}/slew_inverted.lib: slew_lower_threshold_pct_rise 90 ≥ slew_upper_threshold_pct_rise 80"),
+    ("lib-zero-cap-unit", ["compare", "{bad}/zero_cap_unit.lib", "--kit"],
+     "{bad}/zero_cap_unit.lib: unit '0pf': must be a finite multiple > 0"),
+    ("spef-line-neighbour-twice", ["spef", "line", *LINE, "--cc", "0.1p/mm", "--neighbours", "a,a", "-o", "x.spef"],
+     "<command line>: --neighbours 'a,a': a name twice, or the net"),
+    ("spef-line-neighbour-is-net", ["spef", "line", *LINE, "--cc", "0.1p/mm", "--neighbours", "wire", "-o", "x.spef"],
+     "<command line>: --neighbours 'wire': a name twice, or the net 'wire' itself"),
+    ("spef-line-net-blank", ["spef", "line", *LINE, "--net", "a b", "-o", "x.spef"],
+     "<command line>: vewire spef line: argument --net: 'a b' is not a SPEF name"),
+    ("spef-line-segments-huge", ["spef", "line", *LINE, "--segments", "100000000", "-o", "x.spef"],
+     "<command line>: vewire spef line: argument --segments: '100000000': must be ≤ 10000"),
+    ("extract-segments-huge", ["extract", "{cases}/route_met1_1mm.mag", "--segments", "100000000", "-o", "x.spef"],
+     "<command line>: vewire extract: argument --segments: '100000000': must be ≤ 10000"),
+    ("extract-net-blank", ["extract", "{cases}/route_met1_1mm.mag", "--net", "my net"],
+     "<command line>: vewire extract: argument --net: 'my net' is not a SPEF name"),
+    ("reduce-cell-blank", ["reduce", "{bad}/ok_line.spef", "--cell", "a b", "-o", "r.spef"],
+     "<command line>: vewire reduce: argument --cell: 'a b' is not a SPEF name"),
+    ("line-rate-order", ["line", *LINE, *TERMS, "--rate-min", "10g", "--rate-max", "1g"],
+     "<command line>: --rate-max 1g is below --rate-min 10g"),
+    ("line-min-eye-200pct", ["line", *LINE, *TERMS, "--min-eye", "200%"], "<command line>: --min-eye 200%: an eye"),
+    ("line-spef-and-rp", ["line", "--spef", "{bad}/ok_line.spef", "--rp", "200/mm", *TERMS],
+     "<command line>: give --spef or --rp/--cp, not both"),
+    ("ideal-spef-and-cp", ["ideal", "--spef", "{bad}/ok_line.spef", "--cp", "0.2p/mm", "--zl", "cap:10f"],
+     "<command line>: give --spef or --rp/--cp, not both"),
+    ("drive-arc-no-colon", ["drive", "--cell", "clkbufkapwr_4", "--net", "{bad}/ok_line.spef", "--load", "inputiso1p_1",
+                            "--arc", "A"], "<command line>: vewire drive: argument --arc: 'A' is not RELATED:PIN"),
+    ("char-cells-empty", ["char", "--cells", "", "-o", "x.lib"], "<command line>: --cells '': name each cell once"),
+    ("char-cells-twice", ["char", "--cells", "clkbufkapwr_1,lpflow_clkbufkapwr_1", "-o", "x.lib"],
+     "<command line>: --cells 'clkbufkapwr_1,lpflow_clkbufkapwr_1': name each cell once"),
+    ("out-empty-name", ["route", "--layer", "met2", "--length", "1mm", "-o", ""], "<command line>: -o '': an empty file"),
+    ("json-empty-name", ["reduce", "{bad}/ok_line.spef", "--json", ""], "<command line>: --json '': an empty file"),
+    ("reduce-net-empty", ["reduce", "{bad}/ok_line.spef", "--net", ""], "{bad}/ok_line.spef: no net ''"),
+    ("captx-seed-neg", ["captx", "energy", "--net", "{bad}/ok_line.spef", "--seed=-1"],
+     "<command line>: vewire captx energy: argument --seed: '-1': must be finite and ≥ 0"),
 ]
 
 
@@ -256,3 +304,20 @@ def test_json_stdout_is_only_json(tmp_path, monkeypatch, capsys):
 def test_jobs_default_is_the_cores_this_process_may_use():
     from vewire.spice import runner
     assert runner.jobs_default() == len(os.sched_getaffinity(0))
+
+
+def test_missing_tools_are_named_before_work(tmp_path, monkeypatch, capsys):
+    """Each command asks for the tools it runs, before any work: demo needs Magic (it extracts), study
+    elmore does not; a missing one is the one line naming it."""
+    from vewire.cli import parser, tools
+    p = parser()
+    assert tools(p.parse_args(["demo"])) == ["magic", "ngspice", "sta"]
+    assert tools(p.parse_args(["study", "elmore", "--rp", "1", "--cp", "1", "-o", "e.png"])) == ["ngspice"]
+    assert tools(p.parse_args(["study", "drive"])) == ["magic", "ngspice", "sta"]
+    assert tools(p.parse_args(["captx", "energy", "--net", "x"])) == ["ngspice"]
+    assert tools(p.parse_args(["captx", "model", "--net", "x", "-o", "x.lib"])) == ["ngspice", "sta"]
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert main(["demo", "--out", "d"]) == 2
+    assert capsys.readouterr().err == "vewire: error: $PATH: magic (Magic) is not installed or not on PATH\n"
+    assert list(tmp_path.iterdir()) == []

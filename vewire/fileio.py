@@ -135,6 +135,8 @@ def _what_is_wrong(path):
     p = Path(path)
     if p.is_dir() or str(path).endswith(("/", os.sep)):
         return "is a folder, not a file"
+    if p.exists() and not p.is_file():
+        return "is not a regular file (a device, FIFO or socket); name a file to write"
     folder = p.parent
     while not folder.exists():
         if folder.is_symlink():
@@ -171,6 +173,8 @@ class Outputs:
         """Refuse, before any work, outputs that would overwrite an input or each other, or cannot be written."""
         seen = {}
         for opt, name in self.named:
+            if not name.strip():
+                raise VewireError("<command line>", f"{opt} '{name}': an empty file name")
             res = self.files[name]
             if res in seen:
                 raise VewireError(name, f"named by both {seen[res]} and {opt}: two outputs on one path")

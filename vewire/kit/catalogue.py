@@ -31,8 +31,13 @@ def full_name(name):
 
 
 def select(spec, among=CELLS):
-    """'all' (every cell of `among`) or a comma list → full names."""
-    return list(among) if spec in (None, "all") else [full_name(n.strip()) for n in spec.split(",") if n.strip()]
+    """'all' (every cell of `among`) or a comma list → full names, each once."""
+    if spec in (None, "all"):
+        return list(among)
+    names = [full_name(n.strip()) for n in spec.split(",") if n.strip()]
+    if not names or len(set(names)) != len(names):
+        raise VewireError("<command line>", f"--cells '{spec}': name each cell once, at least one")
+    return names
 
 
 @dataclass
