@@ -119,7 +119,7 @@ def pin_intent_text(p, ind):
     return [f'{ind}{k} : "{v}";' for k, v in sorted(p.attrs.items())]
 
 
-def header_text(name, header, cells):
+def header_text(name, header, cells, ccs=None):
     u = header.unit_text
     cap_num, cap_word = re.fullmatch(r"([\d.eE+-]+)(\w+)", u["capacitive_load_unit"]).groups()
     lines = [f'library ("{name}") {{',
@@ -133,17 +133,18 @@ def header_text(name, header, cells):
               f"{INDENT}nom_process : {header.nom_process:g};",
               f"{INDENT}nom_temperature : {header.nom_temperature:g};",
               f"{INDENT}nom_voltage : {header.nom_voltage:g};"]
-    for v, x in header.voltage_map.items():
+    for v, x in {**header.voltage_map, **(ccs.voltage_map(header) if ccs else {})}.items():
         lines.append(f'{INDENT}voltage_map ("{v}", {x:g});')
     lines += [f'{INDENT}operating_conditions ("{header.operating_conditions}") {{',
               f"{INDENT*2}process : {header.nom_process:g};", f"{INDENT*2}temperature : {header.nom_temperature:g};",
               f"{INDENT*2}voltage : {header.nom_voltage:g};", f'{INDENT*2}tree_type : "balanced_tree";',
               f"{INDENT}}}", f'{INDENT}default_operating_conditions : "{header.operating_conditions}";']
-    return "\n".join(lines) + "\n" + _templates(cells)
+    return "\n".join(lines) + "\n" + _templates(cells) + (ccs.header_text() if ccs else "")
 
 
-def cell_text(c, header, area_note=None):
-    """One `cell` group; area_note replaces the comment on where `area` comes from (default: kit LEF)."""
+def cell_text(c, header, area_note=None, ccs=None):
+    """One `cell` group; area_note replaces the comment on where `area` comes from (default: kit LEF);
+    `ccs` (char.ccs.Library) adds receiver capacitances to input pins and output currents to arcs."""
     i1, i2, i3, i4 = (INDENT * k for k in (1, 2, 3, 4))
     cu, tu = header.capacitive_load_unit, header.time_unit
     eu = cu * header.voltage_unit ** 2
@@ -174,6 +175,9 @@ def cell_text(c, header, area_note=None):
             out.append(f'{i3}internal_power () {{\n{i4}related_pg_pin : "{p.related_pg_pin}";')
             out += [_table(k, "pow", p.power[k], header, eu, i4).rstrip("\n") for k in liberty.POWER_TABLES]
             out.append(f"{i3}}}")
+        extra = ccs and ccs.pin_text(c.name, p.name, header, i3)
+        if extra:
+            out.append(extra)
         for a in (a for a in c.arcs if a.pin == p.name):
             if not a.is_delay:
                 out.append(constraint_timing(a, header, i3))
@@ -186,21 +190,24 @@ def cell_text(c, header, area_note=None):
             out.append(f'{i3}timing () {{\n{i4}related_pin : "{a.related_pin}";\n'
                        f'{i4}timing_sense : "{a.timing_sense}";\n{i4}timing_type : "{a.timing_type}";')
             out += [_table(k, "del", a.tables[k], header, tu, i4).rstrip("\n") for k in liberty.TABLES if k in a.tables]
+            extra = ccs and ccs.arc_text(c.name, a.pin, a.related_pin, header, i4)
+            if extra:
+                out.append(extra)
             out.append(f"{i3}}}")
         out.append(f"{i2}}}")
     out.append(f"{i1}}}")
     return "\n".join(out) + "\n"
 
 
-def text(name, header, cells, note="", area_note=None):
-    """The whole Liberty text."""
-    head = header_text(name, header, cells)
+def text(name, header, cells, note="", area_note=None, ccs=None):
+    """The whole Liberty text (`ccs`: a char.ccs.Library to include)."""
+    head = header_text(name, header, cells, ccs)
     if note:
         first, rest = head.split("\n", 1)
         head = f"{first}\n{INDENT}/* {note} */\n{rest}"
-    return head + "".join(cell_text(c, header, area_note) for c in cells) + "}\n"
+    return head + "".join(cell_text(c, header, area_note, ccs) for c in cells) + "}\n"
 
 
-def write(path, name, header, cells, note="", area_note=None):
+def write(path, name, header, cells, note="", area_note=None, ccs=None):
     """Write atomically (nothing is written unless every cell is complete)."""
-    fileio.write_text(path, text(name, header, cells, note, area_note))
+    fileio.write_text(path, text(name, header, cells, note, area_note, ccs))

@@ -16,6 +16,9 @@ def add(sub):
     p.add_argument("--max-load", default=None, help="extend the load axis up to this load (e.g. 3p)")
     p.add_argument("--index", choices=("kit", "dense"), default="kit",
                    help="table axes: the kit's own, or with the midpoint inserted between neighbours")
+    p.add_argument("--ccs", action="store_true",
+                   help="add CCS timing (output_current_rise/fall per arc, receiver_capacitance per input pin, "
+                        "voltage_map VDD): ~1 min CPU and ~155 kB per arc, so not the default")
     p.add_argument("-o", "--output", required=True, help="Liberty file to write")
     common(p, json=False, jobs=True, corner=True)
     p.set_defaults(func=run)
@@ -30,9 +33,11 @@ def run(args):
     setup = delay.Setup(args.corner, args.models, netlist)
     max_load = parse(args.max_load, "--max-load", 0) if args.max_load else None
     cells = char_cells.characterise(setup, names, args.jobs, max_load, index=args.index)
+    from ..char import ccs
+    tables = ccs.library(args.corner, names, args.jobs) if args.ccs else None
     lib = f"vewire_lpflow__{args.corner}"
     note = (f"vewire char --cells {args.cells} --corner {args.corner} --netlist {args.netlist} "
-            f"--models {args.models} --index {args.index}" + (f" --max-load {args.max_load}" if args.max_load else "")
+            f"--models {args.models} --index {args.index}" + (f" --max-load {args.max_load}" if args.max_load else "") + (" --ccs" if args.ccs else "")
             + f"; header from {args.corner.liberty.name}")
-    liberty_writer.write(args.output, lib, args.corner.header, cells, note)
+    liberty_writer.write(args.output, lib, args.corner.header, cells, note, ccs=tables)
     sys.stderr.write(f"vewire: wrote {args.output}: {len(cells)} cells in {time.time() - t0:.0f} s\n")
