@@ -34,11 +34,20 @@ class Sweep:
 
 
 def extend_loads(index_2, max_load, n=4):
-    """The load axis with `n` geometric points appended up to `max_load` (F); unchanged if None."""
+    """The load axis with `n` geometric points appended up to `max_load` (F); unchanged if None.
+    Rule for every extended axis: the kit's points stay the first points (a sub-grid, so a library with
+    extended axes is compared with the kit at the kit's own points), geometric points are appended."""
     if not max_load or max_load <= index_2[-1]:
         return index_2
     ratio = (max_load / index_2[-1]) ** (1 / n)
     return np.concatenate([index_2, index_2[-1] * ratio ** np.arange(1, n + 1)])
+
+
+def extend_slews(index_1, max_slew, n=3):
+    """The input-transition axis with `n` geometric points appended up to `max_slew` (s) (extend_loads'
+    rule). Long wires: the far-end slew of 5–10 mm met2 reaches 4.5–17.8 ns while the kit's axis stops
+    at 1.5 ns, and the receiver's delay extrapolated from there was off by up to 0.7 ns (issue 17)."""
+    return extend_loads(index_1, max_slew, n)
 
 
 def dense(index):
@@ -50,12 +59,14 @@ def dense(index):
 INDEX = {"kit": np.asarray, "dense": dense}   # `vewire char --index`: the kit's axes, or denser ones
 
 
-def sweeps(entry, max_load=None, index="kit"):
-    """All Sweeps of a catalogue entry on the kit's axes of each arc (`index="dense"`: midpoints added)."""
+def sweeps(entry, max_load=None, index="kit", max_slew=None):
+    """All Sweeps of a catalogue entry on the kit's axes of each arc (`index="dense"`: midpoints added;
+    `max_load` F, `max_slew` s: axes extended up to them)."""
     axis = INDEX[index]
     out = []
     for a in entry.arcs:
         t = entry.cell.arc(a.related_pin, a.pin).tables["cell_rise"]
         for edge in EDGES:
-            out.append(Sweep(entry, a, edge, axis(t.index_1), extend_loads(axis(t.index_2), max_load)))
+            out.append(Sweep(entry, a, edge, extend_slews(axis(t.index_1), max_slew),
+                             extend_loads(axis(t.index_2), max_load)))
     return out

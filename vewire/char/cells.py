@@ -158,16 +158,16 @@ def override_netlist(names, subckts):
     return str(cache.put_text("netlists", "cells.spice", text))
 
 
-def characterise(setup, names, jobs=None, max_load=None, subckts=None, index="kit"):
+def characterise(setup, names, jobs=None, max_load=None, subckts=None, index="kit", max_slew=None):
     """liberty.Cells for catalogue cell names. `subckts`: {cell: netlist.Subckt} overrides (faults);
-    `index`: "kit" axes or "dense" (arcs.INDEX).
+    `index`: "kit" axes or "dense" (arcs.INDEX); `max_load`/`max_slew`: axes extended (arcs.extend_slews).
 
     Every deck runs through the runner; any failure raises before anything is returned.
     """
     entries = [catalogue.entry(n, setup.corner) for n in names]
     if subckts:
         setup = replace(setup, netlist=override_netlist([e.name for e in entries], subckts))
-    plan = [(e, arcs.sweeps(e, max_load, index)) for e in entries]
+    plan = [(e, arcs.sweeps(e, max_load, index, max_slew)) for e in entries]
     decks = [delay.deck(setup, s) for _e, ss in plan for s in ss]
     decks += [_leakage_deck(setup, e) for e in entries]
     inputs = [power.input_sweeps(e, index) for e in entries]

@@ -29,8 +29,8 @@ def table(r):
              f"slew {units.eng(r['transition'], 's')}"]
     for e, v in r["edges"].items():
         ce = v["ceff"]
-        lines.append(f"input {e}: ladder {v['ladder']['count']} segments (last change "
-                     f"{v['ladder']['last_change']:.2%}); Ceff charge-matched {units.eng(ce['charge'], 'F')}, "
+        lines.append(f"input {e}: ladder {v['ladder']['count']} segments (largest change of any quantity "
+                     f"{v['ladder']['last_change']:.2%}, step ≤ {units.eng(v['ladder']['tmax'], 's')}); Ceff charge-matched {units.eng(ce['charge'], 'F')}, "
                      f"delay-matched {units.eng(ce['delay'], 'F')} ({ce['agreement']:+.2%})")
         cols = list(v["models"]) + list(v["sta"])
         lines.append(f"  {'quantity':14s}{'ngspice':>10s}" + "".join(f"{c.replace('/detailed', '/D').replace('/reduced', '/R'):>22s}"
@@ -40,18 +40,22 @@ def table(r):
             for c in cols:
                 m = v["models"].get(c) or v["sta"][c]
                 note = "" if m.get("annotated", True) else "*"
-                cell = f"{units.eng(m[q], 's')} ({m['error'][q]:+.1%}){note}"
+                cell = f"{units.eng(m[q], 's')} ({m['error'][q]:+.1%}){note}" if q in m else "—"
                 row += f"{cell:>22s}"
             lines.append(row)
     if any(not s.get("annotated", True) for v in r["edges"].values() for s in v["sta"].values()):
         lines.append("  * OpenSTA left this arc's net unannotated (driver load = pin capacitance only)")
+    lines.append("  — the driver model is not fitted on the driver-pin slew (JSON: sdrv_unfitted)")
+    if r.get("neighbours"):
+        lines.append(f"  neighbours {', '.join(r['neighbours'])} held quiet: coupling grounded (Miller factor 1) "
+                     "in ngspice, the models and OpenSTA")
     return "\n".join(lines)
 
 
 def run(args):
     from ..drive import path
     r = path.run(args.corner, args.cell, args.load, args.net, units.parse(args.slew, "--slew", 0), arc=args.arc,
-                 rcv_arc=args.load_arc, out_dir=args.out, sta=not args.no_sta, jobs=args.jobs)
+                 rcv_arc=args.load_arc, out_dir=args.out, sta=not args.no_sta, jobs=args.jobs, progress=True)
     print(table(r))
     ok = path.check(r)
     print("check (vewire's line model, worst over edges): " +
@@ -94,3 +98,51 @@ def run_study(args):
         f"{NAMES[q]} {w:.1%} ({'≤' if w <= path.BOUNDS[q] else '>'} {path.BOUNDS[q]:.0%})" for q, w in s["bounds"].items()))
     print(f"wrote {md} and {png}")
     write_json(args.json, {"summary": s, "rows": [{k: v for k, v in r.items()} for r in rows]})
+
+
+def add_study_opensta(s):
+    """`vewire study opensta` (registered by vewire.cli.study)."""
+    q = s.add_parser("opensta", help="OpenSTA's calculators (prima, ccs_ceff, dmp) with vewire's CCS Liberty vs "
+                                     "converged ngspice on driver → met2 → receiver paths")
+    q.add_argument("--liberty", required=True, help="vewire's CCS Liberty (vewire char --ccs --max-slew 20n --max-load 4p)")
+    q.add_argument("--nldm", help="also dmp_ceff_elmore on this NLDM-only Liberty (e.g. the kit-axis library)")
+    q.add_argument("--cells", default="all", help="comma list of catalogue cells, or 'all' (default; every arc)")
+    q.add_argument("--lengths", default="1m,2m,5m,10m", help="met2 lengths, comma list (default 1m,2m,5m,10m)")
+    q.add_argument("--load", default="inputiso1p_1", help="receiver cell")
+    q.add_argument("--slew", default="100p", help="input transition (Liberty transition)")
+    q.add_argument("--work", default="out/study-opensta", help="folder for routes, SPEFs and OpenSTA runs")
+    q.add_argument("-o", "--output", default="reports/accuracy.md",
+                   help="markdown report whose OpenSTA section is (re)written (PNG beside it: <stem>_opensta.png)")
+    common(q, jobs=True, corner=True, rc_corner=True)
+    q.set_defaults(func=run_study_opensta)
+
+
+def run_study_opensta(args):
+    from pathlib import Path
+    from ..drive import study
+    from ..errors import VewireError
+    from ..fileio import write_text
+    from ..kit import catalogue
+    from ..report import opensta as report
+    from ..sta import opensta_study
+    for f in (args.liberty, args.nldm):
+        if f and not Path(f).is_file():
+            raise VewireError(f, "no such Liberty file")
+    receiver = catalogue.full_name(args.load)
+    slew = units.parse(args.slew, "--slew")
+    lengths = units.parse_list(args.lengths, "--lengths")
+    arcs = study.arcs(catalogue.select(args.cells), args.corner)
+    rows, _ex = opensta_study.run(args.corner, arcs, lengths, receiver, slew, args.liberty, args.work, args.nldm,
+                                  jobs=args.jobs or 2, rc_corner=args.rc_corner)
+    md = Path(args.output)
+    png = md.with_name(md.stem + "_opensta.png")
+    report.figure(rows, png, f"OpenSTA with vewire's CCS Liberty vs ngspice: worst error, {len(arcs)} driver arcs, "
+                             f"both edges, {args.corner}")
+    cmd = (f"vewire study opensta --liberty {args.liberty}" + (f" --nldm {args.nldm}" if args.nldm else "")
+           + f" --cells {args.cells} --lengths {args.lengths} --load {args.load} --slew {args.slew} "
+             f"--corner {args.corner} --rc-corner {args.rc_corner} -o {args.output}")
+    sec = report.section(rows, cmd, png.name, args.corner, slew, receiver, args.liberty, args.nldm)
+    write_text(md, report.merge(md.read_text() if md.exists() else "", sec))
+    print(sec)
+    print(f"wrote {md} and {png}")
+    write_json(args.json, rows)

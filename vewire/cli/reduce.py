@@ -24,15 +24,16 @@ def add(sub):
     p.add_argument("--cl", default="10f", help="load pin capacitance(s), comma list (F)")
     p.add_argument("--slew", default="100p", help="input ramp time 0→100 %% (s)")
     p.add_argument("--cell", type=spef_name, default=None, help="*CELL written for the driver in the reduced SPEF")
-    p.add_argument("-o", "--output", help="write the reduced SPEF (*R_NET per net)")
+    p.add_argument("-o", "--output", help="write the reduced SPEF (*R_NET per net) and, beside it (.tcl), the same "
+                   "π + Elmore as OpenSTA sta::set_pi_model / sta::set_elmore, which apply to both edges")
     p.add_argument("--verify", action="store_true", help="check every model against ngspice (exit 1 if it fails)")
     p.add_argument("--plots", metavar="DIR", help="with --verify: error-vs-C_L PNG per net")
-    common(p, jobs=True)
+    common(p, jobs=True, corner=True)
     p.set_defaults(func=run)
 
 
 def run(args):
-    from ..reduce import loads, reduce_net, rspef, verify
+    from ..reduce import loads, reduce_net, rspef, rtcl, verify
     from ..report import reduce as report
     if args.awe not in (None, 2):
         raise VewireError("<command line>", f"--awe {args.awe}: only order 2 is implemented")
@@ -76,9 +77,15 @@ def run(args):
                 print(f"  {ld.pin}: AWE-2 of the bare net failed ({aw.why[j]}); *RC only in the reduced SPEF")
         out["nets"].append(d)
     if args.output:
+        tcl = Path(args.output).with_suffix(".tcl")
+        if tcl.resolve() in (Path(args.output).resolve(), Path(args.spef).resolve()):
+            raise VewireError(args.output, f"the Tcl beside it would be {tcl}: name the SPEF *.spef")
         spef.write(rspef.reduced_spef(sp, rnets), args.output)
-        print(f"wrote {args.output}")
+        rtcl.write(tcl, rnets, args.corner.header)
+        print(f"wrote {args.output} and {tcl} (OpenSTA: read_spef, then source it: both edges; units of "
+              f"{args.corner.liberty.name})")
         out["reduced_spef"] = args.output
+        out["reduced_tcl"] = str(tcl)
     code = 0
     if args.verify:
         results = verify.verify(nets, rs_list, cl_list, slew, args.miller, jobs=args.jobs)

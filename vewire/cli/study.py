@@ -25,6 +25,7 @@ def add(sub):
     q.set_defaults(func=run_elmore)
     from . import drive
     drive.add_study(s)
+    drive.add_study_opensta(s)
 
 
 def _lengths(text):

@@ -100,13 +100,17 @@ POINTS = 4000        # the largest time step is the simulated time / POINTS
 T0 = 0.1e-9          # s: the input ramp starts here
 
 
-def timing(ramp, stop, t0=T0):
-    return dict(t0=deck.num(t0), t1=deck.num(t0 + ramp), step=deck.num(stop / POINTS),
-                stop=deck.num(stop), tmax=deck.num(stop / POINTS), points=POINTS)
+def timing(ramp, stop, t0=T0, tmax=None):
+    """Time placeholders; the largest step is `tmax` (s) if given, else the simulated time / POINTS."""
+    tmax = stop / POINTS if tmax is None else tmax
+    return dict(t0=deck.num(t0), t1=deck.num(t0 + ramp), step=deck.num(tmax),
+                stop=deck.num(stop), tmax=deck.num(tmax), points=POINTS)
 
 
-def path(corner, drv, rcv, r_wire, c_wire, counts, transition, cout, c_load_guess=5e-15, edges=EDGES):
-    """One deck: driver → uniform ladder (R, C total; one copy per count in `counts`) → receiver."""
+def path(corner, drv, rcv, r_wire, c_wire, counts, transition, cout, c_load_guess=5e-15, edges=EDGES,
+         tmax=None, stop=None):
+    """One deck: driver → uniform ladder (R, C total; one copy per count in `counts`) → receiver;
+    largest time step `tmax` and simulated time `stop` (s; defaults: `window`, and that / POINTS)."""
     h = corner.header
     ramp = ramp_time(h, "rise", transition)
     copies = []
@@ -116,10 +120,10 @@ def path(corner, drv, rcv, r_wire, c_wire, counts, transition, cout, c_load_gues
                    *rc.cards(rc.ladder(rc.chain(f"w_{n}_0", f"f_{n}", f"w_{n}_{{k}}", n), r_wire, c_wire, f"R_{n}_{{k}}", f"C_{n}_{{k}}")),
                    deck.instance(rcv.entry, f"r_{n}", tie(rcv, {rcv.arc.related_pin: f"f_{n}", rcv.arc.pin: f"o_{n}"})),
                    f"Co_{n} o_{n} 0 {deck.num(cout)}"]
-    stop = window(ramp, r_wire, c_wire, c_load_guess)
+    stop = stop or window(ramp, r_wire, c_wire, c_load_guess)
     name = f"path_{drv.name.split('__')[-1]}_{drv.arc.related_pin}_{rcv.name.split('__')[-1]}"
     return deck.Deck(name, deck.render(
-        "drive_path.sp", **common(corner, [drv, rcv]), **levels(h, drv, rcv), **timing(ramp, stop),
+        "drive_path.sp", **common(corner, [drv, rcv]), **levels(h, drv, rcv), **timing(ramp, stop, tmax=tmax),
         copies="\n".join(copies), counts=" ".join(str(n) for n in counts), edges=upper(edges)))
 
 

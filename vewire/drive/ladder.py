@@ -2,20 +2,24 @@
 
 The SPEF net is taken as the uniform line of vewire.wire.line.line_from_spef: R = R'·l the
 driver-to-load path resistance, C = C'·l all its capacitance (coupling grounded: quiet neighbours). The count is doubled
-until the far-end 50 % delay changes by less than `TOL`.
+until every reported quantity (QUANTITIES: driver-pin delay and slew, far-end delay and slew, receiver-output
+delay) changes by less than `TOL`. The far end alone converges at 8–16 sections on 10 mm met2 while the driver
+pin needs 32–64: the error falls as 1/n² (÷4 per doubling; measured, issue 17), so the remaining error is
+about a third of the last change.
 """
 from ..errors import VewireError
 
-TOL = 0.005                       # the issue's criterion: < 0.5 % change of the far-end 50 % delay
+TOL = 0.005                       # < 0.5 % change of every reported quantity from the half count
 COUNTS = (2, 4, 8, 16, 32, 64)    # all simulated in one deck
+QUANTITIES = ("tdrv", "sdrv", "tfar", "sfar", "trcv")
 
 
-def converged(delays, deck="<deck>"):
-    """delays: {count: far-end 50 % delay}. Returns (count, last relative change) of the first
-    count whose delay differs from the previous (half) count's by less than TOL."""
-    counts = sorted(delays)
+def converged(by_count, deck="<deck>", quantities=QUANTITIES):
+    """by_count: {count: {quantity: value}}. Returns (count, largest relative change of any quantity) of the
+    first count whose quantities all differ from the previous (half) count's by less than TOL."""
+    counts = sorted(by_count)
     for prev, n in zip(counts, counts[1:]):
-        change = abs(delays[n] - delays[prev]) / abs(delays[n])
+        change = max(abs(by_count[n][q] - by_count[prev][q]) / abs(by_count[n][q]) for q in quantities)
         if change < TOL:
             return n, change
     raise VewireError(deck, f"ladder did not converge to {TOL:.1%} up to {counts[-1]} segments "

@@ -5,13 +5,20 @@ Quantities per input edge: tdrv/sdrv (driver output delay, Liberty slew), wire (
 driver-output delay), sfar (far-end slew), path (input to receiver output delay). `net_for_models`
 lets a planted fault (e.g. vewire.reduce.faults.one_segment_pi) reach the models while ngspice
 keeps the true line.
+
+Neighbour nets the SPEF couples the net to are held quiet on every side: ngspice grounds the coupling
+(line_from_spef), OpenSTA gets them as ports held at 0 (it counts the coupling as grounded), the models see
+the grounded line — Miller factor 1. OpenSTA's read phase runs before any ngspice deck, so an input it
+cannot read fails in under a second. The driver models are fitted on driver-pin delay, far-end delay and
+slew (driver_model), not on the driver-pin slew: a model's `sdrv` is kept as `sdrv_unfitted`, not scored.
 """
+import sys
 from pathlib import Path
 
 from . import ceff, deck, driver_model, predict, receiver, reference
 from .. import spef
 from ..errors import VewireError
-from ..reduce import reduce_net
+from ..reduce import reduce_net, rtcl
 from ..sta import dcalc
 from ..wire.line import line_from_spef
 
@@ -23,9 +30,17 @@ def _err(p, r):
     return {q: p[q] / r[q] - 1 for q in QUANTITIES if p.get(q) is not None}
 
 
+def _stage(on, what):
+    if on:
+        sys.stderr.write(f"vewire: drive: {what}\n")
+        sys.stderr.flush()
+
+
 def run(corner, cell, rcv_cell, spef_path, transition, arc=None, rcv_arc=None, net_for_models=None,
-        out_dir=None, sta=True, jobs=None, cout=reference.COUT):
-    """Everything about one path; times in s, capacitances in F, errors relative (0.05 = 5 %)."""
+        out_dir=None, sta=True, jobs=None, cout=reference.COUT, liberty=None, calculators=None, progress=False):
+    """Everything about one path; times in s, capacitances in F, errors relative (0.05 = 5 %).
+    `liberty`/`calculators`: OpenSTA's Liberty (default the kit's) and calculators (default dcalc.CALCULATORS);
+    `progress`: one stderr line per stage."""
     h = corner.header
     drv, rcv = deck.cell(cell, corner, arc), deck.cell(rcv_cell, corner, rcv_arc)
     sp = spef.read(spef_path)
@@ -33,17 +48,29 @@ def run(corner, cell, rcv_cell, spef_path, transition, arc=None, rcv_arc=None, n
         net = sp.net()
     except KeyError as e:
         raise VewireError(spef_path, f"net: {e.args[0]}") from None
+    nbs = dcalc.neighbours(net)
     line, info = line_from_spef(net, path=spef_path)
+    folder = Path(out_dir or "out/drive")
+    if sta:
+        _stage(progress, f"OpenSTA read check of {spef_path}" + (f" (neighbours {', '.join(nbs)} held quiet)" if nbs else ""))
+        named = renamed(sp, {net.driver(): f"drv:{drv.arc.pin}", net.loads()[0]: f"rcv:{rcv.arc.related_pin}"})
+        spef.write(named, folder / "detailed.spef")
+        dcalc.preflight(drv, rcv, net.name, folder / "detailed.spef", corner, folder / "read", liberty, nbs)
+    _stage(progress, "ngspice reference (ladder refined until every quantity changes < 0.5 %)")
     ref = reference.run(corner, drv, rcv, line, transition, cout, jobs=jobs)
+    _stage(progress, "receiver characterisation")
     rx = receiver.characterise(corner, rcv, cout, jobs=jobs)
+    _stage(progress, "driver model fit")
     dms = driver_model.characterise(corner, drv, transition, jobs=jobs)
+    _stage(progress, "effective capacitance and models")
     model_net = net_for_models or net
     c_total = line.C + max(rx.cin.values())
     ce_delay = ceff.delay(corner, drv, transition, {e: ref[e]["tdrv"] for e in deck.EDGES}, c_total, jobs=jobs)
     out = {"corner": corner.name, "driver": drv.name, "arc": f"{drv.arc.related_pin}:{drv.arc.pin}",
            "timing_sense": drv.arc.timing_sense, "receiver": rcv.name,
            "receiver_arc": f"{rcv.arc.related_pin}:{rcv.arc.pin}", "spef": str(spef_path), "net": net.name,
-           "R": line.R, "C": line.C, "transition": transition, "cout": cout, "cin": rx.cin, "edges": {}}
+           "R": line.R, "C": line.C, "transition": transition, "cout": cout, "cin": rx.cin, "neighbours": nbs,
+           "edges": {}}
     for e in deck.EDGES:
         oe = drv.out_edge(e)
         r = dict(ref[e], path=ref[e]["trcv"])
@@ -53,21 +80,23 @@ def run(corner, cell, rcv_cell, spef_path, transition, arc=None, rcv_arc=None, n
         models = {}
         for m in predict.MODELS:
             p = case.predict(m, dms[e], h, h.slew_derate_from_library)
+            p["sdrv_unfitted"] = p.pop("sdrv")
             p["wire"] = p["tfar"] - p["tdrv"]
             p["path"] = p["tfar"] + rx.delay_at(oe, p["sfar"])
             models[m] = {**p, "error": _err(p, r)}
-        out["edges"][e] = {"ngspice": r, "ladder": {"count": r["count"], "last_change": r["change"]},
+        out["edges"][e] = {"ngspice": r, "ladder": {"count": r["count"], "last_change": r["change"], "tmax": r["tmax"]},
                            "ceff": ce, "driver_model_worst_fit": dms[e].worst_fit, "driver_model_cs": dms[e].cs, "models": models, "sta": {}}
     if sta:
-        folder = Path(out_dir or "out/drive")
-        named = renamed(sp, {net.driver(): f"drv:{drv.arc.pin}", net.loads()[0]: f"rcv:{rcv.arc.related_pin}"})
-        spef.write(named, folder / "detailed.spef")
+        _stage(progress, "OpenSTA")
         rn, _mo, _aw = reduce_net(named.net(), cell=drv.name)
         red = spef.Spef(units=dict(sp.units))
         red.rnets = [rn]
         spef.write(red, folder / "reduced.spef")
-        for kind, path in (("reduced", folder / "reduced.spef"), ("detailed", folder / "detailed.spef")):
-            res = dcalc.run(drv, rcv, net.name, path, corner, transition, cout, folder / kind, c_total)
+        rtcl.write(folder / "reduced.tcl", [rn], corner.header)
+        for kind, path, tcl in (("reduced", folder / "reduced.spef", folder / "reduced.tcl"),
+                                ("detailed", folder / "detailed.spef", None)):
+            res = dcalc.run(drv, rcv, net.name, path, corner, transition, cout, folder / kind, c_total,
+                            calculators or dcalc.CALCULATORS, liberty, nbs, tcl)
             for calc, edges in res.items():
                 for e, s in edges.items():
                     s = dict(s, path=s["trcv"])

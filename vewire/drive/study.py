@@ -18,16 +18,16 @@ from ..wire import hand
 SEGMENTS = 20          # π-sections in the extracted SPEF (the ngspice ladder is refined on its own)
 
 
-def met2_spef(length, folder, rc_corner="nom"):
-    """Draw, extract (at `rc_corner`) and write a minimum-width met2 route of `length` (m); returns
-    (SPEF path, extraction)."""
+def met2_spef(length, folder, rc_corner="nom", segments=SEGMENTS):
+    """Draw, extract (at `rc_corner`) and write a minimum-width met2 route of `length` (m) as `segments`
+    π-sections; returns (SPEF path, extraction)."""
     ly = hand.layer("met2", rc_corner)
     folder = Path(folder)
     mag = folder / f"met2_{length * 1e3:g}mm.mag"
     route.write_mag(route.route("met2", length, ly.width, ly.space), mag)
     r = extract(mag, rc_corner)
     sp = folder / f"met2_{length * 1e3:g}mm.spef"
-    write_spef(r, sp, SEGMENTS, net="route")
+    write_spef(r, sp, segments, net="route")
     return sp, r
 
 

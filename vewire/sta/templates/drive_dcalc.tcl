@@ -10,8 +10,10 @@ set_input_transition {{slew}} [get_ports in]
 set_load {{cout}} [get_ports out]
 set_output_delay 0 -clock clk [get_ports out]
 read_spef {{spef}}
+{{reduced}}
 set_delay_calculator {{calculator}}
-report_dcalc -from [get_pins drv/{{drv_in}}] -to [get_pins drv/{{drv_out}}] -digits 6
+{{calculator_setup}}
+{{report_dcalc}}
 puts "@@ path rise"
 report_checks -rise_from [get_ports in] -to [get_ports out] -fields {slew cap input_pins} -digits 6
 puts "@@ path fall"
