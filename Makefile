@@ -32,7 +32,7 @@ V       := $(BIN)/vewire
 J       ?= 3
 PAPER   := --rp 200/mm --cp 0.28p/mm --length 10m --prbs 15
 REPORTS := report-line report-elmore report-rctable report-crosstalk report-captx report-sta report-kit \
-           report-accuracy report-peer
+           report-accuracy report-opensta report-peer
 
 report: $(REPORTS)
 
@@ -70,6 +70,16 @@ report-kit: $(STAMP)
 report-accuracy: $(STAMP)
 	$(V) study drive --cells all --lengths 1m,2m,5m,10m --loads inputiso1p_1 --slew 100p \
 	    --corner tt_025C_1v80 -o reports/accuracy.md -j $(J)
+
+# issue 17: OpenSTA (prima, ccs_ceff, dmp_ceff_elmore) with vewire's CCS Liberty vs converged ngspice; writes
+# its own section of reports/accuracy.md (+ accuracy_opensta.png). The CCS Liberty is built here (out/, not
+# committed); the kit-axis row reads the committed NLDM library.
+CCS_LIB := out/report/vewire_lpflow__tt_025C_1v80_ccs.lib
+$(CCS_LIB): $(STAMP)
+	$(V) char --cells all --corner tt_025C_1v80 --netlist plain --models combined --index kit 	    --max-load 4p --max-slew 20n --ccs -o $@ -j $(J)
+
+report-opensta: $(CCS_LIB)
+	$(V) study opensta --liberty $(CCS_LIB) --nldm lib/vewire_lpflow__tt_025C_1v80.lib --cells all 	    --lengths 1m,2m,5m,10m --load inputiso1p_1 --slew 100p --corner tt_025C_1v80 -o reports/accuracy.md -j $(J)
 
 report-peer: $(STAMP)           # needs CharLib (`make peer` installs it once)
 	$(V) peer charlib -o reports/peer_charlib.md

@@ -92,7 +92,10 @@ def run_study(args):
     accuracy.figure(rows, png)
     cmd = (f"vewire study drive --cells {args.cells} --lengths {args.lengths} --loads {args.loads} "
            f"--slew {args.slew} --corner {args.corner} --rc-corner {args.rc_corner} -o {args.output}")
-    write_text(md, accuracy.markdown(rows, cmd, png.name, args.corner, slew, args.rc_corner))
+    from ..report import opensta
+    text = accuracy.markdown(rows, cmd, png.name, args.corner, slew, args.rc_corner)
+    kept = opensta.kept(md.read_text()) if md.exists() else ""
+    write_text(md, opensta.merge(text, kept) if kept else text)      # `study opensta`'s section stays
     s = study.summary(rows)
     print("vewire's line model, worst over all points: " + ", ".join(
         f"{NAMES[q]} {w:.1%} ({'≤' if w <= path.BOUNDS[q] else '>'} {path.BOUNDS[q]:.0%})" for q, w in s["bounds"].items()))

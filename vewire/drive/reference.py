@@ -5,10 +5,10 @@ span ÷ slew_derate_from_library). `wire` is far-end minus driver-output delay.
 
 Converged in sections (vewire.drive.ladder: every reported quantity) and in time: the largest step is at
 most the fastest measured slew / SLEW_PER_STEP (measured on isobufsrc_16 A:X fall, 10 mm, driver slew
-41 ps: +17 % at a 39 ps step, +2.5 % at 9.7 ps, −0.2 % at 3.9 ps). A first run on the generous window
-(deck.window, step = window / POINTS) finds the crossings; when its step is too long for the fastest slew
-it saw, the deck runs again with the step at that slew / (2·SLEW_PER_STEP) — so a slew measured up to 2×
-too slow is still resolved — over a window cut to STOP_MARGIN × the last crossing any copy needs. The
+41 ps: +17 % at a 39 ps step, +2.5 % at 9.7 ps, −0.2 % at 3.9 ps). A first, cheap run (one copy, the
+finest ladder, the generous window deck.window, step = window / POINTS) finds the crossings; the deck of
+every count then runs with the step at min(window / POINTS, fastest slew / (2·SLEW_PER_STEP)) — so a slew
+measured up to 2× too slow is still resolved — over a window cut to STOP_MARGIN × the last crossing. The
 step is then checked against the slews of the run that is reported.
 """
 from . import deck, ladder
@@ -53,13 +53,11 @@ def run(corner, drv, rcv, line, transition, cout=COUT, counts=ladder.COUNTS, job
     ramp = conventions.ramp_time(corner.header, "rise", transition)
     stop = deck.window(ramp, line.R, line.C, C_LOAD_GUESS)
     tmax = stop / deck.POINTS
-    d = deck.path(corner, drv, rcv, line.R, line.C, counts, transition, cout, C_LOAD_GUESS, tmax=tmax, stop=stop)
+    d = deck.path(corner, drv, rcv, line.R, line.C, counts[-1:], transition, cout, C_LOAD_GUESS, tmax=tmax, stop=stop)
+    slew, stop = _window(deck.rows(runner.run_one(d, jobs=jobs)), ramp)
+    tmax = min(tmax, slew / (2 * SLEW_PER_STEP))
+    d = deck.path(corner, drv, rcv, line.R, line.C, counts, transition, cout, tmax=tmax, stop=stop)
     rows = deck.rows(runner.run_one(d, jobs=jobs))
-    slew, stop = _window(rows, ramp)
-    if tmax > slew / SLEW_PER_STEP:
-        tmax = slew / (2 * SLEW_PER_STEP)
-        d = deck.path(corner, drv, rcv, line.R, line.C, counts, transition, cout, tmax=tmax, stop=stop)
-        rows = deck.rows(runner.run_one(d, jobs=jobs))
     out = _converged(corner, rows, counts, d.name)
     fast = min(min(v["sdrv"], v["sfar"]) for v in out.values()) * corner.header.slew_derate_from_library
     if tmax > fast / SLEW_PER_STEP:

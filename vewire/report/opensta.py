@@ -84,3 +84,10 @@ def merge(old, new_section):
     if BEGIN in old and END in old:
         return old[:old.index(BEGIN)] + new_section + old[old.index(END) + len(END):]
     return old.rstrip("\n") + "\n\n" + new_section + "\n"
+
+
+def kept(text):
+    """The section of an existing report ('' if it has none)."""
+    if BEGIN in text and END in text:
+        return text[text.index(BEGIN):text.index(END) + len(END)]
+    return ""

@@ -2,7 +2,7 @@
 
 ```
 vewire char --cells all --corner tt_025C_1v80 [--netlist plain|extracted] [--models combined|ngspice] \
-            [--max-load 3p] [--index kit|dense] [-j N] -o lib/vewire_lpflow__tt_025C_1v80.lib
+            [--max-load 3p] [--max-slew 20n] [--index kit|dense] [--ccs] [-j N] -o lib/vewire_lpflow__tt_025C_1v80.lib
 vewire compare lib/vewire_lpflow__tt_025C_1v80.lib --kit [--plots reports/] [--json F]
 vewire compare mine.lib --ref other.lib            # any two Liberty files (e.g. CharLib's)
 make bench                                          # bench/char.py: timing + reports/kit_compare.md
@@ -70,6 +70,53 @@ the sample of the new kinds, see "The whole lpflow family").
 * **stacheck.py** — OpenSTA read (no warning), a chain design + SPEF → `write_sdf` → `read_sdf`
   (no warning), Yosys `read_liberty -lib; synth; abc -liberty; stat -liberty` with only vewire's
   cells in the mapped netlist, and OpenSTA path delays driver → SPEF line → receiver.
+
+## CCS timing (`--ccs`, vewire/char/ccs.py, receiver_cap.py; issue 17)
+
+`--ccs` adds the composite current source model (Liberty "CCS timing"; Croix & Wong, DAC 2003) that
+OpenSTA's `prima` and `ccs_ceff` calculators need (without it they fall back to `dmp_ceff_elmore`):
+
+* **output_current_rise/fall** in every timing group: one `vector` per input transition × load, the
+  current into a lumped load through a 0 V sense source (`char_ccs.sp`, one deck per arc, every input
+  edge × 5 transitions 10 ps – 1 ns × 16 loads 0.5 fF – 4 pF log-spaced: the kit's axis stops at 0.13 pF,
+  5–10 mm of met2 is 0.39–0.78 pF). ngspice's own adaptive time points (`reltol=1e-4`, largest step
+  (ramp + 20 kΩ·C)/400). `reference_time` = the input's delay-threshold crossing in the same time frame
+  (every vector of one transition shares it: OpenSTA keeps one per transition). The vector starts at the
+  last time the output is within 0.1 % of its start rail (past any wrong-sign Miller kick before the
+  peak) and ends when it is within 0.1 % of the final rail (a run that has not settled is an error
+  naming the deck); after the peak a wrong-sign current is solver noise and is set to 0 (largest 0.57 %
+  of the peak). Sign: current into the load, rise > 0, fall < 0 (OpenSTA integrates i/C from the first
+  sample and forces the last to VDD).
+* **Samples where the current changes** (`pwl_samples`): each linear segment is extended (doubling, then
+  bisection) while interpolation stays within 0.2 % of the vector's peak current — 17–143 samples per
+  vector out of 47–1457 ngspice points (prototype, 3 arcs).
+* **Charge check** (in code, every vector, and in `tests/test_ccs.py` from the Liberty text): the
+  trapezoid integral of the written samples against the charge the load received, C·(v_end − v_start);
+  any |error| > 1 % is an error naming the deck. Measured worst over the 24 arcs: see below.
+* **receiver_capacitance1/2_rise/fall** on every input pin, in the enclosing `receiver_capacitance ()`
+  group OpenSTA reads, template `vewire_rcv_template` (variable_1 `input_net_transition`): the pin driven
+  by ideal ramps through a sense source (`char_receiver_cap.sp`, output 5 fF, Gear integration); C1 =
+  |charge| from the slew lower threshold to the delay threshold ÷ that step, C2 = delay threshold to upper.
+  inputiso1p_1 A: 0.85–1.39 fF against its 1.09 fF pin capacitance. OpenSTA 3.1 reads them but its
+  calculators use the pin `capacitance` (×100 receiver capacitances change no reported number).
+* **voltage_map ("VDD", nom_voltage)** is added: `ccs_ceff` and `prima` look the supply up by that name
+  (`Error: 1700/1720 VDD not defined in library` without it); the kit's rails are VPWR, KAPWR, ….
+
+Not the default: one arc's deck is 160 transients (~1 min CPU, more on a loaded machine) and adds
+~155 kB of Liberty per arc (24 arcs: ~3.7 MB), and the CI sample and kit comparisons do not need it.
+
+**Long-wire axes** (`--max-load`, `--max-slew`): the rule for any extended axis — the kit's points stay
+the first points of the axis and geometric points are appended beyond its last (`--max-load 4p`: 4,
+`--max-slew 20n`: 3), so the kit's grid is a sub-grid and a library with extended axes is compared with
+the kit at the kit's own points; `vewire char` without them writes exactly the kit's axes (what
+`report-kit` compares). Why: far-end slews of 5–10 mm met2 are 4.5–17.8 ns while the kit's index_1 stops
+at 1.5 ns, and the receiver's NLDM extrapolated from there put OpenSTA's path delay 12 % off at 10 mm.
+The integrator's command for the committed library (CCS for all 17 cells):
+
+```
+vewire char --cells all --corner tt_025C_1v80 --netlist plain --models combined --index kit \
+            --max-load 4p --max-slew 20n --ccs -o lib/vewire_lpflow__tt_025C_1v80.lib -j 3
+```
 
 ## `vewire compare` JSON keys
 

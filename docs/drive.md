@@ -20,11 +20,20 @@ vewire demo        # = make demo: route → extract → line → reduce → driv
    driver are tied the same way (e.g. `A=1` for `SLEEP→X` of isobufsrc, negative unate: a rising
    SLEEP makes the output fall — the tests check the sign of the delivered charge). Rising and
    falling inputs run in the same deck (`foreach up 1 0`).
-2. **Ladder convergence** (`ladder.py`): the deck holds one copy of the whole path per segment
-   count 2, 4, 8, 16, 32, 64 (one ngspice run); the count reported is the first whose far-end 50 %
-   delay differs from the half count's by less than 0.5 %, with that last change. The net is the
-   uniform line of `vewire.wire.line.line_from_spef` (R = driver-to-load path resistance, C = all
-   capacitance, coupling grounded).
+2. **Convergence** (`ladder.py`, `reference.py`): the deck holds one copy of the whole path per segment
+   count 8, 16, 32, 64 (one ngspice run); the count reported is the first at which **every reported
+   quantity** — driver-pin delay and slew, far-end delay and slew, receiver-output delay — differs from
+   the half count's by less than 0.5 % (the largest change is reported). The far end alone converges at
+   8–16 sections on 10 mm met2 but the driver pin needs 32–64 (error ∝ 1/n²: isobufsrc_16 A:X 10 mm
+   driver delay +25.9/+6.6/+1.5/+0.37/+0.08 % at 4/8/16/32/64 against 200 sections); a far-end-only
+   rule left vewire's own driver delay +6 to +12 % and its driver slew up to +40 % off. The time step
+   resolves the fastest edge: a cheap first run (one copy, 64 sections, window `deck.window`, step =
+   window / 4000) measures the slews and crossings, then the deck of every count runs with the step at
+   min(window / 4000, fastest slew / 20) over 1.5 × the last crossing, and the reported run's step is
+   checked ≤ its fastest slew / 10 (isobufsrc_16 fall, 41 ps driver slew: +17 % at a 39 ps step,
+   +2.5 % at 9.7 ps, −0.2 % at 3.9 ps). The net is the uniform line of
+   `vewire.wire.line.line_from_spef` (R = driver-to-load path resistance, C = all capacitance,
+   coupling grounded).
 3. **Effective capacitance** (`ceff.py`), both ways:
    *charge-matched* — the charge delivered into the net (0 V sense source) from the input's start to
    the driver output's delay threshold ÷ that voltage step; *delay-matched* — the lumped C with the
@@ -62,16 +71,35 @@ vewire demo        # = make demo: route → extract → line → reduce → driv
    the lumped total C, far end + T_D (Elmore), slew by PERI. Receiver input capacitance C_in and
    receiver delay against input transition come from their own ngspice run (`receiver.py`): the path
    delay is the predicted far-end time + the receiver's delay at the predicted far-end slew.
-6. **OpenSTA** (`vewire/sta/dcalc.py`, templates `sta/templates/drive_path.v`, `drive_dcalc.tcl`):
-   the kit's Liberty of the corner, a tiny Verilog netlist (net name as an escaped identifier, side
-   inputs as ports held by `set_case_analysis`), `read_spef`, `set_delay_calculator` for
+6. **OpenSTA** (`vewire/sta/dcalc.py`, templates `sta/templates/drive_path.v`, `drive_dcalc.tcl`,
+   `drive_read.tcl`): the kit's Liberty of the corner, a tiny Verilog netlist (net name as an escaped
+   identifier, side inputs as ports held by `set_case_analysis`), `read_spef`, `set_delay_calculator` for
    `dmp_ceff_elmore`, `dmp_ceff_two_pole` and `arnoldi`, `report_dcalc` (Ceff) and `report_checks`
    (driver delay, wire delay, slews, receiver delay). Twice: on vewire's reduced SPEF (`*R_NET` from
-   `vewire.reduce.reduce_net`, `/reduced`) and on the detailed SPEF (`/detailed`). `ccs_ceff` is not
-   run: it segfaults on the NLDM-only sky130 libraries here. Measured OpenSTA 3.1 behaviour with an
-   `*R_NET`: only the rise arc of the driver is annotated (the fall arc sees the pin capacitance
-   alone, flagged `*` / `annotated: false`), `dmp_ceff_two_pole` reports zero wire delay, and
-   `arnoldi` ignores the `*R_NET` entirely.
+   `vewire.reduce.reduce_net`, `/reduced`, with the same π + Elmore sourced as Tcl so both edges are
+   annotated, `vewire.reduce.rtcl`) and on the detailed SPEF (`/detailed`). On the kit's NLDM-only
+   Liberty `prima` and `ccs_ceff` would fall back to `dmp_ceff_elmore`; with vewire's CCS Liberty they
+   run in `vewire study opensta` (below). Measured OpenSTA 3.1 behaviour with an `*R_NET` alone: only
+   the rise arc of the driver is annotated (the fall arc sees the pin capacitance alone, flagged `*` /
+   `annotated: false`), `dmp_ceff_two_pole` reports zero wire delay, and `arnoldi` ignores the
+   `*R_NET` entirely.
+
+**Neighbours and bad inputs.** A net from `vewire extract` of a route with neighbours (e.g.
+`tests/cases/route_met2_5mm.mag`: coupling to nb1, nb2, 113.6 fF/mm each) is timed with the neighbours
+**held quiet and the coupling grounded (Miller factor 1)** everywhere: ngspice and the models take the
+SPEF's coupling as capacitance to ground (`line_from_spef`), and OpenSTA gets each neighbour as an input
+port of the path netlist held at 0 by `set_case_analysis` (its read_spef then finds the nets — before,
+Warning 1650 "net nb1 not found" 42 times, after two minutes of ngspice — and it counts the coupling as
+grounded: driver load 1.1615 pF = total C incl. coupling). OpenSTA's read phase (`drive_read.tcl`:
+read_liberty, read_verilog, link, read_spef, report_parasitic_annotation; well under a second) runs
+**before any ngspice deck**, so an input OpenSTA cannot read is a one-line error in a second, and a SPEF
+that does not hold exactly one `*D_NET` fails before that. `vewire drive` prints one stderr line per
+stage (OpenSTA read check, ngspice reference, receiver, driver-model fit, Ceff and models, OpenSTA).
+
+**Driver-pin slew of the models.** The driver model's output capacitance is fitted on driver-pin delay,
+far-end delay and far-end slew, not on the driver-pin slew (behind C1–R–C2 it has a knee). So the models'
+driver-pin slew is printed as "—" and kept in the JSON as `sdrv_unfitted` (against converged references:
+clkbufkapwr_4 10 mm +3.6 / +9.6 %, isobufsrc_16 10 mm +5.1 / +8.3 %, rise / fall input).
 
 ## Output and JSON keys
 
@@ -81,7 +109,8 @@ delay), far-end slew and path delay (input to receiver output), and each model's
 % error. `--json`: `driver`, `arc`, `timing_sense`, `receiver`, `R` (Ω), `C` (F), `cin` (F per edge),
 `edges.{rise,fall}.ngspice.{tdrv,sdrv,tfar,sfar,wire,trcv,path,q,count,change}`,
 `.ladder.{count,last_change}`, `.ceff.{charge,delay,agreement}`, `.driver_model_worst_fit`, `.driver_model_cs` (F),
-`.models.{line,awe,pi,elmore}.{tdrv,sdrv,tfar,sfar,wire,path,error.*}`,
+`.models.{line,awe,pi,elmore}.{tdrv,sdrv_unfitted,tfar,sfar,wire,path,error.*}`, `neighbours`,
+`.ladder.tmax` (s, the largest time step),
 `.sta.{calculator/(reduced|detailed)}.{tdrv,sdrv,wire,sfar,rcv,path,cap,ceff,annotated,error.*}`,
 `check.{wire,sfar,path}.{worst,bound,ok}`. All SI; errors relative (0.05 = 5 %).
 

@@ -5,7 +5,7 @@ check of every model against ngspice.
 
 ```
 vewire reduce net.spef [--net NAME] --elmore --awe 2 --pi [--miller K] [--rs 100] [--cl 10f] [--slew 100p]
-              [--cell CELL] [-o reduced.spef] [--json F] [--verify] [--plots DIR] [-j N]
+              [--cell CELL] [-o reduced.spef] [--corner C] [--json F] [--verify] [--plots DIR] [-j N]
 vewire study elmore --rp 125/mm --cp 0.2p/mm --lengths 1m:10m:10 --rs 100,1k --cl 10f -o reports/elmore_vs_length.png
 ```
 
@@ -21,6 +21,7 @@ time of the ideal input ramp. `--verify` exits 1 when a check fails (2 is kept f
 | `awe.py` | `awe2(m)`: order-(1/2) Padé from m_0…m_3, poles/residues per load. A pole with Re ≥ 0, complex poles, or a dominant residue k_1 ≤ 0 marks that load's model as failed with the value in `why`; nothing is clipped. `delay50`, `slew` (any fractions) for a step (`tr=0`) or a 0→1 ramp of duration `tr`. |
 | `pi_obrien_savarino.py` | `pi_model(y)` → (C_near, R, C_far) = (y_1 − y_2²/y_3, −y_3²/y_2³, y_2²/y_3); C_near + C_far = total C. |
 | `rspef.py` | `reduce_net(net, miller, cell)` → (`spef.RNet`, Moments, Awe2): `*C2_R1_C1` (C2 = C_near, R1, C1 = C_far), per load `*RC` (Elmore) and `*Q`/`*K` when AWE-2 passed. Values of the bare wire (R_S = 0, no pin C): the timer adds the driver and the pins. |
+| `rtcl.py` | the reduced net as OpenSTA Tcl, written by `-o X.spef` beside it as `X.tcl`: `sta::set_pi_model drvr_pin c2 rpi c1` and one `sta::set_elmore drvr_pin load_pin elmore` per load, in the units of the corner's Liberty (pF, kΩ, ns for the kit), same numbers as the `*R_NET`. OpenSTA 3.1's SPEF reader keeps an `*R_NET` π only under the rise transition; these commands set rise **and** fall. Use: `read_spef X.spef; source X.tcl`. Measured (10 mm met2, clkbufkapwr_4 → inputiso1p_1, dmp_ceff_elmore): from the SPEF alone the fall arc's driver load is the receiver pin (0.00109 pF, driver delay 0.128 ns); with the Tcl both edges see 0.77971 pF and the fall driver delay is 0.361 ns (detailed SPEF: 0.3608 ns). `tests/test_ccs.py` checks both edges. |
 | `verify.py` | one deck per net (`templates/reduce_verify.sp`, `reduce_probe.sp`, `reduce_pi.sp`; networks written by `vewire.spice.rc`), looping over R_S and C_L. An ideal ramp drives through R_S: (ref) a 200-section uniform ladder with the net's total R and C if the net is a two-pin chain, otherwise the network itself; (net) the network as written; (pi) the π of the loaded net. Elmore and AWE-2 come from the moments with the same R_S, C_L and ramp. Checked: AWE-2 at the loads within 2 %, the network as written within 5 % of the ladder. Elmore, ln2·Elmore and the π's driving-point waveform are reported, not checked (their errors are those models' known limits, below). |
 | `faults.py` | `one_segment_pi(spef)`: the planted fault — a chain collapsed into one resistor, each capacitor moved to the nearer end (by path resistance; the middle node goes to the driver). |
 | `elmore_study.py` | `vewire study elmore`: uniform lines (100 sections) per length, one verify deck each; the PNG and markdown are written by `vewire.report.elmore` (template `vewire/report/templates/elmore.md`). |
