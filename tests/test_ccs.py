@@ -95,10 +95,10 @@ def test_vector_cut_and_charge_check_on_closed_form_and_planted_fault():
     good = ccs.vector("<closed form>", t, v, i, c, vdd, "rise", 0.1e-9, 0.0)
     assert abs(good.charge_error) < 0.003 and len(good.t) < 100
     ccs.check({"rise": [good]}, "<closed form>")
-    bad = ccs.Vector(good.slew, c, 0.0, good.t, good.i * 1.02, good.charge_error + 0.02, 0.0, good.dense)
+    bad = ccs.Vector(good.slew, c, 0.0, good.t, good.i * 1.02, good.q_load, 0.0, good.dense)
     with pytest.raises(VewireError) as e:
         ccs.check({"rise": [bad]}, "<planted>")
-    assert "+2.0" in e.value.what
+    assert f"{1.02 * (1 + good.charge_error) - 1:+.2%}" in e.value.what
 
 
 def test_opensta_reads_the_ccs_liberty_with_no_warning(ccs_lib, tmp_path):

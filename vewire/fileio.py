@@ -194,9 +194,9 @@ class Outputs:
                 raise VewireError(name, why)
 
     def holds(self, path):
-        """A declared output, a file in a declared folder, or a PNG/markdown beside a declared output."""
+        """A declared output, a file in a declared folder, or a PNG/markdown/Tcl beside a declared output."""
         res = Path(path).resolve()
-        beside = res.suffix in (".png", ".md") and any(res.parent == f.parent for f in self.files.values())
+        beside = res.suffix in (".png", ".md", ".tcl") and any(res.parent == f.parent for f in self.files.values())
         return res in self.files.values() or res.parent in self.folders or beside
 
     def commit(self, stdout):

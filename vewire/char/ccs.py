@@ -13,7 +13,7 @@ edge × transition × load, each run written with ngspice's own adaptive time po
   settled is an error naming the deck). After the peak a wrong-sign current is solver noise and is
   clipped (its size is kept as `clipped`);
 * samples where the current changes (`pwl_samples`: each linear segment extended while interpolation
-  stays within TOL_I of the peak), not a fixed grid;
+  stays within TOL_I of the peak and its charge within TOL_Q of the dense run's), not a fixed grid;
 * check: the trapezoid integral of the written samples against the charge the load received,
   C·(v_end − v_start); any |error| > CHARGE_TOL is an error naming the deck. OpenSTA integrates i/C from
   the first sample and forces the last to VDD, so this is the check that its waveform is the simulated one.
@@ -29,7 +29,9 @@ from ..errors import VewireError
 from ..kit import catalogue, conventions
 from ..spice import deck as sdeck, runner
 
-TOL_I = 0.002          # sample: linear interpolation within 0.2 % of the vector's peak current
+TOL_I = 0.002          # sample: linear interpolation within 0.2 % of the vector's peak current ...
+TOL_Q = 0.002          # ... and each segment's charge within 0.2 % of the dense run's (a pointwise bound
+                       # alone let a long exponential tail's chords add up to +0.8 % of the charge)
 SETTLE = 1e-3          # vector ends when the output is within 0.1 % of VDD of its final rail
 START = 1e-3           # ... and starts at the last time the output is within 0.1 % of its start rail
 CHARGE_TOL = 0.01      # |∫i dt / (C ΔV) − 1| of every vector (the issue's bound)
@@ -55,12 +57,18 @@ def deck(setup, drv, slews=SLEWS, loads=LOADS):
     return sdeck.Deck(f"ccs_{drv.name.split('__')[-1]}_{drv.arc.related_pin}", text), ramps
 
 
-def pwl_samples(t, y, tol):
-    """Indices of a subset of (t, y) whose linear interpolation is within `tol` of y at every point
-    (greedy: each segment extended as far as it stays within tol, by doubling then bisection)."""
+def pwl_samples(t, y, tol, q_tol=None):
+    """Indices of a subset of (t, y) whose linear interpolation is within `tol` of y at every point and,
+    with `q_tol`, whose integral over each segment is within q_tol (relative) of the dense trapezoid
+    (greedy: each segment extended as far as both hold, by doubling then bisection)."""
     def ok(a, b):
         s = np.interp(t[a:b + 1], [t[a], t[b]], [y[a], y[b]])
-        return np.max(np.abs(s - y[a:b + 1])) <= tol
+        if np.max(np.abs(s - y[a:b + 1])) > tol:
+            return False
+        if q_tol is None:
+            return True
+        q = np.trapezoid(y[a:b + 1], t[a:b + 1])
+        return abs(0.5 * (y[a] + y[b]) * (t[b] - t[a]) - q) <= q_tol * abs(q)
 
     keep, a, last = [0], 0, len(t) - 1
     while a < last:
@@ -86,9 +94,14 @@ class Vector:
     t_ref: float
     t: np.ndarray
     i: np.ndarray
-    charge_error: float      # ∫i dt of the samples / charge the load received − 1
+    q_load: float            # C, the charge the load received over the vector (C·Δv, signed as i)
     clipped: float           # largest wrong-sign current after the peak ÷ the peak (set to 0)
     dense: int               # ngspice time points of the run
+
+    @property
+    def charge_error(self):
+        """∫ i dt of the written samples ÷ the charge the load received − 1."""
+        return float(np.trapezoid(self.i, self.t) / self.q_load - 1)
 
 
 def vector(where, t, v_out, i, c, vdd, out_edge, slew, t_ref):
@@ -107,10 +120,9 @@ def vector(where, t, v_out, i, c, vdd, out_edge, slew, t_ref):
     tt, ss = t[k0:k_end + 1], s[k0:k_end + 1]
     clipped = float(max(0.0, -ss.min()) / ss.max())
     ss = np.maximum(ss, 0.0)
-    keep = pwl_samples(tt, ss, TOL_I * ss.max())
-    q_load = c * (u[k_end] - u[k0]) * vdd
-    err = float(np.trapezoid(ss[keep], tt[keep]) / q_load - 1)
-    return Vector(slew, c, t_ref, tt[keep], (1 if out_edge == "rise" else -1) * ss[keep], err, clipped, len(tt))
+    keep = pwl_samples(tt, ss, TOL_I * ss.max(), TOL_Q)
+    sign = 1 if out_edge == "rise" else -1
+    return Vector(slew, c, t_ref, tt[keep], sign * ss[keep], sign * c * (u[k_end] - u[k0]) * vdd, clipped, len(tt))
 
 
 def vectors(corner, drv, run, ramps, slews=SLEWS, loads=LOADS):
