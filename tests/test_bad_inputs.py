@@ -290,7 +290,8 @@ def test_outputs_follow_the_umask(tmp_path, monkeypatch):
         assert main(["reduce", str(BAD / "ok_line.spef"), "-o", "r.spef", "--json", "r.json"]) == 0
     finally:
         os.umask(old)
-    assert {p.name: p.stat().st_mode & 0o777 for p in tmp_path.iterdir()} == {"r.spef": 0o640, "r.json": 0o640}
+    assert {p.name: p.stat().st_mode & 0o777 for p in tmp_path.iterdir()} == {"r.spef": 0o640, "r.tcl": 0o640,
+                                                                          "r.json": 0o640}
 
 
 def test_json_stdout_is_only_json(tmp_path, monkeypatch, capsys):

@@ -54,19 +54,20 @@ def _vectors(text):
 
 
 def test_every_vector_integrates_to_the_load_charge(ccs_lib, gate):
-    """∫ i dt of each written vector against C·VDD of its lumped load (Liberty units: ns, mA, pF, V)."""
+    """∫ i dt of each written vector against the charge its lumped load receives over the vector's span,
+    C·VDD·(1 − START − SETTLE) (Liberty units: ns, mA, pF, V)."""
     text = ccs_lib.read_text()
-    vdd = CORNER.vdd
+    q_span = CORNER.vdd * (1 - ccs.START - ccs.SETTLE)
     vs = _vectors(text)
     assert len(vs) == 3 * 2 * len(ccs.SLEWS) * len(ccs.LOADS)          # 3 arcs × 2 edges × 5 × 16
     worst = 0.0
     for _t, _s, c, t, i in vs:
         assert np.all(np.diff(t) > 0) and (np.all(i >= 0) or np.all(i <= 0))
         q = abs(np.trapezoid(i, t))                                      # mA·ns = pC
-        worst = max(worst, abs(q / (c * vdd) - 1))
-    # the vector runs from 0.1 % off the start rail to 0.1 % off the final one: 0.2 % of the swing is
-    # outside it by construction; measured worst 0.47 %
-    gate.check("CCS: vector integral vs C·VDD of the load, worst", worst * 100, "1 %", "%", worst <= 0.01)
+        worst = max(worst, abs(q / (c * q_span) - 1))
+    # the span's ends are the first samples past START and SETTLE (≤ 0.2 % of the swing beyond them);
+    # measured worst 0.14 %
+    gate.check("CCS: vector integral vs the load's charge, worst", worst * 100, "1 %", "%", worst <= 0.01)
     assert worst <= 0.01
     # one reference_time per input transition (OpenSTA keeps one per slew)
     by_slew = {}

@@ -10,7 +10,7 @@ edge × transition × load, each run written with ngspice's own adaptive time po
   vector of one transition shares it — OpenSTA 3.1 keeps one reference time per transition);
 * start: the last time the output is within START of its start rail (moved past any wrong-sign Miller
   kick before the current peak); end: the output within SETTLE of its final rail (a run that has not
-  settled is an error naming the deck). After the peak a wrong-sign current is solver noise and is
+  settled is an error naming the deck; OpenSTA sets the last sample to VDD). After the peak a wrong-sign current is solver noise and is
   clipped (its size is kept as `clipped`);
 * samples where the current changes (`pwl_samples`: each linear segment extended while interpolation
   stays within TOL_I of the peak and its charge within TOL_Q of the dense run's), not a fixed grid;
@@ -32,7 +32,9 @@ from ..spice import deck as sdeck, runner
 TOL_I = 0.002          # sample: linear interpolation within 0.2 % of the vector's peak current ...
 TOL_Q = 0.002          # ... and each segment's charge within 0.2 % of the dense run's (a pointwise bound
                        # alone let a long exponential tail's chords add up to +0.8 % of the charge)
-SETTLE = 1e-3          # vector ends when the output is within 0.1 % of VDD of its final rail
+SETTLE = 1e-2          # vector ends when the output is within 1 % of VDD of its final rail: past that, at
+                       # 0.5 fF and a 1 ns input, ngspice's load current flips sign around zero (clkbufkapwr_8:
+                       # clipping it put the vector +1.48 % off the load charge at a 0.1 % end; at 1 %: ≤ 0.13 %)
 START = 1e-3           # ... and starts at the last time the output is within 0.1 % of its start rail
 CHARGE_TOL = 0.01      # |∫i dt / (C ΔV) − 1| of every vector (the issue's bound)
 SLEWS = receiver_cap.SLEWS                                   # s, input_net_transition
@@ -40,6 +42,8 @@ LOADS = tuple(np.geomspace(0.5e-15, 4e-12, 16))             # F: to 4 pF (10 mm 
 R_MAX = 20e3           # Ω, above every lpflow driver's output resistance (sizes the window only)
 C_FLOOR = 5e-15        # F added to the load when sizing the window
 POINTS_PER_EDGE = 400  # largest step = (ramp + R_MAX·(C + C_FLOOR)) / this
+T_MIN = 1e-15          # s: dense points closer than this to the previous one are dropped (written with
+                       # 10 digits in time_unit, so index_3 stays strictly increasing, as OpenSTA requires)
 TEMPLATE = "vewire_ccs_template"
 
 
@@ -118,6 +122,8 @@ def vector(where, t, v_out, i, c, vdd, out_edge, slew, t_ref):
     if len(wrong):
         k0 += int(wrong[-1]) + 1
     tt, ss = t[k0:k_end + 1], s[k0:k_end + 1]
+    apart = np.concatenate([[True], np.diff(tt) >= T_MIN])    # ngspice's breakpoints can be 1e-20 s apart
+    tt, ss = tt[apart], ss[apart]
     clipped = float(max(0.0, -ss.min()) / ss.max())
     ss = np.maximum(ss, 0.0)
     keep = pwl_samples(tt, ss, TOL_I * ss.max(), TOL_Q)
@@ -172,7 +178,7 @@ def header_text(indent="    "):
 def groups_text(by_edge, header, indent):
     """`output_current_rise/fall` groups in the header's units (time_unit, capacitive_load_unit, current_unit)."""
     tu, cu, iu = header.time_unit, header.capacitive_load_unit, header.current_unit
-    f = lambda xs, u: ", ".join(f"{x / u:.6g}" for x in xs)   # noqa: E731
+    f = lambda xs, u, d=6: ", ".join(f"{x / u:.{d}g}" for x in xs)   # noqa: E731
     i2, i3 = indent + "    ", indent + "        "
     lines = []
     for oe in ("rise", "fall"):
@@ -182,7 +188,7 @@ def groups_text(by_edge, header, indent):
         for v in by_edge[oe]:
             lines += [f'{i2}vector ("{TEMPLATE}") {{', f"{i3}reference_time : {v.t_ref / tu:.6g};",
                       f'{i3}index_1 ("{v.slew / tu:.6g}");', f'{i3}index_2 ("{v.c / cu:.6g}");',
-                      f'{i3}index_3 ("{f(v.t, tu)}");', f'{i3}values ("{f(v.i, iu)}");', f"{i2}}}"]
+                      f'{i3}index_3 ("{f(v.t, tu, 10)}");', f'{i3}values ("{f(v.i, iu)}");', f"{i2}}}"]
         lines.append(f"{indent}}}")
     return "\n".join(lines)
 

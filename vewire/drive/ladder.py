@@ -10,7 +10,7 @@ about a third of the last change.
 from ..errors import VewireError
 
 TOL = 0.005                       # < 0.5 % change of every reported quantity from the half count
-COUNTS = (8, 16, 32, 64)          # all simulated in one deck (1 mm met2 converges at 8–16, 10 mm at 32–64)
+COUNTS = (16, 32, 64)             # all simulated in one deck (1 mm met2 converges at 8–16, 10 mm at 32–64)
 QUANTITIES = ("tdrv", "sdrv", "tfar", "sfar", "trcv")
 
 

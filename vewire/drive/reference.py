@@ -58,7 +58,12 @@ def run(corner, drv, rcv, line, transition, cout=COUT, counts=ladder.COUNTS, job
     tmax = min(tmax, slew / (2 * SLEW_PER_STEP))
     d = deck.path(corner, drv, rcv, line.R, line.C, counts, transition, cout, tmax=tmax, stop=stop)
     rows = deck.rows(runner.run_one(d, jobs=jobs))
-    out = _converged(corner, rows, counts, d.name)
+    try:
+        out = _converged(corner, rows, counts, d.name)
+    except VewireError:              # the strongest drivers on 10 mm: one more doubling, in its own deck
+        more = (counts[-1], 2 * counts[-1])
+        d = deck.path(corner, drv, rcv, line.R, line.C, more, transition, cout, tmax=tmax, stop=stop)
+        out = _converged(corner, deck.rows(runner.run_one(d, jobs=jobs)), more, d.name)
     fast = min(min(v["sdrv"], v["sfar"]) for v in out.values()) * corner.header.slew_derate_from_library
     if tmax > fast / SLEW_PER_STEP:
         raise VewireError(d.name, f"slew {fast:.3g} s under {SLEW_PER_STEP} time steps of {tmax:.3g} s")

@@ -31,6 +31,7 @@ def figure(rows, png, title):
         ax.grid(True, which="both", alpha=0.3)
     axs[0].legend(fontsize=7)
     fig.suptitle(title)
+    fig.subplots_adjust(wspace=0.35)
     plot.save(fig, png)
 
 

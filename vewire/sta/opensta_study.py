@@ -65,7 +65,7 @@ def run(corner, cells_arcs, lengths, rcv_cell, transition, ccs_lib, folder, nldm
     sys.stderr.write(f"vewire: study opensta: extracting met2 ({', '.join(f'{L * 1e3:g} mm' for L in lengths)})\n")
     nets = {L: study.met2_spef(L, folder / "nets", rc_corner, SEGMENTS) for L in lengths}
     cols = columns(ccs_lib, nldm_lib)
-    todo = [(c, a, L) for c, a in cells_arcs for L in lengths]
+    todo = [(c, a, L) for L in sorted(lengths, reverse=True) for c, a in cells_arcs]     # slowest first
     lock, done = threading.Lock(), [0]
 
     def task(t):

@@ -21,9 +21,10 @@ vewire demo        # = make demo: route → extract → line → reduce → driv
    SLEEP makes the output fall — the tests check the sign of the delivered charge). Rising and
    falling inputs run in the same deck (`foreach up 1 0`).
 2. **Convergence** (`ladder.py`, `reference.py`): the deck holds one copy of the whole path per segment
-   count 8, 16, 32, 64 (one ngspice run); the count reported is the first at which **every reported
+   count 16, 32, 64 (one ngspice run); the count reported is the first at which **every reported
    quantity** — driver-pin delay and slew, far-end delay and slew, receiver-output delay — differs from
-   the half count's by less than 0.5 % (the largest change is reported). The far end alone converges at
+   the half count's by less than 0.5 % (the largest change is reported; if 64 has not converged, a
+   second deck runs 64 and 128). The far end alone converges at
    8–16 sections on 10 mm met2 but the driver pin needs 32–64 (error ∝ 1/n²: isobufsrc_16 A:X 10 mm
    driver delay +25.9/+6.6/+1.5/+0.37/+0.08 % at 4/8/16/32/64 against 200 sections); a far-end-only
    rule left vewire's own driver delay +6 to +12 % and its driver slew up to +40 % off. The time step
