@@ -83,27 +83,33 @@ OpenSTA's `prima` and `ccs_ceff` calculators need (without it they fall back to 
   (ramp + 20 kΩ·C)/400). `reference_time` = the input's delay-threshold crossing in the same time frame
   (every vector of one transition shares it: OpenSTA keeps one per transition). The vector starts at the
   last time the output is within 0.1 % of its start rail (past any wrong-sign Miller kick before the
-  peak) and ends when it is within 0.1 % of the final rail (a run that has not settled is an error
-  naming the deck); after the peak a wrong-sign current is solver noise and is set to 0 (largest 0.57 %
-  of the peak). Sign: current into the load, rise > 0, fall < 0 (OpenSTA integrates i/C from the first
+  peak) and ends when it is within 1 % of the final rail (a run that has not settled is an error
+  naming the deck; OpenSTA sets the last sample to VDD anyway). Past 99 %, at 0.5 fF and a 1 ns input,
+  ngspice's load current flips sign around zero: ending at 99.9 % and clipping it put clkbufkapwr_8's
+  vector +1.48 % off the load charge. Dense points closer than 1 fs are merged and index_3 is written
+  with 10 digits (OpenSTA warns on a non-increasing index). After the peak a wrong-sign current is set
+  to 0 (largest 2.05 % of the peak, clkbufkapwr_16; its charge is inside the check below). Sign: current into the load, rise > 0, fall < 0 (OpenSTA integrates i/C from the first
   sample and forces the last to VDD).
 * **Samples where the current changes** (`pwl_samples`): each linear segment is extended (doubling, then
-  bisection) while interpolation stays within 0.2 % of the vector's peak current — 17–143 samples per
-  vector out of 47–1457 ngspice points (prototype, 3 arcs).
+  bisection) while interpolation stays within 0.2 % of the vector's peak current and its charge within
+  0.2 % of the dense run's (the pointwise bound alone let an RC tail's chords add +0.8 %) — 15–283
+  samples per vector, median 38, over the 3840 vectors of the 24 arcs.
 * **Charge check** (in code, every vector, and in `tests/test_ccs.py` from the Liberty text): the
   trapezoid integral of the written samples against the charge the load received, C·(v_end − v_start);
-  any |error| > 1 % is an error naming the deck. Measured worst over the 24 arcs: see below.
+  any |error| > 1 % is an error naming the deck. Measured worst over the 24 arcs' 3840 vectors: 0.13 %.
 * **receiver_capacitance1/2_rise/fall** on every input pin, in the enclosing `receiver_capacitance ()`
   group OpenSTA reads, template `vewire_rcv_template` (variable_1 `input_net_transition`): the pin driven
-  by ideal ramps through a sense source (`char_receiver_cap.sp`, output 5 fF, Gear integration); C1 =
+  by ideal ramps through a sense source (`char_receiver_cap.sp`, output 5 fF, Gear integration with
+  ngspice's default abstol/chgtol: tighter ones stopped three cells' runs at t ≈ 0); C1 =
   |charge| from the slew lower threshold to the delay threshold ÷ that step, C2 = delay threshold to upper.
   inputiso1p_1 A: 0.85–1.39 fF against its 1.09 fF pin capacitance. OpenSTA 3.1 reads them but its
   calculators use the pin `capacitance` (×100 receiver capacitances change no reported number).
 * **voltage_map ("VDD", nom_voltage)** is added: `ccs_ceff` and `prima` look the supply up by that name
   (`Error: 1700/1720 VDD not defined in library` without it); the kit's rails are VPWR, KAPWR, ….
 
-Not the default: one arc's deck is 160 transients (~1 min CPU, more on a loaded machine) and adds
-~155 kB of Liberty per arc (24 arcs: ~3.7 MB), and the CI sample and kit comparisons do not need it.
+Not the default: one arc's deck is 160 transients (~1 min CPU, 3–4 min on the loaded shared machine)
+and the Liberty grows from 197 kB to 5.5 MB for the 17 cells (CCS ~200 kB per arc, plus the longer NLDM
+axes); the CI sample and the kit comparisons do not need it.
 
 **Long-wire axes** (`--max-load`, `--max-slew`): the rule for any extended axis — the kit's points stay
 the first points of the axis and geometric points are appended beyond its last (`--max-load 4p`: 4,

@@ -107,3 +107,68 @@ Ladder: converged at ≤ 16 π-sections, worst last change 0.50% (criterion < 0.
 | 1.8% | lpflow_clkinvkapwr_16 | A:Y | rise | 2 |
 
 ![worst error against length](accuracy.png)
+
+<!-- vewire study opensta: begin -->
+## OpenSTA with vewire's CCS Liberty against converged ngspice
+
+Command: `vewire study opensta --liberty out/report/vewire_lpflow__tt_025C_1v80_ccs.lib --nldm lib/vewire_lpflow__tt_025C_1v80.lib --cells all --lengths 1m,2m,5m,10m --load inputiso1p_1 --slew 100p --corner tt_025C_1v80 --rc-corner nom -o reports/accuracy.md`
+
+Corner tt_025C_1v80, input transition 100 ps, receiver sky130_fd_sc_hd__lpflow_inputiso1p_1 (5 fF on its output); 24 driver arcs × 4 lengths × 2 edges = 192 points. OpenSTA reads the extracted met2 line as a 100 π-section SPEF and `out/report/vewire_lpflow__tt_025C_1v80_ccs.lib` (`vewire char --ccs`: output_current vectors, NLDM index_1 extended to 20 ns and index_2 to 4 pF; rule in docs/char.md); the kit-axis row reads `lib/vewire_lpflow__tt_025C_1v80.lib` (NLDM on the kit's axes).
+`prima` runs with `sta::set_prima_reduce_order 6`; `ccs_ceff` is timed by report_checks only (its report_dcalc segfaults, docs/drive.md). Reference: vewire's ngspice path deck, ladder refined until every quantity changes < 0.5 %, time step ≤ fastest slew / 10.
+
+### Worst / median |error| over every point
+
+| calculator (Liberty) | driver delay | driver slew | wire delay | far-end slew | path delay |
+|---|---|---|---|---|---|
+| prima (CCS) | 86.4% / 1.5% | 180.9% / 1.2% | 10.8% / 0.2% | 90.3% / 1.3% | 18.9% / 1.9% |
+| ccs_ceff (CCS) | 224.2% / 2.4% | 206.6% / 5.5% | 39.7% / 4.5% | 55.0% / 19.6% | 42.4% / 2.1% |
+| dmp_ceff_elmore (NLDM, extended axes) | 70.6% / 1.2% | 57.1% / 5.4% | 13.7% / 5.7% | 29.8% / 8.8% | 11.1% / 2.3% |
+| dmp_ceff_elmore (NLDM, kit axes) | 70.6% / 1.2% | 57.4% / 5.4% | 13.7% / 5.7% | 29.8% / 9.1% | 12.4% / 2.2% |
+
+### wire delay: worst |error| per length (target ≤ 5%)
+
+| calculator | 1 mm | 2 mm | 5 mm | 10 mm | worst point |
+|---|---|---|---|---|---|
+| prima (CCS) | 10.8% | 10.5% | 1.6% | 0.5% | +10.8% lpflow_isobufsrc_16 A:X 1 mm input fall |
+| ccs_ceff (CCS) | 26.9% | 32.1% | 39.7% | 39.7% | -39.7% lpflow_clkbufkapwr_8 A:X 10 mm input fall |
+| dmp_ceff_elmore (NLDM, extended axes) | 11.1% | 13.7% | 12.1% | 11.5% | -13.7% lpflow_isobufsrc_16 A:X 2 mm input rise |
+| dmp_ceff_elmore (NLDM, kit axes) | 11.1% | 13.7% | 12.1% | 11.5% | -13.7% lpflow_isobufsrc_16 A:X 2 mm input rise |
+
+### far-end slew: worst |error| per length (target ≤ 5%)
+
+| calculator | 1 mm | 2 mm | 5 mm | 10 mm | worst point |
+|---|---|---|---|---|---|
+| prima (CCS) | 90.3% | 29.4% | 25.7% | 26.1% | +90.3% lpflow_isobufsrc_16 A:X 1 mm input fall |
+| ccs_ceff (CCS) | 31.8% | 43.0% | 51.2% | 55.0% | +55.0% lpflow_isobufsrc_16 SLEEP:X 10 mm input rise |
+| dmp_ceff_elmore (NLDM, extended axes) | 23.0% | 29.8% | 25.7% | 26.1% | +29.8% lpflow_isobufsrc_16 SLEEP:X 2 mm input rise |
+| dmp_ceff_elmore (NLDM, kit axes) | 23.0% | 29.8% | 26.3% | 26.4% | +29.8% lpflow_isobufsrc_16 SLEEP:X 2 mm input rise |
+
+### path delay: worst |error| per length (target ≤ 5%)
+
+| calculator | 1 mm | 2 mm | 5 mm | 10 mm | worst point |
+|---|---|---|---|---|---|
+| prima (CCS) | 18.9% | 8.1% | 3.6% | 5.3% | +18.9% lpflow_isobufsrc_16 A:X 1 mm input fall |
+| ccs_ceff (CCS) | 4.9% | 6.2% | 26.7% | 42.4% | -42.4% lpflow_clkinvkapwr_16 A:Y 10 mm input fall |
+| dmp_ceff_elmore (NLDM, extended axes) | 4.6% | 4.1% | 6.8% | 11.1% | -11.1% lpflow_clkinvkapwr_16 A:Y 10 mm input fall |
+| dmp_ceff_elmore (NLDM, kit axes) | 4.6% | 4.1% | 6.6% | 12.4% | +12.4% lpflow_isobufsrc_2 SLEEP:X 10 mm input rise |
+
+Best calculator on wire delay, far-end slew and path delay together: **dmp_ceff_elmore (NLDM, extended axes)**, worst 29.8%; points over 5%: 247 of 576.
+
+| error | quantity | cell | arc | length | input edge | ngspice | OpenSTA |
+|---|---|---|---|---|---|---|---|
+| +29.8% | far-end slew | lpflow_isobufsrc_16 | SLEEP:X | 2 mm | rise | 0.1776 ns | 0.2305 ns |
+| +28.0% | far-end slew | lpflow_isobufsrc_16 | A:X | 2 mm | fall | 0.1791 ns | 0.2292 ns |
+| +26.1% | far-end slew | lpflow_isobufsrc_2 | SLEEP:X | 10 mm | rise | 4.659 ns | 5.872 ns |
+| +26.0% | far-end slew | lpflow_isobufsrc_2 | A:X | 10 mm | fall | 4.659 ns | 5.872 ns |
+| +25.7% | far-end slew | lpflow_isobufsrc_8 | SLEEP:X | 2 mm | rise | 0.1982 ns | 0.2492 ns |
+| +25.7% | far-end slew | lpflow_isobufsrc_4 | A:X | 5 mm | fall | 1.171 ns | 1.472 ns |
+| +25.6% | far-end slew | lpflow_isobufsrc_4 | SLEEP:X | 5 mm | rise | 1.171 ns | 1.47 ns |
+| +25.4% | far-end slew | lpflow_clkbufkapwr_4 | A:X | 10 mm | fall | 4.514 ns | 5.659 ns |
+| +25.3% | far-end slew | lpflow_clkinvkapwr_4 | A:Y | 10 mm | rise | 4.514 ns | 5.657 ns |
+| +25.1% | far-end slew | lpflow_isobufsrc_4 | SLEEP:X | 10 mm | rise | 4.28 ns | 5.355 ns |
+| +25.1% | far-end slew | lpflow_clkbufkapwr_8 | A:X | 5 mm | fall | 1.134 ns | 1.419 ns |
+| +25.0% | far-end slew | lpflow_clkinvkapwr_8 | A:Y | 5 mm | rise | 1.134 ns | 1.418 ns |
+
+![OpenSTA calculators with vewire's CCS Liberty vs ngspice](accuracy_opensta.png)
+
+<!-- vewire study opensta: end -->
