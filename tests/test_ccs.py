@@ -17,7 +17,7 @@ from vewire.drive import deck, path as dpath, reference, study
 from vewire.errors import VewireError
 from vewire.kit import catalogue, conventions, corner, liberty
 from vewire.reduce import reduce_net, rtcl
-from vewire.spice import runner
+from vewire.spice import deck as sdeck, runner
 from vewire.sta import dcalc, opensta_study, tools
 
 CORNER = corner.of("tt_025C_1v80")
@@ -54,20 +54,35 @@ def _vectors(text):
 
 
 def test_every_vector_integrates_to_the_load_charge(ccs_lib, gate):
-    """∫ i dt of each written vector against the charge its lumped load receives over the vector's span,
-    C·VDD·(1 − START − SETTLE) (Liberty units: ns, mA, pF, V)."""
+    """∫ i dt of each written vector (read back from the Liberty: ns, mA, pF) against the charge its lumped
+    load received between the vector's first and last time, C·|Δv| from ngspice's own waveform of that run."""
+    from vewire.char import delay
     text = ccs_lib.read_text()
-    q_span = CORNER.vdd * (1 - ccs.START - ccs.SETTLE)
     vs = _vectors(text)
     assert len(vs) == 3 * 2 * len(ccs.SLEWS) * len(ccs.LOADS)          # 3 arcs × 2 edges × 5 × 16
-    worst = 0.0
-    for _t, _s, c, t, i in vs:
+    for _t, _s, _c, t, i in vs:
         assert np.all(np.diff(t) > 0) and (np.all(i >= 0) or np.all(i <= 0))
-        q = abs(np.trapezoid(i, t))                                      # mA·ns = pC
-        worst = max(worst, abs(q / (c * q_span) - 1))
-    # the span's ends are the first samples past START and SETTLE (≤ 0.2 % of the swing beyond them);
-    # measured worst 0.14 %
-    gate.check("CCS: vector integral vs the load's charge, worst", worst * 100, "1 %", "%", worst <= 0.01)
+    h = CORNER.header
+    drv = deck.cell(DRIVER, CORNER)
+    d, ramps = ccs.deck(delay.Setup(CORNER), drv)
+    run = runner.run_one(d)                                              # cached: the deck the Liberty came from
+    block = text[text.index(f'cell ("{drv.name}")'):]
+    worst = 0.0
+    for oe, up in (("rise", 1), ("fall", 0)):                           # clkbufkapwr: positive unate
+        g = block[block.index(f"output_current_{oe} ()"):]
+        g = g[:g.index("\n                }\n")]
+        mine = _vectors(g)
+        assert len(mine) == len(ccs.SLEWS) * len(ccs.LOADS)
+        for _tref, s, c, t, i in mine:
+            ramp = ramps[int(np.argmin([abs(x - s * h.time_unit) for x in ccs.SLEWS]))]
+            load = ccs.LOADS[int(np.argmin([abs(x - c * h.capacitive_load_unit) for x in ccs.LOADS]))]
+            w = run.raw(f"c_{up}_{sdeck.num(ramp)}_{sdeck.num(load)}.raw")
+            v = np.interp(t[[0, -1]] * h.time_unit, w["time"], w["v(d)"])
+            q_load = load * abs(v[1] - v[0])
+            q = abs(np.trapezoid(i * h.current_unit, t * h.time_unit))
+            worst = max(worst, abs(q / q_load - 1))
+    # measured worst 0.1 %
+    gate.check("CCS: vector integral vs the load's charge in ngspice, worst", worst * 100, "1 %", "%", worst <= 0.01)
     assert worst <= 0.01
     # one reference_time per input transition (OpenSTA keeps one per slew)
     by_slew = {}

@@ -64,12 +64,15 @@ def section(rows, cmd, png_name, corner, transition, receiver, ccs_lib, nldm_lib
             out.append(f"| {c} | " + " | ".join(f"{max(errors(rows, c, q, L)):.1%}" for L in lengths)
                        + f" | {r['sta'][c]['error'][q]:+.1%} {r['cell'].split('__')[-1]} {r['arc']} "
                          f"{r['length'] * 1e3:g} mm input {r['edge']} |")
-    best = min(cols(rows), key=lambda c: max(max(errors(rows, c, q)) for q in SCORED))
+    over = {c: sum(e > TARGET for q in SCORED for e in errors(rows, c, q)) for c in cols(rows)}
+    best = min(cols(rows), key=lambda c: over[c])
     miss = sorted(((abs(r["sta"][best]["error"][q]), q, r) for r in rows for q in SCORED
                    if abs(r["sta"][best]["error"][q]) > TARGET), key=lambda x: -x[0])
-    out += ["", f"Best calculator on wire delay, far-end slew and path delay together: **{best}**, worst "
-            f"{max(max(errors(rows, best, q)) for q in SCORED):.1%}; points over {TARGET:.0%}: {len(miss)} of "
-            f"{len(rows) * len(SCORED)}.", ""]
+    out += ["", "Points over the target (wire delay, far-end slew, path delay together, of "
+            f"{len(rows) * len(SCORED)}): " + ", ".join(f"{c} {over[c]}" for c in cols(rows)) + ".", "",
+            f"Fewest points over {TARGET:.0%}: **{best}**; its worst: "
+            + ", ".join(f"{NAMES[q]} {max(errors(rows, best, q)):.1%}" for q in SCORED)
+            + f". Its largest misses:", ""]
     if miss:
         out += ["| error | quantity | cell | arc | length | input edge | ngspice | OpenSTA |", "|---|---|---|---|---|---|---|---|"]
         out += [f"| {r['sta'][best]['error'][q]:+.1%} | {NAMES[q]} | {r['cell'].split('__')[-1]} | {r['arc']} | "

@@ -1,0 +1,32 @@
+"""OpenSTA with vewire's CCS Liberty on all 24 driver arcs × 1/2/5/10 mm × both edges (slow: `make slow`;
+the same run as `make report-opensta`). The calculator with the fewest points over 5 %, prima, is held to
+the issue's 5 % where it meets it and to its UNMET.md rows where it does not."""
+import pytest
+
+import unmet
+from vewire.cli import main
+from vewire.drive import study
+from vewire.kit import catalogue, corner
+from vewire.sta import opensta_study
+
+CORNER = corner.of("tt_025C_1v80")
+PRIMA = "prima (CCS)"
+ROWS = {"wire": "opensta-prima-wire", "sfar": "opensta-prima-sfar", "path": "opensta-prima-path"}
+
+
+@pytest.mark.slow
+def test_prima_over_all_drivers_and_lengths(tmp_path):
+    lib = tmp_path / "ccs.lib"
+    assert main(["char", "--cells", "all", "--corner", CORNER.name, "--netlist", "plain", "--models", "combined",
+                 "--index", "kit", "--max-load", "4p", "--max-slew", "20n", "--ccs", "-j", "3", "-o", str(lib)]) == 0
+    arcs = study.arcs(list(catalogue.CELLS), CORNER)
+    rows, _ex = opensta_study.run(CORNER, arcs, (1e-3, 2e-3, 5e-3, 10e-3), catalogue.full_name("inputiso1p_1"),
+                                  100e-12, str(lib), tmp_path / "work", jobs=3)
+    for q, id_ in ROWS.items():
+        r = unmet.row(id_)
+        worst = 100 * max(opensta_study.errors(rows, PRIMA, q))
+        assert worst == pytest.approx(r.measured, abs=r.tolerance), (id_, worst)
+        assert worst > r.bound()
+    # where prima meets the target: wire delay at 5–10 mm (measured worst 1.6 %)
+    long_wire = [e for L in (5e-3, 10e-3) for e in opensta_study.errors(rows, PRIMA, "wire", L)]
+    assert max(long_wire) <= opensta_study.TARGET

@@ -102,6 +102,57 @@ far-end delay and far-end slew, not on the driver-pin slew (behind C1–R–C2 i
 driver-pin slew is printed as "—" and kept in the JSON as `sdrv_unfitted` (against converged references:
 clkbufkapwr_4 10 mm +3.6 / +9.6 %, isobufsrc_16 10 mm +5.1 / +8.3 %, rise / fall input).
 
+## OpenSTA with vewire's CCS Liberty (`vewire study opensta`, `make report-opensta`; issue 17)
+
+```
+vewire study opensta --liberty CCS.lib [--nldm NLDM.lib] [--cells all] [--lengths 1m,2m,5m,10m] \
+             [--load inputiso1p_1] [--slew 100p] [-o reports/accuracy.md] [--work out/study-opensta] [-j N]
+```
+
+Every driver arc → minimum-width met2 (vewire's Magic extraction, written as 100 π-sections) →
+inputiso1p_1, both edges; reference: the converged ngspice path deck above (`reference.py`). OpenSTA reads
+the detailed SPEF and vewire's Liberty built with `vewire char --ccs --max-slew 20n --max-load 4p`
+(`docs/char.md`): `prima` with `sta::set_prima_reduce_order 6` (OpenSTA's default 3 left clkbufkapwr_4 A:X
+10 mm driver delay −12.8 % off; 4 → −5.0 %, 6 → −6.3 %, orders 4–8 agree within 1.5 %), `ccs_ceff`, and
+`dmp_ceff_elmore` on the same Liberty's NLDM tables; `--nldm` adds dmp_ceff_elmore on an NLDM-only
+library on the kit's axes. The section it writes into reports/accuracy.md (between its markers; `study
+drive` keeps it) and `accuracy_opensta.png`. Measured (192 points, worst / median |error|):
+
+| calculator (Liberty) | driver delay | wire delay | far-end slew | path delay | points over 5 % (wire, far-end slew, path; of 576) |
+|---|---|---|---|---|---|
+| prima (CCS) | 86.4 / 1.5 % | 10.8 / 0.2 % | 90.3 / 1.3 % | 18.9 / 1.9 % | 83 |
+| ccs_ceff (CCS) | 224.2 / 2.4 % | 39.7 / 4.5 % | 55.0 / 19.6 % | 42.4 / 2.1 % | 281 |
+| dmp_ceff_elmore (NLDM, extended axes) | 70.6 / 1.2 % | 13.7 / 5.7 % | 29.8 / 8.8 % | 11.1 / 2.3 % | 247 |
+| dmp_ceff_elmore (NLDM, kit axes) | 70.6 / 1.2 % | 13.7 / 5.7 % | 29.8 / 9.1 % | 12.4 / 2.2 % | 250 |
+
+`prima` is the best calculator: median wire delay 0.2 % against 5.7 % for NLDM + dmp_ceff_elmore, and at
+5–10 mm its worst wire delay is 1.6 % (dmp: 12.1 %). It misses the 5 % target (UNMET.md rows
+`opensta-prima-*`) on the fastest output edges at 1–2 mm (isobufsrc_16, clkinvkapwr_16; driver slew
+37–51 ps), where its driver waveform is off by up to +175 % in slew while dmp is within 4.5 %, and on
+the far-end slew of strong and isobufsrc drivers at 5–10 mm (+22…+26 %, the same value as dmp's to
+0.1 %). `ccs_ceff` is worse than NLDM on long wires: its wire delay is a one-pole Elmore response of the
+driver ramp (CcsCeffDelayCalc::loadDelaySlew): −40 % wire delay at 10 mm. The receivers' index_1
+extended to 20 ns takes NLDM's worst 10 mm path error from 12.4 % to 11.1 % (the kit-axis row).
+
+**`report_dcalc` with `ccs_ceff` segfaults in OpenSTA 3.1** (exit 139) — smallest reproducer, any of
+vewire's libraries (NLDM-only too), no SPEF, no constraints:
+
+```
+# segv.v
+module top (in, out);
+  input in; output out;
+  sky130_fd_sc_hd__lpflow_clkbufkapwr_4 drv (.A(in), .X(out));
+endmodule
+# segv.tcl  (sta -no_init -exit segv.tcl → "Segmentation fault", exit 139; dmp_ceff_elmore, prima: exit 0)
+read_liberty lib/vewire_lpflow__tt_025C_1v80.lib
+read_verilog segv.v
+link_design top
+set_delay_calculator ccs_ceff
+report_dcalc -from [get_pins drv/A] -to [get_pins drv/X]
+```
+
+so vewire times `ccs_ceff` through `report_checks` only (`dcalc.NO_REPORT_DCALC`).
+
 ## Output and JSON keys
 
 The table prints, per input edge, the ladder count and last change, both Ceff values and their

@@ -152,22 +152,24 @@ Corner tt_025C_1v80, input transition 100 ps, receiver sky130_fd_sc_hd__lpflow_i
 | dmp_ceff_elmore (NLDM, extended axes) | 4.6% | 4.1% | 6.8% | 11.1% | -11.1% lpflow_clkinvkapwr_16 A:Y 10 mm input fall |
 | dmp_ceff_elmore (NLDM, kit axes) | 4.6% | 4.1% | 6.6% | 12.4% | +12.4% lpflow_isobufsrc_2 SLEEP:X 10 mm input rise |
 
-Best calculator on wire delay, far-end slew and path delay together: **dmp_ceff_elmore (NLDM, extended axes)**, worst 29.8%; points over 5%: 247 of 576.
+Points over the target (wire delay, far-end slew, path delay together, of 576): prima (CCS) 83, ccs_ceff (CCS) 281, dmp_ceff_elmore (NLDM, extended axes) 247, dmp_ceff_elmore (NLDM, kit axes) 250.
+
+Fewest points over 5%: **prima (CCS)**; its worst: wire delay 10.8%, far-end slew 90.3%, path delay 18.9%. Its largest misses:
 
 | error | quantity | cell | arc | length | input edge | ngspice | OpenSTA |
 |---|---|---|---|---|---|---|---|
-| +29.8% | far-end slew | lpflow_isobufsrc_16 | SLEEP:X | 2 mm | rise | 0.1776 ns | 0.2305 ns |
-| +28.0% | far-end slew | lpflow_isobufsrc_16 | A:X | 2 mm | fall | 0.1791 ns | 0.2292 ns |
+| +90.3% | far-end slew | lpflow_isobufsrc_16 | A:X | 1 mm | fall | 0.05966 ns | 0.1135 ns |
+| +85.4% | far-end slew | lpflow_isobufsrc_16 | SLEEP:X | 1 mm | rise | 0.05756 ns | 0.1067 ns |
+| +56.9% | far-end slew | lpflow_clkinvkapwr_16 | A:Y | 1 mm | fall | 0.07026 ns | 0.1102 ns |
+| +46.7% | far-end slew | lpflow_clkinvkapwr_16 | A:Y | 1 mm | rise | 0.06586 ns | 0.09662 ns |
+| +35.5% | far-end slew | lpflow_clkbufkapwr_16 | A:X | 1 mm | fall | 0.06644 ns | 0.09 ns |
+| +32.7% | far-end slew | lpflow_isobufsrc_8 | A:X | 1 mm | fall | 0.07676 ns | 0.1019 ns |
+| +29.4% | far-end slew | lpflow_isobufsrc_16 | SLEEP:X | 2 mm | rise | 0.1776 ns | 0.2298 ns |
+| +28.0% | far-end slew | lpflow_isobufsrc_8 | SLEEP:X | 1 mm | rise | 0.0715 ns | 0.09156 ns |
 | +26.1% | far-end slew | lpflow_isobufsrc_2 | SLEEP:X | 10 mm | rise | 4.659 ns | 5.872 ns |
-| +26.0% | far-end slew | lpflow_isobufsrc_2 | A:X | 10 mm | fall | 4.659 ns | 5.872 ns |
+| +26.0% | far-end slew | lpflow_isobufsrc_2 | A:X | 10 mm | fall | 4.659 ns | 5.871 ns |
 | +25.7% | far-end slew | lpflow_isobufsrc_8 | SLEEP:X | 2 mm | rise | 0.1982 ns | 0.2492 ns |
 | +25.7% | far-end slew | lpflow_isobufsrc_4 | A:X | 5 mm | fall | 1.171 ns | 1.472 ns |
-| +25.6% | far-end slew | lpflow_isobufsrc_4 | SLEEP:X | 5 mm | rise | 1.171 ns | 1.47 ns |
-| +25.4% | far-end slew | lpflow_clkbufkapwr_4 | A:X | 10 mm | fall | 4.514 ns | 5.659 ns |
-| +25.3% | far-end slew | lpflow_clkinvkapwr_4 | A:Y | 10 mm | rise | 4.514 ns | 5.657 ns |
-| +25.1% | far-end slew | lpflow_isobufsrc_4 | SLEEP:X | 10 mm | rise | 4.28 ns | 5.355 ns |
-| +25.1% | far-end slew | lpflow_clkbufkapwr_8 | A:X | 5 mm | fall | 1.134 ns | 1.419 ns |
-| +25.0% | far-end slew | lpflow_clkinvkapwr_8 | A:Y | 5 mm | rise | 1.134 ns | 1.418 ns |
 
 ![OpenSTA calculators with vewire's CCS Liberty vs ngspice](accuracy_opensta.png)
 
