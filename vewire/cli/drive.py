@@ -134,7 +134,7 @@ def run_study_opensta(args):
     receiver = catalogue.full_name(args.load)
     slew = units.parse(args.slew, "--slew", 0)
     lengths = units.parse_list(args.lengths, "--lengths", 0)
-    arcs = study.arcs(catalogue.select(args.cells), args.corner)
+    arcs = study.arcs(catalogue.select(args.cells, catalogue.LOGIC), args.corner)
     rows, _ex = opensta_study.run(args.corner, arcs, lengths, receiver, slew, args.liberty, args.work, args.nldm,
                                   jobs=args.jobs or 2, rc_corner=args.rc_corner)
     md = Path(args.output)

@@ -12,7 +12,7 @@ A folder per concern; the command line is a thin layer over them.
 | `vewire/kit/` | `corner.Corner` (below), `conventions` (Liberty's measurement conventions: threshold levels, ramp from a table slew incl. slew_derate, table transition from a measured one, output edge from timing_sense, supply level per rail, leakage charge of a window), paths, Liberty reader, catalogue, functions, netlists, model files. |
 | `vewire/external.py` | the one place outside `peer/` that starts a tool (ngspice, sta, yosys, magic, openroad): `require(*tools)` (a command checks its tools before any work: `vewire: error: $PATH: magic (Magic) is not installed or not on PATH`), `run(argv, cwd, what, timeout, log, bad, allow, env, check)` → (exit code, log): timeout, log file beside the inputs, error/warning scan, `STARTED[tool]` counts. |
 | `vewire/cache.py` | content keys (`key(*parts)`, `file_digest`), entries (`entry(kind, key)`) sealed with the sha256 of each file (`seal`) and verified on every read (`valid`: a mismatch, a missing or unreadable file discards the entry with one line on stderr and it is computed again), `memo` (pickled values, same sealing), `put_text` (content-addressed generated inputs), `write_atomic` (per-process temporary names). The ngspice key replaces every included file's path by its sha256, so a copied cache folder still hits. |
-| `drive/`, `char/`, `captx/`, `crosstalk/`, `extract/`, `peer/`, `sta/` | as before (see each doc). `char.kitcompare` runs the kit comparison that `report.kit_compare` writes. |
+| `drive/`, `char/`, `captx/`, `crosstalk/`, `extract/`, `peer/`, `sta/` | as before (see each doc). `char.kitcompare` runs the kit comparison that `report.kit_compare` writes. Issue 17: `char.ccs` + `char.receiver_cap` (CCS groups, `vewire char --ccs`), `reduce.rtcl` (the reduced net as `sta::set_pi_model`/`sta::set_elmore`), `sta.opensta_study` + `report.opensta` (`vewire study opensta`). |
 
 ## Corners: `vewire.kit.corner`
 
