@@ -24,10 +24,11 @@ def charge(h, drv, edge, q):
     return abs(q) / (step * conventions.supply(h))
 
 
-def delay(corner, drv, transition, targets, c_total, jobs=None):
-    """Delay-matched Ceff (F) per edge: targets {edge: driver-output delay (s)}."""
+def delay(corner, drv, transition, targets, c_total, jobs=None, tmax=None):
+    """Delay-matched Ceff (F) per edge: targets {edge: driver-output delay (s)}, measured with the largest
+    time step `tmax` (s) of the reference they came from (the same step rule, vewire.drive.reference)."""
     loads = list(GRID * c_total)
-    d = deck.lumped(corner, drv, loads, transition)
+    d = deck.lumped(corner, drv, loads, transition, tmax=tmax)
     rows = deck.rows(runner.run_one(d, jobs=jobs))
     out = {}
     for e, target in targets.items():

@@ -6,6 +6,8 @@ at the driver pin and the far end, the receiver's at its output), as char_arc.sp
 """
 from dataclasses import dataclass
 
+import numpy as np
+
 from ..errors import VewireError
 from ..kit import catalogue, conventions
 from ..kit.conventions import EDGES, ramp_time, slew_levels
@@ -127,13 +129,17 @@ def path(corner, drv, rcv, r_wire, c_wire, counts, transition, cout, c_load_gues
         copies="\n".join(copies), counts=" ".join(str(n) for n in counts), edges=upper(edges)))
 
 
-def lumped(corner, drv, loads, transition, edges=EDGES, template="drive_lumped.sp"):
-    """One deck: the driver into each lumped C of `loads` (F) (`drive_waveforms.sp`: with waveforms)."""
+def lumped(corner, drv, loads, transition, edges=EDGES, template="drive_lumped.sp", tmax=None):
+    """One deck: the driver into each lumped C of `loads` (F) (`drive_waveforms.sp`: with waveforms);
+    `tmax` (s): the largest time step of the largest load's run (default its simulated time / POINTS)."""
     h = corner.header
     ramp = ramp_time(h, "rise", transition)
     stop0 = T0 + window(ramp, 0.0, 0.0, 0.0)
+    t = timing(ramp, stop0)
+    if tmax is not None:
+        t["points"] = max(POINTS, int(np.ceil((stop0 + 8 * R_DRIVER_MAX * max(loads)) / tmax)))
     return deck.Deck(f"{template[6:-3]}_{drv.name.split('__')[-1]}_{drv.arc.related_pin}", deck.render(
-        template, **common(corner, [drv]), **levels(h, drv), **timing(ramp, stop0),
+        template, **common(corner, [drv]), **levels(h, drv), **t,
         stop0=deck.num(stop0), stop_per_farad=deck.num(8 * R_DRIVER_MAX),
         driver=deck.instance(drv.entry, "d", tie(drv, {drv.arc.related_pin: "in", drv.arc.pin: "d"})),
         c0=deck.num(loads[0]), loads=" ".join(deck.num(c) for c in loads), edges=upper(edges)))

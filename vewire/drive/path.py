@@ -65,7 +65,8 @@ def run(corner, cell, rcv_cell, spef_path, transition, arc=None, rcv_arc=None, n
     _stage(progress, "effective capacitance and models")
     model_net = net_for_models or net
     c_total = line.C + max(rx.cin.values())
-    ce_delay = ceff.delay(corner, drv, transition, {e: ref[e]["tdrv"] for e in deck.EDGES}, c_total, jobs=jobs)
+    ce_delay = ceff.delay(corner, drv, transition, {e: ref[e]["tdrv"] for e in deck.EDGES}, c_total, jobs=jobs,
+                          tmax=min(ref[e]["tmax"] for e in deck.EDGES))
     out = {"corner": corner.name, "driver": drv.name, "arc": f"{drv.arc.related_pin}:{drv.arc.pin}",
            "timing_sense": drv.arc.timing_sense, "receiver": rcv.name,
            "receiver_arc": f"{rcv.arc.related_pin}:{rcv.arc.pin}", "spef": str(spef_path), "net": net.name,

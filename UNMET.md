@@ -22,3 +22,4 @@ figure moves, the test fails until the row is updated — or removed, once the t
 | opensta-prima-wire | worst \|error\| of OpenSTA `prima` (vewire's CCS Liberty, reduce order 6) wire delay vs converged ngspice, 24 driver arcs × 1/2/5/10 mm met2 × 2 edges, tt | ≤ 5 % | 10.8 ± 0.5 % | tests/test_opensta_full.py::test_prima_over_all_drivers_and_lengths (slow); reports/accuracy.md (OpenSTA section) | 5 of 192 points, all at 1–2 mm on the fastest output edges (isobufsrc_16 A:X fall / SLEEP:X rise, clkinvkapwr_16 A:Y rise; ngspice driver slew 37–51 ps): there prima's driver waveform is off (driver slew +44…+175 %, driver delay −7…+86 %) while dmp_ceff_elmore on the same Liberty is within 4.5 % (slew) and 3.4 % (delay); at 5–10 mm prima's worst wire delay is 1.6 % (NLDM dmp_ceff_elmore 12.1 %) |
 | opensta-prima-sfar | worst \|error\| of OpenSTA `prima` far-end slew, same 192 points | ≤ 5 % | 90.3 ± 5 % | tests/test_opensta_full.py::test_prima_over_all_drivers_and_lengths (slow); reports/accuracy.md | two measured causes: at 1–2 mm the fastest edges above (+85…+90 %); at 5–10 mm the strong and isobufsrc drivers read +22…+26 % with prima and dmp_ceff_elmore giving the same load slew to 0.1 % (isobufsrc_16 A:X 10 mm rise: ngspice 4.449 ns, both +22.3 %) while clkbufkapwr_4 is −0.3 %: OpenSTA's far-end slew of these arcs does not follow prima's waveform (the CCS tables reproduce lumped loads within 2 %, issue 17 findings); not traced further in OpenSTA's source |
 | opensta-prima-path | worst \|error\| of OpenSTA `prima` path delay (input to receiver output), same 192 points | ≤ 5 % | 18.9 ± 1 % | tests/test_opensta_full.py::test_prima_over_all_drivers_and_lengths (slow); reports/accuracy.md | the 1–2 mm fastest edges above (isobufsrc_16 +18.9 %, +16.3 %) and, at 10 mm, the far-end slew error carried into the receiver (worst 5.3 %, isobufsrc_16 SLEEP:X fall); median 1.9 % |
+| drive-ceff-agreement | charge-matched vs delay-matched Ceff of the driver, worst over the CI sample (clkbufkapwr_4 A:X, isobufsrc_1 SLEEP:X × 1, 10 mm met2 × 2 edges), tt | ≤ 3 % | 3.03 ± 0.1 % | tests/test_drive.py::test_ceff_charge_and_delay_matched_agree | clkbufkapwr_4 A:X 10 mm input rise: charge-matched 139.7 fF, delay-matched 144.1 fF (the other 7 points 0.1–2.0 %). Measured with the reference converged on every quantity (32 sections; the far-end-only rule stopped at 8, where this point read 2.1 % and the driver delay was up to +12 % off); the two definitions differ by construction behind a resistive line (charge delivered until the driver's threshold vs the lumped C of equal delay), and the lumped sweep at the reference's time step moves it by < 0.01 % |

@@ -39,8 +39,10 @@ vewire demo        # = make demo: route → extract → line → reduce → driv
    *charge-matched* — the charge delivered into the net (0 V sense source) from the input's start to
    the driver output's delay threshold ÷ that voltage step; *delay-matched* — the lumped C with the
    same driver-output delay, from a second ngspice run sweeping C over 5–100 % of the net's C and a
-   monotone interpolation. Measured agreement: worst 2.3 % on the CI sample (the test's margin is
-   3 %), median 1.7 % and worst 6.3 % over the whole study (isobufsrc_16 SLEEP:X rise, 2 mm: the
+   monotone interpolation, at the reference's time step. Measured agreement: worst 3.03 % on the CI
+   sample with the converged reference (clkbufkapwr_4 10 mm rise; the test's margin is 3 %: UNMET.md
+   row drive-ceff-agreement; 2.3 % with the far-end-only ladder), median 1.7 % and worst 6.3 % over the
+   whole study before issue 17 (isobufsrc_16 SLEEP:X rise, 2 mm: the
    strongest drivers, whose driver-output delay changes least with C, so a small delay
    difference maps to a larger C difference).
 4. **Driver model** (`driver_model.py`, `shielded.py`): a *current-source model* (CSM) per cell, arc and
