@@ -1,4 +1,5 @@
-"""Which decks a cell needs: one per cell–arc–input edge, every transition × load in one deck.
+"""Which decks a cell needs: one Sweep per cell–arc–input edge (every transition × load), run as one
+deck, or as several decks of consecutive index_1 rows when the cell is large (`pieces`).
 
 The axes are the kit's own for that arc (index_1 input transition, index_2 output load: axes only,
 never values), optionally with the load axis extended to long-wire loads; side inputs come from the
@@ -8,9 +9,12 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ..kit import catalogue, conventions
+from ..kit import catalogue, conventions, netlist
 
 EDGES = ("rise", "fall")
+MAX_TRANSISTOR_POINTS = 1008   # per deck: ngspice CPU is linear in transistors × points (7.7–8.5 ms per
+                               # transistor·point at tt, clkbufkapwr_1 and isobufsrc_16), so ≈ 8 s per deck;
+                               # isobufsrc_16 (72 T) in 2-row decks keeps 8 workers ≥ 0.88 busy (docs/char.md)
 
 
 @dataclass
@@ -70,3 +74,18 @@ def sweeps(entry, max_load=None, index="kit", max_slew=None):
             out.append(Sweep(entry, a, edge, extend_slews(axis(t.index_1), max_slew),
                              extend_loads(axis(t.index_2), max_load)))
     return out
+
+
+def transistors(entry):
+    """Transistor count of the kit's subckt of a cell (lines starting with X or M)."""
+    return sum(1 for ln in netlist.subckt(entry.name).text.splitlines() if ln[:1] in "XMxm")
+
+
+def pieces(sweep):
+    """The index_1 row groups (slices) a Sweep runs as, one deck each: as few decks as keep every deck
+    ≤ MAX_TRANSISTOR_POINTS transistor·points, rows shared out evenly. Depends on the cell and the axes
+    only (not on -j), so the decks, and their cache keys, are the same on every machine."""
+    n1, per_row = len(sweep.index_1), transistors(sweep.entry) * len(sweep.index_2)
+    n = min(n1, max(1, -(-n1 * per_row // MAX_TRANSISTOR_POINTS)))
+    edges = np.cumsum([0] + [len(a) for a in np.array_split(np.arange(n1), n)])
+    return [slice(int(a), int(b)) for a, b in zip(edges[:-1], edges[1:])]

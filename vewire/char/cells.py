@@ -168,7 +168,8 @@ def characterise(setup, names, jobs=None, max_load=None, subckts=None, index="ki
     if subckts:
         setup = replace(setup, netlist=override_netlist([e.name for e in entries], subckts))
     plan = [(e, arcs.sweeps(e, max_load, index, max_slew)) for e in entries]
-    decks = [delay.deck(setup, s) for _e, ss in plan for s in ss]
+    split = [delay.decks(setup, s) for _e, ss in plan for s in ss]
+    decks = [d for ds in split for d in ds]
     decks += [_leakage_deck(setup, e) for e in entries]
     inputs = [power.input_sweeps(e, index) for e in entries]
     decks += [power.input_deck(setup, s) for ss in inputs for s in ss]
@@ -177,10 +178,13 @@ def characterise(setup, names, jobs=None, max_load=None, subckts=None, index="ki
     decks += [d for _p, ds in latches.values() for d in ds]
     runs = runner.run(decks, jobs, label="char decks")
     latch_runs, runs = runs[n_main:], runs[:n_main]
-    cells, i = [], 0
+    cells, i, parts = [], 0, iter(split)
     for e, ss in plan:
-        results = [delay.result(setup, s, r) for s, r in zip(ss, runs[i:i + len(ss)])]
-        i += len(ss)
+        results = []
+        for s in ss:
+            n = len(next(parts))
+            results.append(delay.result(setup, s, runs[i:i + n]))
+            i += n
         cells.append((e, results))
     leak, i = runs[i:i + len(entries)], i + len(entries)
     out = []

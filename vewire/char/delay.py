@@ -11,6 +11,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import arcs
 from ..errors import VewireError
 from ..kit import conventions
 from ..spice import deck as sdeck
@@ -77,7 +78,7 @@ def arc_deck(name, corner, entry, arc, in_edge, ramps, loads, stops, steps, mode
         in_edge=in_edge, out_edge=out_edge,
         prologue=sdeck.prologue(corner, model_set, [netlist] if netlist else None),
         supplies=sdeck.supplies(corner, sdeck.pg_nodes(entry)), load=n(loads[0]),
-        ramp=n(ramps[0]), t0=n(t0),
+        t0=n(t0), t1=n(t0 + ramps[0]),
         v_from=n(0 if in_edge == "rise" else v_in), v_to=n(v_in if in_edge == "rise" else 0),
         side=side_sources(vdd, arc.side), dut=sdeck.instance(entry, "dut", pins, subckt),
         **{k: " ".join(n(x) for x in v) for k, v in
@@ -89,10 +90,19 @@ def arc_deck(name, corner, entry, arc, in_edge, ramps, loads, stops, steps, mode
     return sdeck.Deck(name, text)
 
 
-def deck(setup, sweep):
-    """The Deck of a Sweep."""
-    return arc_deck(sweep.name, setup.corner, sweep.entry, sweep.arc, sweep.in_edge, *points(setup.header, sweep),
+def deck(setup, sweep, rows=slice(None)):
+    """The Deck of a Sweep, or of its index_1 `rows` (a slice; the name gets `_r<first>-<last>`)."""
+    n1 = len(sweep.index_1)
+    part = [v.reshape(n1, -1)[rows].ravel() for v in points(setup.header, sweep)]
+    name = sweep.name if rows == slice(None) else f"{sweep.name}_r{rows.start}-{rows.stop - 1}"
+    return arc_deck(name, setup.corner, sweep.entry, sweep.arc, sweep.in_edge, *part,
                     model_set=setup.model_set, netlist=setup.netlist)
+
+
+def decks(setup, sweep):
+    """The Decks a Sweep runs as (arcs.pieces: one, or several row groups of a large cell)."""
+    parts = arcs.pieces(sweep)
+    return [deck(setup, sweep, p if len(parts) > 1 else slice(None)) for p in parts]
 
 
 @dataclass
@@ -106,22 +116,35 @@ class Result:
     deck: str
 
 
-def grid(run, sweep, key):
-    """The `@@` rows of a run as an index_1 × index_2 array of `key`, checked against the axes."""
-    n1, n2 = len(sweep.index_1), len(sweep.index_2)
-    if len(run.rows) != n1 * n2:
-        raise VewireError(run.deck, f"{len(run.rows)} rows for a {n1}×{n2} sweep")
-    return np.array([r[key] for r in run.rows], float).reshape(n1, n2)
+def joined(sweep, runs):
+    """The `@@` rows of a Sweep's runs (one Run, or the runs of `decks` in order) joined in index_1
+    order, each run checked against the points of its deck."""
+    runs = runs if isinstance(runs, list) else [runs]
+    parts = arcs.pieces(sweep) if len(runs) > 1 else [slice(0, len(sweep.index_1))]
+    rows = []
+    for run, p in zip(runs, parts):
+        n1, n2 = p.stop - p.start, len(sweep.index_2)
+        if len(run.rows) != n1 * n2:
+            raise VewireError(run.deck, f"{len(run.rows)} rows for a {n1}×{n2} sweep")
+        rows += run.rows
+    return rows
 
 
-def result(setup, sweep, run):
-    """Tables of a Sweep from its run (every crossing was found, or the runner raised)."""
+def grid(rows, sweep, key):
+    """`key` of joined `@@` rows as an index_1 × index_2 array."""
+    return np.array([r[key] for r in rows], float).reshape(len(sweep.index_1), len(sweep.index_2))
+
+
+def result(setup, sweep, runs):
+    """Tables of a Sweep from its runs (every crossing was found, or the runner raised)."""
     h = setup.header
-    ttr = conventions.table_transition(h, grid(run, sweep, "ttr"))
+    runs = runs if isinstance(runs, list) else [runs]
+    rows = joined(sweep, runs)
+    ttr = conventions.table_transition(h, grid(rows, sweep, "ttr"))
     ramps, _loads, stops, _steps = (v.reshape(len(sweep.index_1), -1) for v in points(h, sweep))
     # ngspice currents flow into the source's + node: a supply delivering charge reads negative
-    i0, i1 = -grid(run, sweep, "isup0"), -grid(run, sweep, "isup")
+    i0, i1 = -grid(rows, sweep, "isup0"), -grid(rows, sweep, "isup")
     q_leak = conventions.leakage_charge(i0, i1, T0 + ramps / 2, stops)
-    e_sup = (-grid(run, sweep, "qsup") - q_leak) * setup.vdd
-    q_in = -grid(run, sweep, "qin")
-    return Result(sweep, grid(run, sweep, "tpd"), ttr, q_in, e_sup, str(run.deck))
+    e_sup = (-grid(rows, sweep, "qsup") - q_leak) * setup.vdd
+    q_in = -grid(rows, sweep, "qin")
+    return Result(sweep, grid(rows, sweep, "tpd"), ttr, q_in, e_sup, ", ".join(str(r.deck) for r in runs))

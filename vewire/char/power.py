@@ -135,7 +135,7 @@ def input_deck(setup, sweep):
         side_text=" ".join(f"{p}={v}" for p, v in sweep.side.items()) or "none",
         prologue=sdeck.prologue(setup.corner, setup.model_set,
                                 [setup.netlist] if setup.netlist else None),
-        supplies=sdeck.supplies(setup.corner, sources), ramp=sdeck.num(ramps[0]), t0=sdeck.num(delay.T0),
+        supplies=sdeck.supplies(setup.corner, sources), t0=sdeck.num(delay.T0), t1=sdeck.num(delay.T0 + ramps[0]),
         v_from=sdeck.num(0 if sweep.in_edge == "rise" else vdd), v_to=sdeck.num(vdd if sweep.in_edge == "rise" else 0),
         side=delay.side_sources(setup.vdd, sweep.side) + stored_nodeset(setup, e, sweep.side),
         dut=sdeck.instance(e, "dut", pins), ramps=" ".join(map(sdeck.num, ramps)), stops=" ".join(map(sdeck.num, stops)),

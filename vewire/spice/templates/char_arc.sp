@@ -1,35 +1,44 @@
 * vewire char: {{cell}} {{related_pin}}->{{pin}}, input {{in_edge}}, output {{out_edge}}
-* one deck per cell-arc-edge: every (input transition, load) point in one control loop.
-* Input: ideal ramp whose full-swing time `tr` = table transition / (slew_upper - slew_lower).
+* one deck per cell-arc-edge, or per group of its index_1 rows: every (input transition, load) point
+* in one control loop. Input: ideal ramp whose full-swing time = table transition / (slew_upper - slew_lower).
 * Per point, vewire lists the ramp, the load, the stop time and the largest time step; a trailing 0
-* ends each list (ngspice indexes no one-element vector, and a peer check is one point).
+* ends each list (ngspice indexes no one-element vector, and a peer check is one point). The loop sets
+* the ramp's end in Vin's PWL and the load Cl in place (`alter`, full double precision, no netlist
+* reset); charges are the trapezoid integral (`integ`) of the source currents over the whole run.
 {{prologue}}
 {{supplies}}
-.param cl={{load}} tr={{ramp}}
-Vin in 0 PWL(0 {{v_from}} {{t0}} {{v_from}} '{{t0}}+tr' {{v_to}})
+Vin in 0 PWL(0 {{v_from}} {{t0}} {{v_from}} {{t1}} {{v_to}})
 {{side}}
 {{dut}}
-Cl out 0 'cl'
+Cl out 0 {{load}}
 .control
 set noaskquit
 compose ramps values {{ramps}} 0
 compose loads values {{loads}} 0
 compose stops values {{stops}} 0
 compose steps values {{steps}} 0
+let pwl = vector(6)
+let pwl[0] = 0
+let pwl[1] = {{v_from}}
+let pwl[2] = {{t0}}
+let pwl[3] = {{v_from}}
+let pwl[5] = {{v_to}}
 let k = 0
 while k < length(ramps) - 1
   let r = ramps[k]
   let c = loads[k]
   let st = stops[k]
   let mx = steps[k]
-  alterparam tr = $&r
-  alterparam cl = $&c
-  reset
+  let pwl[4] = {{t0}} + r
+  alter @Vin[pwl] = pwl
+  alter Cl = c
   tran 1p $&st 0 $&mx
   meas tran tpd trig v(in) val={{v_in}} {{in_edge}}=1 targ v(out) val={{v_out}} {{out_edge}}=1
   meas tran ttr trig v(out) val={{v_first}} {{out_edge}}=1 targ v(out) val={{v_second}} {{out_edge}}=1
-  meas tran qin integ i(Vin) from=0 to=$&st
-  meas tran qsup integ i({{supply_source}}) from=0 to=$&st
+  let qin_t = integ(i(Vin))
+  let qin = qin_t[length(time) - 1]
+  let qsup_t = integ(i({{supply_source}}))
+  let qsup = qsup_t[length(time) - 1]
   let isup0 = i({{supply_source}})[0]
   let isup = i({{supply_source}})[length(time) - 1]
   echo "@@ ramp=$&r load=$&c stop=$&st tpd=$&tpd ttr=$&ttr qin=$&qin qsup=$&qsup isup0=$&isup0 isup=$&isup"
