@@ -43,10 +43,15 @@ def run(argv, cwd, what, timeout=600, log="", bad=None, allow=(), env=None, chec
     text = p.stdout + p.stderr
     (Path(cwd) / (log or f"{tool}.log")).write_text(text)
     if check:
-        errors = scan(text, bad, allow)
-        if p.returncode != 0 or errors:
-            raise VewireError(what, f"{tool} failed: {errors[0] if errors else last_line(text, p.returncode)}")
+        verdict(tool, p.returncode, text, what, bad, allow)
     return p.returncode, text
+
+
+def verdict(tool, rc, text, what, bad=None, allow=()):
+    """Raise VewireError naming `what` if a run exited non-zero or its log has a `bad` line."""
+    errors = scan(text, bad, allow)
+    if rc != 0 or errors:
+        raise VewireError(what, f"{tool} failed: {errors[0] if errors else last_line(text, rc)}")
 
 
 def scan(text, bad, allow=()):

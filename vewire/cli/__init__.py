@@ -1,6 +1,7 @@
 """`vewire` command line: argparse only. Each subcommand is a module of this package with
 `add(subparsers)` that registers its parser and sets `func(args)`; no physics lives here."""
 import argparse
+import contextlib
 import importlib
 import math
 import pkgutil
@@ -84,6 +85,10 @@ def common(p, json=True, jobs=False, corner=False, rc_corner=False):
     if jobs:
         p.add_argument("-j", "--jobs", type=jobs_count, default=None,
                        help="parallel ngspice runs, ≥ 1 (default: the cores this process may use)")
+        s = p.add_mutually_exclusive_group()
+        s.add_argument("--scheduler", metavar="tcp://HOST:PORT",
+                       help="run the decks on this Dask distributed cluster instead of the local pool")
+        s.add_argument("--scheduler-file", metavar="FILE", help="the same, by the cluster's scheduler file")
     if corner:
         p.add_argument("--corner", default="tt_025C_1v80", type=kit_corner, help="kit corner, e.g. tt_025C_1v80")
     if rc_corner:
@@ -127,7 +132,8 @@ def main(argv=None):
         work = [getattr(args, d, None) for d in WORK_FOLDERS]
         from ..external import require
         require(*tools(args))
-        with fileio.outputs(files, folders, _inputs(args, outs), work, json_stdout=getattr(args, "json", None) == "-"):
+        with fileio.outputs(files, folders, _inputs(args, outs), work, json_stdout=getattr(args, "json", None) == "-"), \
+                _cluster(args):
             code = args.func(args) or 0
         return code
     except VewireError as e:
@@ -135,6 +141,20 @@ def main(argv=None):
         return 2
     except KeyboardInterrupt:
         return 130
+
+
+@contextlib.contextmanager
+def _cluster(args):
+    """With --scheduler / --scheduler-file the command's decks go to that Dask cluster, then back to the pool."""
+    if not (getattr(args, "scheduler", None) or getattr(args, "scheduler_file", None)):
+        yield
+        return
+    from ..spice import runner
+    client = runner.connect(args.scheduler, args.scheduler_file)
+    try:
+        yield
+    finally:
+        runner.disconnect(client)
 
 
 def _inputs(args, outs):

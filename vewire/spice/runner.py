@@ -1,19 +1,27 @@
 """Run ngspice decks in batch, in parallel, cached by deck content.
 
 The key is sha256 of the deck text with every included file's path replaced by that file's sha256, so
-it depends on content only (a copied cache folder still hits). A deck runs in its own cache entry
-`<cache>/decks/<key>/` beside a copy of the kit's spinit as `.spiceinit`; the log and the parsed rows
-stay there, sealed by their digests (vewire.cache), so a second identical run starts no ngspice and an
-entry that was tampered with runs again. Failures raise VewireError naming the deck file and ngspice's
-message. ngspice is started by vewire.external.
+it depends on content only (a copied cache folder still hits). A deck's cache entry `<cache>/decks/<key>/`
+holds the deck, the log, the files the deck wrote (e.g. `out.raw`) and the parsed rows, sealed by their
+digests (vewire.cache), so a second identical run starts no ngspice and an entry that was tampered with
+runs again. Failures raise VewireError naming the deck file and ngspice's message.
+
+Decks go to a `concurrent.futures.Executor`: by default a local thread pool of `jobs`, each deck run
+in its cache entry; or, after `connect(scheduler)` (`--scheduler`), a Dask `distributed` cluster's
+`Client.get_executor()`. Either way the executor runs `simulate(Job)` — plain data in, (exit code, log,
+written files) out — and the caller checks the log, parses the rows and writes the cache entry, so cache
+hits never reach the executor. For a cluster, includes under the caller's cache (model copies, netlist
+overrides) travel by content; the kit's files must be at the same path on every worker (the worker
+checks, and the error names the file). ngspice is started by vewire.external.
 """
 import hashlib
 import json
 import os
 import re
 import sys
+import tempfile
 import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -22,9 +30,9 @@ from .. import cache, external
 from ..errors import VewireError
 from ..kit import paths
 
-STARTED = 0                     # ngspice processes started by this process (tests count them)
+STARTED = 0                     # ngspice runs started by this process, locally or on a cluster (tests count them)
 _LOCK = threading.Lock()
-_KEY_LOCKS = {}                 # deck key → lock, so the same deck never runs twice at once
+EXECUTOR = None                 # set by `connect`: the cluster's Executor; None = the local thread pool
 _INCLUDE = re.compile(r"^(\s*\.(?:include|inc|lib)\s+\"?)([^\"\s]+)", re.M | re.I)
 _FATAL = re.compile(r"^.*(?:\berror\b|timestep too small|singular matrix|no convergence|"
                     r"could not find|unknown subckt|unable to find definition).*$", re.M | re.I)
@@ -63,34 +71,84 @@ def key(text):
     return hashlib.sha256(_INCLUDE.sub(digest, text).encode()).hexdigest()
 
 
-def _run_one(d, timeout):
-    """Run one deck unless its result is cached; threads asking for the same deck wait for one run."""
-    k = key(d.text)
-    with _LOCK:
-        lock = _KEY_LOCKS.setdefault(k, threading.Lock())
-    with lock:
-        return _run_locked(d, k, timeout)
+@dataclass
+class Job:
+    """One ngspice run as plain data (pickled small to a cluster worker)."""
+    name: str               # deck file name
+    text: str               # deck text (cache includes rewritten to `inc/<k>_<name>` when shipped)
+    spinit: str             # `.spiceinit` text
+    files: dict             # {relative path: bytes}: shipped includes
+    timeout: float          # s
+    what: str               # the caller's deck path (errors name it)
+    folder: str = None      # run here (the local cache entry); None: a temporary folder, outputs returned
 
 
-def _run_locked(d, k, timeout):
-    global STARTED
-    folder = cache.entry("decks", k)
-    deck = folder / (re.sub(r"[^\w.-]", "_", d.name)[:60] + ".sp")
+def simulate(job):
+    """Run one deck (on whichever worker the executor chose): (exit code, log, {written file: bytes})."""
+    if job.folder:
+        return _simulate(Path(job.folder), job)
+    with tempfile.TemporaryDirectory(prefix="vewire_") as d:
+        return _simulate(Path(d), job)
+
+
+def _simulate(folder, job):
+    for rel, data in job.files.items():
+        (folder / rel).parent.mkdir(parents=True, exist_ok=True)
+        (folder / rel).write_bytes(data)
+    for inc in _includes(job.text):
+        if not (folder / inc).exists() and not Path(os.path.expandvars(inc)).exists():
+            raise VewireError(job.what, f"include {inc} is not on the worker")
+    (folder / job.name).write_text(job.text)
+    # the kit's spinit, plus one OpenMP thread: ngspice 45 defaults to 2 threads per process, which
+    # doubles CPU for the same wall time (measured: 29.4 s → 12.8 s user, 15.6 s → 14.9 s wall,
+    # identical results) and oversubscribes the cores when decks run in parallel
+    (folder / ".spiceinit").write_text(job.spinit)
+    before = {p.name for p in folder.iterdir()}
+    rc, log = external.run(["ngspice", "-b", job.name], folder, job.what, job.timeout, log="ngspice.log",
+                           check=False)
+    if job.folder:
+        return rc, log, {}
+    return rc, log, {p.name: p.read_bytes() for p in folder.iterdir()
+                     if p.is_file() and p.name not in before and p.name != "ngspice.log"}
+
+
+def _includes(text):
+    return list(dict.fromkeys(m.group(2) for m in _INCLUDE.finditer(text)))
+
+
+def _job(d, folder, deck, timeout, ship):
+    """The Job of Deck `d`; `ship`: send includes under the cache by content (else run in `folder`)."""
+    spinit = paths.spinit().read_text() + "\nset num_threads=1\n"
+    if not ship:
+        return Job(deck.name, d.text, spinit, {}, timeout, str(deck), str(folder))
+    text, files, root = d.text, {}, str(cache.root())
+    for k, inc in enumerate(_includes(d.text)):
+        p = Path(os.path.expandvars(inc))
+        if str(p.resolve()).startswith(root):
+            rel = f"inc/{k}_{p.name}"
+            files[rel] = p.read_bytes()
+            text = re.sub(rf"^(\s*\.(?:include|inc|lib)\s+\"?){re.escape(inc)}", lambda m: m.group(1) + rel,
+                          text, flags=re.M | re.I)
+    return Job(deck.name, text, spinit, files, timeout, str(deck))
+
+
+def _cached(folder, deck):
+    """The Run of a valid cache entry, or None."""
     if cache.valid(folder, FILES + (deck.name,)):
         try:
             return Run(deck, (folder / "ngspice.log").read_text(), json.loads((folder / "rows.json").read_text()), True)
         except (OSError, ValueError) as e:
             cache.discard(folder, f"unreadable ({type(e).__name__})")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / cache.SEAL).unlink(missing_ok=True)
-    deck.write_text(d.text)
-    # the kit's spinit, plus one OpenMP thread: ngspice 45 defaults to 2 threads per process, which
-    # doubles CPU for the same wall time (measured: 29.4 s → 12.8 s user, 15.6 s → 14.9 s wall,
-    # identical results) and oversubscribes the cores when decks run in parallel
-    (folder / ".spiceinit").write_text(paths.spinit().read_text() + "\nset num_threads=1\n")
-    with _LOCK:
-        STARTED += 1
-    _rc, log = external.run(["ngspice", "-b", deck.name], folder, deck, timeout, bad=_FATAL, allow=_BENIGN)
+    return None
+
+
+def _store(d, folder, deck, rc, log, outputs):
+    """Check a finished run, write its cache entry (on the caller's side) and return its Run."""
+    for name, data in outputs.items():
+        cache.write_atomic(folder / name, data)
+    cache.write_atomic(deck, d.text)
+    cache.write_atomic(folder / "ngspice.log", log)
+    external.verdict("ngspice", rc, log, deck, _FATAL, _BENIGN)
     rows = meas.rows(deck, log)
     cache.write_atomic(folder / "rows.json", json.dumps(rows))
     cache.seal(folder, FILES + (deck.name,))
@@ -101,33 +159,84 @@ def jobs_default():
     return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count()
 
 
-def run(decks, jobs=None, label="decks", timeout=900):
-    """Run decks (list of Deck) with `jobs` parallel ngspice processes; results in order.
+def connect(address=None, scheduler_file=None):
+    """Send every later run to a Dask `distributed` cluster: its scheduler's `tcp://host:port` or its
+    scheduler file (needs the optional extra, `pip install vewire[dask]`). Returns the Client."""
+    global EXECUTOR
+    where = address or scheduler_file
+    try:
+        from distributed import Client
+    except ImportError:
+        raise VewireError(where, "a Dask scheduler needs distributed (pip install -e .[dask])") from None
+    if scheduler_file and not os.path.isfile(scheduler_file):
+        raise VewireError(scheduler_file, "no such scheduler file")
+    try:
+        client = (Client(address, timeout=30) if address else Client(scheduler_file=scheduler_file, timeout=30))
+    except (OSError, TimeoutError, ValueError) as e:
+        raise VewireError(where, f"no Dask scheduler reached ({e})") from None
+    EXECUTOR = client.get_executor()
+    return client
 
-    Progress goes to stderr as `vewire: <label> done/total`. The first failure is raised
-    after the running decks finish (the error names that deck).
+
+def disconnect(client):
+    """Back to the local pool; the cluster's Client closed."""
+    global EXECUTOR
+    EXECUTOR = None
+    client.close()
+
+
+def run(decks, jobs=None, label="decks", timeout=900, executor=None):
+    """Run decks (list of Deck) with `jobs` parallel ngspice processes (or on `executor`, default the
+    connected cluster, if any); results in order.
+
+    Progress goes to stderr as `vewire: <label> done/total`. The first failure is raised after the
+    running decks finish (the error names that deck). A deck given twice runs once.
     """
+    global STARTED
     decks = list(decks)
-    jobs = jobs or jobs_default()
+    executor = executor or EXECUTOR
     results = [None] * len(decks)
-    done = 0
-    errors = []
     show = len(decks) > 1 or os.environ.get("VEWIRE_PROGRESS")
-
-    def task(i):
-        nonlocal done
-        try:
-            results[i] = _run_one(decks[i], timeout)
-        except VewireError as e:
-            errors.append(e)
-        with _LOCK:
-            done += 1
+    pending = {}                        # key → (deck, folder, deck file, [indices])
+    for i, d in enumerate(decks):
+        k = key(d.text)
+        if k in pending:
+            pending[k][3].append(i)
+            continue
+        folder = cache.entry("decks", k)
+        deck = folder / (re.sub(r"[^\w.-]", "_", d.name)[:60] + ".sp")
+        results[i] = _cached(folder, deck)
+        if results[i] is None:
+            pending[k] = (d, folder, deck, [i])
+    done, total, errors = len(decks) - sum(len(p[3]) for p in pending.values()), len(decks), []
+    if show and done:
+        sys.stderr.write(f"vewire: {label} {done}/{total} (cached)")
+    own = executor is None and pending
+    if own:
+        executor = ThreadPoolExecutor(max_workers=max(1, jobs or jobs_default()))
+    try:
+        futures = {}
+        for k, (d, folder, deck, idx) in pending.items():
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / cache.SEAL).unlink(missing_ok=True)
+            futures[executor.submit(simulate, _job(d, folder, deck, timeout, ship=not own))] = k
+            with _LOCK:
+                STARTED += 1
+        for f in as_completed(futures):
+            d, folder, deck, idx = pending[futures[f]]
+            try:
+                run_ = _store(d, folder, deck, *f.result())
+                for i in idx:
+                    results[i] = run_
+            except VewireError as e:
+                errors.append(e)
+            done += len(idx)
             if show:
-                sys.stderr.write(f"\rvewire: {label} {done}/{len(decks)} (ngspice)")
+                sys.stderr.write(f"\rvewire: {label} {done}/{total} (ngspice)")
                 sys.stderr.flush()
-
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        list(pool.map(task, range(len(decks))))
+    finally:
+        if own:
+            executor.shutdown()
     if show:
         sys.stderr.write("\n")
     if errors:
