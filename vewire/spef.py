@@ -27,13 +27,88 @@ class Conn:
 
 
 @dataclass
+class RcArrays:
+    """A net's *CAP and *RES as arrays over node names (resolved; a coupling capacitor's far node is a
+    name here too): cap_b −1 for ground; values SI (F, Ω). numpy is imported where arrays are made, so
+    that importing this module (every CLI module does) loads no numpy."""
+    nodes: list
+    cap_a: object            # int arrays of node ids
+    cap_b: object
+    cap_v: object            # float array, F
+    res_a: object
+    res_b: object
+    res_v: object            # float array, Ω
+
+    @classmethod
+    def of(cls, caps, res):
+        """From the (node, node|None, F) and (node, node, Ω) lists."""
+        import numpy as np
+        ids = {}
+        at = lambda x: ids.setdefault(x, len(ids))          # noqa: E731
+        ca = np.fromiter((at(a) for a, _b, _v in caps), int, len(caps))
+        cb = np.fromiter((-1 if b is None else at(b) for _a, b, _v in caps), int, len(caps))
+        ra = np.fromiter((at(a) for a, _b, _v in res), int, len(res))
+        rb = np.fromiter((at(b) for _a, b, _v in res), int, len(res))
+        return cls(list(ids), ca, cb, np.fromiter((v for *_x, v in caps), float, len(caps)),
+                   ra, rb, np.fromiter((v for *_x, v in res), float, len(res)))
+
+
 class Net:
-    """A detailed net (`*D_NET`): capacitors (node, other node or None for ground, F), resistors (Ω)."""
-    name: str
-    total_cap: float
-    conns: list = field(default_factory=list)
-    caps: list = field(default_factory=list)     # [(node, node2|None, F)]
-    res: list = field(default_factory=list)      # [(node1, node2, Ω)]
+    """A detailed net (`*D_NET`): capacitors `caps` [(node, node2|None for ground, F)], resistors `res`
+    [(node1, node2, Ω)]. The reader fills `rc` (RcArrays) and builds the lists only when asked for;
+    once the lists exist they are the net (edits to them count) and `arrays()` follows them."""
+
+    def __init__(self, name, total_cap, conns=None, caps=None, res=None, rc=None):
+        self.name, self.total_cap, self.conns = name, total_cap, list(conns or [])
+        self._caps, self._res, self.rc = caps, res, rc
+        if rc is None:
+            self._caps, self._res = list(caps or []), list(res or [])
+
+    @property
+    def caps(self):
+        if self._caps is None:
+            n, rc = self.rc.nodes, self.rc
+            self._caps = [(n[a], None if b < 0 else n[b], v)
+                          for a, b, v in zip(rc.cap_a.tolist(), rc.cap_b.tolist(), rc.cap_v.tolist())]
+            self._lists()
+        return self._caps
+
+    @caps.setter
+    def caps(self, value):
+        self.res                                    # noqa: B018 (materialise the other list first)
+        self._caps, self.rc = value, None
+
+    @property
+    def res(self):
+        if self._res is None:
+            n, rc = self.rc.nodes, self.rc
+            self._res = [(n[a], n[b], v) for a, b, v in zip(rc.res_a.tolist(), rc.res_b.tolist(), rc.res_v.tolist())]
+            self._lists()
+        return self._res
+
+    @res.setter
+    def res(self, value):
+        self.caps                                   # noqa: B018
+        self._res, self.rc = value, None
+
+    def _lists(self):
+        if self._caps is not None and self._res is not None:
+            self.rc = None
+
+    def arrays(self):
+        """The net as RcArrays (the reader's, or built from the lists)."""
+        if self.rc is not None:
+            return self.rc
+        if self._caps is None or self._res is None:   # one list asked for: build the other from rc first
+            self.caps, self.res                     # noqa: B018
+        return RcArrays.of(self.caps, self.res)
+
+    def __eq__(self, other):
+        return isinstance(other, Net) and (self.name, self.total_cap, self.conns, self.caps, self.res) == \
+            (other.name, other.total_cap, other.conns, other.caps, other.res)
+
+    def __repr__(self):
+        return f"Net({self.name!r}, {self.total_cap!r}, {len(self.conns)} conns)"
 
     def driver(self):
         for c in self.conns:
@@ -46,13 +121,15 @@ class Net:
         return [c.name for c in self.conns if c.name != d]
 
     def ground_cap(self):
-        return sum(v for _a, b, v in self.caps if b is None)
+        rc = self.arrays()
+        return sum(rc.cap_v[rc.cap_b < 0].tolist())
 
     def coupling_cap(self):
-        return sum(v for _a, b, v in self.caps if b is not None)
+        rc = self.arrays()
+        return sum(rc.cap_v[rc.cap_b >= 0].tolist())
 
     def total_res(self):
-        return sum(v for _a, _b, v in self.res)
+        return sum(self.arrays().res_v.tolist())
 
 
 @dataclass
@@ -123,7 +200,10 @@ def read(path):
 def physical(sp):
     """What makes the parsed nets physically meaningless, or None: every R and C finite and ≥ 0, at most
     one driver per net and exactly one if it has loads, each load reached from the driver through *RES,
-    net names unique. (A net without loads, e.g. a grounded neighbour written as a port, is kept.)"""
+    net names unique, no resistor with both ends on one node, every grounded capacitor's node reached too.
+    Runs on each net's arrays (a 10⁵-node net in milliseconds). (A net without loads, e.g. a grounded
+    neighbour written as a port, is kept.)"""
+    import numpy as np
     seen = set()
     for net in sp.nets:
         if net.name in seen:
@@ -131,15 +211,20 @@ def physical(sp):
         seen.add(net.name)
         if not (math.isfinite(net.total_cap) and net.total_cap >= 0):
             return f"net {net.name}: total capacitance {net.total_cap:g} F (must be finite and ≥ 0)"
-        for a, b, v in net.caps:
-            if not (math.isfinite(v) and v >= 0):
-                return f"net {net.name}: *CAP {a}{' ' + b if b else ''} {v:g} F (capacitance must be finite and ≥ 0)"
-        grounded = [a for a, b, _v in net.caps if b is None]      # (several on one node are in parallel)
-        for a, b, v in net.res:
-            if not (math.isfinite(v) and v >= 0):
-                return f"net {net.name}: *RES {a} {b} {v:g} Ω (resistance must be finite and ≥ 0)"
-            if a == b:
-                return f"net {net.name}: *RES {a} {b}: both ends on one node"
+        rc = net.arrays()
+        n = rc.nodes
+        bad = np.flatnonzero(~(np.isfinite(rc.cap_v) & (rc.cap_v >= 0)))
+        if len(bad):
+            a, b, v = rc.cap_a[bad[0]], rc.cap_b[bad[0]], rc.cap_v[bad[0]]
+            return f"net {net.name}: *CAP {n[a]}{' ' + n[b] if b >= 0 else ''} {v:g} F (capacitance must be finite and ≥ 0)"
+        bad = np.flatnonzero(~(np.isfinite(rc.res_v) & (rc.res_v >= 0)))
+        if len(bad):
+            k = bad[0]
+            return (f"net {net.name}: *RES {n[rc.res_a[k]]} {n[rc.res_b[k]]} {rc.res_v[k]:g} Ω "
+                    "(resistance must be finite and ≥ 0)")
+        loop = np.flatnonzero(rc.res_a == rc.res_b)
+        if len(loop):
+            return f"net {net.name}: *RES {n[rc.res_a[loop[0]]]} {n[rc.res_b[loop[0]]]}: both ends on one node"
         drivers = [c.name for c in net.conns if (c.kind, c.direction) in (("I", "O"), ("P", "I"))]
         loads = [c.name for c in net.conns if c.name not in drivers]
         if len(drivers) > 1 or (loads and not drivers):
@@ -147,37 +232,168 @@ def physical(sp):
                     f"a net with loads has exactly one (an output pin or an input port)")
         if not drivers:
             continue
-        adj = {}
-        for a, b, _v in net.res:
-            adj.setdefault(a, set()).add(b)
-            adj.setdefault(b, set()).add(a)
-        reached, todo = {drivers[0]}, [drivers[0]]
-        while todo:
-            for m in adj.get(todo.pop(), ()):
-                if m not in reached:
-                    reached.add(m)
-                    todo.append(m)
-        cut = [n for n in loads + sorted(adj) + grounded if n not in reached]
+        cut = _unreached(rc, drivers[0], loads)
         if cut:
-            return f"net {net.name}: {cut[0]} has no *RES path to the driver {drivers[0]}"
+            return f"net {net.name}: {cut} has no *RES path to the driver {drivers[0]}"
     return None
 
 
+def position(nodes, name):
+    """Index of `name` in a node list, or None (a C-speed scan: cheaper than a dict for a few names)."""
+    try:
+        return nodes.index(name)
+    except ValueError:
+        return None
+
+
+def _unreached(rc, driver, loads):
+    """The first node not connected to `driver` through *RES, looked for among `loads`, then the resistor
+    nodes in name order, then the grounded capacitors' nodes in file order; None if all are reached."""
+    import numpy as np
+    from scipy.sparse import coo_matrix
+    from scipy.sparse.csgraph import connected_components
+    n = len(rc.nodes)
+    g = coo_matrix((np.ones(len(rc.res_a)), (rc.res_a, rc.res_b)), shape=(n, n))
+    _count, label = connected_components(g, directed=False)
+    d = position(rc.nodes, driver)
+    reached = label == label[d] if d is not None else np.zeros(n, bool)
+    for p in loads:
+        k = position(rc.nodes, p)
+        if k is None or not reached[k]:
+            return p
+    on = np.zeros(n, bool)
+    on[rc.res_a] = on[rc.res_b] = True
+    off = np.flatnonzero(on & ~reached)
+    if len(off):
+        return min(rc.nodes[k] for k in off)
+    grounded = rc.cap_a[(rc.cap_b < 0) & ~reached[rc.cap_a]]
+    return rc.nodes[grounded[0]] if len(grounded) else None
+
+
+_KEYWORD = re.compile(r"^[ \t]*\*(\w*)", re.M)      # a line starting with a keyword (or a mapped name)
+
+
 def parse(text):
-    """SPEF text → Spef."""
+    """SPEF text → Spef. The *CAP and *RES bodies of each *D_NET (nearly all of a big file) are cut out
+    and read as whole columns (`_arrays`); every other line goes through the line reader."""
+    if "//" in text:
+        text = re.sub(r"//[^\n]*", "", text)
+    small, bodies, last = [], [], 0
+    marks = _marks(text) + [(len(text), "")]
+    for (pos, kw), (end, _next) in zip(marks, marks[1:]):
+        if kw == "D_NET":
+            bodies.append({})
+        if kw not in ("CAP", "RES"):
+            continue
+        if not bodies or kw in bodies[-1]:
+            raise ValueError(f"*{kw} outside a *D_NET or twice in one")
+        nl = min(text.find("\n", pos) + 1 or end, end)
+        small.append(text[last:nl])
+        bodies[-1][kw] = text[nl:end]
+        last = end
+    small.append(text[last:])
+    sp = _parse_lines("".join(small))
+    resolve = _resolver(sp.name_map)
+    if len(bodies) != len(sp.nets):
+        raise ValueError(f"{len(bodies)} *D_NET lines, {len(sp.nets)} nets read")
+    for net, body in zip(sp.nets, bodies):
+        net.rc = _arrays(body.get("CAP", ""), body.get("RES", ""), resolve, sp.scale("C_UNIT"), sp.scale("R_UNIT"))
+        net._caps = net._res = None
+    return sp
+
+
+def _marks(text):
+    """(position, keyword) of every line that starts with '*': by str.find over "\n*" (the element lines
+    in between start with a digit), by a regex when some line is indented."""
+    if "\n " in text or "\n\t" in text:
+        return [(m.start(), m.group(1)) for m in _KEYWORD.finditer(text)]
+    out, pos = [], 0 if text.startswith("*") else text.find("\n*")
+    while pos != -1:
+        start = pos + (text[pos] == "\n")
+        out.append((start, _KEYWORD.match(text, start).group(1)))
+        pos = text.find("\n*", start)
+    return out
+
+
+def _resolver(name_map):
+    """Name → resolved name: the *NAME_MAP applied to the part before the pin delimiter; an unmapped '*n'
+    is an error."""
+    def resolve(name):
+        a, b = name.rsplit(":", 1) if ":" in name[1:] else (name, None)
+        if a.startswith("*") and a not in name_map:
+            raise ValueError(f"'{a}' is not in *NAME_MAP")
+        a = name_map.get(a, a)
+        return a if b is None else f"{a}:{b}"
+    return resolve
+
+
+def _columns(body, what):
+    """A *CAP/*RES body → first node names, second node names (None: a *CAP of ground lines only; '' for a
+    ground line among coupling ones), value tokens. One split when every line has the same field count."""
+    body = body.strip()
+    toks = body.split()
+    nlines = body.count("\n") + 1 if body else 0         # blank lines make this too large: the slow path
+    if what == "CAP" and len(toks) == 3 * nlines:
+        return toks[1::3], None, toks[2::3]
+    if len(toks) == 4 * nlines:
+        return toks[1::4], toks[2::4], toks[3::4]
+    per = [ln.split() for ln in body.split("\n") if ln.strip()]
+    bad = [p for p in per if len(p) not in ((3, 4) if what == "CAP" else (4,))]
+    if bad:
+        raise ValueError(f"*{what} line '{' '.join(bad[0])}'")
+    return [p[1] for p in per], [p[2] if len(p) == 4 else "" for p in per], [p[-1] for p in per]
+
+
+def _floats(tokens, scale):
+    import numpy as np
+    try:
+        return np.fromiter(map(float, tokens), float, len(tokens)) * scale
+    except ValueError:
+        bad = next(t for t in tokens if not _isnum(t))
+        raise ValueError(f"'{bad}' is not a number") from None
+
+
+def _isnum(t):
+    try:
+        float(t)
+        return True
+    except ValueError:
+        return False
+
+
+def _arrays(cap, res, resolve, cs, rs):
+    """RcArrays of one net's *CAP and *RES bodies: node ids from one np.unique over the names (the name
+    map applied once per distinct name, so a mapped and a plain spelling of a node are one node)."""
+    import numpy as np
+    ca, cb, cv = _columns(cap, "CAP")
+    ra, rb, rv = _columns(res, "RES")
+    nc, nr = len(ca), len(ra)
+    uniq, inv = np.unique(np.array(ca + (cb or []) + ra + rb, dtype=str), return_inverse=True)
+    inv = inv.ravel()
+    k = np.searchsorted(uniq, "*")                  # sorted: mapped names ('*12', '*12:A') start here
+    if k < len(uniq) and uniq[k].startswith("*"):
+        uniq, back = np.unique(np.array([resolve(u) for u in uniq.tolist()], dtype=str), return_inverse=True)
+        inv = back.ravel()[inv]
+    uniq = uniq.tolist()
+    if uniq and uniq[0] == "":                      # the ground of a 3-field line among 4-field ones
+        uniq, inv = uniq[1:], inv - 1
+    cap_a = inv[:nc]
+    cap_b = inv[nc:2 * nc] if cb is not None else np.full(nc, -1)
+    o = 2 * nc if cb is not None else nc
+    return RcArrays(uniq, cap_a, cap_b, _floats(cv, cs), inv[o:o + nr], inv[o + nr:o + 2 * nr], _floats(rv, rs))
+
+
+def _parse_lines(text):
+    """SPEF text without *CAP/*RES bodies → Spef (nets without elements)."""
     sp = Spef(header={}, units={})
-    lines = [ln.strip() for ln in re.sub(r"//[^\n]*", "", text).splitlines() if ln.strip()]
+    lines = [ln.strip() for ln in text.splitlines() if ln.strip()]
     if not lines or not lines[0].startswith("*SPEF"):
         raise ValueError("no *SPEF header line")
     i = 0
     section = None
 
     def resolve(name):
-        a, b = name.rsplit(":", 1) if ":" in name[1:] else (name, None)
-        if a.startswith("*") and a not in sp.name_map:
-            raise ValueError(f"'{a}' is not in *NAME_MAP")
-        a = sp.name_map.get(a, a)
-        return a if b is None else f"{a}:{b}"
+        return _resolver(sp.name_map)(name)
 
     def num(tok, scale):
         try:
@@ -242,17 +458,6 @@ def parse(text):
             sp.ports.append((resolve(t[0]), t[1]))
         elif section == "*CONN":
             net.conns.append(Conn(t[0][1], resolve(t[1]), t[2], " ".join(t[3:])))
-        elif section == "*CAP":
-            if len(t) == 3:
-                net.caps.append((resolve(t[1]), None, num(t[2], sp.scale("C_UNIT"))))
-            elif len(t) == 4:
-                net.caps.append((resolve(t[1]), resolve(t[2]), num(t[3], sp.scale("C_UNIT"))))
-            else:
-                raise ValueError(f"*CAP line '{ln}'")
-        elif section == "*RES":
-            if len(t) != 4:
-                raise ValueError(f"*RES line '{ln}'")
-            net.res.append((resolve(t[1]), resolve(t[2]), num(t[3], sp.scale("R_UNIT"))))
         else:
             raise ValueError(f"unexpected line '{ln}'")
     if net is not None or rnet is not None:

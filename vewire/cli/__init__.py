@@ -96,12 +96,15 @@ def common(p, json=True, jobs=False, corner=False, rc_corner=False):
                        help="interconnect corner of Magic's extraction style and the techlef (default nom)")
 
 
-def parser():
+def parser(command=None):
+    """The argument parser; with `command` (a subcommand's module name, as every top-level command is),
+    only that subcommand is imported and registered (`vewire reduce …` loads no char, drive, crosstalk)."""
     ap = Parser(prog="vewire", description="Long on-chip RC wires in sky130: distributed "
                                  "line model vs reduced models, checked against ngspice and the kit.")
     sub = ap.add_subparsers(dest="command", required=True, metavar="COMMAND")
-    for m in sorted(pkgutil.iter_modules(__path__), key=lambda m: m.name):
-        importlib.import_module(f"{__name__}.{m.name}").add(sub)
+    names = sorted(m.name for m in pkgutil.iter_modules(__path__))
+    for name in [command] if command in names else names:
+        importlib.import_module(f"{__name__}.{name}").add(sub)
     return ap
 
 
@@ -124,8 +127,9 @@ def tools(args):
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     try:
-        args = parser().parse_args(argv)
+        args = parser(argv[0] if argv and not argv[0].startswith("-") else None).parse_args(argv)
         outs = getattr(args, "outputs", OUTPUT_FILES)
         files = [(_opt(d), getattr(args, d, None)) for d in outs]
         folders = [getattr(args, d, None) for d in OUTPUT_FOLDERS]

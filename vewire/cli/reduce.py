@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from . import at_least, common, spef_name
-from .. import spef, units
+from .. import units
 from ..errors import VewireError
 from ..fileio import write_json
 
@@ -33,8 +33,8 @@ def add(sub):
 
 
 def run(args):
-    from ..reduce import loads, reduce_net, rspef, rtcl, verify
-    from ..report import reduce as report
+    from .. import spef
+    from ..reduce import loads, rspef, rtcl
     if args.awe not in (None, 2):
         raise VewireError("<command line>", f"--awe {args.awe}: only order 2 is implemented")
     rs_list, cl_list = _list(args.rs, "--rs"), _list(args.cl, "--cl")
@@ -50,7 +50,8 @@ def run(args):
     rnets = []
     for net in nets:
         try:
-            rn, _mo, aw = reduce_net(net, args.miller, args.cell or "")
+            solver = rspef.net_solver(net, args.miller)
+            rn, _mo, aw = rspef.reduce_net(net, args.miller, args.cell or "", solver=solver)
         except VewireError as e:
             if e.path != net.name:
                 raise
@@ -61,7 +62,7 @@ def run(args):
              "pi": {"c_near_F": rn.c2, "r_ohm": rn.r1, "c_far_F": rn.c1}, "loads": []}
         if args.pi:
             print(f"  pi (O'Brien-Savarino): C_near {rn.c2:.6g} F  R {rn.r1:.6g} Ω  C_far {rn.c1:.6g} F")
-        for row in loads.rows(net, args.miller, rs_list, cl_list, slew, with_awe=bool(args.awe)):
+        for row in loads.rows(net, args.miller, rs_list, cl_list, slew, with_awe=bool(args.awe), solver=solver):
             pin, rs, cl = row["pin"], row["rs_ohm"], row["cl_F"]
             if args.elmore:
                 print(f"  {pin} R_S {rs:g} C_L {cl:g}: Elmore {row['elmore_s']:.6g} s, "
@@ -88,6 +89,8 @@ def run(args):
         out["reduced_tcl"] = str(tcl)
     code = 0
     if args.verify:
+        from ..reduce import verify
+        from ..report import reduce as report
         results = verify.verify(nets, rs_list, cl_list, slew, args.miller, jobs=args.jobs)
         for r in results:
             print(report.table(r))

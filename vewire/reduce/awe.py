@@ -14,7 +14,6 @@ Responses are for a unit step, or a 0→1 ramp of duration `tr` starting at t = 
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.optimize import brentq
 
 from ..errors import VewireError
 
@@ -91,6 +90,7 @@ def crossing(p, k, frac, tr=0.0, name="<load>"):
         hi *= 2
         if hi > 1e6 * (tr + tau):
             raise VewireError(name, f"AWE-2 response never reaches {frac:.0%}")
+    from scipy.optimize import brentq          # here: scipy.optimize costs 0.15–1 s to import
     return brentq(f, 0.0, hi, xtol=1e-18, rtol=1e-12)
 
 

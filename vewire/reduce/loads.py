@@ -3,7 +3,7 @@ Elmore (Elmore 1948) and ln2·Elmore from the first moment, and the two-pole AWE
 Rohrer 1990) driven by a ramp of `slew` (s, 0→100 %). What `vewire reduce --elmore/--awe` prints."""
 from . import awe
 from .elmore import LN2, elmore
-from .mna import moments
+from .mna import Solver, network
 
 
 def awe_row(m, slew, pin):
@@ -19,13 +19,14 @@ def awe_row(m, slew, pin):
             "step_delay_s": awe.delay50(p, k, 0.0, pin)}
 
 
-def rows(net, miller, rs_list, cl_list, slew, with_awe=False):
+def rows(net, miller, rs_list, cl_list, slew, with_awe=False, solver=None):
     """[{pin, rs_ohm, cl_F, elmore_s, ln2_elmore_s[, awe2]}] for every R_S × C_L × load, in that order;
-    coupling C counted as `miller` × C to ground."""
+    coupling C counted as `miller` × C to ground. `solver`: the net's mna.Solver, if one exists already."""
+    solver = solver or Solver(network(net, miller), 4, net.name)
     out = []
     for rs in rs_list:
         for cl in cl_list:
-            mo = moments(net, miller, 4, rs=rs, cl=cl)
+            mo = solver.moments(rs, cl)
             for pin in mo.loads:
                 m = mo.at(pin)
                 row = {"pin": pin, "rs_ohm": rs, "cl_F": cl, "elmore_s": float(elmore(m)),

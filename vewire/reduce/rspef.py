@@ -9,19 +9,25 @@ from .. import spef
 from ..errors import VewireError
 from .awe import awe2
 from .elmore import elmore
-from .mna import moments
+from .mna import Solver, network
 from .pi_obrien_savarino import pi_model
 
 
-def reduce_net(net, miller=1.0, cell="", poles=True):
-    """spef.Net → (spef.RNet, Moments, Awe2) with the reduced models of the bare net."""
+def net_solver(net, miller=1.0):
+    """The net's mna.Solver (one factorisation for every R_S and C_L), after checking it has a driver and loads."""
     try:
         pins = net.loads()
     except ValueError:
         raise VewireError(net.name, "no driver in *CONN: nothing to reduce (name a net with --net)") from None
     if not pins:
         raise VewireError(net.name, "no load pin in *CONN: nothing to reduce (name a net with --net)")
-    mo = moments(net, miller=miller, order=4)
+    return Solver(network(net, miller), 4, net.name)
+
+
+def reduce_net(net, miller=1.0, cell="", poles=True, solver=None):
+    """spef.Net → (spef.RNet, Moments, Awe2) with the reduced models of the bare net (`solver`: the net's
+    Solver at this Miller factor, if one exists already)."""
+    mo = (solver or net_solver(net, miller)).moments()
     c_near, r, c_far = pi_model(mo.y, net.name)
     mload = np.stack([mo.at(p) for p in mo.loads], axis=1)
     td = elmore(mload)
