@@ -10,7 +10,7 @@ def drop_coupling(sp):
     out = dataclasses.replace(sp, nets=[])
     for n in sp.nets:
         caps = [c for c in n.caps if c[1] is None]
-        out.nets.append(dataclasses.replace(n, caps=caps, total_cap=sum(v for _a, _b, v in caps)))
+        out.nets.append(spef.Net(n.name, sum(v for _a, _b, v in caps), n.conns, caps, list(n.res)))
     return out
 
 

@@ -40,14 +40,14 @@ def _progress(text):
     sys.stderr.flush()
 
 
-def _measured(cmd, cwd, log, done, reuse, env=None):
+def _measured(cmd, cwd, log, done, reuse, env=None, tree=False):
     """Run and measure `cmd`, or with `reuse` take the usage of an earlier run whose `done` file exists."""
     if reuse and done.exists() and resources.previous(log):
         return resources.previous(log)
-    return resources.run(cmd, cwd, log, env)
+    return resources.run(cmd, cwd, log, env, tree)
 
 
-def run_charlib(cells, corner, work, points, header, reuse=False):
+def run_charlib(cells, corner, work, points, header, reuse=False, tree=False):
     """One CharLib process per cell (a failure stays with its cell): {cell: ToolRun}."""
     if not PEER_PYTHON.exists():
         raise VewireError(PEER_PYTHON, "no CharLib venv: run `make peer` (bash vewire/peer/install.sh), or set PEER_VENV to its folder")
@@ -61,7 +61,7 @@ def run_charlib(cells, corner, work, points, header, reuse=False):
         grid = built["cells"][name]
         e = catalogue.entry(name, corner)
         _progress(f"charlib {i}/{len(cells)} {name} …")
-        u = _measured([str(PEER_PYTHON.absolute()), str(LAUNCHER), "."], d, d / "charlib.log", lib, reuse)
+        u = _measured([str(PEER_PYTHON.absolute()), str(LAUNCHER), "."], d, d / "charlib.log", lib, reuse, tree=tree)
         r = ToolRun(u, points=len(e.arcs) * 2 * len(grid["slews"]) * len(grid["loads"]))
         if u.returncode or not lib.exists():
             r.error = _last_error(d / "charlib.log")
@@ -73,8 +73,8 @@ def run_charlib(cells, corner, work, points, header, reuse=False):
     return out
 
 
-def run_vewire(cells, corner, work, reuse=False):
-    """`vewire char` on the same cells, one worker, on an empty cache (the whole work is measured)."""
+def run_vewire(cells, corner, work, reuse=False, jobs=1, tree=False):
+    """`vewire char` on the same cells, `jobs` workers, on an empty cache (the whole work is measured)."""
     d = work / "vewire"
     lib = d / "vewire.lib"
     if not (reuse and lib.exists()):
@@ -82,9 +82,9 @@ def run_vewire(cells, corner, work, reuse=False):
     d.mkdir(parents=True, exist_ok=True)
     env = {**os.environ, "VEWIRE_CACHE": str(d / "cache")}
     cmd = [sys.executable, "-c", "import sys; from vewire.cli import main; sys.exit(main())", "char", "--cells", ",".join(cells), "--corner", corner.name,
-           "-j", "1", "-o", str(lib)]
+           "-j", str(jobs), "-o", str(lib)]
     _progress(f"vewire char on {len(cells)} cells …")
-    u = _measured(cmd, Path.cwd(), d / "vewire.log", lib, reuse, env)
+    u = _measured(cmd, Path.cwd(), d / "vewire.log", lib, reuse, env, tree)
     r = ToolRun(u)
     if u.returncode or not lib.exists():
         r.error = _last_error(d / "vewire.log")

@@ -16,13 +16,15 @@ the sample of the new kinds, see "The whole lpflow family").
 
 ## Method (vewire/char/)
 
-* **arcs.py** — one deck per cell–arc–input edge. Arcs, `timing_sense` and side inputs come from
+* **arcs.py** — one Sweep per cell–arc–input edge. Arcs, `timing_sense` and side inputs come from
   the catalogue (function → sensitising side values, e.g. `A=1` for isobufsrc SLEEP→X,
   `negative_unate`). The axes are the kit's own `index_1`/`index_2` of that arc (axes only, never
-  values); `--max-load` appends 4 geometric load points up to that load (long-wire loads).
+  values); `--max-load` appends 4 geometric load points up to that load (long-wire loads). A Sweep
+  runs as one deck, or, for a large cell, as decks of consecutive `index_1` rows (`arcs.pieces`, see
+  *Speed* below); `delay.result` joins their rows back in order.
 * **delay.py** + `spice/templates/char_arc.sp` — every (transition, load) point runs in the deck's
-  control loop (`compose` lists of ramp, load, stop time, largest step; `alterparam`; `tran`;
-  `meas`). The input is a linear full-swing ramp of length `index_1 × slew_derate_from_library /
+  control loop (`compose` lists of ramp, load, stop time, largest step; `alter` of the input PWL and
+  the load; `tran`; `meas`). The input is a linear full-swing ramp of length `index_1 × slew_derate_from_library /
   (slew_upper − slew_lower)` (0.6 in the kit), because `index_1` is the transition between the slew
   thresholds. Delay: input at `input_threshold_pct_<edge>` to output at `output_threshold_pct_<edge>`;
   transition: output time between the slew thresholds ÷ `slew_derate_from_library` (Liberty: the
@@ -393,3 +395,46 @@ D→Q and lsbuf_lh_isowell_tap_1 A→X within 5 % worst. Cost: the latch adds 4 
 | `time_unit` "1ps" over ns values | `faults.time_unit_off` | overall median abs error vs kit | 99.9 % |
 | isobufsrc_1 SLEEP→X written `positive_unate` | `faults.wrong_sense` | DC run: output change vs the one the sense implies, % of VDD > 5 % | 200 % (good: 0.0 %) |
 | isobufsrc_1 X1 (output nfet) L doubled | `faults.long_transistor` (scale_length) | held-out vs direct runs of the good netlist > 5 % | A→X cell_fall +33.1 %, fall_transition +40.6 % (good: ≤ 2 %); against the kit it would hide (plain is fast: cell_fall median 11.1 → 4.9 %) |
+
+## Speed (issue 19)
+
+**Table points without a netlist reset.** Each point sets the ramp's end in the input source's PWL and
+the load in place — `alter @Vin[pwl] = pwl` (a 6-vector, only element 4 changes) and `alter Cl = c` —
+then runs `tran`. Before, each point did `alterparam tr = $&r`, `alterparam cl = $&c` and `reset`, which
+re-expands the whole netlist (models included): measured 15–25 % of the ngspice CPU of a small cell
+(clkbufkapwr_1) and 7–12 % of isobufsrc_16 (side by side, same load). `char_input_power.sp` does the same.
+
+*Identical numbers.* `tests/test_char_noreset.py` runs the new deck and the old loop
+(`tests/templates/char_arc_reset.sp`) on isobufsrc_1 A→X at 9 points: ramp, load, stop, delay, transition,
+both charges and the start current are identical at the 6 printed digits (end current: last digit).
+Against the previous release's Liberty two measured differences remain, both from the old deck:
+
+1. `$&x` prints 6 significant digits, so `alterparam tr = $&r` applied the ramp *rounded* (1.666666667e-11 →
+   1.66667e-11); `alter … = vector` keeps the double. Delays and transitions move by ≤ 2.2e-5 relative
+   (clkbufkapwr_1/8, isobufsrc_1/16, kit axes): the old values were for a ramp up to 3e-6 off the table's
+   transition; the new ones are for the table's own value. The new ones are right.
+2. Charges are now the trapezoid integral of the source current over the simulator's own time points,
+   `integ(i(V))` at the last point, instead of `.meas tran … integ … from=0 to=stop`. On isobufsrc_16 A→X
+   (16.7 ps, 577 fF) both decks have the same 1129 points and currents; `integ()` gives −1.449615e-14 C in
+   both, while `.meas integ` gives −1.41482e-14 (old) and −1.43778e-14 (no reset), 2.4 % / 0.8 % below
+   the trapezoid, and moves with 1e-18 A of noise (trapezoidal ringing of ±3.85 µA in the tail). On an
+   RC step with exact charge 1e-12 C, `.meas` gives −9.99979e-13 and `integ()` −9.999872e-13. The
+   trapezoid over the computed points is the integral the simulator's solution defines and it is
+   reproducible between equivalent decks, so `integ()` is right; `rise_power`/`fall_power` move by
+   ≤ 6.6e-3 of the table's largest value and pin capacitance by ≤ 4.4e-4 (clkbufkapwr_1 A).
+
+**Decks split so work balances.** ngspice CPU is linear in transistors × points: 7.7 ms (clkbufkapwr_1,
+4 T) and 8.5 ms (isobufsrc_16, 72 T) per transistor·point at tt. One deck per arc × edge left
+isobufsrc_16 with 4 decks of ~35 s, so 8 workers could be at most 0.51 busy. `arcs.pieces` cuts a Sweep
+into the fewest decks of whole `index_1` rows that keep each ≤ `MAX_TRANSISTOR_POINTS` = 1008 (≈ 8 s),
+rows shared out evenly: isobufsrc_16 runs 4 × 4 row decks (2, 2, 2, 1 rows) + 4 input-power + leakage;
+cells up to 20 T stay one deck per Sweep. The split depends on the cell and the axes only (never on
+`-j`), so the decks, and their cache keys, are the same on every machine. Each extra deck costs ~0.15 s
+(model and netlist load). Figures: `reports/speed.md` (`python bench/speed.py`).
+
+**A Dask cluster.** `--scheduler tcp://HOST:PORT` (or `--scheduler-file FILE`) sends the decks to a
+running Dask `distributed` cluster through `Client.get_executor()`, the same `concurrent.futures`
+interface the local pool is; cache hits never leave the caller and each result's cache entry is written
+by the caller. Needs the `dask` extra (`pip install -e .[dask]`); workers need vewire and ngspice and the
+kit at the same `$PDK_ROOT` (files under the caller's cache are sent with the deck).
+`tests/test_dask.py` checks a byte-identical Liberty from a 2-worker `LocalCluster` on 127.0.0.1.

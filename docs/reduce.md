@@ -16,7 +16,7 @@ time of the ideal input ramp. `--verify` exits 1 when a check fails (2 is kept f
 
 | module | what |
 |---|---|
-| `mna.py` | sparse G (S) and diagonal C (F) over all nodes; coupling C grounded × `--miller`; load pin C added. Moments m_0…m_k at every node from repeated solves with **one** sparse LU (`splu`, symmetric ordering), so meshes work as well as trees. `moments(net, miller=1.0, order=4, rs=0.0, cl=0.0)` → `Moments` (`.at(pin)`, `.y` = driving-point admittance moments y_1…y_order with the driver pin held, R_S excluded). |
+| `mna.py` | sparse G (S) and diagonal C (F) over all nodes, built from the net's arrays (`spef.RcArrays`, no loop over elements); coupling C grounded × `--miller`. `Solver(network(net, miller))` factorises G with the driver pin held **once** (`splu`, symmetric ordering; meshes work as well as trees) and gives every (R_S, C_L): per C_L `order` solves; per R_S none, since behind R_S the pin sees V_s/(1 + R_S·Y(s)) with Y the held pin's admittance, so each node's transfer is H_0(s)/(1 + R_S·Y(s)), its moments a series product (against a dense solve of the full MNA with R_S: within 1e-9, `tests/test_spef_arrays.py`). `moments(net, miller=1.0, order=4, rs=0.0, cl=0.0)` → `Moments` (`.at(pin)`, `.y` = driving-point admittance moments y_1…y_order with the driver pin held, R_S excluded) is one Solver used once. |
 | `elmore.py` | `elmore(m)` = −m_1/m_0 (s); `elmore50(m)` = ln 2 · T_D, labelled as the single-pole 50 % estimate. |
 | `awe.py` | `awe2(m)`: order-(1/2) Padé from m_0…m_3, poles/residues per load. A pole with Re ≥ 0, complex poles, or a dominant residue k_1 ≤ 0 marks that load's model as failed with the value in `why`; nothing is clipped. `delay50`, `slew` (any fractions) for a step (`tr=0`) or a 0→1 ramp of duration `tr`. |
 | `pi_obrien_savarino.py` | `pi_model(y)` → (C_near, R, C_far) = (y_1 − y_2²/y_3, −y_3²/y_2³, y_2²/y_3); C_near + C_far = total C. |
@@ -67,7 +67,13 @@ Uniform line R' = 200 Ω/mm, C' = 0.2 pF/mm (tests/test_reduce*.py):
   `Pi model C2=0.333718 Rpi=0.961067 C1=1.668467` (rise) and `0.333689 0.960983 1.668321` (fall) equal our
   `pi_model` with C_L = that pin capacitance to all 6 printed digits (test asserts 1e-5).
 * Benchmark (`make bench`, bench/reduce.py): a 10⁵-segment line reduces in 0.14 s, a 317×317 resistor
-  mesh (10⁵ nodes) in 0.55 s (budget 1 s).
+  mesh (10⁵ nodes) in 0.55 s (budget 1 s). End to end (`bench/speed.py`, issue 19): `vewire reduce` of a
+  10⁵-node line in 1.4–1.7 s on the loaded shared machine, 4.8–5.2× `python -c "import numpy"` there
+  (target 1.5 s = 7.7× the issue's 0.195 s numpy import). The SPEF reader cuts each net's `*CAP`/`*RES`
+  bodies out and reads them as columns (one `str.split`, node ids from one `np.unique`, the name map
+  applied once per distinct name): identical lists to a line-by-line reading, 0.44 s instead of 1.0 s
+  for 10⁵ nodes; `Net.caps`/`Net.res` are built only when asked for. The physical checks (finite R, C ≥ 0,
+  one driver, every load reached through `*RES`) run on the arrays (`spef.physical`).
 
 `vewire study elmore` and its explanation: reports/elmore.md, reports/elmore_vs_length.png.
 
