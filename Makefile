@@ -22,7 +22,9 @@ test: $(STAMP)
 # the landing gate (issue 9) is part of the test suite; `make ci` is the same run with the gate's summary
 ci: test
 
+# bench/speed.py runs CharLib beside vewire (issue 19): its venv is installed first (once)
 bench: $(STAMP)
+	bash vewire/peer/install.sh
 	for b in bench/*.py; do $(BIN)/python $$b || exit 1; done
 
 # `make report` regenerates every committed report in reports/ from the command that made it (slow: the

@@ -86,7 +86,7 @@ def efficiency(work, tt):
 
 def family(work):
     names = corner.kit_corners() if CORNERS == "all" else CORNERS.split(",")
-    runs = {}
+    runs, failed = {}, {}
     for c in ["tt_025C_1v80"] + [n for n in names if n != "tt_025C_1v80"]:
         say(f"family at {c} … ({load()})")
         d = work / "family" / c
@@ -95,14 +95,19 @@ def family(work):
         u = resources.run([VEWIRE, "char", "--cells", "all", "--corner", c, "-j", str(J), "-o", str(d / "lib.lib")],
                           ROOT, d / "char.log", env)
         if u.returncode:
-            raise SystemExit(f"bench speed: vewire char at {c} failed, see {d / 'char.log'}")
-        runs[c] = u
+            failed[c] = (d / "char.log").read_text().strip().splitlines()[-1]
+            say(f"family at {c} FAILED: {failed[c]}")
+        else:
+            runs[c] = u
     chosen = [runs[c] for c in names if c in runs]
     sample = "all the kit's corners" if CORNERS == "all" else f"a sample of {len(names)} corners ({', '.join(names)})"
-    return ["## The whole family (17 cells), cold, `-j " + str(J) + "`", "",
-            f"tt_025C_1v80: {runs['tt_025C_1v80'].wall:.0f} s wall, {runs['tt_025C_1v80'].cpu:.0f} s CPU.",
-            f"{sample}: {sum(u.wall for u in chosen):.0f} s wall, {sum(u.cpu for u in chosen):.0f} s CPU "
-            f"({len(chosen)} corners, {sum(u.wall for u in chosen) / len(chosen):.0f} s per corner).", ""]
+    tt = runs.get("tt_025C_1v80")
+    lines = ["## The whole family (17 cells), cold, `-j " + str(J) + "`", "",
+             f"tt_025C_1v80: {tt.wall:.0f} s wall, {tt.cpu:.0f} s CPU." if tt else "tt_025C_1v80: failed.",
+             f"{sample}: {sum(u.wall for u in chosen):.0f} s wall, {sum(u.cpu for u in chosen):.0f} s CPU "
+             f"({len(chosen)} corners ran, {sum(u.wall for u in chosen) / max(len(chosen), 1):.0f} s per corner)."]
+    lines += [f"- {c}: vewire char FAILED: {why}" for c, why in failed.items()]
+    return lines + [""]
 
 
 def wall(cmd):
@@ -136,14 +141,11 @@ def main():
           "compare the ratios, which were taken under the same load.", ""]
     with tempfile.TemporaryDirectory(prefix="vewire_speed_") as d:
         work = Path(d)
-        if "1" not in SKIP:
-            md += per_cell(work / "cells", tt)
-        if "2" not in SKIP:
-            md += efficiency(work, tt)
-        if "3" not in SKIP:
-            md += family(work)
-        if "4" not in SKIP:
-            md += reduce_scaling(work)
+        for k, section in (("1", lambda: per_cell(work / "cells", tt)), ("2", lambda: efficiency(work, tt)),
+                           ("3", lambda: family(work)), ("4", lambda: reduce_scaling(work))):
+            if k not in SKIP:
+                md += section()
+                say("so far:\n" + "\n".join(md))
     md.append(f"{load()} at the end.")
     write_text(ROOT / "reports/speed.md", "\n".join(md) + "\n")
     print("\n".join(md))

@@ -130,7 +130,10 @@ Data flows one way: kit → decks → ngspice → measurements → models → fi
   `parameters_cap_nom`, `models_global`, `models_fet`); `tests/test_runner.py` proves its delays
   identical to the full `.lib`. The binned set is selectable (`model_set="ngspice"`).
 - One deck per driver–wire–load; a sweep of loads/slews is one deck with a `.control` `foreach` /
-  `alterparam` loop whose results are echoed as `@@ key=value` rows. A deck runs in
+  `alterparam` (or, in `char`, `alter` without a netlist reset) loop whose results are echoed as
+  `@@ key=value` rows; a large cell's table is split into decks of whole rows so that workers stay busy.
+  Decks run on the local pool (`-j`), or on a Dask `distributed` cluster with `--scheduler
+  tcp://HOST:PORT` / `--scheduler-file` (optional extra: `pip install -e .[dask]`; docs/char.md). A deck runs in
   `$VEWIRE_CACHE/decks/<sha256>/` (default `.vewire-cache/`, git-ignored) beside the kit's `spinit`
   copied as `.spiceinit`; the key hashes the deck text with every included file's path replaced by its
   sha256 (content only: a copied cache folder still hits), so a second identical run starts no ngspice.
