@@ -10,7 +10,6 @@ import re
 from dataclasses import dataclass, field
 
 import numpy as np
-from liberty.parser import parse_liberty
 
 from .. import cache
 from ..errors import VewireError
@@ -94,6 +93,7 @@ def _parse_header(path):
     if i < 0 or not text.lstrip().startswith("library"):
         raise VewireError(path, "not a Liberty library (no 'library (' header / 'cell (' group)")
     try:
+        from liberty.parser import parse_liberty      # here: it imports sympy (~1.5 s); results are memoised
         lib = parse_liberty(text[:i] + "}\n")
     except Exception as e:  # liberty-parser raises its own lark errors
         raise VewireError(path, f"malformed Liberty header: {str(e).splitlines()[0]}") from None
@@ -269,6 +269,7 @@ def _parse_cell(path, name, header):
     if body is None:
         raise VewireError(path, f"unknown cell '{name}' (not in this Liberty)")
     try:
+        from liberty.parser import parse_liberty
         g = parse_liberty("library (x) {\n" + body + "\n}\n").get_groups("cell")[0]
     except Exception as e:
         raise VewireError(path, f"malformed cell group '{name}': {str(e).splitlines()[0]}") from None
