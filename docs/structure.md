@@ -7,7 +7,7 @@ A folder per concern; the command line is a thin layer over them.
 | `vewire/cli/` | argparse and printing only: one module per subcommand with `add(subparsers)` and `run(args)`. A subcommand imports its science inside `run`, so `vewire --help` loads no numpy, scipy, matplotlib or Liberty parser (`tests/test_structure.py` checks it in a subprocess). |
 | `vewire/wire/` | the line model (Mensink et al. 2010, `line`), its Talbot inversion (`invlap`), the exact ladder (`ladder`), eyes (`eye`), ideal terminations (`ideal`, incl. `ideal.evaluate` behind `vewire ideal`), `analysis.evaluate` behind `vewire line`, the paper's own figures once (`paper`), the hand R'/C' estimate (`hand`). |
 | `vewire/reduce/` | moments (`mna`), Elmore 1948 (`elmore`), AWE (Pillage–Rohrer 1990, `awe`), O'Brien–Savarino 1989 π (`pi_obrien_savarino`), `*R_NET` (`rspef`), per-load delays behind `vewire reduce` (`loads`), `--verify` (`verify`), the Elmore study (`elmore_study`). |
-| `vewire/spice/` | deck templates (`templates/*.sp`), `deck` (render, prologue, instances, supplies), `rc` (every RC network written into SPICE), `meas`, `runner`. |
+| `vewire/spice/` | deck templates (`templates/*.sp`), `deck` (render, prologue, instances, supplies), `rc` (every RC network written into SPICE), `meas`, `runner` (decks through a `concurrent.futures` Executor: the local thread pool, or a Dask cluster's with `--scheduler`; the cache is written by the caller). |
 | `vewire/report/` | report writers side by side: `reduce` (`--verify` table and PNG), `elmore` (+ `templates/elmore.md`), `crosstalk`, `accuracy` (study drive), `rctable`, `kit_compare`, `line` (PNGs of `line`/`ideal`). Science modules return numbers; these render them. |
 | `vewire/kit/` | `corner.Corner` (below), `conventions` (Liberty's measurement conventions: threshold levels, ramp from a table slew incl. slew_derate, table transition from a measured one, output edge from timing_sense, supply level per rail, leakage charge of a window), paths, Liberty reader, catalogue, functions, netlists, model files. |
 | `vewire/external.py` | the one place outside `peer/` that starts a tool (ngspice, sta, yosys, magic, openroad): `require(*tools)` (a command checks its tools before any work: `vewire: error: $PATH: magic (Magic) is not installed or not on PATH`), `run(argv, cwd, what, timeout, log, bad, allow, env, check)` → (exit code, log): timeout, log file beside the inputs, error/warning scan, `STARTED[tool]` counts. |
