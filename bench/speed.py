@@ -4,7 +4,7 @@
    process tree (Σ RSS, sampled every 20 ms), vewire at `-j J`; the ngspice share of vewire's wall time
    (fraction of it with ≥ 1 ngspice running, and mean ngspice processes / J). CharLib is one process per cell.
 2. `char --cells isobufsrc_16 -j J_EFF`: CPU / (wall × J_EFF), the issue's efficiency (target ≥ 0.75).
-3. The whole family (17 cells) at tt, then at every corner of CORNERS (default: the kit's 16), cold, `-j J`.
+3. The whole family (every catalogue cell) at tt, then at every corner of CORNERS (default: the kit's 16), cold, `-j J`.
 4. `vewire reduce LINE --elmore` end to end on 10³…10⁶-node lines, against `python -c "import numpy"`.
 
 Environment: CELLS (comma list), J (3), J_EFF (8), CORNERS ("all" or a comma list; a smaller sample is
@@ -102,7 +102,7 @@ def family(work):
     chosen = [runs[c] for c in names if c in runs]
     sample = "all the kit's corners" if CORNERS == "all" else f"a sample of {len(names)} corners ({', '.join(names)})"
     tt = runs.get("tt_025C_1v80")
-    lines = ["## The whole family (17 cells), cold, `-j " + str(J) + "`", "",
+    lines = [f"## The whole family ({len(catalogue.select('all'))} cells), cold, `-j {J}`", "",
              f"tt_025C_1v80: {tt.wall:.0f} s wall, {tt.cpu:.0f} s CPU." if tt else "tt_025C_1v80: failed.",
              f"{sample}: {sum(u.wall for u in chosen):.0f} s wall, {sum(u.cpu for u in chosen):.0f} s CPU "
              f"({len(chosen)} corners ran, {sum(u.wall for u in chosen) / max(len(chosen), 1):.0f} s per corner)."]
