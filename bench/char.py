@@ -28,7 +28,7 @@ def one_cell(name):
             tt = corner.of("tt_025C_1v80")
             c0, t0 = cpu_children(), time.time()
             cells.characterise(delay.Setup(tt), [name], jobs=1)
-            n = len(arcs.sweeps(catalogue.entry(name, tt))) + 1
+            n = sum(len(arcs.pieces(s)) for s in arcs.sweeps(catalogue.entry(name, tt))) + 1
             return cpu_children() - c0, time.time() - t0, n
         finally:
             if old is None:
