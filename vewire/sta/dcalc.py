@@ -20,6 +20,10 @@ CCS_CALCULATORS = ("prima", "ccs_ceff", "dmp_ceff_elmore")
 # ngspice; 4 → −5.0 %, 6 → −6.3 %, and orders 4–8 agree within 1.5 % (driver) and 0.1 % (far end)
 PRIMA_ORDER = 6
 SETUP = {"prima": f"sta::set_prima_reduce_order {PRIMA_ORDER}"}
+# The side pins held by set_case_analysis are also set_disable_timing: OpenSTA 3.1 still computes their
+# arcs (at the port's slew 0, where prima falls back to dmp_ceff_elmore) and takes the max of every arc's
+# slew at the output and load pins. isobufsrc_16 A:X 10 mm rise: the receiver pin's slew read 5.441 ns
+# (dmp's, through SLEEP:X) while prima's own is 4.449 ns (ngspice 4.449 ns); docs/drive.md.
 NO_REPORT_DCALC = ("ccs_ceff",)    # report_dcalc segfaults (exit 139) with ccs_ceff in OpenSTA 3.1
 _ROW = re.compile(r"^\s*(?:([-\d.]+)\s+)?([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([\^v])\s+(\S+)", re.M)
 _ARC = re.compile(r"^(\w+) ([\^v]) -> (\w+) ([\^v])\s*$", re.M)
@@ -55,6 +59,9 @@ def _design(drv, rcv, net, folder, liberty, spef_path, nbs):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "path.v").write_text(verilog)
     case = "\n".join(f"set_case_analysis {v} [get_ports {{{p.strip().lstrip(chr(92))}}}]" for p, v in side.items())
+    held = [f"{tag}/{p}" for tag, c in (("drv", drv), ("rcv", rcv)) for p in c.arc.side]
+    if held:      # held pins never switch; disabled so their arcs do not set the slews (note above NO_REPORT_DCALC)
+        case += f"\nset_disable_timing [get_pins {{{' '.join(held)}}}]"
     return dict(liberty=Path(liberty).resolve(), verilog=(folder / "path.v").resolve(), top="vewire_drive",
                 case_analysis=case, spef=Path(spef_path).resolve())
 

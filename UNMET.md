@@ -19,7 +19,7 @@ figure moves, the test fails until the row is updated — or removed, once the t
 | lpflow-inputiso0p-sleep-plain | inputiso0p_1 SLEEP→X cell_fall median \|e\| vs the kit, plain, tt | ≤ 25 % | 31.8 ± 0.1 % | tests/test_lpflow.py::test_sample_delay_tables_against_kit | plain netlist, parasitic C missing (ours faster, worst −61.6 %); C-extracted 3.2 % |
 | lpflow-extracted-cells | worst per-cell median \|e\| of the 11 new cells with arcs vs the kit, Magic C-extracted, combined models, tt (isobufsrckapwr_16 16.3, inputiso1n_1 12.5, the other nine 4.0–7.7 %) | ≤ 10 % | 16.3 ± 0.1 % | tests/test_lpflow.py::test_new_cells_extracted_against_kit (slow) | C-only extraction with combined models leaves the rise transitions of the small cells 19–20 % and the ×16 transitions 17–23 % slow, as for the 17 earlier cells; RC-extracted + binned (the kit comparison's rcx kind) meets it: isobufsrckapwr_16 7.9, inputiso0p_1 7.0, lsbuf_lh_isowell_tap_1 9.0, inputisolatch_1 6.8 % |
 | lpflow-bleeder-power | bleeder_1 SHORT input internal_power (rise_power, fall_power) median \|e\| vs the kit, plain, tt | ≤ 25 % | 103.2 ± 0.5 % | tests/test_lpflow.py::test_sample_bleeder_and_decap | the kit's numbers track the 56 µA static current of the five series devices (sign by edge, growing with the transition: +40.7…+493 / −48.9…−709 fJ); vewire's convention removes static current by its leakage interpolation (start current until mid-ramp, end current after), leaving −2…−67 fJ: different bookkeeping, not a gate-charge effect |
-| opensta-prima-wire | worst \|error\| of OpenSTA `prima` (vewire's CCS Liberty, reduce order 6) wire delay vs converged ngspice, 24 driver arcs × 1/2/5/10 mm met2 × 2 edges, tt | ≤ 5 % | 10.8 ± 0.5 % | tests/test_opensta_full.py::test_prima_over_all_drivers_and_lengths (slow); reports/accuracy.md (OpenSTA section) | 5 of 192 points, all at 1–2 mm on the fastest output edges (isobufsrc_16 A:X fall / SLEEP:X rise, clkinvkapwr_16 A:Y rise; ngspice driver slew 37–51 ps): there prima's driver waveform is off (driver slew +44…+175 %, driver delay −7…+86 %) while dmp_ceff_elmore on the same Liberty is within 4.5 % (slew) and 3.4 % (delay); at 5–10 mm prima's worst wire delay is 1.6 % (NLDM dmp_ceff_elmore 12.1 %) |
-| opensta-prima-sfar | worst \|error\| of OpenSTA `prima` far-end slew, same 192 points | ≤ 5 % | 90.3 ± 5 % | tests/test_opensta_full.py::test_prima_over_all_drivers_and_lengths (slow); reports/accuracy.md | two measured causes: at 1–2 mm the fastest edges above (+85…+90 %); at 5–10 mm the strong and isobufsrc drivers read +22…+26 % with prima and dmp_ceff_elmore giving the same load slew to 0.1 % (isobufsrc_16 A:X 10 mm rise: ngspice 4.449 ns, both +22.3 %) while clkbufkapwr_4 is −0.3 %: OpenSTA's far-end slew of these arcs does not follow prima's waveform (the CCS tables reproduce lumped loads within 2 %, issue 17 findings); not traced further in OpenSTA's source |
-| opensta-prima-path | worst \|error\| of OpenSTA `prima` path delay (input to receiver output), same 192 points | ≤ 5 % | 18.9 ± 1 % | tests/test_opensta_full.py::test_prima_over_all_drivers_and_lengths (slow); reports/accuracy.md | the 1–2 mm fastest edges above (isobufsrc_16 +18.9 %, +16.3 %) and, at 10 mm, the far-end slew error carried into the receiver (worst 5.3 %, isobufsrc_16 SLEEP:X fall); median 1.9 % |
+| opensta-prima-wire | worst \|error\| of OpenSTA `prima` (vewire's CCS Liberty, reduce order 6) wire delay vs converged ngspice, 24 driver arcs × 1/2/5/10 mm met2 × 2 edges, tt | ≤ 5 % | 10.8 ± 0.5 % | tests/test_opensta_full.py::test_prima_over_all_drivers_and_lengths (slow); reports/accuracy.md (OpenSTA section) | OpenSTA 3.1 `prima` on the fastest output edges behind 1–2 mm (isobufsrc_16 A:X fall / SLEEP:X rise, clkinvkapwr_16, clkbufkapwr_16, isobufsrc_8; ngspice driver slew 37–60 ps): its per-step Ceff update (c = i·Δt/Δv, no relaxation, no clamp) collapses and spikes — isobufsrc_16 A:X 1 mm fall, 79 fF net: Ceff median 10 fF, 8 fF … 3.8 pF over 1132 steps (`sta::set_debug ccs_dcalc 3`), rise edge smooth 19→100 fF — so the driver waveform is off (driver slew +50…+181 %, delay up to +86 %); on a lumped 79 fF SPEF the same CCS tables give delay +2 %, slew +5 % of the NLDM table, and the full network (reduce order 0) reads driver delay +42 % (order 6: +39 %; order 2: −1 % but orders 3–8 +7…+42 %, so no order setting fixes it); reproducer docs/drive.md. Upstream OpenSTA source now relaxes and clamps that update (PrimaDelayCalc::updateCeffIdrvr); 3.1 does not (3.8 pF on a 79 fF net). At 5–10 mm prima meets 5 %: worst wire delay 1.6 % (NLDM dmp_ceff_elmore 12.1 %) |
+| opensta-prima-sfar | worst \|error\| of OpenSTA `prima` far-end slew, same 192 points | ≤ 5 % | 90.3 ± 5 % | tests/test_opensta_full.py::test_prima_over_all_drivers_and_lengths (slow); reports/accuracy.md | the fastest edges at 1–2 mm above (+85…+90 % at 1 mm, +23.6 % isobufsrc_16 A:X 2 mm fall). The +22…+26 % at 5–10 mm was vewire's: the held side pin's arc (SLEEP:X, input slew 0, where prima falls back to dmp_ceff_elmore) merged its slew into the receiver pin's max; with the held pins set_disable_timing (vewire.sta.dcalc) prima's far-end slew is within 1.9 % at 5 mm and 1.4 % at 10 mm (isobufsrc_16 A:X 10 mm rise: 4.449 ns, ngspice 4.449 ns) |
+| opensta-prima-path | worst \|error\| of OpenSTA `prima` path delay (input to receiver output), same 192 points | ≤ 5 % | 18.9 ± 1 % | tests/test_opensta_full.py::test_prima_over_all_drivers_and_lengths (slow); reports/accuracy.md | the fastest edges at 1–2 mm above (isobufsrc_16 A:X 1 mm fall +18.9 %, clkinvkapwr_16 +18.6 %), and −5…−9 % on 11 points at 1–2 mm where prima's driver, wire delay and far-end slew are within 12 %/2 %/3 %: the receiver's NLDM delay (inputiso1p_1 A→X fall, its input a 0.1–0.3 ns far-end fall) is 18–35 ps short of ngspice (receiver delay 217–326 ps), not traced further; at 5–10 mm worst 2.5 / 3.1 %; median 1.5 % |
 | drive-ceff-agreement | charge-matched vs delay-matched Ceff of the driver, worst over the CI sample (clkbufkapwr_4 A:X, isobufsrc_1 SLEEP:X × 1, 10 mm met2 × 2 edges), tt | ≤ 3 % | 3.03 ± 0.1 % | tests/test_drive.py::test_ceff_charge_and_delay_matched_agree | clkbufkapwr_4 A:X 10 mm input rise: charge-matched 139.7 fF, delay-matched 144.1 fF (the other 7 points 0.1–2.0 %). Measured with the reference converged on every quantity (32 sections; the far-end-only rule stopped at 8, where this point read 2.1 % and the driver delay was up to +12 % off); the two definitions differ by construction behind a resistive line (charge delivered until the driver's threshold vs the lumped C of equal delay), and the lumped sweep at the reference's time step moves it by < 0.01 % |

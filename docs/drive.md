@@ -122,19 +122,45 @@ drive` keeps it) and `accuracy_opensta.png`. Measured (192 points, worst / media
 
 | calculator (Liberty) | driver delay | wire delay | far-end slew | path delay | points over 5 % (wire, far-end slew, path; of 576) |
 |---|---|---|---|---|---|
-| prima (CCS) | 86.4 / 1.5 % | 10.8 / 0.2 % | 90.3 / 1.3 % | 18.9 / 1.9 % | 83 |
-| ccs_ceff (CCS) | 224.2 / 2.4 % | 39.7 / 4.5 % | 55.0 / 19.6 % | 42.4 / 2.1 % | 281 |
-| dmp_ceff_elmore (NLDM, extended axes) | 70.6 / 1.2 % | 13.7 / 5.7 % | 29.8 / 8.8 % | 11.1 / 2.3 % | 247 |
-| dmp_ceff_elmore (NLDM, kit axes) | 70.6 / 1.2 % | 13.7 / 5.7 % | 29.8 / 9.1 % | 12.4 / 2.2 % | 250 |
+| prima (CCS) | 86.4 / 1.5 % | 10.8 / 0.2 % | 90.3 / 0.9 % | 18.9 / 1.5 % | 36 |
+| ccs_ceff (CCS) | 224.2 / 2.4 % | 39.7 / 14.4 % | 55.0 / 19.6 % | 42.4 / 2.2 % | 306 |
+| dmp_ceff_elmore (NLDM, extended axes) | 70.6 / 1.2 % | 13.7 / 5.7 % | 29.8 / 8.8 % | 11.1 / 2.4 % | 246 |
+| dmp_ceff_elmore (NLDM, kit axes) | 70.6 / 1.2 % | 13.7 / 5.7 % | 29.8 / 9.1 % | 12.1 / 2.3 % | 249 |
 
 `prima` is the best calculator: median wire delay 0.2 % against 5.7 % for NLDM + dmp_ceff_elmore, and at
-5–10 mm its worst wire delay is 1.6 % (dmp: 12.1 %). It misses the 5 % target (UNMET.md rows
-`opensta-prima-*`) on the fastest output edges at 1–2 mm (isobufsrc_16, clkinvkapwr_16; driver slew
-37–51 ps), where its driver waveform is off by up to +175 % in slew while dmp is within 4.5 %, and on
-the far-end slew of strong and isobufsrc drivers at 5–10 mm (+22…+26 %, the same value as dmp's to
-0.1 %). `ccs_ceff` is worse than NLDM on long wires: its wire delay is a one-pole Elmore response of the
-driver ramp (CcsCeffDelayCalc::loadDelaySlew): −40 % wire delay at 10 mm. The receivers' index_1
-extended to 20 ns takes NLDM's worst 10 mm path error from 12.4 % to 11.1 % (the kit-axis row).
+5–10 mm it meets the 5 % on every quantity (worst wire delay 1.6 %, far-end slew 1.9 %, path delay 3.1 %;
+dmp: 12.1 %, 26.0 %, 11.1 %). It misses the target (UNMET.md rows `opensta-prima-*`) only at 1–2 mm, for
+two measured causes below. `ccs_ceff` is worse than NLDM on long wires: its wire delay is a one-pole Elmore
+response of the driver ramp (CcsCeffDelayCalc::loadDelaySlew): −40 % wire delay at 10 mm. The receivers'
+index_1 extended to 20 ns takes NLDM's worst 10 mm path error from 12.1 % to 11.1 % (the kit-axis row).
+
+**Held side pins are `set_disable_timing` as well as `set_case_analysis`** (vewire.sta.dcalc). OpenSTA 3.1
+still computes a held pin's arcs (isobufsrc's SLEEP:X at the port's slew 0, where `prima` falls back to
+dmp_ceff_elmore: "input slew out of table axis bounds") and the driver and load pins take the max slew over
+every arc. Before this, every isobufsrc / inputiso driver's far-end slew at 5–10 mm read dmp's Elmore slew
+(+22…+26 %, the same value under prima and dmp to 0.1 %, unchanged by reduce order or input slew).
+Measured on isobufsrc_16 A:X, 10 mm, rise (`sta::set_debug delay_calc 3`, `ccs_measure 1`): prima's own
+simulation crosses 20/80 % at rcv/A at 1.796 / 6.245 ns = 4.449 ns (ngspice 4.449 ns) while the SLEEP:X arc
+wrote 5.441 ns; with the pin disabled the report reads 4.449 ns. Points over 5 % for prima: 83 → 36.
+
+**prima's Ceff update in OpenSTA 3.1 collapses on fast edges behind a resistive net** (`opensta-prima-*`
+at 1–2 mm: isobufsrc_16, clkinvkapwr_16, clkbufkapwr_16, isobufsrc_8; ngspice driver slew 37–60 ps).
+Reproducer: the 1 mm met2 SPEF (100 π-sections, 893 Ω, 78 fF) between isobufsrc_16 A→X and inputiso1p_1,
+`vewire char --ccs` library, input transition 0.1 ns, `set_delay_calculator prima`,
+`sta::set_prima_reduce_order 6`, `sta::set_debug ccs_dcalc 3`. On the output fall edge the per-step
+Ceff (i·Δt/Δv) has median 10 fF, range 8 fF … 3.8 pF over 1132 steps of a 79 fF net (the rise edge rises
+smoothly 19 → 100 fF), the driver voltage steps in a sawtooth, and prima reports driver delay 0.225 ns,
+slew 0.106 ns against ngspice 0.1615 / 0.0386 ns (dmp_ceff_elmore on the same library: 0.162 / 0.038 ns).
+Not vewire's data: on a lumped SPEF (one 1 Ω resistor, 79 fF) the same vectors give 0.175 / 0.043 ns
+(dmp_ceff_elmore there: 0.172 / 0.041 ns); smoothing every vector (1-2-1) changes the 1 mm result by
+< 0.1 %; the full network (reduce order 0) reads 0.230 ns (order 2: 0.160, 3: 0.172, 8: 0.230). The current
+upstream source (parallaxsw/OpenSTA dcalc/PrimaDelayCalc.cc, updateCeffIdrvr) relaxes the update (×0.3 per
+step) and clamps Ceff between the driver node's and the net's capacitance; the installed 3.1 does neither
+(3.8 pF on a 79 fF net).
+
+The remaining 1–2 mm path misses (−5…−9 %, 11 points) have prima's driver delay, wire delay and far-end
+slew within 12 / 2 / 3 %: the receiver's NLDM delay (inputiso1p_1 A→X fall, its input the 0.1–0.3 ns
+far-end fall) is 18–35 ps short of ngspice's (217–326 ps); not traced further.
 
 **`report_dcalc` with `ccs_ceff` segfaults in OpenSTA 3.1** (exit 139) — smallest reproducer, any of
 vewire's libraries (NLDM-only too), no SPEF, no constraints:
