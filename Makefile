@@ -5,7 +5,7 @@ BIN     := $(VENV)/bin
 STAMP   := $(VENV)/.installed
 export TMPDIR ?= /tmp
 
-.PHONY: demo test ci bench report slow peer release clean $(REPORTS)
+.PHONY: demo test ci bench report slow peer release lib clean $(REPORTS)
 
 $(STAMP): pyproject.toml
 	$(PY) -m venv $(VENV)
@@ -64,8 +64,8 @@ report-captx: $(STAMP)
 report-sta: $(STAMP)
 	$(BIN)/python bench/sta_paths.py
 
-report-kit: $(STAMP)
-	$(BIN)/python bench/char.py
+report-kit: $(STAMP)           # 7×7 at tt (+ ss/ff), the 3×3 sample at all 16 corners (docs/char.md)
+	$(BIN)/python bench/char.py -j $(J)
 
 report-accuracy: $(STAMP)
 	$(V) study drive --cells all --lengths 1m,2m,5m,10m --loads inputiso1p_1 --slew 100p \
@@ -87,6 +87,12 @@ report-opensta: $(CCS_LIB)
 
 report-peer: $(STAMP)           # needs CharLib (`make peer` installs it once)
 	$(V) peer charlib -o reports/peer_charlib.md
+
+# the committed Liberty, with vewire char's defaults (Magic C-extracted netlists, combined models for
+# timing/pin caps/power, binned models for leakage; docs/char.md "Default netlist and models")
+lib: $(STAMP)
+	$(V) char --cells all --corner tt_025C_1v80 --netlist extracted --models combined --leakage-models ngspice \
+	    -j $(J) -o lib/vewire_lpflow__tt_025C_1v80.lib
 
 # the heavy sweeps among the tests (marked slow)
 slow: $(STAMP)

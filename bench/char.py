@@ -1,7 +1,12 @@
-"""Benchmark `vewire char`: CPU seconds (ngspice, single core) to characterise one cell on a cold
-cache, small vs large drive side by side; then the full kit comparison (17 cells × tt/ss/ff ×
-plain/extracted/rcx) written to reports/kit_compare.md + reports/kit_compare.png (cached decks reused).
+"""The kit comparison behind reports/kit_compare.md (+ kit_compare.png): vewire char vs the kit's
+Liberty of the same corner, every catalogue cell, per netlist kind (models per kitcompare.MODELS).
+
+Stages (each rewrites the report, so a long run shows its progress; decks are cached, a rerun is quick):
+full 7×7 tables at tt (plain, extracted); the 3×3 sample (first/middle/last of each kit axis) at every
+one of the 16 kit corners, extracted then plain; full tables at ss_100C_1v60 and ff_n40C_1v95; then the
+CPU seconds to characterise one cell on a cold cache. `python bench/char.py -j 4 [--no-full]`.
 """
+import argparse
 import os
 import resource
 import sys
@@ -37,24 +42,43 @@ def one_cell(name):
                 os.environ["VEWIRE_CACHE"] = old
 
 
-def main():
+def stages(full=True):
+    """(corner, kind, index) in the order they run."""
+    from vewire.kit import corner as kcorner
+    every = kcorner.kit_corners()
+    out = [("tt_025C_1v80", k, "kit") for k in ("plain", "extracted")]
+    out += [(c, k, "sample") for k in ("extracted", "plain") for c in every]
+    if full:
+        out += [(c, k, "kit") for c in ("ss_100C_1v60", "ff_n40C_1v95") for k in ("plain", "extracted")]
+    return out
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("-j", "--jobs", type=int, default=3)
+    ap.add_argument("--no-full", action="store_true", help="skip the full tables at ss/ff and the cold-cache timing")
+    args = ap.parse_args(argv)
     from vewire.char import kitcompare
     from vewire.report import kit_compare
-    from vewire.kit import corner as kcorner, paths
-    small = one_cell("clkbufkapwr_1")
-    large = one_cell("isobufsrc_16")
-    print(f"char one cell, cold cache, -j 1: clkbufkapwr_1 {small[0]:.1f} CPU s ({small[2]} decks), "
-          f"isobufsrc_16 {large[0]:.1f} CPU s ({large[2]} decks), ratio {large[0] / small[0]:.1f}")
+    from vewire.kit import corner as kcorner
     out = ROOT / "out" / "char"
-    results = {}
-    for corner in paths.CORNERS:
-        for kind in kitcompare.KINDS:
-            results[(corner, kind)] = kitcompare.run(kcorner.of(corner), kind, out)
-    tt = paths.CORNERS[0]
-    sta = {k: kitcompare.sta_paths(results[(tt, k)][0], kcorner.of(tt), out / f"sta_{k}") for k in ("plain", "extracted")}
-    cons = {key: kitcompare.constraints(r[0], kcorner.of(key[0])) for key, r in results.items()}
-    kit_compare.write(results, ROOT / "reports" / "kit_compare.md", ROOT / "reports" / "kit_compare.png", sta, cons)
-    print((ROOT / "reports" / "kit_compare.md").read_text())
+    md, png = ROOT / "reports" / "kit_compare.md", ROOT / "reports" / "kit_compare.png"
+    results, sta = {}, None
+    for c, kind, index in stages(not args.no_full):
+        t0 = time.time()
+        results[(c, kind, index)] = kitcompare.run(kcorner.of(c), kind, out, args.jobs, index)
+        sys.stderr.write(f"bench/char: {c} {kind} {index} in {time.time() - t0:.0f} s\n")
+        if sta is None and ("tt_025C_1v80", "extracted", "kit") in results:
+            tt = kcorner.of("tt_025C_1v80")
+            sta = {k: kitcompare.sta_paths(results[(tt.name, k, "kit")][0], tt, out / f"sta_{k}")
+                   for k in ("plain", "extracted")}
+        cons = {key: kitcompare.constraints(r[0], kcorner.of(key[0])) for key, r in results.items()}
+        kit_compare.write(results, md, png, sta, cons)
+    print(md.read_text())
+    if not args.no_full:
+        small, large = one_cell("clkbufkapwr_1"), one_cell("isobufsrc_16")
+        print(f"char one cell, cold cache, -j 1: clkbufkapwr_1 {small[0]:.1f} CPU s ({small[2]} decks), "
+              f"isobufsrc_16 {large[0]:.1f} CPU s ({large[2]} decks), ratio {large[0] / small[0]:.1f}")
     return 0
 
 

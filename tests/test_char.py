@@ -19,9 +19,11 @@ ISO = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
 
 @pytest.fixture(scope="module")
 def sample(tmp_path_factory):
-    """The sample Liberty, written by the CLI exactly as a user would."""
+    """The sample Liberty, written by the CLI as a user would, with the plain netlists and the combined
+    models throughout (the cheapest set; the defaults are checked in test_extracted_netlist_closer_to_kit)."""
     out = tmp_path_factory.mktemp("char") / "sample.lib"
-    assert main(["char", "--cells", ",".join(SAMPLE), "--corner", CORNER.name, "-o", str(out)]) == 0
+    assert main(["char", "--cells", ",".join(SAMPLE), "--corner", CORNER.name, "--netlist", "plain",
+                 "--pincap-netlist", "plain", "--leakage-models", "combined", "-o", str(out)]) == 0
     return out
 
 
@@ -57,7 +59,7 @@ def test_delay_transition_tables_against_kit(sample, tt_lib, gate):
     assert len(errors) == 6 * 4                         # 6 arcs × 4 tables, 49 points each
     worst_table = max(e.median_abs_pct for e in errors)
     overall = compare.summary(errors)["overall"]
-    # measured: overall median |e| 12.8 %, worst table median 17.7 % (plain netlists; target ≤ 25 %)
+    # measured: overall median |e| 12.3 %, worst table median 17.7 % (plain netlists; target ≤ 25 %)
     gate.check("Liberty (plain netlists) vs kit tables, median |error|", overall["median_abs_pct"], "25 %", "%",
                overall["median_abs_pct"] <= 25.0)
     assert overall["median_abs_pct"] <= 25.0
@@ -79,8 +81,8 @@ def test_input_capacitance_against_kit(sample, tt_lib):
         name = catalogue.full_name(n)
         ours, kit = liberty.read_cell(sample, name), liberty.read_cell(tt_lib, name)
         for p in kit.inputs():
-            # plain netlists carry no wiring capacitance: measured 27–33 % below the kit
-            # (isobufsrc_1 A 1.09 vs 1.49 fF); the Magic-extracted netlists close most of the gap
+            # plain netlists carry no wiring capacitance: threshold-window method measured 0.63–0.75 of the
+            # kit (inputiso1p_1 A 0.63); the Magic-extracted netlists close the gap (tests/test_char_pincap.py)
             r = ours.pins[p.name].capacitance / p.capacitance
             assert 0.6 < r < 1.05, (name, p.name, r)
 
@@ -92,6 +94,25 @@ def test_opensta_reads_clean_and_sdf_roundtrip(sample, tt_lib, tmp_path):
     assert sdf.exists() and "(DELAYFILE" in sdf.read_text()
     kit, _ = stacheck.sdf_roundtrip(tt_lib, tmp_path / "kit", names)
     assert ours == pytest.approx(kit, rel=0.10)         # measured 3.1 % (1.713 vs 1.662 ns)
+
+
+def test_design_rule_checks_fire(sample, tt_lib, tmp_path, gate):
+    """max_transition / max_capacitance (vewire.char.limits) switch OpenSTA's checks on: a 2 ns input
+    slew (> the 1.5 ns largest characterised) and 0.3 pF (> every output's max_capacitance) violate,
+    1.0 ns and 0.05 pF do not (the kit's library flags the same pins)."""
+    bad = stacheck.design_rules(sample, tmp_path / "bad", 2e-9, 0.3e-12)
+    assert set(bad["slew"]) >= {"u1/A", "u1/SLEEP", "u2/SLEEP", "u2/X"}
+    assert set(bad["capacitance"]) == {"u2/X", "u3/X"}
+    limit, actual = bad["slew"]["u1/A"]
+    assert limit == pytest.approx(1.5e-9) and actual == pytest.approx(2e-9)
+    # isobufsrc_1 X: the load where its slowest output transition reaches 1.5 ns; measured (plain) 70 fF,
+    # the kit's table reaches 1.5 ns at 70–80 fF too: its own max_capacitance is its last load, 82.4 fF
+    assert bad["capacitance"]["u2/X"][0] == pytest.approx(70e-15, rel=0.15)
+    kit = stacheck.design_rules(tt_lib, tmp_path / "kit", 2e-9, 0.3e-12)
+    assert set(kit["slew"]) >= {"u1/A", "u1/SLEEP", "u2/SLEEP", "u2/X"} and set(kit["capacitance"]) == {"u2/X", "u3/X"}
+    ok = stacheck.design_rules(sample, tmp_path / "ok", 1e-9, 0.05e-12)
+    assert ok == {"slew": {}, "capacitance": {}}
+    gate.check("OpenSTA max-slew violators (2 ns input, vewire lib)", len(bad["slew"]), "≥ 4", "", len(bad["slew"]) >= 4)
 
 
 def test_yosys_maps_onto_vewire_cells_only(sample, tmp_path):

@@ -31,3 +31,21 @@ def test_all_cells_against_kit(corner, kind, tmp_path):
     assert stacheck.read_clean(path, tmp_path / "sta") == 17
     used = stacheck.yosys_map(path, tmp_path / "yosys")
     assert set(used) <= set(liberty.cell_names(path))
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("corner", kcorner.kit_corners())
+def test_every_kit_corner_sample_against_kit(corner, tmp_path):
+    """All 17 cells, C-extracted netlists, on the 3×3 sample of the kit's axes at each of the 16 kit
+    corners (reports/kit_compare.md "3×3 sample"). A corner over the 10 % target is an UNMET.md row
+    `char-sample-<corner>`, asserted against its measured value."""
+    path, errors, _s = kitcompare.run(kcorner.of(corner), "extracted", tmp_path, index="sample")
+    assert len(errors) == 24 * 4
+    med = compare.summary(errors)["overall"]["median_abs_pct"]
+    ids = {r.id for r in unmet.rows()}
+    if f"char-sample-{corner}" in ids:
+        r = unmet.row(f"char-sample-{corner}")
+        assert med == pytest.approx(r.measured, abs=r.tolerance), f"UNMET.md row {r.id} is stale: {med:.2f} %"
+        assert med > r.bound()
+    else:
+        assert med <= kitcompare.TARGET["extracted"]

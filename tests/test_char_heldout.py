@@ -14,8 +14,10 @@ CELLS = ("isobufsrc_1", "clkinvkapwr_1")
 
 
 def _lib(tmp_path_factory, index):
+    """The lib on plain netlists: the direct runs it is checked against use the plain netlists too."""
     out = tmp_path_factory.mktemp(f"heldout_{index}") / f"{index}.lib"
-    assert main(["char", "--cells", ",".join(CELLS), "--corner", CORNER.name, "--index", index, "-j", "2",
+    assert main(["char", "--cells", ",".join(CELLS), "--corner", CORNER.name, "--index", index, "--netlist", "plain",
+                 "--pincap-netlist", "plain", "--leakage-models", "combined", "-j", "2",
                  "-o", str(out)]) == 0
     return out
 

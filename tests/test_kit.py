@@ -127,3 +127,12 @@ def test_conventions_against_the_header_numbers():
     with pytest.raises(VewireError):
         conventions.out_edge("non_unate", "rise")
     assert conventions.leakage_charge(1e-9, 2e-9, 1e-10, 3e-10) == pytest.approx(1e-19 + 4e-19)
+
+
+def test_ccsnoise_corner_names_accepted():
+    """`<corner>_ccsnoise`: the kit's second Liberty of two corners, same operating point and section."""
+    for base in ("ff_n40C_1v95", "ss_n40C_1v60"):
+        a, b = corner.of(base), corner.of(base + "_ccsnoise")
+        assert (b.section, b.vdd, b.temperature) == (a.section, a.vdd, a.temperature)
+        assert b.liberty != a.liberty and b.liberty.name.endswith("_ccsnoise.lib")
+    assert not any(n.endswith("_ccsnoise") for n in corner.kit_corners())

@@ -56,7 +56,14 @@ def dense(index):
     return np.insert(index, np.arange(1, len(index)), (index[:-1] + index[1:]) / 2)
 
 
-INDEX = {"kit": np.asarray, "dense": dense}   # `vewire char --index`: the kit's axes, or denser ones
+def sample(index):
+    """The first, middle and last point of an index axis (a 3×3 sample of a kit table: on its grid)."""
+    index = np.asarray(index, float)
+    return index[[0, len(index) // 2, len(index) - 1]]
+
+
+# `vewire char --index`: the kit's axes, denser ones, or the 3×3 sample of them (every corner's report)
+INDEX = {"kit": np.asarray, "dense": dense, "sample": sample}
 
 
 def sweeps(entry, max_load=None, index="kit", max_slew=None):

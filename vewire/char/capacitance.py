@@ -1,13 +1,27 @@
-"""Input pin capacitance from the charge the input source delivers over a full swing: C = Q / V.
+"""Input pin capacitance per edge by the threshold-window charge method.
 
-rise_capacitance from the rising-input sweep, fall_capacitance from the falling one, taken at the
-smallest load and averaged over the input transitions; capacitance is their mean.
+rise_capacitance (fall_capacitance) = charge the input source delivers while a rising (falling) input
+crosses from one slew threshold to the other, ÷ the voltage between them (slew_upper − slew_lower)·V:
+the Liberty/NLDM definition of an input pin's capacitance as seen over the measured transition. Taken
+at the fastest characterised input transition (index_1[0]) and the smallest load (index_2[0]): there
+the input completes its threshold-to-threshold swing before the internal nodes move, so the window
+holds the gate and wiring charge and not the Miller charge that arrives later (a full-swing integral
+collects it: measured +13…+34 % vs the kit with extracted netlists). `capacitance` is the mean.
 """
-import numpy as np
+from . import delay
+from ..kit import conventions
+
+
+def window_capacitance(setup, result):
+    """F: |charge in the slew-threshold window| ÷ the window's voltage (fractions of the input pin's
+    rail), at index_1[0], index_2[0]."""
+    s = result.sweep
+    first, second = conventions.slew_fractions(setup.header, s.in_edge)
+    v = delay.pin_rail(setup.corner, s.entry, s.arc.related_pin)
+    return abs(float(result.q_win[0, 0])) / (abs(second - first) * v)
 
 
 def pin_capacitance(setup, rise, fall):
     """(capacitance, rise_capacitance, fall_capacitance) in F from the two delay Results of a pin."""
-    cr = float(np.mean(rise.q_in[:, 0])) / setup.vdd
-    cf = float(np.mean(-fall.q_in[:, 0])) / setup.vdd
+    cr, cf = window_capacitance(setup, rise), window_capacitance(setup, fall)
     return 0.5 * (cr + cf), cr, cf

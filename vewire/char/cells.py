@@ -8,7 +8,8 @@ from dataclasses import replace
 
 import numpy as np
 
-from . import arcs, capacitance, delay, latch, power
+from . import arcs, capacitance, delay, latch, limits, power
+from .intent import derive as derive_intent
 from .. import cache
 from ..errors import VewireError
 from ..kit import catalogue, liberty, netlist, paths
@@ -29,17 +30,30 @@ def _table(sweep, values):
     return liberty.Table(sweep.index_1, sweep.index_2, values)
 
 
-def assemble(setup, entry, results, leak):
-    """A liberty.Cell from a catalogue entry, its delay Results (all sweeps) and leakage states."""
+def pincap_sweeps(entry, sweeps):
+    """One-point Sweeps (index_1[0], index_2[0]) per input pin and edge: where the threshold-window
+    pin capacitance is read (vewire.char.capacitance), for decks on their own netlist."""
+    out, seen = [], set()
+    for s in sweeps:
+        if (s.arc.related_pin, s.in_edge) not in seen:
+            seen.add((s.arc.related_pin, s.in_edge))
+            out.append(replace(s, index_1=s.index_1[:1], index_2=s.index_2[:1]))
+    return out
+
+
+def assemble(setup, entry, results, leak, pincaps=None):
+    """A liberty.Cell from a catalogue entry, its delay Results (all sweeps), leakage states and the
+    Results the pin capacitances are read from (default: the delay Results)."""
     kit = entry.cell
     by = {(r.sweep.arc.related_pin, r.sweep.in_edge): r for r in results}
+    cap = {(r.sweep.arc.related_pin, r.sweep.in_edge): r for r in pincaps or results}
     pins = {}
     for p in kit.inputs():
         if (p.name, "rise") not in by:      # no delay deck drives it: from its input-power decks (pin_attrs)
             pins[p.name] = liberty.Pin(p.name, "input", None, None, None, None, None, None,
                                        p.related_power_pin, p.related_ground_pin)
             continue
-        c, cr, cf = capacitance.pin_capacitance(setup, by[(p.name, "rise")], by[(p.name, "fall")])
+        c, cr, cf = capacitance.pin_capacitance(setup, cap[(p.name, "rise")], cap[(p.name, "fall")])
         pins[p.name] = liberty.Pin(p.name, "input", None, c, cr, cf, None, None,
                                    p.related_power_pin, p.related_ground_pin)
     out_arcs = []
@@ -139,6 +153,22 @@ def intent(e, cell):
     return replace(cell, pins=pins, attrs=attrs)
 
 
+def lowpower_and_limits(cell):
+    """`cell` with its low-power intent derived (vewire.char.intent) and its design-rule limits
+    (vewire.char.limits) on every pin, from its delay arcs (none: no limits)."""
+    cell = replace(cell, intent=derive_intent(cell))
+    delays = [a for a in cell.arcs if "cell_rise" in a.tables]
+    if not delays:
+        return cell
+    slew = limits.max_transition(delays)
+    pins = {}
+    for n, p in cell.pins.items():
+        cap = limits.max_capacitance(delays, n, slew) if p.direction == "output" and any(
+            a.pin == n for a in delays) else p.max_capacitance
+        pins[n] = replace(p, max_transition=slew, max_capacitance=cap)
+    return replace(cell, pins=pins)
+
+
 def voltage_ranges(e):
     """input_voltage_range / output_voltage_range (V) of a level shifter by a stated rule: the lowest and
     highest level of the input pin's rail (output: the output's rail) over every kit corner's
@@ -172,6 +202,9 @@ def characterise(setup, names, jobs=None, max_load=None, subckts=None, index="ki
     decks += [_leakage_deck(setup, e) for e in entries]
     inputs = [power.input_sweeps(e, index) for e in entries]
     decks += [power.input_deck(setup, s) for ss in inputs for s in ss]
+    cap_setup = replace(setup, netlist=setup.pincap_netlist)
+    caps = [pincap_sweeps(e, ss) for e, ss in plan] if setup.pincap_netlist else [[] for _e in plan]
+    decks += [delay.deck(cap_setup, s) for ss in caps for s in ss]
     latches = {e.name: latch_decks(setup, e, index) for e in entries if e.latch}
     n_main = len(decks)
     decks += [d for _p, ds in latches.values() for d in ds]
@@ -183,9 +216,14 @@ def characterise(setup, names, jobs=None, max_load=None, subckts=None, index="ki
         i += len(ss)
         cells.append((e, results))
     leak, i = runs[i:i + len(entries)], i + len(entries)
+    j = n_main - sum(map(len, caps))        # the pin-capacitance decks close the main list
+    pincaps = []
+    for ss in caps:
+        pincaps.append([delay.result(cap_setup, s, r) for s, r in zip(ss, runs[j:j + len(ss)])])
+        j += len(ss)
     out = []
-    for (e, results), lrun, ss in zip(cells, leak, inputs):
-        c = assemble(setup, e, results, _leakage(setup, e, lrun))
+    for (e, results), lrun, ss, pc in zip(cells, leak, inputs, pincaps):
+        c = assemble(setup, e, results, _leakage(setup, e, lrun), pc)
         c.pins = power.input_pins(setup, e, ss, runs[i:i + len(ss)], c.pins)
         c.pins = pin_capacitances(setup, ss, runs[i:i + len(ss)], c.pins)
         i += len(ss)
@@ -195,6 +233,6 @@ def characterise(setup, names, jobs=None, max_load=None, subckts=None, index="ki
             p, ds = latches[e.name]
             c = add_latch_arcs(setup, e, c, p, latch_runs[:len(ds)])
             latch_runs = latch_runs[len(ds):]
-        out.append(intent(e, c))
+        out.append(lowpower_and_limits(intent(e, c)))
     return out
 

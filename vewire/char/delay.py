@@ -16,8 +16,16 @@ from ..kit import conventions
 from ..spice import deck as sdeck
 
 T0 = 50e-12                  # s, input held still before the ramp starts (DC operating point first)
-R_WEAK = 20e3                # Ω, above the output resistance of every lpflow cell; sizes the window
-SETTLE = 0.5e-9              # s, added to the ramp and 5·R_WEAK·C so the output settles inside the window
+R0 = 2e3                     # Ω, first guess of the driver's resistance: the window's first estimate only
+SETTLE = 0.5e-9              # s, added to the ramp and 5·R0·C in the first estimate of the window
+SETTLE_TOL = 0.001           # fraction of V: the output is settled when within this of its final rail at
+                             # the end of the window; otherwise the deck doubles the window and reruns the
+                             # point (the factor carries to the next point). Measured at ss_n40C_1v28, 17
+                             # cells: a fixed 20 kΩ window lost 118 crossings in 9 decks, the growing one none.
+                             # 1 % was enough for delays but not for internal_power: the end-of-window
+                             # current (the leakage estimate) still held charging current, isobufsrc_1 A→X
+                             # rise_power at 82 fF read 4.5 % low vs the kit (3 % with the long window)
+MAX_GROW = 8                 # doublings before a point is a failed deck (2^8 × the first estimate)
 EDGE_MIN = 10e-12            # s, fastest output edge of any lpflow cell at no load
 R_STRONG = 200.0             # Ω, below the output resistance of every lpflow cell
 STEPS_PER_EDGE = 5           # largest time step = (EDGE_MIN + 2.2·R_STRONG·C) / this. Measured at tt on
@@ -31,6 +39,8 @@ class Setup:
     corner: object           # kit.corner.Corner
     model_set: str = "combined"
     netlist: str = None      # file with the cells' .subckt (default: the kit's spice file)
+    leakage_models: str = None  # model set of the leakage decks (default: model_set); docs/char.md "Leakage"
+    pincap_netlist: str = None  # netlist of the pin-capacitance decks (default: the timing decks' own)
 
     @property
     def header(self):
@@ -42,10 +52,11 @@ class Setup:
 
 
 def points(header, sweep):
-    """Per table point (index_1-major): ramp time, load, stop time, largest time step (s, F, s, s)."""
+    """Per table point (index_1-major): ramp time, load, first estimate of the stop time (the deck grows
+    it until the output settles), largest time step (s, F, s, s)."""
     ramp = conventions.ramp_time(header, sweep.in_edge, sweep.index_1)[:, None] + 0 * sweep.index_2
     load = 0 * ramp + sweep.index_2
-    stop = T0 + ramp + SETTLE + 5 * R_WEAK * load
+    stop = T0 + ramp + SETTLE + 5 * R0 * load
     step = (EDGE_MIN + 2.2 * R_STRONG * load) / STEPS_PER_EDGE
     return ramp.ravel(), load.ravel(), stop.ravel(), step.ravel()
 
@@ -70,6 +81,7 @@ def arc_deck(name, corner, entry, arc, in_edge, ramps, loads, stops, steps, mode
     v_in, v_out = pin_rail(corner, entry, arc.related_pin), pin_rail(corner, entry, arc.pin)
     out_edge = conventions.out_edge(arc.derived_sense, in_edge)
     first, second = conventions.slew_fractions(h, out_edge)
+    in_first, in_second = conventions.slew_fractions(h, in_edge)
     pins = {arc.related_pin: "in", arc.pin: "out", **{p: f"side_{p}" for p in arc.side}}
     n = sdeck.num
     text = sdeck.render(
@@ -85,6 +97,8 @@ def arc_deck(name, corner, entry, arc, in_edge, ramps, loads, stops, steps, mode
         v_in=n(h.delay_fraction("input", in_edge) * v_in),
         v_out=n(h.delay_fraction("output", out_edge) * v_out),
         v_first=n(first * v_out), v_second=n(second * v_out),
+        v_in_first=n(in_first * v_in), v_in_second=n(in_second * v_in),
+        v_final=n(v_out if out_edge == "rise" else 0), settle_tol=n(SETTLE_TOL * v_out), max_grow=MAX_GROW,
         supply_source=supply_source or "V" + entry.cell.pg_pins[entry.supply_of(arc.pin)][1])
     return sdeck.Deck(name, text)
 
@@ -102,6 +116,7 @@ class Result:
     delay: np.ndarray        # s
     transition: np.ndarray   # s
     q_in: np.ndarray         # C, charge delivered by the input source (positive into the pin)
+    q_win: np.ndarray        # C, the same between the input's crossings of the slew thresholds
     e_supply: np.ndarray     # J, energy drawn from the related power supply, leakage removed
     deck: str
 
@@ -118,10 +133,11 @@ def result(setup, sweep, run):
     """Tables of a Sweep from its run (every crossing was found, or the runner raised)."""
     h = setup.header
     ttr = conventions.table_transition(h, grid(run, sweep, "ttr"))
-    ramps, _loads, stops, _steps = (v.reshape(len(sweep.index_1), -1) for v in points(h, sweep))
+    ramps = points(h, sweep)[0].reshape(len(sweep.index_1), -1)
+    stops = grid(run, sweep, "stop")        # the window the deck settled in
     # ngspice currents flow into the source's + node: a supply delivering charge reads negative
     i0, i1 = -grid(run, sweep, "isup0"), -grid(run, sweep, "isup")
     q_leak = conventions.leakage_charge(i0, i1, T0 + ramps / 2, stops)
     e_sup = (-grid(run, sweep, "qsup") - q_leak) * setup.vdd
-    q_in = -grid(run, sweep, "qin")
-    return Result(sweep, grid(run, sweep, "tpd"), ttr, q_in, e_sup, str(run.deck))
+    q_in, q_win = -grid(run, sweep, "qin"), -grid(run, sweep, "qwin")
+    return Result(sweep, grid(run, sweep, "tpd"), ttr, q_in, q_win, e_sup, str(run.deck))

@@ -18,15 +18,18 @@ LINE = (1.25e5, 2e-10)
 LENGTHS = (1e-3, 5e-3)          # m
 
 
-def run(corner, kind, out_dir, jobs=None):
-    """Characterise all cells; returns (Liberty path, [TableError], seconds)."""
+def run(corner, kind, out_dir, jobs=None, index="kit"):
+    """Characterise all cells on the kit's axes (`index="sample"`: their 3×3 first/middle/last sample,
+    every corner's comparison); returns (Liberty path, [TableError], seconds). The leakage decks use
+    the timing decks' model set here: this comparison is of the delay and transition tables."""
     names = list(catalogue.CELLS)
     net = None if kind == "plain" else extract_cell.netlist_file(names, kind)
     t0 = time.time()
-    lib = cells.characterise(delay.Setup(corner, MODELS[kind], net), names, jobs)
+    lib = cells.characterise(delay.Setup(corner, MODELS[kind], net), names, jobs, index=index)
     seconds = time.time() - t0
-    path = out_dir / f"vewire_lpflow__{corner}_{kind}.lib"
-    liberty_writer.write(path, f"vewire_lpflow__{corner}", corner.header, lib, f"{kind} netlists, {MODELS[kind]} models")
+    path = out_dir / f"vewire_lpflow__{corner}_{kind}{'' if index == 'kit' else '_' + index}.lib"
+    liberty_writer.write(path, f"vewire_lpflow__{corner}", corner.header, lib,
+                         f"{kind} netlists, {MODELS[kind]} models, {index} axes")
     return path, compare.compare_files(path, corner.liberty), seconds
 
 

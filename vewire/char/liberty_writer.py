@@ -135,6 +135,9 @@ def header_text(name, header, cells, ccs=None):
               f"{INDENT}nom_voltage : {header.nom_voltage:g};"]
     for v, x in {**header.voltage_map, **(ccs.voltage_map(header) if ccs else {})}.items():
         lines.append(f'{INDENT}voltage_map ("{v}", {x:g});')
+    slews = [p.max_transition for c in cells for p in c.pins.values() if p.max_transition]
+    if slews:                               # vewire.char.limits: the largest characterised input transition
+        lines.append(f"{INDENT}default_max_transition : {max(slews) / header.time_unit:.6g};")
     lines += [f'{INDENT}operating_conditions ("{header.operating_conditions}") {{',
               f"{INDENT*2}process : {header.nom_process:g};", f"{INDENT*2}temperature : {header.nom_temperature:g};",
               f"{INDENT*2}voltage : {header.nom_voltage:g};", f'{INDENT*2}tree_type : "balanced_tree";',
@@ -153,6 +156,11 @@ def cell_text(c, header, area_note=None, ccs=None):
            f"{i2}area : {c.area:.6g};"]
     if c.footprint:
         out.append(f'{i2}cell_footprint : "{c.footprint}";')
+    lp = c.intent                           # vewire.char.intent (low-power attributes), if derived
+    if lp and lp.enable:
+        out.append(f"{i2}is_isolation_cell : true;")
+    if lp and lp.always_on:
+        out.append(f"{i2}always_on : true;")
     if c.leakage:
         out.append(f"{i2}cell_leakage_power : {np.mean([p for _w, p in c.leakage]) / header.leakage_power_unit:.6g};")
     elif c.cell_leakage_power is not None:      # a cell with no input states (decoupling cells)
@@ -161,13 +169,24 @@ def cell_text(c, header, area_note=None, ccs=None):
     for w, p in c.leakage:
         out.append(f'{i2}leakage_power () {{\n{i3}when : "{w}";\n{i3}value : {p / header.leakage_power_unit:.6g};\n{i2}}}')
     for n, (t, v) in c.pg_pins.items():
-        out.append(f'{i2}pg_pin ("{n}") {{\n{i3}pg_type : "{t}";\n{i3}voltage_name : "{v}";\n{i2}}}')
+        t = lp.pg_type[n] if lp else t      # derived from netlist and LEF when the intent is known
+        bias = lp.related_bias_pin.get(n) if lp else None
+        out.append(f'{i2}pg_pin ("{n}") {{\n{i3}pg_type : "{t}";\n{i3}voltage_name : "{v}";'
+                   + (f'\n{i3}related_bias_pin : "{bias}";' if bias else "") + f"\n{i2}}}")
     for p in c.pins.values():
         out.append(f'{i2}pin ("{p.name}") {{\n{i3}direction : "{p.direction}";')
         if p.function:
             out.append(f'{i3}function : "{p.function}";')
         out.append(f'{i3}related_power_pin : "{p.related_power_pin}";\n{i3}related_ground_pin : "{p.related_ground_pin}";')
         out += pin_intent_text(p, i3)
+        if lp and p.name in lp.outputs:
+            out.append(f'{i3}power_down_function : "{lp.power_down_function(p.name)}";')
+        if lp and p.name == lp.enable:
+            out.append(f"{i3}isolation_cell_enable_pin : true;")
+        if lp and p.name in lp.data:
+            out.append(f"{i3}isolation_cell_data_pin : true;")
+        if p.max_transition is not None:
+            out.append(f"{i3}max_transition : {p.max_transition / tu:.6g};")
         for k in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
             if getattr(p, k) is not None:
                 out.append(f"{i3}{k} : {getattr(p, k) / cu:.6g};")

@@ -34,8 +34,15 @@ def _each(fragment, sep, **one):
     return sep.join(sdeck.render(fragment, **{name: v}) for v in values)
 
 
-def leakage_deck(setup, entry):
-    """One deck: a DC operating point per input state, every supply's current echoed."""
+# S, ngspice's conductance across every junction. Its default (1e-12 S) dominates cell leakage (the VNB
+# current read exactly GMIN × V). clkbufkapwr_1, total over every supply, pW: combined 25 °C 9.264
+# (default) → 2.849 (1e-14) → 2.785 (1e-16) = 2.785 (1e-17) = 2.784 (1e-18); binned rcx 100 °C 50.07 at
+# 1e-16…1e-18: below 1e-16 the value moves ≤ 0.1 % (tests/test_char_leakage.py checks 1e-17 vs 1e-18)
+GMIN = 1e-17
+
+
+def leakage_deck(setup, entry, gmin=GMIN):
+    """One deck: a DC operating point per input state (`gmin` S), every supply's current echoed."""
     ins = [p.name for p in entry.cell.inputs()]
     states = [s for s, _w in function.when_states(ins)]
     pins = {p: f"in_{p}" for p in ins}
@@ -43,9 +50,9 @@ def leakage_deck(setup, entry):
     sources = sorted(set(sdeck.pg_nodes(entry)))
     text = sdeck.render(
         "char_leakage.sp", cell=entry.name,
-        prologue=sdeck.prologue(setup.corner, setup.model_set,
+        prologue=sdeck.prologue(setup.corner, setup.leakage_models or setup.model_set,
                                 [setup.netlist] if setup.netlist else None),
-        supplies=sdeck.supplies(setup.corner, sources),
+        supplies=sdeck.supplies(setup.corner, sources), gmin=sdeck.num(gmin),
         inputs=_each("char_leakage_input.sp", "\n", pin=ins),
         dut=sdeck.instance(entry, "dut", pins),
         states="\n".join(sdeck.render("char_leakage_state.sp", pin=p,
@@ -56,19 +63,15 @@ def leakage_deck(setup, entry):
     return sdeck.Deck(f"char_{entry.name.split('__', 1)[1]}_leakage", text)
 
 
-def power_supplies(entry):
-    """Voltage names of the pg_pins whose pg_type is a power (primary_power, backup_power): the
-    supplies leakage_power counts; well biases (nwell/pwell) carry junction current only."""
-    return sorted({v for t, v in entry.cell.pg_pins.values() if t.endswith("_power")})
-
-
 def leakage(setup, entry, run):
-    """[(when, W)] per input state: Σ over power supplies of V·(current delivered)."""
+    """[(when, W)] per input state: Σ over every supply pin (VPWR, KAPWR, the wells VPB/VNB, grounds at
+    0 V) of V·(current delivered). The nwell VPB carries the pfets' gate-induced drain leakage (GIDL),
+    most of the total in some states; leaving it out undercounts what the supplies deliver."""
     ins = [p.name for p in entry.cell.inputs()]
     whens = [w for _s, w in function.when_states(ins)]
     out = []
     for w, row in zip(whens, run.rows):
-        p = sum(-row[f"i_{n}"] * conventions.rail(setup.header, n) for n in power_supplies(entry))
+        p = sum(-row[f"i_{n}"] * conventions.rail(setup.header, n) for n in sorted(set(sdeck.pg_nodes(entry))))
         out.append((w, float(p)))
     if len(out) != len(whens):
         raise VewireError(run.deck, f"{len(run.rows)} operating points for {len(whens)} states")

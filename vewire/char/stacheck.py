@@ -44,6 +44,28 @@ def edge_delays(lib, names, edges, folder, verilog, top, slew, load, spef_path=N
     return found
 
 
+def design_rules(lib, folder, slew, load):
+    """{"slew": {pin: (limit, actual)}, "capacitance": {...}} of OpenSTA's `report_check_types -max_slew
+    -max_capacitance -violators` on `char_drc.v` (two isobufsrc_1 and a clkbufkapwr_1) with input slew
+    `slew` (s) and `load` (F) on the outputs, in SI units."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    v = folder / "drc.v"
+    v.write_text(tools.render("char_drc.v", top="drc"))
+    log = tools.sta(tools.render("char_drc.tcl", design=design(lib, v, "drc", slew, load)), folder)
+    h = liberty.read_header(lib)
+    out, kind = {"slew": {}, "capacitance": {}}, None
+    for line in log.splitlines():
+        m = re.match(r"\s*max (slew|capacitance)\b", line, re.I)
+        if m:
+            kind = m.group(1).lower()
+        m = re.match(r"\s*(\S+/\S+|\w+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+\(VIOLATED\)", line)
+        if m and kind:
+            unit = h.time_unit if kind == "slew" else h.capacitive_load_unit
+            out[kind][m.group(1)] = (float(m.group(2)) * unit, float(m.group(3)) * unit)
+    return out
+
+
 def read_clean(lib, folder):
     """OpenSTA reads the Liberty; returns the number of cells it holds (any warning raises)."""
     log = tools.sta(tools.render("char_read.tcl", liberty=Path(lib).resolve()), folder)

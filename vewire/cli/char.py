@@ -10,14 +10,24 @@ from ..units import parse
 def add(sub):
     p = sub.add_parser("char", help="characterise cells into a Liberty (NLDM) from ngspice runs")
     p.add_argument("--cells", default="all", help="'all' or a comma list (e.g. clkbufkapwr_1,isobufsrc_1)")
-    p.add_argument("--netlist", choices=("plain",) + extract_cell.KINDS, default="plain",
-                   help="kit transistor netlists, Magic-extracted with parasitic caps, or with parasitic R and C")
-    p.add_argument("--models", choices=("combined", "ngspice"), default="combined", help="ngspice model set")
+    # defaults: the measured-best set at tt (docs/char.md "Default netlist and models")
+    p.add_argument("--netlist", choices=("plain",) + extract_cell.KINDS, default="extracted",
+                   help="kit transistor netlists, Magic-extracted with parasitic caps (default), or with "
+                        "parasitic R and C")
+    p.add_argument("--models", choices=("combined", "ngspice"), default="combined",
+                   help="ngspice model set of the timing, pin-capacitance and power decks")
+    p.add_argument("--leakage-models", choices=("combined", "ngspice"), default="ngspice",
+                   help="model set of the leakage decks (default: the binned set, whose off-current follows "
+                        "temperature)")
+    p.add_argument("--pincap-netlist", choices=("plain",) + extract_cell.KINDS, default="rcx",
+                   help="netlist of the pin-capacitance decks (one point per pin and edge; default: Magic R+C "
+                        "extraction, the measured-best for rise/fall_capacitance)")
     p.add_argument("--max-load", default=None, help="extend the load axis up to this load (e.g. 3p)")
     p.add_argument("--max-slew", default=None,
                    help="extend the input-transition axis up to this transition (e.g. 20n: far ends of long wires)")
-    p.add_argument("--index", choices=("kit", "dense"), default="kit",
-                   help="table axes: the kit's own, or with the midpoint inserted between neighbours")
+    p.add_argument("--index", choices=("kit", "dense", "sample"), default="kit",
+                   help="table axes: the kit's own, with the midpoint inserted between neighbours, or their "
+                        "first, middle and last points (a 3×3 sample)")
     p.add_argument("--ccs", action="store_true",
                    help="add CCS timing (output_current_rise/fall per arc, receiver_capacitance per input pin, "
                         "voltage_map VDD): ~1 min CPU and ~155 kB per arc, so not the default")
@@ -28,11 +38,15 @@ def add(sub):
 
 def run(args):
     from ..char import cells as char_cells, delay, liberty_writer
-    from ..kit import catalogue
+    from ..kit import catalogue, paths
     t0 = time.time()
     names = catalogue.select(args.cells)
     netlist = extract_cell.netlist_file(names, args.netlist) if args.netlist != "plain" else None
-    setup = delay.Setup(args.corner, args.models, netlist)
+    pincap = None                   # None: read from the timing decks
+    if args.pincap_netlist != args.netlist:
+        pincap = (str(paths.cell_spice()) if args.pincap_netlist == "plain"
+                  else extract_cell.netlist_file(names, args.pincap_netlist))
+    setup = delay.Setup(args.corner, args.models, netlist, args.leakage_models, pincap)
     max_load = parse(args.max_load, "--max-load", 0) if args.max_load else None
     max_slew = parse(args.max_slew, "--max-slew", 0) if args.max_slew else None
     cells = char_cells.characterise(setup, names, args.jobs, max_load, index=args.index, max_slew=max_slew)
@@ -40,7 +54,9 @@ def run(args):
     tables = ccs.library(setup, names, args.jobs) if args.ccs else None
     lib = f"vewire_lpflow__{args.corner}"
     note = (f"vewire char --cells {args.cells} --corner {args.corner} --netlist {args.netlist} "
-            f"--models {args.models} --index {args.index}" + (f" --max-load {args.max_load}" if args.max_load else "") + (f" --max-slew {args.max_slew}" if args.max_slew else "") + (" --ccs" if args.ccs else "")
+            f"--models {args.models} --leakage-models {args.leakage_models} --pincap-netlist {args.pincap_netlist} "
+            f"--index {args.index}" + (f" --max-load {args.max_load}" if args.max_load else "")
+            + (f" --max-slew {args.max_slew}" if args.max_slew else "") + (" --ccs" if args.ccs else "")
             + f"; header from {args.corner.liberty.name}")
     liberty_writer.write(args.output, lib, args.corner.header, cells, note, ccs=tables)
     sys.stderr.write(f"vewire: wrote {args.output}: {len(cells)} cells in {time.time() - t0:.0f} s\n")

@@ -23,6 +23,9 @@ PROCESS_SECTION = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"}
 RC_CORNERS = ("nom", "min", "max")
 DEFAULT = "tt_025C_1v80"     # the corner a command uses when --corner is not given
 _NAME = re.compile(r"(?P<process>[a-z]+)_(?P<temp>n?\d+)C_(?P<volt>\d+)v(?P<frac>\d+)")
+# the kit also ships `<corner>_ccsnoise` Liberty files (same header, CCS noise data added): accepted by
+# name (their NLDM tables are a second reference for two corners), not listed by kit_corners()
+_SUFFIX = re.compile(_NAME.pattern + r"(?:_ccsnoise)?")
 
 
 @dataclass(frozen=True, eq=False)
@@ -57,7 +60,7 @@ class Corner:
 
 def parse_name(name):
     """(process, temperature °C, voltage V) of a corner name such as ss_n40C_1v28."""
-    m = _NAME.fullmatch(name)
+    m = _SUFFIX.fullmatch(name)
     if not m:
         raise VewireError("<command line>", f"corner '{name}' is not <process>_<temp>C_<v>v<mv>, e.g. tt_025C_1v80")
     t = m["temp"]

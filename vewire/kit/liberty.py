@@ -206,6 +206,7 @@ class Cell:
     latch: dict = None                 # latch group: {"vars": (IQ, IQ_N), "enable": .., "data_in": ..}
     attrs: dict = field(default_factory=dict)   # CELL_ATTRS, plus input/output_voltage_range → (lo, hi) V
     cell_leakage_power: float = None   # W, as written (the only leakage figure of cells with no states)
+    intent: object = None              # vewire.char.intent.Intent of a characterised cell (low-power attributes)
 
     def inputs(self):
         return [p for p in self.pins.values() if p.direction == "input"]

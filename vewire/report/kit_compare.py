@@ -5,27 +5,51 @@ import numpy as np
 from ..char import compare
 from ..char.kitcompare import CONSTRAINT_TARGET_PS, KINDS, LINE, MODELS, TARGET
 from ..fileio import write_text
-from ..kit import catalogue
+from ..kit import catalogue, corner as kcorner, liberty
+
+GRID = {"kit": "7×7 (full)", "sample": "3×3 sample"}
+
+
+def pin_caps(path, ref):
+    """(median |e| % rise_capacitance, fall_capacitance) of every input pin of `path` vs `ref` (pins with both)."""
+    e = {"rise_capacitance": [], "fall_capacitance": []}
+    for name in liberty.cell_names(path):
+        ours, kit = liberty.read_cell(path, name), liberty.read_cell(ref, name)
+        for p in kit.inputs():
+            for k in e:
+                a, b = getattr(ours.pins[p.name], k), getattr(p, k)
+                if a is not None and b:
+                    e[k].append(100 * (a / b - 1))
+    return tuple(float(np.median(np.abs(v))) for v in e.values())
 
 
 def markdown(results, paths_pct=None, constraints=None):
-    """Report text from {(corner, kind): (path, errors, seconds)}, optionally the OpenSTA path check and
-    {(corner, kind): [constraint TableError]}."""
+    """Report text from {(corner, kind, index): (path, errors, seconds)} (index "kit" or "sample"),
+    optionally the OpenSTA path check and {(corner, kind, index): [constraint TableError]}."""
     lines = ["# vewire char vs the kit's Liberty", "",
              f"All {len(catalogue.CELLS)} lpflow cells, every arc, the four delay/transition tables on the kit's own axes "
-             "(7×7 points each), compared point by point with the kit's Liberty of the same corner. "
-             "Regenerate with `make bench` (bench/char.py). |e| is the absolute % error; ps beside it "
-             "because % blows up where a delay is near zero.", "",
+             "compared point by point with the kit's Liberty of the same corner. Grid \"7×7 (full)\": every "
+             "point of the kit's own axes; \"3×3 sample\": the first, middle and last point of each kit axis "
+             "(`vewire char --index sample`), the stated sample run at all 16 kit corners. Regenerate with "
+             "`make report-kit` (bench/char.py). |e| is the absolute % error; ps beside it because % blows up "
+             "where a delay is near zero. Pin caps: median |e| of rise_capacitance / fall_capacitance over the "
+             "input pins (threshold-window method, docs/char.md), here read from each run's own netlist; "
+             "`vewire char` reads them from RC-extracted decks by default (`--pincap-netlist rcx`: 4.0 / 3.3 % "
+             "at tt on the 17 cells of issue 15, tests/test_char_pincap.py).", "",
              "Netlists: plain (the kit's spice), extracted (Magic, parasitic C), rcx (Magic, parasitic R and C); "
              "models: combined (continuous) or ngspice (binned), see docs/char.md \"Model set\".", "",
-             "| corner | netlist | models | median abs % | median abs ps | worst % | worst ps | points | target | met |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
-    for (corner, kind), (_p, errs, _sec) in results.items():
+             "| corner | netlist | models | grid | median abs % | median abs ps | worst % | worst ps | points | "
+             "pin cap rise / fall % | target | met |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for (corner, kind, index), (path, errs, _sec) in sorted(results.items(), key=lambda kv: (kv[0][2], kv[0][0], kv[0][1])):
         o = compare.summary(errs)["overall"]
-        lines.append(f"| {corner} | {kind} | {MODELS[kind]} | {o['median_abs_pct']:.1f} | {o['median_abs_ps']:.1f} | "
-                     f"{o['worst_pct']:+.0f} | {o['worst_ps']:+.0f} | {o['points']} | ≤ {TARGET[kind]:.0f} | "
+        caps = pin_caps(path, kcorner.of(corner).liberty) if index == "kit" else None
+        lines.append(f"| {corner} | {kind} | {MODELS[kind]} | {GRID[index]} | {o['median_abs_pct']:.1f} | "
+                     f"{o['median_abs_ps']:.1f} | {o['worst_pct']:+.0f} | {o['worst_ps']:+.0f} | {o['points']} | "
+                     + (f"{caps[0]:.1f} / {caps[1]:.1f}" if caps else "–") + f" | ≤ {TARGET[kind]:.0f} | "
                      f"{'yes' if o['median_abs_pct'] <= TARGET[kind] else 'no'} |")
-    lines += ["", f"## Per cell (median |e| %, {' / '.join(KINDS)})", ""]
+    results = {(c, k): r for (c, k, i), r in results.items() if i == "kit"}     # the full tables below
+    lines += ["", f"## Per cell, full tables (median |e| %, {' / '.join(KINDS)})", ""]
     corners = sorted({c for c, _k in results})
     lines.append("| cell | " + " | ".join(corners) + " |")
     lines.append("|---|" + "---|" * len(corners))
@@ -78,7 +102,7 @@ def constraint_section(constraints):
     out = ["", "## Constraint tables (setup/hold: bisection in ngspice; docs/char.md \"Latch\")", "",
            f"Target: median |Δ| ≤ {CONSTRAINT_TARGET_PS:g} ps for setup/hold; min_pulse_width listed.", "",
            "| corner | netlist | cell | table | median abs ps | worst ps | points | met |", "|---|---|---|---|---|---|---|---|"]
-    for (corner, kind), errs in constraints.items():
+    for (corner, kind, _index), errs in constraints.items():
         for e in errs:
             med = float(np.median(np.abs(e.ps)))
             check = "min_pulse_width" not in e.table
@@ -90,6 +114,6 @@ def constraint_section(constraints):
 
 def write(results, md_path, png_path, paths_pct=None, constraints=None):
     write_text(md_path, markdown(results, paths_pct, constraints))
-    tt = {f"{c} {k}": r[1] for (c, k), r in results.items() if c.startswith("tt")}
-    compare.histogram(tt or {f"{c} {k}": r[1] for (c, k), r in results.items()}, png_path,
+    tt = {f"{c} {k}": r[1] for (c, k, i), r in results.items() if c.startswith("tt") and i == "kit"}
+    compare.histogram(tt or {f"{c} {k} {i}": r[1] for (c, k, i), r in results.items()}, png_path,
                       "vewire char vs kit Liberty (delay + transition tables)")

@@ -1,8 +1,12 @@
 * vewire char: {{cell}} {{related_pin}}->{{pin}}, input {{in_edge}}, output {{out_edge}}
 * one deck per cell-arc-edge: every (input transition, load) point in one control loop.
 * Input: ideal ramp whose full-swing time `tr` = table transition / (slew_upper - slew_lower).
-* Per point, vewire lists the ramp, the load, the stop time and the largest time step; a trailing 0
-* ends each list (ngspice indexes no one-element vector, and a peer check is one point).
+* Per point, vewire lists the ramp, the load, a first estimate of the stop time and the largest time
+* step; a trailing 0 ends each list (ngspice indexes no one-element vector, and a peer check is one point).
+* Window: the point reruns with the window after the ramp doubled until the output ends within
+* {{settle_tol}} V of its final rail; the factor `grow` carries over to the next point, so the deck
+* learns its own driver strength (no weakest driver assumed); more than {{max_grow}} doublings fail.
+* Pin charge: qwin integrates the input current between the input's slew-threshold crossings.
 {{prologue}}
 {{supplies}}
 .param cl={{load}} tr={{ramp}}
@@ -16,23 +20,42 @@ compose ramps values {{ramps}} 0
 compose loads values {{loads}} 0
 compose stops values {{stops}} 0
 compose steps values {{steps}} 0
+let grow = 1
 let k = 0
 while k < length(ramps) - 1
   let r = ramps[k]
   let c = loads[k]
-  let st = stops[k]
   let mx = steps[k]
   alterparam tr = $&r
   alterparam cl = $&c
-  reset
-  tran 1p $&st 0 $&mx
+  let reruns = 0
+  let settled = 0
+  while settled = 0
+    let st = {{t0}} + r + (stops[k] - {{t0}} - r) * grow
+    reset
+    tran 1p $&st 0 $&mx
+    let vend = v(out)[length(time) - 1]
+    if abs(vend - {{v_final}}) < {{settle_tol}}
+      let settled = 1
+    else
+      let grow = grow * 2
+      let reruns = reruns + 1
+      if reruns > {{max_grow}}
+        echo "@@ error=not_settled ramp=$&r load=$&c stop=$&st vend=$&vend"
+        quit 1
+      end
+    end
+  end
   meas tran tpd trig v(in) val={{v_in}} {{in_edge}}=1 targ v(out) val={{v_out}} {{out_edge}}=1
   meas tran ttr trig v(out) val={{v_first}} {{out_edge}}=1 targ v(out) val={{v_second}} {{out_edge}}=1
   meas tran qin integ i(Vin) from=0 to=$&st
+  meas tran tw1 when v(in)={{v_in_first}} {{in_edge}}=1
+  meas tran tw2 when v(in)={{v_in_second}} {{in_edge}}=1
+  meas tran qwin integ i(Vin) from=$&tw1 to=$&tw2
   meas tran qsup integ i({{supply_source}}) from=0 to=$&st
   let isup0 = i({{supply_source}})[0]
   let isup = i({{supply_source}})[length(time) - 1]
-  echo "@@ ramp=$&r load=$&c stop=$&st tpd=$&tpd ttr=$&ttr qin=$&qin qsup=$&qsup isup0=$&isup0 isup=$&isup"
+  echo "@@ ramp=$&r load=$&c stop=$&st grow=$&grow reruns=$&reruns tpd=$&tpd ttr=$&ttr qin=$&qin qwin=$&qwin qsup=$&qsup isup0=$&isup0 isup=$&isup"
   let k = k + 1
 end
 .endc

@@ -4,6 +4,8 @@
 {{supplies}}
 {{inputs}}
 {{dut}}
+* GMIN (S) far below the devices' own leakage: ngspice's default 1e-12 S would dominate it
+.option gmin={{gmin}}
 .control
 set noaskquit
 {{states}}

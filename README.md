@@ -16,7 +16,14 @@ make test    # runs the test suite (what CI runs through .ci/run)
 
 Heavier targets: `make bench` (side-by-side timings), `make report` (regenerates every report in
 `reports/` from the command that made it; `make report-<name>` one of them; hours on 3 cores), `make slow`
-(the slow tests), `make peer` (CharLib in its own `.venv-peer/`, see docs/peer.md).
+(the slow tests), `make peer` (CharLib in its own `.venv-peer/`, see docs/peer.md), `make lib`
+(regenerates the committed `lib/vewire_lpflow__tt_025C_1v80.lib`).
+
+The committed lpflow Liberty is made by `make lib`, i.e. `vewire char --cells all --corner tt_025C_1v80
+--netlist extracted --models combined --leakage-models ngspice -o lib/vewire_lpflow__tt_025C_1v80.lib`
+(Magic C-extracted netlists and continuous models for the tables, Magic R+C-extracted netlists for the
+pin capacitances, binned models for leakage: the measured-best set at tt, docs/char.md "Default
+netlist and models"); the file's header comment repeats the command.
 
 Needs on the machine: ngspice 45, Magic, OpenSTA (`sta`), Yosys, OpenROAD (for the OpenRCX
 cross-check), the sky130A kit at `$PDK_ROOT`, Python ≥ 3.10. Python packages (installed by `make demo`

@@ -23,3 +23,18 @@ figure moves, the test fails until the row is updated — or removed, once the t
 | opensta-prima-sfar | worst \|error\| of OpenSTA `prima` far-end slew, same 192 points | ≤ 5 % | 90.3 ± 5 % | tests/test_opensta_full.py::test_prima_over_all_drivers_and_lengths (slow); reports/accuracy.md | two measured causes: at 1–2 mm the fastest edges above (+85…+90 %); at 5–10 mm the strong and isobufsrc drivers read +22…+26 % with prima and dmp_ceff_elmore giving the same load slew to 0.1 % (isobufsrc_16 A:X 10 mm rise: ngspice 4.449 ns, both +22.3 %) while clkbufkapwr_4 is −0.3 %: OpenSTA's far-end slew of these arcs does not follow prima's waveform (the CCS tables reproduce lumped loads within 2 %, issue 17 findings); not traced further in OpenSTA's source |
 | opensta-prima-path | worst \|error\| of OpenSTA `prima` path delay (input to receiver output), same 192 points | ≤ 5 % | 18.9 ± 1 % | tests/test_opensta_full.py::test_prima_over_all_drivers_and_lengths (slow); reports/accuracy.md | the 1–2 mm fastest edges above (isobufsrc_16 +18.9 %, +16.3 %) and, at 10 mm, the far-end slew error carried into the receiver (worst 5.3 %, isobufsrc_16 SLEEP:X fall); median 1.9 % |
 | drive-ceff-agreement | charge-matched vs delay-matched Ceff of the driver, worst over the CI sample (clkbufkapwr_4 A:X, isobufsrc_1 SLEEP:X × 1, 10 mm met2 × 2 edges), tt | ≤ 3 % | 3.03 ± 0.1 % | tests/test_drive.py::test_ceff_charge_and_delay_matched_agree | clkbufkapwr_4 A:X 10 mm input rise: charge-matched 139.7 fF, delay-matched 144.1 fF (the other 7 points 0.1–2.0 %). Measured with the reference converged on every quantity (32 sections; the far-end-only rule stopped at 8, where this point read 2.1 % and the driver delay was up to +12 % off); the two definitions differ by construction behind a resistive line (charge delivered until the driver's threshold vs the lumped C of equal delay), and the lumped sweep at the reference's time step moves it by < 0.01 % |
+| leakage-kit | leakage_power of clkbufkapwr_1 per input state vs the kit, tt_025C_1v80, binned models, every supply, GMIN 1e-17 (vewire ÷ kit) | ≥ 0.8 (within 20 %) | 0.30 ± 0.03 | tests/test_char_leakage.py::test_leakage_vs_kit_unmet_row (17 cells × 48 states: median 0.57× at 25 °C, 0.089× at 100 °C, docs/char.md "Leakage") | the kit's per-state values are 10–14× above our VPWR/KAPWR subthreshold current in every model set and follow a subthreshold law (100/25 °C median ~300×); our 25 °C total is mostly temperature-flat pfet GIDL into VPB, which the kit's numbers do not contain: the kit used models of higher off-current and left the nwell pin out |
+| char-sample-ff_100C_1v65 | median \|error\| of all 17 cells' delay/transition tables vs the kit on the 3×3 sample of its axes (first/middle/last), Magic C-extracted netlists, combined models, ff_100C_1v65 | ≤ 10 % | 13.3 ± 0.1 % | tests/test_char_full.py::test_every_kit_corner_sample_against_kit (slow, `make slow`); reports/kit_compare.md | vewire slow against the kit (signed median +8.1 %; by drive _1 +20.0 … _16 -14.3 %): the combined models' offset at this corner, on top of the kit's inconsistent isobufsrc_16; at tt the same set gives 7.1 %, and RC-extracted netlists with the binned models met 7.0 / 8.0 % on the full tables at ss_100C_1v60 / ff_n40C_1v95 (docs/char.md "Model set"), not run at every corner (~2.6 CPU-h each) |
+| char-sample-ff_100C_1v95 | median \|error\| of all 17 cells' delay/transition tables vs the kit on the 3×3 sample of its axes (first/middle/last), Magic C-extracted netlists, combined models, ff_100C_1v95 | ≤ 10 % | 12.0 ± 0.1 % | tests/test_char_full.py::test_every_kit_corner_sample_against_kit (slow, `make slow`); reports/kit_compare.md | vewire slow against the kit (signed median +5.0 %; by drive _1 +17.2 … _16 -17.6 %): the combined models' offset at this corner, on top of the kit's inconsistent isobufsrc_16; at tt the same set gives 7.1 %, and RC-extracted netlists with the binned models met 7.0 / 8.0 % on the full tables at ss_100C_1v60 / ff_n40C_1v95 (docs/char.md "Model set"), not run at every corner (~2.6 CPU-h each) |
+| char-sample-ff_n40C_1v56 | median \|error\| of all 17 cells' delay/transition tables vs the kit on the 3×3 sample of its axes (first/middle/last), Magic C-extracted netlists, combined models, ff_n40C_1v56 | ≤ 10 % | 12.4 ± 0.1 % | tests/test_char_full.py::test_every_kit_corner_sample_against_kit (slow, `make slow`); reports/kit_compare.md | vewire slow against the kit (signed median +7.1 %; by drive _1 +20.1 … _16 -13.3 %): the combined models' offset at this corner, on top of the kit's inconsistent isobufsrc_16; at tt the same set gives 7.1 %, and RC-extracted netlists with the binned models met 7.0 / 8.0 % on the full tables at ss_100C_1v60 / ff_n40C_1v95 (docs/char.md "Model set"), not run at every corner (~2.6 CPU-h each) |
+| char-sample-ff_n40C_1v65 | median \|error\| of all 17 cells' delay/transition tables vs the kit on the 3×3 sample of its axes (first/middle/last), Magic C-extracted netlists, combined models, ff_n40C_1v65 | ≤ 10 % | 12.0 ± 0.1 % | tests/test_char_full.py::test_every_kit_corner_sample_against_kit (slow, `make slow`); reports/kit_compare.md | vewire slow against the kit (signed median +6.5 %; by drive _1 +20.0 … _16 -13.6 %): the combined models' offset at this corner, on top of the kit's inconsistent isobufsrc_16; at tt the same set gives 7.1 %, and RC-extracted netlists with the binned models met 7.0 / 8.0 % on the full tables at ss_100C_1v60 / ff_n40C_1v95 (docs/char.md "Model set"), not run at every corner (~2.6 CPU-h each) |
+| char-sample-ff_n40C_1v76 | median \|error\| of all 17 cells' delay/transition tables vs the kit on the 3×3 sample of its axes (first/middle/last), Magic C-extracted netlists, combined models, ff_n40C_1v76 | ≤ 10 % | 12.2 ± 0.1 % | tests/test_char_full.py::test_every_kit_corner_sample_against_kit (slow, `make slow`); reports/kit_compare.md | vewire slow against the kit (signed median +6.1 %; by drive _1 +19.3 … _16 -14.5 %): the combined models' offset at this corner, on top of the kit's inconsistent isobufsrc_16; at tt the same set gives 7.1 %, and RC-extracted netlists with the binned models met 7.0 / 8.0 % on the full tables at ss_100C_1v60 / ff_n40C_1v95 (docs/char.md "Model set"), not run at every corner (~2.6 CPU-h each) |
+| char-sample-ff_n40C_1v95 | median \|error\| of all 17 cells' delay/transition tables vs the kit on the 3×3 sample of its axes (first/middle/last), Magic C-extracted netlists, combined models, ff_n40C_1v95 | ≤ 10 % | 12.6 ± 0.1 % | tests/test_char_full.py::test_every_kit_corner_sample_against_kit (slow, `make slow`); reports/kit_compare.md | vewire slow against the kit (signed median +4.8 %; by drive _1 +17.8 … _16 -17.2 %): the combined models' offset at this corner, on top of the kit's inconsistent isobufsrc_16; at tt the same set gives 7.1 %, and RC-extracted netlists with the binned models met 7.0 / 8.0 % on the full tables at ss_100C_1v60 / ff_n40C_1v95 (docs/char.md "Model set"), not run at every corner (~2.6 CPU-h each) |
+| char-sample-ss_100C_1v40 | median \|error\| of all 17 cells' delay/transition tables vs the kit on the 3×3 sample of its axes (first/middle/last), Magic C-extracted netlists, combined models, ss_100C_1v40 | ≤ 10 % | 14.8 ± 0.1 % | tests/test_char_full.py::test_every_kit_corner_sample_against_kit (slow, `make slow`); reports/kit_compare.md | vewire fast against the kit (signed median -14.6 %; by drive _1 -7.4 … _16 -25.3 %): the combined models' offset at this corner, on top of the kit's inconsistent isobufsrc_16; at tt the same set gives 7.1 %, and RC-extracted netlists with the binned models met 7.0 / 8.0 % on the full tables at ss_100C_1v60 / ff_n40C_1v95 (docs/char.md "Model set"), not run at every corner (~2.6 CPU-h each) |
+| char-sample-ss_100C_1v60 | median \|error\| of all 17 cells' delay/transition tables vs the kit on the 3×3 sample of its axes (first/middle/last), Magic C-extracted netlists, combined models, ss_100C_1v60 | ≤ 10 % | 13.5 ± 0.1 % | tests/test_char_full.py::test_every_kit_corner_sample_against_kit (slow, `make slow`); reports/kit_compare.md | vewire fast against the kit (signed median -13.2 %; by drive _1 -7.4 … _16 -26.3 %): the combined models' offset at this corner, on top of the kit's inconsistent isobufsrc_16; at tt the same set gives 7.1 %, and RC-extracted netlists with the binned models met 7.0 / 8.0 % on the full tables at ss_100C_1v60 / ff_n40C_1v95 (docs/char.md "Model set"), not run at every corner (~2.6 CPU-h each) |
+| char-sample-ss_n40C_1v28 | median \|error\| of all 17 cells' delay/transition tables vs the kit on the 3×3 sample of its axes (first/middle/last), Magic C-extracted netlists, combined models, ss_n40C_1v28 | ≤ 10 % | 14.6 ± 0.1 % | tests/test_char_full.py::test_every_kit_corner_sample_against_kit (slow, `make slow`); reports/kit_compare.md | vewire fast against the kit (signed median -9.6 %; by drive _1 -1.1 … _16 -22.6 %): the combined models' offset at this corner, on top of the kit's inconsistent isobufsrc_16; at tt the same set gives 7.1 %, and RC-extracted netlists with the binned models met 7.0 / 8.0 % on the full tables at ss_100C_1v60 / ff_n40C_1v95 (docs/char.md "Model set"), not run at every corner (~2.6 CPU-h each) |
+| char-sample-ss_n40C_1v35 | median \|error\| of all 17 cells' delay/transition tables vs the kit on the 3×3 sample of its axes (first/middle/last), Magic C-extracted netlists, combined models, ss_n40C_1v35 | ≤ 10 % | 13.6 ± 0.1 % | tests/test_char_full.py::test_every_kit_corner_sample_against_kit (slow, `make slow`); reports/kit_compare.md | vewire fast against the kit (signed median -11.1 %; by drive _1 -2.5 … _16 -24.8 %): the combined models' offset at this corner, on top of the kit's inconsistent isobufsrc_16; at tt the same set gives 7.1 %, and RC-extracted netlists with the binned models met 7.0 / 8.0 % on the full tables at ss_100C_1v60 / ff_n40C_1v95 (docs/char.md "Model set"), not run at every corner (~2.6 CPU-h each) |
+| char-sample-ss_n40C_1v40 | median \|error\| of all 17 cells' delay/transition tables vs the kit on the 3×3 sample of its axes (first/middle/last), Magic C-extracted netlists, combined models, ss_n40C_1v40 | ≤ 10 % | 12.9 ± 0.1 % | tests/test_char_full.py::test_every_kit_corner_sample_against_kit (slow, `make slow`); reports/kit_compare.md | vewire fast against the kit (signed median -11.6 %; by drive _1 -4.0 … _16 -25.5 %): the combined models' offset at this corner, on top of the kit's inconsistent isobufsrc_16; at tt the same set gives 7.1 %, and RC-extracted netlists with the binned models met 7.0 / 8.0 % on the full tables at ss_100C_1v60 / ff_n40C_1v95 (docs/char.md "Model set"), not run at every corner (~2.6 CPU-h each) |
+| char-sample-ss_n40C_1v44 | median \|error\| of all 17 cells' delay/transition tables vs the kit on the 3×3 sample of its axes (first/middle/last), Magic C-extracted netlists, combined models, ss_n40C_1v44 | ≤ 10 % | 12.5 ± 0.1 % | tests/test_char_full.py::test_every_kit_corner_sample_against_kit (slow, `make slow`); reports/kit_compare.md | vewire fast against the kit (signed median -11.9 %; by drive _1 -4.4 … _16 -25.4 %): the combined models' offset at this corner, on top of the kit's inconsistent isobufsrc_16; at tt the same set gives 7.1 %, and RC-extracted netlists with the binned models met 7.0 / 8.0 % on the full tables at ss_100C_1v60 / ff_n40C_1v95 (docs/char.md "Model set"), not run at every corner (~2.6 CPU-h each) |
+| char-sample-ss_n40C_1v60 | median \|error\| of all 17 cells' delay/transition tables vs the kit on the 3×3 sample of its axes (first/middle/last), Magic C-extracted netlists, combined models, ss_n40C_1v60 | ≤ 10 % | 11.1 ± 0.1 % | tests/test_char_full.py::test_every_kit_corner_sample_against_kit (slow, `make slow`); reports/kit_compare.md | vewire fast against the kit (signed median -11.0 %; by drive _1 -5.7 … _16 -27.2 %): the combined models' offset at this corner, on top of the kit's inconsistent isobufsrc_16; at tt the same set gives 7.1 %, and RC-extracted netlists with the binned models met 7.0 / 8.0 % on the full tables at ss_100C_1v60 / ff_n40C_1v95 (docs/char.md "Model set"), not run at every corner (~2.6 CPU-h each) |
+| char-sample-ss_n40C_1v76 | median \|error\| of all 17 cells' delay/transition tables vs the kit on the 3×3 sample of its axes (first/middle/last), Magic C-extracted netlists, combined models, ss_n40C_1v76 | ≤ 10 % | 10.3 ± 0.1 % | tests/test_char_full.py::test_every_kit_corner_sample_against_kit (slow, `make slow`); reports/kit_compare.md | vewire fast against the kit (signed median -10.2 %; by drive _1 -4.4 … _16 -27.3 %): the combined models' offset at this corner, on top of the kit's inconsistent isobufsrc_16; at tt the same set gives 7.1 %, and RC-extracted netlists with the binned models met 7.0 / 8.0 % on the full tables at ss_100C_1v60 / ff_n40C_1v95 (docs/char.md "Model set"), not run at every corner (~2.6 CPU-h each) |
