@@ -8,7 +8,7 @@ from vewire.char import intent, liberty_writer, stacheck
 from vewire.errors import VewireError
 from vewire.kit import catalogue, liberty
 
-ATTRS = ("pg_type", "is_isolation_cell", "always_on", "isolation_cell_enable_pin", "isolation_cell_data_pin",
+ATTRS = ("is_isolation_cell", "always_on", "isolation_cell_enable_pin", "isolation_cell_data_pin",
          "power_down_function", "related_bias_pin")
 
 
@@ -31,7 +31,7 @@ def scan(text, cell):
 def written(tt_lib, tt_header):
     """The kit's cells with vewire's derived intent, written by vewire's writer (tables irrelevant here)."""
     cells = []
-    for n in catalogue.CELLS:
+    for n in catalogue.LOGIC:
         c = liberty.read_cell(tt_lib, n)
         c.intent = intent.derive(c)
         for p in c.pins.values():           # the kit's reader leaves the input pins' power supply out
@@ -43,24 +43,28 @@ def written(tt_lib, tt_header):
 def test_intent_agrees_with_kit_but_kapwr_bias(written, tt_lib):
     kit_text = tt_lib.read_text()
     agree, differ = 0, []
-    for n in catalogue.CELLS:
+    for n in catalogue.LOGIC:
         ours, kit = scan(written, n), scan(kit_text, n)
+        derived = intent.derive(liberty.read_cell(tt_lib, n)).pg_type
+        assert derived == {p: t for p, (t, _v) in liberty.read_cell(tt_lib, n).pg_pins.items()}, n
         for k in set(ours) | set(kit):
             if ours.get(k) == kit.get(k):
                 agree += 1
             else:
                 differ.append((n.split("__")[1], *k, ours.get(k), kit.get(k)))
-    # measured: 160 values agree (pg_type and the five intent attributes); the 10 differences are KAPWR related_bias_pin "VPB" on the 10 kapwr cells,
+    # measured over the 20 one-supply-per-pin logic cells: pg_type derived = the kit's on every pin, and
+    # 102 values of the five intent attributes agree; the 11 differences are KAPWR related_bias_pin "VPB"
+    # on the 10 kapwr clock cells and isobufsrckapwr_16,
     # which the kit leaves out (the netlist: KAPWR sources pfets whose bulk is VPB; docs/char.md)
-    assert agree == 160
-    assert len(differ) == 10 and all(d[1:] == ("KAPWR", "related_bias_pin", "VPB", None) for d in differ), differ
+    assert agree == 102
+    assert len(differ) == 11 and all(d[1:] == ("KAPWR", "related_bias_pin", "VPB", None) for d in differ), differ
 
 
 def test_intent_attributes_read_clean(written, tmp_path):
     lib = tmp_path / "intent.lib"
     lib.write_text(written)
-    assert stacheck.read_clean(lib, tmp_path / "sta") == 17            # any warning raises
-    assert set(stacheck.yosys_map(lib, tmp_path / "yosys")) <= set(catalogue.CELLS)
+    assert stacheck.read_clean(lib, tmp_path / "sta") == len(catalogue.LOGIC)   # any warning raises
+    assert set(stacheck.yosys_map(lib, tmp_path / "yosys")) <= set(catalogue.LOGIC)
 
 
 def test_isolation_enable_from_clamp_and_name():

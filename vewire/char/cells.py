@@ -154,9 +154,11 @@ def intent(e, cell):
 
 
 def lowpower_and_limits(cell):
-    """`cell` with its low-power intent derived (vewire.char.intent) and its design-rule limits
+    """`cell` with its low-power intent derived (vewire.char.intent; the combinational one-supply-per-pin
+    cells, catalogue.LOGIC, whose rules docs/char.md states) and its design-rule limits
     (vewire.char.limits) on every pin, from its delay arcs (none: no limits)."""
-    cell = replace(cell, intent=derive_intent(cell))
+    if cell.name in catalogue.LOGIC:
+        cell = replace(cell, intent=derive_intent(cell))
     delays = [a for a in cell.arcs if "cell_rise" in a.tables]
     if not delays:
         return cell

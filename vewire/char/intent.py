@@ -10,7 +10,9 @@ Rules (docs/char.md "Low-power intent"):
 - an output's related_power_pin/related_ground_pin: the first power (ground) port reached from the
   output through pfet (nfet) channels, breadth first; `power_down_function` = "(!power+ground)": the
   output is undefined when its own supply is off or its ground is lifted.
-- always_on: an output is powered from a backup_power pin (KAPWR stays on when VPWR is switched off).
+- always_on (cell): every power pin that sources a FET is a backup_power pin (KAPWR stays on when VPWR
+  is switched off; VPWR of the kapwr clock cells sources nothing). isobufsrckapwr_16, whose A stage
+  runs on VPWR, is not an always-on cell (its KAPWR pins are; the kit marks them per pin).
 - related_bias_pin of a supply pg_pin: the well that is the bulk of the FETs the supply sources
   (Liberty: the bias pin of the devices that pg_pin powers). A supply that sources no FET (VPWR of the
   kapwr cells, kept for the row) gets the well of its polarity. KAPWR → VPB follows from the netlist;
@@ -169,5 +171,6 @@ def derive(cell):
     iso = None
     if len(outs) == 1:
         iso = isolation(cell.name, cell.outputs()[0].function, [p.name for p in cell.inputs()])
-    always_on = any(types[pw] == "backup_power" for pw, _g in outs.values())
+    sourcing = {p for p in powers if any(p in (f.d, f.s) for f in devs)}
+    always_on = bool(sourcing) and all(types[p] == "backup_power" for p in sourcing)
     return Intent(types, bias_pins(types, devs), outs, always_on, *(iso or (None, ())))

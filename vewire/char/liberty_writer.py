@@ -169,7 +169,6 @@ def cell_text(c, header, area_note=None, ccs=None):
     for w, p in c.leakage:
         out.append(f'{i2}leakage_power () {{\n{i3}when : "{w}";\n{i3}value : {p / header.leakage_power_unit:.6g};\n{i2}}}')
     for n, (t, v) in c.pg_pins.items():
-        t = lp.pg_type[n] if lp else t      # derived from netlist and LEF when the intent is known
         bias = lp.related_bias_pin.get(n) if lp else None
         out.append(f'{i2}pg_pin ("{n}") {{\n{i3}pg_type : "{t}";\n{i3}voltage_name : "{v}";'
                    + (f'\n{i3}related_bias_pin : "{bias}";' if bias else "") + f"\n{i2}}}")

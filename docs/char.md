@@ -179,8 +179,12 @@ supply an output's channels reach), the LEF's `USE` of each pin and the function
 attribute of the kit's Liberty is read. Written: `pg_type`; cell `is_isolation_cell`, `always_on`;
 pg_pin `related_bias_pin`; pin `isolation_cell_enable_pin` / `isolation_cell_data_pin`;
 every output `power_down_function : "(!<related_power_pin>+<related_ground_pin>)"`. The rules are in
-the module docstring. Against the kit's Liberty (tests/test_char_intent.py, 17 cells, pg_type and the
-five intent attributes): 160 values agree, 10 differ, all the same one below.
+the module docstring. Derived for the 20 one-supply-per-pin logic cells (catalogue.LOGIC); the latch
+and the level shifters keep issue 16's attributes. Against the kit's Liberty (tests/test_char_intent.py):
+pg_type equal on every pg_pin; of the five intent attributes 102 values agree and 11 differ, all the
+one below (10 kapwr clock cells and isobufsrckapwr_16). `always_on` (cell): every power pin that
+sources a FET is a backup_power pin — the kapwr clock cells, not isobufsrckapwr_16 (its A stage runs
+on VPWR; the kit marks its KAPWR pins always_on per pin, not the cell).
 
 * **KAPWR's related_bias_pin** (the kit leaves it out on the 10 kapwr cells; vewire writes `"VPB"`).
   Rule, from Liberty's meaning of the attribute — the bias pin of the devices a pg_pin powers: a
