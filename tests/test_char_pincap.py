@@ -1,5 +1,5 @@
 """rise_capacitance / fall_capacitance by the threshold-window charge method (vewire.char.capacitance),
-all 17 cells at tt against the kit's Liberty (independent reference): one one-point deck per pin and
+the 20 one-supply logic cells at tt against the kit's Liberty (independent reference): one one-point deck per pin and
 edge (cells.pincap_sweeps), as `vewire char` runs them on the --pincap-netlist."""
 import numpy as np
 import pytest
@@ -14,7 +14,7 @@ CORNER = corner.of("tt_025C_1v80")
 
 def errors(kind):
     """{edge: [% error vs the kit per input pin]} with netlist `kind`, combined models."""
-    names = list(catalogue.CELLS)
+    names = list(catalogue.LOGIC)
     setup = delay.Setup(CORNER, "combined", extract_cell.netlist_file(names, kind) if kind != "plain" else None)
     sweeps = [s for n in names for s in cells.pincap_sweeps(catalogue.entry(n, CORNER), arcs.sweeps(catalogue.entry(n, CORNER)))]
     out = {"rise": [], "fall": []}
@@ -27,19 +27,20 @@ def errors(kind):
 
 def test_pin_caps_per_edge_within_10pct_of_kit(gate):
     e = errors("rcx")
-    assert len(e["rise"]) == len(e["fall"]) == 24
+    assert len(e["rise"]) == len(e["fall"]) == 30
     for edge, v in e.items():
         med = float(np.median(np.abs(v)))
-        # measured (rcx netlists, combined models): rise 4.0 % (signed −0.5), fall 3.3 % (+1.0); worst pins
-        # inputiso0n/1p and isobufsrc_2 A (+16/+21 %). C-only extraction: rise 10.9 %, fall 5.9 % (both fast)
+        # measured (rcx netlists, combined models, 30 pins): rise 4.0 % (signed −0.1), fall 4.0 % (+2.3); the
+        # 17 cells of issue 15 alone: 4.0 / 3.3 %, worst pins inputiso0n/1p and isobufsrc_2 A (+16/+21 %).
+        # C-only extraction (17 cells): rise 10.9 %, fall 5.9 % (both low)
         gate.check(f"{edge}_capacitance (rcx) vs kit, median |error|", med, "10 %", "%", med <= 10.0)
         assert med <= 10.0, edge
 
 
 def test_plain_netlists_miss_the_wiring_charge():
     """The planted-fault view of the netlist choice: without the layout's wiring/overlap capacitance
-    every pin reads low. Measured: rise −26.1 %, fall −22.5 % median (signed)."""
+    every pin reads low. Measured: rise −26.7 %, fall −23.4 % median (signed; 17 cells: −26.1 / −22.5)."""
     e = errors("plain")
     for edge, v in e.items():
         assert float(np.median(v)) < -15.0, edge
-        assert float(np.median(v)) == pytest.approx({"rise": -26.1, "fall": -22.5}[edge], abs=3)
+        assert float(np.median(v)) == pytest.approx({"rise": -26.7, "fall": -23.4}[edge], abs=3)
