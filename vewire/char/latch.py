@@ -33,6 +33,8 @@ from ..errors import VewireError
 from ..kit import conventions
 from ..spice import deck as sdeck
 
+R_WEAK = 20e3            # Ω, sizes the enable→Q window (latch_enable.sp keeps the fixed window, measured at
+                         # tt by issue 16; vewire.char.delay's decks grow theirs instead)
 T_SETTLE = 3e-9          # s after the enable edge's centre: covers the slowest data→Q at the constraint load
 RESOLUTION = 0.5e-12     # s, a bisection stops when its bracket is narrower
 MAX_STEP = 2e-12         # s, largest time step of the constraint and pulse-width decks
@@ -173,7 +175,7 @@ def enable_points(header, sw):
     """Ramp, load, stop, largest step per point (s, F, s, s), as vewire.char.delay.points from T_OPEN."""
     ramp = conventions.ramp_time(header, sw.in_edge, sw.index_1)[:, None] + 0 * sw.index_2
     load = 0 * ramp + sw.index_2
-    stop = T_OPEN + ramp + delay.SETTLE + 5 * delay.R_WEAK * load
+    stop = T_OPEN + ramp + delay.SETTLE + 5 * R_WEAK * load
     step = (delay.EDGE_MIN + 2.2 * delay.R_STRONG * load) / delay.STEPS_PER_EDGE
     return ramp.ravel(), load.ravel(), stop.ravel(), step.ravel()
 
