@@ -31,7 +31,8 @@ def ccs_lib(tmp_path_factory):
     """The sample's CCS Liberty with long-wire axes, written by the CLI as a user would."""
     out = tmp_path_factory.mktemp("ccs") / "ccs.lib"
     assert main(["char", "--cells", f"{DRIVER},{RECEIVER}", "--corner", CORNER.name, "--max-load", "4p",
-                 "--max-slew", "20n", "--ccs", "-j", "2", "-o", str(out)]) == 0
+                 "--max-slew", "20n", "--ccs", "--netlist", "plain", "--pincap-netlist", "plain",
+                 "--leakage-models", "combined", "-j", "2", "-o", str(out)]) == 0
     return out
 
 
@@ -125,7 +126,7 @@ def test_opensta_reads_the_ccs_liberty_with_no_warning(ccs_lib, tmp_path):
 
 def test_receiver_capacitances_near_the_pin_capacitance(ccs_lib):
     """C1/C2 (charge over part of the swing) against the pin capacitance of the same Liberty (full-swing charge
-    from the NLDM decks, another deck): within 35 %. Measured inputiso1p_1 A: 0.85–1.39 fF vs 1.09 fF."""
+    from the NLDM decks' threshold window, another deck). Measured inputiso1p_1 A: 0.85–1.39 fF vs 0.92 fF."""
     text = ccs_lib.read_text()
     cell = liberty.read_cell(ccs_lib, catalogue.full_name(RECEIVER))
     block = text[text.index(f'cell ("{cell.name}")'):]
@@ -136,7 +137,9 @@ def test_receiver_capacitances_near_the_pin_capacitance(ccs_lib):
                                              r'index_1 \("[^"]+"\);\s*values \("([^"]+)"\)', pb) for x in g.split(", ")]
         assert len(vals) == 4 * len(ccs.SLEWS)
         c = cell.pins[pin].capacitance / CORNER.header.capacitive_load_unit
-        assert all(abs(v / c - 1) < 0.35 for v in vals), (pin, c, vals)
+        # the pin capacitance is the threshold-window charge at the fastest input (docs/char.md), which
+        # leaves out the Miller charge C1/C2 collect at slow slews: measured A 0.92–1.51× (plain, tt)
+        assert all(0.8 < v / c < 1.6 for v in vals), (pin, c, vals)
 
 
 def test_prima_with_ccs_times_10mm_within_5_percent(timed, gate):

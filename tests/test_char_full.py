@@ -33,6 +33,25 @@ def test_all_cells_against_kit(corner, kind, tmp_path):
     assert set(used) <= set(liberty.cell_names(path))
 
 
+# corners whose 3×3-sample median misses 10 % (UNMET.md rows, measured on the 17 cells of issue 15)
+SAMPLE_ROWS = {
+    "ff_100C_1v65": "char-sample-ff_100C_1v65",
+    "ff_100C_1v95": "char-sample-ff_100C_1v95",
+    "ff_n40C_1v56": "char-sample-ff_n40C_1v56",
+    "ff_n40C_1v65": "char-sample-ff_n40C_1v65",
+    "ff_n40C_1v76": "char-sample-ff_n40C_1v76",
+    "ff_n40C_1v95": "char-sample-ff_n40C_1v95",
+    "ss_100C_1v40": "char-sample-ss_100C_1v40",
+    "ss_100C_1v60": "char-sample-ss_100C_1v60",
+    "ss_n40C_1v28": "char-sample-ss_n40C_1v28",
+    "ss_n40C_1v35": "char-sample-ss_n40C_1v35",
+    "ss_n40C_1v40": "char-sample-ss_n40C_1v40",
+    "ss_n40C_1v44": "char-sample-ss_n40C_1v44",
+    "ss_n40C_1v60": "char-sample-ss_n40C_1v60",
+    "ss_n40C_1v76": "char-sample-ss_n40C_1v76",
+}
+
+
 @pytest.mark.slow
 @pytest.mark.parametrize("corner", kcorner.kit_corners())
 def test_every_kit_corner_sample_against_kit(corner, tmp_path):
@@ -42,9 +61,8 @@ def test_every_kit_corner_sample_against_kit(corner, tmp_path):
     path, errors, _s = kitcompare.run(kcorner.of(corner), "extracted", tmp_path, index="sample")
     assert len(errors) == 24 * 4
     med = compare.summary(errors)["overall"]["median_abs_pct"]
-    ids = {r.id for r in unmet.rows()}
-    if f"char-sample-{corner}" in ids:
-        r = unmet.row(f"char-sample-{corner}")
+    if corner in SAMPLE_ROWS:
+        r = unmet.row(SAMPLE_ROWS[corner])
         assert med == pytest.approx(r.measured, abs=r.tolerance), f"UNMET.md row {r.id} is stale: {med:.2f} %"
         assert med > r.bound()
     else:

@@ -26,6 +26,8 @@ def pin_caps(path, ref):
 def markdown(results, paths_pct=None, constraints=None):
     """Report text from {(corner, kind, index): (path, errors, seconds)} (index "kit" or "sample"),
     optionally the OpenSTA path check and {(corner, kind, index): [constraint TableError]}."""
+    results = {(k if len(k) == 3 else (*k, "kit")): r for k, r in results.items()}     # (corner, kind) = full
+    constraints = constraints and {(k if len(k) == 3 else (*k, "kit")): r for k, r in constraints.items()}
     lines = ["# vewire char vs the kit's Liberty", "",
              f"All {len(catalogue.CELLS)} lpflow cells, every arc, the four delay/transition tables on the kit's own axes "
              "compared point by point with the kit's Liberty of the same corner. Grid \"7×7 (full)\": every "
