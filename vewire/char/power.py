@@ -63,6 +63,12 @@ def leakage_deck(setup, entry, gmin=GMIN):
     return sdeck.Deck(f"char_{entry.name.split('__', 1)[1]}_leakage", text)
 
 
+def power_supplies(entry):
+    """Voltage names of the pg_pins whose pg_type is a power (primary_power, backup_power): the supplies
+    the latch's leakage (vewire.char.latch) counts; the logic cells' leakage counts every supply pin."""
+    return sorted({v for t, v in entry.cell.pg_pins.values() if t.endswith("_power")})
+
+
 def leakage(setup, entry, run):
     """[(when, W)] per input state: Σ over every supply pin (VPWR, KAPWR, the wells VPB/VNB, grounds at
     0 V) of V·(current delivered). The nwell VPB carries the pfets' gate-induced drain leakage (GIDL),
