@@ -65,11 +65,11 @@ def test_every_vector_integrates_to_the_load_charge(ccs_lib, gate):
         assert np.all(np.diff(t) > 0) and (np.all(i >= 0) or np.all(i <= 0))
     h = CORNER.header
     drv = deck.cell(DRIVER, CORNER)
-    d, ramps = ccs.deck(delay.Setup(CORNER), drv)
-    run = runner.run_one(d)                                              # cached: the deck the Liberty came from
     block = text[text.index(f'cell ("{drv.name}")'):]
     worst = 0.0
     for oe, up in (("rise", 1), ("fall", 0)):                           # clkbufkapwr: positive unate
+        d, ramps = ccs.deck(delay.Setup(CORNER), drv, oe)
+        run = runner.run_one(d)                                          # cached: the deck the Liberty came from
         g = block[block.index(f"output_current_{oe} ()"):]
         g = g[:g.index("\n                }\n")]
         mine = _vectors(g)

@@ -23,7 +23,7 @@ def test_window_grows_until_settled_at_ss_n40C_1v28(gate):
     s, setup = sweep(), delay.Setup(SS)
     run = runner.run_one(delay.deck(setup, s))
     res = delay.result(setup, s, run)                   # every crossing found, or the runner raised
-    grow = delay.grid(run, s, "grow")
+    grow = delay.grid(delay.joined(s, run), s, "grow")
     # measured: the window grew ×16 (a 32 kΩ-equivalent driver at 2 kΩ first guess) by the 38 fF point
     assert grow.max() >= 8
     kit = liberty.read_cell(SS.liberty, ISO).arc("SLEEP").tables

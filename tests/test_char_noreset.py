@@ -19,13 +19,15 @@ def _sweep(index_1, index_2):
     return arcs.Sweep(e, e.arcs[0], "rise", np.asarray(index_1), np.asarray(index_2))
 
 
-def _reset_deck(new, setup, sweep):
-    """The reference deck: vewire's circuit lines and measures, the old per-point loop."""
+def _reset_deck(new, settled):
+    """The reference deck: vewire's circuit lines and measures, the old per-point loop, run in the windows
+    the alter loop settled in (`settled`: its rows; the old loop has no growing window)."""
     head = new.text.split(".control")[0]
     circuit = "\n".join(ln for ln in head.splitlines() if not ln.startswith(("Vin ", "Cl ")))
     vin = re.search(r"^Vin in 0 PWL\(0 (\S+) (\S+) \S+ \S+ (\S+)\)", new.text, re.M)
     lists = {k: re.search(rf"^compose {k} values (.*) 0$", new.text, re.M).group(1)
-             for k in ("ramps", "loads", "stops", "steps")}
+             for k in ("ramps", "loads", "steps")}
+    lists["stops"] = " ".join(str(r["stop"]) for r in settled)
     text = fill("char_arc_reset.sp", circuit=circuit, v_from=vin.group(1), t0=vin.group(2), v_to=vin.group(3),
                 ramp=lists["ramps"].split()[0], load=lists["loads"].split()[0],
                 measures="\n".join(re.findall(r"^  meas tran .*$", new.text, re.M)),
@@ -43,7 +45,8 @@ def test_alter_loop_equals_reset_loop(tmp_path, monkeypatch):
     new = delay.deck(setup, sweep)
     loop = new.text.split(".control")[1]
     assert "\n  reset" not in loop and "alterparam" not in loop and "alter @Vin[pwl]" in loop
-    a, b = runner.run([new, _reset_deck(new, setup, sweep)], jobs=2)
+    a = runner.run_one(new)
+    b = runner.run_one(_reset_deck(new, a.rows))
     assert len(a.rows) == len(b.rows) == 9
     for x, y in zip(a.rows, b.rows):
         for k in ("ramp", "load", "stop", "tpd", "ttr", "qin", "qsup", "isup0"):

@@ -21,7 +21,8 @@ def cluster():
 def _char(tmp_path, monkeypatch, where, *extra):
     monkeypatch.setenv("VEWIRE_CACHE", str(tmp_path / f"cache_{where}"))
     out = tmp_path / f"{where}.lib"
-    assert main(["char", "--cells", CELLS, "-j", "2", "-o", str(out), *extra]) == 0
+    assert main(["char", "--cells", CELLS, "--netlist", "plain", "--pincap-netlist", "plain", "-j", "2",
+                 "-o", str(out), *extra]) == 0
     return out
 
 

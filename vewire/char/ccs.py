@@ -47,8 +47,11 @@ T_MIN = 1e-15          # s: dense points closer than this to the previous one ar
 TEMPLATE = "vewire_ccs_template"
 
 
-def deck(setup, drv, slews=SLEWS, loads=LOADS):
-    """(Deck, ramps s) of one driver arc (`drive.deck.Cell`) with the models and netlist of a char.delay.Setup."""
+def deck(setup, drv, edge, slews=SLEWS, loads=LOADS):
+    """(Deck, ramps s) of one driver arc (`drive.deck.Cell`) and input edge with the models and netlist of a
+    char.delay.Setup. One deck per input edge: in one deck holding both edges, ngspice 45 stopped with
+    "Timestep too small" on the first point after the sources switched edge (clkinvkapwr_2 A, extracted
+    netlist, fall 16.7 ps into 0.5 fF), a point that runs clean on its own."""
     corner, h = setup.corner, setup.corner.header
     ramps = [conventions.ramp_time(h, "rise", s) for s in slews]
     n = sdeck.num
@@ -57,8 +60,8 @@ def deck(setup, drv, slews=SLEWS, loads=LOADS):
         driver=sdeck.instance(drv.entry, "d", ddeck.tie(drv, {drv.arc.related_pin: "in", drv.arc.pin: "d"})),
         ramps=" ".join(n(r) for r in ramps), loads=" ".join(n(c) for c in loads),
         stop_per_farad=n(10 * R_MAX), tau_per_farad=n(R_MAX), c_floor=n(C_FLOOR), stop_floor=n(1e-9),
-        points_per_edge=POINTS_PER_EDGE, edges=ddeck.upper(ddeck.EDGES))
-    return sdeck.Deck(f"ccs_{drv.name.split('__')[-1]}_{drv.arc.related_pin}", text), ramps
+        points_per_edge=POINTS_PER_EDGE, edges=ddeck.upper((edge,)))
+    return sdeck.Deck(f"ccs_{drv.name.split('__')[-1]}_{drv.arc.related_pin}_{edge}", text), ramps
 
 
 def pwl_samples(t, y, tol, q_tol=None):
@@ -131,13 +134,13 @@ def vector(where, t, v_out, i, c, vdd, out_edge, slew, t_ref):
     return Vector(slew, c, t_ref, tt[keep], sign * ss[keep], sign * c * (u[k_end] - u[k0]) * vdd, clipped, len(tt))
 
 
-def vectors(corner, drv, run, ramps, slews=SLEWS, loads=LOADS):
-    """{out_edge: [Vector per (slew, load)]} of an arc's run; raises naming the deck if any vector's
-    charge error exceeds CHARGE_TOL."""
+def vectors(corner, drv, runs, ramps, slews=SLEWS, loads=LOADS):
+    """{out_edge: [Vector per (slew, load)]} of an arc's runs ({input edge: Run}); raises naming the deck
+    if any vector's charge error exceeds CHARGE_TOL."""
     h, vdd = corner.header, corner.vdd
     out = {}
     for e in ddeck.EDGES:
-        up = 1 if e == "rise" else 0
+        up, run = (1 if e == "rise" else 0), runs[e]
         oe = drv.out_edge(e)
         vs = []
         for s, r in zip(slews, ramps):
@@ -146,7 +149,7 @@ def vectors(corner, drv, run, ramps, slews=SLEWS, loads=LOADS):
                 w = run.raw(f"c_{up}_{sdeck.num(r)}_{sdeck.num(c)}.raw")
                 vs.append(vector(run.deck, w["time"], w["v(d)"], w["i(vs)"], c, vdd, oe, s, t_ref))
         out[oe] = vs
-    check(out, run.deck)
+        check({oe: vs}, run.deck)
     return out
 
 
@@ -161,10 +164,10 @@ def check(by_edge, where):
 
 def characterise(setup, drvs, jobs=None):
     """{(cell, pin, related_pin): {out_edge: [Vector]}} of drive.deck.Cells, one deck each."""
-    made = [deck(setup, d) for d in drvs]
-    runs = runner.run([m[0] for m in made], jobs, label="CCS decks")
-    return {(d.name, d.arc.pin, d.arc.related_pin): vectors(setup.corner, d, r, m[1])
-            for d, m, r in zip(drvs, made, runs)}
+    made = [[deck(setup, d, e) for e in ddeck.EDGES] for d in drvs]
+    runs = iter(runner.run([dk for m in made for dk, _r in m], jobs, label="CCS decks"))
+    return {(d.name, d.arc.pin, d.arc.related_pin):
+            vectors(setup.corner, d, {e: next(runs) for e in ddeck.EDGES}, m[0][1]) for d, m in zip(drvs, made)}
 
 
 def header_text(indent="    "):

@@ -6,8 +6,9 @@
 * The loop sets the ramp's end in Vin's PWL and the load Cl in place (`alter`, full double precision, no
 * netlist reset); charges are the trapezoid integral (`integ`) of the source currents over the whole run.
 * Window: the point reruns with the window after the ramp doubled until the output ends within
-* {{settle_tol}} V of its final rail; the factor `grow` carries over to the next point, so the deck
-* learns its own driver strength (no weakest driver assumed); more than {{max_grow}} doublings fail.
+* {{settle_tol}} V of its final rail; the factor `grow` carries over to the next point of the same input
+* transition (index_1 row), so the deck learns its own driver strength (no weakest driver assumed) and a
+* row gives the same numbers in a deck of its own; more than {{max_grow}} doublings fail.
 * Pin charge: qwin integrates the input current between the input's slew-threshold crossings.
 {{prologue}}
 {{supplies}}
@@ -27,12 +28,17 @@ let pwl[1] = {{v_from}}
 let pwl[2] = {{t0}}
 let pwl[3] = {{v_from}}
 let pwl[5] = {{v_to}}
+let rprev = -1
 let grow = 1
 let k = 0
 while k < length(ramps) - 1
   let r = ramps[k]
   let c = loads[k]
   let mx = steps[k]
+  if r ne rprev
+    let grow = 1
+    let rprev = r
+  end
   let pwl[4] = {{t0}} + r
   alter @Vin[pwl] = pwl
   alter Cl = c

@@ -2,7 +2,8 @@
 * transition x load x input edge; writes v(in), v(d) and the current into the load i(vs) per run
 * (c_<up>_<k>.raw). The load's voltage is v(d) (the sense source carries no voltage), so the charge the
 * load received is cl * (v(d) at the end - v(d) at the start): the check of each CCS vector.
-* Times: the ramp starts at t0; its 0-100 % time is 'ramp'; tstop and tmax scale with the run.
+* Times: the ramp starts at t0; its 0-100 % time is 'ramp'; tstop and tmax scale with the run; tstop is
+* a whole number of tmax (a stop 2 ulp off a step boundary ended clkinvkapwr_2's run in "Timestep too small").
 {{prologue}}
 {{supplies}}
 .param v0=0 v1={{vdd}} cl={{c0}} ramp={{ramp0}}
@@ -28,6 +29,7 @@ foreach up {{edges}}
       reset
       let tstop = {{t0}} + 2 * $r + {{stop_per_farad}} * ($c + {{c_floor}}) + {{stop_floor}}
       let tmax = ($r + {{tau_per_farad}} * ($c + {{c_floor}})) / {{points_per_edge}}
+      let tstop = tmax * ceil(tstop / tmax)
       tran $&tmax $&tstop 0 $&tmax
       write c_{$up}_{$r}_{$c}.raw v(in) v(d) i(vs)
     end
