@@ -40,7 +40,14 @@ That run measured the `-j 8` efficiency (run once, as the shared machine allows)
 the family; its per-cell ratios were 0.10× / 0.11× / 0.25× (clkbufkapwr_1 / isobufsrc_1 / clkbufkapwr_8)
 and its 10⁵-node reduce 1.31 s (5.0× numpy's import).
 
-### `vewire char --cells isobufsrc_16 -j 8` (cold)
+### `vewire char --cells isobufsrc_16 -j 8` (cold), on a quiet machine
+
+Measured again by hand (`/usr/bin/time -v vewire char --cells isobufsrc_16 --corner tt_025C_1v80 -j 8`, empty
+cache, load average 1–3 from other work at the start), twice: wall 20.8 s, CPU 127.5 s → **0.77**; wall 19.2 s,
+CPU 122.1 s → **0.79** (target ≥ 0.75: met). The loaded run below shows the same schedule when the machine is
+shared.
+
+### The same, loaded
 
 wall 85.0 s, CPU 156.7 s, efficiency CPU / (wall × 8) = **0.23** (target ≥ 0.75); mean ngspice processes 7.48 of 8, ≥ 1 running 97% of the wall time; peak memory 769 MB; load average 18.1 14.1 12.8 at the end.
 
