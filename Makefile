@@ -66,7 +66,7 @@ report-captx: $(STAMP)
 report-sta: $(STAMP)
 	$(BIN)/python bench/sta_paths.py
 
-report-kit: $(STAMP)           # 7×7 at tt (+ ss/ff), the 3×3 sample at all 16 corners (docs/char.md)
+report-kit: $(STAMP)           # issue 7's 17 cells: 7×7 at tt (+ ss/ff), 3×3 sample at all 16 corners; issue 16's 17: 7×7 at tt
 	$(BIN)/python bench/char.py -j $(J)
 
 report-accuracy: $(STAMP)
@@ -77,14 +77,12 @@ report-accuracy: $(STAMP)
 # its own section of reports/accuracy.md (+ accuracy_opensta.png). The CCS Liberty is built here (out/, not
 # committed); the kit-axis row reads the committed NLDM library.
 CCS_LIB := out/report/vewire_lpflow__tt_025C_1v80_ccs.lib
-# the 17 cells of the drive study (issue 17); `--cells all` now holds the issue-16 cells too
-MISSION := clkbufkapwr_1,clkbufkapwr_2,clkbufkapwr_4,clkbufkapwr_8,clkbufkapwr_16,clkinvkapwr_1,clkinvkapwr_2,clkinvkapwr_4,clkinvkapwr_8,clkinvkapwr_16,isobufsrc_1,isobufsrc_2,isobufsrc_4,isobufsrc_8,isobufsrc_16,inputiso0n_1,inputiso1p_1
 $(CCS_LIB): $(STAMP)
-	$(V) char --cells $(MISSION) --corner tt_025C_1v80 --netlist plain --models combined --index kit \
+	$(V) char --cells mission --corner tt_025C_1v80 --netlist plain --models combined --index kit \
 	    --max-load 4p --max-slew 20n --ccs -o $@ -j $(J)
 
 report-opensta: $(CCS_LIB)
-	$(V) study opensta --liberty $(CCS_LIB) --nldm lib/vewire_lpflow__tt_025C_1v80.lib --cells $(MISSION) \
+	$(V) study opensta --liberty $(CCS_LIB) --nldm lib/vewire_lpflow__tt_025C_1v80.lib --cells mission \
 	    --lengths 1m,2m,5m,10m --load inputiso1p_1 --slew 100p --corner tt_025C_1v80 -o reports/accuracy.md -j $(J)
 
 report-peer: $(STAMP)           # needs CharLib (`make peer` installs it once)

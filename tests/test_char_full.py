@@ -1,9 +1,13 @@
-"""All 17 cells at the three corners, plain, Magic C-extracted and RC-extracted, against the kit's Liberty
-(slow: `make slow`; 93 decks per run). Targets from issue 7: median |error| ≤ 25 % plain, ≤ 10 % extracted."""
+"""Issue 7's 17 cells (catalogue.MISSION) at the three corners, plain, Magic C-extracted and RC-extracted,
+against the kit's Liberty (slow: `make slow`; 93 decks per run). Targets from issue 7: median |error| ≤ 25 %
+plain, ≤ 10 % extracted. Issue 16's 17 cells (catalogue.ADDED) at tt, per table against issue 16's target."""
+import re
+
 import pytest
 
 from vewire.char import compare, kitcompare, stacheck
-from vewire.kit import corner as kcorner, liberty, paths
+from vewire.report import kit_compare
+from vewire.kit import catalogue, corner as kcorner, liberty, paths
 
 import unmet
 
@@ -17,8 +21,8 @@ ROWS = {("ss_100C_1v60", "extracted"): "char-extracted-ss", ("ff_n40C_1v95", "ex
 @pytest.mark.slow
 @pytest.mark.parametrize("corner,kind", CASES)
 def test_all_cells_against_kit(corner, kind, tmp_path):
-    path, errors, _s = kitcompare.run(kcorner.of(corner), kind, tmp_path)
-    assert len(liberty.cell_names(path)) == 17
+    path, errors, _s = kitcompare.run(kcorner.of(corner), kind, tmp_path, among=catalogue.MISSION)
+    assert len(liberty.cell_names(path)) == len(catalogue.MISSION) == 17
     assert len(errors) == 24 * 4                        # 24 arcs × 4 tables
     med = compare.summary(errors)["overall"]["median_abs_pct"]
     if (corner, kind) in ROWS:
@@ -55,10 +59,11 @@ SAMPLE_ROWS = {
 @pytest.mark.slow
 @pytest.mark.parametrize("corner", kcorner.kit_corners())
 def test_every_kit_corner_sample_against_kit(corner, tmp_path):
-    """All 17 cells, C-extracted netlists, on the 3×3 sample of the kit's axes at each of the 16 kit
+    """Issue 7's 17 cells, C-extracted netlists, on the 3×3 sample of the kit's axes at each of the 16 kit
     corners (reports/kit_compare.md "3×3 sample"). A corner over the 10 % target is an UNMET.md row
     `char-sample-<corner>`, asserted against its measured value."""
-    path, errors, _s = kitcompare.run(kcorner.of(corner), "extracted", tmp_path, index="sample")
+    path, errors, _s = kitcompare.run(kcorner.of(corner), "extracted", tmp_path, index="sample",
+                                    among=catalogue.MISSION)
     assert len(errors) == 24 * 4
     med = compare.summary(errors)["overall"]["median_abs_pct"]
     if corner in SAMPLE_ROWS:
@@ -67,3 +72,28 @@ def test_every_kit_corner_sample_against_kit(corner, tmp_path):
         assert med > r.bound()
     else:
         assert med <= kitcompare.TARGET["extracted"]
+
+
+# issue 16's per-table target on its 17 cells (catalogue.ADDED), full 7×7 at tt: every table over it is listed
+# in the kind's UNMET.md row ("cell related→pin table" entries in the figure), the worst is its measured value
+TABLE_ROWS = {"plain": "lpflow-tables-plain", "extracted": "lpflow-tables-extracted"}
+
+
+def listed_tables(r):
+    """{(cell, 'related→pin', table)} named in an UNMET.md row's figure."""
+    return set(re.findall(r"(\w+_\d+) (\w+→\w+) (cell_rise|cell_fall|rise_transition|fall_transition)", r.figure))
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("kind", TABLE_ROWS)
+def test_added_cells_per_table_against_kit(kind, tmp_path):
+    tt = kcorner.of("tt_025C_1v80")
+    path, errors, _s = kitcompare.run(tt, kind, tmp_path, among=catalogue.ADDED, tag="added")
+    assert len(liberty.cell_names(path)) == len(catalogue.ADDED) == 17
+    assert len(errors) == 60                            # 15 arcs × 4 tables (bleeder and decaps have none)
+    miss = kit_compare.table_misses(errors, kind)
+    r = unmet.row(TABLE_ROWS[kind])
+    assert r.bound() == kitcompare.TARGET[kind]
+    assert {(c.removeprefix("lpflow_"), a, t) for c, a, t, _v in miss} == listed_tables(r)
+    worst = max(v for *_k, v in miss)
+    assert worst == pytest.approx(r.measured, abs=r.tolerance), f"UNMET.md row {r.id} is stale: {worst:.2f} %"

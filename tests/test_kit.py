@@ -1,5 +1,6 @@
 """Header and catalogue against values read independently (regex over the Liberty and netlist text)."""
 import re
+from pathlib import Path
 
 import pytest
 
@@ -73,6 +74,20 @@ def test_isobufsrc_sleep_is_negative_unate_with_a_high():
                                            ("A^B", {"A": 1, "B": 1}, 0), ("A'", {"A": 1}, 0)])
 def test_function(expr, vals, out):
     assert function.evaluate(expr, vals) == out
+
+
+def test_mission_set_is_issue_7s_and_the_only_list():
+    """catalogue.MISSION is issue 7's 17 cells (written out here from the issue), the rest of the kit's 34
+    lpflow cells (counted in its Liberty) are ADDED, and the Makefile names the set by `--cells mission`
+    rather than by a hand-written list that could drift."""
+    issue7 = [f"{f}_{d}" for f in ("clkbufkapwr", "clkinvkapwr", "isobufsrc") for d in (1, 2, 4, 8, 16)]
+    issue7 += ["inputiso0n_1", "inputiso1p_1"]
+    assert [n.split("__lpflow_")[1] for n in catalogue.MISSION] == issue7
+    assert catalogue.select("mission") == list(catalogue.MISSION)
+    kit = re.findall(r'^\s*cell\s*\(\s*"?(sky130_fd_sc_hd__lpflow_\w+?)"?\s*\)', TT.liberty.read_text(), re.M)
+    assert sorted(set(kit)) == sorted(catalogue.MISSION + catalogue.ADDED) and len(catalogue.ADDED) == 17
+    make = (Path(__file__).resolve().parent.parent / "Makefile").read_text()
+    assert "--cells mission" in make and not re.search(r"clkbufkapwr_1,", make)
 
 
 def test_unknown_cell_and_corner():

@@ -3,6 +3,7 @@ isobufsrckapwr_16, inputiso0p/1n. Sampled: the committed sample Liberty (tests/c
 `vewire char`, see make_cases.sh) is checked against the kit's tables and re-run at held-out points with
 ngspice; the latch's constraint bisection runs on a 2×2 axis against the kit; OpenSTA and Yosys read the
 sample. Misses are rows of the unmet list (issue 16 rows; UNMET.md) and asserted at their measured value."""
+import re
 from pathlib import Path
 
 import numpy as np
@@ -138,6 +139,15 @@ def test_sample_delay_tables_against_kit(sample_cells, gate):
             assert e.median_abs_pct <= 25.0, key
     pooled = compare.summary([e for e in errs if e.cell == kap])["overall"]["median_abs_pct"]
     against_row(pooled, "lpflow-isobufsrckapwr16-plain", gate, "isobufsrckapwr_16 plain, 8 tables", "%")
+    # issue 16's per-table target: this sample's tables over 25 % are among those the kind's row lists (the
+    # full set, with the level shifters' _4 drives, is asserted on full tables in tests/test_char_full.py)
+    # and its worst is the row's measured value
+    miss = [(e.cell.split("__lpflow_")[1], f"{e.related_pin}→{e.pin}", e.table, e.median_abs_pct)
+            for e in errs if e.median_abs_pct > 25.0]
+    listed = set(re.findall(r"(\w+_\d+) (\w+→\w+) (cell_rise|cell_fall|rise_transition|fall_transition)",
+                            unmet.row("lpflow-tables-plain").figure))
+    assert len(miss) == 9 and {m[:3] for m in miss} <= listed
+    against_row(max(m[3] for m in miss), "lpflow-tables-plain", gate, "new cells plain, worst table", "%")
 
 
 def test_sample_bleeder_and_decap(sample_cells, gate):

@@ -11,18 +11,15 @@ from vewire.sta import opensta_study
 
 CORNER = corner.of("tt_025C_1v80")
 PRIMA = "prima (CCS)"
-MISSION = ("clkbufkapwr_1", "clkbufkapwr_2", "clkbufkapwr_4", "clkbufkapwr_8", "clkbufkapwr_16", "clkinvkapwr_1",
-           "clkinvkapwr_2", "clkinvkapwr_4", "clkinvkapwr_8", "clkinvkapwr_16", "isobufsrc_1", "isobufsrc_2",
-           "isobufsrc_4", "isobufsrc_8", "isobufsrc_16", "inputiso0n_1", "inputiso1p_1")    # Makefile MISSION
 ROWS = {"wire": "opensta-prima-wire", "sfar": "opensta-prima-sfar", "path": "opensta-prima-path"}
 
 
 @pytest.mark.slow
 def test_prima_over_all_drivers_and_lengths(tmp_path):
     lib = tmp_path / "ccs.lib"
-    assert main(["char", "--cells", ",".join(MISSION), "--corner", CORNER.name, "--netlist", "plain", "--models", "combined",
+    assert main(["char", "--cells", "mission", "--corner", CORNER.name, "--netlist", "plain", "--models", "combined",
                  "--index", "kit", "--max-load", "4p", "--max-slew", "20n", "--ccs", "-j", "3", "-o", str(lib)]) == 0
-    arcs = study.arcs([catalogue.full_name(n) for n in MISSION], CORNER)
+    arcs = study.arcs(list(catalogue.MISSION), CORNER)
     rows, _ex = opensta_study.run(CORNER, arcs, (1e-3, 2e-3, 5e-3, 10e-3), catalogue.full_name("inputiso1p_1"),
                                   100e-12, str(lib), tmp_path / "work", jobs=3)
     for q, id_ in ROWS.items():

@@ -9,7 +9,7 @@ from ..kit import catalogue
 
 KINDS = ("plain", "extracted", "rcx")
 TARGET = {"plain": 25.0, "extracted": 10.0, "rcx": 10.0}
-# model set per netlist kind (docs/char.md "Model set", all 17 cells, median |e| vs the kit at tt/ss/ff):
+# model set per netlist kind (docs/char.md "Model set", issue 7's 17 cells, median |e| vs the kit at tt/ss/ff):
 # C-extracted + combined 7.1/13.6/11.8 %, RC-extracted + binned 7.4/7.0/8.0 %, RC-extracted + combined
 # 12.1/8.5/21.0 %; plain + combined 15.6/23.8/13.3 %, plain + binned 20.6/17.7/21.3 %
 MODELS = {"plain": "combined", "extracted": "combined", "rcx": "ngspice"}
@@ -18,16 +18,17 @@ LINE = (1.25e5, 2e-10)
 LENGTHS = (1e-3, 5e-3)          # m
 
 
-def run(corner, kind, out_dir, jobs=None, index="kit"):
-    """Characterise all cells on the kit's axes (`index="sample"`: their 3×3 first/middle/last sample,
-    every corner's comparison); returns (Liberty path, [TableError], seconds). The leakage decks use
-    the timing decks' model set here: this comparison is of the delay and transition tables."""
-    names = list(catalogue.CELLS)
+def run(corner, kind, out_dir, jobs=None, index="kit", among=catalogue.MISSION, tag="mission"):
+    """Characterise the cells `among` (default issue 7's 17, catalogue.MISSION) on the kit's axes (`index="sample"`:
+    their 3×3 first/middle/last sample, every corner's comparison); returns (Liberty path, [TableError],
+    seconds); `tag` names the cell set in the file name. The leakage decks use the timing decks' model set
+    here: this comparison is of the delay and transition tables."""
+    names = list(among)
     net = None if kind == "plain" else extract_cell.netlist_file(names, kind)
     t0 = time.time()
     lib = cells.characterise(delay.Setup(corner, MODELS[kind], net), names, jobs, index=index)
     seconds = time.time() - t0
-    path = out_dir / f"vewire_lpflow__{corner}_{kind}{'' if index == 'kit' else '_' + index}.lib"
+    path = out_dir / f"vewire_lpflow__{corner}_{tag}_{kind}{'' if index == 'kit' else '_' + index}.lib"
     liberty_writer.write(path, f"vewire_lpflow__{corner}", corner.header, lib,
                          f"{kind} netlists, {MODELS[kind]} models, {index} axes")
     return path, compare.compare_files(path, corner.liberty), seconds
@@ -43,8 +44,8 @@ def constraints(lib, corner):
 
 def sta_paths(lib, corner, folder):
     """{length m: {(driver, input edge): % error}} of OpenSTA path delays (driver → synthetic line →
-    clkbufkapwr_1) on `lib` vs the kit's Liberty, same SPEF (the one-supply logic cells)."""
-    names = list(catalogue.LOGIC)
+    clkbufkapwr_1) on `lib` vs the kit's Liberty, same SPEF (issue 7's 17 cells, catalogue.MISSION)."""
+    names = list(catalogue.MISSION)
     out = {}
     for length in LENGTHS:
         a = stacheck.path_delays(lib, names, folder / "ours", names[0], (*LINE, length))

@@ -9,7 +9,7 @@ from ..units import parse
 
 def add(sub):
     p = sub.add_parser("char", help="characterise cells into a Liberty (NLDM) from ngspice runs")
-    p.add_argument("--cells", default="all", help="'all' or a comma list (e.g. clkbufkapwr_1,isobufsrc_1)")
+    p.add_argument("--cells", default="all", help="'all', 'mission' (issue 7's 17 cells) or a comma list (e.g. clkbufkapwr_1,isobufsrc_1)")
     # defaults: the measured-best set at tt (docs/char.md "Default netlist and models")
     p.add_argument("--netlist", choices=("plain",) + extract_cell.KINDS, default="extracted",
                    help="kit transistor netlists, Magic-extracted with parasitic caps (default), or with "

@@ -66,7 +66,7 @@ def run(args):
 def add_study(s):
     """`vewire study drive` (registered by vewire.cli.study)."""
     q = s.add_parser("drive", help="every model vs ngspice over cells × arcs × met2 lengths × receivers")
-    q.add_argument("--cells", default="all", help="comma list of catalogue cells, or 'all' (default; every arc)")
+    q.add_argument("--cells", default="all", help="comma list of catalogue cells, 'mission' (issue 7's 17) or 'all' (default; every arc)")
     q.add_argument("--lengths", default="1m,2m,5m,10m", help="met2 lengths, comma list (default 1m,2m,5m,10m)")
     q.add_argument("--loads", default="inputiso1p_1", help="receiver cells, comma list")
     q.add_argument("--slew", default="100p", help="input transition (Liberty transition)")
@@ -109,7 +109,7 @@ def add_study_opensta(s):
                                      "converged ngspice on driver → met2 → receiver paths")
     q.add_argument("--liberty", required=True, help="vewire's CCS Liberty (vewire char --ccs --max-slew 20n --max-load 4p)")
     q.add_argument("--nldm", help="also dmp_ceff_elmore on this NLDM-only Liberty (e.g. the kit-axis library)")
-    q.add_argument("--cells", default="all", help="comma list of catalogue cells, or 'all' (default; every arc)")
+    q.add_argument("--cells", default="all", help="comma list of catalogue cells, 'mission' (issue 7's 17) or 'all' (default; every arc)")
     q.add_argument("--lengths", default="1m,2m,5m,10m", help="met2 lengths, comma list (default 1m,2m,5m,10m)")
     q.add_argument("--load", default="inputiso1p_1", help="receiver cell")
     q.add_argument("--slew", default="100p", help="input transition (Liberty transition)")

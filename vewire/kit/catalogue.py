@@ -19,6 +19,11 @@ def _names(families):
 
 
 CELLS = _names(FAMILIES)
+# issue 7's 17 cells (the clock buffers/inverters, isolation buffers and two input isolators): the set the
+# 16-corner kit comparison, the drive study and the OpenSTA study were measured on
+MISSION = _names({f: LOGIC_FAMILIES[f] for f in ("lpflow_clkbufkapwr", "lpflow_clkinvkapwr", "lpflow_isobufsrc",
+                                                 "lpflow_inputiso0n", "lpflow_inputiso1p")})
+ADDED = tuple(c for c in CELLS if c not in MISSION)     # issue 16's 17 cells
 LOGIC = _names(LOGIC_FAMILIES)      # combinational, one supply per pin: drivers and loads of `drive`, peers
 
 
@@ -31,9 +36,12 @@ def full_name(name):
 
 
 def select(spec, among=CELLS):
-    """'all' (every cell of `among`) or a comma list → full names, each once."""
+    """'all' (every cell of `among`), 'mission' (issue 7's 17 cells, MISSION) or a comma list → full names,
+    each once."""
     if spec in (None, "all"):
         return list(among)
+    if spec == "mission":
+        return [c for c in MISSION if c in among]
     names = [full_name(n.strip()) for n in spec.split(",") if n.strip()]
     if not names or len(set(names)) != len(names):
         raise VewireError("<command line>", f"--cells '{spec}': name each cell once, at least one")

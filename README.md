@@ -58,11 +58,13 @@ described in [docs/gate.md](docs/gate.md).
   5.6 % (whole driver–wire–receiver path) of transistor-level ngspice. With the same driver model AWE-2
   and π are about as good on these nets (π worst wire 3.3 %); Elmore is off by up to 30 % (wire);
   OpenSTA with the kit's Liberty is off mostly through the kit's slower driver tables.
-- **Liberty** (`reports/kit_compare.md`): median |error| against the kit over all 17 cells' delay and
+- **Liberty** (`reports/kit_compare.md`): median |error| against the kit over issue 7's 17 cells' delay and
   transition tables, plain / C-extracted (combined models) / RC-extracted (binned models) netlists:
   tt 15.6 / 7.1 / 7.4 %; ss 23.8 / 13.6 / 7.0 %; ff 13.3 / 11.8 / 8.0 % — RC extraction with the binned
   models meets the ≤ 10 % target at every corner (docs/char.md "Model set"; the tail is the kit's own
-  inconsistent isobufsrc_16 tables, "Accuracy by drive strength"). Held-out points between every pair of index
+  inconsistent isobufsrc_16 tables, "Accuracy by drive strength"). The whole lpflow family (34 cells, tt, full
+  tables): plain 16.0 %, C-extracted 6.7 %; issue 16's 17 cells alone 16.5 / 6.3 %, with 12 / 16 of their 60
+  tables over the per-table target (UNMET.md `lpflow-tables-plain` / `-extracted`). Held-out points between every pair of index
   values: worst 3.2 % with `--index dense` (10.4 % on the kit's axes: interpolation). OpenSTA paths
   through `vewire extract` routes, vewire's vs the kit's Liberty: median 3.4–4.8 % (C- and RC-extracted
   netlists), `reports/sta_paths.md`.

@@ -1,8 +1,12 @@
 # vewire char vs the kit's Liberty
 
-All 17 lpflow cells, every arc, the four delay/transition tables, compared point by point with the kit's Liberty of the same corner. Grid "7×7 (full)": every point of the kit's own axes; "3×3 sample": the first, middle and last point of each kit axis (`vewire char --index sample`), the stated sample run at all 16 kit corners. Regenerate with `make report-kit` (bench/char.py). |e| is the absolute % error; ps beside it because % blows up where a delay is near zero. Pin caps: median |e| of rise_capacitance / fall_capacitance over the 24 input pins (threshold-window method, docs/char.md), here read from each run's own netlist; `vewire char` reads them from RC-extracted decks by default (`--pincap-netlist rcx`: 4.0 / 3.3 % at tt, tests/test_char_pincap.py).
+Every arc of the cells of each set, the four delay/transition tables on the kit's own axes compared point by point with the kit's Liberty of the same corner. Grid "7×7 (full)": every point of the kit's own axes; "3×3 sample": the first, middle and last point of each kit axis (`vewire char --index sample`), the stated sample run at all 16 kit corners. Regenerate with `make report-kit` (bench/char.py). |e| is the absolute % error; ps beside it because % blows up where a delay is near zero. Pin caps: median |e| of rise_capacitance / fall_capacitance over the input pins (threshold-window method, docs/char.md), here read from each run's own netlist; `vewire char` reads them from RC-extracted decks by default (`--pincap-netlist rcx`: 4.0 / 3.3 % at tt on issue 7's 17 cells, tests/test_char_pincap.py).
 
 Netlists: plain (the kit's spice), extracted (Magic, parasitic C), rcx (Magic, parasitic R and C); models: combined (continuous) or ngspice (binned), see docs/char.md "Model set".
+
+## Cell set: issue 7's 17 cells (catalogue.MISSION: clkbufkapwr/clkinvkapwr/isobufsrc _1…_16, inputiso0n_1, inputiso1p_1)
+
+Measured 2026-12-16 by `make report-kit` (bench/char.py) on these 17 cells, 24 arcs × 4 tables; kept as measured when only issue 16's set is rerun (`bench/char.py --cells added`). The two tt rows were re-run after issues 15–20 merged (2026-12-16, the same code as issue 16's set below): identical to the last digit shown (plain 15.6 / 19.6 ps, extracted 7.1 / 9.7 ps, same pin caps).
 
 | corner | netlist | models | grid | median abs % | median abs ps | worst % | worst ps | points | pin cap rise / fall % | target | met |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -45,7 +49,9 @@ Netlists: plain (the kit's spice), extracted (Magic, parasitic C), rcx (Magic, p
 | tt_100C_1v80 | extracted | combined | 3×3 sample | 7.0 | 9.6 | +3399 | -710 | 864 | – | ≤ 10 | yes |
 | tt_100C_1v80 | plain | combined | 3×3 sample | 16.5 | 22.7 | +794 | -723 | 864 | – | ≤ 25 | yes |
 
-## Per cell, full tables (median |e| %, plain / extracted / rcx)
+RC-extracted netlists with the binned models (the rcx kind, `--netlist rcx --models ngspice`), same 17 cells, full 7×7, measured 2026-12-16 for issue 15 with `vewire char --cells all --corner C --netlist rcx --models ngspice -j 3` (the catalogue then held these 17) + `vewire compare --kit --json` (commit 594a168, before issue 15's growing simulation window; ≈ 2.6 CPU-h per corner, not in `make report-kit`), median |e| % (ps): tt_025C_1v80 7.4 (8.9 ps), ss_100C_1v60 7.0 (21.3 ps), ff_n40C_1v95 8.0 (6.7 ps); target ≤ 10, met at all three (docs/char.md "Model set").
+
+### Per cell, full tables (median |e| %, plain / extracted)
 
 | cell | ff_n40C_1v95 | ss_100C_1v60 | tt_025C_1v80 |
 |---|---|---|---|
@@ -66,6 +72,80 @@ Netlists: plain (the kit's spice), extracted (Magic, parasitic C), rcx (Magic, p
 | lpflow_isobufsrc_16 | 40.9 / 33.2 | 46.4 / 38.5 | 43.7 / 33.1 |
 | lpflow_inputiso0n_1 | 14.8 / 13.9 | 24.9 / 10.8 | 13.3 / 4.3 |
 | lpflow_inputiso1p_1 | 12.2 / 19.8 | 24.9 / 9.3 | 14.2 / 8.6 |
+
+## Cell set: issue 16's 17 cells (catalogue.ADDED: inputiso0p_1, inputiso1n_1, isobufsrckapwr_16, inputisolatch_1, the level shifters, bleeder_1, decapkapwr_*)
+
+| corner | netlist | models | grid | median abs % | median abs ps | worst % | worst ps | points | pin cap rise / fall % | target | met |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | extracted | combined | 7×7 (full) | 6.3 | 13.0 | -33 | -362 | 2940 | 6.0 / 5.9 | ≤ 10 | yes |
+| tt_025C_1v80 | plain | combined | 7×7 (full) | 16.5 | 32.1 | -62 | -377 | 2940 | 18.7 / 22.2 | ≤ 25 | yes |
+
+### Per cell, full tables (median |e| %, plain / extracted)
+
+| cell | tt_025C_1v80 |
+|---|---|
+| lpflow_inputiso0p_1 | 17.6 / 5.4 |
+| lpflow_inputiso1n_1 | 14.6 / 12.5 |
+| lpflow_isobufsrckapwr_16 | 30.1 / 16.3 |
+| lpflow_inputisolatch_1 | 15.5 / 4.8 |
+| lpflow_lsbuf_lh_isowell_4 | 14.5 / 4.4 |
+| lpflow_lsbuf_lh_isowell_tap_1 | 13.7 / 7.7 |
+| lpflow_lsbuf_lh_isowell_tap_2 | 15.1 / 4.0 |
+| lpflow_lsbuf_lh_isowell_tap_4 | 14.9 / 4.5 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | 13.8 / 7.7 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 15.1 / 4.1 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 15.0 / 4.6 |
+
+### Per cell, arc and table (median |e| %: cell_rise / cell_fall / rise_transition / fall_transition)
+
+| cell | arc | tt_025C_1v80 plain | tt_025C_1v80 extracted |
+|---|---|---|---|
+| lpflow_inputiso0p_1 | A→X | 16.4 / 13.5 / 17.6 / 16.9 | 6.7 / 1.2 / 18.9 / 3.2 |
+| lpflow_inputiso0p_1 | SLEEP→X | 15.2 / 31.8 / 17.9 / 18.0 | 12.4 / 3.2 / 19.2 / 2.7 |
+| lpflow_inputiso1n_1 | A→X | 14.4 / 11.0 / 16.1 / 13.6 | 8.9 / 6.3 / 19.5 / 5.0 |
+| lpflow_inputiso1n_1 | SLEEP_B→X | 9.5 / 17.7 / 16.2 / 14.0 | 18.1 / 7.6 / 20.0 / 5.3 |
+| lpflow_isobufsrckapwr_16 | A→X | 28.4 / 14.5 / 37.2 / 34.2 | 13.3 / 6.3 / 23.2 / 17.2 |
+| lpflow_isobufsrckapwr_16 | SLEEP→X | 26.7 / 25.9 / 37.1 / 34.7 | 14.6 / 9.3 / 23.1 / 18.0 |
+| lpflow_inputisolatch_1 | D→Q | 15.7 / 11.7 / 13.9 / 17.8 | 3.2 / 6.4 / 10.4 / 4.9 |
+| lpflow_inputisolatch_1 | SLEEP_B→Q | 29.7 / 20.8 / 13.8 / 18.6 | 4.6 / 2.2 / 10.4 / 5.5 |
+| lpflow_lsbuf_lh_isowell_4 | A→X | 26.4 / 10.1 / 15.7 / 12.9 | 2.6 / 7.3 / 3.9 / 3.5 |
+| lpflow_lsbuf_lh_isowell_tap_1 | A→X | 20.6 / 14.0 / 12.3 / 16.7 | 6.2 / 8.0 / 14.3 / 0.7 |
+| lpflow_lsbuf_lh_isowell_tap_2 | A→X | 23.9 / 11.2 / 5.6 / 14.7 | 2.8 / 6.5 / 4.3 / 1.6 |
+| lpflow_lsbuf_lh_isowell_tap_4 | A→X | 26.4 / 10.2 / 15.7 / 13.0 | 2.5 / 7.4 / 4.2 / 3.5 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | A→X | 20.6 / 14.0 / 12.3 / 16.7 | 6.2 / 8.0 / 14.3 / 0.7 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | A→X | 23.9 / 11.2 / 5.7 / 14.7 | 2.7 / 6.5 / 4.3 / 1.6 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | A→X | 26.4 / 10.3 / 15.8 / 13.1 | 2.5 / 7.3 / 4.3 / 3.5 |
+
+### Tables over the per-table target (issue 16: each table's median |e| ≤ 25 % plain, ≤ 10 % extracted; UNMET.md)
+
+- tt_025C_1v80 plain: 12 of 60 tables over 25 %: lpflow_inputiso0p_1 SLEEP→X cell_fall 31.8; lpflow_isobufsrckapwr_16 A→X cell_rise 28.4; lpflow_isobufsrckapwr_16 A→X rise_transition 37.2; lpflow_isobufsrckapwr_16 A→X fall_transition 34.2; lpflow_isobufsrckapwr_16 SLEEP→X cell_rise 26.7; lpflow_isobufsrckapwr_16 SLEEP→X cell_fall 25.9; lpflow_isobufsrckapwr_16 SLEEP→X rise_transition 37.1; lpflow_isobufsrckapwr_16 SLEEP→X fall_transition 34.7; lpflow_inputisolatch_1 SLEEP_B→Q cell_rise 29.7; lpflow_lsbuf_lh_isowell_4 A→X cell_rise 26.4; lpflow_lsbuf_lh_isowell_tap_4 A→X cell_rise 26.4; lpflow_lsbuf_lh_hl_isowell_tap_4 A→X cell_rise 26.4
+- tt_025C_1v80 extracted: 16 of 60 tables over 10 %: lpflow_inputiso0p_1 A→X rise_transition 18.9; lpflow_inputiso0p_1 SLEEP→X cell_rise 12.4; lpflow_inputiso0p_1 SLEEP→X rise_transition 19.2; lpflow_inputiso1n_1 A→X rise_transition 19.5; lpflow_inputiso1n_1 SLEEP_B→X cell_rise 18.1; lpflow_inputiso1n_1 SLEEP_B→X rise_transition 20.0; lpflow_isobufsrckapwr_16 A→X cell_rise 13.3; lpflow_isobufsrckapwr_16 A→X rise_transition 23.2; lpflow_isobufsrckapwr_16 A→X fall_transition 17.2; lpflow_isobufsrckapwr_16 SLEEP→X cell_rise 14.6; lpflow_isobufsrckapwr_16 SLEEP→X rise_transition 23.1; lpflow_isobufsrckapwr_16 SLEEP→X fall_transition 18.0; lpflow_inputisolatch_1 D→Q rise_transition 10.4; lpflow_inputisolatch_1 SLEEP_B→Q rise_transition 10.4; lpflow_lsbuf_lh_isowell_tap_1 A→X rise_transition 14.3; lpflow_lsbuf_lh_hl_isowell_tap_1 A→X rise_transition 14.3
+
+### Constraint tables (setup/hold: bisection in ngspice; docs/char.md "Latch")
+
+Target: median |Δ| ≤ 25 ps for setup/hold; min_pulse_width listed.
+
+| corner | netlist | cell | table | median abs ps | worst ps | points | met |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | plain | lpflow_inputisolatch_1 | setup_falling rise_constraint | 16.0 | -48.3 | 9 | yes |
+| tt_025C_1v80 | plain | lpflow_inputisolatch_1 | setup_falling fall_constraint | 131.5 | -174.2 | 9 | no |
+| tt_025C_1v80 | plain | lpflow_inputisolatch_1 | hold_falling rise_constraint | 19.4 | +37.2 | 9 | yes |
+| tt_025C_1v80 | plain | lpflow_inputisolatch_1 | hold_falling fall_constraint | 22.8 | +33.9 | 9 | yes |
+| tt_025C_1v80 | plain | lpflow_inputisolatch_1 | min_pulse_width rise_constraint | 0.0 | -144.8 | 3 | – |
+| tt_025C_1v80 | extracted | lpflow_inputisolatch_1 | setup_falling rise_constraint | 52.9 | -117.3 | 9 | no |
+| tt_025C_1v80 | extracted | lpflow_inputisolatch_1 | setup_falling fall_constraint | 107.1 | -153.2 | 9 | no |
+| tt_025C_1v80 | extracted | lpflow_inputisolatch_1 | hold_falling rise_constraint | 38.2 | +106.3 | 9 | no |
+| tt_025C_1v80 | extracted | lpflow_inputisolatch_1 | hold_falling fall_constraint | 34.9 | -75.3 | 9 | no |
+| tt_025C_1v80 | extracted | lpflow_inputisolatch_1 | min_pulse_width rise_constraint | 0.0 | -87.6 | 3 | – |
+
+## Cell set: all 34 lpflow cells (catalogue.CELLS)
+
+| corner | netlist | models | grid | median abs % | median abs ps | worst % | worst ps | points | pin cap rise / fall % | target | met |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | extracted | combined | 7×7 (full) | 6.7 | 10.9 | +11493 | -698 | 7644 | 9.9 / 5.9 | ≤ 10 | yes |
+| tt_025C_1v80 | plain | combined | 7×7 (full) | 16.0 | 22.8 | -244 | -711 | 7644 | 25.7 / 22.2 | ≤ 25 | yes |
+
+The two sets' runs pooled (each set's own section has the per-cell and per-table detail).
 
 ## OpenSTA path delays (tt): driver → synthetic line → clkbufkapwr_1, vewire's vs the kit's Liberty on the same SPEF
 
