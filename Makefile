@@ -92,7 +92,7 @@ report-peer: $(STAMP)           # needs CharLib (`make peer` installs it once)
 # timing/pin caps/power, binned models for leakage; docs/char.md "Default netlist and models")
 lib: $(STAMP)
 	$(V) char --cells all --corner tt_025C_1v80 --netlist extracted --models combined --leakage-models ngspice \
-	    --ccs --max-load 4p -j $(J) -o lib/vewire_lpflow__tt_025C_1v80.lib
+	    --max-load 4p -j $(J) -o lib/vewire_lpflow__tt_025C_1v80.lib
 
 # the heavy sweeps among the tests (marked slow)
 slow: $(STAMP)
