@@ -3,9 +3,7 @@
 * (c_<up>_<k>.raw). The load's voltage is v(d) (the sense source carries no voltage), so the charge the
 * load received is cl * (v(d) at the end - v(d) at the start): the check of each CCS vector.
 * Times: the ramp starts at t0; its 0-100 % time is 'ramp'; tstop and tmax scale with the run; tstop is
-* a whole number of tmax. Integration: Gear. With the trapezoidal rule, ngspice 45 stopped extracted-netlist
-* runs with "Timestep too small" at the stop time (clkinvkapwr_2 A fall 16.7 ps / 0.9 fF; clkbufkapwr_16 A fall
-* 66.7 ps / 3.0 fF); with Gear every point of both decks runs; each vector's charge check still holds.
+* a whole number of tmax (a stop 2 ulp off a step boundary ended clkinvkapwr_2's run in "Timestep too small").
 {{prologue}}
 {{supplies}}
 .param v0=0 v1={{vdd}} cl={{c0}} ramp={{ramp0}}
@@ -13,7 +11,7 @@ Vin in 0 PWL(0 'v0' {{t0}} 'v0' '{{t0}}+ramp' 'v1')
 {{driver}}
 Vs d dl 0
 Cl dl 0 'cl'
-.options reltol=1e-4 abstol=1e-15 chgtol=1e-18 method=gear
+.options reltol=1e-4 abstol=1e-15 chgtol=1e-18
 .control
 set k = 0
 foreach up {{edges}}
