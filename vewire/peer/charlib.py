@@ -74,7 +74,9 @@ def run_charlib(cells, corner, work, points, header, reuse=False, tree=False):
 
 
 def run_vewire(cells, corner, work, reuse=False, jobs=1, tree=False):
-    """`vewire char` on the same cells, `jobs` workers, on an empty cache (the whole work is measured)."""
+    """`vewire char` on the same cells, `jobs` workers, on an empty cache (the whole work is measured), on
+    CharLib's inputs: the kit's plain netlists and the trimmed combined models for every deck (vewire's default
+    since issue 15 extracts the layout and runs leakage on the binned models, work CharLib does not do)."""
     d = work / "vewire"
     lib = d / "vewire.lib"
     if not (reuse and lib.exists()):
@@ -82,6 +84,7 @@ def run_vewire(cells, corner, work, reuse=False, jobs=1, tree=False):
     d.mkdir(parents=True, exist_ok=True)
     env = {**os.environ, "VEWIRE_CACHE": str(d / "cache")}
     cmd = [sys.executable, "-c", "import sys; from vewire.cli import main; sys.exit(main())", "char", "--cells", ",".join(cells), "--corner", corner.name,
+           "--netlist", "plain", "--pincap-netlist", "plain", "--models", "combined", "--leakage-models", "combined",
            "-j", str(jobs), "-o", str(lib)]
     _progress(f"vewire char on {len(cells)} cells …")
     u = _measured(cmd, Path.cwd(), d / "vewire.log", lib, reuse, env, tree)

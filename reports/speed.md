@@ -2,6 +2,21 @@
 
 Machine: 8 cores, shared; load average 1.6 4.1 6.9 at the start. Wall seconds depend on the load: compare the ratios, which were taken under the same load.
 
+## vewire vs CharLib per cell at `-j 8` (kit 7×7 tables, tt, cold; `CELLS=… J=8 SKIP=2,3,4 python bench/speed.py`, load average 0.8–1.6)
+
+vewire `char -j 8`; CharLib one process per cell. Peak memory: Σ RSS of the whole process tree.
+ngspice share: fraction of vewire's wall time with at least one ngspice running / mean ngspice processes per worker slot (-j 8).
+
+| cell | CharLib wall s | CPU s | peak MB | vewire wall s | CPU s | peak MB | ngspice share | wall ratio | CPU ratio | memory ratio |
+|---|---|---|---|---|---|---|---|---|---|---|
+| clkbufkapwr_1 | 21.9 | 24.6 | 921 | 2.7 | 5.1 | 153 | 0.59 / 0.15 | 0.12× | 0.21× | 0.17× |
+| isobufsrc_1 | 47.1 | 52.9 | 1964 | 4.6 | 13.2 | 291 | 0.66 / 0.28 | 0.10× | 0.25× | 0.15× |
+| clkbufkapwr_8 | 30.4 | 35.8 | 1933 | 5.0 | 9.2 | 184 | 0.73 / 0.18 | 0.16× | 0.26× | 0.10× |
+
+Worst wall ratio 0.16× (target ≤ 0.2×): met.
+
+vewire runs on CharLib's inputs (plain netlists, combined models for every deck: `peer.charlib.run_vewire`); its default since issue 15 also extracts the layout and runs the leakage decks on the binned models, which CharLib does not do.
+
 ## vewire vs CharLib per cell (kit 7×7 tables, tt, cold)
 
 vewire `char -j 3`; CharLib one process per cell. Peak memory: Σ RSS of the whole process tree.
