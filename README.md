@@ -82,9 +82,10 @@ described in [docs/gate.md](docs/gate.md).
 - **The paper's conventional case** (docs/line.md): f−3dB 62.29 MHz, eye closes at 0.497 Gb/s (10 mV),
   ideal source 312.2 fF, ideal load 233.3 Ω.
 - **CharLib peer** (`reports/peer_charlib.md`): same numbers within 2.4 ps. Speed (`reports/speed.md`,
-  `make bench`, cold, same 7×7 tables, vewire at `-j 3`): vewire 0.12× / 0.12× / 0.26× CharLib's wall
-  time per cell (clkbufkapwr_1 / isobufsrc_1 / clkbufkapwr_8; target ≤ 0.2× not met for the ×8 cell at
-  `-j 3`) and 0.10–0.17× its peak memory (whole process tree); `vewire reduce` of a 10⁵-node net 1.4 s
+  `make bench`, cold, same 7×7 tables and netlists): at `-j 8` vewire takes 0.12× / 0.10× / 0.16× CharLib's
+  wall time per cell (clkbufkapwr_1 / isobufsrc_1 / clkbufkapwr_8; target ≤ 0.2× met), at `-j 3` 0.12× /
+  0.12× / 0.26×; 0.10–0.17× its peak memory (whole process tree); `char --cells isobufsrc_16 -j 8` keeps
+  0.77–0.79 of 8 cores busy on a quiet machine; `vewire reduce` of a 10⁵-node net 1.4 s
   end to end.
 - **Crosstalk** (`reports/crosstalk.md`): 3-pair 5 mm met2 bus, differential noise 17.6 % of VDD
   untwisted, 3.8 % with one twist, 3.1 % with two.
