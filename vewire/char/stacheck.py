@@ -118,16 +118,21 @@ def sdf_roundtrip(lib, folder, names, slew=50e-12, load=5e-15):
     return float(m.group(1)) * liberty.read_header(lib).time_unit, folder / "chain.sdf"
 
 
-def yosys_map(lib, folder):
-    """Map the small design onto the Liberty; returns {cell: count} of the mapped netlist."""
+def _map(lib, folder, design, script, top, allow=()):
+    """Yosys maps the template `design` (module `top`) onto the Liberty with `script`; {cell: count}."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     v = folder / "map.v"
-    v.write_text(tools.render("char_map.v", top="isomap"))
+    v.write_text(tools.render(design, top=top))
     mapped = folder / "mapped.v"
-    tools.yosys(tools.render("char_map.ys", verilog=v, liberty=Path(lib).resolve(), top="isomap", mapped=mapped),
-                folder)
+    tools.yosys(tools.render(script, verilog=v, liberty=Path(lib).resolve(), top=top, mapped=mapped), folder,
+                allow=allow)
     return cell_counts(mapped)
+
+
+def yosys_map(lib, folder):
+    """Map the small design onto the Liberty; returns {cell: count} of the mapped netlist."""
+    return _map(lib, folder, "char_map.v", "char_map.ys", "isomap")
 
 
 def _drive(lib, name, inp, out, tag):
@@ -209,11 +214,5 @@ def latch_timing(lib, folder, name, period=10e-9, input_delay=2e-9, slew=50e-12,
 
 def latch_map(lib, folder):
     """Yosys maps `always @* if (en) q = d;` with dfflibmap onto the Liberty; {cell: count} of the result."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    v = folder / "latch.v"
-    v.write_text(tools.render("char_latch_map.v", top="lat"))
-    mapped = folder / "mapped.v"
-    tools.yosys(tools.render("char_latch_map.ys", verilog=v, liberty=Path(lib).resolve(), mapped=mapped), folder,
+    return _map(lib, folder, "char_latch_map.v", "char_latch_map.ys", "lat",
                 allow=(r"Latch inferred for signal", r"^Warnings: 1 unique messages"))   # a latch on purpose
-    return cell_counts(mapped)
