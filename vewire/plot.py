@@ -19,6 +19,14 @@ def distinct(n):
     return [plt.get_cmap("turbo")(k / (n - 1)) for k in range(n)]
 
 
+def error_vs_length(ax, quantity):
+    """Axes of a worst-error-against-met2-length plot: mm on x, |error| % of `quantity` on a log y, grid."""
+    ax.set_xlabel("met2 length (mm)")
+    ax.set_ylabel(f"worst |error| of {quantity} (%)")
+    ax.set_yscale("log")
+    ax.grid(True, which="both", alpha=0.3)
+
+
 def save(fig, path):
     """Write the PNG and free the figure (whatever happens)."""
     try:

@@ -54,13 +54,18 @@ def _templates(cells):
             out.append(_constraint_template(name, t))
             continue
         var_1 = "input_net_transition" if group == "lu_table_template" else "input_transition_time"
-        text = (f'{INDENT}{group} ("{name}") {{\n{INDENT*2}variable_1 : "{var_1}";\n'
-                + ("" if t.index_2 is None else f'{INDENT*2}variable_2 : "total_output_net_capacitance";\n')
-                + f'{INDENT*2}index_1 ("{", ".join(str(i + 1) for i in range(len(t.index_1)))}");\n')
-        if t.index_2 is not None:
-            text += f'{INDENT*2}index_2 ("{", ".join(str(i + 1) for i in range(len(t.index_2)))}");\n'
-        out.append(text + f"{INDENT}}}\n")
+        out.append(_template(group, name, t, var_1, "total_output_net_capacitance"))
     return "".join(out)
+
+
+def _template(group, name, t, var_1, var_2):
+    """A table template group: variable_1 (and variable_2 when the table has index_2), placeholder indices."""
+    text = (f'{INDENT}{group} ("{name}") {{\n{INDENT*2}variable_1 : "{var_1}";\n'
+            + ("" if t.index_2 is None else f'{INDENT*2}variable_2 : "{var_2}";\n')
+            + f'{INDENT*2}index_1 ("{", ".join(str(i + 1) for i in range(len(t.index_1)))}");\n')
+    if t.index_2 is not None:
+        text += f'{INDENT*2}index_2 ("{", ".join(str(i + 1) for i in range(len(t.index_2)))}");\n'
+    return text + f"{INDENT}}}\n"
 
 
 def _constraint_template_name(t):
@@ -69,12 +74,7 @@ def _constraint_template_name(t):
 
 def _constraint_template(name, t):
     """lu_table_template of a constraint table: related_pin_transition (× constrained_pin_transition)."""
-    text = (f'{INDENT}lu_table_template ("{name}") {{\n{INDENT*2}variable_1 : "related_pin_transition";\n'
-            + ("" if t.index_2 is None else f'{INDENT*2}variable_2 : "constrained_pin_transition";\n')
-            + f'{INDENT*2}index_1 ("{", ".join(str(i + 1) for i in range(len(t.index_1)))}");\n')
-    if t.index_2 is not None:
-        text += f'{INDENT*2}index_2 ("{", ".join(str(i + 1) for i in range(len(t.index_2)))}");\n'
-    return text + f"{INDENT}}}\n"
+    return _template("lu_table_template", name, t, "related_pin_transition", "constrained_pin_transition")
 
 
 def constraint_timing(a, header, ind):

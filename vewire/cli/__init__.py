@@ -24,17 +24,17 @@ class Parser(argparse.ArgumentParser):
         sys.exit(2)
 
 
-def at_least(low, kind=int, most=math.inf):
-    """argparse type: a finite number (int or float) ≥ `low` (and ≤ `most`)."""
+def at_least(low, kind=int, most=math.inf, what=""):
+    """argparse type: a finite number (int or float) ≥ `low` (and ≤ `most`); `what` names it in errors."""
     def conv(text):
         try:
             v = kind(text)
         except ValueError:
-            raise argparse.ArgumentTypeError(f"'{text}' is not {'an integer' if kind is int else 'a number'}") from None
+            raise argparse.ArgumentTypeError(f"{what}'{text}' is not {'an integer' if kind is int else 'a number'}") from None
         if not (math.isfinite(v) and v >= low):
-            raise argparse.ArgumentTypeError(f"'{text}': must be finite and ≥ {low}")
+            raise argparse.ArgumentTypeError(f"{what}'{text}': must be finite and ≥ {low}")
         if v > most:
-            raise argparse.ArgumentTypeError(f"'{text}': must be ≤ {most}")
+            raise argparse.ArgumentTypeError(f"{what}'{text}': must be ≤ {most}")
         return v
     return conv
 
@@ -55,13 +55,7 @@ def spef_name(text):
 
 def jobs_count(text):
     """`-j N`: parallel ngspice processes, an integer ≥ 1."""
-    try:
-        n = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"-j '{text}' is not an integer") from None
-    if n < 1:
-        raise argparse.ArgumentTypeError(f"-j {n}: the number of parallel runs must be ≥ 1")
-    return n
+    return at_least(1, what="-j ")(text)
 
 
 def arc_spec(text):

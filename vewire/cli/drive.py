@@ -63,15 +63,20 @@ def run(args):
     write_json(args.json, {**r, "check": ok})
 
 
+def _study_sweep(q, work, output_help):
+    """The options `study drive` and `study opensta` share: drivers, lengths, input slew, folders."""
+    q.add_argument("--cells", default="all", help="comma list of catalogue cells, 'mission' (issue 7's 17) or 'all' (default; every arc)")
+    q.add_argument("--lengths", default="1m,2m,5m,10m", help="met2 lengths, comma list (default 1m,2m,5m,10m)")
+    q.add_argument("--slew", default="100p", help="input transition (Liberty transition)")
+    q.add_argument("--work", default=work, help="folder for routes, SPEFs and OpenSTA runs")
+    q.add_argument("-o", "--output", default="reports/accuracy.md", help=output_help)
+
+
 def add_study(s):
     """`vewire study drive` (registered by vewire.cli.study)."""
     q = s.add_parser("drive", help="every model vs ngspice over cells × arcs × met2 lengths × receivers")
-    q.add_argument("--cells", default="all", help="comma list of catalogue cells, 'mission' (issue 7's 17) or 'all' (default; every arc)")
-    q.add_argument("--lengths", default="1m,2m,5m,10m", help="met2 lengths, comma list (default 1m,2m,5m,10m)")
+    _study_sweep(q, "out/study-drive", "markdown report (PNG beside it)")
     q.add_argument("--loads", default="inputiso1p_1", help="receiver cells, comma list")
-    q.add_argument("--slew", default="100p", help="input transition (Liberty transition)")
-    q.add_argument("--work", default="out/study-drive", help="folder for routes, SPEFs and OpenSTA runs")
-    q.add_argument("-o", "--output", default="reports/accuracy.md", help="markdown report (PNG beside it)")
     common(q, jobs=True, corner=True, rc_corner=True)
     q.set_defaults(func=run_study)
 
@@ -109,13 +114,9 @@ def add_study_opensta(s):
                                      "converged ngspice on driver → met2 → receiver paths")
     q.add_argument("--liberty", required=True, help="vewire's CCS Liberty (vewire char --ccs --max-slew 20n --max-load 4p)")
     q.add_argument("--nldm", help="also dmp_ceff_elmore on this NLDM-only Liberty (e.g. the kit-axis library)")
-    q.add_argument("--cells", default="all", help="comma list of catalogue cells, 'mission' (issue 7's 17) or 'all' (default; every arc)")
-    q.add_argument("--lengths", default="1m,2m,5m,10m", help="met2 lengths, comma list (default 1m,2m,5m,10m)")
+    _study_sweep(q, "out/study-opensta",
+                 "markdown report whose OpenSTA section is (re)written (PNG beside it: <stem>_opensta.png)")
     q.add_argument("--load", default="inputiso1p_1", help="receiver cell")
-    q.add_argument("--slew", default="100p", help="input transition (Liberty transition)")
-    q.add_argument("--work", default="out/study-opensta", help="folder for routes, SPEFs and OpenSTA runs")
-    q.add_argument("-o", "--output", default="reports/accuracy.md",
-                   help="markdown report whose OpenSTA section is (re)written (PNG beside it: <stem>_opensta.png)")
     common(q, jobs=True, corner=True, rc_corner=True)
     q.set_defaults(func=run_study_opensta)
 

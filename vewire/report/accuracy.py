@@ -16,10 +16,7 @@ def figure(rows, png):
             ax.plot([L * 1e3 for L in lengths], [100 * max(errors(rows, col, q, L)) for L in lengths], "o-",
                     label=col, lw=2.5 if col == "line" else 1)
     for ax, q in zip(axs, ("wire delay", "path delay")):
-        ax.set_xlabel("met2 length (mm)")
-        ax.set_ylabel(f"worst |error| of {q} vs ngspice (%)")
-        ax.set_yscale("log")
-        ax.grid(True, which="both", alpha=0.3)
+        plot.error_vs_length(ax, f"{q} vs ngspice")
     axs[1].legend(fontsize=7)
     fig.suptitle("driver → met2 wire → receiver: worst model error vs ngspice against length")
     plot.save(fig, png)

@@ -25,10 +25,7 @@ def figure(rows, png, title):
         for c in cols(rows):
             ax.plot([L * 1e3 for L in lengths], [100 * max(errors(rows, c, q, L)) for L in lengths], "o-", label=c)
         ax.axhline(100 * TARGET, color="k", ls="--", lw=0.8)
-        ax.set_xlabel("met2 length (mm)")
-        ax.set_ylabel(f"worst |error| of {NAMES[q]} (%)")
-        ax.set_yscale("log")
-        ax.grid(True, which="both", alpha=0.3)
+        plot.error_vs_length(ax, NAMES[q])
     axs[0].legend(fontsize=7)
     fig.suptitle(title)
     fig.subplots_adjust(wspace=0.35)
