@@ -16,7 +16,10 @@ $(STAMP): pyproject.toml
 demo: $(STAMP)
 	$(BIN)/vewire demo
 
+# no test is skipped or expected to fail: a known miss is a row of UNMET.md asserted by its test
 test: $(STAMP)
+	@! grep -rnE 'pytest\.(skip|xfail|importorskip)|mark\.(skip|skipif|xfail)\b' tests --include='*.py' \
+	    || { echo "tests: skip/xfail found (a known miss is a row of UNMET.md)" >&2; exit 1; }
 	$(BIN)/python -m pytest -q -m "not slow" tests
 
 # the landing gate (issue 9) is part of the test suite; `make ci` is the same run with the gate's summary

@@ -1,5 +1,6 @@
-"""UNMET.md is the one list of figures not met: every row is asserted by the test it names, no test is
-skipped or expected to fail, `make release` refuses while a row is left and `.ci/run` prints the table."""
+"""UNMET.md is the one list of figures not met: every row is asserted by the test it names (the Makefile's
+`test` target refuses a skipped or expected-to-fail test before pytest runs), `make release` refuses
+while a row is left and `.ci/run` prints the table."""
 import os
 import re
 import shutil
@@ -20,13 +21,6 @@ def test_every_row_is_asserted_by_its_test():
         text = (ROOT / test.group(1)).read_text()
         assert f"def {test.group(2)}(" in text and f'"{r.id}"' in text, r.id
         assert r.tolerance <= 0.1 * abs(r.measured) and r.reason, r.id
-
-
-def test_no_skip_or_xfail_in_tests():
-    words = re.compile(r"pytest\.(skip|xfail|importorskip)|mark\.(skip|skipif|xfail)\b")
-    hits = [f"{p.name}:{i}" for p in ROOT.glob("tests/**/*.py") if p.name != "test_unmet.py"
-            for i, line in enumerate(p.read_text().splitlines(), 1) if words.search(line)]
-    assert hits == []
 
 
 def _release(tmp_path, table):

@@ -16,7 +16,7 @@ the measured figure and its bound (recorded through the `gate` fixture in `tests
 | 6. the seven planted faults, each caught by a value outside its tolerance | see below |
 | 7. the summary | printed by pytest at the end of the run |
 | 8. bad inputs: 103 cases, each exit 2 with one `vewire: error: <file>: …` line, inputs unchanged, nothing left behind; outputs all-or-nothing on an error or interrupt | `tests/test_bad_inputs.py` |
-| 9. unmet figures: each row of `UNMET.md` asserted by its test (measured ± tolerance); no skip/xfail in tests; `make release` refuses while a row is left | `tests/test_unmet.py`, the tests the rows name |
+| 9. unmet figures: each row of `UNMET.md` asserted by its test (measured ± tolerance); no skip/xfail in tests; `make release` refuses while a row is left | `tests/test_unmet.py`, the `make test` guard, the tests the rows name |
 
 The seven planted faults (each built by a small function that edits a good artefact):
 
