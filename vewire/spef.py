@@ -391,9 +391,7 @@ def _parse_lines(text):
         raise ValueError("no *SPEF header line")
     i = 0
     section = None
-
-    def resolve(name):
-        return _resolver(sp.name_map)(name)
+    resolve = _resolver(sp.name_map)            # the dict fills as *NAME_MAP is read; the closure sees it
 
     def num(tok, scale):
         try:
