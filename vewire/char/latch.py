@@ -28,7 +28,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import delay
+from . import delay, power
 from ..errors import VewireError
 from ..kit import conventions
 from ..spice import deck as sdeck
@@ -307,7 +307,7 @@ def leakage(setup, entry, run, supplies):
     for (v, w), row in zip(states, run.rows):
         if (row["qend"] > setup.vdd / 2) != bool(v[entry.latch.out]):
             raise VewireError(run.deck, f"state {w} did not hold Q (Q = {row['qend']:.3g} V)")
-        out.append((w, float(sum(-row[f"i_{n}"] * conventions.rail(setup.header, n) for n in supplies))))
+        out.append((w, power.delivered(setup, row, supplies)))
     return out
 
 

@@ -69,6 +69,11 @@ def power_supplies(entry):
     return sorted({v for t, v in entry.cell.pg_pins.values() if t.endswith("_power")})
 
 
+def delivered(setup, row, supplies):
+    """W: Σ over `supplies` (voltage names) of V·(current delivered) in one `@@` row of `i_<name>` currents."""
+    return float(sum(-row[f"i_{n}"] * conventions.rail(setup.header, n) for n in supplies))
+
+
 def leakage(setup, entry, run):
     """[(when, W)] per input state: Σ over every supply pin (VPWR, KAPWR, the wells VPB/VNB, grounds at
     0 V) of V·(current delivered). The nwell VPB carries the pfets' gate-induced drain leakage (GIDL),
@@ -77,8 +82,7 @@ def leakage(setup, entry, run):
     whens = [w for _s, w in function.when_states(ins)]
     out = []
     for w, row in zip(whens, run.rows):
-        p = sum(-row[f"i_{n}"] * conventions.rail(setup.header, n) for n in sorted(set(sdeck.pg_nodes(entry))))
-        out.append((w, float(p)))
+        out.append((w, delivered(setup, row, sorted(set(sdeck.pg_nodes(entry))))))
     if len(out) != len(whens):
         raise VewireError(run.deck, f"{len(run.rows)} operating points for {len(whens)} states")
     return out
