@@ -21,7 +21,7 @@ def summary(r):
     """One table: ngspice and each model with its % error, per input edge."""
     qs = ("tdrv", "wire", "sfar", "path")
     head = f"{'':30s}" + "".join(f"{n:>22s}" for n in ("driver delay", "wire delay", "far-end slew", "path delay"))
-    lines = []
+    lines, starred = [], False
     for e, v in r["edges"].items():
         lines += [f"input {e}", head,
                   f"{'ngspice (transistor level)':30s}" + "".join(f"{units.eng(v['ngspice'][q], 's'):>22s}" for q in qs)]
@@ -29,9 +29,12 @@ def summary(r):
             x = v["models"].get(m) or v["sta"][m]
             name = LABEL.get(m, "OpenSTA " + m.replace("dmp_ceff_", "dmp_").replace("/detailed", "").replace("/reduced", " R_NET"))
             star = "" if x.get("annotated", True) else "*"
+            starred = starred or bool(star)
             cells = [f"{units.eng(x[q], 's')} ({x['error'][q]:+.1%})" for q in qs]
             lines.append(f"{name[:29] + star:30s}" + "".join(f"{c:>22s}" for c in cells))
-    return "\n".join(lines + ["* OpenSTA left this arc's net unannotated (its load is the pin capacitance only)"])
+    if starred:
+        lines.append("* OpenSTA left this arc's net unannotated (its load is the pin capacitance only)")
+    return "\n".join(lines)
 
 
 def run(args):
