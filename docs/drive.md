@@ -160,7 +160,16 @@ step) and clamps Ceff between the driver node's and the net's capacitance; the i
 
 The remaining 1–2 mm path misses (−5…−9 %, 11 points) have prima's driver delay, wire delay and far-end
 slew within 12 / 2 / 3 %: the receiver's NLDM delay (inputiso1p_1 A→X fall, its input the 0.1–0.3 ns
-far-end fall) is 18–35 ps short of ngspice's (217–326 ps); not traced further.
+far-end fall) is 18–35 ps short of ngspice's (217–326 ps). Traced to the input waveform: driven in ngspice by an
+ideal ramp of the far-end's 20–80 % transition, the receiver gives the table's delay (clkbufkapwr_4 A:X 1 mm,
+input fall: far-end transition 0.155 ns, ramp 226.4 ps, table 224.9 ps), while the line's far-end waveform —
+the same transition, with the slow RC approach to the rail — gives 244.6 ps (+8 %; clkinvkapwr_4 2 mm: ramp 304.0 ps,
+far end 326.3 ps). A table indexed by one slew cannot carry that; OpenSTA 3.1 reads receiver capacitances but
+does not use them and has no receiver waveform model.
+
+OpenROAD 26Q2's built-in OpenSTA (the machine's other timer; `read_lef` of the kit's tech and cell LEF first)
+gives the same prima numbers to 6 digits on the 1 mm reproducer (driver delay 0.224201 ns), so no timer on
+this machine meets 5 % on these points.
 
 **`report_dcalc` with `ccs_ceff` segfaults in OpenSTA 3.1** (exit 139) — smallest reproducer, any of
 vewire's libraries (NLDM-only too), no SPEF, no constraints:
