@@ -92,10 +92,12 @@ report-peer: $(STAMP)           # needs CharLib (`make peer` installs it once)
 	$(V) peer charlib -o reports/peer_charlib.md
 
 # the committed Liberty, with vewire char's defaults (Magic C-extracted netlists, combined models for
-# timing/pin caps/power, binned models for leakage; docs/char.md "Default netlist and models")
+# timing/pin caps/power, binned models for leakage; docs/char.md "Default netlist and models"); CCS on the
+# 17 mission cells (docs/char.md "CCS timing")
+LIB_OUT ?= lib/vewire_lpflow__tt_025C_1v80.lib
 lib: $(STAMP)
 	$(V) char --cells all --corner tt_025C_1v80 --netlist extracted --models combined --leakage-models ngspice \
-	    --max-load 4p -j $(J) -o lib/vewire_lpflow__tt_025C_1v80.lib
+	    --max-load 4p --ccs mission -j $(J) -o $(LIB_OUT)
 
 # the heavy sweeps among the tests (marked slow)
 slow: $(STAMP)

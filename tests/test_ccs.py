@@ -6,6 +6,7 @@ Liberty text; an RC charging current (closed form) for the sampler and the vecto
 ngspice path and an independent 200-section ngspice deck; OpenSTA's own annotation of the driver load.
 The 17-driver × 4-length run is `make report-opensta` (reports/accuracy.md)."""
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -21,6 +22,7 @@ from vewire.spice import deck as sdeck, runner
 from vewire.sta import dcalc, opensta_study, tools
 
 CORNER = corner.of("tt_025C_1v80")
+CASES = Path(__file__).resolve().parent / "cases"
 DRIVER, RECEIVER = "clkbufkapwr_4", "inputiso1p_1"
 _VEC = re.compile(r'vector \("vewire_ccs_template"\) \{\s*reference_time : ([-\d.e+]+);\s*index_1 \("([^"]+)"\);\s*'
                   r'index_2 \("([^"]+)"\);\s*index_3 \("([^"]+)"\);\s*values \("([^"]+)"\);')
@@ -246,3 +248,44 @@ def test_drive_bad_net_fails_before_simulation(tmp_path, capsys):
     assert main(["drive", "--cell", DRIVER, "--net", str(sp), "--load", RECEIVER, "--out", str(tmp_path / "o")]) == 2
     err = capsys.readouterr().err.strip().splitlines()
     assert err[-1].startswith(f"vewire: error: {sp}:") and runner.STARTED == started
+
+
+def test_extracted_netlist_deck_runs_and_integrates_to_the_load_charge(gate):
+    """A CCS deck on a Magic C-extracted netlist, of the kind that stopped in ngspice 45 with "Timestep too small"
+    (clkinvkapwr_16 A rise, 3 transitions × 3 loads including the failing 40 ps / 3.0 fF point): it runs, and
+    every vector's integral matches the charge its load received in ngspice's own waveform (C·|Δv|, read from
+    the raw file, not from the Vector)."""
+    from vewire.char import delay
+    from vewire.extract import cell as extract_cell
+    drv = deck.cell("clkinvkapwr_16", CORNER)
+    setup = delay.Setup(CORNER, "combined", extract_cell.netlist_file([drv.name], "extracted"))
+    slews, loads = (ccs.SLEWS[0], ccs.SLEWS[1], ccs.SLEWS[-1]), (ccs.LOADS[0], ccs.LOADS[3], ccs.LOADS[-1])
+    d, ramps = ccs.deck(setup, drv, "rise", slews, loads)
+    assert "abstol=1e-12" in d.text
+    run = runner.run_one(d)
+    worst = 0.0
+    for s, r in zip(slews, ramps):
+        for c in loads:
+            w = run.raw(f"c_1_{sdeck.num(r)}_{sdeck.num(c)}.raw")
+            v = ccs.vector(run.deck, w["time"], w["v(d)"], w["i(vs)"], c, CORNER.vdd, drv.out_edge("rise"), s, 0.0)
+            dv = np.interp(v.t[[0, -1]], w["time"], w["v(d)"])
+            assert dv[0] > 0.99 * CORNER.vdd and dv[1] < 0.02 * CORNER.vdd        # the whole fall of Y
+            worst = max(worst, abs(np.trapezoid(v.i, v.t) / (c * (dv[1] - dv[0])) - 1))
+    # measured worst 0.07 %
+    gate.check("CCS: extracted clkinvkapwr_16 A rise, vector integral vs load charge, worst", worst * 100, "1 %", "%",
+               worst <= ccs.CHARGE_TOL)
+    assert worst <= ccs.CHARGE_TOL
+
+
+def test_extracted_deck_stopped_by_abstol_below_the_rounding_floor():
+    """Planted: the failing point (clkinvkapwr_16 A rise, 40 ps, 3.0 fF) on the extracted netlist in the capacitor
+    order make lib's run had (tests/cases/clkinvkapwr_16_extracted.spice) with the old abstol = 1e-15 A stops at
+    t = 0.8 fs with "Timestep too small"; the same file and point with the deck's abstol (1e-12 A) runs."""
+    from vewire.char import delay
+    drv = deck.cell("clkinvkapwr_16", CORNER)
+    setup = delay.Setup(CORNER, "combined", str(CASES / "clkinvkapwr_16_extracted.spice"))
+    d, ramps = ccs.deck(setup, drv, "rise", (ccs.SLEWS[1],), (ccs.LOADS[3],))
+    assert len(runner.run_one(d).raw(f"c_1_{sdeck.num(ramps[0])}_{sdeck.num(ccs.LOADS[3])}.raw")["time"]) > 1000
+    old = sdeck.Deck(d.name + "_abstol_1e-15", d.text.replace("abstol=1e-12", "abstol=1e-15"))
+    with pytest.raises(VewireError, match=r"(?i)timestep too small; time = 7\.98\d*e-16"):
+        runner.run_one(old)

@@ -3,6 +3,7 @@ import sys
 import time
 
 from . import common
+from ..errors import VewireError
 from ..extract import cell as extract_cell
 from ..units import parse
 
@@ -28,9 +29,10 @@ def add(sub):
     p.add_argument("--index", choices=("kit", "dense", "sample"), default="kit",
                    help="table axes: the kit's own, with the midpoint inserted between neighbours, or their "
                         "first, middle and last points (a 3×3 sample)")
-    p.add_argument("--ccs", action="store_true",
+    p.add_argument("--ccs", nargs="?", const="all", default=None, metavar="CELLS",
                    help="add CCS timing (output_current_rise/fall per arc, receiver_capacitance per input pin, "
-                        "voltage_map VDD): ~1 min CPU and ~155 kB per arc, so not the default")
+                        "voltage_map VDD) to the --cells, or to CELLS of them ('mission' or a comma list): "
+                        "~1 min CPU and ~200 kB per arc, so not the default")
     p.add_argument("-o", "--output", required=True, help="Liberty file to write")
     common(p, json=False, jobs=True, corner=True)
     p.set_defaults(func=run)
@@ -41,6 +43,9 @@ def run(args):
     from ..kit import catalogue, paths
     t0 = time.time()
     names = catalogue.select(args.cells)
+    ccs_names = catalogue.select(args.ccs, among=names) if args.ccs else []
+    if args.ccs and (not ccs_names or set(ccs_names) - set(names)):
+        raise VewireError("<command line>", f"--ccs '{args.ccs}': CCS cells must be among --cells '{args.cells}'")
     netlist = extract_cell.netlist_file(names, args.netlist) if args.netlist != "plain" else None
     pincap = None                   # None: read from the timing decks
     if args.pincap_netlist != args.netlist:
@@ -51,12 +56,12 @@ def run(args):
     max_slew = parse(args.max_slew, "--max-slew", 0) if args.max_slew else None
     cells = char_cells.characterise(setup, names, args.jobs, max_load, index=args.index, max_slew=max_slew)
     from ..char import ccs
-    tables = ccs.library(setup, names, args.jobs) if args.ccs else None
+    tables = ccs.library(setup, ccs_names, args.jobs) if ccs_names else None
     lib = f"vewire_lpflow__{args.corner}"
     note = (f"vewire char --cells {args.cells} --corner {args.corner} --netlist {args.netlist} "
             f"--models {args.models} --leakage-models {args.leakage_models} --pincap-netlist {args.pincap_netlist} "
             f"--index {args.index}" + (f" --max-load {args.max_load}" if args.max_load else "")
-            + (f" --max-slew {args.max_slew}" if args.max_slew else "") + (" --ccs" if args.ccs else "")
+            + (f" --max-slew {args.max_slew}" if args.max_slew else "") + (f" --ccs {args.ccs}" if args.ccs else "")
             + f"; header from {args.corner.liberty.name}")
     liberty_writer.write(args.output, lib, args.corner.header, cells, note, ccs=tables)
     sys.stderr.write(f"vewire: wrote {args.output}: {len(cells)} cells in {time.time() - t0:.0f} s\n")
