@@ -143,6 +143,8 @@ CASES = [
     ("jobs-neg", ["reduce", "{bad}/ok_line.spef", "-j", "-2"], "<command line>: vewire reduce: argument -j/--jobs: -j '-2': must be finite and ≥ 1"),
     ("jobs-word", ["char", "-j", "x", "-o", "x.lib"], "<command line>: vewire char: argument -j/--jobs: -j 'x'"),
     ("unknown-cell", ["char", "--cells", "nope", "-o", "x.lib"], "<command line>: unknown cell 'nope'"),
+    ("ccs-not-among-cells", ["char", "--cells", "clkbufkapwr_1", "--ccs", "clkbufkapwr_2", "-o", "x.lib"],
+     "<command line>: --ccs 'clkbufkapwr_2': CCS cells must be among --cells 'clkbufkapwr_1'"),
     ("unknown-corner", ["char", "--corner", "xx_0C_1v00", "-o", "x.lib"], "<command line>: corner 'xx_0C_1v00': process 'xx' has no model section"),
     ("unknown-option", ["reduce", "{bad}/ok_line.spef", "--bogus"], "<command line>: vewire: unrecognized arguments"),
     ("no-command", [], "<command line>: vewire: the following arguments are required"),
