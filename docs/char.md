@@ -177,8 +177,10 @@ shared machine); the CI sample and the kit comparisons do not need it. **`make l
 (issue 17). The other 17 (`catalogue.ADDED`) keep NLDM: the latch (its enable arc needs a deck that
 sets the stored state), the level shifters (input on its own rail, while `char_ccs.sp` and the single
 `voltage_map VDD` assume one rail), the bleeder and decaps (no output arc), plus three one-rail logic
-cells outside the studies — no CCS deck for them has been measured. Measured (tt, -j 3, NLDM decks
-cached, shared loaded machine): 640 s wall, 30 CPU-min for the CCS and receiver decks; the Liberty is
+cells outside the studies — no CCS deck for them has been measured. Measured (tt, -j 3, shared loaded
+machine): `make lib` from an empty cache 1270 s wall, 59 CPU-min; with the NLDM decks cached 640 s, 30
+CPU-min for the CCS and receiver decks (the cold run's fresh Magic extraction had its C lines in another
+order: every deck ran); the Liberty is
 5.34 MB (413 kB without CCS; the CCS groups are 4.90 MB, 154 363 samples, ~200 kB per arc); OpenSTA 3.1
 reads it with no warning.
 
