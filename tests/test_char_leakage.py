@@ -1,9 +1,10 @@
 """Leakage decks (vewire.char.power): GMIN negligible, every supply pin summed, the binned models'
-temperature law; clkbufkapwr_1 against an independent one-`.op` deck (tests/templates/leak_op.sp)."""
+temperature law; clkbufkapwr_1 against an independent one-`.op` deck (tests/templates/leak_op.sp); the
+latch inputisolatch_1 under the same rules against its own (tests/templates/latch_leak_op.sp)."""
 import pytest
 
 from conftest import fill
-from vewire.char import delay, power
+from vewire.char import delay, latch, power
 from vewire.kit import catalogue, corner, liberty, paths
 from vewire.spice import deck as sdeck, runner
 
@@ -67,3 +68,76 @@ def test_leakage_vs_kit_unmet_row(at25, tt_lib, gate):
         gate.check(f"clkbufkapwr_1 leakage ({w}) ÷ kit", p / kit[w], r.target, "", None)
         assert p / kit[w] == pytest.approx(r.measured, abs=r.tolerance), f"UNMET.md row {r.id} is stale"
         assert p / kit[w] < r.bound()
+
+
+# ---- the latch (inputisolatch_1): the same rules, its state held ------------------------------------------
+
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+# the states of tests/templates/latch_leak_op.sp, instance k: (D, SLEEP_B, stored Q), as the kit names them
+LATCH_STATES = ["!D&!SLEEP_B&!Q", "!D&!SLEEP_B&Q", "D&!SLEEP_B&!Q", "D&!SLEEP_B&Q", "!D&SLEEP_B&!Q", "D&SLEEP_B&Q"]
+
+
+def latch_leakage(c):
+    """({when: W}, run) of inputisolatch_1 at Corner c, binned models (vewire char's leakage default)."""
+    setup = delay.Setup(c, "combined", None, "ngspice")
+    e = catalogue.entry(LATCH, c)
+    run = runner.run_one(latch.leakage_deck(setup, e))
+    return dict(latch.leakage(setup, e, run)), run
+
+
+@pytest.fixture(scope="module")
+def latch25():
+    return latch_leakage(TT25)
+
+
+def latch_independent():
+    """{when: W} from one .op of six instances, state set by .nodeset (tests/templates/latch_leak_op.sp):
+    V·I of each instance's VPWR and VPB; its Q is checked against the state's."""
+    text = fill("latch_leak_op.sp", cell=LATCH, models=paths.model_lib("ngspice"), section=TT25.section,
+                netlist=paths.cell_spice(), temp=25, gmin=1e-17, vdd=TT25.vdd)
+    rows = runner.run_one(sdeck.Deck("test_latch_leak_op", text)).rows
+    v = {k: x for r in rows for k, x in r.items()}
+    out = {}
+    for k, w in enumerate(LATCH_STATES):
+        assert (v[f"q{k}"] > TT25.vdd / 2) == w.endswith("&Q"), w
+        out[w] = -TT25.vdd * (v[f"p{k}"] + v[f"b{k}"])
+    return out
+
+
+def test_latch_leakage_matches_independent_op(latch25, gate):
+    """The latch's hold (tran, Gear, window grown until settled) against a DC operating point per state,
+    every supply, GMIN 1e-17, binned; the old rule (power pins only) is planted and flagged."""
+    ours, run = latch25
+    ref = latch_independent()
+    # measured: within 0.05 % in every state (4.89–7.03 pW); the old rules read 10.25–15.03 pW (combined,
+    # GMIN 1e-12, VPWR only: GMIN across the junctions was 2/3 of it)
+    worst = max(abs(ours[w] / ref[w] - 1) for w in LATCH_STATES)
+    gate.check("inputisolatch_1 leakage vs independent .op, worst state", 100 * worst, "±1 %", "%", worst <= 0.01)
+    assert worst <= 0.01
+    e = catalogue.entry(LATCH, TT25)
+    power_pins_only = [-TT25.vdd * r["i_VPWR"] for r in run.rows]
+    assert all(abs(p / ref[w] - 1) > 0.5 for (_v, w), p in zip(latch.leakage_states(e.latch), power_pins_only))
+
+
+def test_latch_leakage_vs_kit_unmet_row(latch25, tt_lib, gate):
+    """UNMET.md row leakage-kit-latch: worst |vewire ÷ kit − 1| over the six states, tt, binned."""
+    ours, _run = latch25
+    kit = dict(liberty.read_cell(tt_lib, LATCH).leakage)
+    worst = 100 * max(abs(ours[w] / kit[w] - 1) for w in kit)
+    r = unmet.row("leakage-kit-latch")
+    gate.check("inputisolatch_1 leakage ÷ kit, worst |ratio − 1|", worst, r.target, "%", None)
+    assert worst == pytest.approx(r.measured, abs=r.tolerance), f"UNMET.md row {r.id} is stale: {worst:.1f}"
+    assert worst > r.bound()
+
+
+def test_latch_leakage_holds_every_state_at_ff_n40C_1v95(gate):
+    """Where DC operating points lose Q = 0 (ngspice's gmin stepping flips the closed latch; the .op deck
+    above does too), the hold keeps every state (checked per state in latch.leakage); its Q = 0 states are
+    within 20 % of the kit (Q = 1: 3.3–3.6× the kit, the nwell GIDL of UNMET.md leakage-kit-latch)."""
+    c = corner.of("ff_n40C_1v95")
+    ours, _run = latch_leakage(c)
+    kit = dict(liberty.read_cell(c.liberty, LATCH).leakage)
+    # measured: Q = 0 states 17.13–17.17 pW (kit 19.73–19.86), Q = 1 states 25.45–26.17 pW (kit 7.28–7.77)
+    lo = [ours[w] / kit[w] for w in kit if w.endswith("!Q")]
+    gate.check("inputisolatch_1 ff_n40C_1v95 leakage ÷ kit, Q = 0 states", min(lo), "≥ 0.8", "", min(lo) >= 0.8)
+    assert min(lo) >= 0.8 and max(lo) <= 1.2

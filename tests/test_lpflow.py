@@ -277,3 +277,24 @@ def test_new_cells_extracted_against_kit(tmp_path, gate):
     cons = [e for e in kitcompare.constraints(lib, TT) if "min_pulse_width" not in e.table]
     against_row(max(float(np.median(np.abs(e.ps))) for e in cons), "lpflow-latch-constraints-extracted", gate,
                 "inputisolatch_1 setup/hold, C-extracted, worst table", "ps")
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("name", ["ss_n40C_1v28", "ff_n40C_1v95"])
+def test_latch_at_the_slowest_and_fastest_corner_against_kit(name, tmp_path, gate):
+    """inputisolatch_1 on the full kit axes, C-extracted, combined models (`vewire char`'s defaults) at the
+    slowest and the fastest kit corner: the enable→Q window and the constraint brackets grow with the corner
+    (the fixed ones failed at ss_n40C_1v28; the DC leakage lost Q = 0 at ff_n40C_1v95). Delay/transition
+    cell median |e| ≤ 10 % and the worst setup/hold table's median |Δ| ≤ 25 ps, or their UNMET.md rows."""
+    from vewire.char import liberty_writer
+    c = corner.of(name)
+    net = extract_cell.netlist_file([LATCH], "extracted")
+    lib = tmp_path / "latch.lib"
+    liberty_writer.write(lib, "latch", c.header, cells.characterise(delay.Setup(c, "combined", net, "ngspice"), [LATCH], 2))
+    med = compare.summary(compare.compare_files(lib, c.liberty))["overall"]["median_abs_pct"]
+    against_row(med, f"lpflow-latch-{name}", gate, f"inputisolatch_1 {name}, C-extracted, cell median", "%")
+    cons = [e for e in compare.compare_constraints(liberty.read_cell(lib, LATCH), liberty.read_cell(c.liberty, LATCH))
+            if "min_pulse_width" not in e.table]
+    assert len(cons) == 4
+    against_row(max(float(np.median(np.abs(e.ps))) for e in cons), f"lpflow-latch-constraints-{name}", gate,
+                f"inputisolatch_1 {name} setup/hold, C-extracted, worst table", "ps")

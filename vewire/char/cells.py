@@ -79,7 +79,7 @@ def _leakage_deck(setup, e):
 
 def _leakage(setup, e, run):
     if e.latch:
-        return latch.leakage(setup, e, run, power.power_supplies(e))
+        return latch.leakage(setup, e, run)
     return power.leakage(setup, e, run)
 
 

@@ -52,12 +52,13 @@ class Setup:
         return self.corner.vdd
 
 
-def points(header, sweep):
-    """Per table point (index_1-major): ramp time, load, first estimate of the stop time (the deck grows
-    it until the output settles), largest time step (s, F, s, s)."""
+def points(header, sweep, t0=T0):
+    """Per table point (index_1-major) of a sweep (`in_edge`, `index_1`, `index_2`) whose input ramp starts
+    at `t0` s: ramp time, load, first estimate of the stop time (the deck grows it until the output
+    settles, `window`), largest time step (s, F, s, s)."""
     ramp = conventions.ramp_time(header, sweep.in_edge, sweep.index_1)[:, None] + 0 * sweep.index_2
     load = 0 * ramp + sweep.index_2
-    stop = T0 + ramp + SETTLE + 5 * R0 * load
+    stop = t0 + ramp + SETTLE + 5 * R0 * load
     step = (EDGE_MIN + 2.2 * R_STRONG * load) / STEPS_PER_EDGE
     return ramp.ravel(), load.ravel(), stop.ravel(), step.ravel()
 
@@ -66,6 +67,15 @@ def pin_rail(corner, entry, pin):
     """Level (V) of the rail a pin swings on: voltage_map of its related_power_pin's voltage_name. A level
     shifter's input is on its own rail (LOWLVPWR, VPWRIN); Liberty's thresholds are fractions of it."""
     return conventions.rail(corner.header, entry.cell.pg_pins[entry.cell.pins[pin].related_power_pin][1])
+
+
+def window(t0, v_final, v_swing):
+    """Template values of the growing window (char_window_row.sp, char_window.sp; char_arc.sp and the
+    latch's latch_enable.sp): the input ramp starts at `t0` s, node `out` ends at `v_final` V on a swing
+    of `v_swing` V; the deck's control loop names ramps/stops `r`/`stops[k]`, the load `c`, the step `mx`."""
+    tol, n = sdeck.num(SETTLE_TOL * v_swing), sdeck.num
+    return dict(window_row=sdeck.render("char_window_row.sp"), settle_tol=tol, max_grow=MAX_GROW,
+                window=sdeck.render("char_window.sp", t0=n(t0), v_final=n(v_final), settle_tol=tol, max_grow=MAX_GROW))
 
 
 def side_sources(vdd, side):
@@ -99,7 +109,7 @@ def arc_deck(name, corner, entry, arc, in_edge, ramps, loads, stops, steps, mode
         v_out=n(h.delay_fraction("output", out_edge) * v_out),
         v_first=n(first * v_out), v_second=n(second * v_out),
         v_in_first=n(in_first * v_in), v_in_second=n(in_second * v_in),
-        v_final=n(v_out if out_edge == "rise" else 0), settle_tol=n(SETTLE_TOL * v_out), max_grow=MAX_GROW,
+        **window(t0, v_out if out_edge == "rise" else 0, v_out),
         supply_source=supply_source or "V" + entry.cell.pg_pins[entry.supply_of(arc.pin)][1])
     return sdeck.Deck(name, text)
 

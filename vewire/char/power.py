@@ -41,51 +41,54 @@ def _each(fragment, sep, **one):
 GMIN = 1e-17
 
 
+def leakage_common(setup, entry, netlist, gmin=GMIN):
+    """Template values every leakage deck shares (a logic cell's and a latch's, vewire.char.latch): the
+    prologue on the leakage model set (`--leakage-models`, default: the timing set) with `netlist` (None:
+    the kit's spice file), a DC source per supply pin (`supply_names`) and `.option gmin` (`gmin` S).
+    Each deck echoes `i_<name>` per supply (ngspice's current into the source) for `state_leakage`."""
+    return dict(prologue=sdeck.prologue(setup.corner, setup.leakage_models or setup.model_set,
+                                        [netlist] if netlist else None),
+                supplies=sdeck.supplies(setup.corner, supply_names(entry)),
+                gmin_option=sdeck.render("char_leakage_gmin.sp", gmin=sdeck.num(gmin)))
+
+
+def supply_names(entry):
+    """Voltage names of every supply pin of a cell (VPWR, KAPWR, VPB, VGND, VNB, ...), sorted."""
+    return sorted(set(sdeck.pg_nodes(entry)))
+
+
+def state_leakage(setup, entry, row):
+    """W of one state's `@@` row: Σ over every supply pin (VPWR, KAPWR, the wells VPB/VNB,
+    grounds at 0 V) of V·(current delivered). The nwell VPB carries the pfets' gate-induced drain
+    leakage (GIDL), most of the total in some states; leaving it out undercounts what the supplies deliver."""
+    return float(sum(-row[f"i_{n}"] * conventions.rail(setup.header, n) for n in supply_names(entry)))
+
+
 def leakage_deck(setup, entry, gmin=GMIN):
     """One deck: a DC operating point per input state (`gmin` S), every supply's current echoed."""
     ins = [p.name for p in entry.cell.inputs()]
     states = [s for s, _w in function.when_states(ins)]
     pins = {p: f"in_{p}" for p in ins}
     pins.update({p.name: f"out_{p.name}" for p in entry.cell.outputs()})
-    sources = sorted(set(sdeck.pg_nodes(entry)))
     text = sdeck.render(
-        "char_leakage.sp", cell=entry.name,
-        prologue=sdeck.prologue(setup.corner, setup.leakage_models or setup.model_set,
-                                [setup.netlist] if setup.netlist else None),
-        supplies=sdeck.supplies(setup.corner, sources), gmin=sdeck.num(gmin),
+        "char_leakage.sp", cell=entry.name, **leakage_common(setup, entry, setup.netlist, gmin),
         inputs=_each("char_leakage_input.sp", "\n", pin=ins),
         dut=sdeck.instance(entry, "dut", pins),
         states="\n".join(sdeck.render("char_leakage_state.sp", pin=p,
                                        values=" ".join(sdeck.num(s[p] * setup.vdd) for s in states)) for p in ins),
         count=len(states),
         alters=_each("char_leakage_alter.sp", "\n", pin=ins),
-        currents=_each("char_leakage_echo.sp", " ", n=sources))
+        currents=_each("char_leakage_echo.sp", " ", n=supply_names(entry)))
     return sdeck.Deck(f"char_{entry.name.split('__', 1)[1]}_leakage", text)
 
 
-def power_supplies(entry):
-    """Voltage names of the pg_pins whose pg_type is a power (primary_power, backup_power): the supplies
-    the latch's leakage (vewire.char.latch) counts; the logic cells' leakage counts every supply pin."""
-    return sorted({v for t, v in entry.cell.pg_pins.values() if t.endswith("_power")})
-
-
-def delivered(setup, row, supplies):
-    """W: Σ over `supplies` (voltage names) of V·(current delivered) in one `@@` row of `i_<name>` currents."""
-    return float(sum(-row[f"i_{n}"] * conventions.rail(setup.header, n) for n in supplies))
-
-
 def leakage(setup, entry, run):
-    """[(when, W)] per input state: Σ over every supply pin (VPWR, KAPWR, the wells VPB/VNB, grounds at
-    0 V) of V·(current delivered). The nwell VPB carries the pfets' gate-induced drain leakage (GIDL),
-    most of the total in some states; leaving it out undercounts what the supplies deliver."""
+    """[(when, W)] per input state (`state_leakage` of its operating point)."""
     ins = [p.name for p in entry.cell.inputs()]
     whens = [w for _s, w in function.when_states(ins)]
-    out = []
-    for w, row in zip(whens, run.rows):
-        out.append((w, delivered(setup, row, sorted(set(sdeck.pg_nodes(entry))))))
-    if len(out) != len(whens):
+    if len(run.rows) != len(whens):
         raise VewireError(run.deck, f"{len(run.rows)} operating points for {len(whens)} states")
-    return out
+    return [(w, state_leakage(setup, entry, row)) for w, row in zip(whens, run.rows)]
 
 
 @dataclass

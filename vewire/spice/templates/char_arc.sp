@@ -35,30 +35,11 @@ while k < length(ramps) - 1
   let r = ramps[k]
   let c = loads[k]
   let mx = steps[k]
-  if r ne rprev
-    let grow = 1
-    let rprev = r
-  end
+{{window_row}}
   let pwl[4] = {{t0}} + r
   alter @Vin[pwl] = pwl
   alter Cl = c
-  let reruns = 0
-  let settled = 0
-  while settled = 0
-    let st = {{t0}} + r + (stops[k] - {{t0}} - r) * grow
-    tran 1p $&st 0 $&mx
-    let vend = v(out)[length(time) - 1]
-    if abs(vend - {{v_final}}) < {{settle_tol}}
-      let settled = 1
-    else
-      let grow = grow * 2
-      let reruns = reruns + 1
-      if reruns > {{max_grow}}
-        echo "@@ error=not_settled ramp=$&r load=$&c stop=$&st vend=$&vend"
-        quit 1
-      end
-    end
-  end
+{{window}}
   meas tran tpd trig v(in) val={{v_in}} {{in_edge}}=1 targ v(out) val={{v_out}} {{out_edge}}=1
   meas tran ttr trig v(out) val={{v_first}} {{out_edge}}=1 targ v(out) val={{v_second}} {{out_edge}}=1
   let qin_t = integ(i(Vin))

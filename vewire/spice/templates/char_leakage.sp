@@ -4,8 +4,7 @@
 {{supplies}}
 {{inputs}}
 {{dut}}
-* GMIN (S) far below the devices' own leakage: ngspice's default 1e-12 S would dominate it
-.option gmin={{gmin}}
+{{gmin_option}}
 .control
 set noaskquit
 {{states}}

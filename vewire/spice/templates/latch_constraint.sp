@@ -5,7 +5,11 @@
 *   setup: Q reaches the new data value and the data-to-Q delay is at most (1 + degrade) x the delay
 *          with the data far earlier (degrade = the kit's violation_delay_degrade_pct / 100);
 *   hold:  Q keeps the stored value (it is on the old side of 50 % at the end of the window).
-* Per point, vewire lists the ramps (full swing), the centre time tc and the bisection bounds.
+* Per point, vewire lists the ramps (full swing), the centre time tc and the bisection bounds (they widen
+* with the ramps: the slow corners' boundaries lie nanoseconds from dt = 0).
+* Window: the reference run (data early by `early`) is rerun with the time after the data edge doubled
+* until Q ends within {{settle_tol}} V of the new value (more than {{max_grow}} doublings fail); every
+* bisection run then ends that time x 2 after the latest data edge of its bracket.
 {{prologue}}
 {{supplies}}
 .param tre={{tre0}} trd={{trd0}} tc={{tc0}} dt=0
@@ -26,6 +30,19 @@ let hi = 0
 let lim = 0
 let tr0 = 0
 let n = 0
+let dend = 0
+let after = 0
+let reruns = 0
+let settled = 0
+let qend = 0
+let x = 0
+let tref = 0
+let pend = 0
+let fend = 0
+compose lates values {{lates}}
+compose earlys values {{earlys}}
+compose los values {{los}}
+compose his values {{his}}
 compose tres values {{tres}}
 compose trds values {{trds}}
 compose tcs values {{tcs}}
@@ -37,18 +54,39 @@ while k < length(tres)
   alterparam tre = $&xa
   alterparam trd = $&xb
   alterparam tc = $&xc
-  let st = xc + {{settle}}
-  let lo = {{dt_pass}}
-  let hi = {{dt_fail}}
-  * reference: the data edge far from the enable edge (passes by construction)
-  alterparam dt = $&lo
+  let lo = los[k]
+  let hi = his[k]
+  let pend = lo
+  let fend = hi
+  * reference: the data edge early (captured by construction); its window grows until Q settles
+  let x = earlys[k]
+  alterparam dt = $&x
   reset
-  tran 1p $&st 0 {{max_step}}
-  let tref = 1
+  let dend = xc + x + xb / 2
+  let after = {{after}}
+  let reruns = 0
+  let settled = 0
+  while settled = 0
+    let st = dend + after
+    tran 1p $&st 0 {{max_step}}
+    let qend = v(q)[length(time) - 1]
+    if abs(qend - {{q_final}}) < {{settle_tol}}
+      let settled = 1
+    else
+      let after = after * 2
+      let reruns = reruns + 1
+      if reruns > {{max_grow}}
+        echo "@@ error=not_settled tre=$&xa trd=$&xb st=$&st qend=$&qend"
+        quit 1
+      end
+      destroy all
+    end
+  end
   meas tran tref trig v(d) val={{v_mid}} {{d_edge}}=1 targ v(q) val={{v_mid}} {{q_edge}}=LAST
   let tr0 = tref
   let lim = tref * (1 + {{degrade}})
   destroy all
+  let st = lates[k] + 2 * after
   let n = 0
   while abs(hi - lo) > {{resolution}}
     let x = (lo + hi) / 2
@@ -66,7 +104,7 @@ while k < length(tres)
     let n = n + 1
     destroy all
   end
-  echo "@@ tre=$&xa trd=$&xb tref=$&tr0 dt_pass=$&lo dt_fail=$&hi steps=$&n"
+  echo "@@ tre=$&xa trd=$&xb tref=$&tr0 after=$&after reruns=$&reruns dt_pass=$&lo dt_fail=$&hi pass_end=$&pend fail_end=$&fend steps=$&n"
   let k = k + 1
 end
 .endc

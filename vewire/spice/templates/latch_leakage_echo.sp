@@ -1,0 +1,1 @@
+i_{{n}}=$&i_{{n}}

@@ -1,0 +1,1 @@
+    let i_{{n}} = i(V{{n}})[length(time) - 1]

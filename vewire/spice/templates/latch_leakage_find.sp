@@ -1,0 +1,1 @@
+    meas tran a_{{n}} find i(V{{n}}) at=$&x

@@ -40,3 +40,9 @@ figure moves, the test fails until the row is updated — or removed, once the t
 | char-sample-ss_n40C_1v44 | median \|error\| of issue 7's 17 cells' (catalogue.MISSION) delay/transition tables vs the kit on the 3×3 sample of its axes (first/middle/last), Magic C-extracted netlists, combined models, ss_n40C_1v44 | ≤ 10 % | 12.5 ± 0.1 % | tests/test_char_full.py::test_every_kit_corner_sample_against_kit (slow, `make slow`); reports/kit_compare.md | vewire fast against the kit (signed median -11.9 %; by drive _1 -4.4 … _16 -25.4 %): the combined models' offset at this corner, on top of the kit's inconsistent isobufsrc_16; at tt the same set gives 7.1 %, and RC-extracted netlists with the binned models met 7.0 / 8.0 % on the full tables at ss_100C_1v60 / ff_n40C_1v95 (docs/char.md "Model set"), not run at every corner (~2.6 CPU-h each) |
 | char-sample-ss_n40C_1v60 | median \|error\| of issue 7's 17 cells' (catalogue.MISSION) delay/transition tables vs the kit on the 3×3 sample of its axes (first/middle/last), Magic C-extracted netlists, combined models, ss_n40C_1v60 | ≤ 10 % | 11.1 ± 0.1 % | tests/test_char_full.py::test_every_kit_corner_sample_against_kit (slow, `make slow`); reports/kit_compare.md | vewire fast against the kit (signed median -11.0 %; by drive _1 -5.7 … _16 -27.2 %): the combined models' offset at this corner, on top of the kit's inconsistent isobufsrc_16; at tt the same set gives 7.1 %, and RC-extracted netlists with the binned models met 7.0 / 8.0 % on the full tables at ss_100C_1v60 / ff_n40C_1v95 (docs/char.md "Model set"), not run at every corner (~2.6 CPU-h each) |
 | char-sample-ss_n40C_1v76 | median \|error\| of issue 7's 17 cells' (catalogue.MISSION) delay/transition tables vs the kit on the 3×3 sample of its axes (first/middle/last), Magic C-extracted netlists, combined models, ss_n40C_1v76 | ≤ 10 % | 10.3 ± 0.1 % | tests/test_char_full.py::test_every_kit_corner_sample_against_kit (slow, `make slow`); reports/kit_compare.md | vewire fast against the kit (signed median -10.2 %; by drive _1 -4.4 … _16 -27.3 %): the combined models' offset at this corner, on top of the kit's inconsistent isobufsrc_16; at tt the same set gives 7.1 %, and RC-extracted netlists with the binned models met 7.0 / 8.0 % on the full tables at ss_100C_1v60 / ff_n40C_1v95 (docs/char.md "Model set"), not run at every corner (~2.6 CPU-h each) |
+| leakage-kit-latch | leakage_power of inputisolatch_1 per state (6, the stored value included) vs the kit, tt_025C_1v80, binned models, every supply, GMIN 1e-17 (vewire.char.power's rules), worst \|vewire ÷ kit − 1\| | ≤ 20 % | 117.2 ± 1 % | tests/test_char_leakage.py::test_latch_leakage_vs_kit_unmet_row | ours 4.89–4.95 pW (Q = 0) and 6.93–7.03 pW (Q = 1) against the kit's 10.17–10.52 and 3.23–4.08 pW (ratios 0.47–0.48 and 1.70–2.17): equal to an independent one-`.op` deck within 0.05 %, so the rule is applied as stated; as for clkbufkapwr_1 (row leakage-kit) 90 % of ours is pfet GIDL into the nwell VPB (4.43 / 6.41 pW) and our VPWR subthreshold current is 20× below the kit's (0.46–0.62 pW), i.e. the kit's numbers are a higher-off-current subthreshold set without the nwell pin; its state order (Q = 0 above Q = 1) is the one our VPWR current has at 100 °C (120 vs 88 pW). ss_n40C_1v28: 0.84–2.01×, ff_n40C_1v95: 0.86–3.59× |
+| lpflow-latch-enable-ss-plain | inputisolatch_1 SLEEP_B→Q cell_rise and cell_fall median \|e\| vs the kit, plain netlist, combined models, ss_n40C_1v28, 3×3 sample of the kit's axes | ≤ 25 % | 30.4 ± 0.2 % | tests/test_char_corners.py::test_latch_enable_window_grows_at_ss_n40C_1v28 | ours fast on 16 of 18 points (−24.7 … −40.8 %): the plain netlist has no wiring capacitance on the storage and output nodes, as at tt (lpflow-latch-enable-plain, 29.7 %); C-extracted, full 7×7: cell_rise 15.6, cell_fall 12.5 % (lpflow-latch-ss_n40C_1v28) |
+| lpflow-latch-ss_n40C_1v28 | inputisolatch_1 delay/transition tables (D→Q, SLEEP_B→Q × 4) median \|e\| vs the kit, C-extracted, combined models, ss_n40C_1v28, full 7×7 | ≤ 10 % | 12.4 ± 0.1 % | tests/test_lpflow.py::test_latch_at_the_slowest_and_fastest_corner_against_kit (slow) | the rise transitions are 24.2–24.5 % slow on both arcs (as the _1 cells' rise edges with C-only extraction and the combined models, lpflow-tables-extracted) and SLEEP_B→Q cell_rise +15.6 %, cell_fall −12.5 %: the combined models' ss offset (char-sample-ss_n40C_1v28: issue 7's cells 14.6 %); signed median −3.1 %. Before this window every point of SLEEP_B→Q fall failed at this corner (`tpd found no value`) |
+| lpflow-latch-ff_n40C_1v95 | inputisolatch_1 delay/transition tables median \|e\| vs the kit, C-extracted, combined models, ff_n40C_1v95, full 7×7 | ≤ 10 % | 14.8 ± 0.1 % | tests/test_lpflow.py::test_latch_at_the_slowest_and_fastest_corner_against_kit (slow) | ours slow on every table (signed +9.6 … +31.0 %, rise transitions +31 %): the combined models' ff offset, which the logic cells show too (char-sample-ff_n40C_1v95, signed +4.8 %, _1 drives +17.8 %) |
+| lpflow-latch-constraints-ss_n40C_1v28 | inputisolatch_1 worst of the four setup/hold tables' median \|Δ\| vs the kit, C-extracted, combined models, ss_n40C_1v28 (setup rise 486.9, setup fall 973.0, hold rise 457.6, hold fall 306.4 ps) | ≤ 25 ps | 973.0 ± 5 ps | tests/test_lpflow.py::test_latch_at_the_slowest_and_fastest_corner_against_kit (slow) | the kit's values reach ±5.4 ns here; ours sit on one capture boundary (setup ≈ −hold within 22 ps) that is 0.3–1.0 ns earlier than the kit's (setup signed −487 / −973 ps, hold +458 / +306 ps) — the tt pattern (lpflow-latch-setup-fall: the kit's D-falling setup ≈ its D→Q + transition, not a 10 % push-out) scaled by the corner's 10× delays; ours D→Q fall is 8 % fast, which moves the boundary by ~0.2 ns, not 1 ns |
+| lpflow-latch-constraints-ff_n40C_1v95 | inputisolatch_1 worst of the four setup/hold tables' median \|Δ\| vs the kit, C-extracted, combined models, ff_n40C_1v95 (setup rise 35.0, setup fall 54.6, hold rise 28.9, hold fall 37.5 ps) | ≤ 25 ps | 54.6 ± 1 ps | tests/test_lpflow.py::test_latch_at_the_slowest_and_fastest_corner_against_kit (slow) | as at tt C-extracted (lpflow-latch-constraints-extracted, 107.1 ps): the kit's D-falling setup lies beyond our capture boundary (setup fall at [0,0] ours 156 ps, kit 181 ps); the other three tables 29–38 ps |

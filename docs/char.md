@@ -285,6 +285,20 @@ max-slew check was silently off.
 
 `vewire char` runs at all 16 hd corners of the kit (`kit.corner.kit_corners()`), including
 ss_n40C_1v28, where the fixed window failed (tests/test_char_corners.py runs one arc there in CI).
+The latch (inputisolatch_1) runs at every corner too; before, its fixed windows failed at ss_n40C_1v28
+(SLEEP_B→Q fall: `tpd found no value`; setup: no boundary inside ±1 ns) and its DC leakage lost Q = 0 at
+ff_n40C_1v95. Full 7×7, C-extracted + combined, against the kit's Liberty of the same corner (`vewire char
+--cells inputisolatch_1`, 2 cores: ss 527 s, ff 212 s wall):
+
+| corner | delay/transition median \|e\| (D→Q / SLEEP_B→Q tables) | setup rise / fall, hold rise / fall median \|Δ\| | min_pulse_width at 0.01 ns, ours / kit |
+|---|---|---|---|
+| ss_n40C_1v28 | 12.4 % (5.0 8.0 24.5 6.7 / 15.6 12.5 24.2 6.3) | 487 / 973 / 458 / 306 ps | 1510 / 2572 ps |
+| tt_025C_1v80 | 4.8 % (8.2 4.7 14.4 3.8 / 4.5 2.3 10.4 5.4) | 53 / 107 / 38 / 35 ps | 224 / 311 ps |
+| ff_n40C_1v95 | 14.8 % (12.6 18.2 30.9 9.6 / 19.3 14.7 31.0 11.4) | 35 / 55 / 29 / 38 ps | 152 / 65 ps |
+
+Each is an UNMET.md row (`lpflow-latch-<corner>`, `lpflow-latch-constraints-<corner>`, slow test
+tests/test_lpflow.py); CI runs SLEEP_B→Q on the 3×3 sample at ss_n40C_1v28 (plain) and the planted faults
+(no growth; the tt store timeline).
 The full 7×7 comparison at 16 corners is heavy (measured for issue 15: plain + combined ≈ 0.25, extracted + combined
 ≈ 0.35, rcx + binned ≈ 2.6 CPU-h per corner, slow corners ≈ 2.4× tt), so `make report-kit` runs the
 full tables at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 and, at every corner, the stated **3×3
@@ -514,13 +528,24 @@ What each new kind needs, and where it lives:
   `fall_constraint` (D falling) on SLEEP_B transition × D transition, a bisection on
   dt = t(D 50 %) − t(SLEEP_B 50 %) inside ngspice's control loop, one deck per (check, D edge), 13
   transients per point to 0.5 ps. Pass criterion: setup — Q reaches the new value and D→Q ≤ (1 +
-  `violation_delay_degrade_pct`/100) × D→Q with D 3 ns earlier (the kit's groups say 10; read, not
-  assumed); hold — Q keeps the stored value. **min_pulse_width** (`rise_constraint`, high pulse,
+  `violation_delay_degrade_pct`/100) × D→Q with D far earlier (the kit's groups say 10; read, not
+  assumed); hold — Q keeps the stored value. Bracket and window follow the corner (`latch.constraint_points`):
+  the reference run (D 3 ns beyond half the SLEEP_B ramp and the D ramp early) grows its window until Q
+  settles within 0.1 % of V, and every bisection run ends twice that time after its latest D edge; a fixed
+  ±1 ns bracket and 3 ns window found no boundary at ss_n40C_1v28, where the kit's setup/hold reach ±5.4 ns. **min_pulse_width** (`rise_constraint`, high pulse,
   `related_output_pin` Q): bisection on the 50–50 % width per SLEEP_B transition, same criterion, the
   larger of the Q-rise and Q-fall widths; the bracket starts at the full-ramp width tr/0.6. Constraint
-  load 0.5 fF (first point of Q's load axis; the kit states none). Leakage per state incl. the stored
-  value: DC operating points (write, close, final D) each `.nodeset` from the last, on the kit's plain
-  netlist (`latch.leakage_deck` says why); Q is checked in every state. Input-pin power: SLEEP_B toggles
+  load 0.5 fF (first point of Q's load axis; the kit states none). SLEEP_B→Q runs on the logic arcs'
+  growing window (`delay.window`, shared template fragments `char_window*.sp`) after a store sequence of
+  2 ns per step (at ss_n40C_1v28 the tt timeline of 0.3/0.8 ns let the new D reach the closing latch; Q at
+  the opening is checked). Leakage per state incl. the stored value, under the logic cells' rules
+  (`power.leakage_common`: `--leakage-models`, GMIN 1e-17, Σ V·I over every supply): the write, close,
+  final-D sequence with 20 ps edges, then a Gear hold whose window grows ×10 from 1 s until the leakage
+  at its end is within 0.1 % of the value at a tenth of it (on the kit's plain netlist, `latch.leakage_deck`
+  says why); Q is checked in every state. DC operating points from the written state were used before:
+  at ff_n40C_1v95 Newton does not converge on the closed latch holding Q = 0 and gmin stepping flips it
+  (an independent `.op` with `.nodeset` flips too); the hold keeps it. At tt hold and `.op` agree within
+  0.05 % in every state (tests/templates/latch_leak_op.sp). Input-pin power: SLEEP_B toggles
   with D = stored Q, D toggles with the latch closed (`.nodeset` of Q).
 * **bleeder_1**: SHORT (`always_on`) has no arc: its capacitance and input `internal_power` come from
   the input-power decks on the axis of its own kit power table; leakage per state.
@@ -578,8 +603,9 @@ against the kit (target ≤ 25 ps):
 Kit min_pulse_width 311.5 / 833.3 / 2500 ps. Plain meets setup rise and both holds; D-falling setup
 misses under every netlist (unmet list, with the measured reason: our setup and hold boundaries
 coincide to 0.5 ps and the kit's holds sit on them, but its D-falling setup lies 37–174 ps beyond).
-Leakage (nW, ours / kit): `!D&!SLEEP_B&!Q` 0.0150 / 0.0102, `!D&!SLEEP_B&Q` 0.0103 / 0.0035, transparent
-states equal `char_leakage.sp` to 3 digits; decaps 1.6e-9–4.7e-9 nW vs the kit's 3.24e-3 (= GMIN 1e-12 S
+Latch leakage (pW, ours / kit, tt): Q = 0 states 4.89–4.95 / 10.17–10.52, Q = 1 states 6.93–7.03 /
+3.23–4.08 (UNMET.md `leakage-kit-latch`; the earlier rule — combined models, GMIN 1e-12, VPWR only — read
+10.25–15.03 pW, two thirds of it GMIN); ss_n40C_1v28 0.84–2.01×, ff_n40C_1v95 0.86–3.59× the kit; decaps 1.6e-9–4.7e-9 nW vs the kit's 3.24e-3 (= GMIN 1e-12 S
 × 1.8² V², every size); bleeder SHORT 94 627 nW vs 101 866 (−7.1 %).
 
 Held-out direct runs (tests/test_lpflow.py, midpoints of intervals 1 and 4 of the sample's axes): latch
