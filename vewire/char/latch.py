@@ -145,6 +145,7 @@ def constraint_deck(setup, sw):
     rise = sw.d_edge == "rise"
     v_new = vdd if rise else 0
     tre, trd, tc, early, dt_pass, dt_fail = constraint_points(h, sw)
+    late = np.ceil((tc + np.maximum(dt_pass, dt_fail) + trd / 2) / T_GRID) * T_GRID   # latest data edge's end
     v_mid = sdeck.num(0.5 * vdd)
     new_ok = f"qend {'>' if rise else '<'} {v_mid}"
     ok = f"({new_ok}) & (tdq <= lim)" if sw.kind == "setup" else f"qend {'<' if rise else '>'} {v_mid}"
@@ -158,7 +159,7 @@ def constraint_deck(setup, sw):
         tre0=n(tre.flat[0]), trd0=n(trd.flat[0]), tc0=n(tc.flat[0]), vdd=n(vdd), v_old=n(vdd - v_new),
         v_new=n(v_new), dut=sdeck.instance(sw.entry, "dut", {lt.enable: "en", lt.data: "d", lt.out: "q"}),
         load=n(constraint_load(sw.entry)), tres=_nums(tre), trds=_nums(trd), tcs=_nums(tc), earlys=_nums(early),
-        los=_nums(dt_pass), his=_nums(dt_fail), lates=_nums(np.ceil((tc + np.maximum(dt_pass, dt_fail) + trd / 2) / T_GRID) * T_GRID),
+        los=_nums(dt_pass), his=_nums(dt_fail), lates=_nums(late),
         after=n(AFTER), settle_tol=n(delay.SETTLE_TOL * vdd), max_grow=delay.MAX_GROW, max_step=n(MAX_STEP),
         q_final=n(vdd - v_new if lt.inverted else v_new), v_mid=v_mid,
         degrade=n(degrade(sw.entry, sw.timing_type)), resolution=n(RESOLUTION), **{"pass": ok})
