@@ -279,8 +279,13 @@ def test_new_cells_extracted_against_kit(tmp_path, gate):
                 "inputisolatch_1 setup/hold, C-extracted, worst table", "ps")
 
 
+# UNMET.md rows of the latch at the slowest and fastest kit corner: (delay/transition, setup/hold)
+CORNER_ROWS = {"ss_n40C_1v28": ("lpflow-latch-ss_n40C_1v28", "lpflow-latch-constraints-ss_n40C_1v28"),
+               "ff_n40C_1v95": ("lpflow-latch-ff_n40C_1v95", "lpflow-latch-constraints-ff_n40C_1v95")}
+
+
 @pytest.mark.slow
-@pytest.mark.parametrize("name", ["ss_n40C_1v28", "ff_n40C_1v95"])
+@pytest.mark.parametrize("name", sorted(CORNER_ROWS))
 def test_latch_at_the_slowest_and_fastest_corner_against_kit(name, tmp_path, gate):
     """inputisolatch_1 on the full kit axes, C-extracted, combined models (`vewire char`'s defaults) at the
     slowest and the fastest kit corner: the enable→Q window and the constraint brackets grow with the corner
@@ -292,9 +297,9 @@ def test_latch_at_the_slowest_and_fastest_corner_against_kit(name, tmp_path, gat
     lib = tmp_path / "latch.lib"
     liberty_writer.write(lib, "latch", c.header, cells.characterise(delay.Setup(c, "combined", net, "ngspice"), [LATCH], 2))
     med = compare.summary(compare.compare_files(lib, c.liberty))["overall"]["median_abs_pct"]
-    against_row(med, f"lpflow-latch-{name}", gate, f"inputisolatch_1 {name}, C-extracted, cell median", "%")
+    against_row(med, CORNER_ROWS[name][0], gate, f"inputisolatch_1 {name}, C-extracted, cell median", "%")
     cons = [e for e in compare.compare_constraints(liberty.read_cell(lib, LATCH), liberty.read_cell(c.liberty, LATCH))
             if "min_pulse_width" not in e.table]
     assert len(cons) == 4
-    against_row(max(float(np.median(np.abs(e.ps))) for e in cons), f"lpflow-latch-constraints-{name}", gate,
+    against_row(max(float(np.median(np.abs(e.ps))) for e in cons), CORNER_ROWS[name][1], gate,
                 f"inputisolatch_1 {name} setup/hold, C-extracted, worst table", "ps")
