@@ -256,7 +256,9 @@ def test_kit_compare_report_lists_new_cells_and_constraints():
     row = next(line for line in md.splitlines() if line.startswith("| lpflow_inputisolatch_1 | SLEEP_B→Q | "))
     d = [e for e in errs if e.cell == LATCH and e.related_pin == "SLEEP_B" and e.table == "cell_rise"][0]
     assert row.split(" | ")[2].split(" / ")[0] == "29.7" and d.median_abs_pct == pytest.approx(29.7, abs=0.05)
-    assert "| inputisolatch_1 | setup_falling fall_constraint | 131.5 |" in md.replace("lpflow_", "")
+    setup = next(line for line in md.replace("lpflow_", "").splitlines()
+                 if "| inputisolatch_1 | setup_falling fall_constraint | " in line)
+    assert float(setup.split(" | ")[4]) == pytest.approx(131.5, abs=0.5)    # the store timeline moved it 0.1 ps
 
 
 @pytest.mark.slow

@@ -17,5 +17,5 @@ $V route --layer met4 --length 1mm --neighbours 2 -o tests/cases/route_met4_1mm.
 # differential buses (vewire.extract.bus): 3 pairs, untwisted / alternating 1-2 / alternating 2-1 twists
 for t in 0 1 2; do $V route --diff --twists $t --layer met2 --length 5mm --pairs 3 -o tests/cases/bus_met2_5mm_tw$t.mag; done
 # issue 16 sample Liberty (tt, plain netlists): one cell of each new kind (tests/test_lpflow.py)
-$V char --cells inputiso0p_1,inputiso1n_1,isobufsrckapwr_16,inputisolatch_1,lsbuf_lh_isowell_tap_1,lsbuf_lh_hl_isowell_tap_1,bleeder_1,decapkapwr_3 -o tests/cases/lpflow_issue16_tt.lib
+$V char --netlist plain --models combined --index kit --cells inputiso0p_1,inputiso1n_1,isobufsrckapwr_16,inputisolatch_1,lsbuf_lh_isowell_tap_1,lsbuf_lh_hl_isowell_tap_1,bleeder_1,decapkapwr_3 -o tests/cases/lpflow_issue16_tt.lib
 # tests/cases/clkinvkapwr_16_extracted.spice is kept as extracted, not regenerated (Magic orders its C lines differently per run; see its header)
