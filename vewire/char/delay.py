@@ -69,13 +69,16 @@ def pin_rail(corner, entry, pin):
     return conventions.rail(corner.header, entry.cell.pg_pins[entry.cell.pins[pin].related_power_pin][1])
 
 
-def window(t0, v_final, v_swing):
-    """Template values of the growing window (char_window_row.sp, char_window.sp; char_arc.sp and the
-    latch's latch_enable.sp): the input ramp starts at `t0` s, node `out` ends at `v_final` V on a swing
-    of `v_swing` V; the deck's control loop names ramps/stops `r`/`stops[k]`, the load `c`, the step `mx`."""
+def window(t0, v_final, v_swing, node="out"):
+    """Template values of the growing window (char_window_row.sp, char_window.sp; char_arc.sp, the
+    latch's latch_enable.sp and drive's lumped-load decks): the input ramp starts at `t0` s, `node` ends at
+    `v_final` (V, or the name of a control vector holding it) on a swing of `v_swing` V; the deck's control
+    loop names ramps/stops `r`/`stops[k]`, the load `c`, the step `mx`."""
     tol, n = sdeck.num(SETTLE_TOL * v_swing), sdeck.num
+    final = v_final if isinstance(v_final, str) else n(v_final)
     return dict(window_row=sdeck.render("char_window_row.sp"), settle_tol=tol, max_grow=MAX_GROW,
-                window=sdeck.render("char_window.sp", t0=n(t0), v_final=n(v_final), settle_tol=tol, max_grow=MAX_GROW))
+                window=sdeck.render("char_window.sp", t0=n(t0), v_final=final, settle_tol=tol, max_grow=MAX_GROW,
+                                    node=node))
 
 
 def side_sources(vdd, side):

@@ -8,12 +8,14 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from ..char.delay import window as growing
 from ..errors import VewireError
 from ..kit import catalogue, conventions
 from ..kit.conventions import EDGES, ramp_time, slew_levels
 from ..spice import deck, rc
 
 R_DRIVER_MAX = 20e3      # Ω: above the output resistance of every catalogue driver (sets the window only)
+R_FIRST = 1e3            # Ω: the lumped-load decks' first window (it grows for weaker drivers)
 C_MIN = 1e-15            # F: the smallest load the window is sized for
 
 
@@ -129,17 +131,35 @@ def path(corner, drv, rcv, r_wire, c_wire, counts, transition, cout, c_load_gues
         copies="\n".join(copies), counts=" ".join(str(n) for n in counts), edges=upper(edges)))
 
 
-def lumped(corner, drv, loads, transition, edges=EDGES, template="drive_lumped.sp", tmax=None):
-    """One deck: the driver into each lumped C of `loads` (F) (`drive_waveforms.sp`: with waveforms);
-    `tmax` (s): the largest time step of the largest load's run (default its simulated time / POINTS)."""
+def lumped(corner, drv, loads, transition, edges=EDGES, tmax=None):
+    """One deck (`drive_lumped.sp`): the driver into each lumped C of `loads` (F); the largest time step of
+    each run is its first window / POINTS, at most `tmax` (s) — at a 10 mm reference's 21.8 ps alone the small
+    loads' fast edges moved the delay-matched Ceff +0.2 % (144.41 vs 144.12 fF at 5 and 1 ps, clkbufkapwr_4
+    A:X rise). The window grows from R_FIRST's
+    (char.delay.window): a 20 kΩ window at every load made a ×16 driver's delay-matched sweep of a 10 mm
+    net (20 loads to 0.78 pF, 125 ns each at a 2 ps step) run > 900 s."""
+    h = corner.header
+    ramp = ramp_time(h, "rise", transition)
+    stops = [T0 + 3 * ramp + 8 * R_FIRST * (c + C_MIN) + 1e-9 for c in loads]
+    steps = [s / POINTS if tmax is None else min(tmax, s / POINTS) for s in stops]
+    return deck.Deck(f"lumped_{drv.name.split('__')[-1]}_{drv.arc.related_pin}", deck.render(
+        "drive_lumped.sp", **common(corner, [drv]), **levels(h, drv), **timing(ramp, stops[0]),
+        **growing(T0, "vfin", conventions.supply(h), node="d"),
+        **{f"{e}_final": deck.num(conventions.supply(h) if drv.out_edge(e) == "rise" else 0) for e in EDGES},
+        ramp=deck.num(ramp), stops=" ".join(deck.num(x) for x in stops), steps=" ".join(deck.num(x) for x in steps),
+        driver=deck.instance(drv.entry, "d", tie(drv, {drv.arc.related_pin: "in", drv.arc.pin: "d"})),
+        c0=deck.num(loads[0]), loads=" ".join(deck.num(c) for c in loads), edges=upper(edges)))
+
+
+def waveforms(corner, drv, loads, transition, edges=EDGES):
+    """One deck (`drive_waveforms.sp`): the driver into each lumped C of `loads` (F), waveforms written.
+    The window is R_DRIVER_MAX's at every load: its length is the driver model's time horizon (the model
+    drives resistive nets that settle later than any lumped load)."""
     h = corner.header
     ramp = ramp_time(h, "rise", transition)
     stop0 = T0 + window(ramp, 0.0, 0.0, 0.0)
-    t = timing(ramp, stop0)
-    if tmax is not None:
-        t["points"] = max(POINTS, int(np.ceil((stop0 + 8 * R_DRIVER_MAX * max(loads)) / tmax)))
-    return deck.Deck(f"{template[6:-3]}_{drv.name.split('__')[-1]}_{drv.arc.related_pin}", deck.render(
-        template, **common(corner, [drv]), **levels(h, drv), **t,
+    return deck.Deck(f"waveforms_{drv.name.split('__')[-1]}_{drv.arc.related_pin}", deck.render(
+        "drive_waveforms.sp", **common(corner, [drv]), **levels(h, drv), **timing(ramp, stop0),
         stop0=deck.num(stop0), stop_per_farad=deck.num(8 * R_DRIVER_MAX),
         driver=deck.instance(drv.entry, "d", tie(drv, {drv.arc.related_pin: "in", drv.arc.pin: "d"})),
         c0=deck.num(loads[0]), loads=" ".join(deck.num(c) for c in loads), edges=upper(edges)))

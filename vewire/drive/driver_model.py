@@ -182,7 +182,7 @@ def characterise(corner, drv, transition, loads=FIT_LOADS, jobs=None):
     """{input edge: DriverModel}: I(t, v) from one deck of lumped-load runs with waveforms, the output
     capacitance from one deck of shielded π loads."""
     h = corner.header
-    d = deck.lumped(corner, drv, list(loads), transition, template="drive_waveforms.sp")
+    d = deck.waveforms(corner, drv, list(loads), transition)
     run = runner.run_one(d, jobs=jobs)
     trained, sd = shielded.measure(corner, drv, transition, jobs=jobs)
     vdd = conventions.supply(h)

@@ -3,7 +3,7 @@
   while settled = 0
     let st = {{t0}} + r + (stops[k] - {{t0}} - r) * grow
     tran 1p $&st 0 $&mx
-    let vend = v(out)[length(time) - 1]
+    let vend = v({{node}})[length(time) - 1]
     if abs(vend - {{v_final}}) < {{settle_tol}}
       let settled = 1
     else
