@@ -289,3 +289,34 @@ def test_extracted_deck_stopped_by_abstol_below_the_rounding_floor():
     old = sdeck.Deck(d.name + "_abstol_1e-15", d.text.replace("abstol=1e-12", "abstol=1e-15"))
     with pytest.raises(VewireError, match=r"(?i)timestep too small; time = 7\.98\d*e-16"):
         runner.run_one(old)
+
+
+def test_committed_library_carries_ccs_for_the_mission_cells(tmp_path):
+    """lib/ (made by `make lib`): OpenSTA reads its 34 cells with no warning; every timing arc of the 17 mission
+    cells has output_current_rise and _fall (5 transitions × 16 loads each) and receiver capacitances on its
+    input pins, the other 17 cells none. Each vector's ∫ i dt against the closed form C·VDD within 2 %: a
+    vector ends within ccs.SETTLE (1 %) of its final rail, and at 10 ps inputs the input's Miller kick starts
+    the output beyond its rail (measured on this library: −1.19 % inputiso1p_1 … +1.70 % clkinvkapwr_8 at
+    10 ps into 1.7 fF; the 1 % check against ngspice's own C·|Δv| is test_every_vector_integrates_...)."""
+    from vewire.char import stacheck
+    lib = Path(__file__).resolve().parents[1] / "lib" / "vewire_lpflow__tt_025C_1v80.lib"
+    assert stacheck.read_clean(lib, tmp_path) == 34
+    text = lib.read_text()
+    h = CORNER.header
+    worst = [0.0, 0.0]
+    for name in liberty.cell_names(lib):
+        block = text[text.index(f'cell ("{name}")'):]
+        block = block[:block.index('\n    cell ("')] if '\n    cell ("' in block else block
+        arcs = block.count("timing_sense")
+        if name in catalogue.MISSION:
+            assert arcs > 0 and block.count("output_current_rise ()") == block.count("output_current_fall ()") == arcs
+            assert "receiver_capacitance1_rise" in block and "receiver_capacitance2_fall" in block
+            vs = _vectors(block)
+            assert len(vs) == arcs * 2 * len(ccs.SLEWS) * len(ccs.LOADS)
+            for _tref, _s, c, t, i in vs:
+                q = np.trapezoid(i, t) * h.current_unit * h.time_unit
+                e = abs(q) / (c * h.capacitive_load_unit * CORNER.vdd) - 1
+                worst = [min(worst[0], e), max(worst[1], e)]
+        else:
+            assert "output_current_" not in block, name
+    assert -0.02 <= worst[0] and worst[1] <= 0.02, worst
