@@ -1,8 +1,8 @@
 # Driver–wire–receiver accuracy: vewire's line model, AWE-2, π, Elmore and OpenSTA vs ngspice
 
-Command: `vewire study drive --cells all --lengths 1m,2m,5m,10m --loads inputiso1p_1 --slew 100p --corner tt_025C_1v80 -o reports/accuracy.md`
+Command: `vewire study drive --cells all --lengths 1m,2m,5m,10m --loads inputiso1p_1 --slew 100p --corner tt_025C_1v80 --rc-corner nom -o reports/accuracy.md`
 
-Corner tt_025C_1v80, input transition 100 ps, receiver output load 5 fF; 24 driver arcs × 4 lengths × 1 receiver(s) × 2 edges = 192 scored points.
+Corner tt_025C_1v80, met2 extracted at RC corner nom, input transition 100 ps, receiver output load 5 fF; 30 driver arcs × 4 lengths × 1 receiver(s) × 2 edges = 240 scored points.
 
 ## Held out
 
@@ -24,10 +24,10 @@ receivers: sky130_fd_sc_hd__lpflow_inputiso1p_1
 | quantity | worst error | bound | met |
 |---|---|---|---|
 | wire | 2.4% | 5% | yes |
-| sfar | 3.8% | 5% | yes |
-| path | 5.6% | 10% | yes |
+| sfar | 4.6% | 5% | yes |
+| path | 5.5% | 10% | yes |
 
-Ladder: converged at ≤ 16 π-sections, worst last change 0.50% (criterion < 0.5 %). Effective capacitance: charge-matched and delay-matched agree within 6.3% everywhere. Driver-model fit: worst error 9.2% (driver-pin delay, far-node delay and slew) on its π training loads.
+Ladder: converged at ≤ 128 π-sections, worst last change 0.46% (criterion < 0.5 %). Effective capacitance: charge-matched and delay-matched agree within 6.7% everywhere. Driver-model fit: worst error 9.3% (driver-pin delay, far-node delay and slew) on its π training loads.
 
 ## Model × length: worst / median |error| against ngspice
 
@@ -37,74 +37,74 @@ Ladder: converged at ≤ 16 π-sections, worst last change 0.50% (criterion < 0.
 
 | model | 1 mm | 2 mm | 5 mm | 10 mm |
 |---|---|---|---|---|
-| line | 2.4% / 0.8% | 2.4% / 0.8% | 1.8% / 0.8% | 1.7% / 0.9% |
-| awe | 2.3% / 0.9% | 2.5% / 0.8% | 1.9% / 0.9% | 1.7% / 0.9% |
-| pi | 2.1% / 0.8% | 3.1% / 0.9% | 2.7% / 0.5% | 3.3% / 0.7% |
-| elmore | 16.2% / 1.8% | 22.6% / 2.4% | 28.1% / 4.3% | 30.2% / 6.9% |
-| dmp_ceff_elmore/reduced | 100.0% / 56.1% | 100.0% / 57.4% | 100.0% / 56.4% | 100.0% / 56.3% |
+| line | 2.0% / 0.9% | 2.4% / 0.8% | 1.6% / 0.7% | 1.6% / 0.7% |
+| awe | 2.0% / 0.9% | 2.4% / 0.8% | 1.7% / 0.7% | 1.6% / 0.8% |
+| pi | 2.0% / 0.9% | 3.0% / 0.7% | 2.7% / 0.4% | 3.2% / 0.7% |
+| elmore | 15.8% / 1.7% | 22.5% / 2.2% | 27.5% / 3.7% | 29.6% / 6.2% |
+| dmp_ceff_elmore/reduced | 12.2% / 5.3% | 14.9% / 6.6% | 12.9% / 7.2% | 12.6% / 5.9% |
 | dmp_ceff_two_pole/reduced | 100.0% / 100.0% | 100.0% / 100.0% | 100.0% / 100.0% | 100.0% / 100.0% |
 | arnoldi/reduced | 100.0% / 100.0% | 100.0% / 100.0% | 100.0% / 100.0% | 100.0% / 100.0% |
-| dmp_ceff_elmore/detailed | 11.2% / 2.0% | 13.2% / 5.0% | 12.2% / 6.2% | 12.2% / 4.7% |
-| dmp_ceff_two_pole/detailed | 15.9% / 0.8% | 11.4% / 2.8% | 18.4% / 6.6% | 19.8% / 9.7% |
-| arnoldi/detailed | 15.9% / 4.7% | 17.5% / 7.8% | 17.2% / 10.6% | 16.6% / 9.0% |
+| dmp_ceff_elmore/detailed | 10.9% / 1.5% | 13.2% / 5.0% | 12.2% / 6.5% | 12.2% / 5.6% |
+| dmp_ceff_two_pole/detailed | 15.5% / 0.7% | 11.5% / 2.1% | 18.5% / 6.6% | 19.9% / 9.9% |
+| arnoldi/detailed | 15.0% / 4.7% | 16.4% / 7.8% | 17.0% / 10.3% | 16.3% / 10.4% |
 
 ### far-end slew
 
 | model | 1 mm | 2 mm | 5 mm | 10 mm |
 |---|---|---|---|---|
-| line | 3.8% / 1.0% | 3.3% / 1.4% | 3.1% / 1.2% | 3.7% / 1.2% |
-| awe | 3.9% / 1.0% | 3.6% / 1.4% | 3.2% / 1.3% | 3.8% / 1.2% |
-| pi | 3.7% / 1.0% | 3.6% / 1.5% | 3.2% / 1.3% | 3.9% / 1.2% |
-| elmore | 9.0% / 1.4% | 14.4% / 3.0% | 16.4% / 4.8% | 18.5% / 6.0% |
-| dmp_ceff_elmore/reduced | 95.3% / 44.4% | 97.7% / 68.7% | 99.2% / 68.2% | 99.7% / 66.3% |
-| dmp_ceff_two_pole/reduced | 95.3% / 43.2% | 97.7% / 73.2% | 99.2% / 94.9% | 99.7% / 98.4% |
-| arnoldi/reduced | 96.9% / 88.5% | 98.5% / 94.3% | 99.4% / 98.1% | 99.7% / 99.5% |
-| dmp_ceff_elmore/detailed | 122.1% / 13.7% | 65.0% / 14.4% | 41.8% / 18.1% | 34.1% / 24.3% |
-| dmp_ceff_two_pole/detailed | 98.8% / 7.0% | 44.0% / 12.6% | 28.6% / 12.7% | 34.1% / 19.2% |
-| arnoldi/detailed | 137.2% / 16.1% | 78.7% / 19.8% | 46.5% / 19.4% | 32.1% / 13.3% |
+| line | 4.6% / 1.2% | 3.5% / 1.4% | 3.1% / 1.2% | 3.8% / 1.1% |
+| awe | 4.6% / 1.2% | 3.8% / 1.5% | 3.2% / 1.3% | 3.9% / 1.3% |
+| pi | 4.5% / 1.2% | 3.8% / 1.5% | 3.3% / 1.3% | 3.9% / 1.3% |
+| elmore | 9.8% / 1.4% | 14.7% / 2.7% | 18.0% / 4.9% | 20.3% / 6.0% |
+| dmp_ceff_elmore/reduced | 111.8% / 14.1% | 63.1% / 15.5% | 41.1% / 16.7% | 34.0% / 24.5% |
+| dmp_ceff_two_pole/reduced | 90.3% / 6.5% | 72.0% / 16.1% | 94.3% / 23.9% | 97.9% / 58.6% |
+| arnoldi/reduced | 96.9% / 89.1% | 98.5% / 94.6% | 99.4% / 98.2% | 99.7% / 99.5% |
+| dmp_ceff_elmore/detailed | 115.1% / 14.0% | 65.0% / 15.0% | 42.0% / 16.3% | 34.4% / 24.9% |
+| dmp_ceff_two_pole/detailed | 92.6% / 6.9% | 44.1% / 13.3% | 28.6% / 12.1% | 34.1% / 20.1% |
+| arnoldi/detailed | 129.7% / 14.6% | 78.7% / 18.7% | 46.6% / 17.5% | 32.1% / 11.1% |
 
 ### path delay
 
 | model | 1 mm | 2 mm | 5 mm | 10 mm |
 |---|---|---|---|---|
-| line | 4.0% / 1.1% | 5.6% / 1.4% | 3.8% / 1.2% | 4.6% / 2.6% |
-| awe | 4.0% / 1.1% | 5.5% / 1.4% | 3.8% / 1.2% | 4.6% / 2.6% |
-| pi | 4.0% / 1.1% | 5.3% / 1.3% | 3.7% / 1.3% | 4.6% / 2.5% |
-| elmore | 7.8% / 1.9% | 18.3% / 8.1% | 31.2% / 23.6% | 36.8% / 32.5% |
-| dmp_ceff_elmore/reduced | 68.8% / 18.1% | 81.6% / 35.5% | 91.9% / 50.7% | 96.2% / 55.7% |
-| dmp_ceff_two_pole/reduced | 68.8% / 12.6% | 81.6% / 33.5% | 91.9% / 74.3% | 96.2% / 90.4% |
-| arnoldi/reduced | 85.0% / 47.0% | 91.7% / 65.9% | 96.5% / 85.2% | 98.2% / 94.1% |
-| dmp_ceff_elmore/detailed | 54.6% / 9.8% | 51.1% / 7.7% | 31.0% / 7.4% | 22.0% / 11.2% |
-| dmp_ceff_two_pole/detailed | 54.3% / 9.6% | 51.5% / 5.5% | 26.7% / 3.5% | 10.4% / 4.2% |
-| arnoldi/detailed | 56.2% / 12.4% | 53.8% / 13.9% | 40.7% / 15.0% | 41.0% / 18.9% |
+| line | 4.0% / 0.9% | 5.5% / 1.3% | 3.7% / 1.3% | 4.4% / 2.6% |
+| awe | 4.0% / 0.9% | 5.4% / 1.3% | 3.7% / 1.3% | 4.4% / 2.6% |
+| pi | 4.0% / 0.9% | 5.2% / 1.2% | 3.6% / 1.4% | 4.5% / 2.6% |
+| elmore | 7.9% / 1.8% | 18.4% / 7.9% | 31.4% / 22.6% | 36.8% / 32.1% |
+| dmp_ceff_elmore/reduced | 53.5% / 8.8% | 50.2% / 7.3% | 30.4% / 7.1% | 21.7% / 10.7% |
+| dmp_ceff_two_pole/reduced | 42.4% / 4.8% | 39.7% / 14.3% | 78.8% / 40.1% | 92.0% / 69.6% |
+| arnoldi/reduced | 85.0% / 46.7% | 91.7% / 65.4% | 96.4% / 85.0% | 98.2% / 93.9% |
+| dmp_ceff_elmore/detailed | 54.8% / 9.9% | 51.1% / 7.9% | 31.2% / 7.2% | 22.1% / 11.0% |
+| dmp_ceff_two_pole/detailed | 54.5% / 9.7% | 51.6% / 5.7% | 26.9% / 3.6% | 10.5% / 4.4% |
+| arnoldi/detailed | 56.3% / 12.4% | 54.0% / 14.0% | 41.0% / 15.1% | 39.7% / 17.7% |
 
 ### driver delay
 
 | model | 1 mm | 2 mm | 5 mm | 10 mm |
 |---|---|---|---|---|
-| line | 3.1% / 0.6% | 5.2% / 1.0% | 16.0% / 1.9% | 32.6% / 3.1% |
-| awe | 3.1% / 0.6% | 5.2% / 1.0% | 16.0% / 1.9% | 32.6% / 3.1% |
-| pi | 3.1% / 0.6% | 5.3% / 1.0% | 21.8% / 2.1% | 58.6% / 8.4% |
-| elmore | 32.2% / 7.8% | 79.3% / 21.9% | 257.2% / 82.2% | 541.3% / 204.4% |
-| dmp_ceff_elmore/reduced | 87.1% / 24.1% | 130.1% / 29.0% | 190.7% / 36.2% | 206.5% / 45.5% |
-| dmp_ceff_two_pole/reduced | 87.1% / 24.1% | 130.1% / 29.0% | 190.7% / 36.2% | 206.5% / 45.5% |
-| arnoldi/reduced | 91.5% / 58.4% | 95.5% / 70.8% | 98.1% / 77.2% | 98.9% / 77.8% |
-| dmp_ceff_elmore/detailed | 88.7% / 12.2% | 131.1% / 13.6% | 190.9% / 17.3% | 206.7% / 29.2% |
-| dmp_ceff_two_pole/detailed | 88.7% / 12.2% | 131.1% / 13.6% | 190.9% / 17.3% | 206.7% / 29.2% |
-| arnoldi/detailed | 89.1% / 14.0% | 125.2% / 16.4% | 161.2% / 25.3% | 230.5% / 36.8% |
+| line | 3.0% / 0.4% | 5.0% / 0.8% | 5.3% / 1.2% | 5.2% / 1.4% |
+| awe | 3.0% / 0.4% | 5.0% / 0.8% | 5.3% / 1.2% | 5.2% / 1.4% |
+| pi | 2.9% / 0.4% | 5.1% / 0.8% | 28.1% / 2.0% | 69.5% / 8.0% |
+| elmore | 32.4% / 6.8% | 80.9% / 18.5% | 260.0% / 63.8% | 560.5% / 185.6% |
+| dmp_ceff_elmore/reduced | 87.0% / 12.0% | 130.6% / 14.3% | 196.5% / 18.0% | 235.1% / 28.6% |
+| dmp_ceff_two_pole/reduced | 87.0% / 12.0% | 130.6% / 14.3% | 196.5% / 18.0% | 235.1% / 28.6% |
+| arnoldi/reduced | 91.5% / 56.7% | 95.5% / 70.4% | 98.1% / 77.2% | 98.9% / 77.9% |
+| dmp_ceff_elmore/detailed | 88.8% / 12.4% | 131.6% / 13.9% | 196.7% / 18.0% | 235.3% / 28.8% |
+| dmp_ceff_two_pole/detailed | 88.8% / 12.4% | 131.6% / 13.9% | 196.7% / 18.0% | 235.3% / 28.8% |
+| arnoldi/detailed | 89.2% / 14.2% | 125.7% / 16.8% | 166.4% / 27.8% | 239.5% / 49.9% |
 
 ## Largest line-model wire-delay errors
 
 | error | cell | arc | input edge | length (mm) |
 |---|---|---|---|---|
 | 2.4% | lpflow_isobufsrc_8 | SLEEP:X | rise | 2 |
-| 2.4% | lpflow_isobufsrc_16 | A:X | fall | 1 |
-| 2.2% | lpflow_isobufsrc_16 | A:X | rise | 2 |
+| 2.1% | lpflow_isobufsrc_16 | A:X | rise | 2 |
+| 2.0% | lpflow_isobufsrc_16 | A:X | fall | 1 |
 | 2.0% | lpflow_isobufsrc_1 | A:X | rise | 1 |
+| 2.0% | lpflow_isobufsrckapwr_16 | SLEEP:X | rise | 2 |
 | 2.0% | lpflow_isobufsrc_1 | SLEEP:X | fall | 1 |
-| 1.9% | lpflow_clkinvkapwr_8 | A:Y | rise | 2 |
-| 1.8% | lpflow_isobufsrc_16 | SLEEP:X | fall | 5 |
-| 1.8% | lpflow_clkinvkapwr_16 | A:Y | rise | 2 |
+| 1.9% | lpflow_isobufsrckapwr_16 | SLEEP:X | rise | 1 |
+| 1.9% | lpflow_isobufsrckapwr_16 | A:X | fall | 2 |
 
 ![worst error against length](accuracy.png)
 
