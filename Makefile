@@ -5,7 +5,7 @@ BIN     := $(VENV)/bin
 STAMP   := $(VENV)/.installed
 export TMPDIR ?= /tmp
 
-.PHONY: demo test ci bench report slow peer release lib clean $(REPORTS)
+.PHONY: demo test ci bench report slow peer release lib lib-ccs clean $(REPORTS)
 
 $(STAMP): pyproject.toml
 	$(PY) -m venv $(VENV)
@@ -92,12 +92,18 @@ report-peer: $(STAMP)           # needs CharLib (`make peer` installs it once)
 	$(V) peer charlib -o reports/peer_charlib.md
 
 # the committed Liberty, with vewire char's defaults (Magic C-extracted netlists, combined models for
-# timing/pin caps/power, binned models for leakage; docs/char.md "Default netlist and models"); CCS on the
-# 17 mission cells (docs/char.md "CCS timing")
+# timing/pin caps/power, binned models for leakage; docs/char.md "Default netlist and models"); NLDM only:
+# with CCS it is 5.3 MB, over the 512 KiB the repository takes (DEVELOPERS.md), so the CCS build is lib-ccs
 LIB_OUT ?= lib/vewire_lpflow__tt_025C_1v80.lib
+LIB_CCS ?= out/lib/vewire_lpflow__tt_025C_1v80_ccs.lib
+LIB_ARGS = char --cells all --corner tt_025C_1v80 --netlist extracted --models combined --leakage-models ngspice \
+	    --max-load 4p -j $(J)
 lib: $(STAMP)
-	$(V) char --cells all --corner tt_025C_1v80 --netlist extracted --models combined --leakage-models ngspice \
-	    --max-load 4p --ccs mission -j $(J) -o $(LIB_OUT)
+	$(V) $(LIB_ARGS) -o $(LIB_OUT)
+
+# the same library with CCS on the 17 mission cells (docs/char.md "CCS timing"), git-ignored out/
+lib-ccs: $(STAMP)
+	$(V) $(LIB_ARGS) --ccs mission -o $(LIB_CCS)
 
 # the heavy sweeps among the tests (marked slow)
 slow: $(STAMP)

@@ -291,16 +291,30 @@ def test_extracted_deck_stopped_by_abstol_below_the_rounding_floor():
         runner.run_one(old)
 
 
-def test_committed_library_carries_ccs_for_the_mission_cells(tmp_path):
-    """lib/ (made by `make lib`): OpenSTA reads its 34 cells with no warning; every timing arc of the 17 mission
+COMMITTED = Path(__file__).resolve().parents[1] / "lib" / "vewire_lpflow__tt_025C_1v80.lib"
+
+
+def test_committed_library_reads_clean_and_stays_under_the_size_limit(tmp_path):
+    """lib/ (made by `make lib`): OpenSTA reads its 34 cells with no warning; NLDM only, under the 512 KiB a
+    committed file may take (DEVELOPERS.md) — the CCS build is `make lib-ccs` (5.3 MB, out/)."""
+    from vewire.char import stacheck
+    assert stacheck.read_clean(COMMITTED, tmp_path) == 34
+    assert COMMITTED.stat().st_size <= 512 * 1024 and "output_current_" not in COMMITTED.read_text()
+
+
+@pytest.mark.slow
+def test_lib_ccs_carries_ccs_for_the_mission_cells(tmp_path):
+    """`make lib-ccs`'s library: OpenSTA reads its 34 cells with no warning; every timing arc of the 17 mission
     cells has output_current_rise and _fall (5 transitions × 16 loads each) and receiver capacitances on its
     input pins, the other 17 cells none. Each vector's ∫ i dt against the closed form C·VDD within 2 %: a
     vector ends within ccs.SETTLE (1 %) of its final rail, and at 10 ps inputs the input's Miller kick starts
-    the output beyond its rail (measured on this library: −1.19 % inputiso1p_1 … +1.70 % clkinvkapwr_8 at
-    10 ps into 1.7 fF; the 1 % check against ngspice's own C·|Δv| is test_every_vector_integrates_...)."""
+    the output beyond its rail (measured: −1.19 % inputiso1p_1 … +1.70 % clkinvkapwr_8 at 10 ps into 1.7 fF;
+    the 1 % check against ngspice's own C·|Δv| is test_every_vector_integrates_...)."""
     from vewire.char import stacheck
-    lib = Path(__file__).resolve().parents[1] / "lib" / "vewire_lpflow__tt_025C_1v80.lib"
-    assert stacheck.read_clean(lib, tmp_path) == 34
+    lib = tmp_path / "ccs.lib"
+    assert main(["char", "--cells", "all", "--corner", CORNER.name, "--netlist", "extracted", "--models", "combined",
+                 "--leakage-models", "ngspice", "--max-load", "4p", "--ccs", "mission", "-o", str(lib)]) == 0
+    assert stacheck.read_clean(lib, tmp_path / "read") == 34
     text = lib.read_text()
     h = CORNER.header
     worst = [0.0, 0.0]

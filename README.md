@@ -20,11 +20,12 @@ Heavier targets: `make bench` (side-by-side timings), `make report` (regenerates
 (regenerates the committed `lib/vewire_lpflow__tt_025C_1v80.lib`).
 
 The committed lpflow Liberty is made by `make lib`, i.e. `vewire char --cells all --corner tt_025C_1v80
---netlist extracted --models combined --leakage-models ngspice --max-load 4p --ccs mission -o
+--netlist extracted --models combined --leakage-models ngspice --max-load 4p -o
 lib/vewire_lpflow__tt_025C_1v80.lib` (Magic C-extracted netlists and continuous models for the tables, Magic
 R+C-extracted netlists for the pin capacitances, binned models for leakage: the measured-best set at tt,
-docs/char.md "Default netlist and models"; CCS vectors and receiver capacitances on the 17 mission cells,
-docs/char.md "CCS timing"); the file's header comment repeats the command.
+docs/char.md "Default netlist and models"); the file's header comment repeats the command. It is NLDM only:
+`make lib-ccs` writes the same library with CCS vectors and receiver capacitances on the 17 mission cells to
+`out/lib/` (5.3 MB, over the 512 KiB a committed file may take; docs/char.md "CCS timing").
 
 Needs on the machine: ngspice 45, Magic, OpenSTA (`sta`), Yosys, OpenROAD (for the OpenRCX
 cross-check), the sky130A kit at `$PDK_ROOT`, Python ≥ 3.10. Python packages (installed by `make demo`
