@@ -135,9 +135,8 @@ def lumped(corner, drv, loads, transition, edges=EDGES, tmax=None):
     """One deck (`drive_lumped.sp`): the driver into each lumped C of `loads` (F); the largest time step of
     each run is its first window / POINTS, at most `tmax` (s) — at a 10 mm reference's 21.8 ps alone the small
     loads' fast edges moved the delay-matched Ceff +0.2 % (144.41 vs 144.12 fF at 5 and 1 ps, clkbufkapwr_4
-    A:X rise). The window grows from R_FIRST's
-    (char.delay.window): a 20 kΩ window at every load made a ×16 driver's delay-matched sweep of a 10 mm
-    net (20 loads to 0.78 pF, 125 ns each at a 2 ps step) run > 900 s."""
+    A:X rise). The window grows from R_FIRST's (char.delay.window): a 20 kΩ window at every load made a ×16
+    driver's delay-matched sweep of a 10 mm net (20 loads to 0.78 pF, 125 ns each at a 2 ps step) run > 900 s."""
     h = corner.header
     ramp = ramp_time(h, "rise", transition)
     stops = [T0 + 3 * ramp + 8 * R_FIRST * (c + C_MIN) + 1e-9 for c in loads]
