@@ -194,6 +194,8 @@ CASES = [
      "<command line>: vewire spef line: argument --segments: '100000000': must be ≤ 10000"),
     ("extract-segments-huge", ["extract", "{cases}/route_met1_1mm.mag", "--segments", "100000000", "-o", "x.spef"],
      "<command line>: vewire extract: argument --segments: '100000000': must be ≤ 10000"),
+    ("study-opensta-segments-0", ["study", "opensta", "--liberty", "x.lib", "--segments", "0"],
+     "<command line>: vewire study opensta: argument --segments: '0': must be finite and ≥ 1"),
     ("extract-net-blank", ["extract", "{cases}/route_met1_1mm.mag", "--net", "my net"],
      "<command line>: vewire extract: argument --net: 'my net' is not a SPEF name"),
     ("reduce-cell-blank", ["reduce", "{bad}/ok_line.spef", "--cell", "a b", "-o", "r.spef"],

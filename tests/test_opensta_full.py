@@ -31,3 +31,10 @@ def test_prima_over_all_drivers_and_lengths(tmp_path):
     for q in opensta_study.SCORED:
         long = [e for L in (5e-3, 10e-3) for e in opensta_study.errors(rows, PRIMA, q, L)]
         assert max(long) <= opensta_study.TARGET, (q, max(long))
+    # the 1 mm collapse is the SPEF's node count (docs/drive.md): the same paths and references with the net
+    # written as 5 π-sections keep prima's wire delay and far-end slew within 5 % (measured 4.6 / 3.9 %), the
+    # path not (7.4 %: the receiver's NLDM on the line's far-end waveform)
+    coarse, _ex = opensta_study.run(CORNER, arcs, (1e-3,), catalogue.full_name("inputiso1p_1"), 100e-12, str(lib),
+                                    tmp_path / "coarse", jobs=3, segments=5)
+    worst = {q: 100 * max(opensta_study.errors(coarse, PRIMA, q)) for q in opensta_study.SCORED}
+    assert worst == pytest.approx({"wire": 4.6, "sfar": 3.9, "path": 7.4}, abs=0.5), worst

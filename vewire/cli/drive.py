@@ -1,6 +1,6 @@
 """`vewire drive`: a driver cell, a SPEF net and a receiver cell in ngspice, beside vewire's line model,
 AWE-2, π, Elmore (same fitted driver model) and OpenSTA's delay calculators."""
-from . import arc_spec, common
+from . import arc_spec, common, sections
 from .. import units
 from ..fileio import write_json
 
@@ -117,6 +117,8 @@ def add_study_opensta(s):
     _study_sweep(q, "out/study-opensta",
                  "markdown report whose OpenSTA section is (re)written (PNG beside it: <stem>_opensta.png)")
     q.add_argument("--load", default="inputiso1p_1", help="receiver cell")
+    q.add_argument("--segments", type=sections, default=None,
+                   help="π-sections of the met2 SPEF OpenSTA reads (default 100; the ngspice reference converges on its own)")
     common(q, jobs=True, corner=True, rc_corner=True)
     q.set_defaults(func=run_study_opensta)
 
@@ -136,16 +138,17 @@ def run_study_opensta(args):
     slew = units.parse(args.slew, "--slew", 0)
     lengths = units.parse_list(args.lengths, "--lengths", 0)
     arcs = study.arcs(catalogue.select(args.cells, catalogue.LOGIC), args.corner)
+    segments = args.segments or opensta_study.SEGMENTS
     rows, _ex = opensta_study.run(args.corner, arcs, lengths, receiver, slew, args.liberty, args.work, args.nldm,
-                                  jobs=args.jobs or 2, rc_corner=args.rc_corner)
+                                  jobs=args.jobs or 2, rc_corner=args.rc_corner, segments=segments)
     md = Path(args.output)
     png = md.with_name(md.stem + "_opensta.png")
     report.figure(rows, png, f"OpenSTA with vewire's CCS Liberty vs ngspice: worst error, {len(arcs)} driver arcs, "
                              f"both edges, {args.corner}")
     cmd = (f"vewire study opensta --liberty {args.liberty}" + (f" --nldm {args.nldm}" if args.nldm else "")
            + f" --cells {args.cells} --lengths {args.lengths} --load {args.load} --slew {args.slew} "
-             f"--corner {args.corner} --rc-corner {args.rc_corner} -o {args.output}")
-    sec = report.section(rows, cmd, png.name, args.corner, slew, receiver, args.liberty, args.nldm)
+             f"--segments {segments} --corner {args.corner} --rc-corner {args.rc_corner} -o {args.output}")
+    sec = report.section(rows, cmd, png.name, args.corner, slew, receiver, args.liberty, args.nldm, segments)
     write_text(md, report.merge(md.read_text() if md.exists() else "", sec))
     print(sec)
     print(f"wrote {md} and {png}")

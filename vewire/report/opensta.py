@@ -5,7 +5,7 @@ import statistics
 
 from .. import plot
 from ..sta import dcalc
-from ..sta.opensta_study import QUANTITIES, SCORED, SEGMENTS, TARGET, errors, worst
+from ..sta.opensta_study import QUANTITIES, SCORED, TARGET, errors, worst
 
 BEGIN = "<!-- vewire study opensta: begin -->"
 END = "<!-- vewire study opensta: end -->"
@@ -32,7 +32,7 @@ def figure(rows, png, title):
     plot.save(fig, png)
 
 
-def section(rows, cmd, png_name, corner, transition, receiver, ccs_lib, nldm_lib):
+def section(rows, cmd, png_name, corner, transition, receiver, ccs_lib, nldm_lib, segments):
     """Markdown of the section (with its markers)."""
     lengths = sorted({r["length"] for r in rows})
     arcs = sorted({(r["cell"], r["arc"]) for r in rows})
@@ -40,7 +40,7 @@ def section(rows, cmd, png_name, corner, transition, receiver, ccs_lib, nldm_lib
            f"Command: `{cmd}`", "",
            f"Corner {corner}, input transition {transition * 1e12:g} ps, receiver {receiver} (5 fF on its output); "
            f"{len(arcs)} driver arcs × {len(lengths)} lengths × 2 edges = {len(rows)} points. OpenSTA reads the "
-           f"extracted met2 line as a {SEGMENTS} π-section SPEF and `{ccs_lib}` "
+           f"extracted met2 line as a {segments} π-section SPEF and `{ccs_lib}` "
            "(`vewire char --ccs`: output_current vectors, NLDM index_1 extended to 20 ns and index_2 to 4 pF; rule in "
            "docs/char.md)" + (f"; the kit-axis row reads `{nldm_lib}` (NLDM on the kit's axes)." if nldm_lib else "."),
            f"`prima` runs with `sta::set_prima_reduce_order {dcalc.PRIMA_ORDER}`; `ccs_ceff` is timed by report_checks "

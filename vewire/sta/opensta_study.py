@@ -1,7 +1,7 @@
 """OpenSTA's delay calculators with vewire's own Liberty against vewire's converged ngspice runs.
 
 Paths: every driver arc → minimum-width met2 line (vewire's Magic extraction, written as SEGMENTS
-π-sections) → receiver, each length, both input edges. Reference: vewire.drive.reference (transistor
+π-sections unless told otherwise) → receiver, each length, both input edges. Reference: vewire.drive.reference (transistor
 level, ladder and time step converged on every quantity). OpenSTA reads the detailed SPEF with
 * vewire's CCS Liberty (`vewire char --ccs`, NLDM axes extended): `prima` (reduce order
   dcalc.PRIMA_ORDER), `ccs_ceff`, and `dmp_ceff_elmore` (NLDM tables of the same library);
@@ -59,11 +59,12 @@ def one(corner, cell, arc, length, spef_path, rcv_cell, transition, cols, folder
 
 
 def run(corner, cells_arcs, lengths, rcv_cell, transition, ccs_lib, folder, nldm_lib=None, jobs=2,
-        rc_corner="nom"):
-    """Rows for every (cell, arc) × length × edge; paths run `jobs` at a time (one ngspice each)."""
+        rc_corner="nom", segments=SEGMENTS):
+    """Rows for every (cell, arc) × length × edge, the SPEF written as `segments` π-sections; paths run `jobs`
+    at a time (one ngspice each)."""
     folder = Path(folder)
     sys.stderr.write(f"vewire: study opensta: extracting met2 ({', '.join(f'{L * 1e3:g} mm' for L in lengths)})\n")
-    nets = {L: study.met2_spef(L, folder / "nets", rc_corner, SEGMENTS) for L in lengths}
+    nets = {L: study.met2_spef(L, folder / "nets", rc_corner, segments) for L in lengths}
     cols = columns(ccs_lib, nldm_lib)
     todo = [(c, a, L) for L in sorted(lengths, reverse=True) for c, a in cells_arcs]     # slowest first
     lock, done = threading.Lock(), [0]

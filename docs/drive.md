@@ -108,10 +108,10 @@ clkbufkapwr_4 10 mm +3.6 / +9.6 %, isobufsrc_16 10 mm +5.1 / +8.3 %, rise / fall
 
 ```
 vewire study opensta --liberty CCS.lib [--nldm NLDM.lib] [--cells all] [--lengths 1m,2m,5m,10m] \
-             [--load inputiso1p_1] [--slew 100p] [-o reports/accuracy.md] [--work out/study-opensta] [-j N]
+             [--load inputiso1p_1] [--slew 100p] [--segments 100] [-o reports/accuracy.md] [--work out/study-opensta] [-j N]
 ```
 
-Every driver arc → minimum-width met2 (vewire's Magic extraction, written as 100 π-sections) →
+Every driver arc → minimum-width met2 (vewire's Magic extraction, written as `--segments` π-sections, 100 by default) →
 inputiso1p_1, both edges; reference: the converged ngspice path deck above (`reference.py`). OpenSTA reads
 the detailed SPEF and vewire's Liberty built with `vewire char --ccs --max-slew 20n --max-load 4p`
 (`docs/char.md`): `prima` with `sta::set_prima_reduce_order 6` (OpenSTA's default 3 left clkbufkapwr_4 A:X
@@ -157,6 +157,32 @@ Not vewire's data: on a lumped SPEF (one 1 Ω resistor, 79 fF) the same vectors 
 upstream source (parallaxsw/OpenSTA dcalc/PrimaDelayCalc.cc, updateCeffIdrvr) relaxes the update (×0.3 per
 step) and clamps Ceff between the driver node's and the net's capacitance; the installed 3.1 does neither
 (3.8 pF on a 79 fF net).
+
+**The collapse grows with the SPEF's node count.** 3.1's prima marches at one fixed step, 0.02 × the
+driver's drive resistance × the net's capacitance (`ccs_dcalc` debug, isobufsrc_16 1 mm: 2.08 ps on the
+output rise, 0.42 ps on the fall), and sets the driver current of each step from the driver node's voltage
+of the step before (the 2024 source whose debug lines 3.1 prints: `updateCeffIdrvr` after each solve). The
+finer the SPEF, the smaller the capacitance on the driver node and the faster the node the step has to
+follow. The same study at other section counts (`vewire study opensta --segments N --cells mission
+--lengths 1m,2m`, 24 arcs × 2 edges per length, the same CCS library and references), prima's worst |error|:
+
+| π-sections | 1 mm: wire / far-end slew / path | 2 mm: wire / far-end slew / path | points over 5 % (of 144 per length) |
+|---|---|---|---|
+| 1 | 8.9 / 7.6 / 3.8 % | 11.3 / 16.9 / 4.5 % | 8 / 29 |
+| 2 | 3.1 / 2.1 / 5.8 % | 2.9 / 5.3 / 6.2 % | 4 / 7 |
+| 5 | 4.6 / 3.9 / 7.4 % | 1.1 / 1.6 / 8.4 % | 8 / 10 |
+| 10 | 15.2 / 35.5 / 7.7 % | 1.4 / 5.1 / 9.1 % | 16 / 11 |
+| 20 (`vewire extract`'s default) | 7.7 / 80.0 / 16.2 % | 15.7 / 17.2 / 8.8 % | 19 / 12 |
+| 100 (the study) | 10.9 / 91.1 / 18.9 % | 10.9 / 24.1 / 8.8 % | 21 / 16 |
+
+(dmp_ceff_elmore on the same library at 100 sections: 9.9 / 22.3 / 4.3 % and 13.1 / 30.5 / 3.8 %, 24 / 44
+points over.) With 5 sections the isobufsrc_16 1 mm fall reads driver delay 159.3 ps, slew 36.5 ps
+(ngspice 161.5 / 38.6 ps), with 100 sections 225.9 / 105.4 ps. No count meets 5 % on all three quantities
+at both lengths: one π carries its own error (it is what OpenRCX writes for a straight route: `vewire
+extract --rcx` of 1 mm met2 gives one 1221 Ω resistor between two 43 fF capacitors), 2–5 sections come
+closest, with the path still 5.8–8.4 % off for the receiver's reason below, and from 10 sections on the
+collapse returns. The study keeps 100 sections: the detailed net a fine extraction gives, where a timing
+engineer needs the calculator to hold.
 
 The remaining 1–2 mm path misses (−5…−9 %, 11 points) have prima's driver delay, wire delay and far-end
 slew within 12 / 2 / 3 %: the receiver's NLDM delay (inputiso1p_1 A→X fall, its input the 0.1–0.3 ns
