@@ -77,15 +77,19 @@ report-accuracy: $(STAMP)
 	    --corner tt_025C_1v80 -o reports/accuracy.md -j $(J)
 
 # issue 17: OpenSTA (prima, ccs_ceff, dmp_ceff_elmore) with vewire's CCS Liberty vs converged ngspice; writes
-# its own section of reports/accuracy.md (+ accuracy_opensta.png). The CCS Liberty is built here (out/, not
-# committed); the kit-axis row reads the committed NLDM library.
-CCS_LIB := out/report/vewire_lpflow__tt_025C_1v80_ccs.lib
+# its own section of reports/accuracy.md (+ accuracy_opensta.png). Both Liberty files are built here (out/, not
+# committed) on the netlists and models of the ngspice reference (plain, combined): the CCS one with long-wire
+# axes, the kit-axis row's NLDM one on exactly the kit's axes.
+CCS_LIB  := out/report/vewire_lpflow__tt_025C_1v80_ccs.lib
+KIT_AXES := out/report/vewire_lpflow__tt_025C_1v80_kit_axes.lib
+OPENSTA_CHAR = char --cells mission --corner tt_025C_1v80 --netlist plain --models combined --index kit -j $(J)
 $(CCS_LIB): $(STAMP)
-	$(V) char --cells mission --corner tt_025C_1v80 --netlist plain --models combined --index kit \
-	    --max-load 4p --max-slew 20n --ccs -o $@ -j $(J)
+	$(V) $(OPENSTA_CHAR) --max-load 4p --max-slew 20n --ccs -o $@
+$(KIT_AXES): $(STAMP)
+	$(V) $(OPENSTA_CHAR) -o $@
 
-report-opensta: $(CCS_LIB)
-	$(V) study opensta --liberty $(CCS_LIB) --nldm lib/vewire_lpflow__tt_025C_1v80.lib --cells mission \
+report-opensta: $(CCS_LIB) $(KIT_AXES)
+	$(V) study opensta --liberty $(CCS_LIB) --nldm $(KIT_AXES) --cells mission \
 	    --lengths 1m,2m,5m,10m --load inputiso1p_1 --slew 100p --corner tt_025C_1v80 -o reports/accuracy.md -j $(J)
 
 report-peer: $(STAMP)           # needs CharLib (`make peer` installs it once)

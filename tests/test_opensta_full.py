@@ -27,7 +27,7 @@ def test_prima_over_all_drivers_and_lengths(tmp_path):
         worst = 100 * max(opensta_study.errors(rows, PRIMA, q))
         assert worst == pytest.approx(r.measured, abs=r.tolerance), (id_, worst)
         assert worst > r.bound()
-    # where prima meets the target: 5–10 mm (measured worst wire 1.6 %, far-end slew 1.9 %, path 3.1 %)
+    # where prima meets the target: 5–10 mm (measured worst wire 1.8 %, far-end slew 2.1 %, path 3.0 %)
     for q in opensta_study.SCORED:
         long = [e for L in (5e-3, 10e-3) for e in opensta_study.errors(rows, PRIMA, q, L)]
         assert max(long) <= opensta_study.TARGET, (q, max(long))

@@ -60,6 +60,13 @@ described in [docs/gate.md](docs/gate.md).
   5.6 % (whole driver–wire–receiver path) of transistor-level ngspice. With the same driver model AWE-2
   and π are about as good on these nets (π worst wire 3.3 %); Elmore is off by up to 30 % (wire);
   OpenSTA with the kit's Liberty is off mostly through the kit's slower driver tables.
+- **OpenSTA with vewire's CCS Liberty** (`reports/accuracy.md`, its OpenSTA section; `make report-opensta`;
+  the same 192 points): `prima` is the best of OpenSTA 3.1's calculators, median wire-delay error 0.3 %
+  against 5.2 % for NLDM + `dmp_ceff_elmore`; at 5–10 mm it is within 1.8 % (wire delay), 2.1 % (far-end
+  slew) and 3.0 % (path). At 1–2 mm the fastest drivers' edges miss (worst 10.9 / 91.1 / 18.9 %, UNMET.md
+  `opensta-prima-*`): OpenSTA 3.1 steps the driver current explicitly and collapses when the SPEF's driver
+  node is small (a 5-section net keeps 1 mm within 4.6 / 3.9 % on wire delay and far-end slew), and the
+  receiver's slew-indexed table misses the RC tail of the far-end waveform (docs/drive.md).
 - **Liberty** (`reports/kit_compare.md`): median |error| against the kit over issue 7's 17 cells' delay and
   transition tables, plain / C-extracted (combined models) / RC-extracted (binned models) netlists:
   tt 15.6 / 7.1 / 7.4 %; ss 23.8 / 13.6 / 7.0 %; ff 13.3 / 11.8 / 8.0 % — RC extraction with the binned

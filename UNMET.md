@@ -21,9 +21,9 @@ figure moves, the test fails until the row is updated — or removed, once the t
 | lpflow-tables-plain | issue 16's per-table target on its 17 cells (catalogue.ADDED): delay/transition median \|e\| per cell, arc and table vs the kit, plain netlists, combined models, tt_025C_1v80, full 7×7; 12 of 60 tables over: inputiso0p_1 SLEEP→X cell_fall 31.8; isobufsrckapwr_16 A→X cell_rise 28.4, isobufsrckapwr_16 A→X rise_transition 37.2, isobufsrckapwr_16 A→X fall_transition 34.2, isobufsrckapwr_16 SLEEP→X cell_rise 26.7, isobufsrckapwr_16 SLEEP→X cell_fall 25.9, isobufsrckapwr_16 SLEEP→X rise_transition 37.1, isobufsrckapwr_16 SLEEP→X fall_transition 34.7; inputisolatch_1 SLEEP_B→Q cell_rise 29.7; lsbuf_lh_isowell_4 A→X cell_rise 26.4; lsbuf_lh_isowell_tap_4 A→X cell_rise 26.4; lsbuf_lh_hl_isowell_tap_4 A→X cell_rise 26.4 % | ≤ 25 % | 37.2 ± 0.1 % | tests/test_lpflow.py::test_sample_delay_tables_against_kit (the committed sample: 9 of these, the worst); tests/test_char_full.py::test_added_cells_per_table_against_kit (slow: the full list on full tables); reports/kit_compare.md (issue 16's cells) | every listed table is vewire fast (signed median −25.9 … −37.2 %, the same as its \|e\|): the plain netlists carry no wiring capacitance, which weighs most on the ×16 and ×4 outputs and the latch's storage node (as isobufsrc_16 plain, 43.7 %); C-extracted with the combined models brings all 12 within 23.2 % and 9 of them within 10 % (lpflow-tables-extracted) |
 | lpflow-tables-extracted | issue 16's per-table target on its 17 cells (catalogue.ADDED): delay/transition median \|e\| per cell, arc and table vs the kit, Magic C-extracted netlists, combined models, tt_025C_1v80, full 7×7; 16 of 60 tables over: inputiso0p_1 A→X rise_transition 18.9, inputiso0p_1 SLEEP→X cell_rise 12.4, inputiso0p_1 SLEEP→X rise_transition 19.2; inputiso1n_1 A→X rise_transition 19.5, inputiso1n_1 SLEEP_B→X cell_rise 18.1, inputiso1n_1 SLEEP_B→X rise_transition 20.0; isobufsrckapwr_16 A→X cell_rise 13.3, isobufsrckapwr_16 A→X rise_transition 23.2, isobufsrckapwr_16 A→X fall_transition 17.2, isobufsrckapwr_16 SLEEP→X cell_rise 14.6, isobufsrckapwr_16 SLEEP→X rise_transition 23.1, isobufsrckapwr_16 SLEEP→X fall_transition 18.0; inputisolatch_1 D→Q rise_transition 10.4, inputisolatch_1 SLEEP_B→Q rise_transition 10.4; lsbuf_lh_isowell_tap_1 A→X rise_transition 14.3; lsbuf_lh_hl_isowell_tap_1 A→X rise_transition 14.3 % | ≤ 10 % | 23.2 ± 0.1 % | tests/test_char_full.py::test_added_cells_per_table_against_kit (slow, `make slow`); reports/kit_compare.md (issue 16's cells) | two groups, as on the 17 earlier cells with C-only extraction and the combined models: the rise edges of the _1 cells are slow (signed +10.4 … +20.0 %) and isobufsrckapwr_16 is fast on every table (−13.3 … −23.2 %: C-only extraction leaves out the output wiring resistance that slows the ×16 edges); RC-extracted + binned brought the per-cell medians of the worst cells within 10 % (isobufsrckapwr_16 7.9, inputiso0p_1 7.0, lsbuf_lh_isowell_tap_1 9.0 %, lpflow-extracted-cells), per table not run (≈ 2.6 CPU-h per corner for 17 cells) |
 | lpflow-bleeder-power | bleeder_1 SHORT input internal_power (rise_power, fall_power) median \|e\| vs the kit, plain, tt | ≤ 25 % | 103.2 ± 0.5 % | tests/test_lpflow.py::test_sample_bleeder_and_decap | the kit's numbers track the 56 µA static current of the five series devices (sign by edge, growing with the transition: +40.7…+493 / −48.9…−709 fJ); vewire's convention removes static current by its leakage interpolation (start current until mid-ramp, end current after), leaving −2…−67 fJ: different bookkeeping, not a gate-charge effect |
-| opensta-prima-wire | worst \|error\| of OpenSTA `prima` (vewire's CCS Liberty, reduce order 6) wire delay vs converged ngspice, 24 driver arcs × 1/2/5/10 mm met2 × 2 edges, tt | ≤ 5 % | 10.8 ± 0.5 % | tests/test_opensta_full.py::test_prima_over_all_drivers_and_lengths (slow); reports/accuracy.md (OpenSTA section) | OpenSTA 3.1 `prima` on the fastest output edges behind 1–2 mm (isobufsrc_16 A:X fall / SLEEP:X rise, clkinvkapwr_16, clkbufkapwr_16, isobufsrc_8; ngspice driver slew 37–60 ps): its per-step Ceff update (c = i·Δt/Δv, no relaxation, no clamp) collapses and spikes — isobufsrc_16 A:X 1 mm fall, 79 fF net: Ceff median 10 fF, 8 fF … 3.8 pF over 1132 steps (`sta::set_debug ccs_dcalc 3`), rise edge smooth 19→100 fF — so the driver waveform is off (driver slew +50…+181 %, delay up to +86 %); on a lumped 79 fF SPEF the same CCS tables give delay +2 %, slew +5 % of the NLDM table, and the full network (reduce order 0) reads driver delay +42 % (order 6: +39 %; order 2: −1 % but orders 3–8 +7…+42 %, so no order setting fixes it); reproducer docs/drive.md. Upstream OpenSTA source now relaxes and clamps that update (PrimaDelayCalc::updateCeffIdrvr); 3.1 does not (3.8 pF on a 79 fF net). The machine's other OpenSTA, inside OpenROAD 26Q2, gives the same numbers to 6 digits (isobufsrc_16 A:X 1 mm: driver delay 0.224201 ns both), so no tool here times these points within 5 %. At 5–10 mm prima meets 5 %: worst wire delay 1.6 % (NLDM dmp_ceff_elmore 12.1 %). The collapse grows with the SPEF's node count (3.1 steps the driver current explicitly at 0.02·R_drv·C_net; 1 mm, 24 arcs, wire / far-end slew worst: 2 π-sections 3.1 / 2.1 %, 5: 4.6 / 3.9 %, 20: 7.7 / 80.0 %, 100: 10.9 / 91.1 %; `vewire study opensta --segments N`, docs/drive.md); no count meets 5 % on wire, far-end slew and path at both 1 and 2 mm |
-| opensta-prima-sfar | worst \|error\| of OpenSTA `prima` far-end slew, same 192 points | ≤ 5 % | 90.3 ± 5 % | tests/test_opensta_full.py::test_prima_over_all_drivers_and_lengths (slow); reports/accuracy.md | the fastest edges at 1–2 mm above (+85…+90 % at 1 mm, +23.6 % isobufsrc_16 A:X 2 mm fall). The +22…+26 % at 5–10 mm was vewire's: the held side pin's arc (SLEEP:X, input slew 0, where prima falls back to dmp_ceff_elmore) merged its slew into the receiver pin's max; with the held pins set_disable_timing (vewire.sta.dcalc) prima's far-end slew is within 1.9 % at 5 mm and 1.4 % at 10 mm (isobufsrc_16 A:X 10 mm rise: 4.449 ns, ngspice 4.449 ns) |
-| opensta-prima-path | worst \|error\| of OpenSTA `prima` path delay (input to receiver output), same 192 points | ≤ 5 % | 18.9 ± 1 % | tests/test_opensta_full.py::test_prima_over_all_drivers_and_lengths (slow); reports/accuracy.md | the fastest edges at 1–2 mm above (isobufsrc_16 A:X 1 mm fall +18.9 %, clkinvkapwr_16 +18.6 %), and −5…−9 % on 11 points at 1–2 mm where prima's driver, wire delay and far-end slew are within 12 %/2 %/3 %: the receiver's NLDM delay (inputiso1p_1 A→X fall, its input a 0.1–0.3 ns far-end fall) is 18–35 ps short of ngspice (receiver delay 217–326 ps): traced to the ramp a slew-indexed table assumes — the same receiver driven in ngspice by an ideal ramp of the far-end's 20–80 % transition gives the table's delay (clkbufkapwr_4 1 mm fall: 0.155 ns far-end transition, ramp 226.4 ps, table 224.9 ps) while the line's far-end waveform, with its slow RC tail, gives 244.6 ps (+8 %; clkinvkapwr_4 2 mm rise: ramp 304.0, far end 326.3 ps); OpenSTA 3.1 reads but does not use receiver capacitances and has no receiver waveform model; at 5–10 mm worst 2.5 / 3.1 %; median 1.5 % |
+| opensta-prima-wire | worst \|error\| of OpenSTA `prima` (vewire's CCS Liberty, reduce order 6) wire delay vs converged ngspice, 24 driver arcs × 1/2/5/10 mm met2 × 2 edges, tt | ≤ 5 % | 10.9 ± 0.5 % | tests/test_opensta_full.py::test_prima_over_all_drivers_and_lengths (slow); reports/accuracy.md (OpenSTA section) | OpenSTA 3.1 `prima` on the fastest output edges behind 1–2 mm (isobufsrc_16 A:X fall / SLEEP:X rise, clkinvkapwr_16, clkbufkapwr_16, isobufsrc_8; ngspice driver slew 37–60 ps): its per-step Ceff update (c = i·Δt/Δv, no relaxation, no clamp) collapses and spikes — isobufsrc_16 A:X 1 mm fall, 79 fF net: Ceff median 10 fF, 8 fF … 3.8 pF over 1132 steps (`sta::set_debug ccs_dcalc 3`), rise edge smooth 19→100 fF — so the driver waveform is off (driver slew +50…+181 %, delay up to +86 %); on a lumped 79 fF SPEF the same CCS tables give delay +2 %, slew +5 % of the NLDM table, and the full network (reduce order 0) reads driver delay +42 % (order 6: +39 %; order 2: −1 % but orders 3–8 +7…+42 %, so no order setting fixes it); reproducer docs/drive.md. Upstream OpenSTA source now relaxes and clamps that update (PrimaDelayCalc::updateCeffIdrvr); 3.1 does not (3.8 pF on a 79 fF net). The machine's other OpenSTA, inside OpenROAD 26Q2, gives the same numbers to 6 digits (isobufsrc_16 A:X 1 mm: driver delay 0.224201 ns both), so no tool here times these points within 5 %. At 5–10 mm prima meets 5 %: worst wire delay 1.8 % (NLDM dmp_ceff_elmore 11.8 %). The collapse grows with the SPEF's node count (3.1 steps the driver current explicitly at 0.02·R_drv·C_net; 1 mm, 24 arcs, wire / far-end slew worst: 2 π-sections 3.1 / 2.1 %, 5: 4.6 / 3.9 %, 20: 7.7 / 80.0 %, 100: 10.9 / 91.1 %; `vewire study opensta --segments N`, docs/drive.md); no count meets 5 % on wire, far-end slew and path at both 1 and 2 mm |
+| opensta-prima-sfar | worst \|error\| of OpenSTA `prima` far-end slew, same 192 points | ≤ 5 % | 91.1 ± 5 % | tests/test_opensta_full.py::test_prima_over_all_drivers_and_lengths (slow); reports/accuracy.md | the fastest edges at 1–2 mm above (+86…+91 % at 1 mm, +24.1 % isobufsrc_16 A:X 2 mm fall). The +22…+26 % at 5–10 mm was vewire's: the held side pin's arc (SLEEP:X, input slew 0, where prima falls back to dmp_ceff_elmore) merged its slew into the receiver pin's max; with the held pins set_disable_timing (vewire.sta.dcalc) prima's far-end slew is within 2.1 % at 5 mm and 1.3 % at 10 mm (isobufsrc_16 A:X 10 mm rise: 4.449 ns, ngspice 4.449 ns) |
+| opensta-prima-path | worst \|error\| of OpenSTA `prima` path delay (input to receiver output), same 192 points | ≤ 5 % | 18.9 ± 1 % | tests/test_opensta_full.py::test_prima_over_all_drivers_and_lengths (slow); reports/accuracy.md | the fastest edges at 1–2 mm above (isobufsrc_16 A:X 1 mm fall +18.9 %, clkinvkapwr_16 A:Y 1 mm fall +18.9 %), and −5…−9 % on 12 points at 1–2 mm where prima's driver delay and far-end slew are within 12 % and 3 %: the receiver's NLDM delay (inputiso1p_1 A→X fall, its input a 0.1–0.3 ns far-end fall) is 18–35 ps short of ngspice (receiver delay 217–326 ps): traced to the ramp a slew-indexed table assumes — the same receiver driven in ngspice by an ideal ramp of the far-end's 20–80 % transition gives the table's delay (clkbufkapwr_4 1 mm fall: 0.155 ns far-end transition, ramp 226.4 ps, table 224.9 ps) while the line's far-end waveform, with its slow RC tail, gives 244.6 ps (+8 %; clkinvkapwr_4 2 mm rise: ramp 304.0, far end 326.3 ps); OpenSTA 3.1 reads but does not use receiver capacitances and has no receiver waveform model; at 5–10 mm worst 2.4 / 3.0 %; median 1.4 % |
 | drive-ceff-agreement | charge-matched vs delay-matched Ceff of the driver, worst over the CI sample (clkbufkapwr_4 A:X, isobufsrc_1 SLEEP:X × 1, 10 mm met2 × 2 edges), tt | ≤ 3 % | 3.03 ± 0.1 % | tests/test_drive.py::test_ceff_charge_and_delay_matched_agree | clkbufkapwr_4 A:X 10 mm input rise: charge-matched 139.7 fF, delay-matched 144.1 fF (the other 7 points 0.1–2.0 %). Measured with the reference converged on every quantity (32 sections; the far-end-only rule stopped at 8, where this point read 2.1 % and the driver delay was up to +12 % off); the two definitions differ by construction behind a resistive line (charge delivered until the driver's threshold vs the lumped C of equal delay), and the lumped sweep is converged in its time step (each run at its window / 4000, at most the reference's step: 144.12 fF at 5 and at 1 ps; at the 21.8 ps step alone 144.41 fF) |
 | leakage-kit | leakage_power of clkbufkapwr_1 per input state vs the kit, tt_025C_1v80, binned models, every supply, GMIN 1e-17 (vewire ÷ kit) | ≥ 0.8 (within 20 %) | 0.30 ± 0.03 | tests/test_char_leakage.py::test_leakage_vs_kit_unmet_row (17 cells × 48 states: median 0.57× at 25 °C, 0.089× at 100 °C, docs/char.md "Leakage") | the kit's per-state values are 10–14× above our VPWR/KAPWR subthreshold current in every model set and follow a subthreshold law (100/25 °C median ~300×); our 25 °C total is mostly temperature-flat pfet GIDL into VPB, which the kit's numbers do not contain: the kit used models of higher off-current and left the nwell pin out |
 | char-sample-ff_100C_1v65 | median \|error\| of issue 7's 17 cells' (catalogue.MISSION) delay/transition tables vs the kit on the 3×3 sample of its axes (first/middle/last), Magic C-extracted netlists, combined models, ff_100C_1v65 | ≤ 10 % | 13.3 ± 0.1 % | tests/test_char_full.py::test_every_kit_corner_sample_against_kit (slow, `make slow`); reports/kit_compare.md | vewire slow against the kit (signed median +8.1 %; by drive _1 +20.0 … _16 -14.3 %): the combined models' offset at this corner, on top of the kit's inconsistent isobufsrc_16; at tt the same set gives 7.1 %, and RC-extracted netlists with the binned models met 7.0 / 8.0 % on the full tables at ss_100C_1v60 / ff_n40C_1v95 (docs/char.md "Model set"), not run at every corner (~2.6 CPU-h each) |

@@ -117,22 +117,23 @@ the detailed SPEF and vewire's Liberty built with `vewire char --ccs --max-slew 
 (`docs/char.md`): `prima` with `sta::set_prima_reduce_order 6` (OpenSTA's default 3 left clkbufkapwr_4 A:X
 10 mm driver delay −12.8 % off; 4 → −5.0 %, 6 → −6.3 %, orders 4–8 agree within 1.5 %), `ccs_ceff`, and
 `dmp_ceff_elmore` on the same Liberty's NLDM tables; `--nldm` adds dmp_ceff_elmore on an NLDM-only
-library on the kit's axes. The section it writes into reports/accuracy.md (between its markers; `study
+library on the kit's axes (`make report-opensta` builds it from the same plain netlists and models as the
+reference, so that the row differs from the one above by its axes alone). The section it writes into reports/accuracy.md (between its markers; `study
 drive` keeps it) and `accuracy_opensta.png`. Measured (192 points, worst / median |error|):
 
 | calculator (Liberty) | driver delay | wire delay | far-end slew | path delay | points over 5 % (wire, far-end slew, path; of 576) |
 |---|---|---|---|---|---|
-| prima (CCS) | 86.4 / 1.5 % | 10.8 / 0.2 % | 90.3 / 0.9 % | 18.9 / 1.5 % | 36 |
-| ccs_ceff (CCS) | 224.2 / 2.4 % | 39.7 / 14.4 % | 55.0 / 19.6 % | 42.4 / 2.2 % | 306 |
-| dmp_ceff_elmore (NLDM, extended axes) | 70.6 / 1.2 % | 13.7 / 5.7 % | 29.8 / 8.8 % | 11.1 / 2.4 % | 246 |
-| dmp_ceff_elmore (NLDM, kit axes) | 70.6 / 1.2 % | 13.7 / 5.7 % | 29.8 / 9.1 % | 12.1 / 2.3 % | 249 |
+| prima (CCS) | 89.4 / 1.4 % | 10.9 / 0.3 % | 91.1 / 0.5 % | 18.9 / 1.4 % | 37 |
+| ccs_ceff (CCS) | 224.5 / 2.3 % | 39.6 / 14.2 % | 55.2 / 19.8 % | 42.4 / 2.0 % | 330 |
+| dmp_ceff_elmore (NLDM, extended axes) | 70.7 / 1.3 % | 13.1 / 5.2 % | 30.5 / 9.2 % | 11.0 / 2.3 % | 241 |
+| dmp_ceff_elmore (NLDM, kit axes) | 70.7 / 1.3 % | 13.1 / 5.2 % | 30.5 / 9.6 % | 12.2 / 2.2 % | 244 |
 
-`prima` is the best calculator: median wire delay 0.2 % against 5.7 % for NLDM + dmp_ceff_elmore, and at
-5–10 mm it meets the 5 % on every quantity (worst wire delay 1.6 %, far-end slew 1.9 %, path delay 3.1 %;
-dmp: 12.1 %, 26.0 %, 11.1 %). It misses the target (UNMET.md rows `opensta-prima-*`) only at 1–2 mm, for
+`prima` is the best calculator: median wire delay 0.3 % against 5.2 % for NLDM + dmp_ceff_elmore, and at
+5–10 mm it meets the 5 % on every quantity (worst wire delay 1.8 %, far-end slew 2.1 %, path delay 3.0 %;
+dmp: 11.8 %, 26.2 %, 11.0 %). It misses the target (UNMET.md rows `opensta-prima-*`) only at 1–2 mm, for
 two measured causes below. `ccs_ceff` is worse than NLDM on long wires: its wire delay is a one-pole Elmore
 response of the driver ramp (CcsCeffDelayCalc::loadDelaySlew): −40 % wire delay at 10 mm. The receivers'
-index_1 extended to 20 ns takes NLDM's worst 10 mm path error from 12.1 % to 11.1 % (the kit-axis row).
+index_1 extended to 20 ns takes NLDM's worst 10 mm path error from 12.2 % to 11.0 % (the kit-axis row).
 
 **Held side pins are `set_disable_timing` as well as `set_case_analysis`** (vewire.sta.dcalc). OpenSTA 3.1
 still computes a held pin's arcs (isobufsrc's SLEEP:X at the port's slew 0, where `prima` falls back to
@@ -141,7 +142,8 @@ every arc. Before this, every isobufsrc / inputiso driver's far-end slew at 5–
 (+22…+26 %, the same value under prima and dmp to 0.1 %, unchanged by reduce order or input slew).
 Measured on isobufsrc_16 A:X, 10 mm, rise (`sta::set_debug delay_calc 3`, `ccs_measure 1`): prima's own
 simulation crosses 20/80 % at rcv/A at 1.796 / 6.245 ns = 4.449 ns (ngspice 4.449 ns) while the SLEEP:X arc
-wrote 5.441 ns; with the pin disabled the report reads 4.449 ns. Points over 5 % for prima: 83 → 36.
+wrote 5.441 ns; with the pin disabled the report reads 4.449 ns. Points over 5 % for prima: 83 → 36 (37 with
+the CCS library rebuilt after the `abstol` change of docs/char.md).
 
 **prima's Ceff update in OpenSTA 3.1 collapses on fast edges behind a resistive net** (`opensta-prima-*`
 at 1–2 mm: isobufsrc_16, clkinvkapwr_16, clkbufkapwr_16, isobufsrc_8; ngspice driver slew 37–60 ps).
@@ -184,9 +186,10 @@ closest, with the path still 5.8–8.4 % off for the receiver's reason below, an
 collapse returns. The study keeps 100 sections: the detailed net a fine extraction gives, where a timing
 engineer needs the calculator to hold.
 
-The remaining 1–2 mm path misses (−5…−9 %, 11 points) have prima's driver delay, wire delay and far-end
-slew within 12 / 2 / 3 %: the receiver's NLDM delay (inputiso1p_1 A→X fall, its input the 0.1–0.3 ns
-far-end fall) is 18–35 ps short of ngspice's (217–326 ps). Traced to the input waveform: driven in ngspice by an
+The remaining 1–2 mm path misses (−5…−9 %, 12 points) have prima's driver delay and far-end slew within
+12 and 3 % (wire delay within 3.3 %, and 4.8 / 7.4 % on clkbufkapwr_16 / clkinvkapwr_16 at 2 mm): the
+receiver's NLDM delay (inputiso1p_1 A→X fall, its input the 0.1–0.3 ns far-end fall) is 17–35 ps short of
+ngspice's (216–299 ps). Traced to the input waveform: driven in ngspice by an
 ideal ramp of the far-end's 20–80 % transition, the receiver gives the table's delay (clkbufkapwr_4 A:X 1 mm,
 input fall: far-end transition 0.155 ns, ramp 226.4 ps, table 224.9 ps), while the line's far-end waveform —
 the same transition, with the slow RC approach to the rail — gives 244.6 ps (+8 %; clkinvkapwr_4 2 mm: ramp 304.0 ps,

@@ -111,65 +111,65 @@ Ladder: converged at ≤ 128 π-sections, worst last change 0.46% (criterion < 0
 <!-- vewire study opensta: begin -->
 ## OpenSTA with vewire's CCS Liberty against converged ngspice
 
-Command: `vewire study opensta --liberty out/report/vewire_lpflow__tt_025C_1v80_ccs.lib --nldm lib/vewire_lpflow__tt_025C_1v80.lib --cells clkbufkapwr_1,clkbufkapwr_2,clkbufkapwr_4,clkbufkapwr_8,clkbufkapwr_16,clkinvkapwr_1,clkinvkapwr_2,clkinvkapwr_4,clkinvkapwr_8,clkinvkapwr_16,isobufsrc_1,isobufsrc_2,isobufsrc_4,isobufsrc_8,isobufsrc_16,inputiso0n_1,inputiso1p_1 --lengths 1m,2m,5m,10m --load inputiso1p_1 --slew 100p --corner tt_025C_1v80 --rc-corner nom -o reports/accuracy.md`
+Command: `vewire study opensta --liberty out/report/vewire_lpflow__tt_025C_1v80_ccs.lib --nldm out/report/vewire_lpflow__tt_025C_1v80_kit_axes.lib --cells mission --lengths 1m,2m,5m,10m --load inputiso1p_1 --slew 100p --segments 100 --corner tt_025C_1v80 --rc-corner nom -o reports/accuracy.md`
 
-Corner tt_025C_1v80, input transition 100 ps, receiver sky130_fd_sc_hd__lpflow_inputiso1p_1 (5 fF on its output); 24 driver arcs × 4 lengths × 2 edges = 192 points. OpenSTA reads the extracted met2 line as a 100 π-section SPEF and `out/report/vewire_lpflow__tt_025C_1v80_ccs.lib` (`vewire char --ccs`: output_current vectors, NLDM index_1 extended to 20 ns and index_2 to 4 pF; rule in docs/char.md); the kit-axis row reads `lib/vewire_lpflow__tt_025C_1v80.lib` (NLDM on the kit's axes).
+Corner tt_025C_1v80, input transition 100 ps, receiver sky130_fd_sc_hd__lpflow_inputiso1p_1 (5 fF on its output); 24 driver arcs × 4 lengths × 2 edges = 192 points. OpenSTA reads the extracted met2 line as a 100 π-section SPEF and `out/report/vewire_lpflow__tt_025C_1v80_ccs.lib` (`vewire char --ccs`: output_current vectors, NLDM index_1 extended to 20 ns and index_2 to 4 pF; rule in docs/char.md); the kit-axis row reads `out/report/vewire_lpflow__tt_025C_1v80_kit_axes.lib` (NLDM on the kit's axes).
 `prima` runs with `sta::set_prima_reduce_order 6`; `ccs_ceff` is timed by report_checks only (its report_dcalc segfaults, docs/drive.md). Reference: vewire's ngspice path deck, ladder refined until every quantity changes < 0.5 %, time step ≤ fastest slew / 10.
 
 ### Worst / median |error| over every point
 
 | calculator (Liberty) | driver delay | driver slew | wire delay | far-end slew | path delay |
 |---|---|---|---|---|---|
-| prima (CCS) | 86.4% / 1.5% | 180.9% / 1.1% | 10.8% / 0.2% | 90.3% / 0.9% | 18.9% / 1.5% |
-| ccs_ceff (CCS) | 224.2% / 2.4% | 206.6% / 7.0% | 39.7% / 14.4% | 55.0% / 19.6% | 42.4% / 2.2% |
-| dmp_ceff_elmore (NLDM, extended axes) | 70.6% / 1.2% | 41.0% / 5.5% | 13.7% / 5.7% | 29.8% / 8.8% | 11.1% / 2.4% |
-| dmp_ceff_elmore (NLDM, kit axes) | 70.6% / 1.2% | 41.0% / 5.6% | 13.7% / 5.7% | 29.8% / 9.1% | 12.1% / 2.3% |
+| prima (CCS) | 89.4% / 1.4% | 177.6% / 1.1% | 10.9% / 0.3% | 91.1% / 0.5% | 18.9% / 1.4% |
+| ccs_ceff (CCS) | 224.5% / 2.3% | 206.3% / 6.6% | 39.6% / 14.2% | 55.2% / 19.8% | 42.4% / 2.0% |
+| dmp_ceff_elmore (NLDM, extended axes) | 70.7% / 1.3% | 41.1% / 5.3% | 13.1% / 5.2% | 30.5% / 9.2% | 11.0% / 2.3% |
+| dmp_ceff_elmore (NLDM, kit axes) | 70.7% / 1.3% | 41.1% / 5.5% | 13.1% / 5.2% | 30.5% / 9.6% | 12.2% / 2.2% |
 
 ### wire delay: worst |error| per length (target ≤ 5%)
 
 | calculator | 1 mm | 2 mm | 5 mm | 10 mm | worst point |
 |---|---|---|---|---|---|
-| prima (CCS) | 10.8% | 10.5% | 1.6% | 0.5% | +10.8% lpflow_isobufsrc_16 A:X 1 mm input fall |
-| ccs_ceff (CCS) | 30.9% | 36.5% | 39.7% | 39.7% | -39.7% lpflow_isobufsrc_16 SLEEP:X 5 mm input rise |
-| dmp_ceff_elmore (NLDM, extended axes) | 11.1% | 13.7% | 12.1% | 11.5% | -13.7% lpflow_isobufsrc_16 A:X 2 mm input rise |
-| dmp_ceff_elmore (NLDM, kit axes) | 11.1% | 13.7% | 12.1% | 11.5% | -13.7% lpflow_isobufsrc_16 A:X 2 mm input rise |
+| prima (CCS) | 10.9% | 10.9% | 1.8% | 0.4% | +10.9% lpflow_isobufsrc_16 SLEEP:X 2 mm input rise |
+| ccs_ceff (CCS) | 30.3% | 35.4% | 39.5% | 39.6% | -39.6% lpflow_clkbufkapwr_8 A:X 10 mm input fall |
+| dmp_ceff_elmore (NLDM, extended axes) | 9.9% | 13.1% | 11.8% | 11.4% | -13.1% lpflow_isobufsrc_16 A:X 2 mm input rise |
+| dmp_ceff_elmore (NLDM, kit axes) | 9.9% | 13.1% | 11.8% | 11.4% | -13.1% lpflow_isobufsrc_16 A:X 2 mm input rise |
 
 ### far-end slew: worst |error| per length (target ≤ 5%)
 
 | calculator | 1 mm | 2 mm | 5 mm | 10 mm | worst point |
 |---|---|---|---|---|---|
-| prima (CCS) | 90.3% | 23.6% | 1.9% | 1.4% | +90.3% lpflow_isobufsrc_16 A:X 1 mm input fall |
-| ccs_ceff (CCS) | 31.8% | 43.0% | 51.2% | 55.0% | +55.0% lpflow_isobufsrc_16 SLEEP:X 10 mm input rise |
-| dmp_ceff_elmore (NLDM, extended axes) | 21.2% | 29.8% | 25.7% | 26.0% | +29.8% lpflow_isobufsrc_16 SLEEP:X 2 mm input rise |
-| dmp_ceff_elmore (NLDM, kit axes) | 21.2% | 29.8% | 25.9% | 26.3% | +29.8% lpflow_isobufsrc_16 SLEEP:X 2 mm input rise |
+| prima (CCS) | 91.1% | 24.1% | 2.1% | 1.3% | +91.1% lpflow_isobufsrc_16 A:X 1 mm input fall |
+| ccs_ceff (CCS) | 32.4% | 44.2% | 51.6% | 55.2% | +55.2% lpflow_isobufsrc_16 SLEEP:X 10 mm input rise |
+| dmp_ceff_elmore (NLDM, extended axes) | 22.3% | 30.5% | 25.9% | 26.2% | +30.5% lpflow_isobufsrc_16 SLEEP:X 2 mm input rise |
+| dmp_ceff_elmore (NLDM, kit axes) | 22.3% | 30.5% | 26.1% | 26.4% | +30.5% lpflow_isobufsrc_16 SLEEP:X 2 mm input rise |
 
 ### path delay: worst |error| per length (target ≤ 5%)
 
 | calculator | 1 mm | 2 mm | 5 mm | 10 mm | worst point |
 |---|---|---|---|---|---|
-| prima (CCS) | 18.9% | 8.8% | 2.5% | 3.1% | +18.9% lpflow_isobufsrc_16 A:X 1 mm input fall |
-| ccs_ceff (CCS) | 5.7% | 7.4% | 26.7% | 42.4% | -42.4% lpflow_clkinvkapwr_16 A:Y 10 mm input fall |
-| dmp_ceff_elmore (NLDM, extended axes) | 4.6% | 4.1% | 6.8% | 11.1% | -11.1% lpflow_clkinvkapwr_16 A:Y 10 mm input fall |
-| dmp_ceff_elmore (NLDM, kit axes) | 4.6% | 4.1% | 6.6% | 12.1% | +12.1% lpflow_isobufsrc_2 SLEEP:X 10 mm input rise |
+| prima (CCS) | 18.9% | 8.8% | 2.4% | 3.0% | +18.9% lpflow_isobufsrc_16 A:X 1 mm input fall |
+| ccs_ceff (CCS) | 5.5% | 6.9% | 26.6% | 42.4% | -42.4% lpflow_clkinvkapwr_16 A:Y 10 mm input fall |
+| dmp_ceff_elmore (NLDM, extended axes) | 4.3% | 3.8% | 6.7% | 11.0% | -11.0% lpflow_clkinvkapwr_16 A:Y 10 mm input fall |
+| dmp_ceff_elmore (NLDM, kit axes) | 4.3% | 3.8% | 6.7% | 12.2% | +12.2% lpflow_isobufsrc_2 SLEEP:X 10 mm input rise |
 
-Points over the target (wire delay, far-end slew, path delay together, of 576): prima (CCS) 36, ccs_ceff (CCS) 306, dmp_ceff_elmore (NLDM, extended axes) 246, dmp_ceff_elmore (NLDM, kit axes) 249.
+Points over the target (wire delay, far-end slew, path delay together, of 576): prima (CCS) 37, ccs_ceff (CCS) 330, dmp_ceff_elmore (NLDM, extended axes) 241, dmp_ceff_elmore (NLDM, kit axes) 244.
 
-Fewest points over 5%: **prima (CCS)**; its worst: wire delay 10.8%, far-end slew 90.3%, path delay 18.9%. Its largest misses:
+Fewest points over 5%: **prima (CCS)**; its worst: wire delay 10.9%, far-end slew 91.1%, path delay 18.9%. Its largest misses:
 
 | error | quantity | cell | arc | length | input edge | ngspice | OpenSTA |
 |---|---|---|---|---|---|---|---|
-| +90.3% | far-end slew | lpflow_isobufsrc_16 | A:X | 1 mm | fall | 0.05966 ns | 0.1135 ns |
-| +85.4% | far-end slew | lpflow_isobufsrc_16 | SLEEP:X | 1 mm | rise | 0.05756 ns | 0.1067 ns |
-| +56.9% | far-end slew | lpflow_clkinvkapwr_16 | A:Y | 1 mm | fall | 0.07026 ns | 0.1102 ns |
-| +46.7% | far-end slew | lpflow_clkinvkapwr_16 | A:Y | 1 mm | rise | 0.06586 ns | 0.09662 ns |
-| +35.5% | far-end slew | lpflow_clkbufkapwr_16 | A:X | 1 mm | fall | 0.06644 ns | 0.09 ns |
+| +91.1% | far-end slew | lpflow_isobufsrc_16 | A:X | 1 mm | fall | 0.05966 ns | 0.114 ns |
+| +86.0% | far-end slew | lpflow_isobufsrc_16 | SLEEP:X | 1 mm | rise | 0.05756 ns | 0.1071 ns |
+| +57.8% | far-end slew | lpflow_clkinvkapwr_16 | A:Y | 1 mm | fall | 0.07026 ns | 0.1109 ns |
+| +47.5% | far-end slew | lpflow_clkinvkapwr_16 | A:Y | 1 mm | rise | 0.06586 ns | 0.09714 ns |
+| +36.5% | far-end slew | lpflow_clkbufkapwr_16 | A:X | 1 mm | fall | 0.06644 ns | 0.09071 ns |
 | +32.7% | far-end slew | lpflow_isobufsrc_8 | A:X | 1 mm | fall | 0.07676 ns | 0.1019 ns |
-| +28.0% | far-end slew | lpflow_isobufsrc_8 | SLEEP:X | 1 mm | rise | 0.0715 ns | 0.09156 ns |
-| +23.6% | far-end slew | lpflow_isobufsrc_16 | A:X | 2 mm | fall | 0.1791 ns | 0.2213 ns |
-| +23.1% | far-end slew | lpflow_isobufsrc_16 | SLEEP:X | 2 mm | rise | 0.1776 ns | 0.2187 ns |
-| +18.9% | path delay | lpflow_isobufsrc_16 | A:X | 1 mm | fall | 0.3925 ns | 0.4667 ns |
-| +18.6% | path delay | lpflow_clkinvkapwr_16 | A:Y | 1 mm | fall | 0.1946 ns | 0.2308 ns |
-| +16.3% | path delay | lpflow_isobufsrc_16 | SLEEP:X | 1 mm | rise | 0.2723 ns | 0.3166 ns |
+| +29.1% | far-end slew | lpflow_isobufsrc_8 | SLEEP:X | 1 mm | rise | 0.0715 ns | 0.09234 ns |
+| +24.1% | far-end slew | lpflow_isobufsrc_16 | A:X | 2 mm | fall | 0.1791 ns | 0.2222 ns |
+| +23.7% | far-end slew | lpflow_isobufsrc_16 | SLEEP:X | 2 mm | rise | 0.1776 ns | 0.2196 ns |
+| +18.9% | path delay | lpflow_isobufsrc_16 | A:X | 1 mm | fall | 0.3925 ns | 0.4668 ns |
+| +18.9% | path delay | lpflow_clkinvkapwr_16 | A:Y | 1 mm | fall | 0.1946 ns | 0.2313 ns |
+| +16.5% | far-end slew | lpflow_clkinvkapwr_16 | A:Y | 2 mm | fall | 0.1988 ns | 0.2316 ns |
 
 ![OpenSTA calculators with vewire's CCS Liberty vs ngspice](accuracy_opensta.png)
 
