@@ -139,6 +139,15 @@ def constraint_points(header, sw):
     return tre, trd, tc, -far, far + ODD, -far
 
 
+def _settle(vdd, q_final, point):
+    """The reference run of a constraint or pulse-width point (latch_settle.sp): rerun with the time after
+    `dend` (the deck's data or pulse end, s) doubled from AFTER until Q ends within delay.SETTLE_TOL·vdd of
+    `q_final` V; `point` is the control-language text naming the point in the error row."""
+    n = sdeck.num
+    return sdeck.render("latch_settle.sp", after=n(AFTER), max_step=n(MAX_STEP), q_final=n(q_final),
+                        settle_tol=n(delay.SETTLE_TOL * vdd), max_grow=delay.MAX_GROW, point=point)
+
+
 def constraint_deck(setup, sw):
     h, vdd, lt = setup.header, setup.vdd, sw.entry.latch
     _high(lt)
@@ -160,8 +169,8 @@ def constraint_deck(setup, sw):
         v_new=n(v_new), dut=sdeck.instance(sw.entry, "dut", {lt.enable: "en", lt.data: "d", lt.out: "q"}),
         load=n(constraint_load(sw.entry)), tres=_nums(tre), trds=_nums(trd), tcs=_nums(tc), earlys=_nums(early),
         los=_nums(dt_pass), his=_nums(dt_fail), lates=_nums(late),
-        after=n(AFTER), settle_tol=n(delay.SETTLE_TOL * vdd), max_grow=delay.MAX_GROW, max_step=n(MAX_STEP),
-        q_final=n(vdd - v_new if lt.inverted else v_new), v_mid=v_mid,
+        settle=_settle(vdd, vdd - v_new if lt.inverted else v_new, "tre=$&xa trd=$&xb"),
+        settle_tol=n(delay.SETTLE_TOL * vdd), max_grow=delay.MAX_GROW, max_step=n(MAX_STEP), v_mid=v_mid,
         degrade=n(degrade(sw.entry, sw.timing_type)), resolution=n(RESOLUTION), **{"pass": ok})
     return sdeck.Deck(sw.name, text)
 
@@ -259,8 +268,9 @@ def mpw_deck(setup, entry, index_1, out_edge):
         supplies=sdeck.supplies(setup.corner, sdeck.pg_nodes(entry)), tr0=n(tr[0]), w0=n(w_max[0]), vdd=n(vdd),
         tp0=n(t_p[0]), t_close=n(T_CLOSE), t_fast=n(T_FAST), t_data=n(T_DATA), v_old=n(vdd - d_new), v_new=n(d_new),
         dut=sdeck.instance(entry, "dut", {lt.enable: "en", lt.data: "d", lt.out: "q"}),
-        load=n(constraint_load(entry)), trs=_nums(tr), tps=_nums(t_p), wmaxs=_nums(w_max), after=n(AFTER),
-        settle_tol=n(delay.SETTLE_TOL * vdd), max_grow=delay.MAX_GROW, q_final=n(q_new), max_step=n(MAX_STEP),
+        load=n(constraint_load(entry)), trs=_nums(tr), tps=_nums(t_p), wmaxs=_nums(w_max),
+        settle=_settle(vdd, q_new, "tr=$&xa"),
+        settle_tol=n(delay.SETTLE_TOL * vdd), max_grow=delay.MAX_GROW, max_step=n(MAX_STEP),
         v_mid=v_mid, q_edge=out_edge, degrade=n(degrade(entry, "min_pulse_width")), resolution=n(RESOLUTION),
         **{"pass": ok})
     return sdeck.Deck(f"char_{_short(entry)}_mpw_{out_edge}", text)

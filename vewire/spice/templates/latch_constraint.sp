@@ -63,25 +63,7 @@ while k < length(tres)
   alterparam dt = $&x
   reset
   let dend = xc + x + xb / 2
-  let after = {{after}}
-  let reruns = 0
-  let settled = 0
-  while settled = 0
-    let st = dend + after
-    tran 1p $&st 0 {{max_step}}
-    let qend = v(q)[length(time) - 1]
-    if abs(qend - {{q_final}}) < {{settle_tol}}
-      let settled = 1
-    else
-      let after = after * 2
-      let reruns = reruns + 1
-      if reruns > {{max_grow}}
-        echo "@@ error=not_settled tre=$&xa trd=$&xb st=$&st qend=$&qend"
-        quit 1
-      end
-      destroy all
-    end
-  end
+{{settle}}
   meas tran tref trig v(d) val={{v_mid}} {{d_edge}}=1 targ v(q) val={{v_mid}} {{q_edge}}=LAST
   let tr0 = tref
   let lim = tref * (1 + {{degrade}})

@@ -26,6 +26,7 @@ let tr0 = 0
 let n = 0
 let x = 0
 let xp = 0
+let dend = 0
 let after = 0
 let reruns = 0
 let settled = 0
@@ -42,25 +43,8 @@ while k < length(trs)
   let hi = wmaxs[k]
   alterparam w = $&hi
   reset
-  let after = {{after}}
-  let reruns = 0
-  let settled = 0
-  while settled = 0
-    let st = xp + hi / 2 + xa / 2 + after
-    tran 1p $&st 0 {{max_step}}
-    let qend = v(q)[length(time) - 1]
-    if abs(qend - {{q_final}}) < {{settle_tol}}
-      let settled = 1
-    else
-      let after = after * 2
-      let reruns = reruns + 1
-      if reruns > {{max_grow}}
-        echo "@@ error=not_settled tr=$&xa st=$&st qend=$&qend"
-        quit 1
-      end
-      destroy all
-    end
-  end
+  let dend = xp + hi / 2 + xa / 2
+{{settle}}
   meas tran tref trig v(en) val={{v_mid}} rise=1 targ v(q) val={{v_mid}} {{q_edge}}=LAST
   let tr0 = tref
   let lim = tref * (1 + {{degrade}})
