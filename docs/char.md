@@ -309,6 +309,16 @@ cells, `catalogue.MISSION`, extracted then plain), labelled so in reports/kit_co
 (ff_n40C_1v95, ss_n40C_1v60; `--corner <name>_ccsnoise` is accepted) carry the same NLDM tables: the
 extracted 3×3 sample scores the same against them (12.56 / 11.13 %), so they are no independent check.
 
+Known failure, not mended (found 2026-12-16): `vewire char --cells inputisolatch_1 --corner ss_n40C_1v28
+--netlist plain --index sample` stops with "Timestep too small … trouble with node vd#branch" in the
+hold-rise deck, at the point tre = trd = 8.33 ns, bisection step dt = 1.211 ns: ngspice 45 stops at the data
+ramp's first PWL corner (21.0777 ns) whenever that corner is 2.10776666635e-08 s exactly. It does so as a
+literal too, and with `method=gear`, `abstol=1e-11`, `chgtol=1e-16`, `minbreak` 1e-15/1e-13 or `delmin`
+1e-27. The same corner moved by 3e-16 s, or rounded to 10 digits, runs through. It is a float coincidence
+of ngspice's step with the breakpoint, as in the CCS abstol case above. The run is an error naming the deck,
+never a value. The C-extracted 7×7 tables at that corner run through (the slow test). A retry with dt nudged
+inside the deck would need the runner to accept a "Timestep too small" line, which it refuses.
+
 3×3 sample, issue 7's 17 cells (`catalogue.MISSION`), median |error| vs the kit's Liberty of the same corner (median |e| in ps):
 
 | corner | extracted, combined (target ≤ 10 %) | plain, combined (≤ 25 %) |
